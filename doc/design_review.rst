@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was read before any code existed, by three readings that each hunted one kind of failure across the whole design: normal operation, limits and errors, and budgets. A second reading later listed five more cases from the plan alone. Each finding is kept here with the fix we made, or the reason there is none yet, and the test or run that covers it. Where the part is not built, the row names the pending item that holds it.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The state checks reject good states. hvt nand3_1 with A high and B, C low at 25 C reads 0.09306 and 0.09205 pW at gmin 1e-16 and 1e-18 S, which is 1.1% apart, and at -40 C 1.62 V most states differ by 1.4 to 2.5%. The current sum sits on rounding noise of a few 1e-17 A.
+     - high
+     - The last two gmin stages must agree within 1% or 0.005 pW, the current sum within 1% or 1e-16 A. The ladder goes down to 1e-20 S and pin currents below 1e-16 A are reported as zero.
+     - ``tests/test_leakage.py``: cases just inside and just past each limit in both directions, and both R1 corners run in ngspice, where every state passes.
+   * - R2
+     - Yosys' ABC crashes on a library without a buffer and refuses one with fewer than three combinational classes, so the first cell list could not be mapped.
+     - high
+     - buf_1 and inv_1 are in every flavour. The writer refuses a library without an inverter, a buffer and three combinational classes, and writes nothing.
+     - ``tests/test_liberty.py`` (nand3_1 with ebufn_2 alone is refused, each missing class is named). Mapping alu4 in CI is pending as ``ill:char:alu4``.
+   * - R3
+     - Leaving out every hvt cell that misses the kit's figures empties the hvt libraries, which then cannot be mapped or signed off.
+     - high
+     - The kit comparison acts inside ``char`` at the corners the kit ships, before writing, and an unmappable library is not written. Not built yet.
+     - Pending as ``ill:compare``.
+   * - R4
+     - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
+     - high
+     - Leakage decks include only the FET parameter and model files. Timing and ``check`` budgets are not built yet.
+     - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. On this machine both forms load in well under a second when each file is included directly. The timing budget is pending as ``ill:char:timing-budget``.
+   * - R5
+     - This ngspice runs two OpenMP threads a process and ignores ``OMP_NUM_THREADS``, so parallel workers slow each other down.
+     - high
+     - Every run folder gets a ``.spiceinit`` with ``set num_threads=1``.
+     - ``tests/test_spice.py``.
+   * - R6
+     - Discovery finds pfet_01v8_mvt, an RF device with two discrete bins, and snapping W = 1.0 um onto its bin edge at 1.675 um was reported to be rejected by ngspice.
+     - medium
+     - A flavour needs a continuous model, so mvt is excluded with a printed reason. A device that changes model is placed 5 nm or more inside a bin, and each distinct size gets a one-device operating point before any cell runs. The rejection itself did not reproduce here: a one-device deck with W = 1.675 um on pfet_01v8_mvt converged in ngspice 45. The 5 nm rule stands on its own.
+     - ``tests/test_kit.py``: discovery gives std, lvt and hvt with the exclusions printed, and W = 1.675 um on pfet_01v8_mvt fails the size rule.
+   * - R7
+     - No interpolant of ln(P) meets 5% or 0.5 pW at the midpoints of the four named temperatures, because a flat junction floor meets an activated term between 25 and 100 C.
+     - high
+     - ``char`` refines the temperature axis at one-third points in 1/T. Not built yet.
+     - Pending as ``ill:corners:temperature-grid`` and ``ill:predict``.
+   * - R8
+     - ``set_power_activity ... -activity`` stops OpenSTA with error 307 on a design without a clock.
+     - high
+     - Duties are set with ``-duty D -density 0``.
+     - ``tests/test_opensta_probe.py`` uses that form. The single-cell hand check of ``check`` is pending as ``ill:check``.
+
+Second reading
+--------------
+
+Each case was run as the shortest simulation that shows it, at 25 C and 1.80 V on the kit's netlists with the FET model subset and gmin 1e-18 S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Case, as run
+     - Fix
+     - Covered by
+   * - S1
+     - A disabled ebufn_2 with Z held high passes 0.23 pA from Z to VGND through its off NMOS stack, which the driver of the net supplies. On a bus of one enabled and one disabled ebufn_2, the sum of the two cells' supply figures missed the bus's supply power by 6.7% (disabled A low) and 1.4% (A high). With V(Z) x I(Z) added to the disabled state, both came within 0.01%.
+     - The leakage engine adds V x I of every held output to the state's power.
+     - ebufn_2 is not characterised yet (``ill:cells:ebufn_2``). The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
+   * - S2
+     - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 136 ps with B low and 67 ps with B high. One non_unate group keeping the slower entry would give the one-stage path twice its delay.
+     - Non-unate inputs get one timing group per sense, each with its ``when``, and the timed chains include xor2_1 with its side input tied each way.
+     - Pending as ``ill:char:timing-per-sense``.
+   * - S3
+     - signoff accepts a library without timing arcs and only notes them as left out, so leakage-only corners pass its configurations and std timing written later would never be judged.
+     - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
+     - Pending as ``ill:char:timing-corners``.
+   * - S4
+     - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.49 CPU-s in all, of which 0.22 s was loading the models.
+     - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
+     - Pending as ``ill:char:timing-budget``.
+   * - S5
+     - Nothing in the plan checks the retargeted netlists against an independent source, so a wrong W or m would be the same in ``char`` and in signoff's playback. Junction areas matter less than feared: in nand3_1 with all inputs high, 4.50 of the 4.53 pA into VPB is gate-induced drain leakage, and giving every device drain and source areas changed it by 0.6%.
+     - The kit's SPICE netlists carry no diffusion areas and neither do ours. Every retargeted netlist is compared device by device with the kit's SPICE netlist, allowing only the snaps that ``char`` lists.
+     - ``tests/test_cells.py``, for all eight cells in all four flavours, with a case showing that a doubled nor2_4 length is seen.

@@ -1,0 +1,15 @@
+* idle-leakage-lib pin capacitance of $cell at $corner, charge over swing
+$models
+.temp $temp
+.option reltol=1e-4
+$subckt
+
+* PINS
+$instances
+
+.control
+tran $step $stop
+$measures
+echo ngspice-done
+.endc
+.end

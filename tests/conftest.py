@@ -1,0 +1,34 @@
+import pytest
+
+from idle_leakage_lib.kit import Kit
+from idle_leakage_lib.leakage import model_lines
+from idle_leakage_lib.spice import Runner
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit("sky130A")
+
+
+@pytest.fixture(scope="session")
+def flavours(kit):
+    found = kit.discover_flavours(report=lambda line: None)
+    found["g5v0"] = kit.thick_oxide()
+    return found
+
+
+@pytest.fixture(scope="session")
+def runner(tmp_path_factory):
+    return Runner(tmp_path_factory.mktemp("build"), jobs=2, use_cache=False)
+
+
+@pytest.fixture(scope="session")
+def subset_models(kit):
+    params, _ = kit.section("tt")
+    return model_lines(params, kit.subset_includes()), kit.subset_includes()
+
+
+@pytest.fixture(scope="session")
+def cdl(kit):
+    bases = ["inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"]
+    return kit.cdl_cells([kit.cell_name(b) for b in bases])

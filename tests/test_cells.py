@@ -1,0 +1,119 @@
+import shutil
+import subprocess
+from collections import Counter
+
+import pytest
+
+from idle_leakage_lib.cells import boolean_expression, is_nmos, legal_size, retarget
+from idle_leakage_lib.kit import Device
+
+BASES = ["inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"]
+
+
+# FUNCTION AGAINST THE KIT'S VERILOG
+
+def verilog_truth_table(kit, cell, folder):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH"
+    inputs, output = cell.inputs, cell.outputs[0]
+    bench = folder / "bench.v"
+    connections = ", ".join(f".{p}({p})" for p in inputs + [output])
+    bench.write_text(
+        f"module bench; reg {', '.join(inputs)}; wire {output}; integer i;\n"
+        f"{kit.cell_name(cell.base)} dut({connections});\n"
+        f"initial for (i = 0; i < {2 ** len(inputs)}; i = i + 1) begin\n"
+        f"  {{{', '.join(inputs)}}} = i; #1 $display(\"%0d %b\", i, {output});\n"
+        f"end\nendmodule\n")
+    verilog = kit.verilog_dir
+    compiled = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(compiled), str(verilog / "primitives.v"),
+                    str(verilog / f"{kit.library}.v"), str(bench)], check=True, capture_output=True)
+    lines = subprocess.run(["vvp", str(compiled)], check=True, capture_output=True, text=True).stdout.split("\n")
+    table = dict(line.split() for line in lines if line.strip())
+    assert len(table) == 2 ** len(inputs)
+    return {int(index): value for index, value in table.items()}
+
+
+@pytest.mark.parametrize("base", BASES)
+def test_switch_level_matches_kit_verilog(kit, flavours, cdl, base, tmp_path):
+    cell = retarget(kit, cdl[kit.cell_name(base)], flavours["hvt"])
+    expected = verilog_truth_table(kit, cell, tmp_path)
+    for index, (vector, values) in enumerate(cell.truth_table()):
+        assert str(values[cell.outputs[0]]) == expected[index], (base, vector)
+
+
+def test_three_state_is_derived(kit, flavours, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("ebufn_2")], flavours["hvt"])
+    assert cell.function("Z") == "A"
+    assert cell.three_state("Z") == "TE_B"
+
+
+@pytest.mark.parametrize("ones, text", [([1, 3], "B"), ([0, 1, 2], "!(A&B)"), ([1, 2], "(!A&B) | (A&!B)"),
+                                        ([0], "!A&!B")])
+def test_boolean_expressions(ones, text):
+    assert boolean_expression(["A", "B"], ones, []) == text
+
+
+# RETARGETED NETLISTS AGAINST THE KIT'S SPICE
+
+def device_signatures(devices, ports, model_of, size_of):
+    """Device labels after a few rounds of net refinement, so internal nets match by structure."""
+    expanded = [d for d in devices for _ in range(d.m)]
+    nets = {n for d in expanded for n in (d.drain, d.gate, d.source, d.bulk)}
+    labels = {n: (n if n in ports else "internal") for n in nets}
+    for _ in range(4):
+        device_labels = [
+            (model_of(d), size_of(d), labels[d.gate], tuple(sorted((labels[d.drain], labels[d.source]))),
+             labels[d.bulk])
+            for d in expanded]
+        touching = {n: [] for n in nets}
+        for d, label in zip(expanded, device_labels):
+            for role, net in (("g", d.gate), ("c", d.drain), ("c", d.source)):
+                touching[net].append((role, label[:2]))
+        labels = {n: n if n in ports else repr((labels[n], sorted(touching[n]))) for n in nets}
+    return Counter(device_labels)
+
+
+@pytest.mark.parametrize("flavour", ["hvt", "lvt", "std", "g5v0"])
+@pytest.mark.parametrize("base", BASES)
+def test_retargeted_netlist_equals_kit_spice_but_for_listed_snaps(kit, flavours, cdl, flavour, base):
+    name = kit.cell_name(base)
+    kit_cell = kit.spice_cells([name])[name]
+    cell = retarget(kit, cdl[name], flavours[flavour])
+    snaps = {(s.w_from, s.l_from, "n" if "nfet" in s.model else "p"): (s.w_to, s.l_to) for s in cell.snaps}
+
+    def polarity(device):
+        return "n" if is_nmos(device) else "p"
+
+    def flavour_model(device):
+        return flavours[flavour].nfet if is_nmos(device) else flavours[flavour].pfet
+
+    def snapped(device):
+        return snaps.get((device.w, device.l, polarity(device)), (device.w, device.l))
+
+    expected = device_signatures(kit_cell.devices, kit_cell.ports, flavour_model, snapped)
+    actual = device_signatures(cell.devices, cell.ports, lambda d: d.model, lambda d: (d.w, d.l))
+    assert actual == expected
+    for snap in cell.snaps:
+        assert snap.w_to >= snap.w_from and snap.l_to >= snap.l_from
+        assert legal_size(snap.l_to, snap.w_to, kit.bins(snap.model))
+    if flavour == "hvt":
+        assert cell.name == name and not cell.snaps
+    else:
+        assert cell.name == f"ill_{flavour}__{base}"
+
+
+def test_signature_sees_a_changed_length(kit, flavours, cdl):
+    name = kit.cell_name("nor2_4")
+    kit_cell = kit.spice_cells([name])[name]
+    cell = retarget(kit, cdl[name], flavours["hvt"])
+    first = cell.devices[0]
+    cell.devices[0] = Device(first.name, first.drain, first.gate, first.source, first.bulk, first.model, first.w,
+                             first.l * 2, first.m)
+    same = device_signatures(kit_cell.devices, kit_cell.ports, lambda d: d.model, lambda d: (d.w, d.l))
+    assert device_signatures(cell.devices, cell.ports, lambda d: d.model, lambda d: (d.w, d.l)) != same
+
+
+def test_netlist_expands_multipliers(kit, flavours, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("ebufn_2")], flavours["hvt"])
+    text = cell.netlist()
+    assert text.count("XMMN0_") == 2 and " m=" not in text

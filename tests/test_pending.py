@@ -1,0 +1,34 @@
+import pytest
+
+from idle_leakage_lib.pending import PendingError, gate_rows, main, read_pending
+
+
+def test_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\nill:cells:nor2_4   not characterised yet\nhvt:arcs:*/x/y  tool: seen\n")
+    assert read_pending(path) == [("ill:cells:nor2_4", "not characterised yet"), ("hvt:arcs:*/x/y", "tool: seen")]
+    assert main([str(path)]) == 0
+
+
+@pytest.mark.parametrize("text", ["ill:cells:nor2_4\n", "nokey at all here\n"])
+def test_garbled_row_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(PendingError):
+        read_pending(path)
+    assert main([str(path)]) == 1
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_pending(tmp_path / "pending")
+    assert main([str(tmp_path / "pending")]) == 1
+
+
+@pytest.mark.parametrize("row", ["hvt:compare:kit_median 31% at 25 C", "ill:predict:x misses off-grid by 7%",
+                                 "ill:char:y unseen points miss", "ill:check:z a timed path is 12% off"])
+def test_a_gate_row_fails(tmp_path, row):
+    path = tmp_path / "pending"
+    path.write_text(row + "\n")
+    assert gate_rows(read_pending(path))
+    assert main([str(path)]) == 1
