@@ -72,8 +72,7 @@ class StateFigure:
         return self.stage_powers[-1]
 
     def reported_current(self, pin):
-        current = self.currents[pin]
-        return 0.0 if abs(current) < CURRENT_FLOOR else current
+        return zero_noise(self.currents[pin])
 
     def pin_power(self, pin):
         return pin_voltage(pin, self.state, self.corner.vdd) * self.reported_current(pin)
