@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass, field, replace
 
-from .kit import BIN_MARGIN_UM, Device, KitError
+from .kit import BIN_MARGIN_UM, KitError
 
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 POWER_RAIL, GROUND_RAIL = "VPWR", "VGND"
