@@ -1,4 +1,3 @@
-# Cells and flavours that char builds, and each flavour's supply grid (V)
 kit: sky130A
 library: sky130_fd_sc_hd
 header: tt_025C_1v80          # the kit Liberty whose units, thresholds and voltage_map names are kept

@@ -75,12 +75,20 @@ class Cell:
             copies = [device.name] if device.m == 1 else [f"{device.name}_{k}" for k in range(device.m)]
             for copy in copies:
                 line = (f"X{copy} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                        f"w={device.w:.4g} l={device.l:.4g}")
+                        f"w={size_text(device.w)} l={size_text(device.l)}")
                 if device.name in snapped:
                     line += f" $ snapped {snapped[device.name]}"
                 lines.append(line)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def size_text(um):
+    """A size in um as SPICE text that reads back to exactly the same number."""
+    text = f"{um:.10g}"
+    if float(text) != um:
+        raise KitError(f"size {um!r} um has no exact short form")
+    return text
 
 
 def minterm_index(inputs, vector):
@@ -116,7 +124,7 @@ def switch_level(devices, vector):
         reached = {POWER_RAIL: flood(POWER_RAIL, conducting), GROUND_RAIL: flood(GROUND_RAIL, conducting)}
         new = dict(values)
         nodes = {n for d in devices for n in (d.drain, d.source, d.gate)} - fixed - set(BULK_RAIL)
-        for node in nodes:
+        for node in sorted(nodes):
             high, low = node in reached[POWER_RAIL], node in reached[GROUND_RAIL]
             if high and low:
                 raise KitError(f"node {node} is driven to both rails by {vector}")

@@ -183,7 +183,7 @@ class Kit:
                 self._walk(path.parent / line.split(None, 1)[1].strip().strip('"\''), seen)
             elif lower.startswith(".subckt"):
                 current = line.split()[1]
-                self._models.setdefault(current, {"file": path, "bins": []})
+                self._models.setdefault(current, {"file": path, "bins": [], "cards": []})
             elif lower.startswith(".ends"):
                 current = None
             elif lower.startswith(".model") and current:
@@ -194,6 +194,7 @@ class Kit:
                         bounds[key] = spice_number(found.group(1)) * 1e6
                 if len(bounds) == 4:
                     self._models[current]["bins"].append(Bin(**bounds))
+                    self._models[current]["cards"].append((Bin(**bounds), line))
 
     def is_continuous(self, device):
         entry = self.models().get(device)
@@ -206,6 +207,20 @@ class Kit:
         if not entry["bins"]:
             raise KitError(f"device {device} has no bin limits in {entry['file']}")
         return entry["bins"]
+
+    def parameter(self, device, l, w, key):
+        """A plain number that every model card holding this size gives for one parameter."""
+        self.bins(device)
+        values = set()
+        for bounds, card in self.models()[device]["cards"]:
+            if bounds.holds(l, w, margin=0):
+                found = re.search(rf"\b{key}\s*=\s*([^\s]+)", card, re.I)
+                if not found:
+                    raise KitError(f"{device} has no {key} in the card for L = {l} um, W = {w} um")
+                values.add(spice_number(found.group(1)))
+        if len(values) != 1:
+            raise KitError(f"{device} at L = {l} um, W = {w} um gives {key} as {sorted(values) or 'nothing'}")
+        return values.pop()
 
     def discover_flavours(self, report=print):
         """Finds the 1.8 V threshold flavours that section tt offers with continuous models."""

@@ -3,12 +3,19 @@ from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
 
-from .cells import SUPPLY_PINS, minterm
+from .cells import SUPPLY_PINS, minterm, size_text
+from .spice import ITERATION_LIMITS
 
 # gmin steps down to where it no longer adds to the smallest states; the figure is the last stage's
 GMIN_LADDER = (1e-12, 1e-14, 1e-16, 1e-18, 1e-20)
 ABSTOL_PER_GMIN = 1e-2
-CURRENT_FLOOR = 1e-16        # A; pin currents below this are branch-current rounding noise
+# A branch current that is all rounding noise (a few 1e-16 A) can move by more than a tighter abstol
+# between Newton iterations, and the state then never converges (doc/current_noise.md).
+ABSTOL_FLOOR = 1e-16         # A
+# Pin currents below this are rounding noise of the models' body resistor network, reported as zero,
+# and the floor of the current-sum rule; twice the largest noise measured on the default grid of every flavour.
+CURRENT_FLOOR = 2e-15        # A
+NOISE_STATES_BELOW = 1e-11   # A; states whose pin currents all lie below this show the noise alone
 SUM_RELATIVE = 0.01
 STAGE_RELATIVE = 0.01
 STAGE_FLOOR = 0.005e-12      # W; 1% of the 0.5 pW accuracy floor
@@ -31,6 +38,12 @@ class Corner:
         temp = f"n{abs(self.temp):02g}C" if self.temp < 0 else f"{self.temp:03g}C"
         volts = f"{self.vdd:.2f}".replace(".", "v")
         return f"{temp}_{volts}"
+
+    def named_exactly(self):
+        """True where the name reads back to this corner's own temperature and supply."""
+        temp, volts = self.name.split("_")
+        temp = -float(temp[1:-1]) if temp.startswith("n") else float(temp[:-1])
+        return temp == self.temp and float(volts.replace("v", ".")) == self.vdd
 
     @property
     def kit_name(self):
@@ -60,8 +73,8 @@ class StateFigure:
     flavour: str
     corner: Corner
     state: State
-    currents: dict               # pin -> current into the pin at the last stage, A
-    stage_powers: list           # W, one per gmin stage
+    currents: dict               # pin -> current into the pin at the last stage, A, as measured
+    stage_powers: list           # W, one per gmin stage, from the measured currents
     levels: dict                 # output -> volts at the last stage
     run_id: str
     failures: list = field(default_factory=list)
@@ -69,7 +82,12 @@ class StateFigure:
 
     @property
     def power(self):
-        return self.stage_powers[-1]
+        """The written figure: the last stage, with pin currents under the noise floor taken as zero."""
+        return sum(self.pin_power(p) for p in power_pins(self.state))
+
+    @property
+    def current_sum(self):
+        return sum(self.currents.values())
 
     def reported_current(self, pin):
         return zero_noise(self.currents[pin])
@@ -140,7 +158,7 @@ def build_deck(cell, corner, states, models):
         instances.append("")
     ladder = []
     for stage, gmin in enumerate(GMIN_LADDER):
-        ladder.append(f"option gmin={gmin:.0e} abstol={gmin * ABSTOL_PER_GMIN:.0e}")
+        ladder.append(f"option gmin={gmin:.0e} abstol={max(gmin * ABSTOL_PER_GMIN, ABSTOL_FLOOR):.0e}")
         ladder.append("dc vsweep 0 1e-3 1e-3")
         for index, state in enumerate(states):
             for port in sourced_pins(cell, state):
@@ -154,7 +172,7 @@ def build_deck(cell, corner, states, models):
                     expected.append(name)
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("leakage.sp").read_text())
     deck = template.substitute(
-        cell=cell.name, corner=corner.name, count=len(states), models=models,
+        cell=cell.name, corner=corner.name, count=len(states), limits=ITERATION_LIMITS, models=models,
         temp=f"{corner.temp:g}", subckt=cell.netlist(), instances="\n".join(instances),
         nodesets=(".nodeset " + " ".join(nodesets)) if nodesets else "", ladder="\n".join(ladder))
     return deck, expected
@@ -172,7 +190,7 @@ def read_states(cell, corner, states, result):
                 value = result.measures.get(f"g{stage}s{index}_{port.lower()}")
                 # a source's current flows from its + node through it, so the cell takes the negative
                 stage_currents[port] = -value if value is not None else math.nan
-            stage_powers.append(sum(pin_voltage(p, state, corner.vdd) * zero_noise(stage_currents[p])
+            stage_powers.append(sum(pin_voltage(p, state, corner.vdd) * stage_currents[p]
                                     for p in power_pins(state)))
             currents = stage_currents
         levels = {o: result.measures.get(f"s{index}_level_{o.lower()}", math.nan) for o in state.expected}
@@ -200,15 +218,34 @@ def validate(figure):
             failures.append(f"{output} is {figure.levels[output]:.4g} V, {error / vdd:.2%} of the supply "
                             f"from the rail at {vdd * level:g} V")
     largest = max(abs(c) for c in figure.currents.values())
-    total = sum(figure.currents.values())
+    total = figure.current_sum
     if abs(total) > max(SUM_RELATIVE * largest, CURRENT_FLOOR):
         failures.append(f"pin currents sum to {total:.3e} A against a largest of {largest:.3e} A")
     last, previous = figure.stage_powers[-1], figure.stage_powers[-2]
     if abs(last - previous) > max(STAGE_RELATIVE * abs(last), STAGE_FLOOR):
         failures.append(f"the last two gmin stages give {previous * 1e12:.5g} and {last * 1e12:.5g} pW")
-    if last <= 0:
-        failures.append(f"the power is {last * 1e12:.4g} pW, not positive")
+    if figure.power <= 0:
+        failures.append(f"the power is {figure.power * 1e12:.4g} pW, not positive")
     return failures
+
+
+def current_noise(figures):
+    """The largest pin-current sum among states whose pin currents all lie below NOISE_STATES_BELOW.
+
+    A state's currents sum to zero in the circuit, so the sum the solver gives is its rounding.
+    At these currents the relative convergence error, under 1e-6 of the largest current on the
+    default grid, adds less than 1e-17 A. Returns (sum, figure), or None where no state qualifies.
+    """
+    worst = None
+    for figure in figures:
+        currents = list(figure.currents.values())
+        if not currents or any(not math.isfinite(c) for c in currents):
+            raise LeakageError(f"{figure.cell} {figure.state.label} at {figure.corner.name} has a missing current")
+        if max(abs(c) for c in currents) >= NOISE_STATES_BELOW:
+            continue
+        if worst is None or abs(figure.current_sum) > worst[0]:
+            worst = (abs(figure.current_sum), figure)
+    return worst
 
 
 def cell_leakage_power(values):
@@ -258,7 +295,7 @@ def size_deck(model, w, l, models, vdd=1.8):
     nmos = model.removeprefix("sky130_fd_pr__").startswith("n")
     on = {"vd": vdd, "vg": vdd, "vs": 0.0, "vb": 0.0} if nmos else {"vd": 0.0, "vg": 0.0, "vs": vdd, "vb": vdd}
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("device.sp").read_text())
-    return template.substitute(model=model, w=f"{w:.4g}", l=f"{l:.4g}", models=models,
+    return template.substitute(model=model, w=size_text(w), l=size_text(l), limits=ITERATION_LIMITS, models=models,
                                **{k: f"{v:g}" for k, v in on.items()})
 
 

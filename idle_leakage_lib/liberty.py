@@ -1,4 +1,6 @@
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .leakage import cell_leakage_power
 
@@ -51,6 +53,9 @@ def check_mappable(cells):
 
 
 def write_library(path, name, header, corner, cells, comment):
+    """Writes one library, or raises and leaves no library at the path, not even an earlier one."""
+    path = Path(path)
+    path.unlink(missing_ok=True)
     check_mappable(cells)
     scale_power = header["leakage_scale"]
     scale_cap = header["capacitance_scale"]
@@ -80,11 +85,13 @@ def write_library(path, name, header, corner, cells, comment):
     for cell in cells:
         lines += cell_lines(cell, scale_power, scale_cap)
     lines.append("}")
-    path.write_text("\n".join(lines) + "\n")
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
 
 
 def cell_lines(cell, scale_power, scale_cap):
-    if not cell.leakage or any(value <= 0 for value in cell.leakage.values()):
+    if not cell.leakage or any(not (math.isfinite(value) and value > 0) for value in cell.leakage.values()):
         raise LibertyError(f"{cell.name} has a missing or non-positive leakage state")
     lines = [f'  cell ("{cell.name}") {{', f"    area : {number(cell.area)};"]
     lines.append(f"    cell_leakage_power : {number(cell_leakage_power(cell.leakage.values()) / scale_power)};")
@@ -101,6 +108,9 @@ def cell_lines(cell, scale_power, scale_cap):
         lines.append("    }")
     for pin in cell.inputs:
         rise, fall = cell.capacitance[pin]
+        if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
+            raise LibertyError(f"{cell.name} pin {pin} has a capacitance of {rise:.4g} F rising and "
+                               f"{fall:.4g} F falling; both must be positive")
         lines += [f'    pin ("{pin}") {{',
                   "      direction : input;",
                   f"      capacitance : {number((rise + fall) / 2 / scale_cap)};",

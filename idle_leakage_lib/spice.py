@@ -1,7 +1,7 @@
+import fcntl
 import hashlib
 import json
 import os
-import queue
 import re
 import shutil
 import subprocess
@@ -10,6 +10,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\n"
+
+# Newton iterations at an operating point and at each sweep or stepping point, and fixed
+# gmin and source ladders, so a run that can't converge ends after a set count of iterations
+ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
+
+# guards a hung process only; runs are bounded by ITERATION_LIMITS, and a run that reaches it fails
+HANG_GUARD_S = 3600
+
+LAST_LINE = "ngspice-done"
+
 # messages that mark a run whose figures can't be trusted
 LOG_FAILURES = [
     re.compile(p, re.I) for p in (
@@ -25,7 +35,10 @@ LOG_FAILURES = [
         r"fatal",
     )
 ]
-MEASURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.I)
+ASSIGNMENT = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+# a value, then the window that meas prints after an integral or average (from= ... to= ...)
+MEASURE_VALUE = re.compile(rf"({NUMBER})((?:\s+[a-z]+=\s*{NUMBER})*)", re.I)
 
 
 class RunError(Exception):
@@ -42,7 +55,11 @@ class RunResult:
 
     @property
     def run_id(self):
-        return f"{self.name}@{self.key[:10]}"
+        return run_id(self.name, self.key)
+
+
+def run_id(name, key):
+    return f"{name}@{key[:10]}"
 
 
 def ngspice_version():
@@ -57,18 +74,27 @@ def ngspice_version():
 
 
 def read_log(text, expected=()):
-    """Parses a batch log into measured figures and the reasons the run failed."""
+    """Parses a batch log into measured figures and the reasons the run failed.
+
+    A line of the form name = value must hold exactly one number, and a name may be
+    given only once; anything else fails the run rather than being read in part.
+    """
     measures, failures = {}, []
     for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if match:
-            measures[match.group(1).lower()] = float(match.group(2))
+        if any(pattern.search(line) for pattern in LOG_FAILURES):
+            failures.append(line.strip())
             continue
-        for pattern in LOG_FAILURES:
-            if pattern.search(line):
-                failures.append(line.strip())
-                break
-    if "ngspice-done" not in text:
+        match = ASSIGNMENT.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), MEASURE_VALUE.fullmatch(match.group(2))
+        if not value:
+            failures.append(f"measure line not understood: {line.strip()}")
+        elif name in measures and measures[name] != float(value.group(1)):
+            failures.append(f"measure {name} is given twice, as {measures[name]:g} and {value.group(1)}")
+        else:
+            measures[name] = float(value.group(1))
+    if LAST_LINE not in text:
         failures.append("the log ends before the deck's last line")
     missing = [name for name in expected if name.lower() not in measures]
     if missing:
@@ -77,26 +103,40 @@ def read_log(text, expected=()):
 
 
 class Runner:
-    """Runs decks on a pool of workers, each in its own folder, with a cache of measured figures."""
+    """Runs decks on a pool of workers with a cache of their logs.
 
-    def __init__(self, build, jobs=None, use_cache=True):
+    Every run gets its own folder, build/runs/NAME@KEY, which keeps the deck and the log
+    that the figures were read from. A stored log is judged again by the current log rules
+    on every use. One Runner at a time may use a build folder.
+    """
+
+    def __init__(self, build, jobs=None, use_cache=True, guard_s=HANG_GUARD_S):
         self.build = Path(build)
         self.jobs = jobs or os.cpu_count() or 1
         self.use_cache = use_cache
+        self.guard_s = guard_s
+        self.runs = self.build / "runs"
+        self.runs.mkdir(parents=True, exist_ok=True)
+        self._lock = claim(self.build / "runs.lock")
         self.version = ngspice_version()
-        self.cache_dir = self.build / "cache"
-        self.cache_dir.mkdir(parents=True, exist_ok=True)
-        self.folders = queue.Queue()
-        for index in range(self.jobs):
-            folder = self.build / "runs" / f"worker{index:02d}"
-            make_run_folder(folder)
-            self.folders.put(folder)
         self._file_hashes = {}
+
+    def close(self):
+        if self._lock:
+            self._lock.close()
+            self._lock = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
     def key(self, deck, model_files):
         digest = hashlib.sha256()
         digest.update(deck.encode())
         digest.update(self.version.encode())
+        digest.update(SPICEINIT.encode())
         for path in sorted(str(p) for p in model_files):
             if path not in self._file_hashes:
                 self._file_hashes[path] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
@@ -104,38 +144,71 @@ class Runner:
             digest.update(self._file_hashes[path].encode())
         return digest.hexdigest()
 
+    def folder(self, name, key):
+        return self.runs / run_id(name, key)
+
     def run(self, name, deck, model_files, expected=()):
         key = self.key(deck, model_files)
-        cached = self.cache_dir / f"{key}.json"
-        if self.use_cache and cached.is_file():
-            data = json.loads(cached.read_text())
-            return RunResult(name, key, data["measures"], data["failures"], cached=True)
-        folder = self.folders.get()
+        folder = self.folder(name, key)
+        if self.use_cache:
+            log = stored_log(folder, name, key)
+            if log is not None:
+                measures, failures = read_log(log, expected)
+                return RunResult(name, key, measures, failures, cached=True)
+
+        make_run_folder(folder)
+        (folder / f"{name}.sp").write_text(deck)
         try:
-            deck_path = folder / f"{name}.sp"
-            deck_path.write_text(deck)
-            try:
-                completed = subprocess.run(
-                    ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                    timeout=3600)
-                log = completed.stdout + completed.stderr
-                code = completed.returncode
-            except subprocess.TimeoutExpired:
-                log, code = "", "time-out"
-            (folder / f"{name}.log").write_text(log)
-        finally:
-            self.folders.put(folder)
+            completed = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                       text=True, timeout=self.guard_s)
+            log, code = completed.stdout + completed.stderr, completed.returncode
+        except subprocess.TimeoutExpired:
+            log, code = "", None
+        (folder / f"{name}.log").write_text(log)
+
         measures, failures = read_log(log, expected)
-        if code != 0:
+        if code is None:
+            failures.append(f"ngspice still ran after the {self.guard_s} s hang guard and was stopped")
+        elif code != 0:
             failures.append(f"ngspice exit status {code}")
         if not failures:
-            cached.write_text(json.dumps({"name": name, "measures": measures, "failures": failures}))
+            (folder / "stored.json").write_text(json.dumps({"name": name, "key": key}) + "\n")
         return RunResult(name, key, measures, failures)
 
     def map(self, jobs):
         """Runs (name, deck, model_files, expected) tuples in parallel, in order."""
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def stored_log(folder, name, key):
+    """The log of a clean earlier run of this deck, or None where the entry is missing or damaged."""
+    try:
+        stored = json.loads((folder / "stored.json").read_text())
+        log = (folder / f"{name}.log").read_text()
+    except (OSError, ValueError):
+        return None
+    if not isinstance(stored, dict) or stored.get("key") != key or LAST_LINE not in log:
+        return None
+    return log
+
+
+def claim(path):
+    """Holds an exclusive lock on the build folder while this process uses it."""
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "unknown"
+        handle.close()
+        raise RunError(f"{path.parent} is in use by another run (process {holder}); "
+                       f"give this one its own output folder") from None
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
 
 
 def make_run_folder(folder):

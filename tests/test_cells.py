@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from idle_leakage_lib.cells import boolean_expression, is_nmos, legal_size, retarget
-from idle_leakage_lib.kit import Device
+from idle_leakage_lib.kit import Device, read_subckts
 
 BASES = ["inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"]
 
@@ -117,3 +117,13 @@ def test_netlist_expands_multipliers(kit, flavours, cdl):
     cell = retarget(kit, cdl[kit.cell_name("ebufn_2")], flavours["hvt"])
     text = cell.netlist()
     assert text.count("XMMN0_") == 2 and " m=" not in text
+
+
+# NETLIST SIZES
+
+@pytest.mark.parametrize("w, l", [(10.005, 20.005), (1.005, 0.355), (0.65, 0.155), (100.005, 4.005)])
+def test_netlist_sizes_read_back_exactly(kit, flavours, cdl, w, l):
+    cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
+    cell.devices = [Device(d.name, d.drain, d.gate, d.source, d.bulk, d.model, w, l, d.m) for d in cell.devices]
+    read = read_subckts(cell.netlist(), cdl=False)[cell.name]
+    assert [(d.w, d.l) for d in read.devices] == [(w, l), (w, l)]

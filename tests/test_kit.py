@@ -73,3 +73,14 @@ def test_units(text, base, scale):
 def test_bad_units_fail(text):
     with pytest.raises(KitError):
         unit_scale(text, "W")
+
+
+def test_model_parameter_is_read_from_the_card_holding_the_size(kit):
+    assert kit.parameter("sky130_fd_pr__nfet_01v8", 0.15, 0.65, "toxe") == pytest.approx(4.148e-9)
+    assert kit.parameter("sky130_fd_pr__pfet_01v8_hvt", 0.15, 1.0, "toxe") == pytest.approx(4.23e-9)
+
+
+@pytest.mark.parametrize("l, w, key", [(0.15, 0.65, "nokey"), (0.01, 0.65, "toxe")])
+def test_model_parameter_that_no_card_gives_fails(kit, l, w, key):
+    with pytest.raises(KitError):
+        kit.parameter("sky130_fd_pr__nfet_01v8", l, w, key)

@@ -1,19 +1,26 @@
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.leakage import (Corner, State, StateFigure, cell_leakage_power, characterise, validate,
-                                      written_states)
-from idle_leakage_lib.spice import read_log
+from idle_leakage_lib.leakage import (CURRENT_FLOOR, Corner, LeakageError, State, StateFigure, build_deck,
+                                      cell_leakage_power, cell_states, characterise, check_size, current_noise,
+                                      validate, written_states)
+from idle_leakage_lib.spice import RunResult
 
 CORNER = Corner(25, 1.8)
 
 
-def figure(currents=None, stages=(1.0e-12, 1.0e-12), level=0.0):
-    currents = currents or {"VPWR": 5e-13, "VPB": 0.0, "VGND": -5e-13, "VNB": 0.0, "A": 0.0}
-    state = State({"A": 1}, {}, {"Y": 0})
-    return StateFigure("cell", "hvt", CORNER, state, currents, list(stages), {"Y": level}, "run@0")
+def figure(currents=None, stages=None, level=0.0, expected=0, state=None):
+    """A state of a one-input cell; by default 1 pW drawn through VPWR and returned through VGND."""
+    currents = currents or {"VPWR": 1e-12 / 1.8, "VPB": 0.0, "VGND": -1e-12 / 1.8, "VNB": 0.0, "A": 0.0}
+    state = state or State({"A": 1 - expected}, {}, {"Y": expected})
+    power = 1.8 * (currents["VPWR"] + currents["VPB"])
+    stages = list(stages) if stages else [power, power]
+    return StateFigure("cell", "hvt", CORNER, state, currents, stages, {"Y": level}, "run@0")
 
 
 # MEAN RULE
@@ -23,34 +30,17 @@ def test_mean_of_two_states_is_the_cell_figure():
     assert cell_leakage_power([19.4e-12, 45.8e-12]) == pytest.approx(32.6e-12, rel=1e-9)
 
 
+def held_state(level, vpwr, held_current):
+    state = State({"TE_B": 1}, {"Z": level}, {})
+    currents = {"VPWR": vpwr, "VPB": 0.0, "VGND": -vpwr - held_current, "VNB": 0.0, "TE_B": 0.0, "Z": held_current}
+    return StateFigure("ebufn", "hvt", CORNER, state, currents, [0.0, 0.0], {}, "run@0")
+
+
 def test_held_levels_of_one_vector_are_averaged():
-    low, high = figure(stages=(2e-12, 2e-12)), figure(stages=(6e-12, 6e-12))
-    low.state = State({"TE_B": 1}, {"Z": 0}, {})
-    high.state = State({"TE_B": 1}, {"Z": 1}, {})
-    assert written_states([low, high]) == {"TE_B": pytest.approx(4e-12)}
-
-
-# LOG READING
-
-GOOD_LOG = "g0s0_vpwr = -1.0e-12\ns0_level_y = 1.0e-3\nngspice-done\n"
-
-
-def test_clean_log_reads():
-    measures, failures = read_log(GOOD_LOG, ["g0s0_vpwr", "s0_level_y"])
-    assert failures == []
-    assert measures["g0s0_vpwr"] == -1.0e-12
-
-
-@pytest.mark.parametrize("log", [
-    "g0s0_vpwr = -1.0e-1#2\ns0_level_y = nonsense\nngspice-done\n",       # garbled
-    "g0s0_vpwr = -1.0e-12\n",                                             # truncated
-    "Warning: source stepping failed\nTransient op started\nTransient op finished successfully\n" + GOOD_LOG,
-    "g0s0_vpwr = -1.0e-12\nngspice-done\n",                              # a measure missing
-    "Error: measure  s0_level_y  :  out of interval\n" + GOOD_LOG,
-])
-def test_bad_logs_fail(log):
-    _, failures = read_log(log, ["g0s0_vpwr", "s0_level_y"])
-    assert failures
+    # Z held low adds nothing; Z held high adds 1.8 V x 1 pA into Z
+    low, high = held_state(0, 2e-12 / 1.8, 0.0), held_state(1, 2e-12 / 1.8, 1e-12)
+    assert low.power == pytest.approx(2e-12) and high.power == pytest.approx(3.8e-12)
+    assert written_states([low, high]) == {"TE_B": pytest.approx(2.9e-12)}
 
 
 # STATE LIMITS
@@ -59,16 +49,23 @@ def test_clean_state_passes():
     assert validate(figure()) == []
 
 
-@pytest.mark.parametrize("error, passes", [(0.98e-14, True), (1.02e-14, False)])
+@pytest.mark.parametrize("error, passes", [(0.98e-14, True), (1.02e-14, False), (-0.98e-14, True),
+                                           (-1.02e-14, False)])
 def test_current_sum_relative_limit(error, passes):
     currents = {"VPWR": 1e-12, "VPB": 0.0, "VGND": -1e-12 + error, "VNB": 0.0, "A": 0.0}
-    assert (validate(figure(currents, stages=(1.8e-12, 1.8e-12))) == []) is passes
+    assert (validate(figure(currents)) == []) is passes
 
 
-@pytest.mark.parametrize("error, passes", [(0.9e-16, True), (1.1e-16, False)])
-def test_current_sum_floor(error, passes):
-    currents = {"VPWR": 1e-15, "VPB": 0.0, "VGND": -1e-15 + error, "VNB": 0.0, "A": 0.0}
-    assert (validate(figure(currents, stages=(1.8e-15, 1.8e-15))) == []) is passes
+@pytest.mark.parametrize("error, passes", [(0.98e-14, True), (1.02e-14, False), (-1.02e-14, False)])
+def test_current_sum_relative_limit_with_the_largest_current_on_vpb(error, passes):
+    currents = {"VPWR": 1e-14, "VPB": 1e-12, "VGND": -0.6e-12, "VNB": -0.41e-12 + error, "A": 0.0}
+    assert (validate(figure(currents)) == []) is passes
+
+
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_current_sum_floor(share, passes):
+    currents = {"VPWR": 3e-14, "VPB": 0.0, "VGND": -3e-14 + share * CURRENT_FLOOR, "VNB": 0.0, "A": 0.0}
+    assert (validate(figure(currents)) == []) is passes
 
 
 @pytest.mark.parametrize("previous, passes", [(1.0099e-12, True), (1.0101e-12, False), (0.9901e-12, True),
@@ -77,14 +74,21 @@ def test_stage_agreement_relative_limit(previous, passes):
     assert (validate(figure(stages=(previous, 1.0e-12))) == []) is passes
 
 
-@pytest.mark.parametrize("previous, passes", [(0.1049e-12, True), (0.1051e-12, False)])
+@pytest.mark.parametrize("previous, passes", [(0.1049e-12, True), (0.1051e-12, False), (0.0951e-12, True),
+                                              (0.0949e-12, False)])
 def test_stage_agreement_floor(previous, passes):
-    assert (validate(figure(stages=(previous, 0.1e-12))) == []) is passes
+    currents = {"VPWR": 0.1e-12 / 1.8, "VPB": 0.0, "VGND": -0.1e-12 / 1.8, "VNB": 0.0, "A": 0.0}
+    assert (validate(figure(currents, stages=(previous, 0.1e-12))) == []) is passes
 
 
 @pytest.mark.parametrize("level, passes", [(0.0179, True), (0.0181, False), (-0.0181, False)])
-def test_output_level_limit(level, passes):
+def test_output_level_limit_low(level, passes):
     assert (validate(figure(level=level)) == []) is passes
+
+
+@pytest.mark.parametrize("level, passes", [(1.8 - 0.0179, True), (1.8 - 0.0181, False), (1.8 + 0.0181, False)])
+def test_output_level_limit_high(level, passes):
+    assert (validate(figure(level=level, expected=1)) == []) is passes
 
 
 def test_missing_figure_fails():
@@ -93,10 +97,68 @@ def test_missing_figure_fails():
 
 
 def test_negative_power_fails():
-    assert validate(figure(stages=(-1e-13, -1e-13)))
+    currents = {"VPWR": -1e-13, "VPB": 0.0, "VGND": 1e-13, "VNB": 0.0, "A": 0.0}
+    assert validate(figure(currents))
 
 
-# REVIEW FINDING R1 ON REAL RUNS
+# NOISE FLOOR
+
+# lvt nand3_1 at -40 C 1.95 V, state !A&B&!C, as its deck logged it before the floor was measured:
+# gmin 1e-18 and 1e-20 S stages, currents into the cell's pins in A
+LOGGED_STAGES = [
+    {"A": 0.0, "B": 0.0, "C": 0.0, "VGND": -7.120616e-17, "VNB": -1.685328e-14, "VPB": 1.318390e-16,
+     "VPWR": 1.693524e-14},
+    {"A": 0.0, "B": 0.0, "C": 0.0, "VGND": -7.120636e-17, "VNB": -1.685135e-14, "VPB": 2.012279e-16,
+     "VPWR": 1.693264e-14},
+]
+
+
+def test_logged_noise_of_the_default_grid_passes():
+    corner = Corner(-40, 1.95)
+    state = State({"A": 0, "B": 1, "C": 0}, {}, {"Y": 1})
+    stages = [1.95 * (c["VPWR"] + c["VPB"]) for c in LOGGED_STAGES]
+    state_figure = StateFigure("ill_lvt__nand3_1", "lvt", corner, state, LOGGED_STAGES[-1], stages, {"Y": 1.95},
+                               "run@0")
+    assert validate(state_figure) == []
+    assert state_figure.reported_current("VPB") == 0.0
+    assert state_figure.power == pytest.approx(1.95 * 1.693264e-14, rel=1e-9)
+
+
+def noisy(total, largest):
+    return figure({"VPWR": largest, "VPB": 0.0, "VGND": -largest + total, "VNB": 0.0, "A": 0.0})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_figure_takes_the_largest_sum(order):
+    figures = [noisy(1e-16, 1e-14), noisy(-3e-16, 2e-14)][::order]
+    total, worst = current_noise(figures)
+    assert total == pytest.approx(3e-16, rel=1e-6)
+    assert worst.currents["VPWR"] == 2e-14
+
+
+def test_noise_figure_leaves_out_large_states():
+    total, _ = current_noise([noisy(1e-16, 1e-14), noisy(5e-14, 1e-8)])
+    assert total == pytest.approx(1e-16, rel=1e-6)
+    assert current_noise([noisy(5e-14, 1e-8)]) is None
+
+
+def test_noise_figure_refuses_a_missing_current():
+    with pytest.raises(LeakageError):
+        current_noise([noisy(1e-16, 1e-14), noisy(math.nan, 1e-14)])
+
+
+# DECK FORM
+
+def test_deck_bounds_iterations_and_keeps_abstol_above_the_noise(kit, flavours, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
+    deck, _ = build_deck(cell, CORNER, cell_states(cell), "* models")
+    assert ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10" in deck.splitlines()
+    ladder = [line for line in deck.splitlines() if line.startswith("option gmin=")]
+    assert ladder[0] == "option gmin=1e-12 abstol=1e-14"
+    assert ladder[-1] == "option gmin=1e-20 abstol=1e-16"
+
+
+# STATES RUN IN NGSPICE
 
 @pytest.mark.parametrize("corner", [Corner(25, 1.8), Corner(-40, 1.62)])
 def test_nand3_states_of_r1_pass(kit, flavours, runner, subset_models, cdl, corner):
@@ -107,3 +169,63 @@ def test_nand3_states_of_r1_pass(kit, flavours, runner, subset_models, cdl, corn
     if corner.temp == 25:
         state = next(f for f in figures if f.state.when == "A&!B&!C")
         assert state.power == pytest.approx(0.0921e-12, rel=0.02)
+
+
+def test_lvt_nand3_at_the_cold_high_corner_passes(kit, flavours, runner, subset_models, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("nand3_1")], flavours["lvt"])
+    figures = characterise(runner, cell, Corner(-40, 1.95), *subset_models)
+    assert [(f.state.when, f.failures) for f in figures if f.failures] == []
+    assert not any(f.alone for f in figures)
+    assert all(f.reported_current("VPB") == 0.0 for f in figures if f.state.when == "!A&B&!C")
+
+
+def test_a21oi_state_that_failed_to_converge_passes(kit, flavours, runner, subset_models, cdl):
+    # with abstol following gmin down to 1e-22 A, this state met no convergence test at gmin 1e-18 S
+    cell = retarget(kit, cdl[kit.cell_name("a21oi_1")], flavours["hvt"])
+    state = next(s for s in cell_states(cell) if s.when == "A1&!A2&B1")
+    deck, expected = build_deck(cell, Corner(-40, 1.8), [state], subset_models[0])
+    result = runner.run("leak_a21oi_1_cold_state", deck, subset_models[1], expected)
+    assert result.failures == []
+
+
+# SIZE CHECK
+
+class FixedRunner:
+    """Stands in for the worker pool: every run reads the given drain current."""
+
+    def __init__(self, current):
+        self.current = current
+
+    def run(self, name, deck, model_files, expected):
+        measures = {} if self.current is None else {"id": self.current}
+        return RunResult(name, "0" * 64, measures, [] if self.current is not None else ["1 measures missing"])
+
+
+@pytest.mark.parametrize("current, passes", [(1.1e-9, True), (-1.1e-9, True), (0.9e-9, False), (-0.9e-9, False),
+                                             (None, False), (math.nan, False)])
+def test_size_check_needs_an_on_current(current, passes):
+    failures, _ = check_size(FixedRunner(current), "sky130_fd_pr__nfet_01v8", 0.65, 0.15, "* models", [])
+    assert (failures == []) is passes
+
+
+# CACHE KEYS ACROSS PROCESSES
+
+DECK_DIGEST = """
+import hashlib
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.kit import Kit
+from idle_leakage_lib.leakage import Corner, build_deck, cell_states
+kit = Kit("sky130A")
+name = kit.cell_name("mux2i_1")
+cell = retarget(kit, kit.cdl_cells([name])[name], kit.discover_flavours(report=lambda line: None)["hvt"])
+print(hashlib.sha256(build_deck(cell, Corner(25, 1.8), cell_states(cell), "* models")[0].encode()).hexdigest())
+"""
+
+
+def test_deck_text_does_not_follow_the_hash_seed():
+    digests = set()
+    for seed in ("1", "2", "3"):
+        completed = subprocess.run([sys.executable, "-c", DECK_DIGEST], capture_output=True, text=True, check=True,
+                                   env={**os.environ, "PYTHONHASHSEED": seed})
+        digests.add(completed.stdout.strip())
+    assert len(digests) == 1

@@ -73,3 +73,24 @@ def test_non_positive_state_is_refused(kit, tmp_path):
     cells[0].leakage["A"] = 0.0
     with pytest.raises(LibertyError, match="non-positive"):
         written(kit, tmp_path, cells)
+
+
+@pytest.mark.parametrize("rise, fall", [(-2e-15, 2e-15), (2e-15, -2e-15), (0.0, 2e-15), (float("nan"), 2e-15),
+                                        (2e-15, float("inf"))])
+def test_a_capacitance_that_is_not_positive_and_finite_is_refused(kit, tmp_path, rise, fall):
+    cells = mappable()
+    cells[2].capacitance["B"] = (rise, fall)
+    with pytest.raises(LibertyError, match="nand2 pin B"):
+        written(kit, tmp_path, cells)
+    assert not (tmp_path / "probe.lib").exists()
+
+
+def test_a_refused_library_leaves_no_earlier_one_behind(kit, tmp_path):
+    written(kit, tmp_path, mappable())
+    assert (tmp_path / "probe.lib").is_file()
+    cells = mappable()
+    cells[0].leakage["A"] = -1e-12
+    with pytest.raises(LibertyError):
+        written(kit, tmp_path, cells)
+    assert not (tmp_path / "probe.lib").exists()
+    assert list(tmp_path.iterdir()) == []

@@ -25,10 +25,17 @@ def test_missing_list_fails(tmp_path):
     assert main([str(tmp_path / "pending")]) == 1
 
 
-@pytest.mark.parametrize("row", ["hvt:compare:kit_median 31% at 25 C", "ill:predict:x misses off-grid by 7%",
+@pytest.mark.parametrize("row", ["ill:compare:kit_median 31% at 25 C", "ill:predict:x misses off-grid by 7%",
                                  "ill:char:y unseen points miss", "ill:check:z a timed path is 12% off"])
 def test_a_gate_row_fails(tmp_path, row):
     path = tmp_path / "pending"
     path.write_text(row + "\n")
     assert gate_rows(read_pending(path))
     assert main([str(path)]) == 1
+
+
+def test_rows_that_signoff_judges_are_left_to_it(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("hvt:liberty:sky130_fd_sc_hd__nor2_4/tt_025C_1v80/present  kit median 122% at 25 C\n")
+    assert gate_rows(read_pending(path)) == []
+    assert main([str(path)]) == 0

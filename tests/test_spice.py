@@ -1,34 +1,177 @@
-from idle_leakage_lib.spice import Runner, make_run_folder
+import re
+import stat
 
+import pytest
+
+from idle_leakage_lib import spice
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.leakage import Corner, characterise
+from idle_leakage_lib.spice import RunError, Runner, make_run_folder, read_log
+
+DIVIDER = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+let vb = v(b)
+print vb
+echo ngspice-done
+.endc
+.end
+"""
+
+
+# LOG READING
+
+GOOD_LOG = ("Circuit: * leakage\n"
+            "g0s0_vpwr           =  -1.000000e-12\n"
+            "s0_level_y          =  1.000000e-03\n"
+            "q0_rise             =  -3.687395e-15 from=  5.000000e-11 to=  1.550000e-09\n"
+            "ngspice-done\n")
+EXPECTED = ["g0s0_vpwr", "s0_level_y", "q0_rise"]
+
+
+def test_clean_log_reads():
+    measures, failures = read_log(GOOD_LOG, EXPECTED)
+    assert failures == []
+    assert measures == {"g0s0_vpwr": -1.0e-12, "s0_level_y": 1.0e-3, "q0_rise": -3.687395e-15}
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("g0s0_vpwr           =  -1.000000e-12", "g0s0_vpwr = -1.0e-1#2"),
+    ("g0s0_vpwr           =  -1.000000e-12", "g0s0_vpwr = -1.0e-12 #garbled"),
+    ("g0s0_vpwr           =  -1.000000e-12", "g0s0_vpwr = 1.0.3e-12"),
+    ("g0s0_vpwr           =  -1.000000e-12", "g0s0_vpwr = "),
+    ("s0_level_y          =  1.000000e-03", "s0_level_y = nonsense"),
+    ("s0_level_y          =  1.000000e-03", "s0_level_y = nan"),
+    ("q0_rise             =  -3.687395e-15 from=  5.000000e-11 to=  1.550000e-09",
+     "q0_rise = -3.687395e-15 from= 5.0e-11 to="),
+])
+def test_each_garbled_line_fails_the_log(line, garbled):
+    assert line in GOOD_LOG
+    _, failures = read_log(GOOD_LOG.replace(line, garbled), EXPECTED)
+    assert any(garbled.strip() in failure for failure in failures), failures
+
+
+def test_a_measure_given_twice_with_two_values_fails():
+    _, failures = read_log(GOOD_LOG.replace("ngspice-done", "g0s0_vpwr = -2.0e-12\nngspice-done"), EXPECTED)
+    assert any("twice" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("ngspice-done\n", ""),                                          # truncated
+    "Warning: source stepping failed\nNote: Transient op started\n"
+    "Note: Transient op finished successfully\n" + GOOD_LOG,
+    GOOD_LOG.replace("s0_level_y          =  1.000000e-03\n", ""),                   # a measure missing
+    "Error: measure  s0_level_y  :  out of interval\n" + GOOD_LOG,
+])
+def test_bad_logs_fail(log):
+    _, failures = read_log(log, EXPECTED)
+    assert failures
+
+
+# RUN FOLDERS AND CACHE
 
 def test_run_folder_holds_one_thread(tmp_path):
     folder = make_run_folder(tmp_path / "worker00")
     assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
 
 
-def test_every_worker_gets_its_own_folder(tmp_path):
-    runner = Runner(tmp_path, jobs=3)
-    folders = sorted(p.name for p in (tmp_path / "runs").iterdir())
-    assert folders == ["worker00", "worker01", "worker02"]
-    assert runner.folders.qsize() == 3
+def test_each_run_keeps_its_deck_and_log(tmp_path):
+    with Runner(tmp_path, jobs=1) as runner:
+        first = runner.run("divider", DIVIDER, [], ["vb"])
+        again = runner.run("divider", DIVIDER, [], ["vb"])
+    assert first.failures == [] and first.measures["vb"] == pytest.approx(0.5)
+    assert again.cached and again.measures == first.measures
+    folder = tmp_path / "runs" / first.run_id
+    assert (folder / "divider.sp").read_text() == DIVIDER
+    assert "ngspice-done" in (folder / "divider.log").read_text()
+    assert (folder / ".spiceinit").is_file()
 
 
 def test_cache_key_follows_deck_version_and_model_contents(tmp_path):
     model = tmp_path / "model.spice"
     model.write_text("* first\n")
-    runner = Runner(tmp_path / "build", jobs=1)
-    first = runner.key("deck\n", [model])
-    assert runner.key("deck \n", [model]) != first
-    runner.version = "ngspice-0"
-    assert runner.key("deck\n", [model]) != first
-    runner.version = runner.__class__(tmp_path / "again", jobs=1).version
-    model.write_text("* second\n")
-    runner._file_hashes.clear()
-    assert runner.key("deck\n", [model]) != first
+    with Runner(tmp_path / "build", jobs=1) as runner:
+        first = runner.key("deck\n", [model])
+        assert runner.key("deck \n", [model]) != first
+        version = runner.version
+        runner.version = "ngspice-0"
+        assert runner.key("deck\n", [model]) != first
+        runner.version = version
+        model.write_text("* second\n")
+        runner._file_hashes.clear()
+        assert runner.key("deck\n", [model]) != first
 
 
-def test_failed_runs_are_not_cached(tmp_path):
-    runner = Runner(tmp_path, jobs=1)
-    result = runner.run("broken", "* broken deck\nx1 a b nosuchsubckt\n.end\n", [], ["id"])
-    assert result.failures
-    assert list((tmp_path / "cache").iterdir()) == []
+def test_failed_runs_are_not_stored(tmp_path):
+    with Runner(tmp_path, jobs=1) as runner:
+        result = runner.run("broken", "* broken deck\nx1 a b nosuchsubckt\n.end\n", [], ["id"])
+        assert result.failures
+        assert not (tmp_path / "runs" / result.run_id / "stored.json").exists()
+        assert not runner.run("broken", "* broken deck\nx1 a b nosuchsubckt\n.end\n", [], ["id"]).cached
+
+
+def test_stored_log_is_judged_by_the_current_rules(tmp_path, monkeypatch):
+    with Runner(tmp_path, jobs=1) as runner:
+        assert runner.run("divider", DIVIDER, [], ["vb"]).failures == []
+        monkeypatch.setattr(spice, "LOG_FAILURES", spice.LOG_FAILURES + [re.compile(r"^Circuit:")])
+        again = runner.run("divider", DIVIDER, [], ["vb"])
+    assert again.cached
+    assert any(failure.startswith("Circuit:") for failure in again.failures)
+
+
+@pytest.mark.parametrize("damage", ["log", "record"])
+def test_damaged_cache_entry_is_run_again(tmp_path, damage):
+    with Runner(tmp_path, jobs=1) as runner:
+        first = runner.run("divider", DIVIDER, [], ["vb"])
+        folder = tmp_path / "runs" / first.run_id
+        name = "divider.log" if damage == "log" else "stored.json"
+        text = (folder / name).read_text()
+        (folder / name).write_text(text[: len(text) // 2])
+        again = runner.run("divider", DIVIDER, [], ["vb"])
+    assert not again.cached and again.failures == [] and again.measures == first.measures
+
+
+def test_second_runner_on_one_build_folder_refuses(tmp_path):
+    with Runner(tmp_path, jobs=1):
+        with pytest.raises(RunError, match="in use"):
+            Runner(tmp_path, jobs=1)
+    Runner(tmp_path, jobs=1).close()
+
+
+# FAKE NGSPICE
+
+def fake_ngspice(folder, monkeypatch, body):
+    """Puts an ngspice first on PATH that answers -v as ngspice 45 and runs body for a deck."""
+    binary = folder / "bin" / "ngspice"
+    binary.parent.mkdir()
+    binary.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then echo "** ngspice-45"; exit 0; fi\n{body}\n')
+    binary.chmod(binary.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{binary.parent}:{__import__('os').environ['PATH']}")
+
+
+def test_hang_guard_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5\necho ngspice-done")
+    with Runner(tmp_path / "build", jobs=1, guard_s=1) as runner:
+        result = runner.run("hung", DIVIDER, [], [])
+    assert any("hang guard" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("garbled", ["= -1.0e-12 #garbled", "= 1.0.3e-12", "= -1.0e-1#2"])
+def test_garbled_log_fails_its_states_without_stopping(kit, flavours, cdl, subset_models, tmp_path, monkeypatch,
+                                                       garbled):
+    cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
+    with Runner(tmp_path / "real", jobs=1) as runner:
+        figures = characterise(runner, cell, Corner(25, 1.8), *subset_models)
+    assert not any(f.failures for f in figures)
+    log = next((tmp_path / "real" / "runs").glob("leak_*/*.log")).read_text()
+    first = re.search(r"^(g0s0_vpwr\s*)=.*$", log, re.M)
+    (tmp_path / "garbled.log").write_text(log.replace(first.group(0), first.group(1) + garbled))
+
+    fake_ngspice(tmp_path, monkeypatch, f"cat {tmp_path / 'garbled.log'}")
+    with Runner(tmp_path / "fake", jobs=1) as runner:
+        figures = characterise(runner, cell, Corner(25, 1.8), *subset_models)
+    assert all(f.failures for f in figures)
+    assert any("not understood" in failure for failure in figures[0].failures[0].split("; "))

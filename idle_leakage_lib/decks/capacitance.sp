@@ -1,4 +1,5 @@
 * idle-leakage-lib pin capacitance of $cell at $corner, charge over swing
+$limits
 $models
 .temp $temp
 .option reltol=1e-4

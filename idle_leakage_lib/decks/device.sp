@@ -1,4 +1,5 @@
 * idle-leakage-lib operating point of one $model, W = $w um, L = $l um
+$limits
 $models
 .temp 25
 x1 d g s b $model w=$w l=$l

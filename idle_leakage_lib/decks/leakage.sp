@@ -1,4 +1,5 @@
 * idle-leakage-lib leakage of $cell at $corner, $count states
+$limits
 $models
 .temp $temp
 $subckt

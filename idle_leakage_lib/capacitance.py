@@ -3,6 +3,7 @@ from importlib import resources
 from string import Template
 
 from .leakage import pin_voltage, State
+from .spice import ITERATION_LIMITS
 
 RAMP = 100e-12          # s, full swing
 START = 50e-12          # s, before the rising ramp
@@ -61,7 +62,8 @@ def build_capacitance_deck(cell, corner, models):
                             f"to={begin + SETTLE:.4g}")
             expected.append(name)
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("capacitance.sp").read_text())
-    deck = template.substitute(cell=cell.name, corner=corner.name, models=models, temp=f"{corner.temp:g}",
+    deck = template.substitute(cell=cell.name, corner=corner.name, limits=ITERATION_LIMITS, models=models,
+                               temp=f"{corner.temp:g}",
                                subckt=cell.netlist(), instances="\n".join(instances),
                                step="1p", stop=f"{stop:.4g}", measures="\n".join(measures))
     return deck, expected
