@@ -16,10 +16,10 @@ First reading
      - Fix
      - Covered by
    * - R1
-     - The state checks reject good states. hvt nand3_1 with A high and B, C low at 25 C reads 0.09306 and 0.09205 pW at gmin 1e-16 and 1e-18 S, which is 1.1% apart, and at -40 C 1.62 V most states differ by 1.4 to 2.5%. The current sum sits on rounding noise of a few 1e-17 A.
+     - The state checks reject good states. In the first reading's probe, hvt nand3_1 with A high and B, C low at 25 C read 0.09306 and 0.09205 pW at gmin 1e-16 and 1e-18 S, which is 1.1% apart, and at -40 C 1.62 V most states differed by 1.4 to 2.5%. The current sum sits on rounding noise.
      - high
-     - The last two gmin stages must agree within 1% or 0.005 pW, the current sum within 1% or 1e-16 A. The ladder goes down to 1e-20 S and pin currents below 1e-16 A are reported as zero.
-     - ``tests/test_leakage.py``: cases just inside and just past each limit in both directions, and both R1 corners run in ngspice, where every state passes.
+     - The last two gmin stages must agree within 1% or 0.005 pW. The current sum must be within 1% or the current floor, and a pin current below the floor is reported as zero. The floor was 1e-16 A at first, which lay inside the solver's rounding noise and failed the default grid, and it is now 2e-15 A from the noise measured over the default grid of every flavour (``doc/current_noise.md``). The ladder goes down to 1e-20 S, and abstol follows it down to 1e-16 A.
+     - ``tests/test_leakage.py``: cases just inside and just past each limit, with the current sum off in both signs, the largest current on VPB, and outputs expected low and high. Both R1 corners run in ngspice, where every state passes. In the ``make sample`` run of 2026-12-19, deck ``leak_hvt_025C_1v80_sky130_fd_sc_hd__nand3_1@20f357e536`` reads that state at 0.09303, 0.09208 and 0.09207 pW at 1e-16, 1e-18 and 1e-20 S. In the default grid run of the same day, deck ``leak_hvt_n40C_1v62_sky130_fd_sc_hd__nand3_1@d48f1d8d08`` gives stage differences of 1.4 to 2.9% between 1e-16 and 1e-18 S and at most 0.83% between the last two.
    * - R2
      - Yosys' ABC crashes on a library without a buffer and refuses one with fewer than three combinational classes, so the first cell list could not be mapped.
      - high
@@ -34,16 +34,16 @@ First reading
      - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
      - high
      - Leakage decks include only the FET parameter and model files. Timing and ``check`` budgets are not built yet.
-     - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. On this machine both forms load in well under a second when each file is included directly. The timing budget is pending as ``ill:char:timing-budget``.
+     - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. One nfet_01v8 operating point took 0.13 CPU-s with the subset (``doc/probes/model_load.sp``), 7.65 CPU-s through ``.lib`` of the whole tt section (``model_load_whole.sp``) and 0.28 CPU-s with every file of that section included directly (``model_load_files.sp``), each the median of three runs on 2026-12-19 with the same drain current. The timing budget is pending as ``ill:char:timing-budget``.
    * - R5
      - This ngspice runs two OpenMP threads a process and ignores ``OMP_NUM_THREADS``, so parallel workers slow each other down.
      - high
      - Every run folder gets a ``.spiceinit`` with ``set num_threads=1``.
      - ``tests/test_spice.py``.
    * - R6
-     - Discovery finds pfet_01v8_mvt, an RF device with two discrete bins, and snapping W = 1.0 um onto its bin edge at 1.675 um was reported to be rejected by ngspice.
+     - Discovery finds pfet_01v8_mvt, an RF device with two discrete bins, and the plan states that ngspice rejects W = 1.0 um snapped onto its bin edge at 1.675 um.
      - medium
-     - A flavour needs a continuous model, so mvt is excluded with a printed reason. A device that changes model is placed 5 nm or more inside a bin, and each distinct size gets a one-device operating point before any cell runs. The rejection itself did not reproduce here: a one-device deck with W = 1.675 um on pfet_01v8_mvt converged in ngspice 45. The 5 nm rule stands on its own.
+     - A flavour needs a continuous model, so mvt is excluded with a printed reason. A device that changes model is placed 5 nm or more inside a bin, and each distinct size gets a one-device operating point before any cell runs. The rejection itself did not reproduce: ``doc/probes/mvt_bin_edge.sp`` converges at W = 1.675 um with 455 uA in ngspice 45 (2026-12-19), while the same deck with W = 1.674 or 1.0 um stops with "could not find a valid modelname". The 5 nm rule stands on its own.
      - ``tests/test_kit.py``: discovery gives std, lvt and hvt with the exclusions printed, and W = 1.675 um on pfet_01v8_mvt fails the size rule.
    * - R7
      - No interpolant of ln(P) meets 5% or 0.5 pW at the midpoints of the four named temperatures, because a flat junction floor meets an activated term between 25 and 100 C.
@@ -59,7 +59,7 @@ First reading
 Second reading
 --------------
 
-Each case was run as the shortest simulation that shows it, at 25 C and 1.80 V on the kit's netlists with the FET model subset and gmin 1e-18 S.
+Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C and 1.80 V on the kit's SPICE netlists with the FET model subset, at gmin 1e-18 S for the operating points.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +70,11 @@ Each case was run as the shortest simulation that shows it, at 25 C and 1.80 V o
      - Fix
      - Covered by
    * - S1
-     - A disabled ebufn_2 with Z held high passes 0.23 pA from Z to VGND through its off NMOS stack, which the driver of the net supplies. On a bus of one enabled and one disabled ebufn_2, the sum of the two cells' supply figures missed the bus's supply power by 6.7% (disabled A low) and 1.4% (A high). With V(Z) x I(Z) added to the disabled state, both came within 0.01%.
+     - A disabled ebufn_2 with Z held high passes 0.23 pA from Z to VGND through its off NMOS stack (A low, 0.065 pA with A high), which the driver of the net supplies. On a bus of one enabled ebufn_2 driving Z high and one disabled one, the sum of the two cells' VPWR and VPB figures, the enabled cell's taken with Z free, missed the bus's supply power by 6.7% (disabled A low) and 1.4% (A high). With V(Z) x I(Z) of the disabled cell added, both came within 0.006%. Where the enabled cell's figure is taken with Z held as well, its own V(Z) x I(Z) must be added too, and the sum then also comes within 0.006% (``doc/probes/ebufn_bus.sp``).
      - The leakage engine adds V x I of every held output to the state's power.
      - ebufn_2 is not characterised yet (``ill:cells:ebufn_2``). The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
    * - S2
-     - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 136 ps with B low and 67 ps with B high. One non_unate group keeping the slower entry would give the one-stage path twice its delay.
+     - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 135 ps with B low and 67 ps with B high (``doc/probes/xor2_delay.sp``). One non_unate group keeping the slower entry would give the one-stage path twice its delay.
      - Non-unate inputs get one timing group per sense, each with its ``when``, and the timed chains include xor2_1 with its side input tied each way.
      - Pending as ``ill:char:timing-per-sense``.
    * - S3
@@ -82,10 +82,10 @@ Each case was run as the shortest simulation that shows it, at 25 C and 1.80 V o
      - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
      - Pending as ``ill:char:timing-corners``.
    * - S4
-     - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.49 CPU-s in all, of which 0.22 s was loading the models.
+     - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.59 CPU-s in all, of which 0.34 s was loading the models and the kit's cell netlists (``doc/probes/xor2_cost.sp`` and ``xor2_cost_models.sp``, medians of five runs).
      - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
      - Pending as ``ill:char:timing-budget``.
    * - S5
-     - Nothing in the plan checks the retargeted netlists against an independent source, so a wrong W or m would be the same in ``char`` and in signoff's playback. Junction areas matter less than feared: in nand3_1 with all inputs high, 4.50 of the 4.53 pA into VPB is gate-induced drain leakage, and giving every device drain and source areas changed it by 0.6%.
+     - Nothing in the plan checks the retargeted netlists against an independent source, so a wrong W or m would be the same in ``char`` and in signoff's playback. Junction areas matter less than feared: in nand3_1 with all inputs high, 4.50 of the 4.53 pA into VPB is gate-induced drain leakage, and giving every device drain and source areas of W x 0.29 um lowered it by 0.6% (``doc/probes/nand3_vpb.sp``).
      - The kit's SPICE netlists carry no diffusion areas and neither do ours. Every retargeted netlist is compared device by device with the kit's SPICE netlist, allowing only the snaps that ``char`` lists.
      - ``tests/test_cells.py``, for all eight cells in all four flavours, with a case showing that a doubled nor2_4 length is seen.

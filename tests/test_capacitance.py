@@ -1,8 +1,9 @@
 import pytest
 
-from idle_leakage_lib.capacitance import pin_capacitances
+from idle_leakage_lib.capacitance import build_capacitance_deck, pin_capacitances
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.leakage import Corner
+from idle_leakage_lib.spice import ITERATION_LIMITS
 
 EPSILON_0 = 8.8541878e-12      # F/m
 OXIDE_PERMITTIVITY = 3.9       # epsrox of every FET card in the model library
@@ -27,3 +28,10 @@ def test_inv_1_input_against_gate_area_times_cox(kit, flavours, cdl, runner, sub
     (pin,) = figures
     assert pin.rise == pytest.approx(hand, rel=0.10)
     assert pin.fall == pytest.approx(hand, rel=0.10)
+
+
+def test_capacitance_deck_bounds_its_iterations(kit, flavours, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("nand3_1")], flavours["lvt"])
+    deck, expected = build_capacitance_deck(cell, Corner(25, 1.8), "* models")
+    assert ITERATION_LIMITS in deck.splitlines()
+    assert len(expected) == 2 * len(cell.inputs)

@@ -8,8 +8,8 @@ import pytest
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.leakage import (CURRENT_FLOOR, Corner, LeakageError, State, StateFigure, build_deck,
                                       cell_leakage_power, cell_states, characterise, check_size, current_noise,
-                                      validate, written_states)
-from idle_leakage_lib.spice import RunResult
+                                      size_deck, validate, written_states)
+from idle_leakage_lib.spice import ITERATION_LIMITS, RunResult
 
 CORNER = Corner(25, 1.8)
 
@@ -152,10 +152,12 @@ def test_noise_figure_refuses_a_missing_current():
 def test_deck_bounds_iterations_and_keeps_abstol_above_the_noise(kit, flavours, cdl):
     cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
     deck, _ = build_deck(cell, CORNER, cell_states(cell), "* models")
-    assert ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10" in deck.splitlines()
+    assert ITERATION_LIMITS == ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
+    assert ITERATION_LIMITS in deck.splitlines()
     ladder = [line for line in deck.splitlines() if line.startswith("option gmin=")]
     assert ladder[0] == "option gmin=1e-12 abstol=1e-14"
     assert ladder[-1] == "option gmin=1e-20 abstol=1e-16"
+    assert ITERATION_LIMITS in size_deck("sky130_fd_pr__nfet_01v8", 0.65, 0.15, "* models").splitlines()
 
 
 # STATES RUN IN NGSPICE
