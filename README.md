@@ -56,6 +56,6 @@ From `make sample`, run on 2026-12-19 (hvt and lvt at tt, 25 C, 1.80 V). Figures
 | buf_1 | 2.784 | 2.784 | 4308 | 4308 |
 | nand3_1 | 1.141 | 0.05586 to 8.174 | 1824 | 0.1933 to 14590 |
 
-The default grid, `idle-leakage-lib char --cells cells/flavours.yaml --out build/lib` run on 2026-12-19 with 8 workers, wrote all 24 libraries and exited 0. It took 11.7 s wall and 62.7 s of ngspice CPU, and a rerun from the stored logs took 2.5 s.
+The default grid, `idle-leakage-lib char --cells cells/flavours.yaml --out build/lib` run on 2026-12-19 with 8 workers, wrote all 24 libraries and exited 0. It took 10.4 s wall and 59.7 s of ngspice CPU in a fresh clone, and a rerun from the stored logs took 2.3 s.
 
 signoff ended in SIGNOFF PASS on both configurations in the `make test` run of 2026-12-19. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
