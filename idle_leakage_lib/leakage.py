@@ -144,7 +144,7 @@ def model_lines(params, includes):
 
 
 def build_deck(cell, corner, states, models):
-    instances, nodesets, measures, expected = [], [], [], []
+    instances, nodesets, expected = [], [], []
     for index, state in enumerate(states):
         nodes = [f"s{index}_{port.lower()}" for port in cell.ports]
         instances.append(f"xs{index} {' '.join(nodes)} {cell.name}")

@@ -71,11 +71,11 @@ def write_library(path, name, header, corner, cells, comment):
                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
                 "default_max_transition"):
         lines.append(f"  {key} : {number(header[key])};")
-    lines += [f"  nom_process : 1;",
+    lines += ["  nom_process : 1;",
               f"  nom_temperature : {number(corner.temp)};",
               f"  nom_voltage : {number(corner.vdd)};",
               f'  operating_conditions ("{corner.kit_name}") {{',
-              f"    process : 1;",
+              "    process : 1;",
               f"    temperature : {number(corner.temp)};",
               f"    voltage : {number(corner.vdd)};",
               "  }",

@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -174,11 +173,6 @@ class Runner:
         if not failures:
             (folder / "stored.json").write_text(json.dumps({"name": name, "key": key}) + "\n")
         return RunResult(name, key, measures, failures)
-
-    def map(self, jobs):
-        """Runs (name, deck, model_files, expected) tuples in parallel, in order."""
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(lambda job: self.run(*job), jobs))
 
 
 def stored_log(folder, name, key):

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 from liberty.parser import parse_liberty
 

@@ -1,3 +1,4 @@
+import os
 import re
 import stat
 
@@ -149,7 +150,7 @@ def fake_ngspice(folder, monkeypatch, body):
     binary.parent.mkdir()
     binary.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then echo "** ngspice-45"; exit 0; fi\n{body}\n')
     binary.chmod(binary.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{binary.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{binary.parent}:{os.environ['PATH']}")
 
 
 def test_hang_guard_fails_the_run(tmp_path, monkeypatch):
