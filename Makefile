@@ -2,9 +2,13 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
-SAMPLE := --cells cells/flavours.yaml --temps 25 --vdd 1.8 --out build/lib
+# the package is run from the project's folder, so that a copy of the project runs its own sources
+CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
+SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
+SAMPLE_LIBS := hvt_025C_1v80 hvt_100C_1v80 hvt_125C_1v95 lvt_n40C_1v62 lvt_125C_1v95 std_025C_1v80 g5v0_025C_5v00
+CONFIGS := hvt lvt std g5v0
 
-.PHONY: sample test signoff clean
+.PHONY: sample map test signoff fault-library fault-playback clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -13,16 +17,28 @@ $(BIN)/idle-leakage-lib: pyproject.toml
 	touch $@
 
 sample: $(BIN)/idle-leakage-lib
-	$(BIN)/idle-leakage-lib char $(SAMPLE) -j $(JOBS)
+	$(CHAR) --corners $(SAMPLE_CORNERS) --playback --out build/lib
+
+map: $(BIN)/idle-leakage-lib
+	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
+	    $(SAMPLE_LIBS:%=build/lib/%.lib)
 
 test: sample
 	$(BIN)/python -m pytest -q
+	$(MAKE) map
 	$(MAKE) signoff
 
 signoff:
 	$(BIN)/python -m idle_leakage_lib.pending signoff/pending
-	signoff run signoff/hvt.toml
-	signoff run signoff/lvt.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+# FAULT BUILDS
+# signoff's [[fault]] entries run these in a patched copy of the project
+fault-library: $(BIN)/idle-leakage-lib
+	$(CHAR) --corners hvt:25:1.80 --out build/lib
+
+fault-playback: $(BIN)/idle-leakage-lib
+	$(CHAR) --corners hvt:25:1.80 --playback --out build/playback
 
 clean:
 	rm -rf build

@@ -18,13 +18,13 @@ First reading
    * - R1
      - The state checks reject good states. In the first reading's probe, hvt nand3_1 with A high and B, C low at 25 C read 0.09306 and 0.09205 pW at gmin 1e-16 and 1e-18 S, which is 1.1% apart, and at -40 C 1.62 V most states differed by 1.4 to 2.5%. The current sum sits on rounding noise.
      - high
-     - The last two gmin stages must agree within 1% or 0.005 pW. The current sum must be within 1% or the current floor, and a pin current below the floor is reported as zero. The floor was 1e-16 A at first, which lay inside the solver's rounding noise and failed the default grid, and it is now 2e-15 A from the noise measured over the default grid of every flavour (``doc/current_noise.md``). The ladder goes down to 1e-20 S, and abstol follows it down to 1e-16 A.
+     - The last two gmin stages must agree within 1% or 0.005 pW. The current sum must be within 1% or the current floor, and a pin current below the floor is reported as zero. The floor was 1e-16 A at first, which lay inside the solver's rounding noise and failed the default grid, and it is now 4e-15 A from the noise measured over the default grid of every flavour (``doc/current_noise.md``). The ladder goes down to 1e-20 S, and abstol follows it down to 1e-16 A.
      - ``tests/test_leakage.py``: cases just inside and just past each limit, with the current sum off in both signs, the largest current on VPB, and outputs expected low and high. Both R1 corners run in ngspice, where every state passes. In the ``make sample`` run of 2026-12-19, deck ``leak_hvt_025C_1v80_sky130_fd_sc_hd__nand3_1@20f357e536`` reads that state at 0.09303, 0.09208 and 0.09207 pW at 1e-16, 1e-18 and 1e-20 S. In the default grid run of the same day, deck ``leak_hvt_n40C_1v62_sky130_fd_sc_hd__nand3_1@d48f1d8d08`` gives stage differences of 1.4 to 2.9% between 1e-16 and 1e-18 S and at most 0.83% between the last two.
    * - R2
      - Yosys' ABC crashes on a library without a buffer and refuses one with fewer than three combinational classes, so the first cell list could not be mapped.
      - high
-     - buf_1 and inv_1 are in every flavour. The writer refuses a library without an inverter, a buffer and three combinational classes, and writes nothing.
-     - ``tests/test_liberty.py`` (nand3_1 with ebufn_2 alone is refused, each missing class is named). Mapping alu4 in CI is pending as ``ill:char:alu4``.
+     - buf_1 and inv_1 are in every flavour. ABC also stops on an assertion in its mapper (``Nf_ManCutMatch``, "ABC failed with status 6") when no cell is a two-input gate of the AND kind, as with g5v0's inv_1, buf_1 and nand3_1 with ebufn_2, so g5v0 also gets nor2_4. The writer refuses a library without an inverter, a buffer, a two-input AND, NAND, OR or NOR gate and three combinational classes, and writes nothing.
+     - ``tests/test_liberty.py`` (nand3_1 with ebufn_2 alone is refused, inv_1, buf_1 and nand3_1 are refused with and without xor2_1, each missing class is named). ``tests/test_mapping.py`` maps alu4 onto a written library and simulates it against the RTL over all 2048 vectors. ``make map`` maps alu4 onto each of the seven sample libraries in CI.
    * - R3
      - Leaving out every hvt cell that misses the kit's figures empties the hvt libraries, which then cannot be mapped or signed off.
      - high
@@ -72,7 +72,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
    * - S1
      - A disabled ebufn_2 with Z held high passes 0.23 pA from Z to VGND through its off NMOS stack (A low, 0.065 pA with A high), which the driver of the net supplies. On a bus of one enabled ebufn_2 driving Z high and one disabled one, the sum of the two cells' VPWR and VPB figures, the enabled cell's taken with Z free, missed the bus's supply power by 6.7% (disabled A low) and 1.4% (A high). With V(Z) x I(Z) of the disabled cell added, both came within 0.006%. Where the enabled cell's figure is taken with Z held as well, its own V(Z) x I(Z) must be added too, and the sum then also comes within 0.006% (``doc/probes/ebufn_bus.sp``).
      - The leakage engine adds V x I of every held output to the state's power.
-     - ebufn_2 is not characterised yet (``ill:cells:ebufn_2``). The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
+     - ``tests/test_leakage.py`` checks by hand that g5v0 ebufn_2's disabled state is the mean of its two held levels with V(Z) x I(Z) in each, and that swapping the levels changes it. ``char --playback`` runs each held level again in its own deck. The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
    * - S2
      - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 135 ps with B low and 67 ps with B high (``doc/probes/xor2_delay.sp``). One non_unate group keeping the slower entry would give the one-stage path twice its delay.
      - Non-unate inputs get one timing group per sense, each with its ``when``, and the timed chains include xor2_1 with its side input tied each way.

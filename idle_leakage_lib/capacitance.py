@@ -37,13 +37,29 @@ def side_vector(cell, pin):
     return {p: 0 for p in others}
 
 
+def floating_vector(cell, output):
+    """The first input vector that leaves the output floating, or None where it is always driven."""
+    for vector in cell.states():
+        if cell.evaluate(vector)[output] == "z":
+            return vector
+    return None
+
+
+def measured_pins(cell):
+    """Each input with its side vector, then each three-state output with the inputs that float it."""
+    pins = [(pin, side_vector(cell, pin)) for pin in cell.inputs]
+    for output in cell.outputs:
+        if cell.three_state(output) is not None:
+            pins.append((output, floating_vector(cell, output)))
+    return pins
+
+
 def build_capacitance_deck(cell, corner, models):
     instances, measures, expected = [], [], []
     fall_start = START + SETTLE
     stop = fall_start + SETTLE
-    for index, pin in enumerate(cell.inputs):
-        side = side_vector(cell, pin)
-        state = State({**side, pin: 0})
+    for index, (pin, side) in enumerate(measured_pins(cell)):
+        state = State({p: side.get(p, 0) for p in cell.inputs})
         nodes = [f"p{index}_{port.lower()}" for port in cell.ports]
         instances.append(f"xp{index} {' '.join(nodes)} {cell.name}")
         for port in cell.ports:
@@ -75,9 +91,9 @@ def pin_capacitances(runner, cell, corner, models, model_files):
     if result.failures:
         return None, result
     figures = []
-    for index, pin in enumerate(cell.inputs):
+    for index, (pin, side) in enumerate(measured_pins(cell)):
         # the source's current runs from its + node through it: negative while it charges the pin
         rise = -result.measures[f"q{index}_rise"] / corner.vdd
         fall = result.measures[f"q{index}_fall"] / corner.vdd
-        figures.append(PinCapacitance(cell.name, pin, rise, fall, side_vector(cell, pin), result.run_id))
+        figures.append(PinCapacitance(cell.name, pin, rise, fall, side, result.run_id))
     return figures, result

@@ -15,9 +15,11 @@ from .kit import Kit, pg_pins, read_kit_cells
 from .leakage import (Corner, characterise, check_size, current_noise, model_lines, written_states,
                       CURRENT_FLOOR, GMIN_LADDER)
 from .liberty import CellView, LibertyError, write_library
+from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import Runner
 
 PINS = ["VPWR", "VPB", "VGND", "VNB"]
+DEFAULT_TEMPS = [-40.0, 25.0, 100.0, 125.0]
 
 
 class ConfigError(Exception):
@@ -41,10 +43,41 @@ def read_config(path):
     return config
 
 
-def corners_for(flavour, temps, vdds):
-    grid = [float(v) for v in flavour["supplies"]]
-    supplies = grid if not vdds else [v for v in vdds if min(grid) <= v <= max(grid)]
-    corners = [Corner(float(t), v) for v in supplies for t in temps]
+def parse_corner(text):
+    """FLAVOUR:TEMP:VDD, for example hvt:-40:1.62."""
+    parts = text.split(":")
+    try:
+        if len(parts) != 3 or not parts[0]:
+            raise ValueError
+        return parts[0], Corner(float(parts[1]), float(parts[2]))
+    except ValueError:
+        raise ConfigError(f"corner {text!r} is not FLAVOUR:TEMP:VDD (for example hvt:-40:1.62)") from None
+
+
+def listed_corners(flavours, items):
+    """The corners of --corners by flavour; each must be a flavour of the cell file, inside its supply grid."""
+    chosen = {}
+    for text in items:
+        flavour_name, corner = parse_corner(text)
+        if flavour_name not in flavours:
+            raise ConfigError(f"corner {text}: the cell file has no flavour {flavour_name}")
+        grid = [float(v) for v in flavours[flavour_name]["supplies"]]
+        if not min(grid) <= corner.vdd <= max(grid):
+            raise ConfigError(f"corner {text}: {corner.vdd:g} V lies outside {flavour_name}'s supplies "
+                              f"{min(grid):g} to {max(grid):g} V")
+        if corner in chosen.setdefault(flavour_name, []):
+            raise ConfigError(f"corner {text} is listed twice")
+        chosen[flavour_name].append(corner)
+    return chosen
+
+
+def corners_for(flavour, temps, vdds, listed=None):
+    if listed is not None:
+        corners = listed
+    else:
+        grid = [float(v) for v in flavour["supplies"]]
+        supplies = grid if not vdds else [v for v in vdds if min(grid) <= v <= max(grid)]
+        corners = [Corner(float(t), v) for v in supplies for t in temps]
     names = {}
     for corner in corners:
         other = names.setdefault(corner.name, corner)
@@ -81,15 +114,22 @@ class Char:
         params, _ = self.kit.section("tt")
         self.model_files = self.kit.subset_includes()
         self.models = model_lines(params, self.model_files)
+        self.played = []
         with Runner(self.out.parent, jobs=self.args.jobs, use_cache=not self.args.no_cache) as runner:
             self.runner = runner
             if not self.check_sizes():
                 self.write_report(time.monotonic() - started, children_cpu_s() - cpu_before, [])
                 return 1
             results = self.measure()
+            libraries = self.assemble(results)
+            for (flavour_name, corner), views in libraries.items():
+                self.write(flavour_name, corner, views)
+            if self.args.playback:
+                self.play_back(libraries)
         figures = [f for state_figures, _, _ in results for f in state_figures]
-        write_csv(self.out / "leakage.csv", figures)
-        self.write_libraries(results)
+        write_csv(self.out / "leakage.csv", figures, self.written_values(libraries))
+        if self.args.playback:
+            write_playback_csv(self.out / "playback.csv", self.played)
         wall, cpu = time.monotonic() - started, children_cpu_s() - cpu_before
         self.report(f"{len(self.tasks)} cell-corners in {wall:.1f} s wall with {self.args.jobs} workers, "
                     f"{cpu:.1f} s ngspice CPU")
@@ -99,18 +139,23 @@ class Char:
     # FLAVOURS AND CELLS
 
     def plan(self):
-        config, kit = self.config, self.kit
+        config, kit, args = self.config, self.kit, self.args
+        if args.corners and (args.temps or args.vdd):
+            raise ConfigError("give either --corners or --temps and --vdd, not both")
+        listed = listed_corners(config["flavours"], args.corners) if args.corners else None
+        flavours = {name: flavour for name, flavour in config["flavours"].items()
+                    if listed is None or name in listed}
         self.discovered = kit.discover_flavours(report=self.report)
-        if "g5v0" in config["flavours"]:
+        if "g5v0" in flavours:
             self.discovered["g5v0"] = kit.thick_oxide()
         self.header = kit.header(config["header"])
         self.areas = kit.areas()
-        bases = sorted({b for f in config["flavours"].values() for b in f["cells"]})
+        bases = sorted({b for f in flavours.values() for b in f["cells"]})
         names = [kit.cell_name(b) for b in bases]
         cdl = kit.cdl_cells(names)
         self.kit_groups = read_kit_cells(kit.liberty_path(config["header"]), names)
-        self.cells = {}
-        for flavour_name, flavour in config["flavours"].items():
+        self.cells, self.netlists = {}, {}
+        for flavour_name, flavour in flavours.items():
             if flavour_name not in self.discovered:
                 raise ConfigError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
             self.cells[flavour_name] = [retarget(kit, cdl[kit.cell_name(b)], self.discovered[flavour_name])
@@ -118,13 +163,15 @@ class Char:
             folder = self.out / "netlists" / flavour_name
             folder.mkdir(parents=True, exist_ok=True)
             for cell in self.cells[flavour_name]:
-                (folder / f"{cell.name}.sp").write_text(f"* {cell.name}, written by idle-leakage-lib char\n"
-                                                       + cell.netlist())
+                path = folder / f"{cell.name}.sp"
+                path.write_text(f"* {cell.name}, written by idle-leakage-lib char\n" + cell.netlist())
+                self.netlists[(flavour_name, cell.name)] = path
                 for snap in cell.snaps:
                     self.report(f"{flavour_name} {cell.name}: snapped {snap}")
+        temps = args.temps or DEFAULT_TEMPS
         tasks = [(flavour_name, corner, cell)
-                 for flavour_name, flavour in config["flavours"].items()
-                 for corner in corners_for(flavour, self.args.temps, self.args.vdd)
+                 for flavour_name, flavour in flavours.items()
+                 for corner in corners_for(flavour, temps, args.vdd, listed and listed[flavour_name])
                  for cell in self.cells[flavour_name]]
         if not tasks:
             raise ConfigError("no flavour has a supply inside the requested --vdd")
@@ -172,8 +219,10 @@ class Char:
 
     # LIBRARIES
 
-    def write_libraries(self, results):
-        kit, libraries = self.kit, {}
+    def assemble(self, results):
+        """The cells of each library of the grid, leaving out every cell with a failed state or run."""
+        kit = self.kit
+        libraries = {key: [] for key in self.planned_libraries()}
         for (flavour_name, corner, cell), (figures, capacitance, cap_run) in zip(self.tasks, results):
             failures = [f"{f.state.label}: {'; '.join(f.failures)}" for f in figures if f.failures]
             if capacitance is None:
@@ -190,22 +239,90 @@ class Char:
                 area=self.areas[kit.cell_name(cell.base)], pg_pins=pg_pins(self.kit_groups[kit.cell_name(cell.base)]),
                 leakage=written_states(figures),
                 capacitance={c.pin: (c.rise, c.fall) for c in capacitance})
-            libraries.setdefault((flavour_name, corner), []).append(view)
+            libraries[(flavour_name, corner)].append(view)
+        return libraries
 
-        for flavour_name, corner in self.planned_libraries():
-            name = f"{flavour_name}_{corner.name}"
-            views = libraries.get((flavour_name, corner), [])
-            comment = [f"{name}: leakage and pin capacitance from ngspice runs of idle-leakage-lib char,",
-                       f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
-                       f"{kit.liberty_path(self.config['header']).name}. No timing arcs are characterised yet."]
-            try:
-                write_library(self.out / f"{name}.lib", name, self.header, corner, views, comment)
-            except LibertyError as error:
-                self.report(f"not written: {name}: {error}")
-                self.failed.append((flavour_name, corner, "library", [str(error)]))
+    def write(self, flavour_name, corner, views):
+        """Writes one library; a refused one is listed as failed and leaves nothing at its path."""
+        kit, name = self.kit, f"{flavour_name}_{corner.name}"
+        comment = [f"{name}: leakage and pin capacitance from ngspice runs of idle-leakage-lib char,",
+                   f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
+                   f"{kit.liberty_path(self.config['header']).name}. No timing arcs are characterised yet."]
+        if name in self.written:
+            self.written.remove(name)
+        try:
+            write_library(self.library_path(flavour_name, corner), name, self.header, corner, views, comment)
+        except LibertyError as error:
+            self.report(f"not written: {name}: {error}")
+            self.failed.append((flavour_name, corner, "library", [str(error)]))
+            return False
+        self.written.append(name)
+        self.report(f"wrote {self.library_path(flavour_name, corner)} with {len(views)} cells")
+        return True
+
+    def library_path(self, flavour_name, corner):
+        return self.out / f"{flavour_name}_{corner.name}.lib"
+
+    def written_values(self, libraries):
+        """(flavour, corner name, cell, when) -> the value each written library holds, W."""
+        values = {}
+        for (flavour_name, corner), views in libraries.items():
+            if f"{flavour_name}_{corner.name}" not in self.written:
                 continue
-            self.written.append(name)
-            self.report(f"wrote {self.out / (name + '.lib')} with {len(views)} cells")
+            for view in views:
+                for when, power in view.leakage.items():
+                    values[(flavour_name, corner.name, view.name, when)] = power
+        return values
+
+    # PLAYBACK
+
+    def play_back(self, libraries):
+        """Re-runs every state of every written library alone; a cell that misses is left out."""
+        cells = {(f, c.name): c for f, group in self.cells.items() for c in group}
+        jobs = []
+        for (flavour_name, corner), views in libraries.items():
+            if f"{flavour_name}_{corner.name}" not in self.written:
+                continue
+            written = read_written(self.library_path(flavour_name, corner))
+            for name in sorted(written):
+                jobs.append((flavour_name, corner, written[name], cells[(flavour_name, name)]))
+        done, lock = [0], threading.Lock()
+
+        def work(job):
+            flavour_name, corner, written, cell = job
+            played = play_cell(self.runner, written, cell, self.netlists[(flavour_name, cell.name)], corner,
+                               self.models, self.model_files)
+            with lock:
+                done[0] += 1
+                print(f"playback done {done[0]} of {len(jobs)}: {flavour_name} {corner.name} {cell.name}",
+                      flush=True)
+            return played
+
+        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
+            results = list(pool.map(work, jobs))
+        missed = {}
+        for (flavour_name, corner, written, cell), played in zip(jobs, results):
+            self.played += played
+            misses = [s for s in played if not s.passes]
+            if not misses:
+                continue
+            state = worst(misses)
+            line = (f"{state.when}: written {state.written * 1e12:.5g} pW, played back {state.measured * 1e12:.5g} pW"
+                    f" ({state.error:+.2%}, bound {BOUND_RELATIVE:.0%} or {BOUND_FLOOR * 1e12:g} pW)")
+            reasons = [line] + sorted({f for s in misses for f in s.failures})
+            self.report(f"PLAYBACK MISSED {flavour_name} {corner.name} {cell.name}: {'; '.join(reasons)}; "
+                        f"left out of the library")
+            self.failed.append((flavour_name, corner, cell.name, ["playback: " + r for r in reasons]))
+            missed.setdefault((flavour_name, corner), set()).add(cell.name)
+        for (flavour_name, corner), names in missed.items():
+            kept = [v for v in libraries[(flavour_name, corner)] if v.name not in names]
+            libraries[(flavour_name, corner)] = kept
+            self.write(flavour_name, corner, kept)
+        for flavour_name in sorted({s.flavour for s in self.played}):
+            state = worst([s for s in self.played if s.flavour == flavour_name])
+            self.report(f"playback {flavour_name}: {sum(s.flavour == flavour_name for s in self.played)} states, "
+                        f"worst {state.error:+.3%} at {state.corner.name} {state.cell} {state.when} "
+                        f"({state.written * 1e12:.5g} pW written, {state.measured * 1e12:.5g} pW played back)")
 
     # REPORT
 
@@ -239,6 +356,7 @@ class Char:
             "written": self.written,
             "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in self.failed],
             "current_floor_a": CURRENT_FLOOR,
+            "playback": self.playback_summary(),
             "current_noise": noise,
             "workers": self.args.jobs,
             "wall_s": round(wall, 1),
@@ -247,19 +365,41 @@ class Char:
         }
         (self.out / "report.json").write_text(json.dumps(data, indent=1) + "\n")
 
+    def playback_summary(self):
+        """The worst played-back state of each flavour, or None where char ran without --playback."""
+        if not self.args.playback:
+            return None
+        summary = {}
+        for flavour_name in sorted({s.flavour for s in self.played}):
+            group = [s for s in self.played if s.flavour == flavour_name]
+            state = worst(group)
+            summary[flavour_name] = {
+                "states": len(group), "missed": sum(not s.passes for s in group),
+                "worst_error": finite_or_none(state.error), "corner": state.corner.name, "cell": state.cell,
+                "state": state.when, "written_w": state.written, "played_back_w": finite_or_none(state.measured),
+                "runs": [run for _, _, run in state.runs]}
+        return summary
+
+
+def finite_or_none(value):
+    return value if math.isfinite(value) else None
+
 
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def write_csv(path, figures):
+def write_csv(path, figures, written):
+    """Every measured state; written_w is the value its library holds, blank where the cell was not written."""
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["flavour", "corner", "temp_c", "vdd_v", "cell", "state", "held"]
                         + [f"i_{p}_a" for p in PINS] + ["i_other_a", "i_sum_a", "p_VPWR_w", "p_VPB_w", "p_held_w",
-                                                        "power_w", "gmin_s", "run", "alone", "failures"])
+                                                        "power_w", "written_w", "gmin_s", "run", "alone",
+                                                        "failures"])
         for f in figures:
+            value = written.get((f.flavour, f.corner.name, f.cell, f.state.when))
             others = ";".join(f"{p}={f.reported_current(p):.6g}" for p in f.currents if p not in PINS)
             held = sum(f.pin_power(p) for p in f.state.held)
             writer.writerow([f.flavour, f.corner.name, f"{f.corner.temp:g}", f"{f.corner.vdd:g}", f.cell,
@@ -267,4 +407,17 @@ def write_csv(path, figures):
                             + [f"{f.reported_current(p):.6g}" for p in PINS]
                             + [others, f"{f.current_sum:.6g}", f"{f.pin_power('VPWR'):.6g}",
                                f"{f.pin_power('VPB'):.6g}", f"{held:.6g}", f"{f.power:.6g}",
-                               f"{GMIN_LADDER[-1]:.0e}", f.run_id, int(f.alone), " | ".join(f.failures)])
+                               "" if value is None else f"{value:.7g}", f"{GMIN_LADDER[-1]:.0e}", f.run_id, int(f.alone), " | ".join(f.failures)])
+
+
+def write_playback_csv(path, played):
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["flavour", "corner", "cell", "state", "written_w", "played_back_w", "error", "bound_w",
+                         "passes", "runs", "failures"])
+        for state in played:
+            runs = " ".join(f"{''.join(f'{o}={v}' for o, v in held.items()) or '-'}:{power:.7g}:{run}"
+                            for held, power, run in state.runs)
+            writer.writerow([state.flavour, state.corner.name, state.cell, state.when, f"{state.written:.7g}",
+                             f"{state.measured:.7g}", f"{state.error:.4g}", f"{bound(state.measured):.4g}",
+                             int(state.passes), runs, " | ".join(state.failures)])

@@ -2,13 +2,12 @@ import argparse
 import os
 import sys
 
-from .char import Char, ConfigError
+from .char import Char, ConfigError, DEFAULT_TEMPS
 from .kit import KitError
 from .leakage import LeakageError
 from .liberty import LibertyError
+from .playback import PlaybackError
 from .spice import RunError
-
-DEFAULT_TEMPS = [-40.0, 25.0, 100.0, 125.0]
 
 
 def main(argv=None):
@@ -17,9 +16,14 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     char = commands.add_parser("char", help="characterise the cells and write one Liberty per flavour and corner")
     char.add_argument("--cells", default="cells/flavours.yaml", help="cell list, flavours and supply grids")
-    char.add_argument("--temps", type=float, nargs="+", default=DEFAULT_TEMPS, help="temperatures, C")
+    char.add_argument("--temps", type=float, nargs="+",
+                      help=f"temperatures, C (default: {' '.join(f'{t:g}' for t in DEFAULT_TEMPS)})")
     char.add_argument("--vdd", type=float, nargs="+",
                       help="supplies, V; each flavour takes those inside its own grid (default: its grid)")
+    char.add_argument("--corners", nargs="+", metavar="FLAVOUR:TEMP:VDD",
+                      help="only these corners, for example hvt:25:1.8 lvt:-40:1.62, in place of --temps and --vdd")
+    char.add_argument("--playback", action="store_true",
+                      help="re-run every written leakage state alone and leave out cells that disagree")
     char.add_argument("--out", default="build/lib", help="output folder")
     char.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     char.add_argument("--kit", help="kit name under $PDK_ROOT (default: the cell file's)")
@@ -27,7 +31,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return Char(args).run()
-    except (ConfigError, KitError, LeakageError, LibertyError, RunError) as error:
+    except (ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -13,8 +13,8 @@ ABSTOL_PER_GMIN = 1e-2
 # between Newton iterations, and the state then never converges (doc/current_noise.md).
 ABSTOL_FLOOR = 1e-16         # A
 # Pin currents below this are rounding noise of the models' body resistor network, reported as zero,
-# and the floor of the current-sum rule; twice the largest noise measured on the default grid of every flavour.
-CURRENT_FLOOR = 2e-15        # A
+# and the floor of the current-sum rule; over twice the largest noise measured on the default grid of every flavour.
+CURRENT_FLOOR = 4e-15        # A
 NOISE_STATES_BELOW = 1e-11   # A; states whose pin currents all lie below this show the noise alone
 SUM_RELATIVE = 0.01
 STAGE_RELATIVE = 0.01

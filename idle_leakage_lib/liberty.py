@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .expressions import Expression, ExpressionError, vectors
 from .leakage import cell_leakage_power
 
 
@@ -29,24 +30,33 @@ def number(value):
     return f"{value:.7g}"
 
 
+def truth_table(cell):
+    """The output column of a single-output combinational cell, or None for any other cell."""
+    if any(cell.three_states.values()) or len(cell.outputs) != 1:
+        return None
+    try:
+        expression = Expression(cell.functions[cell.outputs[0]])
+        return tuple(int(expression(vector)) for vector in vectors(cell.inputs))
+    except ExpressionError as error:
+        raise LibertyError(f"{cell.name}: function not understood: {error}") from None
+
+
 def check_mappable(cells):
-    """ABC needs an inverter, a buffer and at least three combinational cell classes."""
-    classes, inverter, buffer = set(), False, False
-    for cell in cells:
-        if any(cell.three_states.values()) or len(cell.outputs) != 1:
-            continue
-        function = cell.functions[cell.outputs[0]].replace(" ", "")
-        if len(cell.inputs) == 1:
-            inverter |= function == f"!{cell.inputs[0]}"
-            buffer |= function == cell.inputs[0]
-        classes.add((len(cell.inputs), function))
+    """ABC needs an inverter, a buffer, a two-input gate of the AND kind and three combinational classes.
+
+    Its mapper matches every two-input AND of the design against the library, with free inversion
+    of inputs and output, and stops on an assertion where no cell does (inv_1, buf_1 and nand3_1 alone).
+    """
+    tables = {t for t in map(truth_table, cells) if t is not None}
     missing = []
-    if not inverter:
+    if (1, 0) not in tables:
         missing.append("an inverter")
-    if not buffer:
+    if (0, 1) not in tables:
         missing.append("a buffer")
-    if len(classes) < 3:
-        missing.append(f"three combinational cell classes (it has {len(classes)})")
+    if not any(len(t) == 4 and sum(t) in (1, 3) for t in tables):
+        missing.append("a two-input AND, NAND, OR or NOR gate")
+    if len(tables) < 3:
+        missing.append(f"three combinational cell classes (it has {len(tables)})")
     if missing:
         raise LibertyError("the library lacks " + ", ".join(missing) +
                            ", so Yosys and ABC cannot map onto it; it is not written")
@@ -121,8 +131,21 @@ def cell_lines(cell, scale_power, scale_cap):
                   "    }"]
     for pin in cell.outputs:
         lines += [f'    pin ("{pin}") {{',
-                  "      direction : output;",
-                  f'      function : "{cell.functions[pin]}";']
+                  "      direction : output;"]
+
+        # three-state output, measured with the driver off
+        if cell.three_states.get(pin):
+            if pin not in cell.capacitance:
+                raise LibertyError(f"{cell.name} three-state output {pin} has no capacitance")
+            rise, fall = cell.capacitance[pin]
+            if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
+                raise LibertyError(f"{cell.name} pin {pin} has a capacitance of {rise:.4g} F rising and "
+                                   f"{fall:.4g} F falling; both must be positive")
+            lines += [f"      capacitance : {number((rise + fall) / 2 / scale_cap)};",
+                      f"      rise_capacitance : {number(rise / scale_cap)};",
+                      f"      fall_capacitance : {number(fall / scale_cap)};"]
+
+        lines.append(f'      function : "{cell.functions[pin]}";')
         if cell.three_states.get(pin):
             lines.append(f'      three_state : "{cell.three_states[pin]}";')
         lines += ['      related_power_pin : "VPWR";',

@@ -2,8 +2,10 @@ import csv
 
 import pytest
 
-from idle_leakage_lib.char import ConfigError, corners_for
+from idle_leakage_lib import char as char_module
+from idle_leakage_lib.char import ConfigError, corners_for, listed_corners
 from idle_leakage_lib.cli import main
+from idle_leakage_lib.leakage import Corner
 
 CELLS = """kit: sky130A
 library: sky130_fd_sc_hd
@@ -15,11 +17,11 @@ flavours:
 """
 
 
-def char(tmp_path, cells="inv_1, buf_1, nand3_1"):
+def char(tmp_path, cells="inv_1, buf_1, nand3_1, nor2_4", extra=()):
     config = tmp_path / "cells.yaml"
     config.write_text(CELLS.format(cells=cells))
     return main(["char", "--cells", str(config), "--temps", "25", "--vdd", "1.8", "--out", str(tmp_path / "lib"),
-                 "-j", "2"])
+                 "-j", "2", *extra])
 
 
 def runs_named(path):
@@ -59,3 +61,68 @@ def test_default_grid_names_are_exact():
     corners = corners_for({"supplies": [1.62, 1.80, 1.95]}, [-40.0, 25.0, 100.0, 125.0], None)
     assert sorted(c.name for c in corners)[:3] == ["025C_1v62", "025C_1v80", "025C_1v95"]
     assert len({c.name for c in corners}) == 12
+
+
+# CORNER LIST
+
+FLAVOURS = {"hvt": {"supplies": [1.62, 1.80, 1.95]}, "g5v0": {"supplies": [4.5, 5.0, 5.5]}}
+
+
+def test_listed_corners_are_grouped_by_flavour():
+    chosen = listed_corners(FLAVOURS, ["hvt:25:1.8", "g5v0:25:5.0", "hvt:-40:1.62"])
+    assert chosen == {"hvt": [Corner(25, 1.8), Corner(-40, 1.62)], "g5v0": [Corner(25, 5.0)]}
+
+
+@pytest.mark.parametrize("item, message", [
+    ("hvt:25", "FLAVOUR:TEMP:VDD"), ("hvt:warm:1.8", "FLAVOUR:TEMP:VDD"), (":25:1.8", "FLAVOUR:TEMP:VDD"),
+    ("nokit:25:1.8", "no flavour nokit"), ("hvt:25:1.61", "outside"), ("hvt:25:1.96", "outside"),
+    ("g5v0:25:1.8", "outside"),
+])
+def test_a_garbled_or_foreign_corner_is_refused(item, message):
+    with pytest.raises(ConfigError, match=message):
+        listed_corners(FLAVOURS, [item])
+
+
+def test_a_corner_listed_twice_is_refused():
+    with pytest.raises(ConfigError, match="twice"):
+        listed_corners(FLAVOURS, ["hvt:25:1.8", "hvt:25:1.80"])
+
+
+def test_corners_and_a_grid_together_are_refused(tmp_path, capsys):
+    assert char(tmp_path, extra=["--corners", "hvt:25:1.8"]) == 1
+    assert "either --corners or --temps" in capsys.readouterr().err
+
+
+# PLAYBACK
+
+def test_playback_writes_its_table_and_passes_a_clean_library(tmp_path):
+    assert char(tmp_path, extra=["--playback"]) == 0
+    with (tmp_path / "lib" / "playback.csv").open() as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 2 + 2 + 8 + 4
+    assert all(row["passes"] == "1" for row in rows)
+    with (tmp_path / "lib" / "leakage.csv").open() as handle:
+        written = {(row["cell"], row["state"]): row["written_w"] for row in csv.DictReader(handle)}
+    assert all(value for value in written.values())
+
+
+def test_a_cell_that_misses_playback_is_left_out_and_named(tmp_path, monkeypatch, capsys):
+    measured = char_module.written_states
+
+    def one_state_off(figures):
+        values = measured(figures)
+        if figures[0].cell.endswith("nand3_1"):
+            values["A&B&C"] *= 1.5
+        return values
+
+    monkeypatch.setattr(char_module, "written_states", one_state_off)
+    assert char(tmp_path, extra=["--playback"]) == 1
+    out = capsys.readouterr().out
+    assert "PLAYBACK MISSED hvt 025C_1v80 sky130_fd_sc_hd__nand3_1: A&B&C: written" in out
+    assert "(+50.00%" in out
+    library = (tmp_path / "lib" / "hvt_025C_1v80.lib").read_text()
+    assert "nand3_1" not in library and "sky130_fd_sc_hd__nor2_4" in library
+    with (tmp_path / "lib" / "leakage.csv").open() as handle:
+        rows = list(csv.DictReader(handle))
+    assert all(row["written_w"] == "" for row in rows if row["cell"].endswith("nand3_1"))
+    assert all(row["written_w"] for row in rows if row["cell"].endswith("nor2_4"))

@@ -190,6 +190,32 @@ def test_a21oi_state_that_failed_to_converge_passes(kit, flavours, runner, subse
     assert result.failures == []
 
 
+def test_disabled_state_is_the_mean_of_its_two_held_levels(kit, flavours, runner, subset_models, cdl):
+    cell = retarget(kit, cdl[kit.cell_name("ebufn_2")], flavours["g5v0"])
+    corner = Corner(25, 5.0)
+    states = cell_states(cell)
+    deck, _ = build_deck(cell, corner, states, "* models")
+    figures = characterise(runner, cell, corner, *subset_models)
+    assert [f.state.label for f in figures if f.failures] == []
+    low, high = [f for f in figures if f.state.when == "!A&TE_B"]
+    assert (low.state.held, high.state.held) == ({"Z": 0}, {"Z": 1})
+    for figure in (low, high):
+        index = states.index(figure.state)
+        assert f"v{index}_z s{index}_z 0 {5 * figure.state.held['Z']:g}" in deck.splitlines()
+
+    # hand figures: V x I at each pg pin and at Z, from each level's own currents
+    by_hand = [5.0 * (f.currents["VPWR"] + f.currents["VPB"]) + 5.0 * f.state.held["Z"] * f.currents["Z"]
+               for f in (low, high)]
+    written = written_states(figures)["!A&TE_B"]
+    assert written == pytest.approx(sum(by_hand) / 2, rel=1e-3)
+    assert low.power != pytest.approx(high.power, rel=0.1)
+
+    # the same currents with the Z levels swapped in the deck give another written number
+    swapped = (5.0 * (high.currents["VPWR"] + high.currents["VPB"])
+               + 5.0 * (low.currents["VPWR"] + low.currents["VPB"] + low.currents["Z"])) / 2
+    assert abs(swapped - written) > 0.2 * written
+
+
 # SIZE CHECK
 
 class FixedRunner:

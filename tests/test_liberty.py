@@ -60,10 +60,42 @@ def test_library_of_nand3_and_ebufn_alone_is_refused(kit, tmp_path):
     assert not (tmp_path / "refused.lib").exists()
 
 
-@pytest.mark.parametrize("drop, missing", [("inv", "an inverter"), ("buf", "a buffer"), ("nand2", "three")])
+@pytest.mark.parametrize("drop, missing", [("inv", "an inverter"), ("buf", "a buffer"), ("nand2", "two-input"),
+                                           ("nand2", "three")])
 def test_each_missing_class_is_named(drop, missing):
     with pytest.raises(LibertyError, match=missing):
         check_mappable([c for c in mappable() if c.name != drop])
+
+
+def three_input(name, function):
+    return view(name, ["A", "B", "C"], function, {"A&B&C": 1e-12})
+
+
+@pytest.mark.parametrize("extra", [None, ("xor2", "(A&!B) | (!A&B)")])
+def test_inverter_buffer_and_nand3_alone_are_refused(extra):
+    cells = mappable()[:2] + [three_input("nand3", "!(A&B&C)")]
+    if extra:
+        cells.append(view(extra[0], ["A", "B"], extra[1], {"A&B": 1e-12}))
+    with pytest.raises(LibertyError, match="two-input AND, NAND, OR or NOR"):
+        check_mappable(cells)
+
+
+@pytest.mark.parametrize("function", ["!(A|B)", "A&!B", "A B", "A+B"])
+def test_any_two_input_gate_of_the_and_kind_will_do(function):
+    check_mappable(mappable()[:2] + [three_input("nand3", "!(A&B&C)"), view("gate", ["A", "B"], function, {})])
+
+
+def test_classes_are_told_by_truth_table_not_by_text():
+    cells = [view("inv", ["A"], "(!A)", {}), view("buf", ["A"], "(A)", {}), view("nand2", ["A", "B"], "!A | !B", {})]
+    check_mappable(cells)
+    alike = [cells[0], view("inv2", ["A"], "A'", {}), cells[2], view("nand2b", ["A", "B"], "!(A&B)", {})]
+    with pytest.raises(LibertyError, match=r"a buffer, three combinational cell classes \(it has 2\)"):
+        check_mappable(alike)
+
+
+def test_a_function_that_does_not_parse_is_refused():
+    with pytest.raises(LibertyError, match="function not understood"):
+        check_mappable(mappable() + [view("bad", ["A", "B"], "A & (B", {})])
 
 
 def test_non_positive_state_is_refused(kit, tmp_path):
@@ -92,3 +124,50 @@ def test_a_refused_library_leaves_no_earlier_one_behind(kit, tmp_path):
         written(kit, tmp_path, cells)
     assert not (tmp_path / "probe.lib").exists()
     assert list(tmp_path.iterdir()) == []
+
+
+# THREE-STATE OUTPUT CAPACITANCE
+
+def with_ebufn(rise=3e-15, fall=2e-15):
+    ebufn = view("ebufn", ["A", "TE_B"], "A", {"!A&!TE_B": 1e-12, "!A&TE_B": 1e-12, "A&!TE_B": 2e-12,
+                                               "A&TE_B": 1e-12}, three_state="TE_B", output="Z")
+    ebufn.capacitance["Z"] = (rise, fall)
+    return mappable() + [ebufn]
+
+
+def pin_of(library, cell_name, pin_name):
+    _, cell = leakage_of(library, cell_name)
+    return next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == pin_name)
+
+
+def test_three_state_output_capacitance_is_written_and_a_plain_output_is_not(kit, tmp_path):
+    cells = with_ebufn()
+    cells[0].capacitance["Y"] = (2e-15, 2e-15)
+    library = written(kit, tmp_path, cells)
+
+    output = pin_of(library, "ebufn", "Z")
+    assert str(output["direction"]) == "output"
+    assert str(output["three_state"]).strip('"') == "TE_B"
+    assert float(output["capacitance"]) == pytest.approx(0.0025, rel=1e-7)
+    assert float(output["rise_capacitance"]) == pytest.approx(0.003, rel=1e-7)
+    assert float(output["fall_capacitance"]) == pytest.approx(0.002, rel=1e-7)
+
+    plain = pin_of(library, "inv", "Y")
+    assert str(plain["direction"]) == "output"
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert plain.get_attributes(key) == []
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0, 2e-15), (2e-15, -1e-21), (float("nan"), 2e-15),
+                                        (2e-15, float("inf"))])
+def test_a_three_state_output_capacitance_that_is_not_positive_and_finite_is_refused(kit, tmp_path, rise, fall):
+    with pytest.raises(LibertyError, match="ebufn pin Z"):
+        written(kit, tmp_path, with_ebufn(rise, fall))
+    assert not (tmp_path / "probe.lib").exists()
+
+
+def test_a_three_state_output_without_capacitance_is_refused(kit, tmp_path):
+    cells = with_ebufn()
+    del cells[-1].capacitance["Z"]
+    with pytest.raises(LibertyError, match="three-state output Z has no capacitance"):
+        written(kit, tmp_path, cells)

@@ -1,0 +1,204 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .liberty import LibertyError, check_mappable
+
+TIMEOUT_S = 600
+STATEMENT_WORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "always", "initial",
+                   "parameter", "localparam", "supply0", "supply1", "tri"}
+LOG_FAILURES = ("ERROR", "ABC failed", "Assertion")
+
+
+class MappingError(Exception):
+    pass
+
+
+@dataclass
+class LibraryCell:
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict              # output -> Liberty function
+    three_states: dict           # output -> three_state expression or None
+
+
+def unquoted(value):
+    return None if value is None else str(value).strip().strip('"')
+
+
+# LIBRARY
+
+def read_cells(path):
+    """The combinational cells of a Liberty file, as check_mappable and the testbenches need them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MappingError(f"library {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise MappingError(f"cannot read library {path}: {error}") from error
+    if library.group_name != "library":
+        raise MappingError(f"{path} holds a {library.group_name} group, not a Liberty library")
+
+    cells = []
+    for group in library.get_groups("cell"):
+        if any(group.get_groups(kind) for kind in ("ff", "latch", "statetable")):
+            continue
+        cell = LibraryCell(unquoted(group.args[0]), [], [], {}, {})
+        for pin in group.get_groups("pin"):
+            name, direction = unquoted(pin.args[0]), unquoted(pin.get("direction"))
+            if direction == "input":
+                cell.inputs.append(name)
+            elif direction == "output":
+                cell.outputs.append(name)
+                cell.functions[name] = unquoted(pin.get("function"))
+                cell.three_states[name] = unquoted(pin.get("three_state"))
+        # an output without a function is of no use to ABC
+        if cell.outputs and all(cell.functions.values()):
+            cells.append(cell)
+    return cells
+
+
+# YOSYS
+
+def yosys_script(design, top, library, netlist):
+    return "\n".join([f'read_verilog "{design}"',
+                      f"synth -flatten -top {top}",
+                      f'abc -liberty "{library}"',
+                      "opt_clean",
+                      f'stat -liberty "{library}"',
+                      # -noexpr writes leftover internal gates as instances, where the netlist check sees them
+                      f'write_verilog -noattr -noexpr "{netlist}"']) + "\n"
+
+
+def run_yosys(script, log, folder, timeout_s):
+    """Runs one yosys script and returns its exit status and terminal output."""
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise MappingError("yosys is not on PATH")
+
+    # abc hangs where TMPDIR is long or TERM is unset
+    environment = dict(os.environ, TMPDIR="/tmp")
+    if not environment.get("TERM"):
+        environment["TERM"] = "xterm"
+
+    try:
+        completed = subprocess.run([yosys, "-q", "-l", str(log), "-s", str(script)], cwd=folder,
+                                   env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise MappingError(f"yosys still ran after {timeout_s:g} s and was stopped (log: {log})") from None
+    return completed.returncode, completed.stdout
+
+
+def log_failures(text):
+    return [line.strip() for line in text.splitlines() if any(word in line for word in LOG_FAILURES)]
+
+
+# NETLIST
+
+def netlist_cells(text):
+    """Instance counts by cell type of a netlist that yosys wrote."""
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    text = re.sub(r"\bendmodule\b", " ", text)
+    counts = Counter()
+    for statement in text.split(";"):
+        words = statement.split()
+        if words and words[0] not in STATEMENT_WORDS:
+            counts[words[0].removeprefix("\\")] += 1
+    return counts
+
+
+def check_netlist(text, library_names):
+    counts = netlist_cells(text)
+    unmapped = sorted(name for name in counts if name not in library_names)
+    if unmapped:
+        raise MappingError("the mapped netlist holds cells that are not in the library: " + ", ".join(unmapped))
+    if not counts:
+        raise MappingError("the mapped netlist holds no cells")
+    return counts
+
+
+# MAPPING
+
+def map_design(design, top, library, folder, timeout_s=TIMEOUT_S):
+    """Maps the design onto the library in its own folder and returns the cell counts by library cell."""
+    design, library, folder = Path(design).resolve(), Path(library).resolve(), Path(folder).resolve()
+    cells = read_cells(library)
+    try:
+        check_mappable(cells)
+    except LibertyError as error:
+        # the writer's message ends on the library not being written, which is untrue here
+        raise MappingError(f"{library.name}: {str(error).removesuffix('; it is not written')}") from None
+    if not design.is_file():
+        raise MappingError(f"design {design} is missing")
+
+    # a stale netlist must never stand in for this run's
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, log, script = folder / f"{top}_mapped.v", folder / "yosys.log", folder / "map.ys"
+    netlist.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
+    script.write_text(yosys_script(design, top, library, netlist))
+
+    code, output = run_yosys(script, log, folder, timeout_s)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    failures = list(dict.fromkeys(log_failures(output + "\n" + text)))
+    if code != 0 or failures:
+        reasons = failures or output.strip().splitlines()[-1:] or ["no message"]
+        raise MappingError(f"yosys failed mapping {top} onto {library.name} with exit status {code} "
+                           f"(log: {log}):\n  " + "\n  ".join(reasons))
+    if not netlist.is_file():
+        raise MappingError(f"yosys wrote no netlist mapping {top} onto {library.name} (log: {log})")
+
+    netlist_text = netlist.read_text()
+    if not re.search(rf"^\s*module\s+\\?{re.escape(top)}\b", netlist_text, re.M):
+        raise MappingError(f"{netlist} has no module {top}")
+    try:
+        return check_netlist(netlist_text, {cell.name for cell in cells})
+    except MappingError as error:
+        raise MappingError(f"{top} onto {library.name}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m idle_leakage_lib.mapping",
+                                     description="Maps a design onto Liberty libraries with Yosys and ABC.")
+    parser.add_argument("--design", required=True, help="Verilog design")
+    parser.add_argument("--top", required=True, help="top module")
+    parser.add_argument("--out", required=True, help="folder that gets one folder per library")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds each yosys run may take")
+    parser.add_argument("libraries", nargs="+", help="Liberty files")
+    args = parser.parse_args(argv)
+
+    stems = Counter(Path(library).stem for library in args.libraries)
+    shared = sorted(stem for stem, count in stems.items() if count > 1)
+    if shared:
+        print(f"error: libraries share the name {', '.join(shared)}, so their work folders would collide",
+              file=sys.stderr)
+        return 1
+
+    failed = 0
+    for library in args.libraries:
+        name = Path(library).stem
+        try:
+            counts = map_design(args.design, args.top, library, Path(args.out) / name, args.timeout)
+        except MappingError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        listing = ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items()))
+        print(f"mapped {args.top} onto {name}: {sum(counts.values())} cells ({listing})")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

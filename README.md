@@ -8,16 +8,17 @@ The command is `idle-leakage-lib` with the subcommand `char`. `predict`, `check`
 
 Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, the tools below on PATH):
 
-    make sample      # venv, install, and char on the embedded default sample
-    make test        # the above, then the unit tests and signoff on both configurations
+    make sample      # venv, install, and char on the embedded CI sample, with playback
+    make test        # the above, then the unit tests, alu4 mapped onto every sample library, and signoff
 
 `make sample` runs
 
-    idle-leakage-lib char --cells cells/flavours.yaml --temps 25 --vdd 1.8 --out build/lib
+    idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
+        std:25:1.80 g5v0:25:5.0 --playback --out build/lib
 
-and writes `build/lib/hvt_025C_1v80.lib`, `build/lib/lvt_025C_1v80.lib`, the measurement table `leakage.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--temps` and `--vdd` it runs -40, 25, 100 and 125 C on each flavour's own supply grid from `cells/flavours.yaml`. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from `cells/flavours.yaml`, which is 48 libraries. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
-Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` names each state's run that way. A stored log is reused when the deck, the ngspice version and every model file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
+Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
 CI runs `.ci/run`, which checks for the tools and runs `make test`.
 
@@ -27,11 +28,24 @@ CI runs `.ci/run`, which checks for the tools and runs `make test`.
 |---|---|
 | ngspice 45 | every measurement; each run folder gets a `.spiceinit` with `set num_threads=1` |
 | OpenSTA (`sta`) | reads the libraries; the report_power probes in the tests |
-| Yosys | reads the libraries |
-| Icarus Verilog | runs the kit's Verilog models in the function test |
+| Yosys with ABC | maps `tests/cases/alu4.v` onto every sample library |
+| Icarus Verilog | runs the kit's Verilog models in the function test, and the mapped alu4 against its RTL |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-Python packages, from PyPI: liberty-parser (the kit Liberty header and pg_pin groups), PyYAML and pytest. numpy and scipy join when the fitting code that imports them is written.
+Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), PyYAML and pytest. numpy and scipy join when the fitting code that imports them is written.
+
+## Cells and flavours
+
+| Flavour | NMOS | PMOS | Cells | Supplies (V) |
+|---|---|---|---|---|
+| hvt | nfet_01v8 | pfet_01v8_hvt | inv_1, buf_1, nand3_1, nor2_4, a21oi_1, mux2i_1, xor2_1, ebufn_2 | 1.62, 1.80, 1.95 |
+| lvt | nfet_01v8_lvt | pfet_01v8_lvt | the same eight | 1.62, 1.80, 1.95 |
+| std | nfet_01v8 | pfet_01v8 | the same eight | 1.62, 1.80, 1.95 |
+| g5v0 | nfet_g5v0d10v5 | pfet_g5v0d10v5 | inv_1, buf_1, nand3_1, nor2_4, ebufn_2 | 4.5, 5.0, 5.5 |
+
+The hvt cells keep the kit's names, because their devices are the kit's own. The others are named `ill_FLAVOUR__BASE`. W and L snap up into the model bins where a flavour has none at the kit's size, and each snap is printed, written as a comment in the netlist and kept in `report.json`.
+
+g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AND of a design onto a library cell, and it stops on an assertion in its mapper ("ABC failed with status 6") when no cell is a two-input gate of the AND kind, which is the case for inv_1, buf_1 and nand3_1 with ebufn_2. The writer therefore refuses a library that lacks an inverter, a buffer, a two-input AND, NAND, OR or NOR gate, or three combinational cell classes, and says which. ABC leaves ebufn_2 out of mapping, as it does every three-state cell.
 
 ## How a state is measured
 
@@ -40,22 +54,50 @@ Python packages, from PyPI: liberty-parser (the kit Liberty header and pg_pin gr
 - gmin steps down from 1e-12 to 1e-20 S, and abstol follows it down to 1e-16 A.
 - Each deck sets its iteration counts (`itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10`), so a run that can't converge ends the same way on every machine. A run still going after 3600 s is stopped by a guard against a hung process, and it fails.
 - A log that shows a stepping failure, a transient-op fallback, a measure line that does not read as a number, a missing measure or no final line fails the whole deck.
-- A state is used only if its outputs sit within 1% of the expected rail, its pin currents sum to zero within 1% of the largest or 2e-15 A, and the last two gmin stages agree within 1% or 0.005 pW.
-- A pin current below 2e-15 A is rounding noise and is reported as zero. `doc/current_noise.md` gives its cause and the run that measured it.
+- A state is used only if its outputs sit within 1% of the expected rail, its pin currents sum to zero within 1% of the largest or 4e-15 A, and the last two gmin stages agree within 1% or 0.005 pW.
+- A pin current below 4e-15 A is rounding noise and is reported as zero. `doc/current_noise.md` gives its cause and the run that measured it.
 - A failing state is re-run alone. If it fails again, the cell is not written at that corner.
 - The written `leakage_power` value is the power drawn through VPWR and VPB together, with `related_pg_pin : "VPWR"`, because OpenSTA 3.1.0 counts only the groups of the primary power pin.
-- An output that a state leaves floating is held at each rail by a source, its V x I is added to the state's power, and the written value is the mean of the two.
+- An output that a state leaves floating (ebufn_2's Z with TE_B high) is held at each rail by a source, and its V x I is added to the state's power, because the driver of the net supplies that current. The written value is the mean of the two levels, and `leakage.csv` keeps both.
+
+`leakage.csv` has a row for every state and held level, with the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
+
+Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (A low, TE_B high).
+
+## Playback
+
+`char --playback` reads every library it has just written and runs each leakage state again, alone, in a deck of its own form (`idle_leakage_lib/decks/playback.sp`). The state's input vector is taken from the `when` string, parsed as a boolean expression, and a three-state output whose `three_state` holds there is held at each rail in turn. The deck includes the netlist file that `char` wrote, solves one `op` at gmin 1e-20 S, and forms the power inside ngspice from the solved pin voltages. It also checks each driven output against the rail that the written `function` gives.
+
+A state passes when the written value is within 5% or 0.5 pW of the played-back power, whichever is larger. A cell also fails where a `when` is not one input vector, where the groups do not cover each vector exactly once, or where `cell_leakage_power` is not the mean of its states. A cell that misses is left out of its library, which is written again without it, and `char` names it with its measured error and exits non-zero. `playback.csv` holds every played state.
+
+## Mapping
+
+`make map` runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each sample library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+
+## Sign-off
+
+`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (25 C 1.80 V, 100 C 1.80 V and 125 C 1.95 V, on the kit's own SPICE netlists), `lvt.toml` (-40 C 1.62 V and 125 C 1.95 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
+
+`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each is listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the 25 C library without playback, and once for playback, through `make fault-playback`.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (8.17 pW written, 0.24 pW played back) |
+| `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
 
 ## Results
 
-From `make sample`, run on 2026-12-19 (hvt and lvt at tt, 25 C, 1.80 V). Figures are the sum over VPWR and VPB at gmin 1e-20 S, each from the deck that `leakage.csv` names for its state.
+From `make sample`, run on 2026-12-19: `cell_leakage_power`, the mean over states, in pW. Each state's figure is the sum over VPWR and VPB at gmin 1e-20 S, from the deck that `leakage.csv` names.
 
-| Cell | hvt mean (pW) | hvt states (pW) | lvt mean (pW) | lvt states (pW) |
-|---|---|---|---|---|
-| inv_1 | 1.473 | 0.2217 to 2.725 | 2433 | 2.573 to 4863 |
-| buf_1 | 2.784 | 2.784 | 4308 | 4308 |
-| nand3_1 | 1.141 | 0.05586 to 8.174 | 1824 | 0.1933 to 14590 |
+| Cell | hvt 25 C 1.80 V | hvt 100 C 1.80 V | hvt 125 C 1.95 V | lvt -40 C 1.62 V | lvt 125 C 1.95 V | std 25 C 1.80 V | g5v0 25 C 5.0 V |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 1.473 | 14.07 | 66.53 | 8.897 | 205000 | 112.4 | 14.42 |
+| buf_1 | 2.784 | 22.99 | 113.6 | 15.27 | 368900 | 165.2 | 27.85 |
+| nand3_1 | 1.141 | 10.47 | 49.62 | 6.700 | 153600 | 84.31 | 10.26 |
+| nor2_4 | 6.062 | 55.81 | 261.5 | 34.65 | 818300 | 329.1 | 57.84 |
+| a21oi_1 | 1.541 | 16.85 | 79.88 | 10.78 | 250900 | 108.6 | |
+| mux2i_1 | 3.736 | 34.69 | 163.9 | 22.02 | 510200 | 250.8 | |
+| xor2_1 | 2.484 | 35.64 | 164.3 | 20.61 | 476800 | 185.3 | |
+| ebufn_2 | 4.935 | 38.51 | 188.7 | 26.25 | 639400 | 245.3 | 49.33 |
 
-The default grid, `idle-leakage-lib char --cells cells/flavours.yaml --out build/lib` run on 2026-12-19 with 8 workers, wrote all 24 libraries and exited 0. It took 10.4 s wall and 59.7 s of ngspice CPU in a fresh clone, and a rerun from the stored logs took 2.3 s.
-
-signoff ended in SIGNOFF PASS on both configurations in the `make test` run of 2026-12-19. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
+ebufn_2's Z reads 2.555 fF at hvt 25 C 1.80 V and 2.928 fF at g5v0 25 C 5.0 V.
