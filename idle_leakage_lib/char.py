@@ -321,7 +321,7 @@ class Char:
         for flavour_name in sorted({s.flavour for s in self.played}):
             state = worst([s for s in self.played if s.flavour == flavour_name])
             self.report(f"playback {flavour_name}: {sum(s.flavour == flavour_name for s in self.played)} states, "
-                        f"worst {state.error:+.3%} at {state.corner.name} {state.cell} {state.when} "
+                        f"worst against its bound {state.error:+.3%} at {state.corner.name} {state.cell} {state.when} "
                         f"({state.written * 1e12:.5g} pW written, {state.measured * 1e12:.5g} pW played back)")
 
     # REPORT

@@ -100,4 +100,8 @@ From `make sample`, run on 2026-12-19: `cell_leakage_power`, the mean over state
 | xor2_1 | 2.484 | 35.64 | 164.3 | 20.61 | 476800 | 185.3 | |
 | ebufn_2 | 4.935 | 38.51 | 188.7 | 26.25 | 639400 | 245.3 | 49.33 |
 
-ebufn_2's Z reads 2.555 fF at hvt 25 C 1.80 V and 2.928 fF at g5v0 25 C 5.0 V.
+ebufn_2's Z reads 2.555 fF at hvt 25 C 1.80 V and 2.928 fF at g5v0 25 C 5.0 V. `tests/test_capacitance.py` runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
+
+`make sample` in a fresh clone took 21.1 s wall and 138 s of ngspice CPU with 8 workers, for 53 cell-corners and 260 played-back states (the `.ci/run` of 2026-12-19). Every state passed playback. The worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+
+The default grid, `idle-leakage-lib char` run after that `.ci/run` in the same clone on 2026-12-19 with 8 workers, wrote all 48 libraries and exited 0 in 54.3 s wall and 402 s of ngspice CPU. `idle-leakage-lib char --playback` then played back all 1,680 states in 47.2 s wall from the stored leakage runs, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share, and the largest absolute error was 0.21 pW on 1.6 nW (lvt nor2_4 !A&B at 125 C 1.95 V).

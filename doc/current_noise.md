@@ -1,6 +1,6 @@
 # Pin-current noise
 
-The currents that a leakage deck reads from its pin sources carry a rounding noise of a few 1e-16 A. It comes from the body resistor network of the sky130_fd_pr FET models, and it sets two figures of the leakage engine: the current floor (2e-15 A) and the lowest abstol of the gmin ladder (1e-16 A).
+The currents that a leakage deck reads from its pin sources carry a rounding noise of a few 1e-16 A. It comes from the body resistor network of the sky130_fd_pr FET models, and it sets two figures of the leakage engine: the current floor (4e-15 A) and the lowest abstol of the gmin ladder (1e-16 A).
 
 ## Cause
 
@@ -17,7 +17,7 @@ A current sum that misses zero by such an amount is therefore no fault of the st
 
 The currents into a cell's pins sum to zero, so the sum that a run reports is its rounding. `char` writes that sum for every state as `i_sum_a` in `leakage.csv`, and for each flavour and supply it reports the largest sum among states whose pin currents all lie below 1e-11 A. Above that level the sum also holds the relative convergence error of the operating point. That error was under 8.7e-7 of the largest pin current in every state above 1e-8 A on the run below, which puts it under 1e-17 A at 1e-11 A.
 
-The run is `idle-leakage-lib char --cells cells/noise_study.yaml --out build/noise/lib` (2026-12-19, 8 workers, 69 s wall and 489 s of ngspice CPU, with other ngspice work sharing the machine). `cells/noise_study.yaml` holds every flavour that `char` can build: std, lvt and hvt with all eight cells, and g5v0 with nand3_1, ebufn_2, inv_1 and buf_1, over the default grid of -40, 25, 100 and 125 C on each flavour's supplies. That is 336 cell-corners and 1,728 states, all of which passed every state rule after the changes below. The figures are from its `report.json`.
+The run is `idle-leakage-lib char`, the default grid, in a fresh clone on 2026-12-19 (8 workers, 54.3 s wall and 402 s of ngspice CPU, with the 53 cell-corners of the CI sample already stored by the `.ci/run` before it). It holds every flavour that `char` builds: std, lvt and hvt with all eight cells, and g5v0 with inv_1, buf_1, nand3_1, nor2_4 and ebufn_2, at -40, 25, 100 and 125 C on each flavour's supplies. That is 348 cell-corners, all of which passed every state rule. The figures are from its `report.json`.
 
 | Flavour | Supply (V) | Largest sum (A) | Where |
 |---|---|---|---|
@@ -31,12 +31,14 @@ The run is `idle-leakage-lib char --cells cells/noise_study.yaml --out build/noi
 | std | 1.80 | 4.68e-16 | -40 C, nor2_4, !A&B |
 | std | 1.95 | 4.56e-16 | -40 C, ebufn_2, A&TE_B with Z high |
 | g5v0 | 4.5 | 7.64e-16 | -40 C, ebufn_2, A&TE_B with Z high |
-| g5v0 | 5.0 | 5.52e-16 | -40 C, nand3_1, A&B&C |
-| g5v0 | 5.5 | 9.94e-16 | -40 C, ebufn_2, A&!TE_B |
+| g5v0 | 5.0 | 1.13e-15 | -40 C, nor2_4, !A&!B |
+| g5v0 | 5.5 | 1.62e-15 | -40 C, nor2_4, !A&!B |
+
+The figures of the 1.8 V flavours and of g5v0 at 4.5 V equal those of the first study, which ran the same cells without g5v0's nor2_4. nor2_4 puts eight PMOS devices on one well, and on the 5 V devices it doubled the largest noise at 5.5 V, from 9.94e-16 A (ebufn_2) to 1.62e-15 A.
 
 ## Floor
 
-The current floor is 2e-15 A, twice the largest noise measured. It is the absolute part of the current-sum rule (1% of the largest pin current or the floor, whichever is larger), and a pin current below it is reported as zero and adds no power. A zeroed current is worth at most 3.9 fW at 1.95 V and 11 fW at 5.5 V, far below the 0.5 pW accuracy floor. The gmin stage rule compares the stage powers before any zeroing, so a pin current that crosses the floor between two stages can't fail it.
+The current floor is 4e-15 A, over twice the largest noise measured. It was 2e-15 A until nor2_4 joined g5v0 and the largest noise rose to 1.62e-15 A, 81% of that floor, while no state failed. It is the absolute part of the current-sum rule (1% of the largest pin current or the floor, whichever is larger), and a pin current below it is reported as zero and adds no power. A zeroed current is worth at most 7.8 fW at 1.95 V and 22 fW at 5.5 V, far below the 0.5 pW accuracy floor. The gmin stage rule compares the stage powers before any zeroing, so a pin current that crosses the floor between two stages can't fail it.
 
 ## abstol
 
