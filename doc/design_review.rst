@@ -72,7 +72,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
    * - S1
      - A disabled ebufn_2 with Z held high passes 0.23 pA from Z to VGND through its off NMOS stack (A low, 0.065 pA with A high), which the driver of the net supplies. On a bus of one enabled ebufn_2 driving Z high and one disabled one, the sum of the two cells' VPWR and VPB figures, the enabled cell's taken with Z free, missed the bus's supply power by 6.7% (disabled A low) and 1.4% (A high). With V(Z) x I(Z) of the disabled cell added, both came within 0.006%. Where the enabled cell's figure is taken with Z held as well, its own V(Z) x I(Z) must be added too, and the sum then also comes within 0.006% (``doc/probes/ebufn_bus.sp``).
      - The leakage engine adds V x I of every held output to the state's power.
-     - ``tests/test_leakage.py`` checks by hand that g5v0 ebufn_2's disabled state is the mean of its two held levels with V(Z) x I(Z) in each, and that swapping the levels changes it. ``char --playback`` runs each held level again in its own deck. The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
+     - ``tests/test_leakage.py`` compares g5v0 ebufn_2's disabled state with a hand calculation, the mean of its two held levels with V(Z) x I(Z) in each, and shows that swapping the levels changes it. ``char --playback`` runs each held level again in its own deck. The report_power comparison on a two-driver bus is pending as ``ill:check:ebufn-bus``.
    * - S2
      - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 135 ps with B low and 67 ps with B high (``doc/probes/xor2_delay.sp``). One non_unate group keeping the slower entry would give the one-stage path twice its delay.
      - Non-unate inputs get one timing group per sense, each with its ``when``, and the timed chains include xor2_1 with its side input tied each way.
