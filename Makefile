@@ -5,7 +5,6 @@ JOBS ?= $(shell nproc)
 # the package is run from the project's folder, so that a copy of the project runs its own sources
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
-SAMPLE_LIBS := hvt_025C_1v80 hvt_100C_1v80 hvt_125C_1v95 lvt_n40C_1v62 lvt_125C_1v95 std_025C_1v80 g5v0_025C_5v00
 CONFIGS := hvt lvt std g5v0
 
 .PHONY: sample map test signoff fault-library fault-playback clean
@@ -21,7 +20,7 @@ sample: $(BIN)/idle-leakage-lib
 
 map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
-	    $(SAMPLE_LIBS:%=build/lib/%.lib)
+	    --written build/lib/report.json
 
 test: sample
 	$(BIN)/python -m pytest -q
@@ -35,10 +34,10 @@ signoff:
 # FAULT BUILDS
 # signoff's [[fault]] entries run these in a patched copy of the project
 fault-library: $(BIN)/idle-leakage-lib
-	$(CHAR) --corners hvt:25:1.80 --out build/lib
+	$(CHAR) --corners hvt:125:1.95 --out build/lib
 
 fault-playback: $(BIN)/idle-leakage-lib
-	$(CHAR) --corners hvt:25:1.80 --playback --out build/playback
+	$(CHAR) --corners hvt:125:1.95 --playback --out build/playback
 
 clean:
 	rm -rf build

@@ -24,12 +24,12 @@ First reading
      - Yosys' ABC crashes on a library without a buffer and refuses one with fewer than three combinational classes, so the first cell list could not be mapped.
      - high
      - buf_1 and inv_1 are in every flavour. ABC also stops on an assertion in its mapper (``Nf_ManCutMatch``, "ABC failed with status 6") when no cell is a two-input gate of the AND kind, as with g5v0's inv_1, buf_1 and nand3_1 with ebufn_2, so g5v0 also gets nor2_4. The writer refuses a library without an inverter, a buffer, a two-input AND, NAND, OR or NOR gate and three combinational classes, and writes nothing.
-     - ``tests/test_liberty.py`` (nand3_1 with ebufn_2 alone is refused, inv_1, buf_1 and nand3_1 are refused with and without xor2_1, each missing class is named). ``tests/test_mapping.py`` maps alu4 onto a written library and simulates it against the RTL over all 2048 vectors. ``make map`` maps alu4 onto each of the seven sample libraries in CI.
+     - ``tests/test_liberty.py`` (nand3_1 with ebufn_2 alone is refused, inv_1, buf_1 and nand3_1 are refused with and without xor2_1, each missing class is named). ``tests/test_mapping.py`` maps alu4 onto a written library and simulates it against the RTL over all 2048 vectors. ``make map`` maps alu4 onto every library that the CI sample writes.
    * - R3
      - Leaving out every hvt cell that misses the kit's figures empties the hvt libraries, which then cannot be mapped or signed off.
      - high
-     - The kit comparison acts inside ``char`` at the corners the kit ships, before writing, and an unmappable library is not written. Not built yet.
-     - Pending as ``ill:compare``.
+     - The kit comparison acts inside ``char`` at the corners the kit ships, before writing, on the flavour whose cells keep the kit's names. A cell whose median misses 25% is left out and named, and an unmappable library is not written and its corner named. The studies of the kit's set-up are in ``doc/kit_leakage.md``. None reproduces the kit, so hvt at 25 C and 100 C, 1.80 V, is not written, and hvt keeps 125 C 1.95 V, where the planted faults now live.
+     - ``tests/test_compare.py`` (minterms paired by expression, 24.9% kept and 25.1% left out in both orders, a hand check of inv_1 with A high) and ``tests/test_char.py`` (a library that loses its only inverter is not written and is listed, other flavours are not judged). ``signoff/pending`` holds ``hvt:liberty:tt_025C_1v80/present`` and ``hvt:liberty:tt_100C_1v80/present`` with each cell's median.
    * - R4
      - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
      - high

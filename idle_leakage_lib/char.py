@@ -14,7 +14,8 @@ from .cells import device_sizes, retarget
 from .kit import Kit, pg_pins, read_kit_cells
 from .leakage import (Corner, characterise, check_size, current_noise, model_lines, written_states,
                       CURRENT_FLOOR, GMIN_LADDER)
-from .liberty import CellView, LibertyError, write_library
+from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
+from .liberty import CellView, LibertyError, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import Runner
 
@@ -101,6 +102,9 @@ class Char:
         self.messages = []
         self.failed = []
         self.written = []
+        self.kit_gates, self.before_gate = {}, {}
+        self.unwritten = set()
+        self.listed = []
 
     def report(self, line):
         print(line, flush=True)
@@ -122,8 +126,10 @@ class Char:
                 return 1
             results = self.measure()
             libraries = self.assemble(results)
+            self.gate_against_kit(libraries)
             for (flavour_name, corner), views in libraries.items():
-                self.write(flavour_name, corner, views)
+                if (flavour_name, corner) not in self.unwritten:
+                    self.write(flavour_name, corner, views)
             if self.args.playback:
                 self.play_back(libraries)
         figures = [f for state_figures, _, _ in results for f in state_figures]
@@ -168,6 +174,8 @@ class Char:
                 self.netlists[(flavour_name, cell.name)] = path
                 for snap in cell.snaps:
                     self.report(f"{flavour_name} {cell.name}: snapped {snap}")
+        self.kit_devices = {name: all(c.name == kit.cell_name(c.base) for c in group)
+                            for name, group in self.cells.items()}
         temps = args.temps or DEFAULT_TEMPS
         tasks = [(flavour_name, corner, cell)
                  for flavour_name, flavour in flavours.items()
@@ -253,6 +261,14 @@ class Char:
         try:
             write_library(self.library_path(flavour_name, corner), name, self.header, corner, views, comment)
         except LibertyError as error:
+            gate = self.kit_gates.get((flavour_name, corner))
+            if gate and gate.left_out and mappable(self.before_gate[(flavour_name, corner)]):
+                row = f"{flavour_name}:liberty:{corner.kit_name}/present"
+                reason = str(error).removesuffix("; it is not written").removeprefix("the library ")
+                self.report(f"not written: {name}: once the kit median left out {', '.join(gate.left_out)}, "
+                            f"the library {reason}; listed as {row}")
+                self.listed.append((row, f"not written: the kit median left out {', '.join(gate.left_out)}"))
+                return False
             self.report(f"not written: {name}: {error}")
             self.failed.append((flavour_name, corner, "library", [str(error)]))
             return False
@@ -273,6 +289,34 @@ class Char:
                 for when, power in view.leakage.items():
                     values[(flavour_name, corner.name, view.name, when)] = power
         return values
+
+    # KIT MEDIAN
+
+    def gate_against_kit(self, libraries):
+        """Leaves out each cell of the kit-device flavour whose median per-state error against the kit's
+        shipped Liberty of the same corner misses the bound; other flavours and corners pass untouched."""
+        for (flavour_name, corner), views in libraries.items():
+            path = self.kit.liberty_path(corner.kit_name)
+            if not (self.kit_devices[flavour_name] and path.is_file() and views):
+                continue
+            name = f"{flavour_name}_{corner.name}"
+            gate = kit_gate([(v.name, v.inputs, v.leakage) for v in views], kit_leakage(path, [v.name for v in views]))
+            self.kit_gates[(flavour_name, corner)] = gate
+            self.before_gate[(flavour_name, corner)] = list(views)
+            for cell in gate.left_out:
+                row = f"{flavour_name}:liberty:{cell}/{corner.kit_name}/present"
+                self.report(f"KIT MEDIAN {name} {cell}: median per-state error {gate.medians[cell]:.1%} against "
+                            f"{path.name}, over {KIT_MEDIAN_BOUND:.0%}; left out, listed as {row}")
+                self.listed.append((row, f"kit median {gate.medians[cell]:.1%} at {corner.kit_name}"))
+            libraries[(flavour_name, corner)] = [v for v in views if v.name in gate.kept]
+            after = gate.library_median
+            self.report(f"kit median {name}: {gate.median_before:.1%} over all {len(views)} cells, "
+                        + (f"{after:.1%} over the {len(gate.kept)} kept" if after is not None else "no cell kept"))
+            if after is not None and after > KIT_MEDIAN_BOUND:
+                self.report(f"FAILED {name}: the kit median of the kept cells is {after:.1%}, over "
+                            f"{KIT_MEDIAN_BOUND:.0%}; not written")
+                self.failed.append((flavour_name, corner, "library", [f"kit median {after:.1%}"]))
+                self.unwritten.add((flavour_name, corner))
 
     # PLAYBACK
 
@@ -332,7 +376,7 @@ class Char:
             flavours[name] = {
                 "nfet": self.discovered[name].nfet,
                 "pfet": self.discovered[name].pfet,
-                "kit_devices": all(c.name == self.kit.cell_name(c.base) for c in group),
+                "kit_devices": self.kit_devices[name],
                 "cells": {c.name: [str(s) for s in c.snaps] for c in group},
             }
         measured = [f for f in figures if all(map(math.isfinite, f.currents.values()))]
@@ -357,6 +401,8 @@ class Char:
             "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in self.failed],
             "current_floor_a": CURRENT_FLOOR,
             "playback": self.playback_summary(),
+            "kit_median": self.kit_median_summary(),
+            "listed": [{"row": row, "reason": reason} for row, reason in self.listed],
             "current_noise": noise,
             "workers": self.args.jobs,
             "wall_s": round(wall, 1),
@@ -364,6 +410,17 @@ class Char:
             "messages": self.messages,
         }
         (self.out / "report.json").write_text(json.dumps(data, indent=1) + "\n")
+
+    def kit_median_summary(self):
+        summary = []
+        for (flavour_name, corner), gate in sorted(self.kit_gates.items(), key=lambda item: item[0][1].name):
+            summary.append({
+                "flavour": flavour_name, "corner": corner.name,
+                "kit_liberty": self.kit.liberty_path(corner.kit_name).name,
+                "median_all_cells": gate.median_before, "median_kept_cells": gate.library_median,
+                "cells": gate.medians, "left_out": gate.left_out,
+                "written": f"{flavour_name}_{corner.name}" in self.written})
+        return summary
 
     def playback_summary(self):
         """The worst played-back state of each flavour, or None where char ran without --playback."""
@@ -379,6 +436,14 @@ class Char:
                 "state": state.when, "written_w": state.written, "played_back_w": finite_or_none(state.measured),
                 "runs": [run for _, _, run in state.runs]}
         return summary
+
+
+def mappable(views):
+    try:
+        check_mappable(views)
+    except LibertyError:
+        return False
+    return True
 
 
 def finite_or_none(value):

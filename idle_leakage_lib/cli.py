@@ -3,6 +3,7 @@ import os
 import sys
 
 from .char import Char, ConfigError, DEFAULT_TEMPS
+from .compare import CompareError
 from .kit import KitError
 from .leakage import LeakageError
 from .liberty import LibertyError
@@ -31,7 +32,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return Char(args).run()
-    except (ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError) as error:
+    except (CompareError, ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -85,6 +85,16 @@ def spice_number(text):
     return value
 
 
+def card_bin(line):
+    """The L and W range of one .model card in um, or None where the card gives no full range."""
+    bounds = {}
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        found = re.search(rf"\b{key}\s*=\s*([^\s]+)", line, re.I)
+        if found:
+            bounds[key] = spice_number(found.group(1)) * 1e6
+    return Bin(**bounds) if len(bounds) == 4 else None
+
+
 def spice_lines(text):
     """Joins continuation lines and drops comments."""
     lines = []
@@ -187,14 +197,10 @@ class Kit:
             elif lower.startswith(".ends"):
                 current = None
             elif lower.startswith(".model") and current:
-                bounds = {}
-                for key in ("lmin", "lmax", "wmin", "wmax"):
-                    found = re.search(rf"\b{key}\s*=\s*([^\s]+)", line, re.I)
-                    if found:
-                        bounds[key] = spice_number(found.group(1)) * 1e6
-                if len(bounds) == 4:
-                    self._models[current]["bins"].append(Bin(**bounds))
-                    self._models[current]["cards"].append((Bin(**bounds), line))
+                card = card_bin(line)
+                if card:
+                    self._models[current]["bins"].append(card)
+                    self._models[current]["cards"].append((card, line))
 
     def is_continuous(self, device):
         entry = self.models().get(device)

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import shutil
@@ -176,8 +177,19 @@ def main(argv=None):
     parser.add_argument("--top", required=True, help="top module")
     parser.add_argument("--out", required=True, help="folder that gets one folder per library")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds each yosys run may take")
-    parser.add_argument("libraries", nargs="+", help="Liberty files")
+    parser.add_argument("--written", help="char's report.json; maps every library that the run wrote")
+    parser.add_argument("libraries", nargs="*", help="Liberty files")
     args = parser.parse_args(argv)
+    if args.written:
+        try:
+            report = Path(args.written)
+            args.libraries += [str(report.parent / f"{name}.lib") for name in json.loads(report.read_text())["written"]]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            print(f"error: no list of written libraries in {args.written}: {error}", file=sys.stderr)
+            return 1
+    if not args.libraries:
+        print("error: no library to map", file=sys.stderr)
+        return 1
 
     stems = Counter(Path(library).stem for library in args.libraries)
     shared = sorted(stem for stem, count in stems.items() if count > 1)

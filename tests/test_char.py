@@ -1,4 +1,5 @@
 import csv
+import json
 
 import pytest
 
@@ -17,10 +18,11 @@ flavours:
 """
 
 
-def char(tmp_path, cells="inv_1, buf_1, nand3_1, nor2_4", extra=()):
+def char(tmp_path, cells="inv_1, buf_1, nand3_1, nor2_4", extra=(), vdd="1.62"):
+    """hvt at 25 C; at 1.62 V the kit ships no Liberty, so the kit median leaves every cell in."""
     config = tmp_path / "cells.yaml"
     config.write_text(CELLS.format(cells=cells))
-    return main(["char", "--cells", str(config), "--temps", "25", "--vdd", "1.8", "--out", str(tmp_path / "lib"),
+    return main(["char", "--cells", str(config), "--temps", "25", "--vdd", vdd, "--out", str(tmp_path / "lib"),
                  "-j", "2", *extra])
 
 
@@ -42,9 +44,9 @@ def test_every_run_in_the_table_keeps_its_deck_and_log_after_a_cached_rerun(tmp_
 
 def test_a_refused_library_removes_the_one_an_earlier_run_wrote(tmp_path):
     assert char(tmp_path) == 0
-    assert (tmp_path / "lib" / "hvt_025C_1v80.lib").is_file()
+    assert (tmp_path / "lib" / "hvt_025C_1v62.lib").is_file()
     assert char(tmp_path, cells="inv_1, nand3_1") == 1
-    assert not (tmp_path / "lib" / "hvt_025C_1v80.lib").exists()
+    assert not (tmp_path / "lib" / "hvt_025C_1v62.lib").exists()
 
 
 def test_colliding_corner_names_are_refused():
@@ -89,7 +91,7 @@ def test_a_corner_listed_twice_is_refused():
 
 
 def test_corners_and_a_grid_together_are_refused(tmp_path, capsys):
-    assert char(tmp_path, extra=["--corners", "hvt:25:1.8"]) == 1
+    assert char(tmp_path, extra=["--corners", "hvt:25:1.62"]) == 1
     assert "either --corners or --temps" in capsys.readouterr().err
 
 
@@ -118,11 +120,37 @@ def test_a_cell_that_misses_playback_is_left_out_and_named(tmp_path, monkeypatch
     monkeypatch.setattr(char_module, "written_states", one_state_off)
     assert char(tmp_path, extra=["--playback"]) == 1
     out = capsys.readouterr().out
-    assert "PLAYBACK MISSED hvt 025C_1v80 sky130_fd_sc_hd__nand3_1: A&B&C: written" in out
+    assert "PLAYBACK MISSED hvt 025C_1v62 sky130_fd_sc_hd__nand3_1: A&B&C: written" in out
     assert "(+50.00%" in out
-    library = (tmp_path / "lib" / "hvt_025C_1v80.lib").read_text()
+    library = (tmp_path / "lib" / "hvt_025C_1v62.lib").read_text()
     assert "nand3_1" not in library and "sky130_fd_sc_hd__nor2_4" in library
     with (tmp_path / "lib" / "leakage.csv").open() as handle:
         rows = list(csv.DictReader(handle))
     assert all(row["written_w"] == "" for row in rows if row["cell"].endswith("nand3_1"))
     assert all(row["written_w"] for row in rows if row["cell"].endswith("nor2_4"))
+
+
+# KIT MEDIAN
+
+def test_a_library_that_loses_its_only_inverter_to_the_kit_median_is_not_written_and_is_listed(tmp_path, capsys):
+    assert char(tmp_path, cells="inv_1, buf_1, nor2_4, a21oi_1", vdd="1.8") == 0
+    out = capsys.readouterr().out
+    assert "listed as hvt:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in out
+    assert "listed as hvt:liberty:tt_025C_1v80/present" in out
+    assert not (tmp_path / "lib" / "hvt_025C_1v80.lib").exists()
+    report = json.loads((tmp_path / "lib" / "report.json").read_text())
+    (gate,) = report["kit_median"]
+    assert gate["cells"]["sky130_fd_sc_hd__a21oi_1"] < 0.25 < gate["cells"]["sky130_fd_sc_hd__inv_1"]
+    assert gate["left_out"] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nor2_4"]
+    assert not gate["written"]
+    assert report["failed"] == []
+
+
+def test_the_kit_median_judges_only_the_flavour_with_the_kit_devices(tmp_path):
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1, buf_1, nor2_4").replace("hvt:", "lvt:"))
+    assert main(["char", "--cells", str(config), "--corners", "lvt:25:1.8", "--out", str(tmp_path / "lib"),
+                 "-j", "2"]) == 0
+    report = json.loads((tmp_path / "lib" / "report.json").read_text())
+    assert report["kit_median"] == [] and report["written"] == ["lvt_025C_1v80"]
+    assert report["flavours"]["lvt"]["kit_devices"] is False

@@ -225,3 +225,26 @@ def test_a_missing_yosys_fails(library, tmp_path, monkeypatch):
     monkeypatch.setattr(mapping.shutil, "which", lambda name: None)
     with pytest.raises(MappingError, match="yosys is not on PATH"):
         map_design(ALU, "alu4", library, tmp_path / "map")
+
+
+def test_the_written_libraries_of_a_report_are_mapped(library, tmp_path, capsys):
+    report = tmp_path / "report.json"
+    report.write_text('{"written": ["probe"]}')
+    assert mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map"),
+                         "--written", str(report)]) == 0
+    assert "mapped alu4 onto probe" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "{}", '{"written": ["absent"]}', "not json"])
+def test_a_missing_or_garbled_report_fails(tmp_path, text, capsys):
+    report = tmp_path / "report.json"
+    if text is not None:
+        report.write_text(text)
+    assert mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map"),
+                         "--written", str(report)]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_no_library_at_all_fails(tmp_path, capsys):
+    assert mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map")]) == 1
+    assert "no library" in capsys.readouterr().err

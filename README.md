@@ -9,7 +9,7 @@ The command is `idle-leakage-lib` with the subcommand `char`. `predict`, `check`
 Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, the tools below on PATH):
 
     make sample      # venv, install, and char on the embedded CI sample, with playback
-    make test        # the above, then the unit tests, alu4 mapped onto every sample library, and signoff
+    make test        # the above, then the unit tests, alu4 mapped onto every library written, and signoff
 
 `make sample` runs
 
@@ -28,7 +28,7 @@ CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean c
 |---|---|
 | ngspice 45 | every measurement; each run folder gets a `.spiceinit` with `set num_threads=1` |
 | OpenSTA (`sta`) | reads the libraries; the report_power probes in the tests |
-| Yosys with ABC | maps `tests/cases/alu4.v` onto every sample library |
+| Yosys with ABC | maps `tests/cases/alu4.v` onto every library the sample writes |
 | Icarus Verilog | runs the kit's Verilog models in the function test, and the mapped alu4 against its RTL |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
@@ -70,37 +70,50 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 
 A state passes when the written value is within 5% or 0.5 pW of the played-back power, whichever is larger. A cell also fails where a `when` is not one input vector, where the groups do not cover each vector exactly once, or where `cell_leakage_power` is not the mean of its states. A cell that misses is left out of its library, which is written again without it, and `char` names it with its measured error and exits non-zero. `playback.csv` holds every played state.
 
+## Kit median
+
+The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of that library and named with its median as `hvt:liberty:CELL/CORNER/present`. A library that then can't be mapped is not written, and its corner is named as `hvt:liberty:CORNER/present`. These are listed outcomes, and `char` still exits 0. The median over every state of the cells kept must be within 25%, or the library is not written and `char` fails. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
+
 ## Mapping
 
-`make map` runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each sample library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+`make map` maps onto every library that `report.json` lists as written. It runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (25 C 1.80 V, 100 C 1.80 V and 125 C 1.95 V, on the kit's own SPICE netlists), `lvt.toml` (-40 C 1.62 V and 125 C 1.95 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
+`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V and 125 C 1.95 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
 
-`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each is listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the 25 C library without playback, and once for playback, through `make fault-playback`.
+`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each is listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (8.17 pW written, 0.24 pW played back) |
+| the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (237.6 pW written, 41.5 pW played back at 125 C 1.95 V) |
 | `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
 
 ## Results
 
-From `make sample`, run on 2026-12-19: `cell_leakage_power`, the mean over states, in pW. Each state's figure is the sum over VPWR and VPB at gmin 1e-20 S, from the deck that `leakage.csv` names.
+From `make sample`, run on 2026-12-19: `cell_leakage_power`, the mean over states, in pW. Each state's figure is the sum over VPWR and VPB at gmin 1e-20 S, from the deck that `leakage.csv` names. The hvt libraries at 25 C and 100 C, 1.80 V, are not written, because the kit median leaves out all but a21oi_1 at 25 C and every cell at 100 C (below).
 
-| Cell | hvt 25 C 1.80 V | hvt 100 C 1.80 V | hvt 125 C 1.95 V | lvt -40 C 1.62 V | lvt 125 C 1.95 V | std 25 C 1.80 V | g5v0 25 C 5.0 V |
-|---|---|---|---|---|---|---|---|
-| inv_1 | 1.473 | 14.07 | 66.53 | 8.897 | 205000 | 112.4 | 14.42 |
-| buf_1 | 2.784 | 22.99 | 113.6 | 15.27 | 368900 | 165.2 | 27.85 |
-| nand3_1 | 1.141 | 10.47 | 49.62 | 6.700 | 153600 | 84.31 | 10.26 |
-| nor2_4 | 6.062 | 55.81 | 261.5 | 34.65 | 818300 | 329.1 | 57.84 |
-| a21oi_1 | 1.541 | 16.85 | 79.88 | 10.78 | 250900 | 108.6 | |
-| mux2i_1 | 3.736 | 34.69 | 163.9 | 22.02 | 510200 | 250.8 | |
-| xor2_1 | 2.484 | 35.64 | 164.3 | 20.61 | 476800 | 185.3 | |
-| ebufn_2 | 4.935 | 38.51 | 188.7 | 26.25 | 639400 | 245.3 | 49.33 |
+| Cell | hvt 125 C 1.95 V | lvt -40 C 1.62 V | lvt 125 C 1.95 V | std 25 C 1.80 V | g5v0 25 C 5.0 V |
+|---|---|---|---|---|---|
+| inv_1 | 66.53 | 8.897 | 204979 | 112.4 | 14.42 |
+| buf_1 | 113.6 | 15.27 | 368948 | 165.2 | 27.85 |
+| nand3_1 | 49.62 | 6.700 | 153570 | 84.31 | 10.26 |
+| nor2_4 | 261.5 | 34.65 | 818271 | 329.1 | 57.84 |
+| a21oi_1 | 79.88 | 10.78 | 250889 | 108.6 | |
+| mux2i_1 | 163.9 | 22.02 | 510151 | 250.8 | |
+| xor2_1 | 164.3 | 20.61 | 476768 | 185.3 | |
+| ebufn_2 | 188.7 | 26.25 | 639429 | 245.3 | 49.33 |
 
-ebufn_2's Z reads 2.555 fF at hvt 25 C 1.80 V and 2.928 fF at g5v0 25 C 5.0 V. `tests/test_capacitance.py` runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
+Kit median of the hvt flavour in the same run, the median over states of |ours - kit| / kit against the kit's shipped tt Liberty:
+
+| Corner | All eight cells | Cells kept (each within 25%) | Median over the kept cells | Library |
+|---|---|---|---|---|
+| tt_025C_1v80 | 43.2% | a21oi_1 (20.5%) | 20.5% | not written |
+| tt_100C_1v80 | 95.9% | none | | not written |
+
+`doc/kit_leakage.md` gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
+
+ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 
 `make sample` in a fresh clone took 21.1 s wall and 138 s of ngspice CPU with 8 workers, for 53 cell-corners and 260 played-back states (the `.ci/run` of 2026-12-19). Every state passed playback. The worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
