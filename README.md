@@ -20,7 +20,7 @@ and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 2 min 41 s on 8 cores and in 4 min 19 s pinned to 2 cores (2026-12-19), the sample taking 57.8 s wall with 2 workers.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 2 min 38 s on 8 cores (2026-12-19).
 
 ## Tools
 
@@ -115,6 +115,6 @@ Kit median of the hvt flavour in the same run, the median over states of |ours -
 
 ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 
-`make sample` in a fresh clone took 21.1 s wall and 138 s of ngspice CPU with 8 workers, for 53 cell-corners and 260 played-back states (the `.ci/run` of 2026-12-19). Every state passed playback. The worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+`make sample` in a fresh clone took 20.5 s wall and 125 s of ngspice CPU with 8 workers, for 53 cell-corners and 180 played-back states (the `.ci/run` of 2026-12-19). Every state passed playback. The worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
-The default grid, `idle-leakage-lib char` run after that `.ci/run` in the same clone on 2026-12-19 with 8 workers, wrote all 48 libraries and exited 0 in 54.3 s wall and 402 s of ngspice CPU. `idle-leakage-lib char --playback` then played back all 1,680 states in 47.2 s wall from the stored leakage runs, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share, and the largest absolute error was 0.21 pW on 1.6 nW (lvt nor2_4 !A&B at 125 C 1.95 V).
+The default grid, `idle-leakage-lib char` run after that `.ci/run` in the same clone on 2026-12-19 with 8 workers, exited 0 in 63.6 s wall and 457 s of ngspice CPU. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. `idle-leakage-lib char --playback` then played back all 1,600 states in 54.9 s wall from the stored leakage runs, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
