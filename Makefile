@@ -5,9 +5,10 @@ JOBS ?= $(shell nproc)
 # the package is run from the project's folder, so that a copy of the project runs its own sources
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
+SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80
 CONFIGS := hvt lvt std g5v0
 
-.PHONY: sample map test signoff fault-library fault-playback clean
+.PHONY: sample map test signoff benchmark fault-library fault-playback clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,7 +17,7 @@ $(BIN)/idle-leakage-lib: pyproject.toml
 	touch $@
 
 sample: $(BIN)/idle-leakage-lib
-	$(CHAR) --corners $(SAMPLE_CORNERS) --playback --out build/lib
+	$(CHAR) --corners $(SAMPLE_CORNERS) --timing $(SAMPLE_TIMING) --playback --out build/lib
 
 map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
@@ -30,6 +31,10 @@ test: sample
 signoff:
 	$(BIN)/python -m idle_leakage_lib.pending signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+# figures of a sample run that char made without stored logs
+benchmark: $(BIN)/idle-leakage-lib
+	$(BIN)/python benchmarks/char_speed.py --report build/lib/report.json
 
 # FAULT BUILDS
 # signoff's [[fault]] entries run these in a patched copy of the project

@@ -76,16 +76,46 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
    * - S2
      - xor2_1 with a 100 ps ramp and 5 fF load: A to X falling takes 135 ps with B low and 67 ps with B high (``doc/probes/xor2_delay.sp``). One non_unate group keeping the slower entry would give the one-stage path twice its delay.
      - Non-unate inputs get one timing group per sense, each with its ``when``, and the timed chains include xor2_1 with its side input tied each way.
-     - Pending as ``ill:char:timing-per-sense``.
+     - ``tests/test_sta_timing.py``: OpenSTA with B tied low and high reports the group of that state, within 5% of a direct run, and the other group's delay lies outside 5%. ``tests/test_timing.py`` checks that xor2_1 A has two side states of opposite sense.
    * - S3
      - signoff accepts a library without timing arcs and only notes them as left out, so leakage-only corners pass its configurations and std timing written later would never be judged.
      - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
-     - Pending as ``ill:char:timing-corners``.
+     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1 and buf_1, lvt -40 C 1.62 V and std 25 C 1.80 V, the libraries that signoff judges. g5v0 25 C 5.0 V stays leakage only, because ngspice crawls on some of its transients, and is pending as ``ill:char:g5v0-timing``.
    * - S4
      - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.59 CPU-s in all, of which 0.34 s was loading the models and the kit's cell netlists (``doc/probes/xor2_cost.sp`` and ``xor2_cost_models.sp``, medians of five runs).
      - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
-     - Pending as ``ill:char:timing-budget``.
+     - ``benchmarks/char_speed.py`` measures CPU-s a point in one process and one process a point, and the timing CPU of the sample, which the README's budget table takes.
    * - S5
      - Nothing in the plan checks the retargeted netlists against an independent source, so a wrong W or m would be the same in ``char`` and in signoff's playback. Junction areas matter less than feared: in nand3_1 with all inputs high, 4.50 of the 4.53 pA into VPB is gate-induced drain leakage, and giving every device drain and source areas of W x 0.29 um lowered it by 0.6% (``doc/probes/nand3_vpb.sp``).
      - The kit's SPICE netlists carry no diffusion areas and neither do ours. Every retargeted netlist is compared device by device with the kit's SPICE netlist, allowing only the snaps that ``char`` lists.
      - ``tests/test_cells.py``, for all eight cells in all four flavours, with a case showing that a doubled nor2_4 length is seen.
+
+Timing reading
+--------------
+
+The design review of the architecture lists three faults of the timing plan, R9 to R11, and R12 for the three-state arcs. Each has its test here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - A time step tied to the input ramp alone is far too coarse at the slow-input, light-load corner of nor2_4 at 125 C 1.95 V.
+     - The largest step is 1/50 of the smaller output transition of a coarse pass, point by point. Tying it also to the input ramp, as the plan has it, changed no figure by more than 0.07% on nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V, and cost 1.6 to 3.6 times the CPU, so it is not done.
+     - ``tests/test_timing.py``: at the four corners of nor2_4's committed hvt 125 C 1.95 V table, halving the step moves no delay or slew by more than 0.5% (0.066% at most on 2026-12-20), and tying the step to the ramp moves none by more than 0.5% (0.009%).
+   * - R10
+     - The CI timing sample was sized from guessed costs.
+     - Five timed libraries, with the unseen points at the arithmetic centres of every grid cell, and the costs measured.
+     - ``benchmarks/char_speed.py`` and the README's budget table.
+   * - R11
+     - Merging side states into the slowest group over-states a21oi_1 B1 with A1 and A2 low.
+     - One group per side state with its ``when``, merged only within 2.5% or 1 ps everywhere.
+     - ``tests/test_sta_timing.py``: a21oi_1 B1 with A1 and A2 tied low and with A1 tied high, and xor2_1 A with B tied each way. ``tests/test_timing.py`` checks the merging limit in both orders.
+   * - R12
+     - A toggled enable never starts Z at the opposite rail.
+     - Not built yet.
+     - Pending as ``ill:char:three-state-arcs``.

@@ -15,9 +15,11 @@ from .kit import Kit, pg_pins, read_kit_cells
 from .leakage import (Corner, characterise, check_size, current_noise, model_lines, written_states,
                       CURRENT_FLOOR, GMIN_LADDER)
 from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
-from .liberty import CellView, LibertyError, check_mappable, write_library
+from .liberty import CellView, LibertyError, TimingView, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import Runner
+from .timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, Thresholds, centre_points, grid_points, group_states,
+                     run_arc, side_state, timing_arcs, unseen_point_gate)
 
 PINS = ["VPWR", "VPB", "VGND", "VNB"]
 DEFAULT_TEMPS = [-40.0, 25.0, 100.0, 125.0]
@@ -103,6 +105,7 @@ class Char:
         self.failed = []
         self.written = []
         self.kit_gates, self.before_gate = {}, {}
+        self.timing_report, self.timing_points, self.timing_cost = [], [], None
         self.unwritten = set()
         self.listed = []
 
@@ -127,6 +130,11 @@ class Char:
             results = self.measure()
             libraries = self.assemble(results)
             self.gate_against_kit(libraries)
+            timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
+            self.time_libraries(libraries)
+            self.timing_cost = {"wall_s": round(time.monotonic() - timing_started, 1),
+                                "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1),
+                                "points": sum(len(points) for points in self.timing_points)}
             for (flavour_name, corner), views in libraries.items():
                 if (flavour_name, corner) not in self.unwritten:
                     self.write(flavour_name, corner, views)
@@ -155,6 +163,7 @@ class Char:
         if "g5v0" in flavours:
             self.discovered["g5v0"] = kit.thick_oxide()
         self.header = kit.header(config["header"])
+        self.thresholds = Thresholds.from_header(self.header)
         self.areas = kit.areas()
         bases = sorted({b for f in flavours.values() for b in f["cells"]})
         names = [kit.cell_name(b) for b in bases]
@@ -183,6 +192,7 @@ class Char:
                  for cell in self.cells[flavour_name]]
         if not tasks:
             raise ConfigError("no flavour has a supply inside the requested --vdd")
+        self.timed = timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks})
         return tasks
 
     def planned_libraries(self):
@@ -253,9 +263,12 @@ class Char:
     def write(self, flavour_name, corner, views):
         """Writes one library; a refused one is listed as failed and leaves nothing at its path."""
         kit, name = self.kit, f"{flavour_name}_{corner.name}"
-        comment = [f"{name}: leakage and pin capacitance from ngspice runs of idle-leakage-lib char,",
+        timed = any(v.timing for v in views)
+        comment = [f"{name}: leakage, pin capacitance{' and NLDM timing' if timed else ''} from ngspice runs of "
+                   f"idle-leakage-lib char,",
                    f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
-                   f"{kit.liberty_path(self.config['header']).name}. No timing arcs are characterised yet."]
+                   f"{kit.liberty_path(self.config['header']).name}."
+                   + ("" if timed else " This corner is characterised for leakage only.")]
         if name in self.written:
             self.written.remove(name)
         try:
@@ -289,6 +302,89 @@ class Char:
                 for when, power in view.leakage.items():
                     values[(flavour_name, corner.name, view.name, when)] = power
         return values
+
+    # TIMING
+
+    def time_libraries(self, libraries):
+        """NLDM tables of every arc of the timed cells, at the committed indices; a group that misses
+        the unseen-point gate is left out and named, and char fails."""
+        jobs = []
+        for (flavour_name, corner), bases in sorted(self.timed.items(), key=lambda item: (item[0][0], item[0][1].name)):
+            views = libraries.get((flavour_name, corner), [])
+            if (flavour_name, corner) in self.unwritten or not mappable(views):
+                self.report(f"timing skipped: {flavour_name}_{corner.name} is not written")
+                continue
+            cells = {c.name: c for c in self.cells[flavour_name]}
+            for view in views:
+                if bases is not None and view.base not in bases:
+                    continue
+                cell = cells[view.name]
+                index_1, index_2 = self.indices(flavour_name, cell.base)
+                points = grid_points(index_1, index_2) + centre_points(index_1, index_2)
+                for arc in timing_arcs(cell):
+                    jobs.append((flavour_name, corner, view, cell, arc, index_1, index_2, points))
+        done, lock = [0], threading.Lock()
+
+        def work(job):
+            flavour_name, corner, view, cell, arc, index_1, index_2, points = job
+            measured, result = run_arc(self.runner, cell, arc, corner, self.thresholds, points, self.models,
+                                       self.model_files)
+            with lock:
+                done[0] += 1
+                print(f"timing done {done[0]} of {len(jobs)}: {flavour_name} {corner.name} {cell.name} "
+                      f"{arc.label}", flush=True)
+            return side_state(arc, index_1, index_2, measured, result.run_id)
+
+        self.timing_points = [job[-1] for job in jobs]
+        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
+            states = list(pool.map(work, jobs))
+        by_cell = {}
+        for job, state in zip(jobs, states):
+            flavour_name, corner, view, cell = job[:4]
+            by_cell.setdefault((flavour_name, corner, view.name), (view, cell, []))[2].append(state)
+        for (flavour_name, corner, name), (view, cell, cell_states) in by_cell.items():
+            groups = group_states(cell, cell_states)
+            kept, worst = [], None
+            for group in groups:
+                gate = unseen_point_gate(group)
+                runs = [s.run_id for s in group.states]
+                if worst is None or gate.worst > worst[0].worst:
+                    worst = (gate, group, runs)
+                if not gate.passes:
+                    line = (f"{group.label}: {gate.kind} at {gate.point.transition * 1e12:.4g} ps and "
+                            f"{gate.point.load * 1e15:.4g} fF is {gate.table_value * 1e12:.4g} ps in the table "
+                            f"against {gate.direct_value * 1e12:.4g} ps run directly, {gate.worst:.2f} times "
+                            f"the bound of {GATE_RELATIVE:.0%} or {GATE_FLOOR * 1e12:g} ps ({', '.join(runs)})")
+                    self.report(f"UNSEEN POINT MISSED {flavour_name} {corner.name} {name} {line}; left out")
+                    self.failed.append((flavour_name, corner, name, ["unseen-point gate: " + line]))
+                    continue
+                kept.append(group)
+            view.timing = [timing_view(g) for g in kept]
+            view.max_capacitance = {o: cell_states[0].tables["cell_rise"].index_2[-1] for o in cell.outputs}
+            gate, group, runs = worst
+            self.timing_report.append({
+                "flavour": flavour_name, "corner": corner.name, "cell": name,
+                "arcs": len(cell_states), "groups": len(groups), "written_groups": len(kept),
+                "worst_over_bound": gate.worst, "worst_group": group.label, "worst_kind": gate.kind,
+                "worst_point": [gate.point.transition, gate.point.load],
+                "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs})
+            self.report(f"timed {flavour_name} {corner.name} {name}: {len(cell_states)} arcs in {len(groups)} groups, "
+                        f"worst unseen point {gate.worst:.2f} of the bound ({group.label}, {gate.kind})")
+
+    def indices(self, flavour_name, base):
+        entry = self.config["flavours"][flavour_name].get("timing", {}).get(base)
+        if not entry:
+            raise ConfigError(f"{flavour_name} {base} has no committed timing indices in {self.args.cells}; "
+                              f"run python -m idle_leakage_lib.refine for it")
+        try:
+            index_1 = [float(t) * self.header["time_scale"] for t in entry["index_1"]]
+            index_2 = [float(c) * self.header["capacitance_scale"] for c in entry["index_2"]]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ConfigError(f"{flavour_name} {base}: timing indices not understood: {error}") from None
+        for axis in (index_1, index_2):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise ConfigError(f"{flavour_name} {base}: a timing index is not rising: {axis}")
+        return index_1, index_2
 
     # KIT MEDIAN
 
@@ -402,6 +498,8 @@ class Char:
             "current_floor_a": CURRENT_FLOOR,
             "playback": self.playback_summary(),
             "kit_median": self.kit_median_summary(),
+            "timing": self.timing_report,
+            "timing_cost": self.timing_cost,
             "listed": [{"row": row, "reason": reason} for row, reason in self.listed],
             "current_noise": noise,
             "workers": self.args.jobs,
@@ -436,6 +534,34 @@ class Char:
                 "state": state.when, "written_w": state.written, "played_back_w": finite_or_none(state.measured),
                 "runs": [run for _, _, run in state.runs]}
         return summary
+
+
+def timed_corners(flavours, items, planned):
+    """{(flavour, Corner): set of base cells, or None for all} from FLAVOUR:TEMP:VDD[:CELL,...] items."""
+    timed = {}
+    for text in items:
+        parts = text.split(":")
+        if len(parts) not in (3, 4):
+            raise ConfigError(f"timed corner {text!r} is not FLAVOUR:TEMP:VDD[:CELL,...]")
+        flavour_name, corner = parse_corner(":".join(parts[:3]))
+        if (flavour_name, corner) not in planned:
+            raise ConfigError(f"timed corner {text} is not a corner of this run")
+        bases = None
+        if len(parts) == 4:
+            bases = set(parts[3].split(","))
+            unknown = bases - set(flavours[flavour_name]["cells"])
+            if unknown or "" in bases:
+                raise ConfigError(f"timed corner {text} names cells that {flavour_name} lacks: "
+                                  f"{', '.join(sorted(unknown)) or 'an empty name'}")
+        if (flavour_name, corner) in timed:
+            raise ConfigError(f"timed corner {text} is listed twice")
+        timed[(flavour_name, corner)] = bases
+    return timed
+
+
+def timing_view(group):
+    return TimingView(group.pin, group.output, group.sense, group.when, group.tables["cell_rise"].index_1,
+                      group.tables["cell_rise"].index_2, {kind: group.tables[kind].values for kind in KINDS})
 
 
 def mappable(views):

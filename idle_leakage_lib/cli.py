@@ -9,6 +9,7 @@ from .leakage import LeakageError
 from .liberty import LibertyError
 from .playback import PlaybackError
 from .spice import RunError
+from .timing import TimingError
 
 
 def main(argv=None):
@@ -23,6 +24,8 @@ def main(argv=None):
                       help="supplies, V; each flavour takes those inside its own grid (default: its grid)")
     char.add_argument("--corners", nargs="+", metavar="FLAVOUR:TEMP:VDD",
                       help="only these corners, for example hvt:25:1.8 lvt:-40:1.62, in place of --temps and --vdd")
+    char.add_argument("--timing", nargs="+", metavar="FLAVOUR:TEMP:VDD[:CELL,...]",
+                      help="corners of this run to time, each with all its cells or those listed by base name")
     char.add_argument("--playback", action="store_true",
                       help="re-run every written leakage state alone and leave out cells that disagree")
     char.add_argument("--out", default="build/lib", help="output folder")
@@ -32,7 +35,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return Char(args).run()
-    except (CompareError, ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError) as error:
+    except (CompareError, ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError,
+            TimingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

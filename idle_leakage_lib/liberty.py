@@ -24,6 +24,23 @@ class CellView:
     leakage: dict                # when -> W, one per input vector
     capacitance: dict            # input -> (rise F, fall F)
     notes: list = field(default_factory=list)
+    timing: list = field(default_factory=list)           # [TimingView]
+    max_capacitance: dict = field(default_factory=dict)  # output -> F
+
+
+@dataclass
+class TimingView:
+    """One timing group: an input to an output in the side states its when allows."""
+    pin: str
+    output: str
+    sense: str                   # positive_unate or negative_unate
+    when: str                    # None where the group holds for every side state
+    index_1: list                # s, input transition
+    index_2: list                # F, output load
+    tables: dict                 # cell_rise, cell_fall, rise_transition, fall_transition -> [[s]]
+
+
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def number(value):
@@ -92,15 +109,56 @@ def write_library(path, name, header, corner, cells, comment):
               f'  default_operating_conditions : "{corner.kit_name}";']
     for rail, value in header["voltage_map"]:
         lines.append(f'  voltage_map ("{rail}", {number(corner.vdd if value else 0.0)});')
+    for size in sorted({(len(t.index_1), len(t.index_2)) for cell in cells for t in cell.timing}):
+        lines += [f'  lu_table_template ("{template_name(size)}") {{',
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{", ".join(str(k + 1) for k in range(size[0]))}");',
+                  f'    index_2 ("{", ".join(str(k + 1) for k in range(size[1]))}");',
+                  "  }"]
     for cell in cells:
-        lines += cell_lines(cell, scale_power, scale_cap)
+        lines += cell_lines(cell, scale_power, scale_cap, header["time_scale"])
     lines.append("}")
     partial = path.with_name(path.name + ".partial")
     partial.write_text("\n".join(lines) + "\n")
     partial.replace(path)
 
 
-def cell_lines(cell, scale_power, scale_cap):
+def template_name(size):
+    return f"delay_template_{size[0]}x{size[1]}"
+
+
+def timing_lines(cell, timing, scale_time, scale_cap):
+    size = (len(timing.index_1), len(timing.index_2))
+    if min(size) < 2 or any(b <= a for axis in (timing.index_1, timing.index_2) for a, b in zip(axis, axis[1:])):
+        raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: an index is not rising")
+    lines = ["      timing () {",
+             f'        related_pin : "{timing.pin}";',
+             f"        timing_sense : {timing.sense};",
+             "        timing_type : combinational;"]
+    if timing.when:
+        lines.append(f'        when : "{timing.when}";')
+    for kind in TABLE_KINDS:
+        values = timing.tables[kind]
+        if len(values) != size[0] or any(len(row) != size[1] for row in values):
+            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} is not {size[0]} by {size[1]}")
+        if not all(math.isfinite(v) for row in values for v in row):
+            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} holds a value that is not a number")
+        if kind.endswith("transition") and not all(v > 0 for row in values for v in row):
+            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} holds a transition that is "
+                               "not positive")
+        rows = ", \\\n".join('            "' + ", ".join(number(v / scale_time) for v in row) + '"' for row in values)
+        lines += [f'        {kind} ("{template_name(size)}") {{',
+                  f'          index_1 ("{", ".join(number(t / scale_time) for t in timing.index_1)}");',
+                  f'          index_2 ("{", ".join(number(c / scale_cap) for c in timing.index_2)}");',
+                  "          values ( \\",
+                  rows + ");",
+                  "        }"]
+    lines.append("      }")
+    return lines
+
+
+def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
     if not cell.leakage or any(not (math.isfinite(value) and value > 0) for value in cell.leakage.values()):
         raise LibertyError(f"{cell.name} has a missing or non-positive leakage state")
     lines = [f'  cell ("{cell.name}") {{', f"    area : {number(cell.area)};"]
@@ -148,8 +206,13 @@ def cell_lines(cell, scale_power, scale_cap):
         lines.append(f'      function : "{cell.functions[pin]}";')
         if cell.three_states.get(pin):
             lines.append(f'      three_state : "{cell.three_states[pin]}";')
+        if pin in cell.max_capacitance:
+            lines.append(f"      max_capacitance : {number(cell.max_capacitance[pin] / scale_cap)};")
         lines += ['      related_power_pin : "VPWR";',
-                  '      related_ground_pin : "VGND";',
-                  "    }"]
+                  '      related_ground_pin : "VGND";']
+        for timing in cell.timing:
+            if timing.output == pin:
+                lines += timing_lines(cell, timing, scale_time, scale_cap)
+        lines.append("    }")
     lines.append("  }")
     return lines

@@ -170,9 +170,29 @@ def map_design(design, top, library, folder, timeout_s=TIMEOUT_S):
         raise MappingError(f"{top} onto {library.name}: {error}") from None
 
 
+def read_with_opensta(library, folder, timeout_s=TIMEOUT_S):
+    """OpenSTA reads the library; any warning or error, or a failed run, fails it."""
+    sta = shutil.which("sta")
+    if sta is None:
+        raise MappingError("sta (OpenSTA) is not on PATH")
+    library, folder = Path(library).resolve(), Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {library}\nputs \"library read\"\n")
+    try:
+        completed = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise MappingError(f"OpenSTA still read {library.name} after {timeout_s:g} s and was stopped") from None
+    messages = [line.strip() for line in completed.stdout.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    if completed.returncode != 0 or messages or "library read" not in completed.stdout:
+        raise MappingError(f"OpenSTA reading {library.name}: " + ("; ".join(messages) or completed.stdout.strip()[-300:]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m idle_leakage_lib.mapping",
-                                     description="Maps a design onto Liberty libraries with Yosys and ABC.")
+                                     description="Reads Liberty libraries with OpenSTA and maps a design onto them "
+                                                 "with Yosys and ABC.")
     parser.add_argument("--design", required=True, help="Verilog design")
     parser.add_argument("--top", required=True, help="top module")
     parser.add_argument("--out", required=True, help="folder that gets one folder per library")
@@ -202,13 +222,15 @@ def main(argv=None):
     for library in args.libraries:
         name = Path(library).stem
         try:
+            read_with_opensta(library, Path(args.out) / name, args.timeout)
             counts = map_design(args.design, args.top, library, Path(args.out) / name, args.timeout)
         except MappingError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1
             continue
         listing = ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items()))
-        print(f"mapped {args.top} onto {name}: {sum(counts.values())} cells ({listing})")
+        print(f"OpenSTA read {name} with no warning; mapped {args.top} onto it: {sum(counts.values())} cells "
+              f"({listing})")
     return 1 if failed else 0
 
 

@@ -232,7 +232,7 @@ def test_the_written_libraries_of_a_report_are_mapped(library, tmp_path, capsys)
     report.write_text('{"written": ["probe"]}')
     assert mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map"),
                          "--written", str(report)]) == 0
-    assert "mapped alu4 onto probe" in capsys.readouterr().out
+    assert "OpenSTA read probe with no warning; mapped alu4 onto it" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text", [None, "{}", '{"written": ["absent"]}', "not json"])
@@ -248,3 +248,15 @@ def test_a_missing_or_garbled_report_fails(tmp_path, text, capsys):
 def test_no_library_at_all_fails(tmp_path, capsys):
     assert mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map")]) == 1
     assert "no library" in capsys.readouterr().err
+
+
+def test_opensta_reads_a_written_library_with_no_warning(library, tmp_path):
+    mapping.read_with_opensta(library, tmp_path / "sta")
+
+
+def test_opensta_warnings_fail_the_library(library, tmp_path):
+    text = library.read_text().replace("direction : input;", "direction : inputs;", 1)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text)
+    with pytest.raises(MappingError, match="OpenSTA reading garbled.lib"):
+        mapping.read_with_opensta(garbled, tmp_path / "sta")

@@ -1,0 +1,328 @@
+import argparse
+import json
+import shlex
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import date
+from functools import partial
+from pathlib import Path
+
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.char import children_cpu_s
+from idle_leakage_lib.kit import Kit, KitError
+from idle_leakage_lib.leakage import GMIN_LADDER, Corner, cell_states, characterise, model_lines
+from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunError
+from idle_leakage_lib.timing import KINDS, Thresholds, TimingError, grid_points, run_arc, timing_arcs
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "benchmark"
+DEFAULT_REPORT = ROOT / "build" / "lib" / "report.json"
+HEADER = "tt_025C_1v80"
+
+MODEL_LOADS = 10             # runs of the model-only deck
+REPEATS = 3                  # runs of each leakage and timing measurement
+LEAKAGE_CASE = ("hvt", "nand3_1", Corner(25, 1.80))
+TIMING_CASES = [("hvt", "inv_1", Corner(25, 1.80)), ("hvt", "nor2_4", Corner(125, 1.95))]
+TRANSITIONS = (5e-12, 0.1e-9, 1.5e-9)    # s
+LOADS = (0.5e-15, 5e-15, 50e-15)         # F
+CORES = 2                    # the CI machine
+
+
+class BenchmarkError(Exception):
+    pass
+
+
+def measured(jobs, calls):
+    """Runs the calls on a pool of workers; returns their results, the ngspice CPU-s and the wall s.
+
+    The CPU is that of the child processes reaped meanwhile, so nothing else may start
+    processes while a measurement runs.
+    """
+    started, before = time.monotonic(), children_cpu_s()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda call: call(), calls))
+    return results, children_cpu_s() - before, time.monotonic() - started
+
+
+# MODEL LOAD
+
+def model_load_deck(models):
+    # ngspice fails a batch deck that runs no analysis, so one resistor is solved
+    return "\n".join(["* idle-leakage-lib model load only, section tt subset", ITERATION_LIMITS, models,
+                      "vhold hold 0 0", "rhold hold 0 1k", "", ".control", "op", "echo ngspice-done", ".endc",
+                      ".end", ""])
+
+
+def model_load(runner, jobs, models, model_files):
+    deck = model_load_deck(models)
+    calls = [partial(runner.run, f"model_load_{index}", deck, model_files) for index in range(MODEL_LOADS)]
+    results, cpu, wall = measured(jobs, calls)
+    for result in results:
+        if result.failures:
+            raise BenchmarkError(f"model load run {result.run_id} failed: {'; '.join(result.failures)}")
+    return {"runs": MODEL_LOADS, "cpu_s": cpu, "wall_s": wall, "cpu_s_per_load": cpu / MODEL_LOADS,
+            "files": [str(path) for path in model_files]}
+
+
+# OPERATING POINT
+
+def operating_point(runner, cell, corner, models, model_files, load_cpu):
+    """One state at one gmin stage of the leakage deck, with the deck's model load taken off."""
+    states = len(cell_states(cell))
+    runs = points = 0
+    cpu_total = wall_total = 0.0
+    for _ in range(REPEATS):
+        (figures,), cpu, wall = measured(1, [partial(characterise, runner, cell, corner, models, model_files)])
+        failed = [f"{f.state.label}: {'; '.join(f.failures)}" for f in figures if f.failures]
+        if failed:
+            raise BenchmarkError(f"leakage of {cell.name} at {corner.name} failed: {failed[0]}")
+        alone = sum(f.alone for f in figures)
+        runs += 1 + alone
+        points += (states + alone) * len(GMIN_LADDER)
+        cpu_total += cpu
+        wall_total += wall
+    return {"cell": cell.name, "corner": corner.name, "states": states, "gmin_stages": len(GMIN_LADDER),
+            "runs": runs, "operating_points": points, "cpu_s": cpu_total, "wall_s": wall_total,
+            "cpu_s_per_deck": cpu_total / runs,
+            "cpu_s_per_operating_point": (cpu_total - runs * load_cpu) / points}
+
+
+# TRANSIENT POINT
+
+def largest_difference(first, second):
+    return max(abs(b.get(kind) - a.get(kind)) / abs(a.get(kind))
+               for a, b in zip(first, second) for kind in KINDS)
+
+
+def agreement(difference):
+    return "same figures both ways" if difference == 0 else f"figures differ by up to {difference:.2g}"
+
+
+def transient_point(runner, jobs, cell, corner, thresholds, models, model_files):
+    """The same points of one arc, stepped in one process and each in its own process."""
+    arc = timing_arcs(cell)[0]
+    points = grid_points(TRANSITIONS, LOADS)
+    loop_cpu = process_cpu = loop_wall = process_wall = 0.0
+    difference = 0.0
+    for _ in range(REPEATS):
+        ((loop, _),), cpu, wall = measured(1, [partial(run_arc, runner, cell, arc, corner, thresholds, points,
+                                                       models, model_files)])
+        loop_cpu += cpu
+        loop_wall += wall
+        alone, cpu, wall = measured(jobs, [partial(run_arc, runner, cell, arc, corner, thresholds, [point],
+                                                   models, model_files) for point in points])
+        process_cpu += cpu
+        process_wall += wall
+        difference = max(difference, largest_difference(loop, [figures[0] for figures, _ in alone]))
+    count = REPEATS * len(points)
+    return {"cell": cell.name, "flavour": cell.flavour, "corner": corner.name, "arc": arc.label,
+            "points": len(points), "repeats": REPEATS, "workers": jobs,
+            "transitions_s": list(TRANSITIONS), "loads_f": list(LOADS),
+            "loop_cpu_s_per_point": loop_cpu / count, "process_cpu_s_per_point": process_cpu / count,
+            "ratio": process_cpu / loop_cpu, "loop_wall_s": loop_wall, "process_wall_s": process_wall,
+            "largest_relative_difference": difference}
+
+
+def measure_units(jobs):
+    """Parts 1 to 3, printed as they finish."""
+    try:
+        kit = Kit("sky130A")
+        flavours = kit.discover_flavours(report=lambda line: None)
+        params, _ = kit.section("tt")
+        model_files = kit.subset_includes()
+        models = model_lines(params, model_files)
+        thresholds = Thresholds.from_header(kit.header(HEADER))
+        bases = sorted({base for _, base, _ in [LEAKAGE_CASE] + TIMING_CASES})
+        cdl = kit.cdl_cells([kit.cell_name(base) for base in bases])
+
+        def cell(flavour, base):
+            return retarget(kit, cdl[kit.cell_name(base)], flavours[flavour])
+
+        results = {}
+        with Runner(BUILD, jobs=jobs, use_cache=False) as runner:
+            results["ngspice"] = runner.version
+            load = model_load(runner, jobs, models, model_files)
+            results["model_load"] = load
+            print(f"model load: {load['cpu_s_per_load']:.3f} CPU-s a run ({MODEL_LOADS} runs of the section tt "
+                  f"subset, {len(model_files)} files)", flush=True)
+
+            flavour, base, corner = LEAKAGE_CASE
+            point = operating_point(runner, cell(flavour, base), corner, models, model_files,
+                                    load["cpu_s_per_load"])
+            results["operating_point"] = point
+            print(f"operating point: {point['cpu_s_per_operating_point'] * 1e3:.1f} CPU-ms "
+                  f"({flavour} {base} {corner.name}, {point['cpu_s_per_deck']:.3f} CPU-s a deck of "
+                  f"{point['states']} states x {point['gmin_stages']} gmin stages, less the model load)",
+                  flush=True)
+
+            results["transient"] = []
+            print(f"transient point, {jobs} worker{'s' if jobs > 1 else ''}, {len(TRANSITIONS)} transitions x "
+                  f"{len(LOADS)} loads, {REPEATS} runs each way:", flush=True)
+            for flavour, base, corner in TIMING_CASES:
+                cost = transient_point(runner, jobs, cell(flavour, base), corner, thresholds, models, model_files)
+                results["transient"].append(cost)
+                print(f"  {flavour} {base} {corner.name} {cost['arc']}: loop {cost['loop_cpu_s_per_point']:.3f}, "
+                      f"one process a point {cost['process_cpu_s_per_point']:.3f} CPU-s a point, "
+                      f"ratio {cost['ratio']:.2f} ({agreement(cost['largest_relative_difference'])})", flush=True)
+    except (KitError, RunError, TimingError) as error:
+        raise BenchmarkError(str(error)) from error
+    return results
+
+
+# CI TIMING TOTAL
+
+@dataclass
+class CiTiming:
+    path: str
+    workers: int
+    wall_s: float                # the whole char run
+    cpu_s: float
+    timing_wall_s: float
+    timing_cpu_s: float
+    points: int
+    cells: int
+    arcs: int
+    libraries: int = None
+
+    @property
+    def cpu_s_per_point(self):
+        return self.timing_cpu_s / self.points
+
+    @property
+    def timing_on_cores_s(self):
+        return self.timing_cpu_s / CORES
+
+    @property
+    def rest_cpu_s(self):
+        return self.cpu_s - self.timing_cpu_s
+
+
+def number(table, key, where, whole=False):
+    value = table.get(key)
+    kinds = (int,) if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or value < 0:
+        wanted = "a whole number" if whole else "a number"
+        raise BenchmarkError(f"{where} {key} is {value!r}, not {wanted} of zero or more")
+    return value
+
+
+def read_report(path):
+    """The timing cost of a char run from its report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchmarkError(f"no char report at {path}; make sample writes one")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise BenchmarkError(f"{path} is not a JSON report: {error}") from None
+    if not isinstance(data, dict):
+        raise BenchmarkError(f"{path} holds no report, only {type(data).__name__}")
+    cost = data.get("timing_cost")
+    if cost is None:
+        raise BenchmarkError(f"{path} has no timing_cost; it comes from a char run without --timing "
+                             f"or from before timing costs were recorded")
+    if not isinstance(cost, dict):
+        raise BenchmarkError(f"{path} timing_cost is {cost!r}, not a table")
+    timing = data.get("timing")
+    if not isinstance(timing, list) or not all(isinstance(entry, dict) for entry in timing):
+        raise BenchmarkError(f"{path} has no list of timed cells under timing")
+
+    report = CiTiming(
+        path=str(path), workers=number(data, "workers", path, whole=True), wall_s=number(data, "wall_s", path),
+        cpu_s=number(data, "ngspice_cpu_s", path), timing_wall_s=number(cost, "wall_s", f"{path} timing_cost"),
+        timing_cpu_s=number(cost, "ngspice_cpu_s", f"{path} timing_cost"),
+        points=number(cost, "points", f"{path} timing_cost", whole=True), cells=len(timing),
+        arcs=sum(number(entry, "arcs", f"{path} timing entry", whole=True) for entry in timing),
+        libraries=len(data["written"]) if isinstance(data.get("written"), list) else None)
+    if report.points == 0:
+        raise BenchmarkError(f"{path} timing_cost holds no timed point")
+    # a rerun of make sample takes every deck from the cache and reports no CPU
+    if report.timing_cpu_s == 0:
+        raise BenchmarkError(f"{path} gives 0 CPU-s for {report.points} timed points, so its decks came from "
+                             f"the cache; run char again with --no-cache")
+    if report.timing_cpu_s > report.cpu_s:
+        raise BenchmarkError(f"{path} gives more timing CPU ({report.timing_cpu_s:g} s) than CPU in all "
+                             f"({report.cpu_s:g} s)")
+    return report
+
+
+def report_lines(report):
+    return [f"CI timing ({report.path}): {report.timing_cpu_s:.1f} CPU-s over {report.points} points, "
+            f"{report.cpu_s_per_point:.3f} CPU-s a point, {report.workers} workers "
+            f"({report.timing_wall_s:.1f} s wall), about {report.timing_on_cores_s / 60:.1f} min on {CORES} cores"]
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f} min"
+
+
+def budget_table(report, command, day):
+    libraries = f"{report.libraries} libraries" if report.libraries is not None else ""
+    return [f"Measured on {day} with `{command}`, from the report of `make sample` "
+            f"({report.workers} workers, {report.wall_s:.0f} s wall).",
+            "",
+            f"| CI part | Count | CPU | Estimate on {CORES} cores |",
+            "|---|---|---|---|",
+            f"| timing in `make sample` | {report.points} points, {report.arcs} arcs of {report.cells} cells | "
+            f"{report.timing_cpu_s:.0f} s | {minutes(report.timing_on_cores_s)} |",
+            f"| leakage, pin capacitance, size checks and playback in `make sample` | {libraries} | "
+            f"{report.rest_cpu_s:.0f} s | {minutes(report.rest_cpu_s / CORES)} |",
+            f"| `make sample` in all | | {report.cpu_s:.0f} s | {minutes(report.cpu_s / CORES)} |"]
+
+
+# COMMAND
+
+def shown(path):
+    path = Path(path)
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
+def command_line(argv):
+    return shlex.join([str(shown(sys.executable))] + list(argv))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ngspice CPU a model load, operating point and transient point, "
+                                                 "and the timing cost of a char report")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="workers for the runs that can share a pool")
+    parser.add_argument("--report", help=f"char report.json (default {DEFAULT_REPORT.relative_to(ROOT)})")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if args.jobs < 1:
+        parser.error("-j needs one worker or more")
+    command = command_line([sys.argv[0]] + (sys.argv[1:] if argv is None else list(argv)))
+    day = date.today().isoformat()
+    started = time.monotonic()
+
+    results = {"command": command, "date": day, "workers": args.jobs}
+    status, message = 0, None
+    try:
+        results.update(measure_units(args.jobs))
+        report = read_report(args.report or shown(DEFAULT_REPORT))
+    except BenchmarkError as error:
+        status, message = 1, str(error)
+    else:
+        results["ci_timing"] = {"report": report.path, "workers": report.workers, "points": report.points,
+                                "cells": report.cells, "arcs": report.arcs, "cpu_s": report.timing_cpu_s,
+                                "cpu_s_per_point": report.cpu_s_per_point,
+                                f"estimate_{CORES}_cores_s": report.timing_on_cores_s}
+        for line in report_lines(report):
+            print(line)
+        print()
+        for line in budget_table(report, command, day):
+            print(line)
+    results["wall_s"] = round(time.monotonic() - started, 1)
+    if message:
+        results["error"] = message
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "char_speed.json").write_text(json.dumps(results, indent=1) + "\n")
+    print(f"\nbenchmark wall time {results['wall_s']:.1f} s; figures in {shown(BUILD / 'char_speed.json')}")
+    if message:
+        print(f"char_speed: {message}", file=sys.stderr)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,592 @@
+import argparse
+import copy
+import json
+import math
+import os
+import re
+import resource
+import shlex
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import date
+from decimal import Decimal
+from pathlib import Path
+
+import yaml
+
+from .cells import retarget
+from .kit import Kit, KitError
+from .leakage import Corner, model_lines
+from .spice import RunError, Runner
+from .timing import GATE_FLOOR, GATE_RELATIVE, KINDS, Point, Table, Thresholds, TimingError, run_arc, timing_arcs
+
+START_POINTS = 8
+MOST_POINTS = 14             # an axis stops growing here
+SMALLEST_TRANSITION = 5e-12  # s
+SMALLEST_LOAD = 0.5e-15      # F
+THIRD_RELATIVE = GATE_RELATIVE / 2
+THIRD_FLOOR = GATE_FLOOR / 2  # s
+INDEX_DIGITS = 4             # significant digits of a committed index value
+POINT_DIGITS = 6             # the decks print points with six significant digits
+POINTS_PER_RUN = 32          # one ngspice process runs at most this many points of one arc
+
+# the search for the largest load
+LOAD_TOLERANCE = 0.02        # share of default_max_transition
+# The load doubles until the output transition passes the limit. A larger step can overshoot to
+# transitions that end after the timing deck's coarse window, and that run then fails.
+LOAD_GROWTH = 2
+GROWTH_STEPS = 16
+SEARCH_STEPS = 10
+
+AXES = ("transition", "load")
+
+
+class RefineError(Exception):
+    pass
+
+
+# COMMAND LINE
+
+def read_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RefineError(f"cell file {path} not found")
+    try:
+        config = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise RefineError(f"cell file {path} is not YAML: {error}") from None
+    if not isinstance(config, dict):
+        raise RefineError(f"cell file {path} is not a mapping")
+    for key in ("kit", "library", "header", "flavours"):
+        if key not in config:
+            raise RefineError(f"cell file {path} has no '{key}'")
+    if not isinstance(config["flavours"], dict):
+        raise RefineError(f"'flavours' in {path} is not a mapping")
+    for name, flavour in config["flavours"].items():
+        if not isinstance(flavour, dict) or not flavour.get("cells") or not flavour.get("supplies"):
+            raise RefineError(f"flavour {name} in {path} needs 'cells' and 'supplies'")
+    return config
+
+
+def parse_timing(items, flavours):
+    """{flavour: {base cell: [Corner, ...]}} from FLAVOUR:TEMP:VDD[:CELL,...] items, cells in the cell file's order."""
+    chosen, seen = {}, set()
+    for text in items:
+        parts = text.split(":")
+        if len(parts) not in (3, 4) or not parts[0]:
+            raise RefineError(f"--timing {text!r} is not FLAVOUR:TEMP:VDD[:CELL,...] "
+                              f"(for example hvt:125:1.95:nor2_4,inv_1)")
+        name = parts[0]
+        try:
+            temp, vdd = float(parts[1]), float(parts[2])
+        except ValueError:
+            raise RefineError(f"--timing {text!r}: temperature and supply must be numbers") from None
+        if not (math.isfinite(temp) and math.isfinite(vdd)) or vdd <= 0:
+            raise RefineError(f"--timing {text!r}: temperature and supply must be finite, the supply positive")
+        if name not in flavours:
+            raise RefineError(f"--timing {text}: the cell file has no flavour {name}")
+        supplies = [float(v) for v in flavours[name]["supplies"]]
+        if not min(supplies) <= vdd <= max(supplies):
+            raise RefineError(f"--timing {text}: {vdd:g} V lies outside {name}'s supplies "
+                              f"{min(supplies):g} to {max(supplies):g} V")
+        corner = Corner(temp, vdd)
+        if (name, corner) in seen:
+            raise RefineError(f"--timing {text}: corner {corner.name} of {name} is listed twice")
+        seen.add((name, corner))
+        cells = list(flavours[name]["cells"])
+        bases = parts[3].split(",") if len(parts) == 4 else cells
+        unknown = [b for b in bases if b not in cells]
+        if unknown:
+            raise RefineError(f"--timing {text}: {name} has no cell "
+                              f"{', '.join(repr(b) for b in unknown)}")
+        for base in bases:
+            chosen.setdefault(name, {}).setdefault(base, []).append(corner)
+    return {name: {b: chosen[name][b] for b in flavours[name]["cells"] if b in chosen[name]} for name in chosen}
+
+
+# AXES
+
+def round_to(value, digits):
+    return float(f"{value:.{digits - 1}e}")
+
+
+def rising(axis):
+    return all(b > a for a, b in zip(axis, axis[1:]))
+
+
+def geometric(first, last, count=START_POINTS):
+    """count points from first to last with a fixed ratio, each to INDEX_DIGITS significant digits."""
+    ratio = (last / first) ** (1 / (count - 1))
+    axis = [round_to(first * ratio ** k, INDEX_DIGITS) for k in range(count - 1)] + [round_to(last, INDEX_DIGITS)]
+    if not rising(axis):
+        raise RefineError(f"the starting axis {axis} is not rising once rounded")
+    return axis
+
+
+@dataclass(frozen=True)
+class ThirdPoint:
+    axis: str                    # the axis that the point is moved along
+    interval: int                # the interval of that axis that it lies in
+    transition: float            # header time unit
+    load: float                  # header capacitance unit
+
+
+def third_points(index_1, index_2):
+    """The one-third and two-thirds point of every interval, along the transitions at every load of the
+    grid and along the loads at every transition of the grid, so that a miss names its axis."""
+    points = []
+    for i, (low, high) in enumerate(zip(index_1, index_1[1:])):
+        for share in (1 / 3, 2 / 3):
+            transition = round_to(low + share * (high - low), POINT_DIGITS)
+            points += [ThirdPoint("transition", i, transition, load) for load in index_2]
+    for j, (low, high) in enumerate(zip(index_2, index_2[1:])):
+        for share in (1 / 3, 2 / 3):
+            load = round_to(low + share * (high - low), POINT_DIGITS)
+            points += [ThirdPoint("load", j, transition, load) for transition in index_1]
+    return points
+
+
+def over_bound(value, direct):
+    """The error of a table value over its bound, 2.5% or 1 ps of the direct figure, whichever is larger."""
+    return abs(value - direct) / max(THIRD_RELATIVE * abs(direct), THIRD_FLOOR)
+
+
+@dataclass
+class ThirdError:
+    ratio: float                 # error over its bound
+    point: ThirdPoint
+    kind: str
+    source: str                  # corner and arc
+    table: float                 # s
+    direct: float                # s
+
+    @property
+    def misses(self):
+        return self.ratio > 1.0
+
+    def describe(self):
+        return (f"{self.kind} {self.source} at {self.point.transition:.4g} ns and {self.point.load:.4g} pF "
+                f"({self.point.axis} axis): {self.table * 1e12:.4g} ps in the table against "
+                f"{self.direct * 1e12:.4g} ps run directly")
+
+
+def table_errors(table, points, direct, kind, source):
+    """One ThirdError a point, where direct(point) is the figure run at it."""
+    errors = []
+    for point in points:
+        value, measured = table.at(point.transition, point.load), direct(point)
+        errors.append(ThirdError(over_bound(value, measured), point, kind, source, value, measured))
+    return errors
+
+
+@dataclass
+class Growth:
+    index_1: list
+    index_2: list
+    full: list = field(default_factory=list)      # axes whose misses remain with MOST_POINTS points
+    narrow: list = field(default_factory=list)    # (axis, interval) too narrow to split at INDEX_DIGITS
+    added: list = field(default_factory=list)     # (axis, value)
+
+    @property
+    def grew(self):
+        return bool(self.added)
+
+
+def grow_axes(index_1, index_2, errors, most=MOST_POINTS):
+    """Adds a point at the worst third point of every interval that misses, worst interval first,
+    until its axis holds `most` points. The worst third point is where the table bends most."""
+    growth = Growth(list(index_1), list(index_2))
+    for axis_name, axis in zip(AXES, (growth.index_1, growth.index_2)):
+        worst = {}
+        for error in errors:
+            if error.misses and error.point.axis == axis_name:
+                if error.point.interval not in worst or error.ratio > worst[error.point.interval].ratio:
+                    worst[error.point.interval] = error
+        added = []
+        for interval in sorted(worst, key=lambda i: (-worst[i].ratio, i)):
+            low, high = axis[interval], axis[interval + 1]
+            place = worst[interval].point.transition if axis_name == "transition" else worst[interval].point.load
+            value = round_to(place, INDEX_DIGITS)
+            if not low < value < high:
+                growth.narrow.append((axis_name, interval))
+                continue
+            if len(axis) + len(added) >= most:
+                growth.full.append(axis_name)
+                break
+            added.append(value)
+        growth.added += [(axis_name, value) for value in added]
+        axis.extend(added)
+        axis.sort()
+    return growth
+
+
+def find_load(largest_transition, target, smallest, tolerance=LOAD_TOLERANCE, growth=LOAD_GROWTH,
+              growth_steps=GROWTH_STEPS, steps=SEARCH_STEPS, digits=INDEX_DIGITS):
+    """The load at which largest_transition, rising with load, is within tolerance of target: the load
+    grows by `growth` until the transition passes target, then the bracket is halved in log(load)."""
+
+    def near(value):
+        return abs(value / target - 1) <= tolerance
+
+    low = round_to(smallest, digits)
+    value = largest_transition(low)
+    if near(value):
+        return low, value
+    if value > target:
+        raise RefineError(f"the output transition is {value:.4g} at the smallest load {low:.4g}, "
+                          f"already over {target:.4g}")
+    high = None
+    for _ in range(growth_steps):
+        trial = round_to(low * growth, digits)
+        value = largest_transition(trial)
+        if near(value):
+            return trial, value
+        if value > target:
+            high = trial
+            break
+        low = trial
+    if high is None:
+        raise RefineError(f"the output transition is still under {target:.4g} at {low:.4g} after "
+                          f"{growth_steps} steps of {growth} times the load")
+    for _ in range(steps):
+        trial = round_to(math.sqrt(low * high), digits)
+        if not low < trial < high:
+            break
+        value = largest_transition(trial)
+        if near(value):
+            return trial, value
+        if value > target:
+            high = trial
+        else:
+            low = trial
+    raise RefineError(f"no load between {low:.4g} and {high:.4g} gives an output transition within "
+                      f"{tolerance:.0%} of {target:.4g} after {steps} halvings")
+
+
+# RUNS
+
+@dataclass
+class Refined:
+    flavour: str
+    base: str
+    name: str
+    index_1: list                # header time unit
+    index_2: list                # header capacitance unit
+    worst: ThirdError
+    full: list                   # axes that reached MOST_POINTS
+    narrow: list
+    slowest: str                 # the corner that set the largest load
+    largest_transition: float    # header time unit, at the largest load
+    rounds: int
+
+
+class Engine:
+    """Runs points of arcs on a pool, remembering every figure so that each point runs once."""
+
+    def __init__(self, runner, pool, thresholds, models, model_files, header, report=print):
+        self.runner, self.pool = runner, pool
+        self.thresholds, self.models, self.model_files = thresholds, models, model_files
+        self.time_scale = header["time_scale"]
+        self.capacitance_scale = header["capacitance_scale"]
+        self.report = report
+        self.figures = {}
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.points = 0
+
+    def measure(self, cell, sources, points):
+        """Runs every point not yet run at each (corner, arc) of sources; points are in header units."""
+        tasks = []
+        for corner, arc in sources:
+            new = list(dict.fromkeys(p for p in points if (cell.flavour, cell.name, corner, arc, p) not in self.figures))
+            tasks += [(corner, arc, new[k:k + POINTS_PER_RUN]) for k in range(0, len(new), POINTS_PER_RUN)]
+
+        def work(task):
+            corner, arc, chunk = task
+            spice_points = [Point(t * self.time_scale, c * self.capacitance_scale) for t, c in chunk]
+            measured, result = run_arc(self.runner, cell, arc, corner, self.thresholds, spice_points, self.models,
+                                       self.model_files)
+            with self.lock:
+                for point, figures in zip(chunk, measured):
+                    self.figures[(cell.flavour, cell.name, corner, arc, point)] = figures
+                self.runs += 1
+                self.points += len(chunk)
+                self.report(f"runs done {self.runs}: {cell.flavour} {corner.name} {cell.name} {arc.label}, "
+                            f"{len(chunk)} points{' (cached)' if result.cached else ''}")
+
+        for future in [self.pool.submit(work, task) for task in tasks]:
+            future.result()
+
+    def figure(self, cell, corner, arc, transition, load):
+        return self.figures[(cell.flavour, cell.name, corner, arc, (transition, load))]
+
+
+def refine_cell(engine, header, flavour_name, base, cell, corners):
+    """Index vectors of one cell over every arc at every listed corner."""
+    arcs = timing_arcs(cell)
+    if not arcs:
+        raise RefineError(f"{flavour_name} {base} has no timing arc")
+    sources = [(corner, arc) for corner in corners for arc in arcs]
+    time_scale = header["time_scale"]
+    limit = header["default_max_transition"]
+    largest_input = round_to(limit, INDEX_DIGITS)
+
+    # largest load
+    slowest = {}
+
+    def largest_transition(load):
+        engine.measure(cell, sources, [(largest_input, load)])
+        found = []
+        for corner, arc in sources:
+            figures = engine.figure(cell, corner, arc, largest_input, load)
+            found.append((max(figures.rise_transition, figures.fall_transition) / time_scale, corner.name))
+        value, corner_name = max(found)
+        slowest[load] = corner_name
+        return value
+
+    load, reached = find_load(largest_transition, limit, SMALLEST_LOAD / header["capacitance_scale"])
+    index_1 = geometric(SMALLEST_TRANSITION / time_scale, largest_input)
+    index_2 = geometric(SMALLEST_LOAD / header["capacitance_scale"], load)
+    engine.report(f"{flavour_name} {base}: largest load {load:.4g} pF, where the output transition is "
+                  f"{reached:.4g} ns at {slowest[load]}")
+
+    # third points
+    rounds = 0
+    while True:
+        rounds += 1
+        thirds = third_points(index_1, index_2)
+        grid = [(t, c) for t in index_1 for c in index_2]
+        engine.measure(cell, sources, grid + [(p.transition, p.load) for p in thirds])
+        errors = []
+        for corner, arc in sources:
+            for kind in KINDS:
+                values = [[engine.figure(cell, corner, arc, t, c).get(kind) for c in index_2] for t in index_1]
+                errors += table_errors(
+                    Table(index_1, index_2, values), thirds,
+                    lambda point: engine.figure(cell, corner, arc, point.transition, point.load).get(kind),
+                    kind, f"{corner.name} {arc.label}")
+        worst = max(errors, key=lambda e: e.ratio)
+        missed = {axis: sorted({e.point.interval for e in errors if e.misses and e.point.axis == axis})
+                  for axis in AXES}
+        engine.report(f"{flavour_name} {base} round {rounds}: {len(index_1)} x {len(index_2)}, worst third point "
+                      f"{worst.ratio:.2f} of its bound, missed intervals: transition {missed['transition'] or 'none'}, "
+                      f"load {missed['load'] or 'none'}")
+        growth = grow_axes(index_1, index_2, errors)
+        if not growth.grew:
+            break
+        index_1, index_2 = growth.index_1, growth.index_2
+
+    full = [axis for axis, values in zip(AXES, (index_1, index_2)) if len(values) >= MOST_POINTS]
+    return Refined(flavour_name, base, cell.name, index_1, index_2, worst, full, growth.narrow, slowest[load],
+                   reached, rounds)
+
+
+# CELL FILE
+
+def scalar(value):
+    text = format(Decimal(repr(float(value))), "f")
+    return text if "." in text else text + ".0"
+
+
+def timing_entry(refined, run):
+    index_1 = [round_to(v, INDEX_DIGITS) for v in refined.index_1]
+    index_2 = [round_to(v, INDEX_DIGITS) for v in refined.index_2]
+    if not (rising(index_1) and rising(index_2)):
+        raise RefineError(f"{refined.flavour} {refined.base}: an index is not rising once rounded")
+    return {"index_1": index_1, "index_2": index_2, "run": run}
+
+
+def indentation(line):
+    return len(line) - len(line.lstrip(" "))
+
+
+def content(line):
+    stripped = line.strip()
+    return bool(stripped) and not stripped.startswith("#")
+
+
+def block_end(lines, start):
+    """The index after the last content line of the block whose key is at lines[start]."""
+    end = start + 1
+    for number in range(start + 1, len(lines)):
+        if not content(lines[number]):
+            continue
+        if indentation(lines[number]) <= indentation(lines[start]):
+            break
+        end = number + 1
+    return end
+
+
+def find_key(lines, key, start, end, indent):
+    pattern = re.compile(rf"^ {{{indent}}}{re.escape(key)}:\s*(#.*)?$")
+    for number in range(start, end):
+        if pattern.match(lines[number]):
+            return number
+    return None
+
+
+def child_indent(lines, start, end):
+    for number in range(start + 1, end):
+        if content(lines[number]):
+            return indentation(lines[number])
+    return None
+
+
+def timing_lines(entries, indent, step):
+    lines = [" " * indent + "timing:"]
+    for base, entry in entries.items():
+        lines.append(" " * (indent + step) + f"{base}:")
+        inner = " " * (indent + 2 * step)
+        for key in ("index_1", "index_2"):
+            lines.append(inner + f"{key}: [{', '.join(scalar(v) for v in entry[key])}]")
+        lines.append(inner + f"run: {json.dumps(entry['run'])}")
+    return lines
+
+
+def with_timing(text, refined_entries):
+    """The cell file's text with each flavour's timing mapping merged with refined_entries
+    ({flavour: {base: entry}}); every other line is kept as it is."""
+    before = yaml.safe_load(text)
+    expected = copy.deepcopy(before)
+    lines = text.splitlines()
+    top = find_key(lines, "flavours", 0, len(lines), 0)
+    if top is None:
+        raise RefineError("the cell file has no block mapping 'flavours:' at the top level")
+    for flavour_name, entries in refined_entries.items():
+        end = block_end(lines, top)
+        indent = child_indent(lines, top, end)
+        start = find_key(lines, flavour_name, top + 1, end, indent) if indent is not None else None
+        if start is None:
+            raise RefineError(f"flavour {flavour_name} is not a block mapping under 'flavours:'")
+        stop = block_end(lines, start)
+        inner = child_indent(lines, start, stop)
+        if inner is None or inner <= indent:
+            raise RefineError(f"flavour {flavour_name} has no keys of its own in the cell file")
+        flavour = expected["flavours"][flavour_name]
+        merged = dict(flavour.get("timing") or {})
+        merged.update(entries)
+        order = [b for b in flavour["cells"] if b in merged] + sorted(b for b in merged if b not in flavour["cells"])
+        merged = {b: merged[b] for b in order}
+        flavour["timing"] = merged
+        block = timing_lines(merged, inner, inner - indent)
+        old = find_key(lines, "timing", start + 1, stop, inner)
+        if old is None:
+            lines[stop:stop] = block
+        else:
+            lines[old:block_end(lines, old)] = block
+    written = "\n".join(lines) + "\n"
+    if yaml.safe_load(written) != expected:
+        raise RefineError("the cell file would not read back as the merged timing indices; it is left unchanged")
+    return written
+
+
+def write_timing(path, refined_entries):
+    path = Path(path)
+    text = with_timing(path.read_text(), refined_entries)
+    temporary = path.with_name(path.name + ".new")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+# COMMAND
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def refine(args, command):
+    started, cpu_before = time.monotonic(), children_cpu_s()
+    path = Path(args.cells)
+    config = read_cells(path)
+    chosen = parse_timing(args.timing, config["flavours"])
+    if args.jobs < 1:
+        raise RefineError("-j needs one worker or more")
+
+    kit = Kit(config["kit"], library=config["library"])
+    header = kit.header(config["header"])
+    thresholds = Thresholds.from_header(header)
+    discovered = kit.discover_flavours(report=lambda line: None)
+    if "g5v0" in chosen:
+        discovered["g5v0"] = kit.thick_oxide()
+    bases = sorted({b for cells in chosen.values() for b in cells})
+    cdl = kit.cdl_cells([kit.cell_name(b) for b in bases])
+    params, _ = kit.section("tt")
+    model_files = kit.subset_includes()
+    models = model_lines(params, model_files)
+
+    jobs = []
+    for flavour_name, cells in chosen.items():
+        if flavour_name not in discovered:
+            raise RefineError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
+        for base, corners in cells.items():
+            jobs.append((flavour_name, base, retarget(kit, cdl[kit.cell_name(base)], discovered[flavour_name]),
+                         corners))
+
+    lock = threading.Lock()
+
+    def report(line):
+        with lock:
+            print(line, flush=True)
+
+    # cells run side by side, and their ngspice processes share one pool of args.jobs workers
+    outcomes = []
+    with Runner(Path(args.build), jobs=args.jobs) as runner, ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        engine = Engine(runner, pool, thresholds, models, model_files, header, report)
+        with ThreadPoolExecutor(max_workers=len(jobs)) as cells_pool:
+            futures = [cells_pool.submit(refine_cell, engine, header, *job) for job in jobs]
+            for job, future in zip(jobs, futures):
+                try:
+                    outcomes.append((job, future.result(), None))
+                except (RefineError, RunError, TimingError, KitError) as error:
+                    outcomes.append((job, None, error))
+
+    run = f"{command}, run on {date.today().isoformat()}"
+    refined_entries, failed = {}, 0
+    for (flavour_name, base, cell, corners), refined, error in outcomes:
+        if error is not None:
+            failed += 1
+            print(f"FAILED {flavour_name} {base}: {error}", flush=True)
+            continue
+        worst = refined.worst
+        print(f"{flavour_name} {base}: {len(refined.index_1)} transitions x {len(refined.index_2)} loads after "
+              f"{refined.rounds} rounds, largest load {refined.index_2[-1]:.4g} pF at {refined.slowest}; "
+              f"worst third point {worst.ratio:.2f} of its bound, {worst.describe()}; axes at {MOST_POINTS} points: "
+              f"{', '.join(refined.full) or 'none'}", flush=True)
+        for axis, interval in refined.narrow:
+            print(f"{flavour_name} {base}: interval {interval} of the {axis} axis misses but is too narrow to "
+                  f"split at {INDEX_DIGITS} digits", flush=True)
+        refined_entries.setdefault(flavour_name, {})[base] = timing_entry(refined, run)
+    if refined_entries:
+        write_timing(path, refined_entries)
+        print(f"wrote the timing indices of {sum(len(e) for e in refined_entries.values())} cells to {path}",
+              flush=True)
+    print(f"{len(jobs)} cells in {time.monotonic() - started:.1f} s wall with {args.jobs} workers, "
+          f"{engine.runs} runs of {engine.points} points, {children_cpu_s() - cpu_before:.1f} s ngspice CPU",
+          flush=True)
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m idle_leakage_lib.refine",
+        description="Choose each cell's timing index vectors and commit them to the cell file.")
+    parser.add_argument("--cells", default="cells/flavours.yaml", help="cell file, written back with the indices")
+    parser.add_argument("--timing", nargs="+", required=True, metavar="FLAVOUR:TEMP:VDD[:CELL,...]",
+                        help="timed corners, each with all its flavour's cells or those listed by base name")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    parser.add_argument("--build", default="build/refine", help="run folder")
+    args = parser.parse_args(argv)
+    command = shlex.join(sys.orig_argv if argv is None else ["python", "-m", "idle_leakage_lib.refine", *argv])
+    try:
+        return refine(args, command)
+    except (KitError, RefineError, RunError, TimingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,457 @@
+from pathlib import Path
+
+import pytest
+import yaml
+
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.expressions import true_vectors
+from idle_leakage_lib.leakage import Corner
+from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunResult, read_log
+from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, STEP_FRACTION,
+                                     Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
+                                     grid_points, group_states, interval, read_points, run_arc, side_state,
+                                     timing_arcs, unseen_point_gate)
+
+PS, FF = 1e-12, 1e-15
+
+
+@pytest.fixture(scope="module")
+def hvt(kit, flavours, cdl):
+    return {base: retarget(kit, cdl[kit.cell_name(base)], flavours["hvt"])
+            for base in ("inv_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2")}
+
+
+@pytest.fixture(scope="module")
+def thresholds(kit):
+    return Thresholds.from_header(kit.header("tt_025C_1v80"))
+
+
+def arc_of(cell, pin, side):
+    (found,) = [arc for arc in timing_arcs(cell) if arc.pin == pin and arc.side_vector == side]
+    return found
+
+
+def largest_change(reference, other):
+    """The largest relative move of any delay or slew between two runs of the same points."""
+    worst = (0.0, 0, KINDS[0])
+    for index, (first, second) in enumerate(zip(reference, other)):
+        for kind in KINDS:
+            change = abs(second.get(kind) - first.get(kind)) / abs(first.get(kind))
+            if change > worst[0]:
+                worst = (change, index, kind)
+    return worst
+
+
+# STEP RULE
+
+STEP_CORNER = Corner(125, 1.95)
+STEP_LIMIT = 0.005
+
+
+def committed_corners(flavour, base):
+    """The first and last transition (s) and load (F) of a cell's committed timing index."""
+    config = yaml.safe_load((Path(__file__).parents[1] / "cells" / "flavours.yaml").read_text())
+    entry = config["flavours"][flavour]["timing"][base]
+    return ((entry["index_1"][0] * 1e-9, entry["index_1"][-1] * 1e-9),
+            (entry["index_2"][0] * 1e-12, entry["index_2"][-1] * 1e-12))
+
+
+STEP_TRANSITIONS, STEP_LOADS = committed_corners("hvt", "nor2_4")
+
+
+@pytest.fixture(scope="module", params=["A", "B"])
+def nor2_4_corners(request, hvt, thresholds, runner, subset_models):
+    """nor2_4 at the four corners of its table, at the step fraction, at half of it, and tied to the ramp."""
+    cell = hvt["nor2_4"]
+    other = "B" if request.param == "A" else "A"
+    arc = arc_of(cell, request.param, {other: 0})
+    points = grid_points(STEP_TRANSITIONS, STEP_LOADS)
+    runs = {}
+    for name, options in (("fraction", {}), ("half", {"fraction": STEP_FRACTION / 2}),
+                          ("tied", {"tie_to_ramp": True})):
+        figures, result = run_arc(runner, cell, arc, STEP_CORNER, thresholds, points, *subset_models, **options)
+        assert result.failures == []
+        runs[name] = figures
+    return arc, points, runs
+
+
+def test_halving_the_step_moves_no_figure_past_half_a_percent(nor2_4_corners):
+    arc, points, runs = nor2_4_corners
+    change, index, kind = largest_change(runs["half"], runs["fraction"])
+    print(f"\n{arc.label} halved step: largest move {change:.3%} ({kind} at {points[index]})")
+    assert change <= STEP_LIMIT, f"{kind} at {points[index]} moves by {change:.3%}"
+
+
+def test_tying_the_step_to_the_ramp_moves_no_figure_past_half_a_percent(nor2_4_corners):
+    arc, points, runs = nor2_4_corners
+    change, index, kind = largest_change(runs["tied"], runs["fraction"])
+    print(f"\n{arc.label} step tied to the ramp: largest move {change:.3%} ({kind} at {points[index]})")
+    assert change <= STEP_LIMIT, f"{kind} at {points[index]} moves by {change:.3%}"
+
+
+# SECOND SIMULATION
+
+DIRECT_CORNER = Corner(25, 1.8)
+DIRECT_POINT = Point(100 * PS, 0.1e-12)      # mid transition; output transition stays under 1.5 ns
+DIRECT_STEP = 1 * PS
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+RAILS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+def direct_deck(cell, corner, point, models):
+    """A plain ngspice deck of one point: a straight rising and then falling ramp and a fixed step."""
+    vdd = corner.vdd
+    ramp = point.transition / (UPPER - LOWER)
+    rise_at, fall_at, stop = 0.1e-9, 5e-9, 10e-9
+    lines = [f"* idle-leakage-lib test, direct timing of {cell.name} at {corner.name}",
+             ITERATION_LIMITS, models, f".temp {corner.temp:g}", cell.netlist(),
+             f"x1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
+    for port in cell.ports:
+        if port in RAILS:
+            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * RAILS[port]:g}")
+    lines += [f"v_a a 0 pwl(0 0 {rise_at:g} 0 {rise_at + ramp:g} {vdd:g} {fall_at:g} {vdd:g} {fall_at + ramp:g} 0)",
+              f"c_load y 0 {point.load:g}",
+              ".control",
+              f"tran {DIRECT_STEP:g} {stop:g} 0 {DIRECT_STEP:g}",
+              f"meas tran fall_delay trig v(a) val={MIDDLE * vdd:g} rise=1 targ v(y) val={MIDDLE * vdd:g} fall=1",
+              f"meas tran rise_delay trig v(a) val={MIDDLE * vdd:g} fall=1 targ v(y) val={MIDDLE * vdd:g} rise=1",
+              f"meas tran fall_slew trig v(y) val={UPPER * vdd:g} fall=1 targ v(y) val={LOWER * vdd:g} fall=1",
+              f"meas tran rise_slew trig v(y) val={LOWER * vdd:g} rise=1 targ v(y) val={UPPER * vdd:g} rise=1",
+              "echo ngspice-done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_inv_1_point_against_a_direct_deck(hvt, thresholds, runner, subset_models):
+    assert (thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.input_rise) == (LOWER, UPPER, MIDDLE)
+    assert (thresholds.slew_lower_fall, thresholds.slew_upper_fall, thresholds.output_fall) == (LOWER, UPPER, MIDDLE)
+    assert thresholds.derate == 1.0
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    (figures,), _ = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [DIRECT_POINT], *subset_models)
+
+    models, model_files = subset_models
+    names = ["rise_delay", "fall_delay", "rise_slew", "fall_slew"]
+    result = runner.run(f"direct_{cell.flavour}_{DIRECT_CORNER.name}_{cell.name}",
+                        direct_deck(cell, DIRECT_CORNER, DIRECT_POINT, models), model_files, names)
+    assert result.failures == []
+    direct = dict(zip(KINDS, (result.measures[name] for name in names)))
+    print("\ninv_1 " + ", ".join(f"{kind} {figures.get(kind) / PS:.2f} ps against {direct[kind] / PS:.2f} ps"
+                                 for kind in KINDS))
+
+    # rise and fall apart, so an exchanged edge shows
+    assert figures.cell_rise > 1.1 * figures.cell_fall
+    assert figures.rise_transition > 1.1 * figures.fall_transition
+    for kind in KINDS:
+        assert figures.get(kind) == pytest.approx(direct[kind], rel=0.02, abs=0), kind
+    assert figures.input_transition == pytest.approx(DIRECT_POINT.transition, rel=0.01, abs=0)
+
+
+# MERGING
+
+INDEX_1 = [10 * PS, 100 * PS]
+INDEX_2 = [1 * FF, 10 * FF]
+
+
+def figure(value, kind=None, other=None):
+    values = {k: other if k == kind else value for k in KINDS}
+    return Measured(**values, input_transition=INDEX_1[0])
+
+
+def synthetic_state(arc, grid, centres, kind=None, other_grid=None, index_1=INDEX_1, index_2=INDEX_2):
+    """A side state whose every kind holds the grid, or other_grid in one kind, and the centre values."""
+    other_grid = other_grid or grid
+    measured = [figure(value, kind, other) for row, other_row in zip(grid, other_grid)
+                for value, other in zip(row, other_row)]
+    measured += [figure(value) for value in centres]
+    return side_state(arc, index_1, index_2, measured, f"synthetic_{arc.label}@0")
+
+
+def b1_arcs(cell):
+    return [arc_of(cell, "B1", side) for side in ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0})]
+
+
+def when_vectors(group):
+    names = [pin for pin, _ in group.states[0].arc.side]
+    return sorted(tuple(v[n] for n in names) for v in true_vectors(group.when, names))
+
+
+BASE = [[60 * PS, 80 * PS], [120 * PS, 160 * PS]]        # 2.5% of each is more than 1 ps
+SMALL = [[10 * PS, 20 * PS], [30 * PS, 39 * PS]]         # 1 ps is more than 2.5% of each
+
+
+def alternating(grid, relative=0.0, offset=0.0):
+    """Two grids apart by the share or the offset, each the larger at alternate points."""
+    first = [[v * (1 + relative) + offset if (i + j) % 2 else v for j, v in enumerate(row)]
+             for i, row in enumerate(grid)]
+    second = [[v if (i + j) % 2 else v * (1 + relative) + offset for j, v in enumerate(row)]
+              for i, row in enumerate(grid)]
+    return first, second
+
+
+CLOSE = [alternating(BASE, relative=MERGE_RELATIVE * 0.996), alternating(SMALL, offset=MERGE_FLOOR * 0.99)]
+APART = [alternating(BASE, relative=MERGE_RELATIVE * 1.004), alternating(SMALL, offset=MERGE_FLOOR * 1.01)]
+
+
+@pytest.mark.parametrize("grids", CLOSE, ids=["relative", "floor"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_states_just_inside_the_merge_limit_share_a_group(hvt, grids, reverse):
+    cell = hvt["a21oi_1"]
+    first_arc, second_arc, slow_arc = b1_arcs(cell)
+    first = synthetic_state(first_arc, grids[0], [100 * PS])
+    second = synthetic_state(second_arc, grids[1], [100 * PS])
+    slow = synthetic_state(slow_arc, [[v * 1.5 for v in row] for row in grids[0]], [150 * PS])
+    states = [second, first, slow] if reverse else [first, second, slow]
+
+    group, alone = group_states(cell, states)
+    assert alone.states == [slow]
+    assert when_vectors(group) == [(0, 0), (0, 1)]
+    for kind in KINDS:
+        expected = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(*grids)]
+        assert group.tables[kind].values == expected
+        assert group.tables[kind].values != grids[0] and group.tables[kind].values != grids[1]
+
+
+@pytest.mark.parametrize("grids", APART, ids=["relative", "floor"])
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_states_just_past_the_merge_limit_stay_apart(hvt, grids, kind, reverse):
+    cell = hvt["a21oi_1"]
+    first_arc, second_arc, _ = b1_arcs(cell)
+    first = synthetic_state(first_arc, grids[0], [100 * PS])
+    second = synthetic_state(second_arc, grids[0], [100 * PS], kind, grids[1])
+    states = [second, first] if reverse else [first, second]
+    assert len(group_states(cell, states)) == 2
+
+
+def test_centres_past_the_merge_limit_keep_states_apart(hvt):
+    cell = hvt["a21oi_1"]
+    first_arc, second_arc, _ = b1_arcs(cell)
+    first = synthetic_state(first_arc, BASE, [100 * PS])
+    second = synthetic_state(second_arc, BASE, [100 * PS * (1 + MERGE_RELATIVE * 1.004)])
+    assert len(group_states(cell, [first, second])) == 2
+
+
+def test_states_of_opposite_sense_never_merge(hvt):
+    cell = hvt["xor2_1"]
+    arcs = [arc_of(cell, "A", {"B": 0}), arc_of(cell, "A", {"B": 1})]
+    assert arcs[0].positive != arcs[1].positive
+    groups = group_states(cell, [synthetic_state(arc, BASE, [100 * PS]) for arc in arcs])
+    assert len(groups) == 2
+    for group, arc in zip(groups, arcs):
+        assert group.positive == arc.positive
+        assert when_vectors(group) == [(arc.side_vector["B"],)]
+
+
+def test_when_of_a_merged_group_is_the_union_of_its_side_states(hvt):
+    cell = hvt["a21oi_1"]
+    arcs = b1_arcs(cell)
+    slow = [[v * 1.5 for v in row] for row in BASE]
+    states = [synthetic_state(arcs[0], BASE, [100 * PS]), synthetic_state(arcs[1], slow, [150 * PS]),
+              synthetic_state(arcs[2], BASE, [100 * PS])]
+
+    groups = group_states(cell, states)
+    assert len(groups) == 2
+    merged, alone = sorted(groups, key=lambda group: -len(group.states))
+    assert [s.arc for s in merged.states] == [arcs[0], arcs[2]]
+    assert when_vectors(merged) == [(0, 0), (1, 0)]
+    assert when_vectors(alone) == [(0, 1)]
+
+    # every side state in one group
+    (whole,) = group_states(cell, [synthetic_state(arc, BASE, [100 * PS]) for arc in arcs])
+    assert whole.when is None and len(whole.states) == 3
+
+
+# INTERPOLATION
+
+AXIS_1 = [10 * PS, 20 * PS, 40 * PS]
+AXIS_2 = [1 * FF, 3 * FF, 7 * FF]
+GRID = [[11, 13, 17],
+        [23, 29, 31],
+        [37, 41, 43]]
+
+
+@pytest.mark.parametrize("transition, load, expected", [
+    (15 * PS, 2 * FF, 19.0),           # first cell, mean of 11, 13, 23 and 29
+    (25 * PS, 6 * FF, 33.5),           # last cell, u = 0.25, v = 0.75
+    (30 * PS, 3 * FF, 35.0),           # on a load index: (29 + 41) / 2
+    (20 * PS, 3 * FF, 29.0),
+    (40 * PS, 7 * FF, 43.0),
+    (50 * PS, 7 * FF, 49.0),           # u = 1.5 in the last cell: -0.5 x 31 + 1.5 x 43
+    (5 * PS, 1 * FF, 5.0),             # u = -0.5 in the first cell: 1.5 x 11 - 0.5 x 23
+    (50 * PS, 9 * FF, 50.0),           # u = v = 1.5: 0.25 x 29 - 0.75 x 31 - 0.75 x 41 + 2.25 x 43
+])
+def test_table_interpolates_by_hand(transition, load, expected):
+    assert Table(AXIS_1, AXIS_2, GRID).at(transition, load) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("axis", [[10 * PS, 10 * PS, 40 * PS], [10 * PS, 40 * PS, 20 * PS], [10 * PS]])
+def test_an_axis_that_does_not_rise_fails(axis):
+    with pytest.raises(TimingError):
+        interval(axis, 15 * PS)
+    with pytest.raises(TimingError):
+        Table(axis, AXIS_2, GRID).at(15 * PS, 2 * FF)
+    with pytest.raises(TimingError):
+        Table(AXIS_1, [a / PS * FF for a in axis], GRID).at(15 * PS, 2 * FF)
+
+
+# GATE LIMITS
+
+def gate_group(cell, table_value, directs, kind=None):
+    """One state whose table holds one value, judged against the direct figures at its centres."""
+    index_1 = [10 * PS, 100 * PS, 1000 * PS][:len(directs) + 1]
+    grid = [[table_value] * len(INDEX_2) for _ in index_1]
+    (arc,) = timing_arcs(cell)
+    measured = [figure(table_value) for _ in range(len(index_1) * len(INDEX_2))]
+    measured += [figure(table_value, kind, direct) if kind else figure(direct) for direct in directs]
+    state = side_state(arc, index_1, INDEX_2, measured, "synthetic@0")
+    assert state.tables["cell_rise"].values == grid
+    (group,) = group_states(cell, [state])
+    return group
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("table_value, direct, passes", [
+    (100 * PS * (1 + GATE_RELATIVE * 1.01), 100 * PS, False),
+    (100 * PS * (1 + GATE_RELATIVE * 0.99), 100 * PS, True),
+    (100 * PS * (1 - GATE_RELATIVE * 1.01), 100 * PS, False),
+    (20 * PS + GATE_FLOOR * 1.01, 20 * PS, False),
+    (20 * PS + GATE_FLOOR * 0.99, 20 * PS, True),
+    (20 * PS - GATE_FLOOR * 1.01, 20 * PS, False),
+])
+def test_gate_limits(hvt, kind, table_value, direct, passes):
+    result = unseen_point_gate(gate_group(hvt["inv_1"], table_value, [direct], kind))
+    assert result.passes is passes
+    assert result.kind == kind
+    assert result.table_value == pytest.approx(table_value) and result.direct_value == pytest.approx(direct)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worse second", "worse first"])
+def test_gate_reports_the_worse_centre(hvt, reverse):
+    better, worse = 103 * PS, 92 * PS          # 0.6 and 1.74 of the bound
+    directs = [worse, better] if reverse else [better, worse]
+    group = gate_group(hvt["inv_1"], 100 * PS, directs)
+    result = unseen_point_gate(group)
+    centre = group.states[0].centres[directs.index(worse)][0]
+    assert result.point == centre
+    assert result.direct_value == pytest.approx(worse)
+    assert result.worst == pytest.approx(8 / (100 * GATE_RELATIVE * 0.92))
+    assert not result.passes
+
+
+# DECK
+
+DECK_CORNER = Corner(25, 1.8)
+DECK_POINTS = [Point(10 * PS, 1 * FF), Point(1e-9, 50 * FF)]
+FIGURES = {"d1": 12.38960e-12, "t1": 9.003120e-12, "d2": 30.02134e-12, "t2": 22.81811e-12, "tin": 10.0e-12}
+
+
+@pytest.fixture(scope="module")
+def inv_1_deck(hvt, thresholds):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    deck, expected = build_timing_deck(cell, arc, DECK_CORNER, thresholds, DECK_POINTS, "* models")
+    return arc, deck, expected
+
+
+def timing_log(expected, values=None):
+    """A batch log as ngspice prints it for the deck's measures."""
+    values = values or {}
+    lines = ["Circuit: * idle-leakage-lib timing of sky130_fd_sc_hd__inv_1", "No. of Data Rows : 2011"]
+    for name in expected:
+        value = values.get(name, FIGURES[name.split("_")[1]])
+        lines.append(f"{name:<20}=  {value:e} targ=  {value + 20e-12:e} trig=  2.000000e-11")
+    return "\n".join(lines + ["ngspice-done", ""])
+
+
+def test_deck_measures_every_point(inv_1_deck):
+    arc, deck, expected = inv_1_deck
+    assert expected == [f"k{i}_{name}" for i in range(len(DECK_POINTS)) for name in FIGURES]
+    for name in expected:
+        assert f"meas tran {name} " in deck
+    assert deck.rstrip().endswith(".end") and "echo ngspice-done" in deck
+
+    measures, failures = read_log(timing_log(expected), expected)
+    assert failures == []
+    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+    assert figures[0] == Measured(FIGURES["d2"], FIGURES["d1"], FIGURES["t2"], FIGURES["t1"], FIGURES["tin"])
+
+
+@pytest.mark.parametrize("change", ["missing", "failed", "garbled"])
+def test_a_missing_or_garbled_measure_fails_the_run(inv_1_deck, change):
+    arc, _, expected = inv_1_deck
+    log = timing_log(expected)
+    line = next(line for line in log.splitlines() if line.startswith("k1_t2 "))
+    if change == "missing":
+        log = log.replace(line + "\n", "")
+    elif change == "failed":
+        log = log.replace(line, "Error: measure  k1_t2  trig(TARG) : out of interval\n"
+                                " meas tran k1_t2 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!")
+    else:
+        log = log.replace(line, line.rsplit(" ", 1)[0])
+    measures, failures = read_log(log, expected)
+    assert failures
+    with pytest.raises(TimingError):
+        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+
+
+def test_a_negative_delay_is_kept(inv_1_deck):
+    arc, _, expected = inv_1_deck
+    measures, failures = read_log(timing_log(expected, {"k1_d1": -27.3e-12, "k1_d2": -3.1e-12}), expected)
+    assert failures == []
+    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+    assert (figures[1].cell_fall, figures[1].cell_rise) == (-27.3e-12, -3.1e-12)
+
+
+@pytest.mark.parametrize("name", ["k1_t1", "k1_t2", "k1_tin"])
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_a_transition_that_is_not_positive_fails(inv_1_deck, name, value):
+    arc, _, expected = inv_1_deck
+    measures, failures = read_log(timing_log(expected, {name: value}), expected)
+    assert failures == []
+    with pytest.raises(TimingError):
+        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+
+
+# ARCS
+
+def sides(cell, pin):
+    return {tuple(sorted(arc.side)): arc.positive for arc in timing_arcs(cell) if arc.pin == pin}
+
+
+def test_xor2_1_a_has_a_side_state_of_each_sense(hvt):
+    assert sides(hvt["xor2_1"], "A") == {(("B", 0),): True, (("B", 1),): False}
+
+
+def test_a21oi_1_b1_has_three_side_states(hvt):
+    assert sides(hvt["a21oi_1"], "B1") == {(("A1", 0), ("A2", 0)): False, (("A1", 0), ("A2", 1)): False,
+                                            (("A1", 1), ("A2", 0)): False}
+
+
+def test_mux2i_1_s_has_two_side_states(hvt):
+    assert sides(hvt["mux2i_1"], "S") == {(("A0", 0), ("A1", 1)): False, (("A0", 1), ("A1", 0)): True}
+
+
+def test_ebufn_2_has_only_a_to_z_with_the_enable_low(hvt):
+    (arc,) = timing_arcs(hvt["ebufn_2"])
+    assert (arc.pin, arc.output, arc.side, arc.positive) == ("A", "Z", (("TE_B", 0),), True)
+
+
+# POINTS THAT CRAWLED
+
+# Each ran past a 20 s guard with the default chgtol of 1e-14 and ends in about a second with 1e-16.
+
+@pytest.mark.parametrize("label, point", [
+    ("A_Y_B0", Point(2.90767e-11, 2.688e-14)),
+    ("B_Y_A0", Point(9.981e-10, 5e-16)),
+])
+def test_g5v0_nor2_4_points_that_crawled_end_within_a_minute(kit, flavours, cdl, thresholds, subset_models,
+                                                             tmp_path, label, point):
+    cell = retarget(kit, cdl[kit.cell_name("nor2_4")], flavours["g5v0"])
+    (arc,) = [a for a in timing_arcs(cell) if a.label == label]
+    guarded = Runner(tmp_path, jobs=1, use_cache=False, guard_s=60)
+    try:
+        (figures,), result = run_arc(guarded, cell, arc, Corner(25, 5.0), thresholds, [point], *subset_models)
+    finally:
+        guarded.close()
+    assert result.failures == []
+    assert figures.rise_transition > 0 and figures.fall_transition > 0

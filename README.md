@@ -14,7 +14,8 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
 `make sample` runs
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
-        std:25:1.80 g5v0:25:5.0 --playback --out build/lib
+        std:25:1.80 g5v0:25:5.0 \
+        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 --playback --out build/lib
 
 and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from `cells/flavours.yaml`, which is 48 libraries. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
@@ -27,7 +28,7 @@ CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean c
 | Tool | Use |
 |---|---|
 | ngspice 45 | every measurement; each run folder gets a `.spiceinit` with `set num_threads=1` |
-| OpenSTA (`sta`) | reads the libraries; the report_power probes in the tests |
+| OpenSTA (`sta`) | reads every written library; the report_power probes and the case-analysis timing tests |
 | Yosys with ABC | maps `tests/cases/alu4.v` onto every library the sample writes |
 | Icarus Verilog | runs the kit's Verilog models in the function test, and the mapped alu4 against its RTL |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
@@ -64,6 +65,18 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 
 Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (A low, TE_B high).
 
+## Timing
+
+`--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written (hvt at 25 C 1.80 V, which the kit median empties) is not timed.
+
+- Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
+- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Each point is a coarse transient and then a fine one, both with a rising and then a falling input edge. The fine pass's largest step is 1/50 of the smaller output transition of the coarse pass, and its window follows the coarse pass's delays and transitions. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points.
+- Groups. Side states of one pin, output and sense share a `timing` group where their four tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in `cells/flavours.yaml`, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 14 an axis. `max_capacitance` is the last load.
+- Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
+- Solver settings. Timing decks set reltol 1e-4 and chgtol 1e-16, and the print step of `tran` is twice its largest step. With the default chgtol, some g5v0 transients at 5 V shrank their step without end just past an input corner. Others still do with 1e-16 (`signoff/pending`, `ill:char:g5v0-timing`), so g5v0 is not timed in CI.
+- Step rule. The plan bounds the step by the input ramp as well. On nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V that changed no figure by more than 0.07% and cost 1.6 to 3.6 times the CPU, so the step follows the output transition alone. `tests/test_timing.py` keeps both checks at the corners of nor2_4's hvt 125 C 1.95 V table.
+
 ## Playback
 
 `char --playback` reads every library it has just written and runs each leakage state again, alone, in a deck of its own form (`idle_leakage_lib/decks/playback.sp`). The state's input vector is taken from the `when` string, parsed as a boolean expression, and a three-state output whose `three_state` holds there is held at each rail in turn. The deck includes the netlist file that `char` wrote, solves one `op` at gmin 1e-20 S, and forms the power inside ngspice from the solved pin voltages. It also checks each driven output against the rail that the written `function` gives.
@@ -76,11 +89,11 @@ The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt
 
 ## Mapping
 
-`make map` maps onto every library that `report.json` lists as written. It runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+`make map` takes every library that `report.json` lists as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V and 125 C 1.95 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. Its leakage and capacitance comparisons are within a factor of 1.35 only, and it finds no timing arcs to judge because none are characterised yet.
+`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V, leakage only), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
 
 `hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each is listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`.
 
@@ -112,6 +125,30 @@ Kit median of the hvt flavour in the same run, the median over states of |ours -
 | tt_100C_1v80 | 95.9% | none | | not written |
 
 `doc/kit_leakage.md` gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
+
+Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+
+| Library | Cell | Arcs | Groups | Worst unseen point | Where |
+|---|---|---|---|---|---|
+| hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
+| hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
+| hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.52 | B to Y, rise_transition |
+| lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
+| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.63 | A to X, rise_transition |
+| lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
+| lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.86 | B to Y, rise_transition |
+| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.99 | B1 to Y when A1&!A2, rise_transition |
+| lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A0 to Y when A1&!S, cell_fall |
+| lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
+| lvt_n40C_1v62 | ebufn_2 | 1 | 1 | 0.63 | A to Z, fall_transition |
+| std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
+| std_025C_1v80 | buf_1 | 1 | 1 | 0.54 | A to X, cell_rise |
+| std_025C_1v80 | nand3_1 | 3 | 3 | 0.70 | A to Y, cell_rise |
+| std_025C_1v80 | nor2_4 | 2 | 2 | 0.72 | B to Y, cell_fall |
+| std_025C_1v80 | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
+| std_025C_1v80 | mux2i_1 | 6 | 6 | 0.52 | A1 to Y when A0&S, cell_fall |
+| std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
+| std_025C_1v80 | ebufn_2 | 1 | 1 | 0.54 | A to Z, cell_rise |
 
 ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 
