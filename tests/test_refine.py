@@ -187,7 +187,8 @@ def without_timing(text):
 
 
 def test_writing_timing_keeps_every_other_key_and_comment():
-    original = CELL_FILE.read_text()
+    # the committed cell file with its timing blocks taken out
+    original = "\n".join(without_timing(CELL_FILE.read_text())) + "\n"
     first = with_timing(original, {"hvt": {"nor2_4": entry(0.05)}, "g5v0": {"inv_1": entry(0.2)}})
     second = with_timing(first, {"hvt": {"inv_1": entry(0.03), "nor2_4": entry(0.07)}})
 
