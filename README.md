@@ -8,7 +8,7 @@ The command is `idle-leakage-lib` with the subcommand `char`. `predict`, `check`
 
 Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, the tools below on PATH):
 
-    make sample      # venv, install, and char on the embedded CI sample, with playback
+    make sample      # venv, install, and char on the embedded CI sample, with timing and playback
     make test        # the above, then the unit tests, alu4 mapped onto every library written, and signoff
 
 `make sample` runs
@@ -21,7 +21,7 @@ and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 2 min 38 s on 8 cores (2026-12-19).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 22 min 10 s pinned to 2 cores (2026-12-20).
 
 ## Tools
 
@@ -152,6 +152,21 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 
 ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 
-`make sample` in a fresh clone took 20.5 s wall and 125 s of ngspice CPU with 8 workers, for 53 cell-corners and 180 played-back states (the `.ci/run` of 2026-12-19). Every state passed playback. The worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+The `.ci/run` of 2026-12-20 on a clean clone, pinned to 2 cores, passed in 22 min 10 s. Its `make sample` took 1117 s wall with 2 workers and 2182 s of ngspice CPU, of which timing took 2072 s over 10,520 points. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
-The default grid, `idle-leakage-lib char` run after that `.ci/run` in the same clone on 2026-12-19 with 8 workers, exited 0 in 63.6 s wall and 457 s of ngspice CPU. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. `idle-leakage-lib char --playback` then played back all 1,600 states in 54.9 s wall from the stored leakage runs, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+`make benchmark` (`benchmarks/char_speed.py`) on that run's report, on the same 2 cores:
+
+| Figure | CPU |
+|---|---|
+| loading the FET model subset | 0.124 s a process |
+| one operating point (hvt nand3_1, 8 states x 5 gmin stages) | 14.2 ms |
+| a transient point of hvt inv_1 A to Y at 25 C 1.80 V, all points in one process | 0.079 s (one process a point: 0.213 s) |
+| a transient point of hvt nor2_4 A to Y at 125 C 1.95 V, all points in one process | 0.361 s (one process a point: 0.589 s) |
+
+| CI part | Count | CPU | On 2 cores |
+|---|---|---|---|
+| timing in `make sample` | 10,520 points, 50 arcs of 19 cells | 2072 s | 17.3 min |
+| leakage, pin capacitance, size checks and playback | 5 libraries | 110 s | 0.9 min |
+| unit tests, mapping and signoff on four configurations | | | about 3.5 min |
+
+The default grid, `idle-leakage-lib char -j 6` run as a new user in a fresh clone on 2026-12-20 with no stored runs, pinned to 6 cores while the CI run above held the other 2, exited 0 in 89.9 s wall and 497 s of ngspice CPU. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. On 2026-12-19 `idle-leakage-lib char --playback` on that grid played back all 1,600 states, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
