@@ -8,7 +8,7 @@ SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.9
 SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80
 CONFIGS := hvt lvt std g5v0
 
-.PHONY: sample map test signoff benchmark fault-library fault-playback clean
+.PHONY: sample map test signoff benchmark fault-library fault-playback fault-timing clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,6 +43,9 @@ fault-library: $(BIN)/idle-leakage-lib
 
 fault-playback: $(BIN)/idle-leakage-lib
 	$(CHAR) --corners hvt:125:1.95 --playback --out build/playback
+
+fault-timing: $(BIN)/idle-leakage-lib
+	$(CHAR) --corners hvt:125:1.95 --timing hvt:125:1.95:nor2_4 --out build/lib
 
 clean:
 	rm -rf build

@@ -95,12 +95,13 @@ The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt
 
 `make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V, leakage only), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
 
-`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each is listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`.
+`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (237.6 pW written, 41.5 pW played back at 125 C 1.95 V) |
 | `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
+| the first PMOS of nor2_4 written with twice its length in the retargeted netlist | `nor2_4_length.patch` | signoff arcs on nor2_4's A to Y rise delay at hvt 125 C 1.95 V, where signoff plays back the kit's netlist (854 ps in the table against 556.8 ps) |
 
 ## Results
 
