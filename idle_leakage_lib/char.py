@@ -37,11 +37,15 @@ def read_config(path):
         config = yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
         raise ConfigError(f"cell file {path} is not YAML: {error}") from error
+    if not isinstance(config, dict):
+        raise ConfigError(f"cell file {path} is not a mapping")
     for key in ("kit", "library", "header", "flavours"):
-        if not isinstance(config, dict) or key not in config:
+        if key not in config:
             raise ConfigError(f"cell file {path} has no '{key}'")
+    if not isinstance(config["flavours"], dict):
+        raise ConfigError(f"'flavours' in {path} is not a mapping")
     for name, flavour in config["flavours"].items():
-        if not flavour.get("cells") or not flavour.get("supplies"):
+        if not isinstance(flavour, dict) or not flavour.get("cells") or not flavour.get("supplies"):
             raise ConfigError(f"flavour {name} in {path} needs 'cells' and 'supplies'")
     return config
 

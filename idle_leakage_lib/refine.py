@@ -18,6 +18,7 @@ from pathlib import Path
 import yaml
 
 from .cells import retarget
+from .char import ConfigError, read_config
 from .kit import Kit, KitError
 from .leakage import Corner, model_lines
 from .spice import RunError, Runner
@@ -51,24 +52,10 @@ class RefineError(Exception):
 # COMMAND LINE
 
 def read_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"cell file {path} not found")
     try:
-        config = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise RefineError(f"cell file {path} is not YAML: {error}") from None
-    if not isinstance(config, dict):
-        raise RefineError(f"cell file {path} is not a mapping")
-    for key in ("kit", "library", "header", "flavours"):
-        if key not in config:
-            raise RefineError(f"cell file {path} has no '{key}'")
-    if not isinstance(config["flavours"], dict):
-        raise RefineError(f"'flavours' in {path} is not a mapping")
-    for name, flavour in config["flavours"].items():
-        if not isinstance(flavour, dict) or not flavour.get("cells") or not flavour.get("supplies"):
-            raise RefineError(f"flavour {name} in {path} needs 'cells' and 'supplies'")
-    return config
+        return read_config(path)
+    except ConfigError as error:
+        raise RefineError(str(error)) from None
 
 
 def parse_timing(items, flavours):
