@@ -19,6 +19,10 @@ flavours:
         index_1: [0.005, 0.01129, 0.02551, 0.05762, 0.08181, 0.09794, 0.1302, 0.1848, 0.294, 0.4174, 0.6641, 0.8497, 1.221, 1.5]
         index_2: [0.0005, 0.001265, 0.003201, 0.004834, 0.0081, 0.01223, 0.01498, 0.02049, 0.03095, 0.05186, 0.07831, 0.1312, 0.1981, 0.332]
         run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 -j 8, run on 2026-12-20"
+      ebufn_2:
+        index_1: [0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.1848, 0.294, 0.4174, 0.4996, 0.6641, 0.757, 0.9427, 1.128, 1.376, 1.5]
+        index_2: [0.0005, 0.001149, 0.002144, 0.002642, 0.003786, 0.004549, 0.006074, 0.008703, 0.01396, 0.02001, 0.0321, 0.07378, 0.1696]
+        run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:ebufn_2 lvt:-40:1.62:ebufn_2 -j 6, run on 2026-12-20"
   lvt:
     cells: [inv_1, buf_1, nand3_1, nor2_4, a21oi_1, mux2i_1, xor2_1, ebufn_2]
     supplies: [1.62, 1.80, 1.95]
@@ -52,9 +56,9 @@ flavours:
         index_2: [0.0005, 0.001025, 0.002102, 0.004308, 0.008833, 0.01811, 0.03712, 0.07611]
         run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 -j 8, run on 2026-12-20"
       ebufn_2:
-        index_1: [0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4174, 0.6641, 1.5]
-        index_2: [0.0005, 0.001132, 0.002562, 0.005798, 0.01312, 0.02971, 0.06724, 0.1522]
-        run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 -j 8, run on 2026-12-20"
+        index_1: [0.005, 0.01129, 0.02551, 0.04692, 0.05762, 0.1302, 0.1848, 0.294, 0.4174, 0.5819, 0.6641, 0.757, 0.9427, 1.128, 1.252, 1.5]
+        index_2: [0.0005, 0.001132, 0.001609, 0.002562, 0.003641, 0.00436, 0.005798, 0.008239, 0.01312, 0.01865, 0.02971, 0.04222, 0.06724, 0.1522]
+        run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:ebufn_2 lvt:-40:1.62:ebufn_2 -j 6, run on 2026-12-20"
   std:
     cells: [inv_1, buf_1, nand3_1, nor2_4, a21oi_1, mux2i_1, xor2_1, ebufn_2]
     supplies: [1.62, 1.80, 1.95]
@@ -88,9 +92,9 @@ flavours:
         index_2: [0.0005, 0.001044, 0.002181, 0.004555, 0.009514, 0.01987, 0.0415, 0.08667]
         run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 -j 8, run on 2026-12-20"
       ebufn_2:
-        index_1: [0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5]
-        index_2: [0.0005, 0.001149, 0.002642, 0.006074, 0.01396, 0.0321, 0.07378, 0.1696]
-        run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 -j 8, run on 2026-12-20"
+        index_1: [0.005, 0.01129, 0.02551, 0.03621, 0.05762, 0.1302, 0.1848, 0.294, 0.4174, 0.6641, 0.9114, 1.035, 1.221, 1.5]
+        index_2: [0.0005, 0.001149, 0.001647, 0.002642, 0.003786, 0.006074, 0.008703, 0.01396, 0.02001, 0.0321, 0.07378, 0.1696]
+        run: ".venv/bin/python -m idle_leakage_lib.refine --cells cells/flavours.yaml --timing hvt:125:1.95:ebufn_2 lvt:-40:1.62:ebufn_2 std:25:1.80:ebufn_2 -j 6, run on 2026-12-20"
   g5v0:
     cells: [inv_1, buf_1, nand3_1, nor2_4, ebufn_2]    # nor2_4 gives ABC its two-input gate
     supplies: [4.5, 5.0, 5.5]

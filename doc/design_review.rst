@@ -117,5 +117,5 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - ``tests/test_sta_timing.py``: a21oi_1 B1 with A1 and A2 tied low and with A1 tied high, and xor2_1 A with B tied each way. ``tests/test_timing.py`` checks the merging limit in both orders.
    * - R12
      - A toggled enable never starts Z at the opposite rail.
-     - Not built yet.
-     - Pending as ``ill:char:three-state-arcs``.
+     - Enable arcs get their own deck: a switch holds Z at the opposite rail and opens at 5 ps, before the TE_B edge, and each transient makes one output edge. Disable arcs are the time for Z to move 10% of the supply towards a resistive pull to the opposite rail, with the pull that holds Z at mid-supply against the driver and no load, in a table of input transition alone (``doc/three_state.md``).
+     - signoff's arcs check on the enable groups at every timed corner of ebufn_2. ``tests/test_three_state.py``: one point of each side state against a deck written in the test, an enable deck whose pull never opens fails, and the disable time at pulls a factor of 2 apart (one listed miss at 5 ps with A high).

@@ -18,8 +18,8 @@ from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
 from .liberty import CellView, LibertyError, TimingView, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import Runner
-from .timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, Thresholds, centre_points, grid_points, group_states,
-                     run_arc, side_state, timing_arcs, unseen_point_gate)
+from .timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, Thresholds, all_arcs, arc_points,
+                     group_states, point_text, run_arc, side_state, unseen_point_gate)
 
 PINS = ["VPWR", "VPB", "VGND", "VNB"]
 DEFAULT_TEMPS = [-40.0, 25.0, 100.0, 125.0]
@@ -272,7 +272,7 @@ class Char:
                    f"idle-leakage-lib char,",
                    f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
                    f"{kit.liberty_path(self.config['header']).name}."
-                   + ("" if timed else " This corner is characterised for leakage only.")]
+                   + ("" if timed else " This corner is characterised for leakage only.")] + pull_comment(views)
         if name in self.written:
             self.written.remove(name)
         try:
@@ -324,9 +324,9 @@ class Char:
                     continue
                 cell = cells[view.name]
                 index_1, index_2 = self.indices(flavour_name, cell.base)
-                points = grid_points(index_1, index_2) + centre_points(index_1, index_2)
-                for arc in timing_arcs(cell):
-                    jobs.append((flavour_name, corner, view, cell, arc, index_1, index_2, points))
+                for arc in all_arcs(cell):
+                    jobs.append((flavour_name, corner, view, cell, arc, index_1, index_2,
+                                 arc_points(arc, index_1, index_2)))
         done, lock = [0], threading.Lock()
 
         def work(job):
@@ -337,7 +337,7 @@ class Char:
                 done[0] += 1
                 print(f"timing done {done[0]} of {len(jobs)}: {flavour_name} {corner.name} {cell.name} "
                       f"{arc.label}", flush=True)
-            return side_state(arc, index_1, index_2, measured, result.run_id)
+            return side_state(arc, index_1, index_2, measured, result.run_id, result.measures.get("pull"))
 
         self.timing_points = [job[-1] for job in jobs]
         with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
@@ -348,15 +348,20 @@ class Char:
             by_cell.setdefault((flavour_name, corner, view.name), (view, cell, []))[2].append(state)
         for (flavour_name, corner, name), (view, cell, cell_states) in by_cell.items():
             groups = group_states(cell, cell_states)
-            kept, worst = [], None
+            kept, worst, group_gates = [], None, []
             for group in groups:
                 gate = unseen_point_gate(group)
                 runs = [s.run_id for s in group.states]
                 if worst is None or gate.worst > worst[0].worst:
                     worst = (gate, group, runs)
+                group_gates.append({"group": group.label, "timing_type": group.timing_type,
+                                    "worst_over_bound": gate.worst, "worst_kind": gate.kind,
+                                    "worst_point": [gate.point.transition, gate.point.load],
+                                    "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs,
+                                    "pull_ohm": group.states[0].pull})
                 if not gate.passes:
-                    line = (f"{group.label}: {gate.kind} at {gate.point.transition * 1e12:.4g} ps and "
-                            f"{gate.point.load * 1e15:.4g} fF is {gate.table_value * 1e12:.4g} ps in the table "
+                    line = (f"{group.label}: {gate.kind} at {point_text(gate.point)} "
+                            f"is {gate.table_value * 1e12:.4g} ps in the table "
                             f"against {gate.direct_value * 1e12:.4g} ps run directly, {gate.worst:.2f} times "
                             f"the bound of {GATE_RELATIVE:.0%} or {GATE_FLOOR * 1e12:g} ps ({', '.join(runs)})")
                     self.report(f"UNSEEN POINT MISSED {flavour_name} {corner.name} {name} {line}; left out")
@@ -364,14 +369,15 @@ class Char:
                     continue
                 kept.append(group)
             view.timing = [timing_view(g) for g in kept]
-            view.max_capacitance = {o: cell_states[0].tables["cell_rise"].index_2[-1] for o in cell.outputs}
+            view.max_capacitance = {o: s.tables["cell_rise"].index_2[-1] for s in cell_states
+                                    if s.arc.timing_type == "combinational" for o in [s.arc.output]}
             gate, group, runs = worst
             self.timing_report.append({
                 "flavour": flavour_name, "corner": corner.name, "cell": name,
                 "arcs": len(cell_states), "groups": len(groups), "written_groups": len(kept),
                 "worst_over_bound": gate.worst, "worst_group": group.label, "worst_kind": gate.kind,
                 "worst_point": [gate.point.transition, gate.point.load],
-                "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs})
+                "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs, "group_gates": group_gates})
             self.report(f"timed {flavour_name} {corner.name} {name}: {len(cell_states)} arcs in {len(groups)} groups, "
                         f"worst unseen point {gate.worst:.2f} of the bound ({group.label}, {gate.kind})")
 
@@ -564,8 +570,30 @@ def timed_corners(flavours, items, planned):
 
 
 def timing_view(group):
-    return TimingView(group.pin, group.output, group.sense, group.when, group.tables["cell_rise"].index_1,
-                      group.tables["cell_rise"].index_2, {kind: group.tables[kind].values for kind in KINDS})
+    first = group.tables[group.kinds[0]]
+    return TimingView(group.pin, group.output, group.sense, group.when, first.index_1, first.index_2,
+                      {kind: group.tables[kind].values for kind in group.kinds}, group.timing_type,
+                      group.states[0].pull if group.timing_type == "three_state_disable" else None)
+
+
+def pull_comment(views):
+    """The library comment's statement of each disable group's pull."""
+    lines = []
+    for view in views:
+        for timing in view.timing:
+            if timing.timing_type != "three_state_disable":
+                continue
+            edge = "rise" if "cell_rise" in timing.tables else "fall"
+            rail = "VPWR" if edge == "rise" else "VGND"
+            lines.append(f"{view.name} {timing.pin} to {timing.output} three_state_disable when {timing.when or '1'}: "
+                         f"pull {timing.pull:.4g} ohm to {rail}")
+    if not lines:
+        return []
+    return ([f"three_state_disable: the time from the input threshold to the output moving {MOVE_DELAY:.0%} of the "
+             f"supply towards a resistive pull to the opposite rail, with no load but the output's own; the pull "
+             f"is the resistance that holds the output at mid-supply against the enabled driver. Its transition "
+             f"is the output's move from {MOVE_DELAY:.0%} to {MOVE_SLEW:.0%} of the supply, as the time the "
+             f"slew thresholds span at that rate."] + lines)
 
 
 def mappable(views):

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .expressions import Expression, ExpressionError, vectors
+from .expressions import Expression, ExpressionError, true_vectors, vectors
 from .leakage import cell_leakage_power
 
 
@@ -36,8 +36,10 @@ class TimingView:
     sense: str                   # positive_unate or negative_unate
     when: str                    # None where the group holds for every side state
     index_1: list                # s, input transition
-    index_2: list                # F, output load
+    index_2: list                # F, output load; None for tables of input transition alone
     tables: dict                 # cell_rise, cell_fall, rise_transition, fall_transition -> [[s]]
+    timing_type: str = "combinational"
+    pull: float = None           # ohm, the pull of a three_state_disable group's deck
 
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -109,13 +111,14 @@ def write_library(path, name, header, corner, cells, comment):
               f'  default_operating_conditions : "{corner.kit_name}";']
     for rail, value in header["voltage_map"]:
         lines.append(f'  voltage_map ("{rail}", {number(corner.vdd if value else 0.0)});')
-    for size in sorted({(len(t.index_1), len(t.index_2)) for cell in cells for t in cell.timing}):
+    for size in sorted({table_size(t) for cell in cells for t in cell.timing}):
         lines += [f'  lu_table_template ("{template_name(size)}") {{',
-                  "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{", ".join(str(k + 1) for k in range(size[0]))}");',
-                  f'    index_2 ("{", ".join(str(k + 1) for k in range(size[1]))}");',
-                  "  }"]
+                  "    variable_1 : input_net_transition;"]
+        if len(size) == 2:
+            lines.append("    variable_2 : total_output_net_capacitance;")
+        lines += [f'    index_{axis + 1} ("{", ".join(str(k + 1) for k in range(count))}");'
+                  for axis, count in enumerate(size)]
+        lines.append("  }")
     for cell in cells:
         lines += cell_lines(cell, scale_power, scale_cap, header["time_scale"])
     lines.append("}")
@@ -124,34 +127,77 @@ def write_library(path, name, header, corner, cells, comment):
     partial.replace(path)
 
 
+def table_size(timing):
+    if timing.index_2 is None:
+        return (len(timing.index_1),)
+    return len(timing.index_1), len(timing.index_2)
+
+
 def template_name(size):
-    return f"delay_template_{size[0]}x{size[1]}"
+    return "delay_template_" + "x".join(str(n) for n in size)
+
+
+def written_edges(cell, timing):
+    """The output edges that a three-state group must hold: the levels that the output's function
+    gives wherever its when holds, as Z1 rise and Z0 fall for an enable, 1Z fall and 0Z rise for a disable."""
+    names = [p for p in cell.inputs if p != timing.pin]
+    try:
+        function = Expression(cell.functions[timing.output])
+        levels = {int(function({**vector, timing.pin: level}))
+                  for vector in (true_vectors(timing.when, names) if timing.when else vectors(names))
+                  for level in (0, 1)}
+    except ExpressionError as error:
+        raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: function or when not understood: "
+                           f"{error}") from None
+    if not levels:
+        raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: when {timing.when!r} never holds")
+    rising = 1 if timing.timing_type == "three_state_enable" else 0
+    return {"rise" if level == rising else "fall" for level in levels}
 
 
 def timing_lines(cell, timing, scale_time, scale_cap):
-    size = (len(timing.index_1), len(timing.index_2))
-    if min(size) < 2 or any(b <= a for axis in (timing.index_1, timing.index_2) for a, b in zip(axis, axis[1:])):
+    size = table_size(timing)
+    axes = [timing.index_1] + ([] if timing.index_2 is None else [timing.index_2])
+    if min(size) < 2 or any(b <= a for axis in axes for a, b in zip(axis, axis[1:])):
         raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: an index is not rising")
+    kinds = [kind for kind in TABLE_KINDS if kind in timing.tables]
+    edges = {kind.replace("cell_", "").replace("_transition", "") for kind in kinds}
+    if not kinds or any(f"cell_{e}" not in kinds or f"{e}_transition" not in kinds for e in edges):
+        raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: each edge needs its delay and its "
+                           f"transition, and the group has {', '.join(kinds) or 'no table'}")
+    if timing.timing_type != "combinational":
+        expected = written_edges(cell, timing)
+        if edges != expected:
+            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output} {timing.timing_type} when "
+                               f"{timing.when or '1'} holds {', '.join(kinds)}, but its function gives the "
+                               f"{' and '.join(sorted(expected))} edge there")
     lines = ["      timing () {",
              f'        related_pin : "{timing.pin}";',
              f"        timing_sense : {timing.sense};",
-             "        timing_type : combinational;"]
+             f"        timing_type : {timing.timing_type};"]
     if timing.when:
         lines.append(f'        when : "{timing.when}";')
-    for kind in TABLE_KINDS:
+    width = size[1] if len(size) == 2 else 1
+    for kind in kinds:
         values = timing.tables[kind]
-        if len(values) != size[0] or any(len(row) != size[1] for row in values):
-            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} is not {size[0]} by {size[1]}")
+        if len(values) != size[0] or any(len(row) != width for row in values):
+            raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} is not "
+                               f"{' by '.join(str(n) for n in size)}")
         if not all(math.isfinite(v) for row in values for v in row):
             raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} holds a value that is not a number")
         if kind.endswith("transition") and not all(v > 0 for row in values for v in row):
             raise LibertyError(f"{cell.name} {timing.pin} to {timing.output}: {kind} holds a transition that is "
                                "not positive")
-        rows = ", \\\n".join('            "' + ", ".join(number(v / scale_time) for v in row) + '"' for row in values)
+        if len(size) == 2:
+            rows = ", \\\n".join('            "' + ", ".join(number(v / scale_time) for v in row) + '"'
+                                 for row in values)
+        else:
+            rows = '            "' + ", ".join(number(row[0] / scale_time) for row in values) + '"'
         lines += [f'        {kind} ("{template_name(size)}") {{',
-                  f'          index_1 ("{", ".join(number(t / scale_time) for t in timing.index_1)}");',
-                  f'          index_2 ("{", ".join(number(c / scale_cap) for c in timing.index_2)}");',
-                  "          values ( \\",
+                  f'          index_1 ("{", ".join(number(t / scale_time) for t in timing.index_1)}");']
+        if len(size) == 2:
+            lines.append(f'          index_2 ("{", ".join(number(c / scale_cap) for c in timing.index_2)}");')
+        lines += ["          values ( \\",
                   rows + ");",
                   "        }"]
     lines.append("      }")

@@ -22,10 +22,10 @@ from .char import ConfigError, read_config
 from .kit import Kit, KitError
 from .leakage import Corner, model_lines
 from .spice import RunError, Runner
-from .timing import GATE_FLOOR, GATE_RELATIVE, KINDS, Point, Table, Thresholds, TimingError, run_arc, timing_arcs
+from .timing import GATE_FLOOR, GATE_RELATIVE, Point, Table, Thresholds, TimingError, all_arcs, run_arc
 
 START_POINTS = 8
-MOST_POINTS = 14             # an axis stops growing here
+MOST_POINTS = 16             # an axis stops growing here
 SMALLEST_TRANSITION = 5e-12  # s
 SMALLEST_LOAD = 0.5e-15      # F
 THIRD_RELATIVE = GATE_RELATIVE / 2
@@ -284,16 +284,24 @@ class Engine:
         self.runs = 0
         self.points = 0
 
+    @staticmethod
+    def place(arc, point):
+        """An arc whose table has no load axis is run once at each transition."""
+        return (point[0], None) if arc.one_dimensional else point
+
     def measure(self, cell, sources, points):
         """Runs every point not yet run at each (corner, arc) of sources; points are in header units."""
         tasks = []
         for corner, arc in sources:
-            new = list(dict.fromkeys(p for p in points if (cell.flavour, cell.name, corner, arc, p) not in self.figures))
+            placed = [self.place(arc, p) for p in points]
+            new = list(dict.fromkeys(p for p in placed
+                                     if (cell.flavour, cell.name, corner, arc, p) not in self.figures))
             tasks += [(corner, arc, new[k:k + POINTS_PER_RUN]) for k in range(0, len(new), POINTS_PER_RUN)]
 
         def work(task):
             corner, arc, chunk = task
-            spice_points = [Point(t * self.time_scale, c * self.capacitance_scale) for t, c in chunk]
+            spice_points = [Point(t * self.time_scale, None if c is None else c * self.capacitance_scale)
+                            for t, c in chunk]
             measured, result = run_arc(self.runner, cell, arc, corner, self.thresholds, spice_points, self.models,
                                        self.model_files)
             with self.lock:
@@ -308,15 +316,17 @@ class Engine:
             future.result()
 
     def figure(self, cell, corner, arc, transition, load):
-        return self.figures[(cell.flavour, cell.name, corner, arc, (transition, load))]
+        return self.figures[(cell.flavour, cell.name, corner, arc, self.place(arc, (transition, load)))]
 
 
 def refine_cell(engine, header, flavour_name, base, cell, corners):
     """Index vectors of one cell over every arc at every listed corner."""
-    arcs = timing_arcs(cell)
+    arcs = all_arcs(cell)
     if not arcs:
         raise RefineError(f"{flavour_name} {base} has no timing arc")
     sources = [(corner, arc) for corner in corners for arc in arcs]
+    # the largest load follows the arcs whose output transition grows with it
+    load_sources = [(corner, arc) for corner, arc in sources if arc.timing_type == "combinational"]
     time_scale = header["time_scale"]
     limit = header["default_max_transition"]
     largest_input = round_to(limit, INDEX_DIGITS)
@@ -325,9 +335,9 @@ def refine_cell(engine, header, flavour_name, base, cell, corners):
     slowest = {}
 
     def largest_transition(load):
-        engine.measure(cell, sources, [(largest_input, load)])
+        engine.measure(cell, load_sources, [(largest_input, load)])
         found = []
-        for corner, arc in sources:
+        for corner, arc in load_sources:
             figures = engine.figure(cell, corner, arc, largest_input, load)
             found.append((max(figures.rise_transition, figures.fall_transition) / time_scale, corner.name))
         value, corner_name = max(found)
@@ -349,10 +359,17 @@ def refine_cell(engine, header, flavour_name, base, cell, corners):
         engine.measure(cell, sources, grid + [(p.transition, p.load) for p in thirds])
         errors = []
         for corner, arc in sources:
-            for kind in KINDS:
-                values = [[engine.figure(cell, corner, arc, t, c).get(kind) for c in index_2] for t in index_1]
+            for kind in arc.kinds:
+                if arc.one_dimensional:
+                    table = Table(index_1, None,
+                                  [[engine.figure(cell, corner, arc, t, None).get(kind)] for t in index_1])
+                    judged = [p for p in thirds if p.axis == "transition" and p.load == index_2[0]]
+                else:
+                    table = Table(index_1, index_2, [[engine.figure(cell, corner, arc, t, c).get(kind) for c in index_2]
+                                                     for t in index_1])
+                    judged = thirds
                 errors += table_errors(
-                    Table(index_1, index_2, values), thirds,
+                    table, judged,
                     lambda point: engine.figure(cell, corner, arc, point.transition, point.load).get(kind),
                     kind, f"{corner.name} {arc.label}")
         worst = max(errors, key=lambda e: e.ratio)

@@ -65,11 +65,18 @@ class Thresholds:
 
 @dataclass(frozen=True)
 class Arc:
-    """One input to one output in one state of the other inputs."""
+    """One input to one output in one state of the other inputs.
+
+    A combinational arc has both output edges. A three-state arc has one: the edge to the driven
+    level for three_state_enable (Z1 is rise, Z0 fall) and the edge from it for three_state_disable
+    (0Z is rise, 1Z fall), as OpenSTA reads them. positive: the output follows the input, or for a
+    three-state arc, the input's rising edge is the one that enables or disables."""
     pin: str
     output: str
     side: tuple                  # ((input, 0 or 1), ...) of the other inputs
-    positive: bool               # the output follows the input
+    positive: bool
+    timing_type: str = "combinational"
+    edge: str = None             # three-state arcs: rise or fall
 
     @property
     def sense(self):
@@ -80,37 +87,73 @@ class Arc:
         return dict(self.side)
 
     @property
+    def kinds(self):
+        if self.timing_type == "combinational":
+            return KINDS
+        return (f"cell_{self.edge}", f"{self.edge}_transition")
+
+    @property
+    def one_dimensional(self):
+        """A disable table is indexed by input transition alone: its deck has no load (see build_disable_deck)."""
+        return self.timing_type == "three_state_disable"
+
+    @property
     def label(self):
         side = "".join(f"{p}{v}" for p, v in self.side)
-        return f"{self.pin}_{self.output}" + (f"_{side}" if side else "")
+        prefix = {"combinational": "", "three_state_enable": "en_", "three_state_disable": "dis_"}[self.timing_type]
+        return prefix + f"{self.pin}_{self.output}" + (f"_{side}" if side else "")
 
 
-def timing_arcs(cell):
-    """Every input, output and side vector under which the output follows or inverts the input."""
-    arcs = []
+def input_edges(cell):
+    """(pin, output, side, output with the pin low, output with it high) for every input, output and
+    vector of the other inputs."""
     for output in cell.outputs:
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
             for vector in cell.states():
-                if vector[pin]:
-                    continue
-                low = cell.evaluate(vector)[output]
-                high = cell.evaluate({**vector, pin: 1})[output]
-                if "z" in (low, high) or low == high:
-                    continue
-                arcs.append(Arc(pin, output, tuple((p, vector[p]) for p in others), high == 1))
+                if not vector[pin]:
+                    yield (pin, output, tuple((p, vector[p]) for p in others), cell.evaluate(vector)[output],
+                           cell.evaluate({**vector, pin: 1})[output])
+
+
+def timing_arcs(cell):
+    """Every input, output and side vector under which the output follows or inverts the input."""
+    return [Arc(pin, output, side, high == 1) for pin, output, side, low, high in input_edges(cell)
+            if "z" not in (low, high) and low != high]
+
+
+def three_state_arcs(cell):
+    """Every input, output and side vector under which the input's edge enables or disables the output:
+    an enable and a disable arc each, with the output's driven level giving the edge."""
+    arcs = []
+    for pin, output, side, low, high in input_edges(cell):
+        if (low == "z") == (high == "z"):
+            continue
+        enabling = 1 if low == "z" else 0
+        driven = high if enabling else low
+        arcs.append(Arc(pin, output, side, enabling == 1, "three_state_enable", "rise" if driven == 1 else "fall"))
+        arcs.append(Arc(pin, output, side, enabling == 0, "three_state_disable", "fall" if driven == 1 else "rise"))
     return arcs
+
+
+def all_arcs(cell):
+    return timing_arcs(cell) + three_state_arcs(cell)
 
 
 @dataclass(frozen=True)
 class Point:
     transition: float            # s, the Liberty input transition
-    load: float                  # F
+    load: float                  # F; None where the table has no load axis
+
+
+def point_text(point):
+    text = f"{point.transition * 1e12:.4g} ps"
+    return text if point.load is None else f"{text} and {point.load * 1e15:.4g} fF"
 
 
 @dataclass
 class Measured:
-    """One point of one arc, in seconds."""
+    """One point of one arc, in seconds; a three-state arc leaves the other edge's figures None."""
     cell_rise: float
     cell_fall: float
     rise_transition: float
@@ -127,11 +170,8 @@ def number(value):
     return f"{value:.6g}"
 
 
-def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False):
-    """One process for every point of one arc: a coarse transient, then a fine one whose step and
-    window follow the coarse pass's output transitions and delays. Each transient has a rising and
-    then a falling input edge. tie_to_ramp also bounds the step by the input ramp."""
-    vdd = corner.vdd
+def fixed_sources(cell, arc, vdd):
+    """Sources of the supplies and of the side inputs, which hold still."""
     side = arc.side_vector
     sources = []
     for port in cell.ports:
@@ -140,6 +180,15 @@ def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=ST
             sources.append(f"v_{node} {node} 0 {vdd if PG_VOLTAGE[port] == 'vdd' else 0:g}")
         elif port in side:
             sources.append(f"v_{node} {node} 0 {vdd * side[port]:g}")
+    return sources
+
+
+def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False):
+    """One process for every point of one arc: a coarse transient, then a fine one whose step and
+    window follow the coarse pass's output transitions and delays. Each transient has a rising and
+    then a falling input edge. tie_to_ramp also bounds the step by the input ramp."""
+    vdd = corner.vdd
+    sources = fixed_sources(cell, arc, vdd)
     out, pin = arc.output.lower(), arc.pin.lower()
 
     # first output edge follows the rising input for a positive arc
@@ -220,11 +269,196 @@ def read_points(arc, points, result):
 
 
 def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, fraction=STEP_FRACTION,
-            tie_to_ramp=False):
-    deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp)
+            tie_to_ramp=False, pull_scale=1.0):
+    """Figures of every point of one arc from one ngspice process. tie_to_ramp applies to combinational
+    arcs, pull_scale (the pull over the mid-supply pull) to disable arcs; both are for tests."""
+    if arc.timing_type == "combinational":
+        deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp)
+        read = read_points
+    elif arc.timing_type == "three_state_enable":
+        deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, fraction)
+        read = read_enable_points
+    else:
+        deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale)
+        read = lambda arc, points, result: read_disable_points(arc, points, result, thresholds)
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
     result = runner.run(name, deck, model_files, expected)
-    return read_points(arc, points, result), result
+    return read(arc, points, result), result
+
+
+# THREE-STATE DECKS
+# An enable deck holds the output at the rail opposite its driven level by a switched pull, which
+# lets go before the input edge, so that each transient makes one output edge from that rail.
+# A disable deck measures the time for the output to move MOVE_DELAY of the supply towards a
+# resistive pull to the opposite rail. The pull is the resistance that holds the output at mid-supply
+# against the enabled driver, found at an operating point of the same deck. Near it the figure
+# depends least on the pull: a weaker pull adds its own RC, a stronger one moves the output before
+# the driver has weakened. The deck has no load but the output's own capacitance, since a load
+# there would give the pull's RC and not the driver turning off, so the table is indexed by input
+# transition alone.
+
+RELEASE = 5e-12              # s, the enable deck's pull lets go here, before the input edge at START
+SWITCH_ON = 1.0              # ohm, a closed pull switch
+MOVE_DELAY = 0.1             # share of the supply that a disabled output moves for its delay
+MOVE_SLEW = 0.3              # and by which its transition is measured from MOVE_DELAY
+UNCONNECTED = 1e15           # ohm, the disable pull before its value is set
+
+
+def input_edge(arc, thresholds):
+    """(edge, delay level, slew from, slew to) of the input edge that enables or disables, as shares."""
+    if arc.positive:
+        return "rise", thresholds.input_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    return "fall", thresholds.input_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall
+
+
+def three_state_deck(cell, arc, corner, points, models, load, pull, lines):
+    template = Template(resources.files("idle_leakage_lib.decks").joinpath("three_state.sp").read_text())
+    return template.substitute(
+        timing_type=arc.timing_type, cell=cell.name, pin=arc.pin, output=arc.output,
+        side=" ".join(f"{p}={v}" for p, v in arc.side) or "no side input", corner=corner.name, count=len(points),
+        limits=ITERATION_LIMITS, models=models, temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}",
+        chgtol=f"{CHGTOL:g}", switch_on=f"{SWITCH_ON:g}", subckt=cell.netlist(),
+        ports=" ".join(p.lower() for p in cell.ports), sources="\n".join(fixed_sources(cell, arc, corner.vdd)),
+        pin_node=arc.pin.lower(), load=load, pull="\n".join(pull), points="\n".join(lines))
+
+
+def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction):
+    """Control lines of every point with one input edge: a coarse transient, then a fine one whose
+    largest step is `fraction` of the coarse figure named `spread` and whose window follows the
+    coarse delay. measures(prefix) gives the meas lines of the delay d and of `spread`."""
+    pin = arc.pin.lower()
+    start, end = (0.0, vdd) if arc.positive else (vdd, 0.0)
+    in_edge, _, in_from, in_to = input_edge(arc, thresholds)
+    lines, expected = [], []
+    for index, point in enumerate(points):
+        k = f"k{index}_"
+        ramp = thresholds.ramp(point.transition)
+        coarse_stop = START + ramp + COARSE_SETTLE
+        coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
+        if point.load is None:
+            lines.append(f"* point {index}: transition {point.transition:.6g} s, no load")
+        else:
+            lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F",
+                      f"alter cload = {number(point.load)}"]
+        lines += [f"alter @vin[pwl] = [ 0 {start:g} {number(START)} {start:g} {number(START + ramp)} {end:g} ]",
+                  f"tran {number(2 * coarse_step)} {number(coarse_stop)} 0 {number(coarse_step)}"]
+        lines += measures(f"{k}c")
+        lines += [f"let {k}step = {k}c{spread} * {number(fraction)}",
+                  f"let {k}stop = {number(START + ramp + SETTLE_MARGIN)} + abs({k}cd) + "
+                  f"{SETTLE_TRANSITIONS} * {k}c{spread}",
+                  f"let {k}print = 2 * {k}step",
+                  f"tran $&{k}print $&{k}stop 0 $&{k}step"]
+        lines += measures(k)
+        lines += [f"meas tran {k}tin trig v({pin}) val={number(vdd * in_from)} {in_edge}=1 "
+                  f"targ v({pin}) val={number(vdd * in_to)} {in_edge}=1",
+                  "destroy all", ""]
+        expected += [f"{k}d", f"{k}{spread}", f"{k}tin"]
+    return lines, expected
+
+
+def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION):
+    """One process for every point of one enable arc: a coarse transient, then a fine one whose step
+    and window follow the coarse output transition and delay."""
+    vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
+    in_edge, in_level, _, _ = input_edge(arc, thresholds)
+    if arc.edge == "rise":
+        rail, out_level = 0.0, thresholds.output_rise
+        out_from, out_to = thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    else:
+        rail, out_level = vdd, thresholds.output_fall
+        out_from, out_to = thresholds.slew_upper_fall, thresholds.slew_lower_fall
+    pull = [f"spull {out} pull_rail pull_on 0 pullsw",
+            f"v_pull_rail pull_rail 0 {rail:g}",
+            f"v_pull_on pull_on 0 pwl(0 1 {number(RELEASE)} 1 {number(RELEASE + 1e-12)} 0)"]
+
+    def measures(prefix):
+        return [f"meas tran {prefix}d trig v({pin}) val={number(vdd * in_level)} {in_edge}=1 "
+                f"targ v({out}) val={number(vdd * out_level)} {arc.edge}=1",
+                f"meas tran {prefix}t trig v({out}) val={number(vdd * out_from)} {arc.edge}=1 "
+                f"targ v({out}) val={number(vdd * out_to)} {arc.edge}=1"]
+
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction)
+    deck = three_state_deck(cell, arc, corner, points, models, f"cload {out} 0 1f", pull, lines)
+    return deck, expected
+
+
+def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, pull_scale=1.0):
+    """One process for every point of one disable arc: the mid-supply pull at an operating point, then
+    for each point a coarse transient and a fine one whose step and window follow the coarse figures."""
+    vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
+    start = 0.0 if arc.positive else vdd
+    in_edge, in_level, _, _ = input_edge(arc, thresholds)
+    # the output leaves its driven level towards the pull: a 1Z edge falls towards a pull to ground
+    rail, sign = (0.0, "-") if arc.edge == "fall" else (vdd, "+")
+    pull = [f"v_force force 0 {vdd / 2:g}",
+            f"sforce {out} force force_on 0 pullsw",
+            "v_force_on force_on 0 1",
+            f"rpull {out} pull_rail {UNCONNECTED:g}",
+            f"v_pull_rail pull_rail 0 {rail:g}"]
+    head = [f"alter @vin[pwl] = [ 0 {start:g} 1 {start:g} ]",
+            "op",
+            f"let pull = {number(vdd / 2)} / abs(i(v_force))",
+            "print pull",
+            f"let pull_used = pull * {number(pull_scale)}",
+            "print pull_used",
+            "set pull_value = $&pull_used",
+            "alter v_force_on dc = 0",
+            "alter rpull = $pull_value",
+            "destroy all", ""]
+
+    def measures(prefix):
+        return [f"meas tran {prefix}z0 find v({out}) at={number(START)}",
+                f"let {prefix}l1 = {prefix}z0 {sign} {number(MOVE_DELAY * vdd)}",
+                f"let {prefix}l3 = {prefix}z0 {sign} {number(MOVE_SLEW * vdd)}",
+                f"meas tran {prefix}d trig v({pin}) val={number(vdd * in_level)} {in_edge}=1 "
+                f"targ v({out}) val=$&{prefix}l1 {arc.edge}=1",
+                f"meas tran {prefix}m trig v({out}) val=$&{prefix}l1 {arc.edge}=1 "
+                f"targ v({out}) val=$&{prefix}l3 {arc.edge}=1"]
+
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction)
+    deck = three_state_deck(cell, arc, corner, points, models, "* no load", pull, head + lines)
+    return deck, ["pull", "pull_used"] + expected
+
+
+def three_state_figures(arc, delay, transition, input_transition):
+    values = {"cell_rise": None, "cell_fall": None, "rise_transition": None, "fall_transition": None}
+    values[f"cell_{arc.edge}"] = delay
+    values[f"{arc.edge}_transition"] = transition
+    return Measured(**values, input_transition=input_transition)
+
+
+def checked(result, index, value):
+    if not all(math.isfinite(v) for v in value.values()) or min(v for k, v in value.items() if k != "d") <= 0:
+        raise TimingError(f"run {result.run_id}: point {index} has a transition that is not positive "
+                          f"or a figure that is not a number: {value}")
+    return value
+
+
+def read_enable_points(arc, points, result):
+    if result.failures:
+        raise TimingError(f"run {result.run_id}: {'; '.join(result.failures)}")
+    found = []
+    for index, _ in enumerate(points):
+        value = checked(result, index, {n: result.measures[f"k{index}_{n}"] for n in ("d", "t", "tin")})
+        found.append(three_state_figures(arc, value["d"], value["t"], value["tin"]))
+    return found
+
+
+def read_disable_points(arc, points, result, thresholds):
+    """The delay to a move of MOVE_DELAY of the supply; the transition is the time from there to
+    MOVE_SLEW, as the time that the header's slew thresholds span at that rate."""
+    if result.failures:
+        raise TimingError(f"run {result.run_id}: {'; '.join(result.failures)}")
+    if arc.edge == "rise":
+        span = thresholds.slew_upper_rise - thresholds.slew_lower_rise
+    else:
+        span = thresholds.slew_upper_fall - thresholds.slew_lower_fall
+    found = []
+    for index, _ in enumerate(points):
+        value = checked(result, index, {n: result.measures[f"k{index}_{n}"] for n in ("d", "m", "tin")})
+        transition = value["m"] / (MOVE_SLEW - MOVE_DELAY) * span / thresholds.derate
+        found.append(three_state_figures(arc, value["d"], transition, value["tin"]))
+    return found
 
 
 # TABLES
@@ -232,12 +466,17 @@ def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, 
 @dataclass
 class Table:
     index_1: list                # s, input transition
-    index_2: list                # F, output load
-    values: list                 # [i][j], s
+    index_2: list                # F, output load; None for a table of input transition alone
+    values: list                 # [i][j], s; [i][0] for a table of input transition alone
 
     def at(self, transition, load):
-        """Bilinear interpolation in the grid cell holding the point, extrapolating from the end cells."""
+        """Bilinear interpolation in the grid cell holding the point, extrapolating from the end cells;
+        linear in input transition where the table has no load axis."""
         i = interval(self.index_1, transition)
+        if self.index_2 is None:
+            x1, x2 = self.index_1[i], self.index_1[i + 1]
+            u = (transition - x1) / (x2 - x1)
+            return (1 - u) * self.values[i][0] + u * self.values[i + 1][0]
         j = interval(self.index_2, load)
         x1, x2 = self.index_1[i], self.index_1[i + 1]
         y1, y2 = self.index_2[j], self.index_2[j + 1]
@@ -263,6 +502,15 @@ def centre_points(index_1, index_2):
             for c, d in zip(index_2, index_2[1:])]
 
 
+def arc_points(arc, index_1, index_2):
+    """The points that an arc is run at: its grid, then the centres of its grid cells. An arc whose
+    table has no load axis is run at each transition once, with no load."""
+    if arc.one_dimensional:
+        return ([Point(t, None) for t in index_1]
+                + [Point((a + b) / 2, None) for a, b in zip(index_1, index_1[1:])])
+    return grid_points(index_1, index_2) + centre_points(index_1, index_2)
+
+
 def within(value, reference, relative, floor):
     return abs(value - reference) <= max(relative * abs(reference), floor)
 
@@ -271,20 +519,25 @@ def within(value, reference, relative, floor):
 class SideState:
     """The tables of one arc from its grid run, and its direct runs at the centres."""
     arc: Arc
-    tables: dict                 # kind -> Table
+    tables: dict                 # kind -> Table, the kinds of its arc
     centres: list                # [(Point, Measured)]
     run_id: str
+    pull: float = None           # ohm, a disable arc's pull
 
 
-def side_state(arc, index_1, index_2, measured, run_id):
+def side_state(arc, index_1, index_2, measured, run_id, pull=None):
     """Splits one run's figures, grid points first and then centres, into tables and unseen points."""
-    grid = len(index_1) * len(index_2)
+    points = arc_points(arc, index_1, index_2)
+    loads = [None] if arc.one_dimensional else index_2
+    grid = len(index_1) * len(loads)
+    if len(measured) != len(points):
+        raise TimingError(f"{arc.label}: {len(measured)} figures for {len(points)} points")
     tables = {}
-    for kind in KINDS:
-        values = [[measured[i * len(index_2) + j].get(kind) for j in range(len(index_2))]
+    for kind in arc.kinds:
+        values = [[measured[i * len(loads) + j].get(kind) for j in range(len(loads))]
                   for i in range(len(index_1))]
-        tables[kind] = Table(list(index_1), list(index_2), values)
-    return SideState(arc, tables, list(zip(centre_points(index_1, index_2), measured[grid:])), run_id)
+        tables[kind] = Table(list(index_1), None if arc.one_dimensional else list(index_2), values)
+    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull)
 
 
 # GROUPS
@@ -294,8 +547,8 @@ class TimingGroup:
     pin: str
     output: str
     positive: bool
-    states: list                 # [SideState], all of one sense
-    when: str = None             # None where the group holds every side state of its pin
+    states: list                 # [SideState], all of one sense, timing type and set of tables
+    when: str = None             # None where the group holds every side state of its pin and type
     tables: dict = field(default_factory=dict)
 
     @property
@@ -303,13 +556,28 @@ class TimingGroup:
         return "positive_unate" if self.positive else "negative_unate"
 
     @property
+    def timing_type(self):
+        return self.states[0].arc.timing_type
+
+    @property
+    def kinds(self):
+        return self.states[0].arc.kinds
+
+    @property
     def label(self):
-        return f"{self.pin}->{self.output}" + (f" when {self.when}" if self.when else "")
+        kind = "" if self.timing_type == "combinational" else f" {self.timing_type}"
+        return f"{self.pin}->{self.output}{kind}" + (f" when {self.when}" if self.when else "")
+
+
+def group_key(arc):
+    return arc.pin, arc.output, arc.timing_type
 
 
 def tables_agree(first, second, relative=MERGE_RELATIVE, floor=MERGE_FLOOR):
     """Two side states agree where every table value and every centre is within the limit."""
-    for kind in KINDS:
+    if first.arc.kinds != second.arc.kinds:
+        return False
+    for kind in first.arc.kinds:
         for row_a, row_b in zip(first.tables[kind].values, second.tables[kind].values):
             if not all(within(a, b, relative, floor) and within(b, a, relative, floor) for a, b in zip(row_a, row_b)):
                 return False
@@ -327,20 +595,21 @@ def group_states(cell, states):
     for state in states:
         arc = state.arc
         for group in groups:
-            if ((group.pin, group.output, group.positive) == (arc.pin, arc.output, arc.positive)
+            first = group.states[0].arc
+            if ((group_key(first), first.positive) == (group_key(arc), arc.positive)
                     and all(tables_agree(state, other) for other in group.states)):
                 group.states.append(state)
                 break
         else:
             groups.append(TimingGroup(arc.pin, arc.output, arc.positive, [state]))
     for group in groups:
-        every = [s for s in states if (s.arc.pin, s.arc.output) == (group.pin, group.output)]
+        every = [s for s in states if group_key(s.arc) == group_key(group.states[0].arc)]
         if len(every) != len(group.states):
             names = [p for p, _ in group.states[0].arc.side]
             group.when = " | ".join(minterm(names, s.arc.side_vector) for s in group.states)
-        for kind in KINDS:
+        for kind in group.kinds:
             first = group.states[0].tables[kind]
-            values = [[max(s.tables[kind].values[i][j] for s in group.states) for j in range(len(first.index_2))]
+            values = [[max(s.tables[kind].values[i][j] for s in group.states) for j in range(len(first.values[0]))]
                       for i in range(len(first.index_1))]
             group.tables[kind] = Table(first.index_1, first.index_2, values)
     return groups
@@ -363,7 +632,7 @@ def unseen_point_gate(group):
     """Each table against the direct runs at the centres; the direct figure of a merged group is
     the slowest of its states."""
     worst = None
-    for kind in KINDS:
+    for kind in group.kinds:
         for index, (point, _) in enumerate(group.states[0].centres):
             direct = max(s.centres[index][1].get(kind) for s in group.states)
             value = group.tables[kind].at(point.transition, point.load)

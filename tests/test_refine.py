@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 import yaml
 
-from idle_leakage_lib.refine import (MOST_POINTS, THIRD_FLOOR, THIRD_RELATIVE, RefineError, ThirdError, ThirdPoint,
-                                     find_load, grow_axes, main, parse_timing, read_cells, table_errors,
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.refine import (MOST_POINTS, THIRD_FLOOR, THIRD_RELATIVE, Engine, RefineError, ThirdError,
+                                     ThirdPoint, find_load, grow_axes, main, parse_timing, read_cells, table_errors,
                                      third_points, with_timing)
-from idle_leakage_lib.timing import Table, centre_points
+from idle_leakage_lib.timing import Table, all_arcs, centre_points
 
 CELL_FILE = Path(__file__).parent.parent / "cells" / "flavours.yaml"
 INDEX_1 = [0.005, 0.01129, 0.02549, 0.05756, 0.13, 0.2935, 0.6627, 1.5]     # ns
@@ -78,7 +79,7 @@ def test_third_points_lie_off_every_arithmetic_centre_of_a_grown_grid():
     assert not centres & {(p.transition, p.load) for p in thirds}
 
 
-def test_an_axis_stops_at_fourteen_points_keeping_the_worst_intervals():
+def test_an_axis_stops_at_its_most_points_keeping_the_worst_intervals():
     axis = [0.0005 * 2 ** k for k in range(MOST_POINTS - 1)]
     errors = []
     for interval, ratio in ((4, 1.5), (9, 3.0)):
@@ -209,3 +210,14 @@ def test_writing_timing_keeps_every_other_key_and_comment():
 def test_small_index_values_read_back_as_numbers():
     text = with_timing(CELL_FILE.read_text(), {"std": {"inv_1": entry(0.00004)}})
     assert yaml.safe_load(text)["flavours"]["std"]["timing"]["inv_1"]["index_2"] == [0.0005, 0.00004]
+
+
+# ARCS WITHOUT A LOAD AXIS
+
+def test_an_arc_without_a_load_axis_is_run_once_a_transition(kit, cdl):
+    hvt = kit.discover_flavours(report=lambda line: None)["hvt"]
+    cell = retarget(kit, cdl[kit.cell_name("ebufn_2")], hvt)
+    by_type = {arc.timing_type: arc for arc in all_arcs(cell)}
+    assert Engine.place(by_type["three_state_disable"], (0.1, 0.02)) == (0.1, None)
+    assert Engine.place(by_type["three_state_enable"], (0.1, 0.02)) == (0.1, 0.02)
+    assert Engine.place(by_type["combinational"], (0.1, 0.02)) == (0.1, 0.02)

@@ -71,8 +71,9 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
 - Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Each point is a coarse transient and then a fine one, both with a rising and then a falling input edge. The fine pass's largest step is 1/50 of the smaller output transition of the coarse pass, and its window follows the coarse pass's delays and transitions. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points.
-- Groups. Side states of one pin, output and sense share a `timing` group where their four tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in `cells/flavours.yaml`, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 14 an axis. `max_capacitance` is the last load.
+- Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
+- Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in `cells/flavours.yaml`, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and chgtol 1e-16, and the print step of `tran` is twice its largest step. With the default chgtol, some g5v0 transients at 5 V shrank their step without end just past an input corner. Others still do with 1e-16 (`signoff/pending`, `ill:char:g5v0-timing`), so g5v0 is not timed in CI.
 - Step rule. The plan bounds the step by the input ramp as well. On nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V that changed no figure by more than 0.07% and cost 1.6 to 3.6 times the CPU, so the step follows the output transition alone. `tests/test_timing.py` keeps both checks at the corners of nor2_4's hvt 125 C 1.95 V table.
@@ -95,13 +96,14 @@ The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt
 
 `make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V, leakage only), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
 
-`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again.
+`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (237.6 pW written, 41.5 pW played back at 125 C 1.95 V) |
 | `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
 | the first PMOS of nor2_4 written with twice its length in the retargeted netlist | `nor2_4_length.patch` | signoff arcs on nor2_4's A to Y rise delay at hvt 125 C 1.95 V, where signoff plays back the kit's netlist (854 ps in the table against 556.8 ps) |
+| each `three_state_enable` table written under the other output edge | `enable_edge.patch` | the Liberty writer's edge check, through `make fault-three-state` (ebufn_2 timed at hvt 125 C 1.95 V): "three_state_enable when !A holds cell_rise, rise_transition, but its function gives the fall edge there". signoff's arcs check passes that library, noting only that no input sequence shows those arcs, and `signoff/pending` holds that as `ill:tools:three-state-edge` |
 
 ## Results
 
@@ -134,6 +136,7 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 | hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
 | hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
 | hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.52 | B to Y, rise_transition |
+| hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
 | lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
 | lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.63 | A to X, rise_transition |
 | lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
@@ -141,7 +144,7 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 | lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.99 | B1 to Y when A1&!A2, rise_transition |
 | lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A0 to Y when A1&!S, cell_fall |
 | lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
-| lvt_n40C_1v62 | ebufn_2 | 1 | 1 | 0.63 | A to Z, fall_transition |
+| lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
 | std_025C_1v80 | buf_1 | 1 | 1 | 0.54 | A to X, cell_rise |
 | std_025C_1v80 | nand3_1 | 3 | 3 | 0.70 | A to Y, cell_rise |
@@ -149,7 +152,24 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 | std_025C_1v80 | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
 | std_025C_1v80 | mux2i_1 | 6 | 6 | 0.52 | A1 to Y when A0&S, cell_fall |
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
-| std_025C_1v80 | ebufn_2 | 1 | 1 | 0.54 | A to Z, cell_rise |
+| std_025C_1v80 | ebufn_2 | 5 | 5 | 0.71 | TE_B to Z three_state_enable when A, cell_rise |
+
+ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after its indices were refined with the three-state tables; the other rows' runs are the same. Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
+
+| Library | Group | Worst unseen point | Where | Pull |
+|---|---|---|---|---|
+| hvt_125C_1v95 | three_state_enable when A | 0.73 | cell_rise at 1252 ps, 1.647 fF: -22.93 ps in the table against -21.47 ps | |
+| hvt_125C_1v95 | three_state_enable when !A | 0.30 | cell_fall at 93.91 ps, 0.825 fF | |
+| hvt_125C_1v95 | three_state_disable when A | 0.51 | fall_transition at 41.57 ps | 6662 ohm to VGND |
+| hvt_125C_1v95 | three_state_disable when !A | 0.33 | cell_rise at 93.91 ps | 3055 ohm to VPWR |
+| lvt_n40C_1v62 | three_state_enable when A | 0.73 | cell_rise at 1376 ps, 3.101 fF: -28.06 ps against -26.60 ps | |
+| lvt_n40C_1v62 | three_state_enable when !A | 0.39 | cell_fall at 93.91 ps, 0.816 fF | |
+| lvt_n40C_1v62 | three_state_disable when A | 0.25 | fall_transition at 36.22 ps | 7391 ohm to VGND |
+| lvt_n40C_1v62 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2328 ohm to VPWR |
+| std_025C_1v80 | three_state_enable when A | 0.71 | cell_rise at 1360 ps, 0.825 fF: 26.06 ps against 27.47 ps | |
+| std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.825 fF | |
+| std_025C_1v80 | three_state_disable when A | 0.51 | fall_transition at 18.40 ps | 6723 ohm to VGND |
+| std_025C_1v80 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
 
 ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 

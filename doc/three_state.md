@@ -1,0 +1,55 @@
+# Three-state arcs
+
+ebufn_2 drives Z from A while TE_B is low and leaves it floating while TE_B is high. Its timing therefore has three kinds of group on Z: the combinational A to Z arc with TE_B low, and `three_state_enable` and `three_state_disable` arcs from TE_B. This note gives the deck forms of the two three-state kinds, the pull of the disable deck, and what was measured of it. The arcs come from the switch-level function: an input whose edge takes an output between high impedance and a driven level gives an enable and a disable arc in each state of the other inputs (`three_state_arcs` in `idle_leakage_lib/timing.py`).
+
+## Liberty form
+
+| Group | `timing_sense` | `when` | Tables | Index |
+|---|---|---|---|---|
+| TE_B to Z, `three_state_enable` | negative_unate (TE_B falling enables) | A | `cell_rise`, `rise_transition` (Z to 1) | input transition x load |
+| TE_B to Z, `three_state_enable` | negative_unate | !A | `cell_fall`, `fall_transition` (Z to 0) | input transition x load |
+| TE_B to Z, `three_state_disable` | positive_unate (TE_B rising disables) | A | `cell_fall`, `fall_transition` (1 to Z) | input transition |
+| TE_B to Z, `three_state_disable` | positive_unate | !A | `cell_rise`, `rise_transition` (0 to Z) | input transition |
+
+The edges follow OpenSTA 3.1.0's reading of these timing types: Z to 1 and 0 to Z are rise, Z to 0 and 1 to Z are fall. Each side state is its own group with its `when`, since the two levels of A give different output edges. OpenSTA warns on a group with a delay and no transition of the same edge, so every group has both.
+
+## Enable deck
+
+`idle_leakage_lib/decks/three_state.sp`, built by `build_enable_deck`. A switch of 1 ohm holds Z at the rail opposite its driven level while TE_B is high, and opens at 5 ps, before TE_B starts to fall at 20 ps. Each transient makes one output edge, from that rail, so the figure is the driver turning on into a load that starts at the other rail. Design review R12 records why: a rising and then falling TE_B in one transient never makes an enable edge, because Z keeps its level while floating. As in the combinational deck, each point gets a coarse transient and then a fine one. The fine one's largest step is 1/50 of the coarse output transition, and its window follows the coarse delay. Delays are taken from TE_B at 50% to Z at 50%, and transitions between the header's 20% and 80%.
+
+## Disable deck
+
+`build_disable_deck` measures the time from TE_B at 50% to Z moving 10% of the supply, from its level before the edge, towards a resistive pull to the opposite rail. The pull is the resistance that holds Z at mid-supply against the enabled driver. An operating point of the same deck finds it: a switch holds Z at vdd/2, and the pull is vdd/2 over the driver's current. The switch then opens and the resistor takes that value. The deck has no load but Z's own capacitance, so the table is indexed by input transition alone.
+
+Why this pull, and no load:
+
+- A weak pull leaves Z at its rail, but once the driver is off Z moves only at the pull's RC. The figure then grows with the pull and the load, and that is the pull's RC rather than the driver turning off.
+- A strong pull fights the driver. It sets Z away from the rail before the edge, and Z moves 10% as soon as the driver weakens a little.
+- Between the two, the figure passes through an extreme against the pull, where it depends least on it. The pull that holds Z at mid-supply lies there.
+- Any added load slows Z by the pull's RC. The driver turns off as its gate moves, whatever the load, so no load is added.
+
+The transition of a disable group is Z's move from 10% to 30% of the supply towards the pull, written as the time that the header's 20% to 80% span takes at that rate (three times the 10% to 30% time). OpenSTA propagates it as the slew of the 1 to Z or 0 to Z edge, so it is the slew of a net that a pull of that strength takes over.
+
+Each library states the pulls in its comment, for example for `std_025C_1v80` from `make sample` on 2026-12-20:
+
+    ill_std__ebufn_2 TE_B to Z three_state_disable when !A: pull 2826 ohm to VPWR
+    ill_std__ebufn_2 TE_B to Z three_state_disable when A: pull 6723 ohm to VGND
+
+The pull-up path of ebufn_2 is a series pair of PMOS, weaker than the NMOS pair, hence the larger pull with A high. TE_B drives the PMOS enable device directly, while the NMOS enable device sees it through an inverter. So Z high (A high) starts to move while TE_B is still rising. With slow ramps, that disable delay is negative: -651 ps at 1.5 ns for hvt at 125 C 1.95 V.
+
+## How much the figure moves with the pull
+
+`studies/three_state/pull.py` runs each disable side state at 0.71, 1 and 1.41 times the mid-supply pull, at every transition of ebufn_2's committed index, for hvt 125 C 1.95 V, lvt -40 C 1.62 V and std 25 C 1.80 V. Its output, with the runs, is `studies/three_state/pull.md` (run on 2026-12-20). The two outer pulls are a factor of 2 apart. They agree within 5% at 49 of 90 points, and within 5% or 2 ps at 53:
+
+- A low (0 to Z, through the inverter and the NMOS pair): within 5% from 5 ps to about 300 ps everywhere. For hvt the figures are within 2.1% up to 500 ps. At slower ramps the figure falls through zero, so a relative bound means little there. lvt's worst is 9.9 ps apart at 1.5 ns (14.98 against 5.10 ps).
+- A high (1 to Z, the PMOS turned off directly): within 5% from 294 ps to 1.5 ns for hvt and std, and from 582 ps for lvt. At fast ramps the PMOS is off within the ramp, and Z then moves through the pull and its own capacitance. Below 294 ps the two pulls differ by 2.2 to 5.2 ps for hvt, 2.9 to 4.0 ps for std and 5.4 to 12.2 ps for lvt. For hvt at 5 ps that gives 13.38 ps against 15.57 ps, 16% apart.
+- With slow ramps the figure at the mid-supply pull itself is the most negative of the three, for example -651.09 ps against -599.95 and -615.76 ps for hvt A high at 1.5 ns. This case is a listed miss in `tests/test_three_state.py` and on `signoff/pending` (`ill:tests:ebufn_2-disable-pull-fast-ramp`).
+
+The test of the specification's bound, "at two pull resistances a factor of 2 apart the disable time differs by less than 5%", runs at one point, 300 ps at hvt 125 C 1.95 V, for both levels of A. It passes: -105.77 against -102.16 ps with A high, and 30.23 against 30.28 ps with A low.
+
+## What checks what
+
+- signoff's arcs check simulates the enable groups at a grid point and between points, with Z starting at the other rail. It does not simulate `three_state_disable`, and its report says so in a note. It also passes an enable group written under the wrong edge, noting only that no input sequence shows it (`ill:tools:three-state-edge` on `signoff/pending`).
+- The Liberty writer refuses a three-state group whose edges are not those that the output's function gives where its `when` holds. The planted fault `tests/faults/enable_edge.patch`, which writes each enable table under the other edge, is caught there through `make fault-three-state`.
+- `tests/test_three_state.py` compares one point of each enable side state (100 ps, 30 fF, hvt 125 C 1.95 V) with a deck written in the test, which has a switch of its own and a fixed 1 ps step. It compares one point of each disable side state (300 ps) with a deck that has a plain resistor of the stated pull and a fixed 0.2 ps step, and there it checks that Z sits at mid-supply. The two levels of A are more than 10% apart in each, so an exchanged edge fails. An enable deck whose pull never opens fails, since Z never crosses.
+- The unseen-point gate of `char` judges every three-state table at the centres of its grid cells, and along the transition axis for the disable tables, as it does every combinational table. Index refinement includes the three-state tables (`python -m idle_leakage_lib.refine`, run on 2026-12-20 for ebufn_2 at the three timed corners of the CI sample). It runs a disable arc once at each transition.
