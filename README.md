@@ -15,13 +15,13 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1 lvt:-40:1.62 std:25:1.80 --playback --out build/lib
+        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 --playback --out build/lib
 
 and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from `cells/flavours.yaml`, which is 48 libraries. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 22 min 10 s pinned to 2 cores (2026-12-20).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 21 min 40 s pinned to 2 cores (2026-12-20, with ebufn_2's three-state arcs).
 
 ## Tools
 
@@ -173,9 +173,9 @@ ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after i
 
 ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
 
-The `.ci/run` of 2026-12-20 on a clean clone, pinned to 2 cores, passed in 22 min 10 s. Its `make sample` took 1117 s wall with 2 workers and 2182 s of ngspice CPU, of which timing took 2072 s over 10,520 points. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+The `.ci/run` of 2026-12-20 on a clean clone of the three-state commit, pinned to 2 cores, passed in 21 min 40 s. Its `make sample` took 1015 s wall with 2 workers and 2000.5 s of ngspice CPU, of which timing took 1917.9 s over 13,732 points. An earlier run that day, before ebufn_2's three-state arcs, passed in 22 min 10 s with 2072 s of timing over 10,520 points: 0.197 s a point there against 0.140 s here. Why a point took less CPU in the later run was not looked into. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
-`make benchmark` (`benchmarks/char_speed.py`) on that run's report, on the same 2 cores:
+`make benchmark` (`benchmarks/char_speed.py`) on the earlier run's report, on the same 2 cores:
 
 | Figure | CPU |
 |---|---|
@@ -186,8 +186,8 @@ The `.ci/run` of 2026-12-20 on a clean clone, pinned to 2 cores, passed in 22 mi
 
 | CI part | Count | CPU | On 2 cores |
 |---|---|---|---|
-| timing in `make sample` | 10,520 points, 50 arcs of 19 cells | 2072 s | 17.3 min |
-| leakage, pin capacitance, size checks and playback | 5 libraries | 110 s | 0.9 min |
-| unit tests, mapping and signoff on four configurations | | | about 3.5 min |
+| timing in `make sample` | 13,732 points, 63 arcs of 20 cells | 1917.9 s | 16.0 min |
+| leakage, pin capacitance, size checks and playback | 5 libraries | 82.6 s | 0.7 min |
+| set-up, unit tests, mapping and signoff on four configurations (six planted faults) | | | about 4.8 min |
 
-The default grid, `idle-leakage-lib char -j 6` run as a new user in a fresh clone on 2026-12-20 with no stored runs, pinned to 6 cores while the CI run above held the other 2, exited 0 in 89.9 s wall and 497 s of ngspice CPU. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. On 2026-12-19 `idle-leakage-lib char --playback` on that grid played back all 1,600 states, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+The default grid, `idle-leakage-lib char -j 6` run as a new user in a fresh clone of the three-state commit on 2026-12-20 with no stored runs, pinned to 6 cores while the CI run above held the other 2, exited 0 in 67.2 s wall and 365.8 s of ngspice CPU. The default grid is leakage only, so it runs no three-state deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. On 2026-12-19 `idle-leakage-lib char --playback` on that grid played back all 1,600 states, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
