@@ -10,7 +10,7 @@ from functools import partial
 from pathlib import Path
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.char import children_cpu_s
+from idle_leakage_lib.spice import children_cpu_s
 from idle_leakage_lib.kit import Kit, KitError
 from idle_leakage_lib.leakage import GMIN_LADDER, Corner, cell_states, characterise, model_lines
 from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunError

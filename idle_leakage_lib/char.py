@@ -1,100 +1,25 @@
 import csv
 import json
 import math
-import resource
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import yaml
-
 from .capacitance import pin_capacitances
 from .cells import device_sizes, retarget
 from .kit import Kit, pg_pins, read_kit_cells
-from .leakage import (Corner, characterise, check_size, current_noise, model_lines, written_states,
+from .leakage import (characterise, check_size, current_noise, model_lines, written_states,
                       CURRENT_FLOOR, GMIN_LADDER)
 from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
+from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
 from .liberty import CellView, LibertyError, TimingView, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
-from .spice import Runner
+from .spice import Runner, children_cpu_s
 from .timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, Thresholds, all_arcs, arc_points,
                      group_states, point_text, run_arc, side_state, unseen_point_gate)
 
 PINS = ["VPWR", "VPB", "VGND", "VNB"]
-DEFAULT_TEMPS = [-40.0, 25.0, 100.0, 125.0]
-
-
-class ConfigError(Exception):
-    pass
-
-
-def read_config(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ConfigError(f"cell file {path} not found")
-    try:
-        config = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise ConfigError(f"cell file {path} is not YAML: {error}") from error
-    if not isinstance(config, dict):
-        raise ConfigError(f"cell file {path} is not a mapping")
-    for key in ("kit", "library", "header", "flavours"):
-        if key not in config:
-            raise ConfigError(f"cell file {path} has no '{key}'")
-    if not isinstance(config["flavours"], dict):
-        raise ConfigError(f"'flavours' in {path} is not a mapping")
-    for name, flavour in config["flavours"].items():
-        if not isinstance(flavour, dict) or not flavour.get("cells") or not flavour.get("supplies"):
-            raise ConfigError(f"flavour {name} in {path} needs 'cells' and 'supplies'")
-    return config
-
-
-def parse_corner(text):
-    """FLAVOUR:TEMP:VDD, for example hvt:-40:1.62."""
-    parts = text.split(":")
-    try:
-        if len(parts) != 3 or not parts[0]:
-            raise ValueError
-        return parts[0], Corner(float(parts[1]), float(parts[2]))
-    except ValueError:
-        raise ConfigError(f"corner {text!r} is not FLAVOUR:TEMP:VDD (for example hvt:-40:1.62)") from None
-
-
-def listed_corners(flavours, items):
-    """The corners of --corners by flavour; each must be a flavour of the cell file, inside its supply grid."""
-    chosen = {}
-    for text in items:
-        flavour_name, corner = parse_corner(text)
-        if flavour_name not in flavours:
-            raise ConfigError(f"corner {text}: the cell file has no flavour {flavour_name}")
-        grid = [float(v) for v in flavours[flavour_name]["supplies"]]
-        if not min(grid) <= corner.vdd <= max(grid):
-            raise ConfigError(f"corner {text}: {corner.vdd:g} V lies outside {flavour_name}'s supplies "
-                              f"{min(grid):g} to {max(grid):g} V")
-        if corner in chosen.setdefault(flavour_name, []):
-            raise ConfigError(f"corner {text} is listed twice")
-        chosen[flavour_name].append(corner)
-    return chosen
-
-
-def corners_for(flavour, temps, vdds, listed=None):
-    if listed is not None:
-        corners = listed
-    else:
-        grid = [float(v) for v in flavour["supplies"]]
-        supplies = grid if not vdds else [v for v in vdds if min(grid) <= v <= max(grid)]
-        corners = [Corner(float(t), v) for v in supplies for t in temps]
-    names = {}
-    for corner in corners:
-        other = names.setdefault(corner.name, corner)
-        if other != corner:
-            raise ConfigError(f"corners {other.temp:g} C {other.vdd:g} V and {corner.temp:g} C {corner.vdd:g} V "
-                              f"would share the library name {corner.name}")
-        if not corner.named_exactly():
-            raise ConfigError(f"corner {corner.temp:g} C {corner.vdd:g} V can't be named exactly "
-                              f"({corner.name}); give supplies in steps of 10 mV and whole degrees")
-    return corners
 
 
 class Char:
@@ -320,7 +245,7 @@ class Char:
                 continue
             cells = {c.name: c for c in self.cells[flavour_name]}
             for view in views:
-                if bases is not None and view.base not in bases:
+                if view.base not in bases:
                     continue
                 cell = cells[view.name]
                 index_1, index_2 = self.indices(flavour_name, cell.base)
@@ -384,7 +309,7 @@ class Char:
     def indices(self, flavour_name, base):
         entry = self.config["flavours"][flavour_name].get("timing", {}).get(base)
         if not entry:
-            raise ConfigError(f"{flavour_name} {base} has no committed timing indices in {self.args.cells}; "
+            raise ConfigError(f"{flavour_name} {base} has no committed timing indices in {self.args.cells or default_cell_file()}; "
                               f"run python -m idle_leakage_lib.refine for it")
         try:
             index_1 = [float(t) * self.header["time_scale"] for t in entry["index_1"]]
@@ -546,29 +471,6 @@ class Char:
         return summary
 
 
-def timed_corners(flavours, items, planned):
-    """{(flavour, Corner): set of base cells, or None for all} from FLAVOUR:TEMP:VDD[:CELL,...] items."""
-    timed = {}
-    for text in items:
-        parts = text.split(":")
-        if len(parts) not in (3, 4):
-            raise ConfigError(f"timed corner {text!r} is not FLAVOUR:TEMP:VDD[:CELL,...]")
-        flavour_name, corner = parse_corner(":".join(parts[:3]))
-        if (flavour_name, corner) not in planned:
-            raise ConfigError(f"timed corner {text} is not a corner of this run")
-        bases = None
-        if len(parts) == 4:
-            bases = set(parts[3].split(","))
-            unknown = bases - set(flavours[flavour_name]["cells"])
-            if unknown or "" in bases:
-                raise ConfigError(f"timed corner {text} names cells that {flavour_name} lacks: "
-                                  f"{', '.join(sorted(unknown)) or 'an empty name'}")
-        if (flavour_name, corner) in timed:
-            raise ConfigError(f"timed corner {text} is listed twice")
-        timed[(flavour_name, corner)] = bases
-    return timed
-
-
 def timing_view(group):
     first = group.tables[group.kinds[0]]
     return TimingView(group.pin, group.output, group.sense, group.when, first.index_1, first.index_2,
@@ -606,11 +508,6 @@ def mappable(views):
 
 def finite_or_none(value):
     return value if math.isfinite(value) else None
-
-
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def write_csv(path, figures, written):

@@ -2,7 +2,8 @@ import argparse
 import os
 import sys
 
-from .char import Char, ConfigError, DEFAULT_TEMPS
+from .char import Char
+from .config import DEFAULT_TEMPS, ConfigError
 from .compare import CompareError
 from .kit import KitError
 from .leakage import LeakageError
@@ -17,7 +18,8 @@ def main(argv=None):
                                      description="State-dependent leakage of sky130 cells, as Liberty.")
     commands = parser.add_subparsers(dest="command", required=True)
     char = commands.add_parser("char", help="characterise the cells and write one Liberty per flavour and corner")
-    char.add_argument("--cells", default="cells/flavours.yaml", help="cell list, flavours and supply grids")
+    char.add_argument("--cells", help="cell list, flavours, supply grids and timing indices (default: the one shipped "
+                      "with the package)")
     char.add_argument("--temps", type=float, nargs="+",
                       help=f"temperatures, C (default: {' '.join(f'{t:g}' for t in DEFAULT_TEMPS)})")
     char.add_argument("--vdd", type=float, nargs="+",

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import shlex
 import sys
 import threading
@@ -18,10 +17,10 @@ from pathlib import Path
 import yaml
 
 from .cells import retarget
-from .char import ConfigError, read_config
+from .config import ConfigError, default_cell_file, read_config, timing_items
 from .kit import Kit, KitError
-from .leakage import Corner, model_lines
-from .spice import RunError, Runner
+from .leakage import model_lines
+from .spice import RunError, Runner, children_cpu_s
 from .timing import GATE_FLOOR, GATE_RELATIVE, Point, Table, Thresholds, TimingError, all_arcs, run_arc
 
 START_POINTS = 8
@@ -60,35 +59,12 @@ def read_cells(path):
 
 def parse_timing(items, flavours):
     """{flavour: {base cell: [Corner, ...]}} from FLAVOUR:TEMP:VDD[:CELL,...] items, cells in the cell file's order."""
-    chosen, seen = {}, set()
-    for text in items:
-        parts = text.split(":")
-        if len(parts) not in (3, 4) or not parts[0]:
-            raise RefineError(f"--timing {text!r} is not FLAVOUR:TEMP:VDD[:CELL,...] "
-                              f"(for example hvt:125:1.95:nor2_4,inv_1)")
-        name = parts[0]
-        try:
-            temp, vdd = float(parts[1]), float(parts[2])
-        except ValueError:
-            raise RefineError(f"--timing {text!r}: temperature and supply must be numbers") from None
-        if not (math.isfinite(temp) and math.isfinite(vdd)) or vdd <= 0:
-            raise RefineError(f"--timing {text!r}: temperature and supply must be finite, the supply positive")
-        if name not in flavours:
-            raise RefineError(f"--timing {text}: the cell file has no flavour {name}")
-        supplies = [float(v) for v in flavours[name]["supplies"]]
-        if not min(supplies) <= vdd <= max(supplies):
-            raise RefineError(f"--timing {text}: {vdd:g} V lies outside {name}'s supplies "
-                              f"{min(supplies):g} to {max(supplies):g} V")
-        corner = Corner(temp, vdd)
-        if (name, corner) in seen:
-            raise RefineError(f"--timing {text}: corner {corner.name} of {name} is listed twice")
-        seen.add((name, corner))
-        cells = list(flavours[name]["cells"])
-        bases = parts[3].split(",") if len(parts) == 4 else cells
-        unknown = [b for b in bases if b not in cells]
-        if unknown:
-            raise RefineError(f"--timing {text}: {name} has no cell "
-                              f"{', '.join(repr(b) for b in unknown)}")
+    try:
+        items = timing_items(flavours, items)
+    except ConfigError as error:
+        raise RefineError(str(error)) from None
+    chosen = {}
+    for name, corner, bases in items:
         for base in bases:
             chosen.setdefault(name, {}).setdefault(base, []).append(corner)
     return {name: {b: chosen[name][b] for b in flavours[name]["cells"] if b in chosen[name]} for name in chosen}
@@ -497,14 +473,9 @@ def write_timing(path, refined_entries):
 
 # COMMAND
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def refine(args, command):
     started, cpu_before = time.monotonic(), children_cpu_s()
-    path = Path(args.cells)
+    path = Path(args.cells) if args.cells else default_cell_file()
     config = read_cells(path)
     chosen = parse_timing(args.timing, config["flavours"])
     if args.jobs < 1:
@@ -578,7 +549,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m idle_leakage_lib.refine",
         description="Choose each cell's timing index vectors and commit them to the cell file.")
-    parser.add_argument("--cells", default="cells/flavours.yaml", help="cell file, written back with the indices")
+    parser.add_argument("--cells", help="cell file, written back with the indices (default: the package's own)")
     parser.add_argument("--timing", nargs="+", required=True, metavar="FLAVOUR:TEMP:VDD[:CELL,...]",
                         help="timed corners, each with all its flavour's cells or those listed by base name")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -59,6 +60,12 @@ class RunResult:
 
 def run_id(name, key):
     return f"{name}@{key[:10]}"
+
+
+def children_cpu_s():
+    """CPU seconds of every finished child process, ngspice's among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def ngspice_version():

@@ -4,7 +4,7 @@ import json
 import pytest
 
 from idle_leakage_lib import char as char_module
-from idle_leakage_lib.char import ConfigError, corners_for, listed_corners
+from idle_leakage_lib.config import ConfigError, corners_for, listed_corners
 from idle_leakage_lib.cli import main
 from idle_leakage_lib.leakage import Corner
 

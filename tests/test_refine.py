@@ -1,16 +1,16 @@
 import shutil
-from pathlib import Path
 
 import pytest
 import yaml
 
 from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.refine import (MOST_POINTS, THIRD_FLOOR, THIRD_RELATIVE, Engine, RefineError, ThirdError,
                                      ThirdPoint, find_load, grow_axes, main, parse_timing, read_cells, table_errors,
                                      third_points, with_timing)
 from idle_leakage_lib.timing import Table, all_arcs, centre_points
 
-CELL_FILE = Path(__file__).parent.parent / "cells" / "flavours.yaml"
+CELL_FILE = default_cell_file()
 INDEX_1 = [0.005, 0.01129, 0.02549, 0.05756, 0.13, 0.2935, 0.6627, 1.5]     # ns
 INDEX_2 = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064]        # pF
 

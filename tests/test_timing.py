@@ -1,9 +1,8 @@
-from pathlib import Path
-
 import pytest
 import yaml
 
 from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.expressions import true_vectors
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunResult, read_log
@@ -50,7 +49,7 @@ STEP_LIMIT = 0.005
 
 def committed_corners(flavour, base):
     """The first and last transition (s) and load (F) of a cell's committed timing index."""
-    config = yaml.safe_load((Path(__file__).parents[1] / "cells" / "flavours.yaml").read_text())
+    config = yaml.safe_load(default_cell_file().read_text())
     entry = config["flavours"][flavour]["timing"][base]
     return ((entry["index_1"][0] * 1e-9, entry["index_1"][-1] * 1e-9),
             (entry["index_2"][0] * 1e-12, entry["index_2"][-1] * 1e-12))

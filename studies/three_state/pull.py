@@ -13,7 +13,7 @@ from datetime import date
 from pathlib import Path
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.char import read_config
+from idle_leakage_lib.config import read_config
 from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import Corner, model_lines
 from idle_leakage_lib.spice import Runner
@@ -27,13 +27,13 @@ BASE = "ebufn_2"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--cells", default="cells/flavours.yaml")
+    parser.add_argument("--cells")
     parser.add_argument("--timing", nargs="+", required=True, metavar="FLAVOUR:TEMP:VDD")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--build", default="build/studies/three_state")
     args = parser.parse_args(argv)
 
-    config = read_config(Path(args.cells))
+    config = read_config(args.cells)
     kit = Kit(config["kit"], library=config["library"])
     header = kit.header(config["header"])
     thresholds = Thresholds.from_header(header)
