@@ -4,23 +4,384 @@ import math
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from .capacitance import pin_capacitances
 from .cells import device_sizes, retarget
-from .kit import Kit, pg_pins, read_kit_cells
-from .leakage import (characterise, check_size, current_noise, model_lines, written_states,
-                      CURRENT_FLOOR, GMIN_LADDER)
 from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
 from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
-from .liberty import CellView, LibertyError, TimingView, check_mappable, write_library
+from .kit import Kit, pg_pins, read_kit_cells
+from .leakage import CURRENT_FLOOR, GMIN_LADDER, characterise, check_size, current_noise, model_lines, written_states
+from .liberty import CellView, LibertyError, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import Runner, children_cpu_s
-from .timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, Thresholds, all_arcs, arc_points,
-                     group_states, point_text, run_arc, side_state, unseen_point_gate)
+from .timed import committed_indices, judge_cell, max_capacitance, pull_comment, run_job, timing_jobs, timing_view
+from .timing import Thresholds
 
 PINS = ["VPWR", "VPB", "VGND", "VNB"]
 
+
+class Log:
+    """The run's printed lines, its failures and the outcomes it lists by name."""
+
+    def __init__(self):
+        self.messages, self.failed, self.listed = [], [], []
+
+    def __call__(self, line):
+        print(line, flush=True)
+        self.messages.append(line)
+
+    def fail(self, flavour_name, corner, cell, reasons):
+        self.failed.append((flavour_name, corner, cell, reasons))
+
+
+@dataclass
+class Simulator:
+    """What every step that runs ngspice needs."""
+    runner: Runner
+    models: str
+    model_files: list
+    jobs: int
+
+    def map(self, work, items, done_line):
+        """work(item) for every item on the workers, in order; prints a count as each ends."""
+        done, lock = [0], threading.Lock()
+
+        def counted(item):
+            value = work(item)
+            with lock:
+                done[0] += 1
+                print(done_line(item, done[0], len(items)), flush=True)
+            return value
+
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return list(pool.map(counted, items))
+
+
+@dataclass
+class Plan:
+    """The cells of each flavour and the corners of one run."""
+    header: dict
+    thresholds: Thresholds
+    areas: dict
+    kit_groups: dict             # kit cell name -> its group in the kit's Liberty
+    discovered: dict             # flavour -> its devices
+    cells: dict                  # flavour -> [Cell]
+    kit_devices: dict            # flavour -> True where every cell keeps the kit's name
+    tasks: list                  # (flavour, Corner, Cell)
+    timed: dict                  # (flavour, Corner) -> base cells timed there
+
+    @property
+    def libraries(self):
+        return sorted({(f, c) for f, c, _ in self.tasks}, key=lambda fc: (fc[0], fc[1].name))
+
+
+def library_name(flavour_name, corner):
+    return f"{flavour_name}_{corner.name}"
+
+
+# FLAVOURS AND CELLS
+
+def plan_run(args, config, kit, log):
+    if args.corners and (args.temps or args.vdd):
+        raise ConfigError("give either --corners or --temps and --vdd, not both")
+    listed = listed_corners(config["flavours"], args.corners) if args.corners else None
+    flavours = {name: flavour for name, flavour in config["flavours"].items() if listed is None or name in listed}
+    discovered = kit.discover_flavours(report=log)
+    if "g5v0" in flavours:
+        discovered["g5v0"] = kit.thick_oxide()
+    header = kit.header(config["header"])
+    names = [kit.cell_name(b) for b in sorted({b for f in flavours.values() for b in f["cells"]})]
+    cdl = kit.cdl_cells(names)
+    cells = {}
+    for flavour_name, flavour in flavours.items():
+        if flavour_name not in discovered:
+            raise ConfigError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
+        cells[flavour_name] = [retarget(kit, cdl[kit.cell_name(b)], discovered[flavour_name]) for b in flavour["cells"]]
+    temps = args.temps or DEFAULT_TEMPS
+    tasks = [(flavour_name, corner, cell)
+             for flavour_name, flavour in flavours.items()
+             for corner in corners_for(flavour, temps, args.vdd, listed and listed[flavour_name])
+             for cell in cells[flavour_name]]
+    if not tasks:
+        raise ConfigError("no flavour has a supply inside the requested --vdd")
+    return Plan(header=header, thresholds=Thresholds.from_header(header), areas=kit.areas(),
+                kit_groups=read_kit_cells(kit.liberty_path(config["header"]), names), discovered=discovered,
+                cells=cells,
+                kit_devices={name: all(c.name == kit.cell_name(c.base) for c in group) for name, group in cells.items()},
+                tasks=tasks,
+                timed=timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks}))
+
+
+def write_netlists(cells, out, log):
+    """The retargeted netlist of every cell, as signoff and playback read it."""
+    netlists = {}
+    for flavour_name, group in cells.items():
+        folder = out / "netlists" / flavour_name
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in group:
+            path = folder / f"{cell.name}.sp"
+            path.write_text(f"* {cell.name}, written by idle-leakage-lib char\n" + cell.netlist())
+            netlists[(flavour_name, cell.name)] = path
+            for snap in cell.snaps:
+                log(f"{flavour_name} {cell.name}: snapped {snap}")
+    return netlists
+
+
+def remove_libraries(out, libraries):
+    """A library of this run's grid that an earlier run wrote must not outlive a failure here."""
+    for flavour_name, corner in libraries:
+        (out / f"{library_name(flavour_name, corner)}.lib").unlink(missing_ok=True)
+
+
+# DEVICE SIZES
+
+def check_sizes(sim, cells, log):
+    """Every distinct device size at a one-device operating point; returns the sizes and whether all pass."""
+    sizes = device_sizes([c for group in cells.values() for c in group])
+    with ThreadPoolExecutor(max_workers=sim.jobs) as pool:
+        checks = list(pool.map(lambda size: check_size(sim.runner, *size, sim.models, sim.model_files), sizes))
+    bad = [(size, failures) for size, (failures, _) in zip(sizes, checks) if failures]
+    for (model, w, l), failures in bad:
+        log(f"size check failed: {model} W = {w} um L = {l} um: {'; '.join(failures)}")
+    log(f"{len(sizes) - len(bad)} of {len(sizes)} device sizes pass a one-device operating point")
+    return sizes, not bad
+
+
+# LEAKAGE AND PIN CAPACITANCE
+
+def measure(sim, tasks):
+    """(leakage figures, pin capacitances, capacitance run) of every task."""
+
+    def work(task):
+        _, corner, cell = task
+        figures = characterise(sim.runner, cell, corner, sim.models, sim.model_files)
+        capacitance, run = pin_capacitances(sim.runner, cell, corner, sim.models, sim.model_files)
+        return figures, capacitance, run
+
+    return sim.map(work, tasks, lambda task, done, count: f"decks done {done} of {count}: {task[0]} "
+                                                          f"{task[1].name} {task[2].name}")
+
+
+# LIBRARIES
+
+def assemble(plan, kit, results, log):
+    """The cells of each library of the grid, leaving out every cell with a failed state or run."""
+    libraries = {key: [] for key in plan.libraries}
+    for (flavour_name, corner, cell), (figures, capacitance, run) in zip(plan.tasks, results):
+        failures = [f"{f.state.label}: {'; '.join(f.failures)}" for f in figures if f.failures]
+        if capacitance is None:
+            failures.append(f"pin capacitance run {run.run_id}: {'; '.join(run.failures)}")
+        if failures:
+            log.fail(flavour_name, corner, cell.name, failures)
+            for line in failures:
+                log(f"FAILED {flavour_name} {corner.name} {cell.name}: {line}")
+            continue
+        kit_name = kit.cell_name(cell.base)
+        libraries[(flavour_name, corner)].append(CellView(
+            name=cell.name, base=cell.base, inputs=cell.inputs, outputs=cell.outputs,
+            functions={o: cell.function(o) for o in cell.outputs},
+            three_states={o: cell.three_state(o) for o in cell.outputs},
+            area=plan.areas[kit_name], pg_pins=pg_pins(plan.kit_groups[kit_name]),
+            leakage=written_states(figures),
+            capacitance={c.pin: (c.rise, c.fall) for c in capacitance}))
+    return libraries
+
+
+def library_comment(name, corner, views, header_file):
+    timed = any(v.timing for v in views)
+    return ([f"{name}: leakage, pin capacitance{' and NLDM timing' if timed else ''} from ngspice runs of "
+             f"idle-leakage-lib char,",
+             f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from {header_file}."
+             + ("" if timed else " This corner is characterised for leakage only.")]
+            + pull_comment(views))
+
+
+def written_values(libraries, written):
+    """(flavour, corner name, cell, when) -> the value each written library holds, W."""
+    values = {}
+    for (flavour_name, corner), views in libraries.items():
+        if library_name(flavour_name, corner) not in written:
+            continue
+        for view in views:
+            for when, power in view.leakage.items():
+                values[(flavour_name, corner.name, view.name, when)] = power
+    return values
+
+
+def unmappable(views):
+    """Why Yosys and ABC can't map onto these cells, or None where they can."""
+    try:
+        check_mappable(views)
+    except LibertyError as error:
+        return str(error).removesuffix("; it is not written").removeprefix("the library ")
+    return None
+
+
+def mappable(views):
+    return unmappable(views) is None
+
+
+# KIT MEDIAN
+
+def gate_against_kit(libraries, kit, kit_devices, log):
+    """Leaves out each cell of the kit-device flavour whose median per-state error against the kit's shipped
+    Liberty of the same corner misses the bound; other flavours and corners pass untouched. Returns the gates
+    and the libraries that the gate itself leaves unmappable, which are listed and not written."""
+    gates, unwritten = {}, set()
+    for (flavour_name, corner), views in libraries.items():
+        path = kit.liberty_path(corner.kit_name)
+        if not (kit_devices[flavour_name] and path.is_file() and views):
+            continue
+        name = library_name(flavour_name, corner)
+        gate = kit_gate([(v.name, v.inputs, v.leakage) for v in views], kit_leakage(path, [v.name for v in views]))
+        gates[(flavour_name, corner)] = gate
+        for cell in gate.left_out:
+            row = f"{flavour_name}:liberty:{cell}/{corner.kit_name}/present"
+            log(f"KIT MEDIAN {name} {cell}: median per-state error {gate.medians[cell]:.1%} against {path.name}, "
+                f"over {KIT_MEDIAN_BOUND:.0%}; left out, listed as {row}")
+            log.listed.append((row, f"kit median {gate.medians[cell]:.1%} at {corner.kit_name}"))
+        kept = [v for v in views if v.name in gate.kept]
+        libraries[(flavour_name, corner)] = kept
+        # each kept cell's median is within the bound, so the median over their states is too
+        after = gate.library_median
+        log(f"kit median {name}: {gate.median_before:.1%} over all {len(views)} cells, "
+            + (f"{after:.1%} over the {len(gate.kept)} kept" if after is not None else "no cell kept"))
+        reason = unmappable(kept)
+        if gate.left_out and mappable(views) and reason:
+            row = f"{flavour_name}:liberty:{corner.kit_name}/present"
+            log(f"not written: {name}: once the kit median left out {', '.join(gate.left_out)}, the library "
+                f"{reason}; listed as {row}")
+            log.listed.append((row, f"not written: the kit median left out {', '.join(gate.left_out)}"))
+            unwritten.add((flavour_name, corner))
+    return gates, unwritten
+
+
+# TIMING
+
+def time_libraries(sim, plan, libraries, unwritten, indices, log):
+    """NLDM tables of every arc of the timed cells, at the committed indices; a group that misses the
+    unseen-point gate is left out and named, and char fails. Returns the report and the point count."""
+    timed = {}
+    for key, bases in plan.timed.items():
+        if key in unwritten or not mappable(libraries.get(key, [])):
+            log(f"timing skipped: {library_name(*key)} is not written")
+            continue
+        timed[key] = bases
+    jobs = timing_jobs(timed, libraries, plan.cells, indices)
+    states = sim.map(lambda job: run_job(sim.runner, job, plan.thresholds, sim.models, sim.model_files), jobs,
+                     lambda job, done, count: f"timing done {done} of {count}: {job.flavour} {job.corner.name} "
+                                              f"{job.cell.name} {job.arc.label}")
+    by_cell = {}
+    for job, state in zip(jobs, states):
+        by_cell.setdefault((job.flavour, job.corner, job.view.name), (job.view, job.cell, []))[2].append(state)
+    reports = []
+    for (flavour_name, corner, name), (view, cell, cell_states) in by_cell.items():
+        timing = judge_cell(flavour_name, corner, cell, cell_states)
+        for line in timing.misses:
+            log(f"UNSEEN POINT MISSED {flavour_name} {corner.name} {name} {line}; left out")
+            log.fail(flavour_name, corner, name, ["unseen-point gate: " + line])
+        view.timing = [timing_view(g) for g in timing.kept]
+        view.max_capacitance = max_capacitance(cell_states)
+        reports.append(timing.report)
+        log(f"timed {flavour_name} {corner.name} {name}: {timing.report['arcs']} arcs in {timing.report['groups']} "
+            f"groups, worst unseen point {timing.report['worst_over_bound']:.2f} of the bound "
+            f"({timing.report['worst_group']}, {timing.report['worst_kind']})")
+    return reports, sum(len(job.points) for job in jobs)
+
+
+# PLAYBACK
+
+def play_back(sim, libraries, paths, cells, netlists, log):
+    """Re-runs every state of every written library alone. Returns the played states and, for each
+    library, the cells that missed."""
+    by_name = {(f, c.name): c for f, group in cells.items() for c in group}
+    jobs = []
+    for (flavour_name, corner), path in paths.items():
+        written = read_written(path)
+        jobs += [(flavour_name, corner, written[name], by_name[(flavour_name, name)]) for name in sorted(written)]
+
+    def work(job):
+        flavour_name, corner, written, cell = job
+        return play_cell(sim.runner, written, cell, netlists[(flavour_name, cell.name)], corner, sim.models,
+                         sim.model_files)
+
+    results = sim.map(work, jobs, lambda job, done, count: f"playback done {done} of {count}: {job[0]} "
+                                                           f"{job[1].name} {job[3].name}")
+    played, missed = [], {}
+    for (flavour_name, corner, written, cell), states in zip(jobs, results):
+        played += states
+        misses = [s for s in states if not s.passes]
+        if not misses:
+            continue
+        state = worst(misses)
+        line = (f"{state.when}: written {state.written * 1e12:.5g} pW, played back {state.measured * 1e12:.5g} pW"
+                f" ({state.error:+.2%}, bound {BOUND_RELATIVE:.0%} or {BOUND_FLOOR * 1e12:g} pW)")
+        reasons = [line] + sorted({f for s in misses for f in s.failures})
+        log(f"PLAYBACK MISSED {flavour_name} {corner.name} {cell.name}: {'; '.join(reasons)}; left out of the library")
+        log.fail(flavour_name, corner, cell.name, ["playback: " + r for r in reasons])
+        missed.setdefault((flavour_name, corner), set()).add(cell.name)
+    for flavour_name in sorted({s.flavour for s in played}):
+        state = worst([s for s in played if s.flavour == flavour_name])
+        log(f"playback {flavour_name}: {sum(s.flavour == flavour_name for s in played)} states, worst against its "
+            f"bound {state.error:+.3%} at {state.corner.name} {state.cell} {state.when} "
+            f"({state.written * 1e12:.5g} pW written, {state.measured * 1e12:.5g} pW played back)")
+    return played, missed
+
+
+# REPORT
+
+def noise_summary(figures, log):
+    """The largest current sum of the near-zero states of each flavour and supply."""
+    measured = [f for f in figures if all(map(math.isfinite, f.currents.values()))]
+    groups = {}
+    for figure in measured:
+        groups.setdefault((figure.flavour, figure.corner.vdd), []).append(figure)
+    noise = []
+    for (flavour, vdd), group in sorted(groups.items()):
+        found = current_noise(group)
+        if found is None:
+            continue
+        total, figure = found
+        noise.append({"flavour": flavour, "vdd_v": vdd, "largest_sum_a": total, "corner": figure.corner.name,
+                      "cell": figure.cell, "state": figure.state.label, "run": figure.run_id})
+        log(f"current-sum noise {flavour} {vdd:g} V: {total:.3g} A at {figure.corner.name} {figure.cell} "
+            f"{figure.state.label}, floor {CURRENT_FLOOR:.3g} A")
+    return noise
+
+
+def kit_median_summary(gates, kit, written):
+    summary = []
+    for (flavour_name, corner), gate in sorted(gates.items(), key=lambda item: item[0][1].name):
+        summary.append({
+            "flavour": flavour_name, "corner": corner.name,
+            "kit_liberty": kit.liberty_path(corner.kit_name).name,
+            "median_all_cells": gate.median_before, "median_kept_cells": gate.library_median,
+            "cells": gate.medians, "left_out": gate.left_out,
+            "written": library_name(flavour_name, corner) in written})
+    return summary
+
+
+def playback_summary(played):
+    """The worst played-back state of each flavour."""
+    summary = {}
+    for flavour_name in sorted({s.flavour for s in played}):
+        group = [s for s in played if s.flavour == flavour_name]
+        state = worst(group)
+        summary[flavour_name] = {
+            "states": len(group), "missed": sum(not s.passes for s in group),
+            "worst_error": finite_or_none(state.error), "corner": state.corner.name, "cell": state.cell,
+            "state": state.when, "written_w": state.written, "played_back_w": finite_or_none(state.measured),
+            "runs": [run for _, _, run in state.runs]}
+    return summary
+
+
+def finite_or_none(value):
+    return value if math.isfinite(value) else None
+
+
+# COMMAND
 
 class Char:
     """One char run: kit cells retargeted onto each flavour, measured at each corner, written as Liberty."""
@@ -30,484 +391,100 @@ class Char:
         self.config = read_config(args.cells)
         self.out = Path(args.out)
         self.kit = Kit(args.kit or self.config["kit"], library=self.config["library"])
-        self.messages = []
-        self.failed = []
+        self.log = Log()
         self.written = []
-        self.kit_gates, self.before_gate = {}, {}
-        self.timing_report, self.timing_points, self.timing_cost = [], [], None
-        self.unwritten = set()
-        self.listed = []
 
-    def report(self, line):
-        print(line, flush=True)
-        self.messages.append(line)
-
-    def run(self):
-        self.out.mkdir(parents=True, exist_ok=True)
-        started, cpu_before = time.monotonic(), children_cpu_s()
-        self.tasks = self.plan()
-        self.remove_planned_libraries()
-        params, _ = self.kit.section("tt")
-        self.model_files = self.kit.subset_includes()
-        self.models = model_lines(params, self.model_files)
-        self.played = []
-        with Runner(self.out.parent, jobs=self.args.jobs, use_cache=not self.args.no_cache) as runner:
-            self.runner = runner
-            if not self.check_sizes():
-                self.write_report(time.monotonic() - started, children_cpu_s() - cpu_before, [])
-                return 1
-            results = self.measure()
-            libraries = self.assemble(results)
-            self.gate_against_kit(libraries)
-            timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
-            self.time_libraries(libraries)
-            self.timing_cost = {"wall_s": round(time.monotonic() - timing_started, 1),
-                                "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1),
-                                "points": sum(len(points) for points in self.timing_points)}
-            for (flavour_name, corner), views in libraries.items():
-                if (flavour_name, corner) not in self.unwritten:
-                    self.write(flavour_name, corner, views)
-            if self.args.playback:
-                self.play_back(libraries)
-        figures = [f for state_figures, _, _ in results for f in state_figures]
-        write_csv(self.out / "leakage.csv", figures, self.written_values(libraries))
-        if self.args.playback:
-            write_playback_csv(self.out / "playback.csv", self.played)
-        wall, cpu = time.monotonic() - started, children_cpu_s() - cpu_before
-        self.report(f"{len(self.tasks)} cell-corners in {wall:.1f} s wall with {self.args.jobs} workers, "
-                    f"{cpu:.1f} s ngspice CPU")
-        self.write_report(wall, cpu, figures)
-        return 1 if self.failed else 0
-
-    # FLAVOURS AND CELLS
-
-    def plan(self):
-        config, kit, args = self.config, self.kit, self.args
-        if args.corners and (args.temps or args.vdd):
-            raise ConfigError("give either --corners or --temps and --vdd, not both")
-        listed = listed_corners(config["flavours"], args.corners) if args.corners else None
-        flavours = {name: flavour for name, flavour in config["flavours"].items()
-                    if listed is None or name in listed}
-        self.discovered = kit.discover_flavours(report=self.report)
-        if "g5v0" in flavours:
-            self.discovered["g5v0"] = kit.thick_oxide()
-        self.header = kit.header(config["header"])
-        self.thresholds = Thresholds.from_header(self.header)
-        self.areas = kit.areas()
-        bases = sorted({b for f in flavours.values() for b in f["cells"]})
-        names = [kit.cell_name(b) for b in bases]
-        cdl = kit.cdl_cells(names)
-        self.kit_groups = read_kit_cells(kit.liberty_path(config["header"]), names)
-        self.cells, self.netlists = {}, {}
-        for flavour_name, flavour in flavours.items():
-            if flavour_name not in self.discovered:
-                raise ConfigError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
-            self.cells[flavour_name] = [retarget(kit, cdl[kit.cell_name(b)], self.discovered[flavour_name])
-                                        for b in flavour["cells"]]
-            folder = self.out / "netlists" / flavour_name
-            folder.mkdir(parents=True, exist_ok=True)
-            for cell in self.cells[flavour_name]:
-                path = folder / f"{cell.name}.sp"
-                path.write_text(f"* {cell.name}, written by idle-leakage-lib char\n" + cell.netlist())
-                self.netlists[(flavour_name, cell.name)] = path
-                for snap in cell.snaps:
-                    self.report(f"{flavour_name} {cell.name}: snapped {snap}")
-        self.kit_devices = {name: all(c.name == kit.cell_name(c.base) for c in group)
-                            for name, group in self.cells.items()}
-        temps = args.temps or DEFAULT_TEMPS
-        tasks = [(flavour_name, corner, cell)
-                 for flavour_name, flavour in flavours.items()
-                 for corner in corners_for(flavour, temps, args.vdd, listed and listed[flavour_name])
-                 for cell in self.cells[flavour_name]]
-        if not tasks:
-            raise ConfigError("no flavour has a supply inside the requested --vdd")
-        self.timed = timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks})
-        return tasks
-
-    def planned_libraries(self):
-        return sorted({(f, c) for f, c, _ in self.tasks}, key=lambda fc: (fc[0], fc[1].name))
-
-    def remove_planned_libraries(self):
-        """A library of this run's grid that an earlier run wrote must not outlive a failure here."""
-        for flavour_name, corner in self.planned_libraries():
-            (self.out / f"{flavour_name}_{corner.name}.lib").unlink(missing_ok=True)
-
-    # DEVICE SIZES
-
-    def check_sizes(self):
-        sizes = device_sizes([c for group in self.cells.values() for c in group])
-        self.sizes = sizes
-        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
-            checks = list(pool.map(lambda size: check_size(self.runner, *size, self.models, self.model_files),
-                                   sizes))
-        bad = [(size, failures) for size, (failures, _) in zip(sizes, checks) if failures]
-        for (model, w, l), failures in bad:
-            self.report(f"size check failed: {model} W = {w} um L = {l} um: {'; '.join(failures)}")
-        self.report(f"{len(sizes) - len(bad)} of {len(sizes)} device sizes pass a one-device operating point")
-        return not bad
-
-    # LEAKAGE AND PIN CAPACITANCE
-
-    def measure(self):
-        done, lock = [0], threading.Lock()
-
-        def work(task):
-            flavour_name, corner, cell = task
-            figures = characterise(self.runner, cell, corner, self.models, self.model_files)
-            capacitance, cap_run = pin_capacitances(self.runner, cell, corner, self.models, self.model_files)
-            with lock:
-                done[0] += 1
-                print(f"decks done {done[0]} of {len(self.tasks)}: {flavour_name} {corner.name} {cell.name}",
-                      flush=True)
-            return figures, capacitance, cap_run
-
-        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
-            return list(pool.map(work, self.tasks))
-
-    # LIBRARIES
-
-    def assemble(self, results):
-        """The cells of each library of the grid, leaving out every cell with a failed state or run."""
-        kit = self.kit
-        libraries = {key: [] for key in self.planned_libraries()}
-        for (flavour_name, corner, cell), (figures, capacitance, cap_run) in zip(self.tasks, results):
-            failures = [f"{f.state.label}: {'; '.join(f.failures)}" for f in figures if f.failures]
-            if capacitance is None:
-                failures.append(f"pin capacitance run {cap_run.run_id}: {'; '.join(cap_run.failures)}")
-            if failures:
-                self.failed.append((flavour_name, corner, cell.name, failures))
-                for line in failures:
-                    self.report(f"FAILED {flavour_name} {corner.name} {cell.name}: {line}")
-                continue
-            view = CellView(
-                name=cell.name, base=cell.base, inputs=cell.inputs, outputs=cell.outputs,
-                functions={o: cell.function(o) for o in cell.outputs},
-                three_states={o: cell.three_state(o) for o in cell.outputs},
-                area=self.areas[kit.cell_name(cell.base)], pg_pins=pg_pins(self.kit_groups[kit.cell_name(cell.base)]),
-                leakage=written_states(figures),
-                capacitance={c.pin: (c.rise, c.fall) for c in capacitance})
-            libraries[(flavour_name, corner)].append(view)
-        return libraries
-
-    def write(self, flavour_name, corner, views):
-        """Writes one library; a refused one is listed as failed and leaves nothing at its path."""
-        kit, name = self.kit, f"{flavour_name}_{corner.name}"
-        timed = any(v.timing for v in views)
-        comment = [f"{name}: leakage, pin capacitance{' and NLDM timing' if timed else ''} from ngspice runs of "
-                   f"idle-leakage-lib char,",
-                   f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
-                   f"{kit.liberty_path(self.config['header']).name}."
-                   + ("" if timed else " This corner is characterised for leakage only.")] + pull_comment(views)
+    def write(self, plan, flavour_name, corner, views):
+        """Writes one library; a refused one fails the run and leaves nothing at its path."""
+        name = library_name(flavour_name, corner)
         if name in self.written:
             self.written.remove(name)
+        path = self.out / f"{name}.lib"
+        comment = library_comment(name, corner, views, self.kit.liberty_path(self.config["header"]).name)
         try:
-            write_library(self.library_path(flavour_name, corner), name, self.header, corner, views, comment)
+            write_library(path, name, plan.header, corner, views, comment)
         except LibertyError as error:
-            gate = self.kit_gates.get((flavour_name, corner))
-            if gate and gate.left_out and mappable(self.before_gate[(flavour_name, corner)]):
-                row = f"{flavour_name}:liberty:{corner.kit_name}/present"
-                reason = str(error).removesuffix("; it is not written").removeprefix("the library ")
-                self.report(f"not written: {name}: once the kit median left out {', '.join(gate.left_out)}, "
-                            f"the library {reason}; listed as {row}")
-                self.listed.append((row, f"not written: the kit median left out {', '.join(gate.left_out)}"))
-                return False
-            self.report(f"not written: {name}: {error}")
-            self.failed.append((flavour_name, corner, "library", [str(error)]))
-            return False
+            self.log(f"not written: {name}: {error}")
+            self.log.fail(flavour_name, corner, "library", [str(error)])
+            return
         self.written.append(name)
-        self.report(f"wrote {self.library_path(flavour_name, corner)} with {len(views)} cells")
-        return True
+        self.log(f"wrote {path} with {len(views)} cells")
 
-    def library_path(self, flavour_name, corner):
-        return self.out / f"{flavour_name}_{corner.name}.lib"
+    def indices(self, plan):
+        cell_file = self.args.cells or default_cell_file()
+        return lambda flavour_name, base: committed_indices(self.config["flavours"], flavour_name, base, plan.header,
+                                                            cell_file)
 
-    def written_values(self, libraries):
-        """(flavour, corner name, cell, when) -> the value each written library holds, W."""
-        values = {}
-        for (flavour_name, corner), views in libraries.items():
-            if f"{flavour_name}_{corner.name}" not in self.written:
-                continue
-            for view in views:
-                for when, power in view.leakage.items():
-                    values[(flavour_name, corner.name, view.name, when)] = power
-        return values
+    def run(self):
+        args, log, out = self.args, self.log, self.out
+        out.mkdir(parents=True, exist_ok=True)
+        started, cpu_before = time.monotonic(), children_cpu_s()
+        plan = plan_run(args, self.config, self.kit, log)
+        netlists = write_netlists(plan.cells, out, log)
+        remove_libraries(out, plan.libraries)
+        params, _ = self.kit.section("tt")
+        model_files = self.kit.subset_includes()
+        figures, libraries, gates, played, timing_report, timing_cost = [], {}, {}, [], [], None
+        with Runner(out.parent, jobs=args.jobs, use_cache=not args.no_cache) as runner:
+            sim = Simulator(runner, model_lines(params, model_files), model_files, args.jobs)
+            sizes, sizes_pass = check_sizes(sim, plan.cells, log)
+            if not sizes_pass:
+                self.write_report(plan, sizes, time.monotonic() - started, children_cpu_s() - cpu_before, [], gates,
+                                  played, timing_report, timing_cost)
+                return 1
+            results = measure(sim, plan.tasks)
+            figures = [f for state_figures, _, _ in results for f in state_figures]
+            libraries = assemble(plan, self.kit, results, log)
+            gates, unwritten = gate_against_kit(libraries, self.kit, plan.kit_devices, log)
+            timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
+            timing_report, points = time_libraries(sim, plan, libraries, unwritten, self.indices(plan), log)
+            timing_cost = {"wall_s": round(time.monotonic() - timing_started, 1),
+                           "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1), "points": points}
+            for (flavour_name, corner), views in libraries.items():
+                if (flavour_name, corner) not in unwritten:
+                    self.write(plan, flavour_name, corner, views)
+            if args.playback:
+                paths = {(f, c): out / f"{library_name(f, c)}.lib" for f, c in libraries
+                         if library_name(f, c) in self.written}
+                played, missed = play_back(sim, libraries, paths, plan.cells, netlists, log)
+                for (flavour_name, corner), names in missed.items():
+                    libraries[(flavour_name, corner)] = [v for v in libraries[(flavour_name, corner)]
+                                                         if v.name not in names]
+                    self.write(plan, flavour_name, corner, libraries[(flavour_name, corner)])
+        write_csv(out / "leakage.csv", figures, written_values(libraries, self.written))
+        if args.playback:
+            write_playback_csv(out / "playback.csv", played)
+        wall, cpu = time.monotonic() - started, children_cpu_s() - cpu_before
+        log(f"{len(plan.tasks)} cell-corners in {wall:.1f} s wall with {args.jobs} workers, {cpu:.1f} s ngspice CPU")
+        self.write_report(plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost)
+        return 1 if log.failed else 0
 
-    # TIMING
-
-    def time_libraries(self, libraries):
-        """NLDM tables of every arc of the timed cells, at the committed indices; a group that misses
-        the unseen-point gate is left out and named, and char fails."""
-        jobs = []
-        for (flavour_name, corner), bases in sorted(self.timed.items(), key=lambda item: (item[0][0], item[0][1].name)):
-            views = libraries.get((flavour_name, corner), [])
-            if (flavour_name, corner) in self.unwritten or not mappable(views):
-                self.report(f"timing skipped: {flavour_name}_{corner.name} is not written")
-                continue
-            cells = {c.name: c for c in self.cells[flavour_name]}
-            for view in views:
-                if view.base not in bases:
-                    continue
-                cell = cells[view.name]
-                index_1, index_2 = self.indices(flavour_name, cell.base)
-                for arc in all_arcs(cell):
-                    jobs.append((flavour_name, corner, view, cell, arc, index_1, index_2,
-                                 arc_points(arc, index_1, index_2)))
-        done, lock = [0], threading.Lock()
-
-        def work(job):
-            flavour_name, corner, view, cell, arc, index_1, index_2, points = job
-            measured, result = run_arc(self.runner, cell, arc, corner, self.thresholds, points, self.models,
-                                       self.model_files)
-            with lock:
-                done[0] += 1
-                print(f"timing done {done[0]} of {len(jobs)}: {flavour_name} {corner.name} {cell.name} "
-                      f"{arc.label}", flush=True)
-            return side_state(arc, index_1, index_2, measured, result.run_id, result.measures.get("pull"))
-
-        self.timing_points = [job[-1] for job in jobs]
-        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
-            states = list(pool.map(work, jobs))
-        by_cell = {}
-        for job, state in zip(jobs, states):
-            flavour_name, corner, view, cell = job[:4]
-            by_cell.setdefault((flavour_name, corner, view.name), (view, cell, []))[2].append(state)
-        for (flavour_name, corner, name), (view, cell, cell_states) in by_cell.items():
-            groups = group_states(cell, cell_states)
-            kept, worst, group_gates = [], None, []
-            for group in groups:
-                gate = unseen_point_gate(group)
-                runs = [s.run_id for s in group.states]
-                if worst is None or gate.worst > worst[0].worst:
-                    worst = (gate, group, runs)
-                group_gates.append({"group": group.label, "timing_type": group.timing_type,
-                                    "worst_over_bound": gate.worst, "worst_kind": gate.kind,
-                                    "worst_point": [gate.point.transition, gate.point.load],
-                                    "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs,
-                                    "pull_ohm": group.states[0].pull})
-                if not gate.passes:
-                    line = (f"{group.label}: {gate.kind} at {point_text(gate.point)} "
-                            f"is {gate.table_value * 1e12:.4g} ps in the table "
-                            f"against {gate.direct_value * 1e12:.4g} ps run directly, {gate.worst:.2f} times "
-                            f"the bound of {GATE_RELATIVE:.0%} or {GATE_FLOOR * 1e12:g} ps ({', '.join(runs)})")
-                    self.report(f"UNSEEN POINT MISSED {flavour_name} {corner.name} {name} {line}; left out")
-                    self.failed.append((flavour_name, corner, name, ["unseen-point gate: " + line]))
-                    continue
-                kept.append(group)
-            view.timing = [timing_view(g) for g in kept]
-            view.max_capacitance = {o: s.tables["cell_rise"].index_2[-1] for s in cell_states
-                                    if s.arc.timing_type == "combinational" for o in [s.arc.output]}
-            gate, group, runs = worst
-            self.timing_report.append({
-                "flavour": flavour_name, "corner": corner.name, "cell": name,
-                "arcs": len(cell_states), "groups": len(groups), "written_groups": len(kept),
-                "worst_over_bound": gate.worst, "worst_group": group.label, "worst_kind": gate.kind,
-                "worst_point": [gate.point.transition, gate.point.load],
-                "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs, "group_gates": group_gates})
-            self.report(f"timed {flavour_name} {corner.name} {name}: {len(cell_states)} arcs in {len(groups)} groups, "
-                        f"worst unseen point {gate.worst:.2f} of the bound ({group.label}, {gate.kind})")
-
-    def indices(self, flavour_name, base):
-        entry = self.config["flavours"][flavour_name].get("timing", {}).get(base)
-        if not entry:
-            raise ConfigError(f"{flavour_name} {base} has no committed timing indices in {self.args.cells or default_cell_file()}; "
-                              f"run python -m idle_leakage_lib.refine for it")
-        try:
-            index_1 = [float(t) * self.header["time_scale"] for t in entry["index_1"]]
-            index_2 = [float(c) * self.header["capacitance_scale"] for c in entry["index_2"]]
-        except (KeyError, TypeError, ValueError) as error:
-            raise ConfigError(f"{flavour_name} {base}: timing indices not understood: {error}") from None
-        for axis in (index_1, index_2):
-            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-                raise ConfigError(f"{flavour_name} {base}: a timing index is not rising: {axis}")
-        return index_1, index_2
-
-    # KIT MEDIAN
-
-    def gate_against_kit(self, libraries):
-        """Leaves out each cell of the kit-device flavour whose median per-state error against the kit's
-        shipped Liberty of the same corner misses the bound; other flavours and corners pass untouched."""
-        for (flavour_name, corner), views in libraries.items():
-            path = self.kit.liberty_path(corner.kit_name)
-            if not (self.kit_devices[flavour_name] and path.is_file() and views):
-                continue
-            name = f"{flavour_name}_{corner.name}"
-            gate = kit_gate([(v.name, v.inputs, v.leakage) for v in views], kit_leakage(path, [v.name for v in views]))
-            self.kit_gates[(flavour_name, corner)] = gate
-            self.before_gate[(flavour_name, corner)] = list(views)
-            for cell in gate.left_out:
-                row = f"{flavour_name}:liberty:{cell}/{corner.kit_name}/present"
-                self.report(f"KIT MEDIAN {name} {cell}: median per-state error {gate.medians[cell]:.1%} against "
-                            f"{path.name}, over {KIT_MEDIAN_BOUND:.0%}; left out, listed as {row}")
-                self.listed.append((row, f"kit median {gate.medians[cell]:.1%} at {corner.kit_name}"))
-            libraries[(flavour_name, corner)] = [v for v in views if v.name in gate.kept]
-            after = gate.library_median
-            self.report(f"kit median {name}: {gate.median_before:.1%} over all {len(views)} cells, "
-                        + (f"{after:.1%} over the {len(gate.kept)} kept" if after is not None else "no cell kept"))
-            if after is not None and after > KIT_MEDIAN_BOUND:
-                self.report(f"FAILED {name}: the kit median of the kept cells is {after:.1%}, over "
-                            f"{KIT_MEDIAN_BOUND:.0%}; not written")
-                self.failed.append((flavour_name, corner, "library", [f"kit median {after:.1%}"]))
-                self.unwritten.add((flavour_name, corner))
-
-    # PLAYBACK
-
-    def play_back(self, libraries):
-        """Re-runs every state of every written library alone; a cell that misses is left out."""
-        cells = {(f, c.name): c for f, group in self.cells.items() for c in group}
-        jobs = []
-        for (flavour_name, corner), views in libraries.items():
-            if f"{flavour_name}_{corner.name}" not in self.written:
-                continue
-            written = read_written(self.library_path(flavour_name, corner))
-            for name in sorted(written):
-                jobs.append((flavour_name, corner, written[name], cells[(flavour_name, name)]))
-        done, lock = [0], threading.Lock()
-
-        def work(job):
-            flavour_name, corner, written, cell = job
-            played = play_cell(self.runner, written, cell, self.netlists[(flavour_name, cell.name)], corner,
-                               self.models, self.model_files)
-            with lock:
-                done[0] += 1
-                print(f"playback done {done[0]} of {len(jobs)}: {flavour_name} {corner.name} {cell.name}",
-                      flush=True)
-            return played
-
-        with ThreadPoolExecutor(max_workers=self.args.jobs) as pool:
-            results = list(pool.map(work, jobs))
-        missed = {}
-        for (flavour_name, corner, written, cell), played in zip(jobs, results):
-            self.played += played
-            misses = [s for s in played if not s.passes]
-            if not misses:
-                continue
-            state = worst(misses)
-            line = (f"{state.when}: written {state.written * 1e12:.5g} pW, played back {state.measured * 1e12:.5g} pW"
-                    f" ({state.error:+.2%}, bound {BOUND_RELATIVE:.0%} or {BOUND_FLOOR * 1e12:g} pW)")
-            reasons = [line] + sorted({f for s in misses for f in s.failures})
-            self.report(f"PLAYBACK MISSED {flavour_name} {corner.name} {cell.name}: {'; '.join(reasons)}; "
-                        f"left out of the library")
-            self.failed.append((flavour_name, corner, cell.name, ["playback: " + r for r in reasons]))
-            missed.setdefault((flavour_name, corner), set()).add(cell.name)
-        for (flavour_name, corner), names in missed.items():
-            kept = [v for v in libraries[(flavour_name, corner)] if v.name not in names]
-            libraries[(flavour_name, corner)] = kept
-            self.write(flavour_name, corner, kept)
-        for flavour_name in sorted({s.flavour for s in self.played}):
-            state = worst([s for s in self.played if s.flavour == flavour_name])
-            self.report(f"playback {flavour_name}: {sum(s.flavour == flavour_name for s in self.played)} states, "
-                        f"worst against its bound {state.error:+.3%} at {state.corner.name} {state.cell} {state.when} "
-                        f"({state.written * 1e12:.5g} pW written, {state.measured * 1e12:.5g} pW played back)")
-
-    # REPORT
-
-    def write_report(self, wall, cpu, figures):
-        flavours = {}
-        for name, group in self.cells.items():
-            flavours[name] = {
-                "nfet": self.discovered[name].nfet,
-                "pfet": self.discovered[name].pfet,
-                "kit_devices": self.kit_devices[name],
-                "cells": {c.name: [str(s) for s in c.snaps] for c in group},
-            }
-        measured = [f for f in figures if all(map(math.isfinite, f.currents.values()))]
-        groups = {}
-        for figure in measured:
-            groups.setdefault((figure.flavour, figure.corner.vdd), []).append(figure)
-        noise = []
-        for (flavour, vdd), group in sorted(groups.items()):
-            worst = current_noise(group)
-            if worst is None:
-                continue
-            total, figure = worst
-            noise.append({"flavour": flavour, "vdd_v": vdd, "largest_sum_a": total, "corner": figure.corner.name,
-                          "cell": figure.cell, "state": figure.state.label, "run": figure.run_id})
-            self.report(f"current-sum noise {flavour} {vdd:g} V: {total:.3g} A at {figure.corner.name} "
-                        f"{figure.cell} {figure.state.label}, floor {CURRENT_FLOOR:.3g} A")
+    def write_report(self, plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost):
+        log = self.log
+        flavours = {name: {"nfet": plan.discovered[name].nfet, "pfet": plan.discovered[name].pfet,
+                           "kit_devices": plan.kit_devices[name],
+                           "cells": {c.name: [str(s) for s in c.snaps] for c in group}}
+                    for name, group in plan.cells.items()}
+        noise = noise_summary(figures, log)
         data = {
             "kit": self.kit.name,
             "flavours": flavours,
-            "device_sizes": [{"model": m, "w_um": w, "l_um": l} for m, w, l in self.sizes],
+            "device_sizes": [{"model": m, "w_um": w, "l_um": l} for m, w, l in sizes],
             "written": self.written,
-            "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in self.failed],
+            "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in log.failed],
             "current_floor_a": CURRENT_FLOOR,
-            "playback": self.playback_summary(),
-            "kit_median": self.kit_median_summary(),
-            "timing": self.timing_report,
-            "timing_cost": self.timing_cost,
-            "listed": [{"row": row, "reason": reason} for row, reason in self.listed],
+            "playback": playback_summary(played) if self.args.playback else None,
+            "kit_median": kit_median_summary(gates, self.kit, self.written),
+            "timing": timing_report,
+            "timing_cost": timing_cost,
+            "listed": [{"row": row, "reason": reason} for row, reason in log.listed],
             "current_noise": noise,
             "workers": self.args.jobs,
             "wall_s": round(wall, 1),
             "ngspice_cpu_s": round(cpu, 1),
-            "messages": self.messages,
+            "messages": log.messages,
         }
         (self.out / "report.json").write_text(json.dumps(data, indent=1) + "\n")
-
-    def kit_median_summary(self):
-        summary = []
-        for (flavour_name, corner), gate in sorted(self.kit_gates.items(), key=lambda item: item[0][1].name):
-            summary.append({
-                "flavour": flavour_name, "corner": corner.name,
-                "kit_liberty": self.kit.liberty_path(corner.kit_name).name,
-                "median_all_cells": gate.median_before, "median_kept_cells": gate.library_median,
-                "cells": gate.medians, "left_out": gate.left_out,
-                "written": f"{flavour_name}_{corner.name}" in self.written})
-        return summary
-
-    def playback_summary(self):
-        """The worst played-back state of each flavour, or None where char ran without --playback."""
-        if not self.args.playback:
-            return None
-        summary = {}
-        for flavour_name in sorted({s.flavour for s in self.played}):
-            group = [s for s in self.played if s.flavour == flavour_name]
-            state = worst(group)
-            summary[flavour_name] = {
-                "states": len(group), "missed": sum(not s.passes for s in group),
-                "worst_error": finite_or_none(state.error), "corner": state.corner.name, "cell": state.cell,
-                "state": state.when, "written_w": state.written, "played_back_w": finite_or_none(state.measured),
-                "runs": [run for _, _, run in state.runs]}
-        return summary
-
-
-def timing_view(group):
-    first = group.tables[group.kinds[0]]
-    return TimingView(group.pin, group.output, group.sense, group.when, first.index_1, first.index_2,
-                      {kind: group.tables[kind].values for kind in group.kinds}, group.timing_type,
-                      group.states[0].pull if group.timing_type == "three_state_disable" else None)
-
-
-def pull_comment(views):
-    """The library comment's statement of each disable group's pull."""
-    lines = []
-    for view in views:
-        for timing in view.timing:
-            if timing.timing_type != "three_state_disable":
-                continue
-            edge = "rise" if "cell_rise" in timing.tables else "fall"
-            rail = "VPWR" if edge == "rise" else "VGND"
-            lines.append(f"{view.name} {timing.pin} to {timing.output} three_state_disable when {timing.when or '1'}: "
-                         f"pull {timing.pull:.4g} ohm to {rail}")
-    if not lines:
-        return []
-    return ([f"three_state_disable: the time from the input threshold to the output moving {MOVE_DELAY:.0%} of the "
-             f"supply towards a resistive pull to the opposite rail, with no load but the output's own; the pull "
-             f"is the resistance that holds the output at mid-supply against the enabled driver. Its transition "
-             f"is the output's move from {MOVE_DELAY:.0%} to {MOVE_SLEW:.0%} of the supply, as the time the "
-             f"slew thresholds span at that rate."] + lines)
-
-
-def mappable(views):
-    try:
-        check_mappable(views)
-    except LibertyError:
-        return False
-    return True
-
-
-def finite_or_none(value):
-    return value if math.isfinite(value) else None
 
 
 def write_csv(path, figures, written):

@@ -1,9 +1,11 @@
 import csv
 import json
+import random
 
 import pytest
 
 from idle_leakage_lib import char as char_module
+from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, median
 from idle_leakage_lib.config import ConfigError, corners_for, listed_corners
 from idle_leakage_lib.cli import main
 from idle_leakage_lib.leakage import Corner
@@ -154,3 +156,57 @@ def test_the_kit_median_judges_only_the_flavour_with_the_kit_devices(tmp_path):
     report = json.loads((tmp_path / "lib" / "report.json").read_text())
     assert report["kit_median"] == [] and report["written"] == ["lvt_025C_1v80"]
     assert report["flavours"]["lvt"]["kit_devices"] is False
+
+
+def test_a_writer_refusal_at_a_kit_corner_fails_and_is_not_listed(tmp_path, monkeypatch, capsys):
+    gate, measured = char_module.kit_gate, char_module.pin_capacitances
+
+    def leave_out_xor2_1(cells, kit_cells, bound=KIT_MEDIAN_BOUND):
+        """The gate made to keep every cell but xor2_1, each kept cell as if it equalled the kit."""
+        found = gate(cells, kit_cells, bound)
+        names = [name for name, _, _ in cells]
+        left_out = [n for n in names if n.endswith("xor2_1")]
+        errors = {n: found.errors[n] if n in left_out else [StateError(n, e.when, e.kit_when, e.kit, e.kit)
+                                                            for e in found.errors[n]] for n in names}
+        medians = {n: median([e.error for e in errors[n]]) for n in names}
+        return KitGate(medians, errors, left_out, [n for n in names if n not in left_out])
+
+    def negative_on_nor2_4(runner, cell, *rest):
+        figures, run = measured(runner, cell, *rest)
+        if figures and cell.base == "nor2_4":
+            figures[0].rise = -figures[0].rise
+        return figures, run
+
+    monkeypatch.setattr(char_module, "kit_gate", leave_out_xor2_1)
+    monkeypatch.setattr(char_module, "pin_capacitances", negative_on_nor2_4)
+    assert char(tmp_path, cells="inv_1, buf_1, nor2_4, xor2_1", vdd="1.8") == 1
+    out = capsys.readouterr().out
+    assert "listed as hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present" in out
+    assert "hvt:liberty:tt_025C_1v80/present" not in out
+    assert "not written: hvt_025C_1v80: sky130_fd_sc_hd__nor2_4 pin A has a capacitance of -" in out
+    report = json.loads((tmp_path / "lib" / "report.json").read_text())
+    assert [row["row"] for row in report["listed"]] == ["hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present"]
+    (failure,) = report["failed"]
+    assert (failure["corner"], failure["cell"]) == ("025C_1v80", "library")
+    assert not (tmp_path / "lib" / "hvt_025C_1v80.lib").exists()
+
+
+def errors_of_cell(name, values):
+    return [StateError(name, f"s{k}", f"s{k}", 1.0 + value, 1.0) for k, value in enumerate(values)]
+
+
+def test_the_median_over_the_kept_cells_can_not_pass_the_bound():
+    """Half or more of each kept cell's states lie within the bound, and where exactly half do, the two
+    middle states of a cell average within it; so the middle of their union does too. The even split is the
+    closest case, and random draws of kept cells never pass it."""
+    closest = {"a": errors_of_cell("a", [0.0, 0.5]), "b": errors_of_cell("b", [0.24, 0.26])}
+    assert KitGate({}, closest, [], ["a", "b"]).library_median == pytest.approx(0.25)
+    draw = random.Random(15)
+    for _ in range(5000):
+        cells = {}
+        while len(cells) < draw.randint(1, 5):
+            values = [draw.choice([draw.uniform(0, 0.25), draw.uniform(0.25, 2.0)])
+                      for _ in range(draw.choice([2, 4, 8]))]
+            if median(values) <= KIT_MEDIAN_BOUND:
+                cells[f"c{len(cells)}"] = errors_of_cell(f"c{len(cells)}", values)
+        assert KitGate({}, cells, [], list(cells)).library_median <= KIT_MEDIAN_BOUND + 1e-12

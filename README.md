@@ -86,7 +86,7 @@ A state passes when the written value is within 5% or 0.5 pW of the played-back 
 
 ## Kit median
 
-The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of that library and named with its median as `hvt:liberty:CELL/CORNER/present`. A library that then can't be mapped is not written, and its corner is named as `hvt:liberty:CORNER/present`. These are listed outcomes, and `char` still exits 0. The median over every state of the cells kept must be within 25%, or the library is not written and `char` fails. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
+The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of that library and named with its median as `hvt:liberty:CELL/CORNER/present`. A library that the gate leaves unmappable is not written, and its corner is named as `hvt:liberty:CORNER/present`. These are listed outcomes, and `char` still exits 0. Any other refusal of the writer at such a corner fails `char`, as it does elsewhere. The median over every state of the kept cells is reported and needs no gate of its own, because it can't exceed 25% when each kept cell's median is within 25%. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
 
 ## Mapping
 

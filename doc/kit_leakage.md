@@ -4,7 +4,7 @@ The hvt flavour uses exactly the kit's devices (nfet_01v8 and pfet_01v8_hvt at t
 
 ## The gate in char
 
-For a flavour whose cells all keep the kit's names (the devices equal the kit's, as `report.json` records under `kit_devices`), at a corner whose tt Liberty the kit ships, `char` pairs each of our states with the kit's state of the same minterm, both `when` strings parsed as boolean expressions. The error of a state is |ours - kit| / kit. A cell whose median over its own states exceeds 25% is left out of that library and named with its median. A library that then lacks an inverter, a buffer, a two-input AND-kind gate or a third combinational class is not written, and its corner is named. The median over every state of the cells kept must be within 25%, or the library is not written and `char` fails.
+For a flavour whose cells all keep the kit's names (the devices equal the kit's, as `report.json` records under `kit_devices`), at a corner whose tt Liberty the kit ships, `char` pairs each of our states with the kit's state of the same minterm, both `when` strings parsed as boolean expressions. The error of a state is |ours - kit| / kit. A cell whose median over its own states exceeds 25% is left out of that library and named with its median. A library that then lacks an inverter, a buffer, a two-input AND-kind gate or a third combinational class is not written, and its corner is named. The median over every state of the kept cells is reported beside it. It needs no gate of its own, because at least half the states of each kept cell lie within 25%, and where exactly half do, the two middle states of that cell average within 25%, so the middle of their union does too (`tests/test_char.py` tries the closest case and 5,000 random draws).
 
 With the default models and netlists, the `make sample` run of 2026-12-19 gives:
 
