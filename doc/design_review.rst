@@ -33,8 +33,8 @@ First reading
    * - R4
      - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
      - high
-     - Leakage decks include only the FET parameter and model files. Timing and ``check`` budgets are not built yet.
-     - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. One nfet_01v8 operating point took 0.13 CPU-s with the subset (``doc/probes/model_load.sp``), 7.65 CPU-s through ``.lib`` of the whole tt section (``model_load_whole.sp``) and 0.28 CPU-s with every file of that section included directly (``model_load_files.sp``), each the median of three runs on 2026-12-19 with the same drain current. The timing budget is pending as ``ill:char:timing-budget``.
+     - Leakage decks include only the FET parameter and model files. Timing decks load the same subset and build each table in one pass at committed indices. The ``check`` budget is not built yet, and ``signoff/pending`` holds it under ``ill:check``.
+     - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. One nfet_01v8 operating point took 0.13 CPU-s with the subset (``doc/probes/model_load.sp``), 7.65 CPU-s through ``.lib`` of the whole tt section (``model_load_whole.sp``) and 0.28 CPU-s with every file of that section included directly (``model_load_files.sp``), each the median of three runs on 2026-12-19 with the same drain current. ``benchmarks/char_speed.py`` (``make benchmark``) gives the timing budget from a sample run's report, and the README's table of CI parts names the run.
    * - R5
      - This ngspice runs two OpenMP threads a process and ignores ``OMP_NUM_THREADS``, so parallel workers slow each other down.
      - high
