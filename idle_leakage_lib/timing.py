@@ -58,9 +58,28 @@ class Thresholds:
                    share["slew_lower_threshold_pct_fall"], share["slew_upper_threshold_pct_fall"],
                    header["slew_derate_from_library"])
 
+    def __post_init__(self):
+        derate = self.derate
+        if isinstance(derate, bool) or not isinstance(derate, (int, float)) or not 0 < derate < math.inf:
+            raise TimingError(f"slew_derate_from_library {derate!r} is not a positive number")
+        for edge in ("rise", "fall"):
+            lower, upper = getattr(self, f"slew_lower_{edge}"), getattr(self, f"slew_upper_{edge}")
+            if not 0 <= lower < upper <= 1:
+                raise TimingError(f"slew thresholds of the {edge} edge, {lower:g} and {upper:g} of the supply, "
+                                  f"do not rise within the supply")
+
+    def span(self, edge):
+        """The share of the supply between the slew thresholds of one edge."""
+        return getattr(self, f"slew_upper_{edge}") - getattr(self, f"slew_lower_{edge}")
+
     def ramp(self, transition):
         """The full-swing time of a straight input ramp whose Liberty transition is the given one."""
-        return transition * self.derate / (self.slew_upper_rise - self.slew_lower_rise)
+        return transition * self.derate / self.span("rise")
+
+    def table_transition(self, measured):
+        """The Liberty transition of a time measured between the slew thresholds. A reader of the library
+        multiplies a table transition by slew_derate_from_library to get that time back."""
+        return measured / self.derate
 
 
 @dataclass(frozen=True)
@@ -249,21 +268,18 @@ def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=ST
     return deck, expected
 
 
-def read_points(arc, points, result):
+def read_points(arc, points, result, thresholds):
     """Measured figures of every point, or raises where the run failed."""
     if result.failures:
         raise TimingError(f"run {result.run_id}: {'; '.join(result.failures)}")
     found = []
     for index, _ in enumerate(points):
-        value = {name: result.measures[f"k{index}_{name}"] for name in ("d1", "t1", "d2", "t2", "tin")}
-        # a slow input can cross its threshold after the output does, so a delay may be negative
-        if not all(math.isfinite(v) for v in value.values()) or min(value["t1"], value["t2"], value["tin"]) <= 0:
-            raise TimingError(f"run {result.run_id}: point {index} has a transition that is not positive "
-                              f"or a figure that is not a number: {value}")
+        value = checked(result, index, ("d1", "t1", "d2", "t2", "tin"))
+        first, second, input_transition = (thresholds.table_transition(value[n]) for n in ("t1", "t2", "tin"))
         if arc.positive:
-            figures = Measured(value["d1"], value["d2"], value["t1"], value["t2"], value["tin"])
+            figures = Measured(value["d1"], value["d2"], first, second, input_transition)
         else:
-            figures = Measured(value["d2"], value["d1"], value["t2"], value["t1"], value["tin"])
+            figures = Measured(value["d2"], value["d1"], second, first, input_transition)
         found.append(figures)
     return found
 
@@ -280,10 +296,10 @@ def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, 
         read = read_enable_points
     else:
         deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale)
-        read = lambda arc, points, result: read_disable_points(arc, points, result, thresholds)
+        read = read_disable_points
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
     result = runner.run(name, deck, model_files, expected)
-    return read(arc, points, result), result
+    return read(arc, points, result, thresholds), result
 
 
 # THREE-STATE DECKS
@@ -427,20 +443,27 @@ def three_state_figures(arc, delay, transition, input_transition):
     return Measured(**values, input_transition=input_transition)
 
 
-def checked(result, index, value):
-    if not all(math.isfinite(v) for v in value.values()) or min(v for k, v in value.items() if k != "d") <= 0:
+def checked(result, index, names):
+    """The named measures of one point. Delays (names starting with d) may be negative, because a slow
+    input can cross its threshold after the output does, but every other figure must be positive."""
+    missing = [name for name in names if f"k{index}_{name}" not in result.measures]
+    if missing:
+        raise TimingError(f"run {result.run_id}: point {index} has no {', '.join(missing)}")
+    value = {name: result.measures[f"k{index}_{name}"] for name in names}
+    if not all(math.isfinite(v) for v in value.values()) or min(v for k, v in value.items() if k[0] != "d") <= 0:
         raise TimingError(f"run {result.run_id}: point {index} has a transition that is not positive "
                           f"or a figure that is not a number: {value}")
     return value
 
 
-def read_enable_points(arc, points, result):
+def read_enable_points(arc, points, result, thresholds):
     if result.failures:
         raise TimingError(f"run {result.run_id}: {'; '.join(result.failures)}")
     found = []
     for index, _ in enumerate(points):
-        value = checked(result, index, {n: result.measures[f"k{index}_{n}"] for n in ("d", "t", "tin")})
-        found.append(three_state_figures(arc, value["d"], value["t"], value["tin"]))
+        value = checked(result, index, ("d", "t", "tin"))
+        found.append(three_state_figures(arc, value["d"], thresholds.table_transition(value["t"]),
+                                         thresholds.table_transition(value["tin"])))
     return found
 
 
@@ -449,15 +472,12 @@ def read_disable_points(arc, points, result, thresholds):
     MOVE_SLEW, as the time that the header's slew thresholds span at that rate."""
     if result.failures:
         raise TimingError(f"run {result.run_id}: {'; '.join(result.failures)}")
-    if arc.edge == "rise":
-        span = thresholds.slew_upper_rise - thresholds.slew_lower_rise
-    else:
-        span = thresholds.slew_upper_fall - thresholds.slew_lower_fall
     found = []
     for index, _ in enumerate(points):
-        value = checked(result, index, {n: result.measures[f"k{index}_{n}"] for n in ("d", "m", "tin")})
-        transition = value["m"] / (MOVE_SLEW - MOVE_DELAY) * span / thresholds.derate
-        found.append(three_state_figures(arc, value["d"], transition, value["tin"]))
+        value = checked(result, index, ("d", "m", "tin"))
+        spanned = value["m"] / (MOVE_SLEW - MOVE_DELAY) * thresholds.span(arc.edge)
+        found.append(three_state_figures(arc, value["d"], thresholds.table_transition(spanned),
+                                         thresholds.table_transition(value["tin"])))
     return found
 
 

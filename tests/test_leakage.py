@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -9,7 +10,7 @@ from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.leakage import (CURRENT_FLOOR, Corner, LeakageError, State, StateFigure, build_deck,
                                       cell_leakage_power, cell_states, characterise, check_size, current_noise,
                                       size_deck, validate, written_states)
-from idle_leakage_lib.spice import ITERATION_LIMITS, RunResult
+from idle_leakage_lib.spice import ITERATION_LIMITS, RunResult, read_log
 
 CORNER = Corner(25, 1.8)
 
@@ -152,12 +153,84 @@ def test_noise_figure_refuses_a_missing_current():
 def test_deck_bounds_iterations_and_keeps_abstol_above_the_noise(kit, flavours, cdl):
     cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
     deck, _ = build_deck(cell, CORNER, cell_states(cell), "* models")
-    assert ITERATION_LIMITS == ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
     assert ITERATION_LIMITS in deck.splitlines()
     ladder = [line for line in deck.splitlines() if line.startswith("option gmin=")]
     assert ladder[0] == "option gmin=1e-12 abstol=1e-14"
     assert ladder[-1] == "option gmin=1e-20 abstol=1e-16"
     assert ITERATION_LIMITS in size_deck("sky130_fd_pr__nfet_01v8", 0.65, 0.15, "* models").splitlines()
+
+
+# ITERATION LIMITS
+
+# a source of 1 + v^2 amperes into 1 ohm has no operating point, because v = 1 + v^2 has no real root
+NO_OPERATING_POINT = ["* idle-leakage-lib test, a node with no operating point", ITERATION_LIMITS,
+                      "b_square 0 a i = 1 + v(a) * v(a)", "r_load a 0 1", "vsweep sweep 0 0", ".control",
+                      "dc vsweep 0 1e-3 1e-3", "meas dc level find v(a) at=0", "rusage totiter",
+                      "echo ngspice-done", ".endc", ".end"]
+
+
+def limits():
+    return {name: int(value) for name, value in (word.split("=") for word in ITERATION_LIMITS.split()[1:])}
+
+
+def iteration_bound(limit):
+    """Newton iterations that a dc sweep may spend failing at its first point, with the steps that
+    ngspice's dc-sweep and operating-point code takes: the point itself at itl2, then the operating point
+    at itl1, every rung of the gmin ladder at itl2 and the operating point again at itl1, and every rung
+    of the source ladder at itl2. A step that stops at n iterations has run n + 1. The bound takes the
+    limits as written, although with ngspice 45 itl1=50 and itl2=25 or 100 leave this deck's count
+    unchanged, so a limit under 100 seems to act as 100."""
+    return ((limit["itl2"] + 1) + 2 * (limit["itl1"] + 1)
+            + (limit["gminsteps"] + 1 + limit["srcsteps"] + 1) * (limit["itl2"] + 1))
+
+
+@pytest.fixture(scope="module")
+def no_operating_point(runner):
+    name = "iteration_limits_no_operating_point"
+    result = runner.run(name, "\n".join(NO_OPERATING_POINT) + "\n", [], ["level"])
+    log = (runner.folder(name, result.key) / f"{name}.log").read_text()
+    count = re.search(r"^Total iterations = (\d+)$", log, re.M)
+    assert count, "ngspice printed no iteration count"
+    return result, log, int(count.group(1))
+
+
+def test_a_deck_that_cannot_converge_fails_with_its_stepping_named(runner, no_operating_point):
+    result, log, iterations = no_operating_point
+    print(f"\n{ITERATION_LIMITS}: {iterations} iterations against {iteration_bound(limits())}; "
+          f"{len(result.failures)} failures, first {result.failures[:3]}")
+    named = " | ".join(result.failures).lower()
+    assert "gmin stepping failed" in named and "source stepping failed" in named
+    assert "level" not in result.measures and "1 measures missing, first level" in result.failures
+    assert any(failure.startswith("ngspice exit status") for failure in result.failures)
+    assert not (runner.folder(result.name, result.key) / "stored.json").exists()
+
+    # the stored log, judged again, fails the same way, and so does a second run on this machine
+    assert read_log(log, ["level"])[1] == [f for f in result.failures if not f.startswith("ngspice exit")]
+    again = runner.run(result.name, "\n".join(NO_OPERATING_POINT) + "\n", [], ["level"])
+    assert again.failures == result.failures
+    again_log = (runner.folder(again.name, again.key) / f"{again.name}.log").read_text()
+    assert f"Total iterations = {iterations}" in again_log.splitlines()
+
+
+def test_iteration_bound_by_hand():
+    # itl1=100 itl2=50 gminsteps=10 srcsteps=10: 51 + 2 x 101 + 22 x 51
+    assert iteration_bound({"itl1": 100, "itl2": 50, "gminsteps": 10, "srcsteps": 10}) == 1375
+    assert iteration_bound({"itl1": 100, "itl2": 50, "gminsteps": 11, "srcsteps": 10}) == 1426
+
+
+TRANSIENT_OP_MISS = pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending "
+                                      "ill:tests:iteration-limits-transient-op): after source stepping fails, "
+                                      "ngspice 45 goes on to a transient operating point, which ITERATION_LIMITS "
+                                      "neither turns off nor bounds: 35855 iterations against 1375, of which the "
+                                      "transient operating point takes 35350 (505 in all with it turned off by "
+                                      "'optran 1 10 10 0 1u 0')")
+
+
+@TRANSIENT_OP_MISS
+def test_a_deck_that_cannot_converge_stops_at_its_stepping_within_the_limits(no_operating_point):
+    result, _, iterations = no_operating_point
+    assert not [failure for failure in result.failures if "transient op" in failure.lower()]
+    assert iterations <= iteration_bound(limits())
 
 
 # STATES RUN IN NGSPICE

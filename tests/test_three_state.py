@@ -1,4 +1,4 @@
-import math
+from dataclasses import replace
 
 import pytest
 
@@ -6,10 +6,11 @@ from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.char import pull_comment
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, LibertyError, TimingView, timing_lines
-from idle_leakage_lib.spice import ITERATION_LIMITS
-from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, Measured, Point, Table,
-                                     Thresholds, TimingError, build_enable_deck, group_states, point_text,
-                                     read_enable_points, run_arc, side_state, three_state_arcs, unseen_point_gate)
+from idle_leakage_lib.spice import ITERATION_LIMITS, RunResult
+from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, Measured, Point, Table, Thresholds, TimingError,
+                                     build_disable_deck, build_enable_deck, group_states, point_text,
+                                     read_disable_points, read_enable_points, run_arc, side_state, three_state_arcs,
+                                     unseen_point_gate)
 
 PS, FF = 1e-12, 1e-15
 CORNER = Corner(125, 1.95)
@@ -135,13 +136,15 @@ def test_an_enable_deck_whose_pull_is_never_released_fails(ebufn_2, thresholds, 
     result = runner.run(f"held_{ebufn_2.name}", held, model_files, expected)
     assert result.failures
     with pytest.raises(TimingError):
-        read_enable_points(arc, [ENABLE_POINT], result)
+        read_enable_points(arc, [ENABLE_POINT], result, thresholds)
 
 
 # DISABLE: SECOND SIMULATION
 
 DISABLE_POINT = Point(300 * PS, None)
 DISABLE_STEP = 0.2 * PS
+# Z's move for the delay, and the end of the move that gives the transition, as shares of the supply
+FIRST_MOVE, SECOND_MOVE = 0.1, 0.3
 
 
 def direct_disable_deck(cell, corner, point, a, pull, models):
@@ -159,8 +162,8 @@ def direct_disable_deck(cell, corner, point, a, pull, models):
               ".control",
               f"tran {DISABLE_STEP:g} {stop:g} 0 {DISABLE_STEP:g}",
               f"meas tran start find v(z) at={edge_at:g}",
-              f"let first = start + {sign * MOVE_DELAY * vdd:g}",
-              f"let second = start + {sign * MOVE_SLEW * vdd:g}",
+              f"let first = start + {sign * FIRST_MOVE * vdd:g}",
+              f"let second = start + {sign * SECOND_MOVE * vdd:g}",
               f"meas tran delay trig v(te_b) val={MIDDLE * vdd:g} rise=1 targ v(z) val=$&first {edge}=1",
               f"meas tran move trig v(z) val=$&first {edge}=1 targ v(z) val=$&second {edge}=1",
               "echo ngspice-done", ".endc", ".end"]
@@ -188,7 +191,7 @@ def test_disable_delay_and_transition_against_a_plain_resistor(disable_figures, 
     arc, figures, pull, direct = disable_figures[a]
     # the stated pull holds Z at mid-supply before the edge
     assert direct["start"] == pytest.approx(CORNER.vdd / 2, rel=0.005, abs=0)
-    transition = direct["move"] / (MOVE_SLEW - MOVE_DELAY) * (UPPER - LOWER)
+    transition = direct["move"] / (SECOND_MOVE - FIRST_MOVE) * (UPPER - LOWER)
     print(f"\nhvt {CORNER.name} ebufn_2 disable A={a} at {DISABLE_POINT.transition / PS:g} ps, pull {pull:.0f} ohm: "
           f"delay {figures.get(arc.kinds[0]) / PS:.2f} ps against {direct['delay'] / PS:.2f} ps, transition "
           f"{figures.get(arc.kinds[1]) / PS:.2f} ps against {transition / PS:.2f} ps; Z at {direct['start']:.4f} V")
@@ -201,6 +204,74 @@ def test_disable_with_a_high_and_low_differ_so_a_swapped_edge_shows(disable_figu
     assert abs(high.cell_fall - low.cell_rise) > 0.1 * max(abs(high.cell_fall), abs(low.cell_rise))
     # Z high is held by the PMOS pair, which is weaker than the NMOS pair at mid-supply
     assert high_pull > 1.5 * low_pull
+
+
+# DISABLE: THE MOVE
+
+MOVE_CORNER = Corner(25, 1.8)
+MOVE_POINT = Point(100 * PS, None)
+
+
+@pytest.mark.parametrize("a, sign", [(1, "-"), (0, "+")])
+def test_a_disable_deck_takes_z_from_a_tenth_to_three_tenths_of_the_supply(ebufn_2, thresholds, a, sign):
+    arc = arc_of(ebufn_2, "three_state_disable", a)
+    deck, expected = build_disable_deck(ebufn_2, arc, MOVE_CORNER, thresholds, [MOVE_POINT], "* models")
+    lines = deck.splitlines()
+    # 0.18 V and 0.54 V are 10% and 30% of 1.8 V, from where Z sits when TE_B starts to move
+    for prefix in ("k0_c", "k0_"):
+        assert f"meas tran {prefix}z0 find v(z) at=2e-11" in lines
+        assert f"let {prefix}l1 = {prefix}z0 {sign} 0.18" in lines
+        assert f"let {prefix}l3 = {prefix}z0 {sign} 0.54" in lines
+        assert f"meas tran {prefix}m trig v(z) val=$&{prefix}l1 {arc.edge}=1 targ v(z) val=$&{prefix}l3 {arc.edge}=1" \
+            in lines
+    assert expected == ["pull", "pull_used", "k0_d", "k0_m", "k0_tin"]
+
+
+def disable_result(**measures):
+    # Z moves straight at 1.8 V per 100 ps, so it takes 20 ps from 10% to 30% of 1.8 V, and the 20% and
+    # 80% thresholds are 60 ps apart at that rate. The input's thresholds are 100 ps x derate apart.
+    values = {"pull": 3e3, "pull_used": 3e3, "k0_d": 35 * PS, "k0_m": 20 * PS, "k0_tin": 100 * PS}
+    values.update(measures)
+    return RunResult("dis_synthetic", "0" * 64, {k: v for k, v in values.items() if v is not None})
+
+
+@pytest.mark.parametrize("a", [1, 0])
+@pytest.mark.parametrize("derate, transition", [(1.0, 60 * PS), (0.5, 120 * PS)])
+def test_the_disable_figures_of_a_straight_edge_by_hand(ebufn_2, thresholds, a, derate, transition):
+    arc = arc_of(ebufn_2, "three_state_disable", a)
+    result = disable_result(k0_tin=100 * PS * derate)
+    (figures,) = read_disable_points(arc, [MOVE_POINT], result, replace(thresholds, derate=derate))
+    delay, slew = arc.kinds
+    assert figures.get(delay) == pytest.approx(35 * PS, rel=1e-12)
+    assert figures.get(slew) == pytest.approx(transition, rel=1e-12)
+    assert figures.input_transition == pytest.approx(100 * PS, rel=1e-12)
+    other = "rise" if arc.edge == "fall" else "fall"
+    assert figures.get(f"cell_{other}") is None and figures.get(f"{other}_transition") is None
+
+
+def test_a_negative_disable_delay_is_kept(ebufn_2, thresholds):
+    arc = arc_of(ebufn_2, "three_state_disable", 1)
+    (figures,) = read_disable_points(arc, [MOVE_POINT], disable_result(k0_d=-4 * PS), thresholds)
+    assert figures.cell_fall == -4 * PS
+
+
+@pytest.mark.parametrize("measures", [{"k0_m": None}, {"k0_tin": None}, {"k0_d": None}, {"k0_m": 0.0},
+                                      {"k0_m": -1 * PS}, {"k0_tin": 0.0}, {"k0_m": float("nan")},
+                                      {"k0_d": float("inf")}],
+                         ids=["no move", "no input", "no delay", "zero move", "negative move", "zero input",
+                              "move not a number", "delay not finite"])
+def test_a_missing_or_garbled_disable_figure_fails(ebufn_2, thresholds, measures):
+    arc = arc_of(ebufn_2, "three_state_disable", 1)
+    with pytest.raises(TimingError, match="point 0"):
+        read_disable_points(arc, [MOVE_POINT], disable_result(**measures), thresholds)
+
+
+def test_a_failed_disable_run_fails(ebufn_2, thresholds):
+    arc = arc_of(ebufn_2, "three_state_disable", 1)
+    result = disable_result()
+    result.failures.append("Error: measure  k0_m  trig(TARG) : out of interval")
+    with pytest.raises(TimingError, match="out of interval"):
+        read_disable_points(arc, [MOVE_POINT], result, thresholds)
 
 
 # DISABLE: THE PULL
@@ -336,11 +407,6 @@ def test_a_disable_table_of_the_wrong_length_is_refused():
     with pytest.raises(LibertyError, match="is not 3"):
         timing_lines(EBUFN_2, disable_view({"cell_fall": FALL["cell_fall"][:2],
                                             "fall_transition": FALL["fall_transition"]}), 1e-9, 1e-12)
-
-
-def test_the_move_shares_are_the_specification_s():
-    assert (MOVE_DELAY, MOVE_SLEW) == (0.1, 0.3)
-    assert math.isclose(MOVE_SLEW - MOVE_DELAY, 0.2)
 
 
 def test_the_library_comment_states_each_disable_pull():

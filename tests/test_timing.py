@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 import yaml
 
@@ -8,8 +10,8 @@ from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunResult, read_log
 from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, STEP_FRACTION,
                                      Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
-                                     grid_points, group_states, interval, read_points, run_arc, side_state,
-                                     timing_arcs, unseen_point_gate)
+                                     grid_points, group_states, interval, point_text, read_enable_points, read_points,
+                                     run_arc, side_state, three_state_arcs, timing_arcs, unseen_point_gate)
 
 PS, FF = 1e-12, 1e-15
 
@@ -145,6 +147,76 @@ def test_inv_1_point_against_a_direct_deck(hvt, thresholds, runner, subset_model
     assert figures.input_transition == pytest.approx(DIRECT_POINT.transition, rel=0.01, abs=0)
 
 
+# SLEW DERATE
+
+DERATE_CORNER = Corner(25, 1.8)
+DERATE = 0.5
+DERATE_POINTS = {"combinational": Point(100 * PS, 1 * FF), "three_state_enable": Point(100 * PS, 1 * FF),
+                 "three_state_disable": Point(100 * PS, None)}
+
+
+def derate_arc(hvt, timing_type):
+    if timing_type == "combinational":
+        (arc,) = timing_arcs(hvt["inv_1"])
+        return hvt["inv_1"], arc
+    (arc,) = [a for a in three_state_arcs(hvt["ebufn_2"]) if a.timing_type == timing_type and a.side == (("A", 1),)]
+    return hvt["ebufn_2"], arc
+
+
+@pytest.mark.parametrize("timing_type", list(DERATE_POINTS))
+def test_a_header_derate_divides_every_measured_transition(hvt, thresholds, runner, subset_models, timing_type):
+    assert thresholds.derate == 1.0
+    cell, arc = derate_arc(hvt, timing_type)
+    derated = replace(thresholds, derate=DERATE)
+    point = DERATE_POINTS[timing_type]
+
+    # a table transition t at derate 0.5 is the full-swing ramp of t / 2 at derate 1
+    same_ramp = Point(point.transition * DERATE, point.load)
+    assert derated.ramp(point.transition) == thresholds.ramp(same_ramp.transition)
+    (half,), half_run = run_arc(runner, cell, arc, DERATE_CORNER, derated, [point], *subset_models)
+    (whole,), whole_run = run_arc(runner, cell, arc, DERATE_CORNER, thresholds, [same_ramp], *subset_models)
+    assert half_run.failures == [] and whole_run.failures == []
+
+    print(f"\n{cell.name} {arc.label} at {point_text(point)}, derate {DERATE:g} against 1: "
+          + ", ".join(f"{kind} {half.get(kind) / PS:.3f} against {whole.get(kind) / PS:.3f} ps" for kind in arc.kinds)
+          + f", input {half.input_transition / PS:.3f} against {whole.input_transition / PS:.3f} ps")
+    for kind in arc.kinds:
+        expected = whole.get(kind) if kind.startswith("cell_") else whole.get(kind) / DERATE
+        assert half.get(kind) == pytest.approx(expected, rel=1e-6, abs=0), kind
+    assert half.input_transition == pytest.approx(whole.input_transition / DERATE, rel=1e-6, abs=0)
+    assert half.input_transition == pytest.approx(point.transition, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("derate", [1.0, DERATE, 1.25])
+def test_the_table_transition_of_a_ramp_is_the_transition_it_was_built_for(thresholds, derate):
+    header = replace(thresholds, derate=derate)
+    measured = header.span("rise") * header.ramp(60 * PS)
+    assert header.table_transition(measured) == pytest.approx(60 * PS, rel=1e-12)
+    assert header.table_transition(30 * PS) == pytest.approx(30 * PS / derate, rel=1e-12)
+
+
+@pytest.mark.parametrize("derate, passes", [(1e-6, True), (0.0, False), (-0.5, False), (float("nan"), False),
+                                            (float("inf"), False), ("0.5", False), (None, False)])
+def test_a_derate_that_is_not_a_positive_number_fails(thresholds, derate, passes):
+    if passes:
+        assert replace(thresholds, derate=derate).table_transition(1 * PS) == pytest.approx(1e-6, rel=1e-12)
+    else:
+        with pytest.raises(TimingError, match="slew_derate_from_library"):
+            replace(thresholds, derate=derate)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("lower, upper, passes", [(0.2, 0.8, True), (0.5, 0.5001, True), (0.5, 0.5, False),
+                                                  (0.8, 0.2, False), (0.2, 1.001, False), (-0.001, 0.8, False)])
+def test_slew_thresholds_that_do_not_rise_within_the_supply_fail(thresholds, edge, lower, upper, passes):
+    shares = {f"slew_lower_{edge}": lower, f"slew_upper_{edge}": upper}
+    if passes:
+        assert replace(thresholds, **shares).span(edge) == pytest.approx(upper - lower, rel=1e-9)
+    else:
+        with pytest.raises(TimingError, match=f"slew thresholds of the {edge} edge"):
+            replace(thresholds, **shares)
+
+
 # MERGING
 
 INDEX_1 = [10 * PS, 100 * PS]
@@ -220,6 +292,19 @@ def test_states_just_past_the_merge_limit_stay_apart(hvt, grids, kind, reverse):
     second = synthetic_state(second_arc, grids[0], [100 * PS], kind, grids[1])
     states = [second, first] if reverse else [first, second]
     assert len(group_states(cell, states)) == 2
+
+
+@pytest.mark.parametrize("slower_first", [True, False], ids=["slower first", "slower second"])
+def test_a_merged_group_holds_the_slower_state_at_every_point(hvt, slower_first):
+    cell = hvt["a21oi_1"]
+    first_arc, second_arc, _ = b1_arcs(cell)
+    slower = [[v * (1 + MERGE_RELATIVE / 2) for v in row] for row in BASE]
+    grids = (slower, BASE) if slower_first else (BASE, slower)
+    (group,) = group_states(cell, [synthetic_state(first_arc, grids[0], [100 * PS]),
+                                   synthetic_state(second_arc, grids[1], [100 * PS])])
+    assert len(group.states) == 2
+    for kind in KINDS:
+        assert group.tables[kind].values == slower
 
 
 def test_centres_past_the_merge_limit_keep_states_apart(hvt):
@@ -337,6 +422,29 @@ def test_gate_reports_the_worse_centre(hvt, reverse):
     assert not result.passes
 
 
+# The table at the centre is the mean of BASE, 105 ps. The slower direct figure sits 0.8 of the bound
+# below it and the faster one a further 2% below, which still merges but misses the gate.
+SLOWER_DIRECT = 105 * PS / (1 + 0.8 * GATE_RELATIVE)
+FASTER_DIRECT = SLOWER_DIRECT / 1.02
+
+
+@pytest.mark.parametrize("slower_first", [True, False], ids=["slower first", "slower second"])
+def test_gate_of_a_merged_group_judges_the_slower_direct_figure(hvt, slower_first):
+    cell = hvt["a21oi_1"]
+    first_arc, second_arc, _ = b1_arcs(cell)
+    directs = (SLOWER_DIRECT, FASTER_DIRECT) if slower_first else (FASTER_DIRECT, SLOWER_DIRECT)
+    (group,) = group_states(cell, [synthetic_state(first_arc, BASE, [directs[0]]),
+                                   synthetic_state(second_arc, BASE, [directs[1]])])
+    assert len(group.states) == 2
+    assert group.tables["cell_rise"].at(55 * PS, 5.5 * FF) == pytest.approx(105 * PS, rel=1e-12)
+    result = unseen_point_gate(group)
+    assert result.direct_value == pytest.approx(SLOWER_DIRECT, rel=1e-12)
+    assert result.worst == pytest.approx(0.8, rel=1e-9)
+    assert result.passes
+    # the faster figure alone would miss
+    assert (105 * PS - FASTER_DIRECT) / (GATE_RELATIVE * FASTER_DIRECT) > 1.2
+
+
 # DECK
 
 DECK_CORNER = Corner(25, 1.8)
@@ -362,7 +470,7 @@ def timing_log(expected, values=None):
     return "\n".join(lines + ["ngspice-done", ""])
 
 
-def test_deck_measures_every_point(inv_1_deck):
+def test_deck_measures_every_point(inv_1_deck, thresholds):
     arc, deck, expected = inv_1_deck
     assert expected == [f"k{i}_{name}" for i in range(len(DECK_POINTS)) for name in FIGURES]
     for name in expected:
@@ -371,12 +479,12 @@ def test_deck_measures_every_point(inv_1_deck):
 
     measures, failures = read_log(timing_log(expected), expected)
     assert failures == []
-    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures), thresholds)
     assert figures[0] == Measured(FIGURES["d2"], FIGURES["d1"], FIGURES["t2"], FIGURES["t1"], FIGURES["tin"])
 
 
 @pytest.mark.parametrize("change", ["missing", "failed", "garbled"])
-def test_a_missing_or_garbled_measure_fails_the_run(inv_1_deck, change):
+def test_a_missing_or_garbled_measure_fails_the_run(inv_1_deck, thresholds, change):
     arc, _, expected = inv_1_deck
     log = timing_log(expected)
     line = next(line for line in log.splitlines() if line.startswith("k1_t2 "))
@@ -390,25 +498,39 @@ def test_a_missing_or_garbled_measure_fails_the_run(inv_1_deck, change):
     measures, failures = read_log(log, expected)
     assert failures
     with pytest.raises(TimingError):
-        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures), thresholds)
 
 
-def test_a_negative_delay_is_kept(inv_1_deck):
+def test_a_negative_delay_is_kept(inv_1_deck, thresholds):
     arc, _, expected = inv_1_deck
     measures, failures = read_log(timing_log(expected, {"k1_d1": -27.3e-12, "k1_d2": -3.1e-12}), expected)
     assert failures == []
-    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+    figures = read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures), thresholds)
     assert (figures[1].cell_fall, figures[1].cell_rise) == (-27.3e-12, -3.1e-12)
 
 
 @pytest.mark.parametrize("name", ["k1_t1", "k1_t2", "k1_tin"])
 @pytest.mark.parametrize("value", [0.0, -1e-12])
-def test_a_transition_that_is_not_positive_fails(inv_1_deck, name, value):
+def test_a_transition_that_is_not_positive_fails(inv_1_deck, thresholds, name, value):
     arc, _, expected = inv_1_deck
     measures, failures = read_log(timing_log(expected, {name: value}), expected)
     assert failures == []
     with pytest.raises(TimingError):
-        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures))
+        read_points(arc, DECK_POINTS, RunResult("inv_1", "0" * 64, measures, failures), thresholds)
+
+
+@pytest.mark.parametrize("timing_type, reader, names", [
+    ("combinational", read_points, ("d1", "t1", "d2", "t2", "tin")),
+    ("three_state_enable", read_enable_points, ("d", "t", "tin")),
+])
+def test_a_measure_missing_from_a_clean_result_fails(hvt, thresholds, timing_type, reader, names):
+    _, arc = derate_arc(hvt, timing_type)
+    for missing in names:
+        measures = {f"k0_{name}": 10 * PS for name in names if name != missing}
+        with pytest.raises(TimingError, match=f"point 0 has no {missing}"):
+            reader(arc, DECK_POINTS[:1], RunResult("inv_1", "0" * 64, measures), thresholds)
+    assert len(reader(arc, DECK_POINTS[:1], RunResult("inv_1", "0" * 64, {f"k0_{n}": 10 * PS for n in names}),
+                      thresholds)) == 1
 
 
 # ARCS
