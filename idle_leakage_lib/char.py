@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .capacitance import pin_capacitances
+from .capacitance import (CapacitanceError, capacitance_comment, capacitance_report, pin_capacitances,
+                          written_capacitances)
 from .cells import device_sizes, retarget
 from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
 from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
@@ -167,12 +168,19 @@ def measure(sim, tasks):
 # LIBRARIES
 
 def assemble(plan, kit, results, log):
-    """The cells of each library of the grid, leaving out every cell with a failed state or run."""
-    libraries = {key: [] for key in plan.libraries}
+    """The cells of each library of the grid, leaving out every cell with a failed state or run, and a
+    report row of every pin capacitance figure."""
+    libraries, rows = {key: [] for key in plan.libraries}, []
     for (flavour_name, corner, cell), (figures, capacitance, run) in zip(plan.tasks, results):
         failures = [f"{f.state.label}: {'; '.join(f.failures)}" for f in figures if f.failures]
+        written = {}
         if capacitance is None:
             failures.append(f"pin capacitance run {run.run_id}: {'; '.join(run.failures)}")
+        else:
+            try:
+                written = written_capacitances(cell, capacitance)
+            except CapacitanceError as error:
+                failures.append(f"pin capacitance run {run.run_id}: {error}")
         if failures:
             log.fail(flavour_name, corner, cell.name, failures)
             for line in failures:
@@ -185,8 +193,11 @@ def assemble(plan, kit, results, log):
             three_states={o: cell.three_state(o) for o in cell.outputs},
             area=plan.areas[kit_name], pg_pins=pg_pins(plan.kit_groups[kit_name]),
             leakage=written_states(figures),
-            capacitance={c.pin: (c.rise, c.fall) for c in capacitance}))
-    return libraries
+            capacitance={pin: (f.rise, f.fall) for pin, f in written.items()},
+            notes=capacitance_comment(cell, capacitance)))
+        rows += [{"flavour": flavour_name, "corner": corner.name, "cell": cell.name, **row}
+                 for row in capacitance_report(cell, capacitance)]
+    return libraries, rows
 
 
 def library_comment(name, corner, views, header_file):
@@ -195,7 +206,7 @@ def library_comment(name, corner, views, header_file):
              f"idle-leakage-lib char,",
              f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from {header_file}."
              + ("" if timed else " This corner is characterised for leakage only.")]
-            + pull_comment(views))
+            + [note for view in views for note in view.notes] + pull_comment(views))
 
 
 def written_values(libraries, written):
@@ -424,17 +435,17 @@ class Char:
         remove_libraries(out, plan.libraries)
         params, _ = self.kit.section("tt")
         model_files = self.kit.subset_includes()
-        figures, libraries, gates, played, timing_report, timing_cost = [], {}, {}, [], [], None
+        figures, libraries, gates, played, timing_report, timing_cost, capacitance = [], {}, {}, [], [], None, []
         with Runner(out.parent, jobs=args.jobs, use_cache=not args.no_cache) as runner:
             sim = Simulator(runner, model_lines(params, model_files), model_files, args.jobs)
             sizes, sizes_pass = check_sizes(sim, plan.cells, log)
             if not sizes_pass:
                 self.write_report(plan, sizes, time.monotonic() - started, children_cpu_s() - cpu_before, [], gates,
-                                  played, timing_report, timing_cost)
+                                  played, timing_report, timing_cost, capacitance)
                 return 1
             results = measure(sim, plan.tasks)
             figures = [f for state_figures, _, _ in results for f in state_figures]
-            libraries = assemble(plan, self.kit, results, log)
+            libraries, capacitance = assemble(plan, self.kit, results, log)
             gates, unwritten = gate_against_kit(libraries, self.kit, plan.kit_devices, log)
             timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
             timing_report, points = time_libraries(sim, plan, libraries, unwritten, self.indices(plan), log)
@@ -456,10 +467,10 @@ class Char:
             write_playback_csv(out / "playback.csv", played)
         wall, cpu = time.monotonic() - started, children_cpu_s() - cpu_before
         log(f"{len(plan.tasks)} cell-corners in {wall:.1f} s wall with {args.jobs} workers, {cpu:.1f} s ngspice CPU")
-        self.write_report(plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost)
+        self.write_report(plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance)
         return 1 if log.failed else 0
 
-    def write_report(self, plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost):
+    def write_report(self, plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance):
         log = self.log
         flavours = {name: {"nfet": plan.discovered[name].nfet, "pfet": plan.discovered[name].pfet,
                            "kit_devices": plan.kit_devices[name],
@@ -473,6 +484,7 @@ class Char:
             "written": self.written,
             "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in log.failed],
             "current_floor_a": CURRENT_FLOOR,
+            "capacitance": capacitance,
             "playback": playback_summary(played) if self.args.playback else None,
             "kit_median": kit_median_summary(gates, self.kit, self.written),
             "timing": timing_report,

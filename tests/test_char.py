@@ -159,7 +159,7 @@ def test_the_kit_median_judges_only_the_flavour_with_the_kit_devices(tmp_path):
 
 
 def test_a_writer_refusal_at_a_kit_corner_fails_and_is_not_listed(tmp_path, monkeypatch, capsys):
-    gate, measured = char_module.kit_gate, char_module.pin_capacitances
+    gate, measured = char_module.kit_gate, char_module.written_states
 
     def leave_out_xor2_1(cells, kit_cells, bound=KIT_MEDIAN_BOUND):
         """The gate made to keep every cell but xor2_1, each kept cell as if it equalled the kit."""
@@ -171,19 +171,19 @@ def test_a_writer_refusal_at_a_kit_corner_fails_and_is_not_listed(tmp_path, monk
         medians = {n: median([e.error for e in errors[n]]) for n in names}
         return KitGate(medians, errors, left_out, [n for n in names if n not in left_out])
 
-    def negative_on_nor2_4(runner, cell, *rest):
-        figures, run = measured(runner, cell, *rest)
-        if figures and cell.base == "nor2_4":
-            figures[0].rise = -figures[0].rise
-        return figures, run
+    def negative_on_nor2_4(figures):
+        values = measured(figures)
+        if figures[0].cell.endswith("nor2_4"):
+            values["A&B"] = -values["A&B"]
+        return values
 
     monkeypatch.setattr(char_module, "kit_gate", leave_out_xor2_1)
-    monkeypatch.setattr(char_module, "pin_capacitances", negative_on_nor2_4)
+    monkeypatch.setattr(char_module, "written_states", negative_on_nor2_4)
     assert char(tmp_path, cells="inv_1, buf_1, nor2_4, xor2_1", vdd="1.8") == 1
     out = capsys.readouterr().out
     assert "listed as hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present" in out
     assert "hvt:liberty:tt_025C_1v80/present" not in out
-    assert "not written: hvt_025C_1v80: sky130_fd_sc_hd__nor2_4 pin A has a capacitance of -" in out
+    assert "not written: hvt_025C_1v80: sky130_fd_sc_hd__nor2_4 has a missing or non-positive leakage state" in out
     report = json.loads((tmp_path / "lib" / "report.json").read_text())
     assert [row["row"] for row in report["listed"]] == ["hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present"]
     (failure,) = report["failed"]
