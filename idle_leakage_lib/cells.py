@@ -82,6 +82,10 @@ class Cell:
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
+    def netlist_file(self):
+        """The netlist as char writes it under netlists/FLAVOUR/, for signoff and playback."""
+        return f"* {self.name}, written by idle-leakage-lib char\n" + self.netlist()
+
 
 def size_text(um):
     """A size in um as SPICE text that reads back to exactly the same number."""

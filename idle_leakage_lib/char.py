@@ -123,7 +123,7 @@ def write_netlists(cells, out, log):
         folder.mkdir(parents=True, exist_ok=True)
         for cell in group:
             path = folder / f"{cell.name}.sp"
-            path.write_text(f"* {cell.name}, written by idle-leakage-lib char\n" + cell.netlist())
+            path.write_text(cell.netlist_file())
             netlists[(flavour_name, cell.name)] = path
             for snap in cell.snaps:
                 log(f"{flavour_name} {cell.name}: snapped {snap}")

@@ -1,6 +1,9 @@
+import os
 import shutil
 import subprocess
+import sys
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +11,7 @@ from idle_leakage_lib.cells import boolean_expression, is_nmos, legal_size, reta
 from idle_leakage_lib.kit import Device, read_subckts
 
 BASES = ["inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"]
+PROJECT = Path(__file__).resolve().parents[1]
 
 
 # FUNCTION AGAINST THE KIT'S VERILOG
@@ -90,9 +94,21 @@ def test_retargeted_netlist_equals_kit_spice_but_for_listed_snaps(kit, flavours,
     def snapped(device):
         return snaps.get((device.w, device.l, polarity(device)), (device.w, device.l))
 
+    # the file as written, read back
+    text = cell.netlist_file()
+    written = read_subckts(text, cdl=False)
+    assert list(written) == [cell.name]
+    read = written[cell.name]
+    assert read.ports == kit_cell.ports
+    assert all(d.m == 1 for d in read.devices)
+
     expected = device_signatures(kit_cell.devices, kit_cell.ports, flavour_model, snapped)
-    actual = device_signatures(cell.devices, cell.ports, lambda d: d.model, lambda d: (d.w, d.l))
+    actual = device_signatures(read.devices, read.ports, lambda d: d.model, lambda d: (d.w, d.l))
     assert actual == expected
+
+    # every snap listed in the file
+    noted = {line.split("$ snapped ", 1)[1] for line in text.splitlines() if "$ snapped " in line}
+    assert noted == {str(s) for s in cell.snaps}
     for snap in cell.snaps:
         assert snap.w_to >= snap.w_from and snap.l_to >= snap.l_from
         assert legal_size(snap.l_to, snap.w_to, kit.bins(snap.model))
@@ -100,6 +116,34 @@ def test_retargeted_netlist_equals_kit_spice_but_for_listed_snaps(kit, flavours,
         assert cell.name == name and not cell.snaps
     else:
         assert cell.name == f"ill_{flavour}__{base}"
+
+
+def test_netlist_check_fails_on_the_nor2_4_length_fault(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(PROJECT / "idle_leakage_lib", copy / "idle_leakage_lib",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests").mkdir()
+    for name in ("conftest.py", "test_cells.py"):
+        shutil.copy(PROJECT / "tests" / name, copy / "tests" / name)
+    subprocess.run(["patch", "-p1", "-i", str(PROJECT / "tests" / "faults" / "nor2_4_length.patch")],
+                   cwd=copy, check=True, capture_output=True)
+
+    # The package is imported and its path printed before pytest starts, so the copy's tests
+    # run on the copy's package and never on the editable install of the checkout.
+    program = ("import sys, idle_leakage_lib, pytest; print('package', idle_leakage_lib.__file__, flush=True); "
+               "sys.exit(pytest.main(sys.argv[1:]))")
+    selection = "test_retargeted_netlist_equals_kit_spice_but_for_listed_snaps and (nor2_4 or inv_1)"
+    env = dict(os.environ, PYTHONPATH=str(copy), PYTHONDONTWRITEBYTECODE="1")
+    run = subprocess.run([sys.executable, "-c", program, "-q", "-p", "no:cacheprovider", "--rootdir", str(copy),
+                          "tests/test_cells.py", "-k", selection],
+                         cwd=copy, env=env, capture_output=True, text=True, timeout=600)
+    print(run.stdout[-3000:], run.stderr[-2000:])
+    assert f"package {copy / 'idle_leakage_lib' / '__init__.py'}\n" in run.stdout
+    assert run.returncode == 1
+    failed = sorted(line.split("[", 1)[1].split("]")[0] for line in run.stdout.splitlines()
+                    if line.startswith("FAILED tests/test_cells.py::test_retargeted_netlist"))
+    assert failed == sorted(f"nor2_4-{flavour}" for flavour in ("hvt", "lvt", "std", "g5v0"))
+    assert "4 failed, 4 passed" in run.stdout
 
 
 def test_signature_sees_a_changed_length(kit, flavours, cdl):

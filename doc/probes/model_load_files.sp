@@ -4,19 +4,19 @@
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
 .temp 25
 
 * DEVICE

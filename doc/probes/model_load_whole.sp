@@ -1,5 +1,5 @@
 * One nfet_01v8 operating point on the whole tt model section
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 25
 
 * DEVICE

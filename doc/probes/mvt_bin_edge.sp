@@ -1,5 +1,5 @@
 * pfet_01v8_mvt at W = 1.675 um, L = 0.15 um, switched on
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 25
 
 * DEVICE

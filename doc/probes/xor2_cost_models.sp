@@ -4,15 +4,15 @@
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
 .temp 25
 
 * CELL
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 * SUPPLIES
 vpower power 0 1.8
