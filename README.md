@@ -17,7 +17,7 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
         std:25:1.80 g5v0:25:5.0 \
         --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 --playback --out build/lib
 
-and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from `cells/flavours.yaml`, which is 48 libraries. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
@@ -63,17 +63,17 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 
 `leakage.csv` has a row for every state and held level, with the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
 
-Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (A low, TE_B high).
+Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped to 2.3 times the length (`doc/three_state.md`).
 
 ## Timing
 
 `--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written (hvt at 25 C 1.80 V, which the kit median empties) is not timed.
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
-- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Each point is a coarse transient and then a fine one, both with a rising and then a falling input edge. The fine pass's largest step is 1/50 of the smaller output transition of the coarse pass, and its window follows the coarse pass's delays and transitions. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points.
+- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Each point is a coarse transient and then a fine one, both with a rising and then a falling input edge. The fine pass's largest step is 1/50 of the smaller output transition of the coarse pass, and its window follows the coarse pass's delays and transitions. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in `cells/flavours.yaml`, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and chgtol 1e-16, and the print step of `tran` is twice its largest step. With the default chgtol, some g5v0 transients at 5 V shrank their step without end just past an input corner. Others still do with 1e-16 (`signoff/pending`, `ill:char:g5v0-timing`), so g5v0 is not timed in CI.
 - Step rule. The plan bounds the step by the input ramp as well. On nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V that changed no figure by more than 0.07% and cost 1.6 to 3.6 times the CPU, so the step follows the output transition alone. `tests/test_timing.py` keeps both checks at the corners of nor2_4's hvt 125 C 1.95 V table.
