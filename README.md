@@ -63,7 +63,7 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 
 `leakage.csv` has a row for every state and held level, with the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
 
-Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped to 2.3 times the length (`doc/three_state.md`).
+Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.155 um (`doc/three_state.md`).
 
 ## Timing
 
