@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .expressions import ExpressionError, true_vectors
-from .kit import KitError, read_kit_cells, unit_scale
+from .library import LibraryError, read_library
 
 KIT_MEDIAN_BOUND = 0.25      # median per-state leakage error against the kit's shipped tt Liberty
 
@@ -39,35 +39,19 @@ def vector_key(when, inputs):
 
 def kit_leakage(path, cells):
     """{cell: (inputs, {when: W})} of the kit's shipped Liberty, read from its leakage_power groups."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"kit Liberty {path} is missing")
-    text = path.read_text()
-    head = text[: text.find("cell (")]
-    unit = next((line.split(":", 1)[1].strip().strip(';"') for line in head.splitlines()
-                 if line.strip().startswith("leakage_power_unit")), None)
-    if unit is None:
-        raise CompareError(f"{path.name} has no leakage_power_unit")
     try:
-        scale = unit_scale(unit, "W")
-        groups = read_kit_cells(path, cells)
-    except KitError as error:
+        found = read_library(path, cells)
+    except LibraryError as error:
         raise CompareError(str(error)) from None
-    found = {}
-    for name, group in groups.items():
-        inputs = [str(p.args[0]).strip('"') for p in group.get_groups("pin")
-                  if str(p.get("direction", "")).strip('"') == "input"]
-        states = {}
-        for leakage in group.get_groups("leakage_power"):
-            when, value = leakage.get("when"), leakage.get("value")
-            if when is None or value is None:
-                raise CompareError(f"{path.name} {name} has a leakage_power group without when or value")
-            try:
-                states[str(when).strip('"')] = float(str(value).strip('"')) * scale
-            except ValueError:
-                raise CompareError(f"{path.name} {name} gives leakage {value!r}, not a number") from None
-        found[name] = (inputs, states)
-    return found
+    leakage = {}
+    for name, cell in found.items():
+        whens = [group.when for group in cell.leakage]
+        if None in whens:
+            raise CompareError(f"{Path(path).name} {name} has a leakage_power group without when")
+        if len(set(whens)) != len(whens):
+            raise CompareError(f"{Path(path).name} {name} gives one when in two leakage_power groups")
+        leakage[name] = (cell.inputs, {group.when: group.value for group in cell.leakage})
+    return leakage
 
 
 def state_errors(cell, inputs, ours, kit_inputs, kit):

@@ -380,40 +380,18 @@ def unit_scale(text, base):
 
 # KIT LIBERTY CELLS
 
-def cell_group_text(text, cell):
-    """The text of one cell group of a Liberty file, found without parsing the whole file."""
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not match:
-        raise KitError(f"cell {cell} is not in the kit's Liberty")
-    depth, position = 0, match.end() - 1
-    for position in range(match.end() - 1, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.start(): position + 1]
-    raise KitError(f"cell {cell} of the kit's Liberty is not closed")
-
-
 def read_kit_cells(path, cells):
-    """Parses the named cell groups of a kit Liberty file."""
-    text = Path(path).read_text()
-    parsed = {}
-    for cell in cells:
-        wrapped = "library (kit) {\n" + cell_group_text(text, cell) + "\n}\n"
-        try:
-            parsed[cell] = parse_liberty(wrapped).get_groups("cell")[0]
-        except Exception as error:
-            raise KitError(f"cannot parse cell {cell} of {path}: {error}") from error
-    return parsed
+    """The named cells of a kit Liberty file, as library.LibraryCell."""
+    # imported here because library.py takes unit_scale and KitError from this module
+    from .library import LibraryError, read_library
+
+    try:
+        return read_library(path, cells)
+    except LibraryError as error:
+        raise KitError(str(error)) from None
 
 
-def pg_pins(group):
-    pins = {}
-    for pin in group.get_groups("pg_pin"):
-        name = str(pin.args[0]).strip('"')
-        pins[name] = {a.name: str(a.value).strip('"') for a in pin.attributes}
-    if not pins:
-        raise KitError(f"cell {group.args[0]} has no pg_pin in the kit's Liberty")
-    return pins
+def pg_pins(cell):
+    if not cell.pg_pins:
+        raise KitError(f"cell {cell.name} has no pg_pin in the kit's Liberty")
+    return dict(cell.pg_pins)

@@ -204,6 +204,18 @@ def timing_lines(cell, timing, scale_time, scale_cap):
     return lines
 
 
+def capacitance_lines(cell, pin, role, scale_cap):
+    if pin not in cell.capacitance:
+        raise LibertyError(f"{cell.name} {role} {pin} has no capacitance")
+    rise, fall = cell.capacitance[pin]
+    if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
+        raise LibertyError(f"{cell.name} pin {pin} has a capacitance of {rise:.4g} F rising and "
+                           f"{fall:.4g} F falling; both must be positive")
+    return [f"      capacitance : {number((rise + fall) / 2 / scale_cap)};",
+            f"      rise_capacitance : {number(rise / scale_cap)};",
+            f"      fall_capacitance : {number(fall / scale_cap)};"]
+
+
 def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
     if not cell.leakage or any(not (math.isfinite(value) and value > 0) for value in cell.leakage.values()):
         raise LibertyError(f"{cell.name} has a missing or non-positive leakage state")
@@ -221,16 +233,10 @@ def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
             lines.append(f'      {key} : "{value}";' if key != "pg_type" else f"      {key} : {value};")
         lines.append("    }")
     for pin in cell.inputs:
-        rise, fall = cell.capacitance[pin]
-        if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
-            raise LibertyError(f"{cell.name} pin {pin} has a capacitance of {rise:.4g} F rising and "
-                               f"{fall:.4g} F falling; both must be positive")
         lines += [f'    pin ("{pin}") {{',
-                  "      direction : input;",
-                  f"      capacitance : {number((rise + fall) / 2 / scale_cap)};",
-                  f"      rise_capacitance : {number(rise / scale_cap)};",
-                  f"      fall_capacitance : {number(fall / scale_cap)};",
-                  '      related_power_pin : "VPWR";',
+                  "      direction : input;"]
+        lines += capacitance_lines(cell, pin, "input", scale_cap)
+        lines += ['      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";',
                   "    }"]
     for pin in cell.outputs:
@@ -239,15 +245,7 @@ def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
 
         # three-state output, measured with the driver off
         if cell.three_states.get(pin):
-            if pin not in cell.capacitance:
-                raise LibertyError(f"{cell.name} three-state output {pin} has no capacitance")
-            rise, fall = cell.capacitance[pin]
-            if not all(math.isfinite(c) and c > 0 for c in (rise, fall)):
-                raise LibertyError(f"{cell.name} pin {pin} has a capacitance of {rise:.4g} F rising and "
-                                   f"{fall:.4g} F falling; both must be positive")
-            lines += [f"      capacitance : {number((rise + fall) / 2 / scale_cap)};",
-                      f"      rise_capacitance : {number(rise / scale_cap)};",
-                      f"      fall_capacitance : {number(fall / scale_cap)};"]
+            lines += capacitance_lines(cell, pin, "three-state output", scale_cap)
 
         lines.append(f'      function : "{cell.functions[pin]}";')
         if cell.three_states.get(pin):

@@ -6,67 +6,35 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .liberty import LibertyError, check_mappable
+from .library import LibraryError, read_library
 
-TIMEOUT_S = 600
 STATEMENT_WORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "always", "initial",
                    "parameter", "localparam", "supply0", "supply1", "tri"}
 LOG_FAILURES = ("ERROR", "ABC failed", "Assertion")
+
+# guards a hung yosys or OpenSTA only, and a run that reaches it fails the library
+HANG_GUARD_S = 600
 
 
 class MappingError(Exception):
     pass
 
 
-@dataclass
-class LibraryCell:
-    name: str
-    inputs: list
-    outputs: list
-    functions: dict              # output -> Liberty function
-    three_states: dict           # output -> three_state expression or None
-
-
-def unquoted(value):
-    return None if value is None else str(value).strip().strip('"')
-
-
 # LIBRARY
 
 def read_cells(path):
     """The combinational cells of a Liberty file, as check_mappable and the testbenches need them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"library {path} is missing")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"cannot read library {path}: {error}") from error
-    if library.group_name != "library":
-        raise MappingError(f"{path} holds a {library.group_name} group, not a Liberty library")
+        cells = read_library(path)
+    except LibraryError as error:
+        raise MappingError(str(error)) from None
 
-    cells = []
-    for group in library.get_groups("cell"):
-        if any(group.get_groups(kind) for kind in ("ff", "latch", "statetable")):
-            continue
-        cell = LibraryCell(unquoted(group.args[0]), [], [], {}, {})
-        for pin in group.get_groups("pin"):
-            name, direction = unquoted(pin.args[0]), unquoted(pin.get("direction"))
-            if direction == "input":
-                cell.inputs.append(name)
-            elif direction == "output":
-                cell.outputs.append(name)
-                cell.functions[name] = unquoted(pin.get("function"))
-                cell.three_states[name] = unquoted(pin.get("three_state"))
-        # an output without a function is of no use to ABC
-        if cell.outputs and all(cell.functions.values()):
-            cells.append(cell)
-    return cells
+    # an output without a function is of no use to ABC
+    return [cell for cell in cells.values()
+            if not cell.sequential and cell.outputs and all(cell.functions[pin] for pin in cell.outputs)]
 
 
 # YOSYS
@@ -81,7 +49,7 @@ def yosys_script(design, top, library, netlist):
                       f'write_verilog -noattr -noexpr "{netlist}"']) + "\n"
 
 
-def run_yosys(script, log, folder, timeout_s):
+def run_yosys(script, log, folder):
     """Runs one yosys script and returns its exit status and terminal output."""
     yosys = shutil.which("yosys")
     if yosys is None:
@@ -95,9 +63,10 @@ def run_yosys(script, log, folder, timeout_s):
     try:
         completed = subprocess.run([yosys, "-q", "-l", str(log), "-s", str(script)], cwd=folder,
                                    env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, timeout=timeout_s)
+                                   text=True, timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
-        raise MappingError(f"yosys still ran after {timeout_s:g} s and was stopped (log: {log})") from None
+        raise MappingError(f"yosys still ran after the {HANG_GUARD_S} s hang guard and was stopped "
+                           f"(log: {log})") from None
     return completed.returncode, completed.stdout
 
 
@@ -132,7 +101,7 @@ def check_netlist(text, library_names):
 
 # MAPPING
 
-def map_design(design, top, library, folder, timeout_s=TIMEOUT_S):
+def map_design(design, top, library, folder):
     """Maps the design onto the library in its own folder and returns the cell counts by library cell."""
     design, library, folder = Path(design).resolve(), Path(library).resolve(), Path(folder).resolve()
     cells = read_cells(library)
@@ -151,7 +120,7 @@ def map_design(design, top, library, folder, timeout_s=TIMEOUT_S):
     log.unlink(missing_ok=True)
     script.write_text(yosys_script(design, top, library, netlist))
 
-    code, output = run_yosys(script, log, folder, timeout_s)
+    code, output = run_yosys(script, log, folder)
     text = log.read_text(errors="replace") if log.is_file() else ""
     failures = list(dict.fromkeys(log_failures(output + "\n" + text)))
     if code != 0 or failures:
@@ -170,7 +139,7 @@ def map_design(design, top, library, folder, timeout_s=TIMEOUT_S):
         raise MappingError(f"{top} onto {library.name}: {error}") from None
 
 
-def read_with_opensta(library, folder, timeout_s=TIMEOUT_S):
+def read_with_opensta(library, folder):
     """OpenSTA reads the library; any warning or error, or a failed run, fails it."""
     sta = shutil.which("sta")
     if sta is None:
@@ -181,9 +150,10 @@ def read_with_opensta(library, folder, timeout_s=TIMEOUT_S):
     script.write_text(f"read_liberty {library}\nputs \"library read\"\n")
     try:
         completed = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
-        raise MappingError(f"OpenSTA still read {library.name} after {timeout_s:g} s and was stopped") from None
+        raise MappingError(f"OpenSTA still read {library.name} after the {HANG_GUARD_S} s hang guard and was "
+                           "stopped") from None
     messages = [line.strip() for line in completed.stdout.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if completed.returncode != 0 or messages or "library read" not in completed.stdout:
         raise MappingError(f"OpenSTA reading {library.name}: " + ("; ".join(messages) or completed.stdout.strip()[-300:]))
@@ -196,7 +166,6 @@ def main(argv=None):
     parser.add_argument("--design", required=True, help="Verilog design")
     parser.add_argument("--top", required=True, help="top module")
     parser.add_argument("--out", required=True, help="folder that gets one folder per library")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds each yosys run may take")
     parser.add_argument("--written", help="char's report.json; maps every library that the run wrote")
     parser.add_argument("libraries", nargs="*", help="Liberty files")
     args = parser.parse_args(argv)
@@ -222,8 +191,8 @@ def main(argv=None):
     for library in args.libraries:
         name = Path(library).stem
         try:
-            read_with_opensta(library, Path(args.out) / name, args.timeout)
-            counts = map_design(args.design, args.top, library, Path(args.out) / name, args.timeout)
+            read_with_opensta(library, Path(args.out) / name)
+            counts = map_design(args.design, args.top, library, Path(args.out) / name)
         except MappingError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1

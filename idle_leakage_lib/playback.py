@@ -4,12 +4,10 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from liberty.parser import parse_liberty
-
 from .cells import SUPPLY_PINS
 from .expressions import Expression, ExpressionError, true_vectors, vectors
-from .kit import KitError, unit_scale
 from .leakage import ABSTOL_FLOOR, GMIN_LADDER, LEVEL_RELATIVE, minterm
+from .library import LibraryError, read_library
 from .spice import ITERATION_LIMITS
 
 BOUND_RELATIVE = 0.05
@@ -70,64 +68,27 @@ def bound(measured):
 
 # WRITTEN LIBRARY
 
-def text_of(value):
-    return str(value).strip().strip('"')
-
-
-def number_of(group, key, where):
-    value = group.get(key)
-    if value is None:
-        raise PlaybackError(f"{where} has no {key}")
-    try:
-        number = float(text_of(value))
-    except ValueError:
-        raise PlaybackError(f"{where} gives {key} as {text_of(value)!r}, not a number") from None
-    if not math.isfinite(number):
-        raise PlaybackError(f"{where} gives {key} as {number}")
-    return number
-
-
 def read_written(path):
     """The leakage states, functions and three-state conditions of every cell in a written library."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlaybackError(f"library {path} is missing")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PlaybackError(f"cannot parse {path}: {error}") from error
-    unit = library.get("leakage_power_unit")
-    if unit is None:
-        raise PlaybackError(f"{path.name} has no leakage_power_unit")
-    try:
-        scale = unit_scale(text_of(unit), "W")
-    except KitError as error:
-        raise PlaybackError(f"{path.name}: {error}") from error
+        library = read_library(path)
+    except LibraryError as error:
+        raise PlaybackError(str(error)) from None
     cells = {}
-    for group in library.get_groups("cell"):
-        name = text_of(group.args[0])
-        inputs, functions, three_states = [], {}, {}
-        for pin in group.get_groups("pin"):
-            pin_name, direction = text_of(pin.args[0]), text_of(pin.get("direction", ""))
-            if direction == "input":
-                inputs.append(pin_name)
-            elif direction == "output":
-                if pin.get("function") is None:
-                    raise PlaybackError(f"{name} output {pin_name} has no function")
-                functions[pin_name] = text_of(pin["function"])
-                three_state = pin.get("three_state")
-                three_states[pin_name] = text_of(three_state) if three_state is not None else None
-            else:
-                raise PlaybackError(f"{name} pin {pin_name} has direction {direction!r}")
-        states = []
-        for leakage in group.get_groups("leakage_power"):
-            if leakage.get("when") is None:
-                raise PlaybackError(f"{name} has a leakage_power group without when")
-            states.append((text_of(leakage["when"]), number_of(leakage, "value", f"{name} leakage_power") * scale))
-        cell_leakage = number_of(group, "cell_leakage_power", name) * scale
-        cells[name] = WrittenCell(name, inputs, functions, three_states, states, cell_leakage)
+    for name, cell in library.items():
+        for pin, direction in cell.pins.items():
+            if direction not in ("input", "output"):
+                raise PlaybackError(f"{name} pin {pin} has direction {direction or ''!r}")
+            if direction == "output" and cell.functions[pin] is None:
+                raise PlaybackError(f"{name} output {pin} has no function")
+        if any(group.when is None for group in cell.leakage):
+            raise PlaybackError(f"{name} has a leakage_power group without when")
+        if cell.cell_leakage is None:
+            raise PlaybackError(f"{name} has no cell_leakage_power")
+        cells[name] = WrittenCell(name, cell.inputs, dict(cell.functions), dict(cell.three_states),
+                                  [(group.when, group.value) for group in cell.leakage], cell.cell_leakage)
     if not cells:
-        raise PlaybackError(f"{path.name} holds no cell")
+        raise PlaybackError(f"{Path(path).name} holds no cell")
     return cells
 
 
@@ -219,17 +180,28 @@ def build_playback_deck(cell, netlist, corner, bias, models):
     return deck, expected
 
 
+def rail_failures(levels, expected, vdd):
+    """Each driven output that has no solved level or settles more than LEVEL_RELATIVE of the supply
+    from the rail that its function gives; levels and expected are keyed by output."""
+    failures = []
+    for output, level in expected.items():
+        value, rail = levels.get(output), vdd * level
+        if value is None or not math.isfinite(value):
+            failures.append(f"{output} has no solved level")
+        elif abs(value - rail) > LEVEL_RELATIVE * vdd:
+            failures.append(f"{output} settles at {value:.4g} V, {abs(value - rail) / vdd:.2%} of the supply "
+                            f"from the {rail:g} V rail that its function gives")
+    return failures
+
+
 def play_bias(runner, cell, netlist, corner, bias, models, model_files):
     """The power of one operating point, in W, with the run and the reasons it can't be used."""
     deck, expected = build_playback_deck(cell, netlist, corner, bias, models)
     label = "".join(str(v) for v in bias.vector.values()) + "".join(f"_{o}{v}" for o, v in bias.held.items())
     result = runner.run(f"play_{cell.flavour}_{corner.name}_{cell.name}_{label}", deck,
                         list(model_files) + [Path(netlist)], expected)
-    failures = list(result.failures)
-    for output, level in bias.expected.items():
-        value = result.measures.get(f"level_{output.lower()}")
-        if value is not None and abs(value - corner.vdd * level) > LEVEL_RELATIVE * corner.vdd:
-            failures.append(f"{output} settles at {value:.4g} V, not at the rail its function gives")
+    levels = {output: result.measures.get(f"level_{output.lower()}") for output in bias.expected}
+    failures = list(result.failures) + rail_failures(levels, bias.expected, corner.vdd)
     power = result.measures.get("power", math.nan)
     return power, result.run_id, failures
 

@@ -85,6 +85,49 @@ def test_a_missing_kit_liberty_fails(kit, tmp_path):
         kit_leakage(tmp_path / "none.lib", ["sky130_fd_sc_hd__inv_1"])
 
 
+# the kit's tt_025C_1v80 inv_1 in the kit's own layout, trimmed to its leakage and pins
+KIT_LIBERTY = """library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__inv_1") {
+        leakage_power () {
+            value : 0.0104575000;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0001958000;
+            when : "!A";
+        }
+        cell_leakage_power : 0.0053266500;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+        }
+    }
+}
+"""
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[: len(text) // 2], "not closed"),
+    (lambda text: text.replace("value : 0.0104575000;", "value : high;"), "gives value as 'high', not a number"),
+    (lambda text: text.replace('    leakage_power_unit : "1nW";\n', ""), "no leakage_power_unit"),
+    (lambda text: text.replace('when : "A";', ""), "has a leakage_power group without when"),
+    (lambda text: text.replace('when : "!A";', 'when : "A";'), "gives one when in two leakage_power groups"),
+    (lambda text: text.replace("inv_1", "inv_2"), "cell sky130_fd_sc_hd__inv_1 is not in"),
+])
+def test_a_garbled_kit_liberty_fails(tmp_path, damage, message):
+    path = tmp_path / "kit.lib"
+    path.write_text(KIT_LIBERTY)
+    assert kit_leakage(path, ["sky130_fd_sc_hd__inv_1"]) == {
+        "sky130_fd_sc_hd__inv_1": (["A"], {"A": pytest.approx(10.4575e-12), "!A": pytest.approx(0.1958e-12)})}
+    path.write_text(damage(KIT_LIBERTY))
+    with pytest.raises(CompareError, match=message):
+        kit_leakage(path, ["sky130_fd_sc_hd__inv_1"])
+
+
 def test_hand_check_of_inv_1_with_a_high_at_25_c(kit, flavours, cdl, runner, subset_models):
     # the kit's tt_025C_1v80 Liberty gives inv_1's when "A" the value 0.0104575 in its 1nW unit
     kit_value = 0.0104575e-9

@@ -115,6 +115,14 @@ def test_a_capacitance_that_is_not_positive_and_finite_is_refused(kit, tmp_path,
     assert not (tmp_path / "probe.lib").exists()
 
 
+def test_an_input_without_capacitance_is_refused(kit, tmp_path):
+    cells = mappable()
+    del cells[2].capacitance["B"]
+    with pytest.raises(LibertyError, match="nand2 input B has no capacitance"):
+        written(kit, tmp_path, cells)
+    assert not (tmp_path / "probe.lib").exists()
+
+
 def test_a_refused_library_leaves_no_earlier_one_behind(kit, tmp_path):
     written(kit, tmp_path, mappable())
     assert (tmp_path / "probe.lib").is_file()

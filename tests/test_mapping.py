@@ -171,8 +171,23 @@ def test_a_yosys_time_out_fails(library, tmp_path, monkeypatch):
     def hang(command, **kwargs):
         raise subprocess.TimeoutExpired(command, kwargs["timeout"])
     monkeypatch.setattr(mapping.subprocess, "run", hang)
-    with pytest.raises(MappingError, match="was stopped"):
-        map_design(ALU, "alu4", library, tmp_path / "map", timeout_s=5)
+    with pytest.raises(MappingError, match=f"after the {mapping.HANG_GUARD_S} s hang guard and was stopped"):
+        map_design(ALU, "alu4", library, tmp_path / "map")
+
+
+def test_an_opensta_time_out_fails(library, tmp_path, monkeypatch):
+    def hang(command, **kwargs):
+        raise subprocess.TimeoutExpired(command, kwargs["timeout"])
+    monkeypatch.setattr(mapping.subprocess, "run", hang)
+    with pytest.raises(MappingError, match=f"after the {mapping.HANG_GUARD_S} s hang guard and was stopped"):
+        mapping.read_with_opensta(library, tmp_path / "sta")
+
+
+def test_the_hang_guard_is_not_a_command_line_setting(library, tmp_path):
+    with pytest.raises(SystemExit) as stopped:
+        mapping.main(["--design", str(ALU), "--top", "alu4", "--out", str(tmp_path / "map"), "--timeout", "5",
+                      str(library)])
+    assert stopped.value.code == 2
 
 
 @pytest.mark.parametrize("line", ["ERROR: Module `\\alu4' not found!", "ERROR: ABC failed with status 6",

@@ -6,7 +6,7 @@ from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.playback import (PlaybackError, PlayedState, WrittenCell, biases, build_playback_deck,
-                                       cell_faults, play_cell, read_written, within_bound, worst)
+                                       cell_faults, play_cell, rail_failures, read_written, within_bound, worst)
 
 PG = {"VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
       "VNB": {"pg_type": "pwell", "voltage_name": "VNB"},
@@ -107,6 +107,10 @@ def test_a_picowatt_unit_is_read_as_such(kit, tmp_path):
     (lambda text: text.replace('  leakage_power_unit : "1nW";\n', ""), "no leakage_power_unit"),
     (lambda text: text.replace("value : 0.0015;", "value : fast;", 1), "not a number"),
     (lambda text: text.replace('when : "!A";', "", 1), "without when"),
+    (lambda text: text.replace("cell_leakage_power : 0.00225;", "", 1), "inv has no cell_leakage_power"),
+    (lambda text: text.replace('function : "!A";', "", 1), "inv output Y has no function"),
+    (lambda text: text.replace("direction : input;", "direction : inout;", 1), "inv pin A has direction 'inout'"),
+    (lambda text: text.replace("direction : input;", "", 1), "inv pin A has direction ''"),
 ])
 def test_a_missing_or_garbled_library_fails(kit, tmp_path, damage, message):
     path = write_probe(kit, tmp_path / "probe.lib", {"!A": 1.5e-12, "A": 3e-12})
@@ -117,6 +121,33 @@ def test_a_missing_or_garbled_library_fails(kit, tmp_path, damage, message):
         path.write_text(text)
     with pytest.raises(PlaybackError, match=message):
         read_written(path)
+
+
+# RAIL CHECK
+
+@pytest.mark.parametrize("level, expected, passes", [
+    (1.8 - 0.0179, 1, True), (1.8 - 0.0181, 1, False), (1.8 + 0.0179, 1, True), (1.8 + 0.0181, 1, False),
+    (0.0179, 0, True), (0.0181, 0, False), (-0.0179, 0, True), (-0.0181, 0, False),
+    (1.8, 0, False), (0.0, 1, False),
+])
+def test_a_driven_output_must_settle_within_one_percent_of_its_rail(level, expected, passes):
+    failures = rail_failures({"Y": level}, {"Y": expected}, 1.8)
+    assert (failures == []) is passes, failures
+    if not passes:
+        assert failures == [f"Y settles at {level:.4g} V, {abs(level - 1.8 * expected) / 1.8:.2%} of the supply "
+                            f"from the {1.8 * expected:g} V rail that its function gives"]
+
+
+@pytest.mark.parametrize("levels", [{}, {"Y": None}, {"Y": math.nan}])
+def test_an_output_without_a_solved_level_fails(levels):
+    assert rail_failures(levels, {"Y": 1}, 1.8) == ["Y has no solved level"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_only_the_output_off_its_rail_is_named(order):
+    levels = dict([("X", 0.0181), ("Y", 1.79)][::order])
+    assert rail_failures(levels, {"X": 0, "Y": 1}, 1.8) == ["X settles at 0.0181 V, 1.01% of the supply from the "
+                                                            "0 V rail that its function gives"]
 
 
 # OPERATING POINTS
@@ -161,9 +192,9 @@ def inv_1_lvt(kit, flavours, cdl, tmp_path_factory):
     return inverter(kit, flavours, cdl, tmp_path_factory.mktemp("netlist"), "lvt")
 
 
-def play_inv(runner, subset_models, inv_1_hvt, values):
+def play_inv(runner, subset_models, inv_1_hvt, values, function="!A"):
     cell, netlist = inv_1_hvt
-    written = WrittenCell(cell.name, ["A"], {"Y": "!A"}, {"Y": None}, list(values.items()),
+    written = WrittenCell(cell.name, ["A"], {"Y": function}, {"Y": None}, list(values.items()),
                           sum(values.values()) / len(values))
     return {s.when: s for s in play_cell(runner, written, cell, netlist, CORNER, *subset_models)}
 
@@ -193,3 +224,18 @@ def test_a_state_named_by_an_inverted_literal_fails_by_value(runner, subset_mode
     swapped = play_inv(runner, subset_models, inv_1_hvt, {"!A": truth["A"].measured, "A": truth["!A"].measured})
     assert not swapped["!A"].passes and not swapped["A"].passes
     assert swapped["!A"].failures == [] and swapped["A"].failures == []
+
+
+def test_an_output_away_from_the_rail_that_its_function_gives_fails_and_is_named(runner, subset_models, inv_1_hvt):
+    truth = play_inv(runner, subset_models, inv_1_hvt, {"!A": 1e-12, "A": 1e-12})
+    values = {when: state.measured for when, state in truth.items()}
+    right = play_inv(runner, subset_models, inv_1_hvt, values)
+    assert all(state.passes and state.failures == [] for state in right.values())
+
+    inverted = play_inv(runner, subset_models, inv_1_hvt, values, function="A")
+    for when, state in inverted.items():
+        assert not state.passes, when
+        assert len(state.failures) == 1 and state.failures[0].startswith("Y settles at"), state.failures
+    assert inverted["!A"].failures[0] == ("Y settles at 1.8 V, 100.00% of the supply from the 0 V rail that its "
+                                          "function gives")
+    assert inverted["A"].failures[0].endswith("V, 100.00% of the supply from the 1.8 V rail that its function gives")

@@ -4,8 +4,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.compare import kit_leakage, median, vector_key
+from idle_leakage_lib.cells import minterm, retarget
+from idle_leakage_lib.compare import kit_leakage, median, state_errors, vector_key
 from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import Corner, characterise, model_lines, written_states
 from idle_leakage_lib.spice import Runner
@@ -19,16 +19,15 @@ def percent(value):
     return f"{value:.1%}" if value is not None else "-"
 
 
-def errors_of(ours, kit, inputs, kit_inputs, rename=None):
+def errors_of(name, ours, kit, inputs, kit_inputs, rename=None):
     """Per-state errors with the kit's whens read through rename (kit pin -> (our pin, inverted))."""
-    by_vector = {}
-    for when, value in kit.items():
-        key = dict(vector_key(when, kit_inputs))
-        if rename:
-            key = {rename[pin][0]: bit ^ rename[pin][1] for pin, bit in key.items()}
-        by_vector[tuple(sorted(key.items()))] = value
-    return [abs(value - by_vector[vector_key(when, inputs)]) / by_vector[vector_key(when, inputs)]
-            for when, value in ours.items()]
+    if rename:
+        relabelled = {}
+        for when, value in kit.items():
+            vector = {rename[pin][0]: bit ^ rename[pin][1] for pin, bit in vector_key(when, kit_inputs)}
+            relabelled[minterm(inputs, vector)] = value
+        kit, kit_inputs = relabelled, list(inputs)
+    return [error.error for error in state_errors(name, inputs, ours, kit_inputs, kit)]
 
 
 # RUNS
@@ -73,7 +72,7 @@ def pins_table(kit_cells, measured, cells):
                     states.setdefault(figure.state.when, []).append(power(figure))
                 ours = {when: sum(v) / len(v) for when, v in states.items()}
                 kit_inputs, kit = kit_cells[corner][cell.name]
-                values += errors_of(ours, kit, cell.inputs, kit_inputs)
+                values += errors_of(cell.name, ours, kit, cell.inputs, kit_inputs)
             row.append(percent(median(values)))
         lines.append("| " + " | ".join(row) + " |")
     return lines
@@ -87,7 +86,8 @@ def temperature_table(kit_cells, measured, cells, temps):
             values = []
             for cell in cells:
                 kit_inputs, kit = kit_cells[corner][cell.name]
-                values += errors_of(written_states(measured[(cell.name, float(temp))]), kit, cell.inputs, kit_inputs)
+                values += errors_of(cell.name, written_states(measured[(cell.name, float(temp))]), kit, cell.inputs,
+                                    kit_inputs)
             row.append(percent(median(values)))
         lines.append("| " + " | ".join(row) + " |")
     return lines
@@ -106,8 +106,8 @@ def labels_table(kit_cells, measured, cells):
         for cell in cells:
             kit_inputs, kit = kit_cells[corner][cell.name]
             ours = written_states(measured[(cell.name, temp)])
-            plain = median(errors_of(ours, kit, cell.inputs, kit_inputs))
-            best = min(((median(errors_of(ours, kit, cell.inputs, kit_inputs, r)), r)
+            plain = median(errors_of(cell.name, ours, kit, cell.inputs, kit_inputs))
+            best = min(((median(errors_of(cell.name, ours, kit, cell.inputs, kit_inputs, r)), r)
                         for r in relabellings(sorted(kit_inputs))), key=lambda item: item[0])
             text = ", ".join(f"{k}->{'!' if flip else ''}{o}" for k, (o, flip) in sorted(best[1].items())
                              if (o, flip) != (k, 0)) or "as labelled"

@@ -1,0 +1,175 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .kit import KitError, unit_scale
+
+SEQUENTIAL_GROUPS = ("ff", "latch", "statetable")
+
+
+class LibraryError(Exception):
+    pass
+
+
+@dataclass
+class LeakageGroup:
+    when: str                    # None where the group has no when
+    value: float                 # W
+    related_pg_pin: str          # None where the group names no pin
+
+
+@dataclass
+class LibraryCell:
+    name: str
+    pins: dict                   # pin -> direction, None where the pin gives none
+    functions: dict              # output -> Liberty function, None where the pin gives none
+    three_states: dict           # output -> three_state expression or None
+    leakage: list                # [LeakageGroup] in the order written
+    cell_leakage: float          # W, None where the cell gives no cell_leakage_power
+    pg_pins: dict                # pin -> attributes
+    sequential: bool = False     # holds an ff, latch or statetable group
+
+    @property
+    def inputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "output"]
+
+
+def text_of(value):
+    return str(value).strip().strip('"')
+
+
+def number_of(group, key, where):
+    """A finite number of one attribute, or None where the group lacks it."""
+    value = group.get(key)
+    if value is None:
+        return None
+    try:
+        number = float(text_of(value))
+    except ValueError:
+        raise LibraryError(f"{where} gives {key} as {text_of(value)!r}, not a number") from None
+    if not math.isfinite(number):
+        raise LibraryError(f"{where} gives {key} as {number}")
+    return number
+
+
+# TEXT
+
+def cell_group_text(text, cell):
+    """The text of one cell group, found without parsing the whole file."""
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not match:
+        return None
+    depth = 0
+    for position in range(match.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start(): position + 1]
+    raise LibraryError(f"cell {cell} is not closed")
+
+
+def parse(text, where):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibraryError(f"cannot read {where}, which liberty-parser cannot parse: {error}") from error
+
+
+def parsed_groups(path, text, names):
+    """The library group and its cell groups, all of them or the named ones alone.
+
+    The kit's Liberty holds hundreds of cells in 12 MB, so the named cells are cut out of the text
+    and parsed one by one under the library's own header.
+    """
+    if names is None:
+        library = parse(text, f"library {path}")
+        return library, library.get_groups("cell")
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    library = parse((text[: first.start()] + "}\n") if first else text, f"the header of library {path}")
+    groups = []
+    for name in names:
+        try:
+            found = cell_group_text(text, name)
+        except LibraryError as error:
+            raise LibraryError(f"{path.name}: {error}") from None
+        if found is None:
+            raise LibraryError(f"cell {name} is not in {path.name}")
+        groups += parse("library (cut) {\n" + found + "\n}\n", f"cell {name} of {path}").get_groups("cell")
+    return library, groups
+
+
+# CELLS
+
+def read_cell(group, scale):
+    """One cell group; scale is the library's leakage unit in W, None where the library gives none."""
+    name = text_of(group.args[0])
+    if group.get_groups("cell"):
+        raise LibraryError(f"cell {name} holds another cell group, so a brace is missing")
+    pins, functions, three_states = {}, {}, {}
+    for pin in group.get_groups("pin"):
+        pin_name = text_of(pin.args[0])
+        direction = pin.get("direction")
+        pins[pin_name] = None if direction is None else text_of(direction)
+        if pins[pin_name] == "output":
+            function, three_state = pin.get("function"), pin.get("three_state")
+            functions[pin_name] = None if function is None else text_of(function)
+            three_states[pin_name] = None if three_state is None else text_of(three_state)
+
+    def watts(number):
+        if number is None:
+            return None
+        if scale is None:
+            raise LibraryError(f"{name} gives leakage, but the library has no leakage_power_unit")
+        return number * scale
+
+    leakage = []
+    for state in group.get_groups("leakage_power"):
+        value = number_of(state, "value", f"{name} leakage_power")
+        if value is None:
+            raise LibraryError(f"{name} has a leakage_power group without value")
+        when, related = state.get("when"), state.get("related_pg_pin")
+        leakage.append(LeakageGroup(None if when is None else text_of(when), watts(value),
+                                    None if related is None else text_of(related)))
+    cell_leakage = watts(number_of(group, "cell_leakage_power", name))
+    pg_pins = {text_of(pin.args[0]): {a.name: text_of(a.value) for a in pin.attributes}
+               for pin in group.get_groups("pg_pin")}
+    sequential = any(group.get_groups(kind) for kind in SEQUENTIAL_GROUPS)
+    return LibraryCell(name, pins, functions, three_states, leakage, cell_leakage, pg_pins, sequential)
+
+
+def read_library(path, names=None):
+    """{name: LibraryCell} of a Liberty file, every cell or the named ones, with leakage in W."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"library {path} is missing")
+    library, groups = parsed_groups(path, path.read_text(errors="replace"), names)
+    if library.group_name != "library":
+        raise LibraryError(f"{path} holds a {library.group_name} group, not a Liberty library")
+
+    # a library without leakage figures may omit the unit
+    unit, scale = library.get("leakage_power_unit"), None
+    if unit is not None:
+        try:
+            scale = unit_scale(text_of(unit), "W")
+        except KitError as error:
+            raise LibraryError(f"{path.name}: leakage_power_unit: {error}") from None
+
+    cells = {}
+    for group in groups:
+        try:
+            cell = read_cell(group, scale)
+        except LibraryError as error:
+            raise LibraryError(f"{path.name}: {error}") from None
+        if cell.name in cells:
+            raise LibraryError(f"{path.name} gives cell {cell.name} twice")
+        cells[cell.name] = cell
+    return cells
