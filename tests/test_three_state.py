@@ -79,7 +79,7 @@ def direct_enable_deck(cell, corner, point, a, models):
               f"v_te_b te_b 0 pwl(0 {vdd:g} {edge_at:g} {vdd:g} {edge_at + ramp:g} 0)",
               f"c_load z 0 {point.load:g}",
               ".model hold sw vt=0.5 vh=0.1 ron=10 roff=1e15",
-              f"s_hold z held hold_on 0 hold",
+              "s_hold z held hold_on 0 hold",
               f"v_held held 0 {rail:g}",
               f"v_hold_on hold_on 0 pwl(0 1 {10 * PS:g} 1 {11 * PS:g} 0)",
               ".control",
