@@ -5,10 +5,11 @@ import random
 import pytest
 
 from idle_leakage_lib import char as char_module
-from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, median
+from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, kit_leakage, median
 from idle_leakage_lib.config import ConfigError, corners_for, listed_corners
 from idle_leakage_lib.cli import main
 from idle_leakage_lib.leakage import Corner
+from idle_leakage_lib.liberty import CellView
 
 CELLS = """kit: sky130A
 library: sky130_fd_sc_hd
@@ -210,3 +211,34 @@ def test_the_median_over_the_kept_cells_can_not_pass_the_bound():
             if median(values) <= KIT_MEDIAN_BOUND:
                 cells[f"c{len(cells)}"] = errors_of_cell(f"c{len(cells)}", values)
         assert KitGate({}, cells, [], list(cells)).library_median <= KIT_MEDIAN_BOUND + 1e-12
+
+
+def kit_views(kit, bases, scale):
+    """Cells whose leakage is the kit's own at 25 C 1.80 V times scale[base], with made-up functions for the
+    classes that the mapping check reads."""
+    functions = {"inv_1": "!A", "buf_1": "A", "nor2_4": "!(A|B)", "xor2_1": "(A&!B) | (!A&B)"}
+    names = [kit.cell_name(b) for b in bases]
+    found = kit_leakage(kit.liberty_path("tt_025C_1v80"), names)
+    views = []
+    for base, name in zip(bases, names):
+        inputs, states = found[name]
+        output = "X" if base in ("buf_1", "xor2_1") else "Y"
+        views.append(CellView(name, base, inputs, [output], {output: functions[base]}, {output: None}, 1.0, {},
+                              {when: value * scale.get(base, 1.0) for when, value in states.items()}, {}))
+    return views
+
+
+@pytest.mark.parametrize("off, unwritten", [("xor2_1", False), ("inv_1", True)])
+def test_the_kit_gate_lists_a_corner_only_where_it_leaves_the_library_unmappable(kit, off, unwritten):
+    corner = Corner(25, 1.8)
+    libraries = {("hvt", corner): kit_views(kit, ["inv_1", "buf_1", "nor2_4", "xor2_1"], {off: 10.0})}
+    log = char_module.Log()
+    gates, left = char_module.gate_against_kit(libraries, kit, {"hvt": True}, log)
+    assert gates[("hvt", corner)].left_out == [kit.cell_name(off)]
+    assert [v.base for v in libraries[("hvt", corner)]] == [b for b in ["inv_1", "buf_1", "nor2_4", "xor2_1"]
+                                                             if b != off]
+    rows = [row for row, _ in log.listed]
+    assert rows[0] == f"hvt:liberty:{kit.cell_name(off)}/tt_025C_1v80/present"
+    assert (("hvt", corner) in left) is unwritten
+    assert ("hvt:liberty:tt_025C_1v80/present" in rows) is unwritten
+    assert log.failed == []
