@@ -244,6 +244,11 @@ class Refined:
     slowest: str                 # the corner that set the largest load
     largest_transition: float    # header time unit, at the largest load
     rounds: int
+    misses: list = field(default_factory=list)    # third points of the last round over their bound
+
+
+def worst_error(errors):
+    return max(errors, key=lambda e: e.ratio)
 
 
 class Engine:
@@ -295,19 +300,12 @@ class Engine:
         return self.figures[(cell.flavour, cell.name, corner, arc, self.place(arc, (transition, load)))]
 
 
-def refine_cell(engine, header, flavour_name, base, cell, corners):
-    """Index vectors of one cell over every arc at every listed corner."""
-    arcs = all_arcs(cell)
-    if not arcs:
-        raise RefineError(f"{flavour_name} {base} has no timing arc")
-    sources = [(corner, arc) for corner in corners for arc in arcs]
-    # the largest load follows the arcs whose output transition grows with it
-    load_sources = [(corner, arc) for corner, arc in sources if arc.timing_type == "combinational"]
+def largest_load(engine, header, cell, load_sources):
+    """(load, output transition, corner name): the load at which the slowest output transition of
+    load_sources at the largest input transition reaches default_max_transition, in header units."""
     time_scale = header["time_scale"]
     limit = header["default_max_transition"]
     largest_input = round_to(limit, INDEX_DIGITS)
-
-    # largest load
     slowest = {}
 
     def largest_transition(load):
@@ -321,47 +319,83 @@ def refine_cell(engine, header, flavour_name, base, cell, corners):
         return value
 
     load, reached = find_load(largest_transition, limit, SMALLEST_LOAD / header["capacitance_scale"])
-    index_1 = geometric(SMALLEST_TRANSITION / time_scale, largest_input)
-    index_2 = geometric(SMALLEST_LOAD / header["capacitance_scale"], load)
-    engine.report(f"{flavour_name} {base}: largest load {load:.4g} pF, where the output transition is "
-                  f"{reached:.4g} ns at {slowest[load]}")
+    return load, reached, slowest[load]
 
-    # third points
+
+def third_round(engine, cell, sources, index_1, index_2):
+    """Runs the grid and its third points at every (corner, arc) of sources, and gives the error of
+    every table kind at every third point that its table is judged at."""
+    thirds = third_points(index_1, index_2)
+    grid = [(t, c) for t in index_1 for c in index_2]
+    engine.measure(cell, sources, grid + [(p.transition, p.load) for p in thirds])
+    errors = []
+    for corner, arc in sources:
+        for kind in arc.kinds:
+            if arc.one_dimensional:
+                table = Table(index_1, None, [[engine.figure(cell, corner, arc, t, None).get(kind)] for t in index_1])
+                judged = [p for p in thirds if p.axis == "transition" and p.load == index_2[0]]
+            else:
+                table = Table(index_1, index_2, [[engine.figure(cell, corner, arc, t, c).get(kind) for c in index_2]
+                                                 for t in index_1])
+                judged = thirds
+            errors += table_errors(
+                table, judged,
+                lambda point: engine.figure(cell, corner, arc, point.transition, point.load).get(kind),
+                kind, f"{corner.name} {arc.label}")
+    return errors
+
+
+@dataclass
+class Grid:
+    index_1: list
+    index_2: list
+    errors: list                 # of the last round, on these indices
+    narrow: list
+    rounds: int
+
+    @property
+    def misses(self):
+        return [e for e in self.errors if e.misses]
+
+
+def refine_grid(engine, cell, sources, index_1, index_2, label, most=MOST_POINTS):
+    """Rounds of third points from the given indices until no axis grows."""
     rounds = 0
     while True:
         rounds += 1
-        thirds = third_points(index_1, index_2)
-        grid = [(t, c) for t in index_1 for c in index_2]
-        engine.measure(cell, sources, grid + [(p.transition, p.load) for p in thirds])
-        errors = []
-        for corner, arc in sources:
-            for kind in arc.kinds:
-                if arc.one_dimensional:
-                    table = Table(index_1, None,
-                                  [[engine.figure(cell, corner, arc, t, None).get(kind)] for t in index_1])
-                    judged = [p for p in thirds if p.axis == "transition" and p.load == index_2[0]]
-                else:
-                    table = Table(index_1, index_2, [[engine.figure(cell, corner, arc, t, c).get(kind) for c in index_2]
-                                                     for t in index_1])
-                    judged = thirds
-                errors += table_errors(
-                    table, judged,
-                    lambda point: engine.figure(cell, corner, arc, point.transition, point.load).get(kind),
-                    kind, f"{corner.name} {arc.label}")
-        worst = max(errors, key=lambda e: e.ratio)
+        errors = third_round(engine, cell, sources, index_1, index_2)
+        worst = worst_error(errors)
         missed = {axis: sorted({e.point.interval for e in errors if e.misses and e.point.axis == axis})
                   for axis in AXES}
-        engine.report(f"{flavour_name} {base} round {rounds}: {len(index_1)} x {len(index_2)}, worst third point "
+        engine.report(f"{label} round {rounds}: {len(index_1)} x {len(index_2)}, worst third point "
                       f"{worst.ratio:.2f} of its bound, missed intervals: transition {missed['transition'] or 'none'}, "
                       f"load {missed['load'] or 'none'}")
-        growth = grow_axes(index_1, index_2, errors)
+        growth = grow_axes(index_1, index_2, errors, most)
         if not growth.grew:
-            break
+            return Grid(index_1, index_2, errors, growth.narrow, rounds)
         index_1, index_2 = growth.index_1, growth.index_2
 
-    full = [axis for axis, values in zip(AXES, (index_1, index_2)) if len(values) >= MOST_POINTS]
-    return Refined(flavour_name, base, cell.name, index_1, index_2, worst, full, growth.narrow, slowest[load],
-                   reached, rounds)
+
+def refine_cell(engine, header, flavour_name, base, cell, corners):
+    """Index vectors of one cell over every arc at every listed corner."""
+    arcs = all_arcs(cell)
+    if not arcs:
+        raise RefineError(f"{flavour_name} {base} has no timing arc")
+    sources = [(corner, arc) for corner in corners for arc in arcs]
+    # the largest load follows the arcs whose output transition grows with it
+    load_sources = [(corner, arc) for corner, arc in sources if arc.timing_type == "combinational"]
+
+    load, reached, slowest = largest_load(engine, header, cell, load_sources)
+    largest_input = round_to(header["default_max_transition"], INDEX_DIGITS)
+    index_1 = geometric(SMALLEST_TRANSITION / header["time_scale"], largest_input)
+    index_2 = geometric(SMALLEST_LOAD / header["capacitance_scale"], load)
+    engine.report(f"{flavour_name} {base}: largest load {load:.4g} pF, where the output transition is "
+                  f"{reached:.4g} ns at {slowest}")
+
+    grid = refine_grid(engine, cell, sources, index_1, index_2, f"{flavour_name} {base}")
+    full = [axis for axis, values in zip(AXES, (grid.index_1, grid.index_2)) if len(values) >= MOST_POINTS]
+    return Refined(flavour_name, base, cell.name, grid.index_1, grid.index_2, worst_error(grid.errors), full,
+                   grid.narrow, slowest, reached, grid.rounds, grid.misses)
 
 
 # CELL FILE
@@ -473,14 +507,28 @@ def write_timing(path, refined_entries):
 
 # COMMAND
 
-def refine(args, command):
-    started, cpu_before = time.monotonic(), children_cpu_s()
-    path = Path(args.cells) if args.cells else default_cell_file()
+def read_request(cells, items, workers):
+    """The cell file's path and contents, and the chosen cells ({flavour: {base: [Corner, ...]}})."""
+    path = Path(cells) if cells else default_cell_file()
     config = read_cells(path)
-    chosen = parse_timing(args.timing, config["flavours"])
-    if args.jobs < 1:
+    chosen = parse_timing(items, config["flavours"])
+    if workers < 1:
         raise RefineError("-j needs one worker or more")
+    return path, config, chosen
 
+
+@dataclass
+class Setup:
+    kit: Kit
+    header: dict
+    thresholds: Thresholds
+    flavours: dict               # the kit's device flavours by name
+    cdl: dict
+    models: list
+    model_files: list
+
+
+def read_kit(config, chosen):
     kit = Kit(config["kit"], library=config["library"])
     header = kit.header(config["header"])
     thresholds = Thresholds.from_header(header)
@@ -491,58 +539,121 @@ def refine(args, command):
     cdl = kit.cdl_cells([kit.cell_name(b) for b in bases])
     params, _ = kit.section("tt")
     model_files = kit.subset_includes()
-    models = model_lines(params, model_files)
+    return Setup(kit, header, thresholds, discovered, cdl, model_lines(params, model_files), model_files)
 
-    jobs = []
+
+@dataclass
+class Job:
+    flavour: str
+    base: str
+    cell: object                 # the retargeted cell
+    corners: list
+
+
+def build_jobs(setup, chosen):
+    kit, jobs = setup.kit, []
     for flavour_name, cells in chosen.items():
-        if flavour_name not in discovered:
+        if flavour_name not in setup.flavours:
             raise RefineError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
         for base, corners in cells.items():
-            jobs.append((flavour_name, base, retarget(kit, cdl[kit.cell_name(base)], discovered[flavour_name]),
-                         corners))
+            cell = retarget(kit, setup.cdl[kit.cell_name(base)], setup.flavours[flavour_name])
+            jobs.append(Job(flavour_name, base, cell, corners))
+    return jobs
 
+
+@dataclass
+class Outcome:
+    job: Job
+    refined: Refined = None
+    error: Exception = None
+
+
+def run_cells(jobs, setup, build, workers):
+    """An Outcome for every job, and the engine that ran them."""
     lock = threading.Lock()
 
     def report(line):
         with lock:
             print(line, flush=True)
 
-    # cells run side by side, and their ngspice processes share one pool of args.jobs workers
+    # cells run side by side, and their ngspice processes share one pool of `workers`
     outcomes = []
-    with Runner(Path(args.build), jobs=args.jobs) as runner, ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        engine = Engine(runner, pool, thresholds, models, model_files, header, report)
+    with Runner(Path(build), jobs=workers) as runner, ThreadPoolExecutor(max_workers=workers) as pool:
+        engine = Engine(runner, pool, setup.thresholds, setup.models, setup.model_files, setup.header, report)
         with ThreadPoolExecutor(max_workers=len(jobs)) as cells_pool:
-            futures = [cells_pool.submit(refine_cell, engine, header, *job) for job in jobs]
+            futures = [cells_pool.submit(refine_cell, engine, setup.header, job.flavour, job.base, job.cell,
+                                         job.corners) for job in jobs]
             for job, future in zip(jobs, futures):
                 try:
-                    outcomes.append((job, future.result(), None))
+                    outcomes.append(Outcome(job, future.result()))
                 except (RefineError, RunError, TimingError, KitError) as error:
-                    outcomes.append((job, None, error))
+                    outcomes.append(Outcome(job, error=error))
+    return outcomes, engine
 
-    run = f"{command}, run on {date.today().isoformat()}"
-    refined_entries, failed = {}, 0
-    for (flavour_name, base, cell, corners), refined, error in outcomes:
-        if error is not None:
-            failed += 1
-            print(f"FAILED {flavour_name} {base}: {error}", flush=True)
+
+@dataclass
+class Judgement:
+    entries: dict                # {flavour: {base: entry}} to write
+    failed: int                  # cells that failed or still miss
+
+
+def judge(outcomes, run, report):
+    """The cell-file entries of the cells whose last round has no third point over its bound. A cell
+    that failed or still misses is counted and named, with every third point that misses."""
+    judgement = Judgement({}, 0)
+    for outcome in outcomes:
+        label = f"{outcome.job.flavour} {outcome.job.base}"
+        if outcome.error is not None:
+            judgement.failed += 1
+            report(f"FAILED {label}: {outcome.error}")
             continue
+        refined = outcome.refined
         worst = refined.worst
-        print(f"{flavour_name} {base}: {len(refined.index_1)} transitions x {len(refined.index_2)} loads after "
-              f"{refined.rounds} rounds, largest load {refined.index_2[-1]:.4g} pF at {refined.slowest}; "
-              f"worst third point {worst.ratio:.2f} of its bound, {worst.describe()}; axes at {MOST_POINTS} points: "
-              f"{', '.join(refined.full) or 'none'}", flush=True)
+        report(f"{label}: {len(refined.index_1)} transitions x {len(refined.index_2)} loads after "
+               f"{refined.rounds} rounds, largest load {refined.index_2[-1]:.4g} pF at {refined.slowest}; "
+               f"worst third point {worst.ratio:.2f} of its bound, {worst.describe()}; axes at {MOST_POINTS} "
+               f"points: {', '.join(refined.full) or 'none'}")
         for axis, interval in refined.narrow:
-            print(f"{flavour_name} {base}: interval {interval} of the {axis} axis misses but is too narrow to "
-                  f"split at {INDEX_DIGITS} digits", flush=True)
-        refined_entries.setdefault(flavour_name, {})[base] = timing_entry(refined, run)
-    if refined_entries:
-        write_timing(path, refined_entries)
-        print(f"wrote the timing indices of {sum(len(e) for e in refined_entries.values())} cells to {path}",
-              flush=True)
-    print(f"{len(jobs)} cells in {time.monotonic() - started:.1f} s wall with {args.jobs} workers, "
-          f"{engine.runs} runs of {engine.points} points, {children_cpu_s() - cpu_before:.1f} s ngspice CPU",
-          flush=True)
-    return 1 if failed else 0
+            report(f"{label}: interval {interval} of the {axis} axis misses but is too narrow to split at "
+                   f"{INDEX_DIGITS} digits")
+        if refined.misses:
+            judgement.failed += 1
+            for error in refined.misses:
+                report(f"MISSED {label}: third point {error.ratio:.2f} of its bound, {error.describe()}")
+            report(f"FAILED {label}: {len(refined.misses)} third points still miss, so its indices are not written")
+            continue
+        judgement.entries.setdefault(outcome.job.flavour, {})[outcome.job.base] = timing_entry(refined, run)
+    return judgement
+
+
+def commit(path, outcomes, run):
+    """Writes the indices of the cells that passed, and gives the exit status."""
+
+    def report(line):
+        print(line, flush=True)
+
+    judgement = judge(outcomes, run, report)
+    if judgement.entries:
+        write_timing(path, judgement.entries)
+        report(f"wrote the timing indices of {sum(len(e) for e in judgement.entries.values())} cells to {path}")
+    return 1 if judgement.failed else 0
+
+
+def summary(cells, wall, workers, runs, points, cpu):
+    return (f"{cells} cells in {wall:.1f} s wall with {workers} workers, {runs} runs of {points} points, "
+            f"{cpu:.1f} s ngspice CPU")
+
+
+def refine(args, command):
+    started, cpu_before = time.monotonic(), children_cpu_s()
+    path, config, chosen = read_request(args.cells, args.timing, args.jobs)
+    setup = read_kit(config, chosen)
+    jobs = build_jobs(setup, chosen)
+    outcomes, engine = run_cells(jobs, setup, args.build, args.jobs)
+    status = commit(path, outcomes, f"{command}, run on {date.today().isoformat()}")
+    print(summary(len(jobs), time.monotonic() - started, args.jobs, engine.runs, engine.points,
+                  children_cpu_s() - cpu_before), flush=True)
+    return status
 
 
 def main(argv=None):
