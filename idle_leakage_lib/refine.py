@@ -20,6 +20,7 @@ from .cells import retarget
 from .config import ConfigError, default_cell_file, read_config, timing_items
 from .kit import Kit, KitError
 from .leakage import model_lines
+from .pending import PendingError, read_pending
 from .spice import RunError, Runner, children_cpu_s
 from .timing import GATE_FLOOR, GATE_RELATIVE, Point, Table, Thresholds, TimingError, all_arcs, run_arc
 
@@ -457,6 +458,9 @@ def timing_lines(entries, indent, step):
         for key in ("index_1", "index_2"):
             lines.append(inner + f"{key}: [{', '.join(scalar(v) for v in entry[key])}]")
         lines.append(inner + f"run: {json.dumps(entry['run'])}")
+        if entry.get("misses"):
+            lines.append(inner + "misses:")
+            lines += [inner + " " * step + f"- {json.dumps(line)}" for line in entry["misses"]]
     return lines
 
 
@@ -597,9 +601,28 @@ class Judgement:
     failed: int                  # cells that failed or still miss
 
 
-def judge(outcomes, run, report):
+def pending_row(flavour_name, base):
+    return f"ill:refine:{flavour_name}/{base}"
+
+
+def listed_cells(path):
+    """The rows of a pending list that name a cell kept with its third-point misses."""
+    try:
+        rows = read_pending(path)
+    except PendingError as error:
+        raise RefineError(str(error)) from None
+    return {key for key, _ in rows if key.startswith("ill:refine:")}
+
+
+def miss_line(error):
+    return f"{error.ratio:.2f} of its bound: {error.describe()}"
+
+
+def judge(outcomes, run, report, listed=None):
     """The cell-file entries of the cells whose last round has no third point over its bound. A cell
-    that failed or still misses is counted and named, with every third point that misses."""
+    that failed or still misses is counted and named, with every third point that misses. Where listed
+    (the rows of a pending list) names a cell that still misses, its indices are kept, with the misses
+    written beside them."""
     judgement = Judgement({}, 0)
     for outcome in outcomes:
         label = f"{outcome.job.flavour} {outcome.job.base}"
@@ -616,23 +639,30 @@ def judge(outcomes, run, report):
         for axis, interval in refined.narrow:
             report(f"{label}: interval {interval} of the {axis} axis misses but is too narrow to split at "
                    f"{INDEX_DIGITS} digits")
+        entry = timing_entry(refined, run)
         if refined.misses:
-            judgement.failed += 1
             for error in refined.misses:
                 report(f"MISSED {label}: third point {error.ratio:.2f} of its bound, {error.describe()}")
-            report(f"FAILED {label}: {len(refined.misses)} third points still miss, so its indices are not written")
-            continue
-        judgement.entries.setdefault(outcome.job.flavour, {})[outcome.job.base] = timing_entry(refined, run)
+            row = pending_row(outcome.job.flavour, outcome.job.base)
+            if listed is None or row not in listed:
+                judgement.failed += 1
+                where = "" if listed is None else f", and the pending list has no row {row}"
+                report(f"FAILED {label}: {len(refined.misses)} third points still miss{where}, so its indices are "
+                       f"not written")
+                continue
+            entry["misses"] = [miss_line(error) for error in refined.misses]
+            report(f"KEPT {label}: written with its {len(refined.misses)} misses beside its indices, listed as {row}")
+        judgement.entries.setdefault(outcome.job.flavour, {})[outcome.job.base] = entry
     return judgement
 
 
-def commit(path, outcomes, run):
+def commit(path, outcomes, run, listed=None):
     """Writes the indices of the cells that passed, and gives the exit status."""
 
     def report(line):
         print(line, flush=True)
 
-    judgement = judge(outcomes, run, report)
+    judgement = judge(outcomes, run, report, listed)
     if judgement.entries:
         write_timing(path, judgement.entries)
         report(f"wrote the timing indices of {sum(len(e) for e in judgement.entries.values())} cells to {path}")
@@ -647,10 +677,11 @@ def summary(cells, wall, workers, runs, points, cpu):
 def refine(args, command):
     started, cpu_before = time.monotonic(), children_cpu_s()
     path, config, chosen = read_request(args.cells, args.timing, args.jobs)
+    listed = listed_cells(args.listed) if args.listed else None
     setup = read_kit(config, chosen)
     jobs = build_jobs(setup, chosen)
     outcomes, engine = run_cells(jobs, setup, args.build, args.jobs)
-    status = commit(path, outcomes, f"{command}, run on {date.today().isoformat()}")
+    status = commit(path, outcomes, f"{command}, run on {date.today().isoformat()}", listed)
     print(summary(len(jobs), time.monotonic() - started, args.jobs, engine.runs, engine.points,
                   children_cpu_s() - cpu_before), flush=True)
     return status
@@ -665,6 +696,9 @@ def main(argv=None):
                         help="timed corners, each with all its flavour's cells or those listed by base name")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     parser.add_argument("--build", default="build/refine", help="run folder")
+    parser.add_argument("--listed", metavar="PENDING",
+                        help="commit a cell whose third points still miss, with the misses beside its indices, "
+                             "where this pending list has its row ill:refine:FLAVOUR/BASE")
     args = parser.parse_args(argv)
     command = shlex.join(sys.orig_argv if argv is None else ["python", "-m", "idle_leakage_lib.refine", *argv])
     try:

@@ -6,7 +6,7 @@ import yaml
 
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.config import default_cell_file
-from idle_leakage_lib.refine import (MOST_POINTS, THIRD_FLOOR, THIRD_RELATIVE, Engine, Job, Outcome, Refined,
+from idle_leakage_lib.refine import (listed_cells, miss_line, MOST_POINTS, THIRD_FLOOR, THIRD_RELATIVE, Engine, Job, Outcome, Refined,
                                      RefineError, ThirdError, ThirdPoint, build_jobs, commit, find_load, grow_axes,
                                      largest_load, main, parse_timing, read_cells, read_kit, read_request,
                                      refine_grid, summary, table_errors, third_points, with_timing, worst_error)
@@ -302,6 +302,35 @@ def test_a_cell_that_still_misses_fails_and_keeps_its_committed_indices(tmp_path
     assert after["flavours"]["hvt"]["timing"]["inv_1"] == {"index_1": INDEX_1, "index_2": INDEX_2, "run": run}
     after["flavours"]["hvt"]["timing"]["inv_1"] = before["flavours"]["hvt"]["timing"]["inv_1"]
     assert after == before
+
+
+@pytest.mark.parametrize("rows, status", [(["ill:refine:hvt/buf_1"], 0), (["ill:refine:hvt/inv_1"], 1), ([], 1)])
+def test_a_cell_that_still_misses_is_kept_with_its_misses_only_where_the_list_names_it(tmp_path, capsys, rows,
+                                                                                       status):
+    grid = full_axis_grid()[0]
+    path = tmp_path / "cells.yaml"
+    shutil.copy(CELL_FILE, path)
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{row}  third points still miss\n" for row in rows) + "ill:check  not built yet\n")
+    before = timing_of(path, "hvt")["buf_1"]
+    outcome = Outcome(Job("hvt", "buf_1", None, [HOT]), refined("buf_1", grid))
+    assert commit(path, [outcome], "run", listed_cells(pending)) == status
+    out = capsys.readouterr().out
+    entry = timing_of(path, "hvt")["buf_1"]
+    if status:
+        assert "the pending list has no row ill:refine:hvt/buf_1" in out and entry == before
+        return
+    assert "KEPT hvt buf_1: written with its" in out
+    assert entry["misses"] == [miss_line(error) for error in grid.misses]
+    assert (entry["index_1"], entry["index_2"]) == (grid.index_1, grid.index_2)
+
+
+def test_a_missing_or_garbled_pending_list_fails(tmp_path):
+    with pytest.raises(RefineError, match="missing"):
+        listed_cells(tmp_path / "pending")
+    (tmp_path / "pending").write_text("ill:refine:hvt/buf_1\n")
+    with pytest.raises(RefineError, match="not a row"):
+        listed_cells(tmp_path / "pending")
 
 
 def test_a_clean_cell_is_written_and_passes(tmp_path, capsys):
