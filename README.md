@@ -21,7 +21,7 @@ and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 21 min 40 s pinned to 2 cores (2026-12-20, with ebufn_2's three-state arcs).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 33 min 34 s pinned to 2 cores (2026-12-20, after the repairs of the timing review and the nor2_4 and a21oi_1 refine run).
 
 ## Tools
 
@@ -135,13 +135,13 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 |---|---|---|---|---|---|
 | hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
 | hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
-| hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.52 | B to Y, rise_transition |
+| hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.53 | B to Y, rise_transition |
 | hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
 | lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
 | lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.63 | A to X, rise_transition |
 | lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
 | lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.86 | B to Y, rise_transition |
-| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.99 | B1 to Y when A1&!A2, rise_transition |
+| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.68 | B1 to Y when !A1&!A2, rise_transition |
 | lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A0 to Y when A1&!S, cell_fall |
 | lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
 | lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
@@ -154,7 +154,7 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
 | std_025C_1v80 | ebufn_2 | 5 | 5 | 0.71 | TE_B to Z three_state_enable when A, cell_rise |
 
-ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after its indices were refined with the three-state tables; the other rows' runs are the same. Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
+ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after its indices were refined with the three-state tables. The rows of hvt nor2_4 and lvt a21oi_1 are from the `make test` of 2026-12-20 (6 workers) that followed the refine run of hvt, lvt and std nor2_4 and lvt a21oi_1 (`signoff/pending` gives lvt a21oi_1's third-point misses); every other row of that run is the same as above. Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
 
 | Library | Group | Worst unseen point | Where | Pull |
 |---|---|---|---|---|
@@ -171,23 +171,33 @@ ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after i
 | std_025C_1v80 | three_state_disable when A | 0.51 | fall_transition at 18.40 ps | 6723 ohm to VGND |
 | std_025C_1v80 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
 
-ebufn_2's Z, with the driver off, is 2.555 fF for hvt at 25 C 1.80 V in `tests/test_capacitance.py` and 2.928 fF in the g5v0 25 C 5.0 V library. The test also runs a small-signal capacitance of the same Z at 1 MHz with the driver off, from 0 to 1.8 V. Its mean over the swing, 2.618 fF, is within 2.4% of the written figure. At mid-rail it reads 3.114 fF, 17.9% from the written figure against a 15% bound, because Z's capacitance falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. That case is kept as a listed miss on `signoff/pending`.
+ebufn_2's Z with the driver off, in each disabled state, from the `make test` run above (`capacitance` in its `report.json`, fF, mean of rise and fall):
 
-The `.ci/run` of 2026-12-20 on a clean clone of the three-state commit, pinned to 2 cores, passed in 21 min 40 s. Its `make sample` took 1015 s wall with 2 workers and 2000.5 s of ngspice CPU, of which timing took 1917.9 s over 13,732 points. An earlier run that day, before ebufn_2's three-state arcs, passed in 22 min 10 s with 2072 s of timing over 10,520 points: 0.197 s a point there against 0.140 s here. Why a point took less CPU in the later run was not looked into. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+| Library | !A&TE_B | A&TE_B (written) |
+|---|---|---|
+| hvt_125C_1v95 | 2.672 | 3.472 |
+| lvt_n40C_1v62 | 2.151 | 5.129 |
+| std_025C_1v80 | 2.505 | 3.238 |
+| lvt_125C_1v95 (leakage only) | 2.463 | 6.470 |
+| g5v0_025C_5v00 (leakage only) | 2.928 | 3.865 |
 
-`make benchmark` (`benchmarks/char_speed.py`) on the earlier run's report, on the same 2 cores:
+A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.
+
+The `.ci/run` of 2026-12-20 on a clean clone of the commit that refined nor2_4 and a21oi_1 again, pinned to 2 cores with an empty HOME, passed in 2014 s (33 min 34 s). Its `make sample` took 1603.6 s wall with 2 workers and 3131.9 s of ngspice CPU, of which timing took 2992.9 s over 14,281 points, 0.210 s a point. The three-state commit's run of the same day took 0.140 s a point over 13,732 points, and a `make sample` of that commit's code on this machine on the day of the later run, with 4 workers, took 0.225 s a point over the same 13,732 points. So the rise is the machine's from one day to the next, not the change's, and its cause was not looked into. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+
+`make benchmark` (`benchmarks/char_speed.py`) on that run's report, on the same 2 cores:
 
 | Figure | CPU |
 |---|---|
-| loading the FET model subset | 0.124 s a process |
-| one operating point (hvt nand3_1, 8 states x 5 gmin stages) | 14.2 ms |
-| a transient point of hvt inv_1 A to Y at 25 C 1.80 V, all points in one process | 0.079 s (one process a point: 0.213 s) |
-| a transient point of hvt nor2_4 A to Y at 125 C 1.95 V, all points in one process | 0.361 s (one process a point: 0.589 s) |
+| loading the FET model subset | 0.132 s a process |
+| one operating point (hvt nand3_1, 8 states x 5 gmin stages) | 12.7 ms |
+| a transient point of hvt inv_1 A to Y at 25 C 1.80 V, all points in one process | 0.086 s (one process a point: 0.224 s) |
+| a transient point of hvt nor2_4 A to Y at 125 C 1.95 V, all points in one process | 0.345 s (one process a point: 0.634 s) |
 
 | CI part | Count | CPU | On 2 cores |
 |---|---|---|---|
-| timing in `make sample` | 13,732 points, 63 arcs of 20 cells | 1917.9 s | 16.0 min |
-| leakage, pin capacitance, size checks and playback | 5 libraries | 82.6 s | 0.7 min |
-| set-up, unit tests, mapping and signoff on four configurations (six planted faults) | | | about 4.8 min |
+| timing in `make sample` | 14,281 points, 63 arcs of 20 cells | 2992.9 s | 25.4 min |
+| leakage, pin capacitance, size checks and playback | 5 libraries | 139.0 s | 1.4 min |
+| set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 6.8 min |
 
-The default grid, `idle-leakage-lib char -j 6` run as a new user in a fresh clone of the three-state commit on 2026-12-20 with no stored runs, pinned to 6 cores while the CI run above held the other 2, exited 0 in 67.2 s wall and 365.8 s of ngspice CPU. The default grid is leakage only, so it runs no three-state deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten. On 2026-12-19 `idle-leakage-lib char --playback` on that grid played back all 1,600 states, and every state passed. The largest relative errors were 1.0 to 2.0% on states of about 0.02 pW at -40 C (hvt, lvt and std nand3_1 !A&B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that refined nor2_4 and a21oi_1 again, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 206.5 s wall and 1028.4 s of ngspice CPU. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
