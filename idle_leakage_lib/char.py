@@ -226,7 +226,7 @@ def unmappable(views):
     try:
         check_mappable(views)
     except LibertyError as error:
-        return str(error).removesuffix("; it is not written").removeprefix("the library ")
+        return str(error).removeprefix("the library ")
     return None
 
 

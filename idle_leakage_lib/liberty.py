@@ -78,14 +78,17 @@ def check_mappable(cells):
         missing.append(f"three combinational cell classes (it has {len(tables)})")
     if missing:
         raise LibertyError("the library lacks " + ", ".join(missing) +
-                           ", so Yosys and ABC cannot map onto it; it is not written")
+                           ", so Yosys and ABC cannot map onto it")
 
 
 def write_library(path, name, header, corner, cells, comment):
     """Writes one library, or raises and leaves no library at the path, not even an earlier one."""
     path = Path(path)
     path.unlink(missing_ok=True)
-    check_mappable(cells)
+    try:
+        check_mappable(cells)
+    except LibertyError as error:
+        raise LibertyError(f"{error}; it is not written") from None
     scale_power = header["leakage_scale"]
     scale_cap = header["capacitance_scale"]
     lines = [f"/* {line} */" for line in comment]

@@ -108,8 +108,7 @@ def map_design(design, top, library, folder):
     try:
         check_mappable(cells)
     except LibertyError as error:
-        # the writer's message ends on the library not being written, which is untrue here
-        raise MappingError(f"{library.name}: {str(error).removesuffix('; it is not written')}") from None
+        raise MappingError(f"{library.name}: {error}") from None
     if not design.is_file():
         raise MappingError(f"design {design} is missing")
 
