@@ -14,7 +14,11 @@ from idle_leakage_lib.spice import children_cpu_s
 from idle_leakage_lib.kit import Kit, KitError
 from idle_leakage_lib.leakage import GMIN_LADDER, Corner, cell_states, characterise, model_lines
 from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunError
-from idle_leakage_lib.timing import KINDS, Thresholds, TimingError, grid_points, run_arc, timing_arcs
+from idle_leakage_lib.spice import counted_transient, time_point_limit
+from idle_leakage_lib.timing import (COARSE_SETTLE, COARSE_STEPS, KINDS, SETTLE_MARGIN, SETTLE_TRANSITIONS, START,
+                                     STEP_FRACTION, Thresholds, TimingError, delay_and_slew, grid_points,
+                                     read_points, run_arc, timing_arcs, timing_deck)
+from idle_leakage_lib.timing import number as deck_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "benchmark"
@@ -24,10 +28,13 @@ HEADER = "tt_025C_1v80"
 MODEL_LOADS = 10             # runs of the model-only deck
 REPEATS = 3                  # runs of each leakage and timing measurement
 LEAKAGE_CASE = ("hvt", "nand3_1", Corner(25, 1.80))
-TIMING_CASES = [("hvt", "inv_1", Corner(25, 1.80)), ("hvt", "nor2_4", Corner(125, 1.95))]
+TIMING_CASES = [("hvt", "inv_1", Corner(25, 1.80)), ("std", "xor2_1", Corner(25, 1.80)),
+                ("hvt", "nor2_4", Corner(125, 1.95))]
 TRANSITIONS = (5e-12, 0.1e-9, 1.5e-9)    # s
 LOADS = (0.5e-15, 5e-15, 50e-15)         # F
 CORES = 2                    # the CI machine
+# A step tied to a 5 ps ramp is 0.17 ps, so that form takes far more time points than char's count allows.
+TIED_LIMIT = 200000
 
 
 class BenchmarkError(Exception):
@@ -91,6 +98,55 @@ def operating_point(runner, cell, corner, models, model_files, load_cpu):
 
 # TRANSIENT POINT
 
+def two_edge_deck(cell, arc, corner, thresholds, points, models):
+    """The deck form that char used before every edge started from DC, kept here to price the change: one
+    transient a pass with a rising and then a falling input edge, the second edge starting from the
+    state that the first left, and the step 1/50 of the faster coarse output transition."""
+    vdd, pin = corner.vdd, arc.pin.lower()
+    first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
+
+    def measures(prefix):
+        return (delay_and_slew(prefix, "1", arc, vdd, thresholds, True, first)
+                + delay_and_slew(prefix, "2", arc, vdd, thresholds, False, second))
+
+    lines, expected = [time_point_limit()], []
+    for index, point in enumerate(points):
+        k = f"k{index}_"
+        ramp = thresholds.ramp(point.transition)
+        coarse_end = START + ramp + COARSE_SETTLE
+        coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
+        lines += [f"alter cload = {deck_number(point.load)}",
+                  f"alter @vin[pwl] = [ 0 0 {deck_number(START)} 0 {deck_number(START + ramp)} {vdd:g} "
+                  f"{deck_number(coarse_end)} {vdd:g} {deck_number(coarse_end + ramp)} 0 ]"]
+        lines += counted_transient(f"{k}coarse", deck_number(2 * coarse_step),
+                                   deck_number(coarse_end + ramp + COARSE_SETTLE),
+                                   deck_number(coarse_step), f"point {index}, coarse pass")
+        lines += measures(f"{k}c")
+        lines += [f"let {k}step = {k}ct1 * {deck_number(STEP_FRACTION)}",
+                  f"if {k}ct2 < {k}ct1",
+                  f"  let {k}step = {k}ct2 * {deck_number(STEP_FRACTION)}",
+                  "end",
+                  f"let {k}e1 = {deck_number(START + ramp)}",
+                  f"let {k}e2 = {deck_number(START + ramp + SETTLE_MARGIN)} + {k}cd1 + "
+                  f"{SETTLE_TRANSITIONS} * {k}ct1",
+                  f"let {k}e3 = {k}e2 + {deck_number(ramp)}",
+                  f"alter @vin[pwl] = [ 0 0 {deck_number(START)} 0 $&{k}e1 {vdd:g} $&{k}e2 {vdd:g} $&{k}e3 0 ]",
+                  f"let {k}print = 2 * {k}step"]
+        lines += counted_transient(f"{k}fine", f"$&{k}print", f"{k}e3 + {deck_number(SETTLE_MARGIN)} + {k}cd2 + "
+                                   f"{SETTLE_TRANSITIONS} * {k}ct2", f"$&{k}step", f"point {index}")
+        lines += measures(k)
+        lines += [f"meas tran {k}tin trig v({pin}) val={deck_number(vdd * thresholds.slew_lower_rise)} rise=1 "
+                  f"targ v({pin}) val={deck_number(vdd * thresholds.slew_upper_rise)} rise=1", "destroy all", ""]
+        expected += [f"{k}d1", f"{k}t1", f"{k}d2", f"{k}t2", f"{k}tin"]
+    return timing_deck(cell, arc, corner, len(points), models, lines), expected
+
+
+def run_two_edge(runner, cell, arc, corner, thresholds, points, models, model_files):
+    deck, expected = two_edge_deck(cell, arc, corner, thresholds, points, models)
+    result = runner.run(f"two_edge_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}", deck, model_files, expected)
+    return read_points(arc, points, result, thresholds), result
+
+
 def largest_difference(first, second):
     return max(abs(b.get(kind) - a.get(kind)) / abs(a.get(kind))
                for a, b in zip(first, second) for kind in KINDS)
@@ -101,28 +157,43 @@ def agreement(difference):
 
 
 def transient_point(runner, jobs, cell, corner, thresholds, models, model_files):
-    """The same points of one arc, stepped in one process and each in its own process."""
+    """The same points of one arc: stepped in one process with each edge from DC (char's form), the same in
+    one process a point, the same with the step tied to the ramp as well, and stepped in one process with
+    two edges a transient (the form before)."""
     arc = timing_arcs(cell)[0]
     points = grid_points(TRANSITIONS, LOADS)
-    loop_cpu = process_cpu = loop_wall = process_wall = 0.0
-    difference = 0.0
+    forms = {"loop": partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files),
+             "tied": partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files,
+                             tie_to_ramp=True, limit=TIED_LIMIT),
+             "two_edge": partial(run_two_edge, runner, cell, arc, corner, thresholds, points, models, model_files)}
+    cpu = dict.fromkeys(["process", *forms], 0.0)
+    wall = dict.fromkeys(cpu, 0.0)
+    difference = dict.fromkeys(cpu, 0.0)
     for _ in range(REPEATS):
-        ((loop, _),), cpu, wall = measured(1, [partial(run_arc, runner, cell, arc, corner, thresholds, points,
-                                                       models, model_files)])
-        loop_cpu += cpu
-        loop_wall += wall
-        alone, cpu, wall = measured(jobs, [partial(run_arc, runner, cell, arc, corner, thresholds, [point],
-                                                   models, model_files) for point in points])
-        process_cpu += cpu
-        process_wall += wall
-        difference = max(difference, largest_difference(loop, [figures[0] for figures, _ in alone]))
+        figures = {}
+        for form, call in forms.items():
+            ((figures[form], _),), spent, took = measured(1, [call])
+            cpu[form] += spent
+            wall[form] += took
+        alone, spent, took = measured(jobs, [partial(run_arc, runner, cell, arc, corner, thresholds, [point],
+                                                     models, model_files) for point in points])
+        cpu["process"] += spent
+        wall["process"] += took
+        figures["process"] = [found[0] for found, _ in alone]
+        for form in ("process", "tied", "two_edge"):
+            difference[form] = max(difference[form], largest_difference(figures["loop"], figures[form]))
     count = REPEATS * len(points)
     return {"cell": cell.name, "flavour": cell.flavour, "corner": corner.name, "arc": arc.label,
             "points": len(points), "repeats": REPEATS, "workers": jobs,
             "transitions_s": list(TRANSITIONS), "loads_f": list(LOADS),
-            "loop_cpu_s_per_point": loop_cpu / count, "process_cpu_s_per_point": process_cpu / count,
-            "ratio": process_cpu / loop_cpu, "loop_wall_s": loop_wall, "process_wall_s": process_wall,
-            "largest_relative_difference": difference}
+            "loop_cpu_s_per_point": cpu["loop"] / count, "process_cpu_s_per_point": cpu["process"] / count,
+            "tied_cpu_s_per_point": cpu["tied"] / count, "two_edge_cpu_s_per_point": cpu["two_edge"] / count,
+            "ratio": cpu["process"] / cpu["loop"], "tied_over_loop": cpu["tied"] / cpu["loop"],
+            "one_edge_over_two_edge": cpu["loop"] / cpu["two_edge"],
+            "loop_wall_s": wall["loop"], "process_wall_s": wall["process"], "tied_wall_s": wall["tied"],
+            "two_edge_wall_s": wall["two_edge"], "largest_relative_difference": difference["process"],
+            "tied_largest_relative_difference": difference["tied"],
+            "two_edge_largest_relative_difference": difference["two_edge"]}
 
 
 def measure_units(jobs):
@@ -163,9 +234,15 @@ def measure_units(jobs):
             for flavour, base, corner in TIMING_CASES:
                 cost = transient_point(runner, jobs, cell(flavour, base), corner, thresholds, models, model_files)
                 results["transient"].append(cost)
-                print(f"  {flavour} {base} {corner.name} {cost['arc']}: loop {cost['loop_cpu_s_per_point']:.3f}, "
-                      f"one process a point {cost['process_cpu_s_per_point']:.3f} CPU-s a point, "
-                      f"ratio {cost['ratio']:.2f} ({agreement(cost['largest_relative_difference'])})", flush=True)
+                print(f"  {flavour} {base} {corner.name} {cost['arc']}: each edge from DC "
+                      f"{cost['loop_cpu_s_per_point']:.3f}, two edges a transient "
+                      f"{cost['two_edge_cpu_s_per_point']:.3f} CPU-s a point, ratio "
+                      f"{cost['one_edge_over_two_edge']:.2f} (tables differ by up to "
+                      f"{cost['two_edge_largest_relative_difference']:.2%}); step tied to the ramp as well "
+                      f"{cost['tied_cpu_s_per_point']:.3f}, ratio {cost['tied_over_loop']:.2f} (tables differ by "
+                      f"up to {cost['tied_largest_relative_difference']:.3%}); one process a point "
+                      f"{cost['process_cpu_s_per_point']:.3f} CPU-s a point, ratio {cost['ratio']:.2f} "
+                      f"({agreement(cost['largest_relative_difference'])})", flush=True)
     except (KitError, RunError, TimingError) as error:
         raise BenchmarkError(str(error)) from error
     return results

@@ -93,7 +93,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
 Timing reading
 --------------
 
-The design review of the architecture lists three faults of the timing plan, R9 to R11, and R12 for the three-state arcs. Each has its test here.
+The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, and R15 for the budget of the deck form. Each has its test here.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - Covered by
    * - R9
      - A time step tied to the input ramp alone is far too coarse at the slow-input, light-load corner of nor2_4 at 125 C 1.95 V.
-     - The largest step is 1/50 of the smaller output transition of a coarse pass, point by point. Tying it also to the input ramp, as the plan has it, changed no figure by more than 0.07% on nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V, and cost 1.6 to 3.6 times the CPU, so it is not done.
-     - ``tests/test_timing.py``: at the four corners of nor2_4's committed hvt 125 C 1.95 V table, halving the step moves no delay or slew by more than 0.5% (0.066% at most on 2026-12-20), and tying the step to the ramp moves none by more than 0.5% (0.009%).
+     - The largest step is 1/50 of the output transition of a coarse pass, edge by edge. Tying it also to the input ramp, as the plan has it, changed no figure by more than 0.07% on nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V, and cost 1.6 to 3.6 times the CPU, so it is not done.
+     - ``tests/test_timing.py``: at the four corners of nor2_4's committed hvt 125 C 1.95 V table, with every edge from DC, halving the step moves no delay or slew by more than 0.5% (0.066% at most on 2026-12-20), and tying the step to the ramp moves none by more than 0.5% (0.009%).
    * - R10
      - The CI timing sample was sized from guessed costs.
      - Five timed libraries, with the unseen points at the arithmetic centres of every grid cell, and the costs measured.
@@ -119,3 +119,7 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - A toggled enable never starts Z at the opposite rail.
      - Enable arcs get their own deck: a switch holds Z at the opposite rail and opens at 5 ps, before the TE_B edge, and each transient makes one output edge. Disable arcs are the time for Z to move 10% of the supply towards a resistive pull to the opposite rail, with the pull that holds Z at mid-supply against the driver and no load, in a table of input transition alone (``doc/three_state.md``).
      - signoff's arcs check on the enable groups at every timed corner of ebufn_2. ``tests/test_three_state.py``: one point of each side state against a deck written in the test, an enable deck whose pull never opens fails, and the disable time at pulls a factor of 2 apart (one listed miss at 5 ps with A high).
+   * - R15
+     - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C is not timed yet, because its library is not written (``hvt:liberty:tt_100C_1v80/present`` on ``signoff/pending``), so its share of the budget is not measured here.
+     - The step follows the coarse output transition alone. Every output edge is its own transient from the operating point of its initial vector, which costs about 0.8 times the two-edge form, and every transient is bounded by a count of time points (``stop after 12000``), not by seconds.
+     - ``benchmarks/char_speed.py`` gives CPU a point of each edge from DC, of two edges a transient and of the step tied to the ramp, side by side in one run, and the README's budget table takes it. ``tests/test_timing.py``: one point each of std mux2i_1 A0 and xor2_1 A against a deck of one edge from DC at a 1 ps step, within 1%; a deck whose transient needs more time points than its count fails and names the point, and one just within passes; halving the step at nor2_4's hvt 125 C 1.95 V corners. ``tests/test_spice.py``: a transient that reaches its count exactly fails too.

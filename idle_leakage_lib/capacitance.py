@@ -5,7 +5,7 @@ from string import Template
 
 from .cells import minterm
 from .leakage import pin_voltage, State
-from .spice import ITERATION_LIMITS
+from .spice import ITERATION_LIMITS, TIME_POINT_LIMIT, counted_transient, time_point_limit
 
 RAMP = 100e-12          # s, full swing
 START = 50e-12          # s, before the rising ramp
@@ -63,7 +63,7 @@ def measured_pins(cell):
 
 # DECK
 
-def build_capacitance_deck(cell, corner, models):
+def build_capacitance_deck(cell, corner, models, limit=TIME_POINT_LIMIT):
     instances, measures, expected = [], [], []
     fall_start = START + SETTLE
     stop = fall_start + SETTLE
@@ -90,7 +90,10 @@ def build_capacitance_deck(cell, corner, models):
     deck = template.substitute(cell=cell.name, corner=corner.name, limits=ITERATION_LIMITS, models=models,
                                temp=f"{corner.temp:g}",
                                subckt=cell.netlist(), instances="\n".join(instances),
-                               step="1p", stop=f"{stop:.4g}", measures="\n".join(measures))
+                               limit=time_point_limit(limit),
+                               transient="\n".join(counted_transient("charge", "1p", f"{stop:.4g}", None,
+                                                                      "the charge transient", limit)),
+                               measures="\n".join(measures))
     return deck, expected
 
 

@@ -16,7 +16,7 @@ from .kit import Kit, pg_pins, read_kit_cells
 from .leakage import CURRENT_FLOOR, GMIN_LADDER, characterise, check_size, current_noise, model_lines, written_states
 from .liberty import CellView, LibertyError, check_mappable, write_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
-from .spice import Runner, children_cpu_s
+from .spice import TIME_POINT_LIMIT, Runner, children_cpu_s
 from .timed import committed_indices, judge_cell, max_capacitance, pull_comment, run_job, timing_jobs, timing_view
 from .timing import Thresholds
 
@@ -273,7 +273,8 @@ def gate_against_kit(libraries, kit, kit_devices, log):
 
 def time_libraries(sim, plan, libraries, unwritten, indices, log):
     """NLDM tables of every arc of the timed cells, at the committed indices; a group that misses the
-    unseen-point gate is left out and named, and char fails. Returns the report and the point count."""
+    unseen-point gate is left out and named, and char fails. Returns the report and the cost: the point
+    count and the most time points that one transient took, with its run."""
     timed = {}
     for key, bases in plan.timed.items():
         if key in unwritten or not mappable(libraries.get(key, [])):
@@ -299,7 +300,13 @@ def time_libraries(sim, plan, libraries, unwritten, indices, log):
         log(f"timed {flavour_name} {corner.name} {name}: {timing.report['arcs']} arcs in {timing.report['groups']} "
             f"groups, worst unseen point {timing.report['worst_over_bound']:.2f} of the bound "
             f"({timing.report['worst_group']}, {timing.report['worst_kind']})")
-    return reports, sum(len(job.points) for job in jobs)
+    cost = {"points": sum(len(job.points) for job in jobs), "time_point_limit": TIME_POINT_LIMIT}
+    if reports:
+        longest = max(reports, key=lambda report: report["most_time_points"])
+        cost.update(most_time_points=longest["most_time_points"], most_time_points_run=longest["most_time_points_run"])
+        log(f"timing: the longest transient took {cost['most_time_points']} time points of "
+            f"{TIME_POINT_LIMIT} ({cost['most_time_points_run']})")
+    return reports, cost
 
 
 # PLAYBACK
@@ -448,9 +455,9 @@ class Char:
             libraries, capacitance = assemble(plan, self.kit, results, log)
             gates, unwritten = gate_against_kit(libraries, self.kit, plan.kit_devices, log)
             timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
-            timing_report, points = time_libraries(sim, plan, libraries, unwritten, self.indices(plan), log)
+            timing_report, cost = time_libraries(sim, plan, libraries, unwritten, self.indices(plan), log)
             timing_cost = {"wall_s": round(time.monotonic() - timing_started, 1),
-                           "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1), "points": points}
+                           "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1), **cost}
             for (flavour_name, corner), views in libraries.items():
                 if (flavour_name, corner) not in unwritten:
                     self.write(plan, flavour_name, corner, views)

@@ -15,7 +15,18 @@ SPICEINIT = "set num_threads=1\n"
 # gmin and source ladders, so a run that can't converge ends after a set count of iterations
 ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
 
-# guards a hung process only; runs are bounded by ITERATION_LIMITS, and a run that reaches it fails
+# Every transient of a deck is bounded by a count of time points (stop after N), which ngspice applies to
+# each analysis afresh. N is about twice the largest count that a transient of the CI sample needed:
+# 5,836 (lvt -40 C 1.62 V ebufn_2 enable when !A, make sample of 2026-12-20, with N at 200,000); the
+# charge transient of pin capacitance takes 3,070. N also bounds the CPU that a stuck point burns.
+TIME_POINT_LIMIT = 12000
+# the last time point of a transient that ran to its stop time lies within this share of it
+END_SHARE = 0.999999
+# the suffix of the printed count of time points of each transient
+TIME_POINTS = "_points"
+
+# guards a hung process only; runs are bounded by ITERATION_LIMITS and TIME_POINT_LIMIT, and a run
+# that reaches the guard fails
 HANG_GUARD_S = 3600
 
 LAST_LINE = "ngspice-done"
@@ -27,6 +38,9 @@ LOG_FAILURES = [
         r"source stepping failed",
         r"transient op",
         r"timestep too small",
+        r"transient ended short",
+        r"transient reached its limit",
+        r"simulation interrupted",
         r"singular matrix",
         r"no convergence",
         r"^\s*error",
@@ -43,6 +57,46 @@ MEASURE_VALUE = re.compile(rf"({NUMBER})((?:\s+[a-z]+=\s*{NUMBER})*)", re.I)
 
 class RunError(Exception):
     pass
+
+
+# COUNTED TRANSIENTS
+# ngspice stops a transient at the Nth time point of `stop after N`. One that reaches its stop time
+# exactly at the Nth still leaves a pause pending, which stops the next transient at its first point,
+# so a transient passes only with fewer than N time points.
+
+def time_point_limit(limit=TIME_POINT_LIMIT):
+    """The control line that stops each later transient of a deck at its limit-th time point."""
+    return f"stop after {limit}"
+
+
+def counted_transient(name, print_step, stop, largest_step, where, limit=TIME_POINT_LIMIT):
+    """Control lines of one transient and of the check that it reached its stop time in fewer time points
+    than the deck's limit. stop is a number or an expression of vectors of the current plot; print_step and
+    largest_step are numbers or $& references, and largest_step None leaves ngspice's own. A transient that
+    ends short or reaches the limit fails the run, and the log line names `where`."""
+    largest = "" if largest_step is None else f" 0 {largest_step}"
+    return [f"let {name}_stop = {stop}",
+            # a vector of this plot is out of reach once the transient makes its own
+            f'set {name}_stop = "$&{name}_stop"',
+            f"tran {print_step} ${name}_stop{largest}",
+            f"let {name}{TIME_POINTS} = length(time)",
+            f"let {name}_end = time[{name}{TIME_POINTS} - 1]",
+            f"print {name}{TIME_POINTS}",
+            f"if {name}_end < {END_SHARE} * ${name}_stop",
+            f"  echo transient ended short: {where}, at $&{name}_end s of ${name}_stop s after "
+            f"$&{name}{TIME_POINTS} time points",
+            "end",
+            f"if {name}{TIME_POINTS} >= {limit}",
+            f"  echo transient reached its limit of {limit} time points: {where}",
+            "end"]
+
+
+def most_time_points(measures):
+    """The largest count of time points that a transient of the run took, from its printed counts."""
+    counts = [value for name, value in measures.items() if name.endswith(TIME_POINTS)]
+    if not counts:
+        raise RunError("the run printed no count of time points")
+    return int(max(counts))
 
 
 @dataclass

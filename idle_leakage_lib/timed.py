@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from .config import ConfigError
 from .liberty import TimingView
+from .spice import most_time_points
 from .timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, all_arcs, arc_points, group_states,
                      point_text, run_arc, side_state, unseen_point_gate)
 
@@ -68,7 +69,8 @@ def timing_jobs(timed, libraries, cells, indices):
 
 def run_job(runner, job, thresholds, models, model_files):
     measured, result = run_arc(runner, job.cell, job.arc, job.corner, thresholds, job.points, models, model_files)
-    return side_state(job.arc, job.index_1, job.index_2, measured, result.run_id, result.measures.get("pull"))
+    return side_state(job.arc, job.index_1, job.index_2, measured, result.run_id, result.measures.get("pull"),
+                      most_time_points(result.measures))
 
 
 # GROUPS AND THE UNSEEN-POINT GATE
@@ -94,11 +96,14 @@ def judge_cell(flavour_name, corner, cell, states):
                       f"in the table against {gate.direct_value * 1e12:.4g} ps run directly, {gate.worst:.2f} times "
                       f"the bound of {GATE_RELATIVE:.0%} or {GATE_FLOOR * 1e12:g} ps ({', '.join(runs)})")
     gate, group, runs = worst
+    longest = max(states, key=lambda s: s.time_points)
     report = {"flavour": flavour_name, "corner": corner.name, "cell": cell.name,
               "arcs": len(states), "groups": len(groups), "written_groups": len(kept),
               "worst_over_bound": gate.worst, "worst_group": group.label, "worst_kind": gate.kind,
               "worst_point": [gate.point.transition, gate.point.load],
-              "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs, "group_gates": group_gates}
+              "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs,
+              "most_time_points": longest.time_points, "most_time_points_run": longest.run_id,
+              "group_gates": group_gates}
     return CellTiming(kept, report, misses)
 
 

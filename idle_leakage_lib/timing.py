@@ -1,25 +1,27 @@
 import bisect
 import math
 from dataclasses import dataclass, field
+from functools import partial
 from importlib import resources
 from string import Template
 
 from .cells import SUPPLY_PINS, minterm
 from .leakage import PG_VOLTAGE
-from .spice import ITERATION_LIMITS
+from .spice import ITERATION_LIMITS, TIME_POINT_LIMIT, counted_transient, time_point_limit
 
-# The largest time step is this share of the output transition of the coarse pass, chosen so that
-# halving it moves no delay or slew by more than 0.5% at the corners of a table. Tying it to the
-# input ramp as well changed no figure by more than 0.07% and cost up to 3.6 times the CPU.
+# The largest time step is this share of the output transition of the coarse pass of its edge, chosen
+# so that halving it moves no delay or slew by more than 0.5% at the corners of a table. Tying it to
+# the input ramp as well moved no figure by more than 0.04% with edges started from DC and cost 1.7
+# times the CPU (design review R15).
 STEP_FRACTION = 1 / 50
 RELTOL = 1e-4
 # With the default charge tolerance (1e-14 C) a g5v0 transient at 5 V can shrink its step for good
 # just past a source corner; 1e-16 C ends it and moves no figure by more than 0.07%.
 CHGTOL = 1e-16
-START = 20e-12               # s, before the rising input edge
-COARSE_SETTLE = 8e-9         # s, the coarse pass's window after each input edge
+START = 20e-12               # s, from the operating point to the input edge
+COARSE_SETTLE = 8e-9         # s, the coarse pass's window after the input edge
 COARSE_STEPS = 400           # steps at least across that window
-SETTLE_TRANSITIONS = 4       # output transitions after the delay before the next edge
+SETTLE_TRANSITIONS = 4       # output transitions after the delay before the fine pass ends
 SETTLE_MARGIN = 20e-12       # s
 # A g5v0 nor2_4 deck at 5 V crawled for good with the print step of tran equal to its largest
 # step and ended with the two apart, so the print step is twice the largest step.
@@ -202,70 +204,97 @@ def fixed_sources(cell, arc, vdd):
     return sources
 
 
-def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False):
-    """One process for every point of one arc: a coarse transient, then a fine one whose step and
-    window follow the coarse pass's output transitions and delays. Each transient has a rising and
-    then a falling input edge. tie_to_ramp also bounds the step by the input ramp."""
-    vdd = corner.vdd
-    sources = fixed_sources(cell, arc, vdd)
-    out, pin = arc.output.lower(), arc.pin.lower()
+def edge_transients(k, tag, where, pin, rising, vdd, ramp, measures, spread, fraction, limit, tie_to_ramp=False):
+    """Control lines of one input edge, started from the operating point of its initial level: a coarse
+    transient, then a fine one whose largest step is `fraction` of the coarse figure named `spread` (and of
+    the ramp where tie_to_ramp) and whose window follows the coarse delay. measures(prefix) gives the meas
+    lines of the delay d{tag} and of `spread`; every name of this edge carries k and tag."""
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    coarse_stop = START + ramp + COARSE_SETTLE
+    coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
+    edge = "rising" if rising else "falling"
+    lines = [f"alter @vin[pwl] = [ 0 {start:g} {number(START)} {start:g} {number(START + ramp)} {end:g} ]"]
+    lines += counted_transient(f"{k}coarse{tag}", number(2 * coarse_step), number(coarse_stop), number(coarse_step),
+                               f"{where}, {edge} input, coarse pass", limit)
+    lines += measures(f"{k}c")
+    lines += [f"let {k}step{tag} = {k}c{spread} * {number(fraction)}"]
+    if tie_to_ramp:
+        lines += [f"if {number(ramp * fraction)} < {k}step{tag}",
+                  f"  let {k}step{tag} = {number(ramp * fraction)}",
+                  "end"]
+    lines += [f"let {k}print{tag} = 2 * {k}step{tag}"]
+    lines += counted_transient(f"{k}fine{tag}", f"$&{k}print{tag}", f"{number(START + ramp + SETTLE_MARGIN)} + "
+                               f"abs({k}cd{tag}) + {SETTLE_TRANSITIONS} * {k}c{spread}", f"$&{k}step{tag}",
+                               f"{where}, {edge} input", limit)
+    lines += measures(k)
+    return lines
 
-    # first output edge follows the rising input for a positive arc
+
+def delay_and_slew(prefix, tag, arc, vdd, thresholds, rising, edge):
+    """meas lines of the delay d{tag} from the input's rising or falling edge to the output's `edge`,
+    and of that output edge's transition t{tag}."""
+    pin, out = arc.pin.lower(), arc.output.lower()
+    input_edge, input_level = ("rise", thresholds.input_rise) if rising else ("fall", thresholds.input_fall)
+    if edge == "rise":
+        delay_level, from_level, to_level = (thresholds.output_rise, thresholds.slew_lower_rise,
+                                             thresholds.slew_upper_rise)
+    else:
+        delay_level, from_level, to_level = (thresholds.output_fall, thresholds.slew_upper_fall,
+                                             thresholds.slew_lower_fall)
+    return [f"meas tran {prefix}d{tag} trig v({pin}) val={number(vdd * input_level)} {input_edge}=1 "
+            f"targ v({out}) val={number(vdd * delay_level)} {edge}=1",
+            f"meas tran {prefix}t{tag} trig v({out}) val={number(vdd * from_level)} {edge}=1 "
+            f"targ v({out}) val={number(vdd * to_level)} {edge}=1"]
+
+
+def input_slew(k, pin, rising, vdd, thresholds):
+    """The meas line of the input's own transition, between the slew thresholds of its edge."""
+    if rising:
+        edge, low, high = "rise", thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    else:
+        edge, low, high = "fall", thresholds.slew_upper_fall, thresholds.slew_lower_fall
+    return f"meas tran {k}tin trig v({pin}) val={number(vdd * low)} {edge}=1 targ v({pin}) val={number(vdd * high)} {edge}=1"
+
+
+def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,
+                      limit=TIME_POINT_LIMIT):
+    """One process for every point of one combinational arc. Each output edge is its own transient from the
+    operating point of its initial input vector, as a table assumes: the rising input edge (1) and then the
+    falling one (2), each a coarse pass and a fine one. tie_to_ramp also bounds the step by the input ramp;
+    limit is the count of time points of each transient."""
+    vdd, pin = corner.vdd, arc.pin.lower()
+
+    # the output edge that follows the rising input for a positive arc
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
-    levels = {"rise": (thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise),
-              "fall": (thresholds.output_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall)}
 
-    def measures(prefix, number_of_edge, edge):
-        """Delay from the input edge and the output transition, one output edge."""
-        input_edge, input_level = (("rise", thresholds.input_rise) if number_of_edge == 1
-                                   else ("fall", thresholds.input_fall))
-        delay_level, from_level, to_level = levels[edge]
-        return [f"meas tran {prefix}d{number_of_edge} trig v({pin}) val={number(vdd * input_level)} "
-                f"{input_edge}=1 targ v({out}) val={number(vdd * delay_level)} {edge}=1",
-                f"meas tran {prefix}t{number_of_edge} trig v({out}) val={number(vdd * from_level)} {edge}=1 "
-                f"targ v({out}) val={number(vdd * to_level)} {edge}=1"]
-
-    lines, expected = [], []
+    lines, expected = [time_point_limit(limit)], []
     for index, point in enumerate(points):
         k = f"k{index}_"
+        where = f"point {index} ({point_text(point)})"
         ramp = thresholds.ramp(point.transition)
-        coarse_end = START + ramp + COARSE_SETTLE
-        coarse_stop = coarse_end + ramp + COARSE_SETTLE
-        coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
         lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F",
-                  f"alter cload = {number(point.load)}",
-                  f"alter @vin[pwl] = [ 0 0 {number(START)} 0 {number(START + ramp)} {vdd:g} "
-                  f"{number(coarse_end)} {vdd:g} {number(coarse_end + ramp)} 0 ]",
-                  f"tran {number(2 * coarse_step)} {number(coarse_stop)} 0 {number(coarse_step)}"]
-        lines += measures(f"{k}c", 1, first) + measures(f"{k}c", 2, second)
-        lines += [f"let {k}step = {number(ramp * fraction if tie_to_ramp else 1.0)}",
-                  f"if {k}ct1 * {number(fraction)} < {k}step",
-                  f"  let {k}step = {k}ct1 * {number(fraction)}",
-                  "end",
-                  f"if {k}ct2 * {number(fraction)} < {k}step",
-                  f"  let {k}step = {k}ct2 * {number(fraction)}",
-                  "end",
-                  f"let {k}e1 = {number(START + ramp)}",
-                  f"let {k}e2 = {number(START + ramp + SETTLE_MARGIN)} + {k}cd1 + {SETTLE_TRANSITIONS} * {k}ct1",
-                  f"let {k}e3 = {k}e2 + {number(ramp)}",
-                  f"let {k}stop = {k}e3 + {number(SETTLE_MARGIN)} + {k}cd2 + {SETTLE_TRANSITIONS} * {k}ct2",
-                  f"alter @vin[pwl] = [ 0 0 {number(START)} 0 $&{k}e1 {vdd:g} $&{k}e2 {vdd:g} $&{k}e3 0 ]",
-                  f"let {k}print = 2 * {k}step",
-                  f"tran $&{k}print $&{k}stop 0 $&{k}step"]
-        lines += measures(k, 1, first) + measures(k, 2, second)
-        lines += [f"meas tran {k}tin trig v({pin}) val={number(vdd * thresholds.slew_lower_rise)} rise=1 "
-                  f"targ v({pin}) val={number(vdd * thresholds.slew_upper_rise)} rise=1",
-                  "destroy all", ""]
+                  f"alter cload = {number(point.load)}"]
+        lines += edge_transients(k, "1", where, pin, True, vdd, ramp,
+                                 partial(delay_and_slew, tag="1", arc=arc, vdd=vdd, thresholds=thresholds,
+                                         rising=True, edge=first), "t1", fraction, limit, tie_to_ramp)
+        lines += [input_slew(k, pin, True, vdd, thresholds)]
+        lines += edge_transients(k, "2", where, pin, False, vdd, ramp,
+                                 partial(delay_and_slew, tag="2", arc=arc, vdd=vdd, thresholds=thresholds,
+                                         rising=False, edge=second), "t2", fraction, limit, tie_to_ramp)
+        lines += ["destroy all", ""]
         expected += [f"{k}d1", f"{k}t1", f"{k}d2", f"{k}t2", f"{k}tin"]
+    return timing_deck(cell, arc, corner, len(points), models, lines), expected
+
+
+def timing_deck(cell, arc, corner, count, models, lines):
+    """The combinational deck around its control lines."""
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("timing.sp").read_text())
-    side_text = " ".join(f"{p}={v}" for p, v in arc.side) or "no side input"
-    deck = template.substitute(
-        cell=cell.name, pin=arc.pin, output=arc.output, side=side_text, corner=corner.name, count=len(points),
-        limits=ITERATION_LIMITS, models=models, temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}",
-        chgtol=f"{CHGTOL:g}",
-        subckt=cell.netlist(), ports=" ".join(p.lower() for p in cell.ports), sources="\n".join(sources),
-        pin_node=pin, output_node=out, points="\n".join(lines))
-    return deck, expected
+    return template.substitute(
+        cell=cell.name, pin=arc.pin, output=arc.output, side=" ".join(f"{p}={v}" for p, v in arc.side) or
+        "no side input", corner=corner.name, count=count, limits=ITERATION_LIMITS, models=models,
+        temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}", chgtol=f"{CHGTOL:g}", subckt=cell.netlist(),
+        ports=" ".join(p.lower() for p in cell.ports), sources="\n".join(fixed_sources(cell, arc, corner.vdd)),
+        pin_node=arc.pin.lower(), output_node=arc.output.lower(), points="\n".join(lines))
 
 
 def read_points(arc, points, result, thresholds):
@@ -285,17 +314,19 @@ def read_points(arc, points, result, thresholds):
 
 
 def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, fraction=STEP_FRACTION,
-            tie_to_ramp=False, pull_scale=1.0):
+            tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT):
     """Figures of every point of one arc from one ngspice process. tie_to_ramp applies to combinational
     arcs, pull_scale (the pull over the mid-supply pull) to disable arcs; both are for tests."""
     if arc.timing_type == "combinational":
-        deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp)
+        deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp,
+                                           limit)
         read = read_points
     elif arc.timing_type == "three_state_enable":
-        deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, fraction)
+        deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, fraction, limit)
         read = read_enable_points
     else:
-        deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale)
+        deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale,
+                                            limit)
         read = read_disable_points
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
     result = runner.run(name, deck, model_files, expected)
@@ -338,41 +369,29 @@ def three_state_deck(cell, arc, corner, points, models, load, pull, lines):
         pin_node=arc.pin.lower(), load=load, pull="\n".join(pull), points="\n".join(lines))
 
 
-def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction):
-    """Control lines of every point with one input edge: a coarse transient, then a fine one whose
-    largest step is `fraction` of the coarse figure named `spread` and whose window follows the
-    coarse delay. measures(prefix) gives the meas lines of the delay d and of `spread`."""
+def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction, limit):
+    """Control lines of every point with one input edge, the one that enables or disables: see
+    edge_transients. measures(prefix) gives the meas lines of the delay d and of `spread`."""
     pin = arc.pin.lower()
-    start, end = (0.0, vdd) if arc.positive else (vdd, 0.0)
-    in_edge, _, in_from, in_to = input_edge(arc, thresholds)
-    lines, expected = [], []
+    in_edge, _, _, _ = input_edge(arc, thresholds)
+    lines, expected = [time_point_limit(limit)], []
     for index, point in enumerate(points):
         k = f"k{index}_"
         ramp = thresholds.ramp(point.transition)
-        coarse_stop = START + ramp + COARSE_SETTLE
-        coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
         if point.load is None:
             lines.append(f"* point {index}: transition {point.transition:.6g} s, no load")
         else:
             lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F",
                       f"alter cload = {number(point.load)}"]
-        lines += [f"alter @vin[pwl] = [ 0 {start:g} {number(START)} {start:g} {number(START + ramp)} {end:g} ]",
-                  f"tran {number(2 * coarse_step)} {number(coarse_stop)} 0 {number(coarse_step)}"]
-        lines += measures(f"{k}c")
-        lines += [f"let {k}step = {k}c{spread} * {number(fraction)}",
-                  f"let {k}stop = {number(START + ramp + SETTLE_MARGIN)} + abs({k}cd) + "
-                  f"{SETTLE_TRANSITIONS} * {k}c{spread}",
-                  f"let {k}print = 2 * {k}step",
-                  f"tran $&{k}print $&{k}stop 0 $&{k}step"]
-        lines += measures(k)
-        lines += [f"meas tran {k}tin trig v({pin}) val={number(vdd * in_from)} {in_edge}=1 "
-                  f"targ v({pin}) val={number(vdd * in_to)} {in_edge}=1",
-                  "destroy all", ""]
+        lines += edge_transients(k, "", f"point {index} ({point_text(point)})", pin, arc.positive, vdd, ramp,
+                                 measures, spread, fraction, limit)
+        lines += [input_slew(k, pin, arc.positive, vdd, thresholds), "destroy all", ""]
         expected += [f"{k}d", f"{k}{spread}", f"{k}tin"]
     return lines, expected
 
 
-def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION):
+def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION,
+                      limit=TIME_POINT_LIMIT):
     """One process for every point of one enable arc: a coarse transient, then a fine one whose step
     and window follow the coarse output transition and delay."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
@@ -393,12 +412,13 @@ def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=ST
                 f"meas tran {prefix}t trig v({out}) val={number(vdd * out_from)} {arc.edge}=1 "
                 f"targ v({out}) val={number(vdd * out_to)} {arc.edge}=1"]
 
-    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction)
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction, limit)
     deck = three_state_deck(cell, arc, corner, points, models, f"cload {out} 0 1f", pull, lines)
     return deck, expected
 
 
-def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, pull_scale=1.0):
+def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, pull_scale=1.0,
+                       limit=TIME_POINT_LIMIT):
     """One process for every point of one disable arc: the mid-supply pull at an operating point, then
     for each point a coarse transient and a fine one whose step and window follow the coarse figures."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
@@ -431,7 +451,7 @@ def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=S
                 f"meas tran {prefix}m trig v({out}) val=$&{prefix}l1 {arc.edge}=1 "
                 f"targ v({out}) val=$&{prefix}l3 {arc.edge}=1"]
 
-    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction)
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction, limit)
     deck = three_state_deck(cell, arc, corner, points, models, "* no load", pull, head + lines)
     return deck, ["pull", "pull_used"] + expected
 
@@ -543,9 +563,10 @@ class SideState:
     centres: list                # [(Point, Measured)]
     run_id: str
     pull: float = None           # ohm, a disable arc's pull
+    time_points: int = None      # the most time points that one transient of its run took
 
 
-def side_state(arc, index_1, index_2, measured, run_id, pull=None):
+def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=None):
     """Splits one run's figures, grid points first and then centres, into tables and unseen points."""
     points = arc_points(arc, index_1, index_2)
     loads = [None] if arc.one_dimensional else index_2
@@ -557,7 +578,7 @@ def side_state(arc, index_1, index_2, measured, run_id, pull=None):
         values = [[measured[i * len(loads) + j].get(kind) for j in range(len(loads))]
                   for i in range(len(index_1))]
         tables[kind] = Table(list(index_1), None if arc.one_dimensional else list(index_2), values)
-    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull)
+    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull, time_points)
 
 
 # GROUPS

@@ -7,7 +7,7 @@ from idle_leakage_lib.capacitance import (CapacitanceError, PinCapacitance, buil
                                           pin_capacitances, side_vector, written_capacitances)
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.leakage import Corner, State, pin_voltage
-from idle_leakage_lib.spice import ITERATION_LIMITS, RunResult
+from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunResult, most_time_points
 
 EPSILON_0 = 8.8541878e-12      # F/m
 OXIDE_PERMITTIVITY = 3.9       # epsrox of every FET card in the model library
@@ -39,6 +39,27 @@ def test_capacitance_deck_bounds_its_iterations(kit, flavours, cdl):
     deck, expected = build_capacitance_deck(cell, Corner(25, 1.8), "* models")
     assert ITERATION_LIMITS in deck.splitlines()
     assert len(expected) == 2 * len(cell.inputs)
+
+
+def test_capacitance_transient_that_needs_more_time_points_than_its_count_fails(kit, flavours, cdl, subset_models,
+                                                                               tmp_path):
+    cell = retarget(kit, cdl[kit.cell_name("inv_1")], flavours["hvt"])
+    corner = Corner(25, 1.8)
+    models, model_files = subset_models
+    with Runner(tmp_path, jobs=1, use_cache=False) as runner:
+        deck, expected = build_capacitance_deck(cell, corner, models)
+        whole = runner.run("cap_counted", deck, model_files, expected)
+        assert whole.failures == []
+        most = most_time_points(whole.measures)
+        for limit, passes in ((most + 1, True), (most - 1, False)):
+            deck, expected = build_capacitance_deck(cell, corner, models, limit)
+            assert f"stop after {limit}" in deck.splitlines()
+            result = runner.run("cap_counted", deck, model_files, expected)
+            if passes:
+                assert result.failures == []
+            else:
+                assert any("transient ended short: the charge transient" in f for f in result.failures), \
+                    result.failures
 
 
 # EBUFN_2 OUTPUT WITH THE DRIVER OFF

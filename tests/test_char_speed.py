@@ -89,3 +89,34 @@ def test_budget_table(speed, tmp_path):
     timing = next(line for line in lines if line.startswith("| timing"))
     assert "12000 points, 5 arcs of 2 cells" in timing
     assert "| 1800 s | 15.0 min |" in timing
+
+
+# THE TWO-EDGE FORM
+# The benchmark prices char's deck against the form before it, in which the falling input edge followed
+# the rising one in the same transient. At std mux2i_1 A0 to Y with A1 and S low, 5 ps and 0.5 fF, that
+# form read rise_transition 49.20 ps against 53.88 ps from DC.
+
+def test_two_edge_form_has_both_edges_in_one_transient_and_reads_the_second_edge_fast(speed, kit, flavours, cdl,
+                                                                                       runner, subset_models):
+    from idle_leakage_lib.cells import retarget
+    from idle_leakage_lib.leakage import Corner
+    from idle_leakage_lib.timing import Point, Thresholds, run_arc, timing_arcs
+
+    cell = retarget(kit, cdl[kit.cell_name("mux2i_1")], flavours["std"])
+    (arc,) = [a for a in timing_arcs(cell) if a.pin == "A0" and a.side_vector == {"A1": 0, "S": 0}]
+    thresholds = Thresholds.from_header(kit.header("tt_025C_1v80"))
+    corner, point = Corner(25, 1.8), Point(5e-12, 0.5e-15)
+    deck, _ = speed.two_edge_deck(cell, arc, corner, thresholds, [point], subset_models[0])
+    sources = [line for line in deck.splitlines() if line.startswith("alter @vin[pwl]")]
+    # five corners, so two input edges, in each transient
+    assert len(sources) == 2 and all(len(line.split("= [")[1].split("]")[0].split()) == 10 for line in sources)
+
+    (two_edge,), result = speed.run_two_edge(runner, cell, arc, corner, thresholds, [point], *subset_models)
+    assert result.failures == []
+    (from_dc,), result = run_arc(runner, cell, arc, corner, thresholds, [point], *subset_models)
+    assert result.failures == []
+    print(f"\nmux2i_1 A0 rise_transition: two edges {two_edge.rise_transition * 1e12:.2f} ps, "
+          f"from DC {from_dc.rise_transition * 1e12:.2f} ps")
+    assert two_edge.rise_transition < 0.95 * from_dc.rise_transition
+    # the first output edge of the two-edge form starts from DC as well, and agrees
+    assert two_edge.fall_transition == pytest.approx(from_dc.fall_transition, rel=1e-3)

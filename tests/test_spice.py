@@ -176,3 +176,69 @@ def test_garbled_log_fails_its_states_without_stopping(kit, flavours, cdl, subse
         figures = characterise(runner, cell, Corner(25, 1.8), *subset_models)
     assert all(f.failures for f in figures)
     assert any("not understood" in failure for failure in figures[0].failures[0].split("; "))
+
+
+# COUNTED TRANSIENTS
+
+def rc_deck(limit):
+    """Two transients of an RC step, the second with eight times the window at the same step."""
+    lines = ["* idle-leakage-lib test, counted transients", "v1 a 0 pwl(0 0 10p 1)", "r1 a b 1k", "c1 b 0 1p",
+             ".control", spice.time_point_limit(limit)]
+    lines += spice.counted_transient("short", "2p", "0.1n", "1p", "the short window", limit)
+    lines += spice.counted_transient("long", "2p", "0.8n", "1p", "the long window", limit)
+    return "\n".join(lines + ["echo ngspice-done", ".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def rc_counts(tmp_path_factory):
+    with Runner(tmp_path_factory.mktemp("counted"), jobs=1, use_cache=False) as runner:
+        result = runner.run("rc_counted", rc_deck(spice.TIME_POINT_LIMIT), [])
+    assert result.failures == []
+    return result.measures["short_points"], result.measures["long_points"]
+
+
+def test_each_transient_prints_its_count_of_time_points(rc_counts):
+    short, long = rc_counts
+    assert 100 <= short < long < spice.TIME_POINT_LIMIT
+    assert spice.most_time_points({"short_points": short, "long_points": long}) == long
+
+
+@pytest.mark.parametrize("limit, fails", [(1, None), (0, "reached"), (-1, "ended short")])
+def test_a_transient_that_needs_its_limit_of_time_points_fails_naming_it(tmp_path, rc_counts, limit, fails):
+    """A limit one past the long window's count passes; one at it fails, though ngspice ends that transient."""
+    short, long = rc_counts
+    with Runner(tmp_path, jobs=1, use_cache=False) as runner:
+        result = runner.run("rc_counted", rc_deck(int(long) + limit), [])
+    if not fails:
+        assert result.failures == []
+        return
+    named = [f for f in result.failures if "transient" in f and "the long window" in f]
+    (failure,) = [f for f in named if fails in f]
+    assert not any("the short window" in f for f in result.failures)
+    if fails == "ended short":
+        assert f"after {int(long) - 1} time points" in failure
+    else:
+        # ngspice ended it at its stop time, on the last point it allows
+        assert named == [failure]
+
+
+@pytest.mark.parametrize("counts", [{"k0_fine1_points": 300.0, "k1_fine1_points": 900.0},
+                                    {"k0_fine1_points": 900.0, "k1_fine1_points": 300.0}])
+def test_the_most_time_points_is_the_largest_count_in_either_order(counts):
+    assert spice.most_time_points({**counts, "k0_d1": 1e-11}) == 900
+
+
+def test_a_run_without_counts_fails():
+    with pytest.raises(RunError, match="no count of time points"):
+        spice.most_time_points({"k0_d1": 1e-11, "k0_t1": 2e-11})
+
+
+@pytest.mark.parametrize("line", [
+    "transient ended short: point 3 (5 ps and 0.5 fF) rising input fine pass at 2.1E-11 s of 2E-09 s after 50 "
+    "time points",
+    "tran simulation interrupted",
+    "transient reached its limit of 2000 time points: point 0 (5 ps and 0.5 fF) falling input",
+])
+def test_a_log_of_a_stopped_transient_fails(line):
+    _, failures = read_log(GOOD_LOG.replace("ngspice-done", line + "\nngspice-done"), EXPECTED)
+    assert failures == [line]

@@ -7,7 +7,7 @@ from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.expressions import true_vectors
 from idle_leakage_lib.leakage import Corner
-from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunResult, read_log
+from idle_leakage_lib.spice import ITERATION_LIMITS, TIME_POINT_LIMIT, Runner, RunResult, most_time_points, read_log
 from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, STEP_FRACTION,
                                      Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
                                      grid_points, group_states, interval, point_text, read_enable_points, read_points,
@@ -47,6 +47,8 @@ def largest_change(reference, other):
 
 STEP_CORNER = Corner(125, 1.95)
 STEP_LIMIT = 0.005
+# A halved step, or one tied to a 5 ps ramp (0.17 ps), takes more time points than char's count allows.
+VARIANT_TIME_POINTS = 200000
 
 
 def committed_corners(flavour, base):
@@ -68,8 +70,8 @@ def nor2_4_corners(request, hvt, thresholds, runner, subset_models):
     arc = arc_of(cell, request.param, {other: 0})
     points = grid_points(STEP_TRANSITIONS, STEP_LOADS)
     runs = {}
-    for name, options in (("fraction", {}), ("half", {"fraction": STEP_FRACTION / 2}),
-                          ("tied", {"tie_to_ramp": True})):
+    for name, options in (("fraction", {}), ("half", {"fraction": STEP_FRACTION / 2, "limit": VARIANT_TIME_POINTS}),
+                          ("tied", {"tie_to_ramp": True, "limit": VARIANT_TIME_POINTS})):
         figures, result = run_arc(runner, cell, arc, STEP_CORNER, thresholds, points, *subset_models, **options)
         assert result.failures == []
         runs[name] = figures
@@ -145,6 +147,126 @@ def test_inv_1_point_against_a_direct_deck(hvt, thresholds, runner, subset_model
     for kind in KINDS:
         assert figures.get(kind) == pytest.approx(direct[kind], rel=0.02, abs=0), kind
     assert figures.input_transition == pytest.approx(DIRECT_POINT.transition, rel=0.01, abs=0)
+
+
+# EDGES FROM DC
+# A deck of one input edge, with a fixed 1 ps step, that starts from the operating point of the edge's
+# initial vector. An independent deck of the kit's netlist gave 53.88 ps for mux2i_1's rise_transition.
+
+FROM_DC_CORNER = Corner(25, 1.8)
+FROM_DC_STEP = 1 * PS
+FROM_DC_LIMIT = 0.01
+FROM_DC_CASES = [
+    # cell, pin, side, point, the independent deck's figure (kind, s) where one was given
+    ("mux2i_1", "A0", {"A1": 0, "S": 0}, Point(5 * PS, 0.5 * FF), ("rise_transition", 53.88 * PS)),
+    ("xor2_1", "A", {"B": 1}, Point(130.2 * PS, 4.555 * FF), None),
+]
+
+
+@pytest.fixture(scope="module")
+def std(kit, flavours, cdl):
+    return {base: retarget(kit, cdl[kit.cell_name(base)], flavours["std"]) for base in ("mux2i_1", "xor2_1")}
+
+
+def from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models):
+    """One straight input edge from the operating point of its initial vector, at a fixed 1 ps step; the
+    output's delay and transition are measured at its first crossing of each level."""
+    vdd = corner.vdd
+    ramp = point.transition / (UPPER - LOWER)
+    start, end = (0, vdd) if rising else (vdd, 0)
+    edge_at, stop = 0.1e-9, 0.1e-9 + ramp + 3e-9
+    output = cell.outputs[0].lower()
+    lines = [f"* idle-leakage-lib test, {cell.name} {pin} edge from DC at {corner.name}",
+             ITERATION_LIMITS, models, f".temp {corner.temp:g}", cell.netlist(),
+             f"x1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
+    for port in cell.ports:
+        if port in RAILS:
+            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * RAILS[port]:g}")
+        elif port in side:
+            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * side[port]:g}")
+    edge = "rise" if rising else "fall"
+    lines += [f"v_in {pin.lower()} 0 pwl(0 {start:g} {edge_at:g} {start:g} {edge_at + ramp:g} {end:g})",
+              f"c_load {output} 0 {point.load:g}",
+              ".control",
+              f"tran {FROM_DC_STEP:g} {stop:g} 0 {FROM_DC_STEP:g}",
+              f"meas tran delay trig v({pin.lower()}) val={MIDDLE * vdd:g} {edge}=1 targ v({output}) "
+              f"val={MIDDLE * vdd:g} {output_edge}=1",
+              f"meas tran transition trig v({output}) val={(LOWER if output_edge == 'rise' else UPPER) * vdd:g} "
+              f"{output_edge}=1 targ v({output}) val={(UPPER if output_edge == 'rise' else LOWER) * vdd:g} "
+              f"{output_edge}=1",
+              "echo ngspice-done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def from_dc(runner, cell, corner, pin, side, rising, output_edge, point, subset_models):
+    """(delay, transition) of one edge from DC."""
+    models, model_files = subset_models
+    result = runner.run(f"from_dc_{cell.name}_{pin}_{'rise' if rising else 'fall'}",
+                        from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models), model_files,
+                        ["delay", "transition"])
+    assert result.failures == []
+    return result.measures["delay"], result.measures["transition"]
+
+
+@pytest.mark.parametrize("base, pin, side, point, given", FROM_DC_CASES, ids=[c[0] for c in FROM_DC_CASES])
+def test_a_table_point_agrees_with_one_edge_from_dc(std, thresholds, runner, subset_models, base, pin, side, point,
+                                                    given):
+    cell = std[base]
+    arc = arc_of(cell, pin, side)
+    (figures,), result = run_arc(runner, cell, arc, FROM_DC_CORNER, thresholds, [point], *subset_models)
+    assert result.failures == []
+    found = {}
+    for rising in (True, False):
+        # the output follows the input on a positive arc and inverts it on a negative one
+        edge = "rise" if rising == arc.positive else "fall"
+        delay, transition = from_dc(runner, cell, FROM_DC_CORNER, pin, side, rising, edge, point, subset_models)
+        found.update({f"cell_{edge}": delay, f"{edge}_transition": transition})
+    print(f"\n{base} {arc.label} at {point_text(point)}: "
+          + ", ".join(f"{kind} {figures.get(kind) / PS:.3f} against {found[kind] / PS:.3f} ps" for kind in KINDS))
+    for kind in KINDS:
+        assert figures.get(kind) == pytest.approx(found[kind], rel=FROM_DC_LIMIT, abs=0), kind
+    if given:
+        kind, value = given
+        assert found[kind] == pytest.approx(value, rel=FROM_DC_LIMIT, abs=0)
+
+
+def test_every_transient_of_a_deck_has_one_input_edge_from_its_initial_level(std, thresholds):
+    cell = std["mux2i_1"]
+    arc = arc_of(cell, "A0", {"A1": 0, "S": 0})
+    deck, _ = build_timing_deck(cell, arc, FROM_DC_CORNER, thresholds, DECK_POINTS, "* models")
+    lines = deck.splitlines()
+    control = lines[lines.index(".control") + 1:]
+    assert control[0] == f"stop after {TIME_POINT_LIMIT}"
+    sources = [line for line in control if line.startswith("alter @vin[pwl]")]
+    transients = [line for line in control if line.startswith("tran ")]
+    # a coarse and a fine pass of the rising and of the falling edge at each point
+    assert len(sources) == 2 * len(DECK_POINTS) and len(transients) == 4 * len(DECK_POINTS)
+    for index, line in enumerate(sources):
+        values = line.split("= [")[1].split("]")[0].split()
+        levels = values[1::2]
+        assert len(levels) == 3 and levels[0] == levels[1] != levels[2], line
+        assert float(levels[0]) == (0 if index % 2 == 0 else FROM_DC_CORNER.vdd)
+
+
+# TIME-POINT COUNT
+
+def test_a_timing_point_that_needs_more_time_points_than_its_count_fails_naming_it(hvt, thresholds, tmp_path,
+                                                                                   subset_models):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    points = [Point(10 * PS, 1 * FF), Point(1.5e-9, 1 * FF)]
+    with Runner(tmp_path, jobs=1, use_cache=False) as runner:
+        _, whole = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models)
+        assert whole.failures == []
+        most = most_time_points(whole.measures)
+        (longest,) = [name for name, value in whole.measures.items() if name.endswith("_points") and value == most]
+        index = int(longest.split("_")[0][1:])
+        figures, within_run = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models,
+                                      limit=most + 1)
+        assert within_run.failures == [] and len(figures) == 2
+        named = rf"point {index} \({point_text(points[index])}\)"
+        with pytest.raises(TimingError, match=rf"transient ended short: {named}"):
+            run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models, limit=most - 1)
 
 
 # SLEW DERATE
@@ -559,20 +681,18 @@ def test_ebufn_2_has_only_a_to_z_with_the_enable_low(hvt):
 
 # POINTS THAT CRAWLED
 
-# Each ran past a 20 s guard with the default chgtol of 1e-14 and ends in about a second with 1e-16.
+# Each ran past a 20 s guard with the default chgtol of 1e-14 and ends in about a second with 1e-16. The
+# count of time points bounds them, so each must end within it.
 
 @pytest.mark.parametrize("label, point", [
     ("A_Y_B0", Point(2.90767e-11, 2.688e-14)),
     ("B_Y_A0", Point(9.981e-10, 5e-16)),
 ])
-def test_g5v0_nor2_4_points_that_crawled_end_within_a_minute(kit, flavours, cdl, thresholds, subset_models,
-                                                             tmp_path, label, point):
+def test_g5v0_nor2_4_points_that_crawled_end_within_the_count(kit, flavours, cdl, thresholds, subset_models,
+                                                              runner, label, point):
     cell = retarget(kit, cdl[kit.cell_name("nor2_4")], flavours["g5v0"])
     (arc,) = [a for a in timing_arcs(cell) if a.label == label]
-    guarded = Runner(tmp_path, jobs=1, use_cache=False, guard_s=60)
-    try:
-        (figures,), result = run_arc(guarded, cell, arc, Corner(25, 5.0), thresholds, [point], *subset_models)
-    finally:
-        guarded.close()
+    (figures,), result = run_arc(runner, cell, arc, Corner(25, 5.0), thresholds, [point], *subset_models)
     assert result.failures == []
+    assert most_time_points(result.measures) < TIME_POINT_LIMIT
     assert figures.rise_transition > 0 and figures.fall_transition > 0

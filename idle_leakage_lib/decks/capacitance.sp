@@ -9,7 +9,8 @@ $subckt
 $instances
 
 .control
-tran $step $stop
+$limit
+$transient
 $measures
 echo ngspice-done
 .endc

@@ -53,7 +53,7 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 - One deck holds every input state of a cell as its own instance with its own sources, so the models load once.
 - The deck reaches each operating point through a two-point `.dc` sweep and reads currents with `.measure dc ... at=0`.
 - gmin steps down from 1e-12 to 1e-20 S, and abstol follows it down to 1e-16 A.
-- Each deck sets its iteration counts (`itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10`), so a run that can't converge ends the same way on every machine. A run still going after 3600 s is stopped by a guard against a hung process, and it fails.
+- Each deck sets its iteration counts (`itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10`), so a run that can't converge ends the same way on every machine. Every transient (timing and pin capacitance) is also bounded by a count of time points, below. A run still going after 3600 s is stopped by a guard against a hung process and fails, but no result depends on it: the counts end every run first.
 - A log that shows a stepping failure, a transient-op fallback, a measure line that does not read as a number, a missing measure or no final line fails the whole deck.
 - A state is used only if its outputs sit within 1% of the expected rail, its pin currents sum to zero within 1% of the largest or 4e-15 A, and the last two gmin stages agree within 1% or 0.005 pW.
 - A pin current below 4e-15 A is rounding noise and is reported as zero. `doc/current_noise.md` gives its cause and the run that measured it.
@@ -70,13 +70,15 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 `--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written (hvt at 25 C 1.80 V, which the kit median empties) is not timed.
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
-- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Each point is a coarse transient and then a fine one, both with a rising and then a falling input edge. The fine pass's largest step is 1/50 of the smaller output transition of the coarse pass, and its window follows the coarse pass's delays and transitions. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
+- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one, each a coarse transient and then a fine one. The fine pass's largest step is 1/50 of that edge's output transition in the coarse pass, and its window follows the coarse delay and transition. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
+- Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
+- Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 (`timing_cost` in `report.json` records the largest and its run). The median transient took 353 points and the charge transient of pin capacitance 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and chgtol 1e-16, and the print step of `tran` is twice its largest step. With the default chgtol, some g5v0 transients at 5 V shrank their step without end just past an input corner. Others still do with 1e-16 (`signoff/pending`, `ill:char:g5v0-timing`), so g5v0 is not timed in CI.
-- Step rule. The plan bounds the step by the input ramp as well. On nine points each of inv_1 lvt -40 C 1.62 V, xor2_1 std 25 C and nand3_1 g5v0 5.0 V that changed no figure by more than 0.07% and cost 1.6 to 3.6 times the CPU, so the step follows the output transition alone. `tests/test_timing.py` keeps both checks at the corners of nor2_4's hvt 125 C 1.95 V table.
+- Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
 
 ## Playback
 
@@ -185,19 +187,25 @@ A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt
 
 The `.ci/run` of 2026-12-20 on a clean clone of the commit that refined nor2_4 and a21oi_1 again, pinned to 2 cores with an empty HOME, passed in 2014 s (33 min 34 s). Its `make sample` took 1603.6 s wall with 2 workers and 3131.9 s of ngspice CPU, of which timing took 2992.9 s over 14,281 points, 0.210 s a point. The three-state commit's run of the same day took 0.140 s a point over 13,732 points, and a `make sample` of that commit's code on this machine on the day of the later run, with 4 workers, took 0.225 s a point over the same 13,732 points. So the rise is the machine's from one day to the next, not the change's, and its cause was not looked into. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
-`make benchmark` (`benchmarks/char_speed.py`) on that run's report, on the same 2 cores:
+`benchmarks/char_speed.py -j 2` on the report of a `make sample` of 2026-12-20 with every edge from DC (6 workers on 8 cores, no stored runs), pinned to 2 cores, on the same day. Each transient row is nine points (5 ps, 0.1 ns and 1.5 ns by 0.5, 5 and 50 fF), run three times each way:
 
 | Figure | CPU |
 |---|---|
-| loading the FET model subset | 0.132 s a process |
-| one operating point (hvt nand3_1, 8 states x 5 gmin stages) | 12.7 ms |
-| a transient point of hvt inv_1 A to Y at 25 C 1.80 V, all points in one process | 0.086 s (one process a point: 0.224 s) |
-| a transient point of hvt nor2_4 A to Y at 125 C 1.95 V, all points in one process | 0.345 s (one process a point: 0.634 s) |
+| loading the FET model subset | 0.136 s a process |
+| one operating point (hvt nand3_1, 8 states x 5 gmin stages) | 15.9 ms |
+
+| Transient point, CPU a point | each edge from DC (char) | two edges a transient (before) | step tied to the ramp as well | one process a point |
+|---|---|---|---|---|
+| hvt inv_1 A to Y, 25 C 1.80 V | 0.091 s | 0.095 s (0.95 times; tables apart by up to 0.03%) | 0.154 s (1.70 times; 0.041%) | 0.256 s |
+| std xor2_1 A to X with B low, 25 C 1.80 V | 0.367 s | 0.476 s (0.77 times; 1.80%) | 0.813 s (2.21 times; 0.012%) | 0.653 s |
+| hvt nor2_4 A to Y with B low, 125 C 1.95 V | 0.433 s | 0.432 s (1.00 times; 5.76%) | 0.594 s (1.37 times; 0.037%) | 0.703 s |
+
+The ratios are of CPU with each edge from DC over the other form. Over the whole CI sample, timing took 2592.6 CPU-s for 14,281 points (0.182 s a point) with each edge from DC, against 3224.7 CPU-s (0.226 s a point) in the two-edge form's `make sample` of the same day, with the same 6 workers, about 0.8 times. A first run of the new form that day, with a count of 200,000, took 2848.9 CPU-s, so runs of the same decks differ by about 10%.
 
 | CI part | Count | CPU | On 2 cores |
 |---|---|---|---|
-| timing in `make sample` | 14,281 points, 63 arcs of 20 cells | 2992.9 s | 25.4 min |
-| leakage, pin capacitance, size checks and playback | 5 libraries | 139.0 s | 1.4 min |
+| timing in `make sample` | 14,281 points, 63 arcs of 20 cells | 2592.6 s | 21.6 min |
+| leakage, pin capacitance, size checks and playback | 5 libraries | 57.5 s | 0.5 min |
 | set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 6.8 min |
 
 The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that refined nor2_4 and a21oi_1 again, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 206.5 s wall and 1028.4 s of ngspice CPU. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
