@@ -101,17 +101,23 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 RAILS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
 
+def deck_head(title, cell, corner, models, side):
+    """The lines of a test deck up to its input source: the cell with its rails and side inputs held."""
+    lines = [f"* idle-leakage-lib test, {title}", ITERATION_LIMITS, models, f".temp {corner.temp:g}", cell.netlist(),
+             f"x1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
+    for port in cell.ports:
+        level = RAILS.get(port, side.get(port))
+        if level is not None:
+            lines.append(f"v_{port.lower()} {port.lower()} 0 {corner.vdd * level:g}")
+    return lines
+
+
 def direct_deck(cell, corner, point, models):
     """A plain ngspice deck of one point: a straight rising and then falling ramp and a fixed step."""
     vdd = corner.vdd
     ramp = point.transition / (UPPER - LOWER)
     rise_at, fall_at, stop = 0.1e-9, 5e-9, 10e-9
-    lines = [f"* idle-leakage-lib test, direct timing of {cell.name} at {corner.name}",
-             ITERATION_LIMITS, models, f".temp {corner.temp:g}", cell.netlist(),
-             f"x1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
-    for port in cell.ports:
-        if port in RAILS:
-            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * RAILS[port]:g}")
+    lines = deck_head(f"direct timing of {cell.name} at {corner.name}", cell, corner, models, {})
     lines += [f"v_a a 0 pwl(0 0 {rise_at:g} 0 {rise_at + ramp:g} {vdd:g} {fall_at:g} {vdd:g} {fall_at + ramp:g} 0)",
               f"c_load y 0 {point.load:g}",
               ".control",
@@ -176,14 +182,7 @@ def from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models):
     start, end = (0, vdd) if rising else (vdd, 0)
     edge_at, stop = 0.1e-9, 0.1e-9 + ramp + 3e-9
     output = cell.outputs[0].lower()
-    lines = [f"* idle-leakage-lib test, {cell.name} {pin} edge from DC at {corner.name}",
-             ITERATION_LIMITS, models, f".temp {corner.temp:g}", cell.netlist(),
-             f"x1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
-    for port in cell.ports:
-        if port in RAILS:
-            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * RAILS[port]:g}")
-        elif port in side:
-            lines.append(f"v_{port.lower()} {port.lower()} 0 {vdd * side[port]:g}")
+    lines = deck_head(f"{cell.name} {pin} edge from DC at {corner.name}", cell, corner, models, side)
     edge = "rise" if rising else "fall"
     lines += [f"v_in {pin.lower()} 0 pwl(0 {start:g} {edge_at:g} {start:g} {edge_at + ramp:g} {end:g})",
               f"c_load {output} 0 {point.load:g}",
