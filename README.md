@@ -21,7 +21,7 @@ and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 33 min 34 s pinned to 2 cores (2026-12-20, after the repairs of the timing review and the nor2_4 and a21oi_1 refine run).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 32 min 40 s pinned to 2 cores (2026-12-20, after every timing edge started from DC and every transient was counted).
 
 ## Tools
 
@@ -185,7 +185,7 @@ ebufn_2's Z with the driver off, in each disabled state, from the `make test` ru
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.
 
-The `.ci/run` of 2026-12-20 on a clean clone of the commit that refined nor2_4 and a21oi_1 again, pinned to 2 cores with an empty HOME, passed in 2014 s (33 min 34 s). Its `make sample` took 1603.6 s wall with 2 workers and 3131.9 s of ngspice CPU, of which timing took 2992.9 s over 14,281 points, 0.210 s a point. The three-state commit's run of the same day took 0.140 s a point over 13,732 points, and a `make sample` of that commit's code on this machine on the day of the later run, with 4 workers, took 0.225 s a point over the same 13,732 points. So the rise is the machine's from one day to the next, not the change's, and its cause was not looked into. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+The `.ci/run` of 2026-12-20 on a clean clone of the commit that started every timing edge from DC and counted every transient, pinned to 2 cores with an empty HOME, passed in 1960 s (32 min 40 s). Its `make sample` took 1498.1 s wall with 2 workers and 2867.5 s of ngspice CPU, of which timing took 2723.0 s over 14,281 points, 0.191 s a point, and the longest transient took 5,836 time points of the 12,000 allowed. The run before it, on the two-edge form, took 2014 s and 0.210 s a point. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
 `benchmarks/char_speed.py -j 2` on the report of a `make sample` of 2026-12-20 with every edge from DC (6 workers on 8 cores, no stored runs), pinned to 2 cores, on the same day. Each transient row is nine points (5 ps, 0.1 ns and 1.5 ns by 0.5, 5 and 50 fF), run three times each way:
 
@@ -206,6 +206,6 @@ The ratios are of CPU with each edge from DC over the other form. Over the whole
 |---|---|---|---|
 | timing in `make sample` | 14,281 points, 63 arcs of 20 cells | 2592.6 s | 21.6 min |
 | leakage, pin capacitance, size checks and playback | 5 libraries | 57.5 s | 0.5 min |
-| set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 6.8 min |
+| set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 7.7 min (the 2-core `.ci/run` above less its `make sample`) |
 
-The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that refined nor2_4 and a21oi_1 again, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 206.5 s wall and 1028.4 s of ngspice CPU. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that started every edge from DC and counted every transient, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 259.4 s wall and 1084.6 s of ngspice CPU (302 s with the install). Its pin capacitance decks are the only transients it runs, each within the count. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
