@@ -80,7 +80,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
    * - S3
      - signoff accepts a library without timing arcs and only notes them as left out, so leakage-only corners pass its configurations and std timing written later would never be judged.
      - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
-     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1 and buf_1, lvt -40 C 1.62 V and std 25 C 1.80 V, the libraries that signoff judges. g5v0 25 C 5.0 V stays leakage only, because ngspice crawls on some of its transients, and is pending as ``ill:char:g5v0-timing``.
+     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1, buf_1 and ebufn_2, lvt -40 C 1.62 V, std 25 C 1.80 V and g5v0 25 C 5.0 V, the libraries that signoff judges. g5v0 was leakage only until its transients ended with chgtol at ngspice's default (``doc/g5v0_timing.md``).
    * - S4
      - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.59 CPU-s in all, of which 0.34 s was loading the models and the kit's cell netlists (``doc/probes/xor2_cost.sp`` and ``xor2_cost_models.sp``, medians of five runs).
      - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
@@ -93,7 +93,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
 Timing reading
 --------------
 
-The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, and R15 for the budget of the deck form. Each has its test here.
+The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, R15 for the budget of the deck form and R16 for g5v0's cell set. Each has its test here.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,7 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C is not timed yet, because its library is not written (``hvt:liberty:tt_100C_1v80/present`` on ``signoff/pending``), so its share of the budget is not measured here.
      - The step follows the coarse output transition alone. Every output edge is its own transient from the operating point of its initial vector, which costs about 0.8 times the two-edge form, and every transient is bounded by a count of time points (``stop after 12000``), not by seconds.
      - ``benchmarks/char_speed.py`` gives CPU a point of each edge from DC, of two edges a transient and of the step tied to the ramp, side by side in one run, and the README's budget table takes it. ``tests/test_timing.py``: one point each of std mux2i_1 A0 and xor2_1 A against a deck of one edge from DC at a 1 ps step, within 1%; a deck whose transient needs more time points than its count fails and names the point, and one just within passes; halving the step at nor2_4's hvt 125 C 1.95 V corners. ``tests/test_spice.py``: a transient that reaches its count exactly fails too.
+   * - R16
+     - The plan's g5v0 set (inv_1, buf_1, nand3_1, ebufn_2) can't be mapped: ABC stops with "ABC failed with status 6" because no cell is a two-input gate of the AND kind.
+     - g5v0 carries nor2_4, and the writer refuses a library without an inverter, a buffer, a two-input AND, NAND, OR or NOR gate and three combinational classes. g5v0 is timed in CI with all five cells, nor2_4 among them.
+     - ``tests/test_liberty.py``: g5v0's cell set from the cell file and the kit's netlists maps, and without nor2_4 the writer refuses it and leaves no library at the path. ``make map`` maps alu4 onto g5v0 25 C 5.0 V in CI.

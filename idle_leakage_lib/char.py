@@ -300,7 +300,11 @@ def time_libraries(sim, plan, libraries, unwritten, indices, log):
         log(f"timed {flavour_name} {corner.name} {name}: {timing.report['arcs']} arcs in {timing.report['groups']} "
             f"groups, worst unseen point {timing.report['worst_over_bound']:.2f} of the bound "
             f"({timing.report['worst_group']}, {timing.report['worst_kind']})")
-    cost = {"points": sum(len(job.points) for job in jobs), "time_point_limit": TIME_POINT_LIMIT}
+    stalls = [line for report in reports for line in report["stalled_runs"]]
+    for line in stalls:
+        log(f"timing: a transient stalled in {line}; that deck was run again at a finer step")
+    cost = {"points": sum(len(job.points) for job in jobs), "time_point_limit": TIME_POINT_LIMIT,
+            "stalled_runs": len(stalls)}
     if reports:
         longest = max(reports, key=lambda report: report["most_time_points"])
         cost.update(most_time_points=longest["most_time_points"], most_time_points_run=longest["most_time_points_run"])

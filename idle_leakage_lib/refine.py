@@ -25,7 +25,7 @@ from .spice import RunError, Runner, children_cpu_s
 from .timing import GATE_FLOOR, GATE_RELATIVE, Point, Table, Thresholds, TimingError, all_arcs, run_arc
 
 START_POINTS = 8
-MOST_POINTS = 16             # an axis stops growing here
+MOST_POINTS = 20             # an axis stops growing here
 SMALLEST_TRANSITION = 5e-12  # s
 SMALLEST_LOAD = 0.5e-15      # F
 THIRD_RELATIVE = GATE_RELATIVE / 2
@@ -293,6 +293,8 @@ class Engine:
                 self.points += len(chunk)
                 self.report(f"runs done {self.runs}: {cell.flavour} {corner.name} {cell.name} {arc.label}, "
                             f"{len(chunk)} points{' (cached)' if result.cached else ''}")
+                for line in result.stalls:
+                    self.report(f"stalled and run again at a finer step: {line}")
 
         for future in [self.pool.submit(work, task) for task in tasks]:
             future.result()

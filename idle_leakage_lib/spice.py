@@ -17,8 +17,9 @@ ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
 
 # Every transient of a deck is bounded by a count of time points (stop after N), which ngspice applies to
 # each analysis afresh. N is about twice the largest count that a transient of the CI sample needed:
-# 5,836 (lvt -40 C 1.62 V ebufn_2 enable when !A, make sample of 2026-12-20, with N at 200,000); the
-# charge transient of pin capacitance takes 3,070. N also bounds the CPU that a stuck point burns.
+# 5,836 (lvt -40 C 1.62 V ebufn_2 enable when !A, make sample of 2026-12-20, with N at 200,000 and chgtol
+# 1e-16), and 3,712 once chgtol was 1e-14 and g5v0 was timed, so a retry at 0.7 of the step stays within
+# it; the charge transient of pin capacitance takes 3,070. N also bounds the CPU that a stuck point burns.
 TIME_POINT_LIMIT = 12000
 # the last time point of a transient that ran to its stop time lies within this share of it
 END_SHARE = 0.999999
@@ -106,6 +107,7 @@ class RunResult:
     measures: dict
     failures: list = field(default_factory=list)
     cached: bool = False
+    stalls: list = field(default_factory=list)   # earlier runs of the same points whose transients stalled
 
     @property
     def run_id(self):

@@ -70,7 +70,7 @@ def timing_jobs(timed, libraries, cells, indices):
 def run_job(runner, job, thresholds, models, model_files):
     measured, result = run_arc(runner, job.cell, job.arc, job.corner, thresholds, job.points, models, model_files)
     return side_state(job.arc, job.index_1, job.index_2, measured, result.run_id, result.measures.get("pull"),
-                      most_time_points(result.measures))
+                      most_time_points(result.measures), result.stalls)
 
 
 # GROUPS AND THE UNSEEN-POINT GATE
@@ -103,6 +103,7 @@ def judge_cell(flavour_name, corner, cell, states):
               "worst_point": [gate.point.transition, gate.point.load],
               "table_s": gate.table_value, "direct_s": gate.direct_value, "runs": runs,
               "most_time_points": longest.time_points, "most_time_points_run": longest.run_id,
+              "stalled_runs": [line for state in states for line in state.stalls],
               "group_gates": group_gates}
     return CellTiming(kept, report, misses)
 

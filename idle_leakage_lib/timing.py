@@ -15,9 +15,17 @@ from .spice import ITERATION_LIMITS, TIME_POINT_LIMIT, counted_transient, time_p
 # times the CPU (design review R15).
 STEP_FRACTION = 1 / 50
 RELTOL = 1e-4
-# With the default charge tolerance (1e-14 C) a g5v0 transient at 5 V can shrink its step for good
-# just past a source corner; 1e-16 C ends it and moves no figure by more than 0.07%.
-CHGTOL = 1e-16
+# A g5v0 transient at 5 V can still stall just past a corner of the input, where Newton fails on a
+# branch current of an ideal source and the step swings below 1e-17 s; whether it does comes and goes
+# with small changes of the step and of the points run before it in the deck. A deck in which one
+# stalls is run again whole with the largest step at these shares of STEP_FRACTION in turn. Each is
+# finer, so a transient that needs more time points than the count fails at every share.
+STEP_RETRIES = (1.0, 0.8, 0.9, 0.7)
+# The charge tolerance is ngspice's default. With 1e-16 C, once every edge started from DC, g5v0
+# transients at 5 V stalled just past the input's corner (30 of 218 nor2_4 points at 5 to 11 ps); with
+# 1e-14 C every point of a dense g5v0 grid at 25 C 5.0 V ends, and no corner of one table per other
+# flavour moves by more than 0.2% (doc/g5v0_timing.md).
+CHGTOL = 1e-14
 START = 20e-12               # s, from the operating point to the input edge
 COARSE_SETTLE = 8e-9         # s, the coarse pass's window after the input edge
 COARSE_STEPS = 400           # steps at least across that window
@@ -257,11 +265,11 @@ def input_slew(k, pin, rising, vdd, thresholds):
 
 
 def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,
-                      limit=TIME_POINT_LIMIT):
+                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
     """One process for every point of one combinational arc. Each output edge is its own transient from the
     operating point of its initial input vector, as a table assumes: the rising input edge (1) and then the
     falling one (2), each a coarse pass and a fine one. tie_to_ramp also bounds the step by the input ramp;
-    limit is the count of time points of each transient."""
+    limit is the count of time points of each transient, chgtol the charge tolerance."""
     vdd, pin = corner.vdd, arc.pin.lower()
 
     # the output edge that follows the rising input for a positive arc
@@ -283,16 +291,16 @@ def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=ST
                                          rising=False, edge=second), "t2", fraction, limit, tie_to_ramp)
         lines += ["destroy all", ""]
         expected += [f"{k}d1", f"{k}t1", f"{k}d2", f"{k}t2", f"{k}tin"]
-    return timing_deck(cell, arc, corner, len(points), models, lines), expected
+    return timing_deck(cell, arc, corner, len(points), models, lines, chgtol), expected
 
 
-def timing_deck(cell, arc, corner, count, models, lines):
+def timing_deck(cell, arc, corner, count, models, lines, chgtol=CHGTOL):
     """The combinational deck around its control lines."""
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("timing.sp").read_text())
     return template.substitute(
         cell=cell.name, pin=arc.pin, output=arc.output, side=" ".join(f"{p}={v}" for p, v in arc.side) or
         "no side input", corner=corner.name, count=count, limits=ITERATION_LIMITS, models=models,
-        temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}", chgtol=f"{CHGTOL:g}", subckt=cell.netlist(),
+        temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}", chgtol=f"{chgtol:g}", subckt=cell.netlist(),
         ports=" ".join(p.lower() for p in cell.ports), sources="\n".join(fixed_sources(cell, arc, corner.vdd)),
         pin_node=arc.pin.lower(), output_node=arc.output.lower(), points="\n".join(lines))
 
@@ -313,23 +321,39 @@ def read_points(arc, points, result, thresholds):
     return found
 
 
+def stalled(result):
+    """The failure lines of a run in which a transient ended short or reached its count, if any."""
+    return [f for f in result.failures if "transient ended short" in f or "transient reached its limit" in f]
+
+
 def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, fraction=STEP_FRACTION,
-            tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT):
-    """Figures of every point of one arc from one ngspice process. tie_to_ramp applies to combinational
-    arcs, pull_scale (the pull over the mid-supply pull) to disable arcs; both are for tests."""
-    if arc.timing_type == "combinational":
-        deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp,
-                                           limit)
-        read = read_points
-    elif arc.timing_type == "three_state_enable":
-        deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, fraction, limit)
-        read = read_enable_points
-    else:
-        deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale,
-                                            limit)
-        read = read_disable_points
+            tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+    """Figures of every point of one arc from one ngspice process, and the run they came from. A deck
+    in which a transient stalls is run again whole at each share of STEP_RETRIES of the largest step in
+    turn, and the run's `stalls` names each deck that stalled. tie_to_ramp applies to combinational arcs,
+    pull_scale (the pull over the mid-supply pull) to disable arcs; both, and fraction, limit and chgtol
+    other than their defaults, are for tests and benchmarks."""
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
-    result = runner.run(name, deck, model_files, expected)
+    stalls = []
+    for share in STEP_RETRIES:
+        step = fraction * share
+        if arc.timing_type == "combinational":
+            deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, step, tie_to_ramp,
+                                               limit, chgtol)
+            read = read_points
+        elif arc.timing_type == "three_state_enable":
+            deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, step, limit, chgtol)
+            read = read_enable_points
+        else:
+            deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, step, pull_scale,
+                                                limit, chgtol)
+            read = read_disable_points
+        result = runner.run(name, deck, model_files, expected)
+        lines = stalled(result)
+        if not lines:
+            break
+        stalls.append(f"{result.run_id} at {share:g} of the step: {lines[0]}")
+    result.stalls = stalls
     return read(arc, points, result, thresholds), result
 
 
@@ -358,13 +382,13 @@ def input_edge(arc, thresholds):
     return "fall", thresholds.input_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall
 
 
-def three_state_deck(cell, arc, corner, points, models, load, pull, lines):
+def three_state_deck(cell, arc, corner, points, models, load, pull, lines, chgtol=CHGTOL):
     template = Template(resources.files("idle_leakage_lib.decks").joinpath("three_state.sp").read_text())
     return template.substitute(
         timing_type=arc.timing_type, cell=cell.name, pin=arc.pin, output=arc.output,
         side=" ".join(f"{p}={v}" for p, v in arc.side) or "no side input", corner=corner.name, count=len(points),
         limits=ITERATION_LIMITS, models=models, temp=f"{corner.temp:g}", reltol=f"{RELTOL:g}",
-        chgtol=f"{CHGTOL:g}", switch_on=f"{SWITCH_ON:g}", subckt=cell.netlist(),
+        chgtol=f"{chgtol:g}", switch_on=f"{SWITCH_ON:g}", subckt=cell.netlist(),
         ports=" ".join(p.lower() for p in cell.ports), sources="\n".join(fixed_sources(cell, arc, corner.vdd)),
         pin_node=arc.pin.lower(), load=load, pull="\n".join(pull), points="\n".join(lines))
 
@@ -391,7 +415,7 @@ def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction, li
 
 
 def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION,
-                      limit=TIME_POINT_LIMIT):
+                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
     """One process for every point of one enable arc: a coarse transient, then a fine one whose step
     and window follow the coarse output transition and delay."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
@@ -413,12 +437,12 @@ def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=ST
                 f"targ v({out}) val={number(vdd * out_to)} {arc.edge}=1"]
 
     lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction, limit)
-    deck = three_state_deck(cell, arc, corner, points, models, f"cload {out} 0 1f", pull, lines)
+    deck = three_state_deck(cell, arc, corner, points, models, f"cload {out} 0 1f", pull, lines, chgtol)
     return deck, expected
 
 
 def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, pull_scale=1.0,
-                       limit=TIME_POINT_LIMIT):
+                       limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
     """One process for every point of one disable arc: the mid-supply pull at an operating point, then
     for each point a coarse transient and a fine one whose step and window follow the coarse figures."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
@@ -452,7 +476,7 @@ def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=S
                 f"targ v({out}) val=$&{prefix}l3 {arc.edge}=1"]
 
     lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction, limit)
-    deck = three_state_deck(cell, arc, corner, points, models, "* no load", pull, head + lines)
+    deck = three_state_deck(cell, arc, corner, points, models, "* no load", pull, head + lines, chgtol)
     return deck, ["pull", "pull_used"] + expected
 
 
@@ -564,9 +588,10 @@ class SideState:
     run_id: str
     pull: float = None           # ohm, a disable arc's pull
     time_points: int = None      # the most time points that one transient of its run took
+    stalls: list = field(default_factory=list)   # runs of the same points that stalled before it
 
 
-def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=None):
+def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=None, stalls=()):
     """Splits one run's figures, grid points first and then centres, into tables and unseen points."""
     points = arc_points(arc, index_1, index_2)
     loads = [None] if arc.one_dimensional else index_2
@@ -578,7 +603,7 @@ def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=N
         values = [[measured[i * len(loads) + j].get(kind) for j in range(len(loads))]
                   for i in range(len(index_1))]
         tables[kind] = Table(list(index_1), None if arc.one_dimensional else list(index_2), values)
-    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull, time_points)
+    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull, time_points, list(stalls))
 
 
 # GROUPS

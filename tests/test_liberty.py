@@ -1,5 +1,9 @@
 import pytest
+import yaml
 from liberty.parser import parse_liberty
+
+from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.config import default_cell_file
 
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, LibertyError, check_mappable, write_library
@@ -179,3 +183,27 @@ def test_a_three_state_output_without_capacitance_is_refused(kit, tmp_path):
     del cells[-1].capacitance["Z"]
     with pytest.raises(LibertyError, match="three-state output Z has no capacitance"):
         written(kit, tmp_path, cells)
+
+
+# R16: g5v0's cell set, from the cell file and the kit's netlists, maps only with its two-input gate
+
+def g5v0_views(kit, flavours, cdl, bases):
+    views = []
+    for base in bases:
+        cell = retarget(kit, cdl[kit.cell_name(base)], flavours["g5v0"])
+        functions = {o: cell.function(o) for o in cell.outputs}
+        views.append(CellView(cell.name, base, cell.inputs, cell.outputs, functions,
+                              {o: cell.three_state(o) for o in cell.outputs}, 1.0, PG, {}, {}))
+    return views
+
+
+def test_g5v0_cell_set_without_its_two_input_gate_is_refused(kit, flavours, cdl, tmp_path):
+    bases = yaml.safe_load(default_cell_file().read_text())["flavours"]["g5v0"]["cells"]
+    assert "nor2_4" in bases
+    check_mappable(g5v0_views(kit, flavours, cdl, bases))
+    path = tmp_path / "g5v0_025C_5v00.lib"
+    path.write_text("an earlier library\n")
+    with pytest.raises(LibertyError, match="two-input AND, NAND, OR or NOR gate.*it is not written"):
+        write_library(path, "g5v0_025C_5v00", kit.header("tt_025C_1v80"), Corner(25, 5.0),
+                      g5v0_views(kit, flavours, cdl, [b for b in bases if b != "nor2_4"]), ["test library"])
+    assert not path.exists()

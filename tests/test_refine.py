@@ -232,7 +232,7 @@ def test_a_plane_needs_one_round_and_leaves_no_miss():
 
 def full_axis_grid():
     """A load axis one point short of MOST_POINTS with a step inside interval 5."""
-    index_2 = [0.0005 * 2 ** k for k in range(MOST_POINTS - 1)]
+    index_2 = [float(f"{0.0005 * 2 ** k:.4g}") for k in range(MOST_POINTS - 1)]   # as the cell file writes them
     step_load = (index_2[5] + index_2[6]) / 2
     engine = FormulaEngine(step_formula(step_load))
     return refine_grid(engine, None, [(HOT, ARC)], INDEX_1, index_2, "hvt buf_1"), engine

@@ -8,8 +8,8 @@ from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.expressions import true_vectors
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.spice import ITERATION_LIMITS, TIME_POINT_LIMIT, Runner, RunResult, most_time_points, read_log
-from idle_leakage_lib.timing import (GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, STEP_FRACTION,
-                                     Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
+from idle_leakage_lib.timing import (CHGTOL, GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE,
+                                     STEP_FRACTION, STEP_RETRIES, Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
                                      grid_points, group_states, interval, point_text, read_enable_points, read_points,
                                      run_arc, side_state, three_state_arcs, timing_arcs, unseen_point_gate)
 
@@ -245,6 +245,79 @@ def test_every_transient_of_a_deck_has_one_input_edge_from_its_initial_level(std
         levels = values[1::2]
         assert len(levels) == 3 and levels[0] == levels[1] != levels[2], line
         assert float(levels[0]) == (0 if index % 2 == 0 else FROM_DC_CORNER.vdd)
+
+
+# RUNS AGAIN AFTER A STALL
+
+class ScriptedRunner:
+    """Answers each run with the next of its scripted failure lists, and keeps every deck it was given."""
+
+    def __init__(self, script):
+        self.script, self.decks = list(script), []
+
+    def run(self, name, deck, model_files, expected=()):
+        self.decks.append(deck)
+        failures = self.script.pop(0)
+        measures = {} if failures else {name: 10 * PS for name in expected}
+        return RunResult(name, f"{len(self.decks):064d}", measures, list(failures))
+
+
+STALL = "transient ended short: point 0 (10 ps and 1 fF), rising input, at 2.8E-11 s of 2E-09 s after 12000 time points"
+OTHER = "Error: measure  k0_d1  trig(TRIG) : out of interval"
+
+
+def step_share(deck):
+    """The fine pass's share of the coarse output transition, as the deck writes it."""
+    (line,) = {line for line in deck.splitlines() if line.startswith("let k0_step1 = ")}
+    return float(line.split("*")[1])
+
+
+@pytest.mark.parametrize("stalls", [0, 1, len(STEP_RETRIES) - 1])
+def test_a_deck_that_stalls_is_run_again_at_the_next_finer_step(hvt, thresholds, stalls):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    runner = ScriptedRunner([[STALL, OTHER]] * stalls + [[]])
+    (figures,), result = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models",
+                                 [])
+    assert figures.cell_rise == 10 * PS
+    assert [step_share(deck) for deck in runner.decks] == pytest.approx(
+        [STEP_FRACTION * share for share in STEP_RETRIES[:stalls + 1]], rel=1e-6)
+    assert len(result.stalls) == stalls
+    for share, line in zip(STEP_RETRIES, result.stalls):
+        assert f"at {share:g} of the step: {STALL}" in line
+
+
+def test_a_deck_that_stalls_at_every_step_fails_naming_the_point(hvt, thresholds):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    runner = ScriptedRunner([[STALL, OTHER]] * len(STEP_RETRIES))
+    with pytest.raises(TimingError, match=r"point 0 \(10 ps and 1 fF\)"):
+        run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models", [])
+    assert len(runner.decks) == len(STEP_RETRIES)
+
+
+def test_a_failure_that_is_not_a_stall_is_not_run_again(hvt, thresholds):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    runner = ScriptedRunner([[OTHER], []])
+    with pytest.raises(TimingError, match="out of interval"):
+        run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models", [])
+    assert len(runner.decks) == 1
+
+
+def test_g5v0_nand3_1_point_that_stalls_alone_ends_at_a_finer_step(kit, flavours, cdl, thresholds, subset_models,
+                                                                   runner):
+    """At 32.64 ps and 0.5 fF, run alone, nand3_1's A to Y rising edge stalls at 20.01 ps with the step at
+    1/50 of the output transition and ends at 1/40, 1/45, 1/56 and 1/64 (2026-12-20), within 0.02%."""
+    cell = retarget(kit, cdl[kit.cell_name("nand3_1")], flavours["g5v0"])
+    (arc,) = [a for a in timing_arcs(cell) if a.label == "A_Y_B1C1"]
+    (figures,), result = run_arc(runner, cell, arc, G5V0_CORNER, thresholds, [Point(32.64 * PS, 0.5 * FF)],
+                                 *subset_models)
+    print(f"\nnand3_1 A to Y at 32.64 ps and 0.5 fF: {len(result.stalls)} stalled run(s) before it ended; "
+          + ", ".join(f"{kind} {figures.get(kind) / PS:.3f} ps" for kind in KINDS))
+    assert result.failures == []
+    assert len(result.stalls) >= 1
+    assert figures.cell_rise == pytest.approx(33.229 * PS, rel=0.001)
 
 
 # TIME-POINT COUNT
@@ -678,20 +751,67 @@ def test_ebufn_2_has_only_a_to_z_with_the_enable_low(hvt):
     assert (arc.pin, arc.output, arc.side, arc.positive) == ("A", "Z", (("TE_B", 0),), True)
 
 
-# POINTS THAT CRAWLED
+# G5V0 POINTS THAT STALLED
+# With chgtol 1e-16 each of these stalled just past the input's corner: the step swung between 1e-20 and
+# 1e-17 s until the count ended the transient (buf_1's case with two edges a transient, the others with
+# every edge from DC as well). The two nor2_4 points at the end had crawled past a 20 s guard with 1e-14
+# and two edges a transient. Each must end within the count, and a second run at a quarter of the step
+# must agree within 1%.
 
-# Each ran past a 20 s guard with the default chgtol of 1e-14 and ends in about a second with 1e-16. The
-# count of time points bounds them, so each must end within it.
+G5V0_CORNER = Corner(25, 5.0)
+QUARTER_LIMIT = 0.01
+STALLED = [
+    ("buf_1", "A_X", Point(130.2 * PS, 4.034 * FF)),
+    ("nor2_4", "A_Y_B0", Point(5 * PS, 267 * FF)),
+    ("nor2_4", "B_Y_A0", Point(5 * PS, 0.5 * FF)),
+    ("nor2_4", "B_Y_A0", Point(5 * PS, 3.0 * FF)),
+    ("nor2_4", "B_Y_A0", Point(5 * PS, 109 * FF)),
+    ("nor2_4", "B_Y_A0", Point(5 * PS, 267 * FF)),
+    ("nor2_4", "A_Y_B0", Point(29.0767 * PS, 26.88 * FF)),
+    ("nor2_4", "B_Y_A0", Point(998.1 * PS, 0.5 * FF)),
+]
 
-@pytest.mark.parametrize("label, point", [
-    ("A_Y_B0", Point(2.90767e-11, 2.688e-14)),
-    ("B_Y_A0", Point(9.981e-10, 5e-16)),
-])
-def test_g5v0_nor2_4_points_that_crawled_end_within_the_count(kit, flavours, cdl, thresholds, subset_models,
-                                                              runner, label, point):
-    cell = retarget(kit, cdl[kit.cell_name("nor2_4")], flavours["g5v0"])
+
+@pytest.mark.parametrize("base, label, point", STALLED, ids=[f"{b}-{lab}-{point_text(p)}" for b, lab, p in STALLED])
+def test_g5v0_points_that_stalled_end_within_the_count_and_agree_at_a_quarter_step(kit, flavours, cdl, thresholds,
+                                                                                   subset_models, runner, base,
+                                                                                   label, point):
+    cell = retarget(kit, cdl[kit.cell_name(base)], flavours["g5v0"])
     (arc,) = [a for a in timing_arcs(cell) if a.label == label]
-    (figures,), result = run_arc(runner, cell, arc, Corner(25, 5.0), thresholds, [point], *subset_models)
+    (figures,), result = run_arc(runner, cell, arc, G5V0_CORNER, thresholds, [point], *subset_models)
     assert result.failures == []
     assert most_time_points(result.measures) < TIME_POINT_LIMIT
-    assert figures.rise_transition > 0 and figures.fall_transition > 0
+    (quarter,), second = run_arc(runner, cell, arc, G5V0_CORNER, thresholds, [point], *subset_models,
+                                 fraction=STEP_FRACTION / 4, limit=VARIANT_TIME_POINTS)
+    assert second.failures == []
+    print(f"\n{base} {label} at {point_text(point)}: "
+          + ", ".join(f"{kind} {figures.get(kind) / PS:.3f} against {quarter.get(kind) / PS:.3f} ps" for kind in KINDS))
+    for kind in KINDS:
+        assert figures.get(kind) == pytest.approx(quarter.get(kind), rel=QUARTER_LIMIT, abs=0), kind
+
+
+# THE CHARGE TOLERANCE
+# chgtol went from 1e-16 to ngspice's default of 1e-14 when g5v0 was timed. At the four corners of one
+# committed table per flavour the two settings must agree within 0.5%.
+
+OLD_CHGTOL = 1e-16
+CHGTOL_LIMIT = 0.005
+CHGTOL_TABLES = [("hvt", "nor2_4", "A_Y_B0", Corner(125, 1.95)), ("lvt", "inv_1", "A_Y", Corner(-40, 1.62)),
+                 ("std", "xor2_1", "A_X_B0", Corner(25, 1.8))]
+
+
+@pytest.mark.parametrize("flavour, base, label, corner", CHGTOL_TABLES, ids=[t[0] for t in CHGTOL_TABLES])
+def test_the_charge_tolerance_moves_no_corner_of_a_table_past_half_a_percent(kit, flavours, cdl, thresholds,
+                                                                           subset_models, runner, flavour, base,
+                                                                           label, corner):
+    cell = retarget(kit, cdl[kit.cell_name(base)], flavours[flavour])
+    (arc,) = [a for a in timing_arcs(cell) if a.label == label]
+    transitions, loads = committed_corners(flavour, base)
+    points = grid_points(transitions, loads)
+    now, result = run_arc(runner, cell, arc, corner, thresholds, points, *subset_models)
+    old, old_result = run_arc(runner, cell, arc, corner, thresholds, points, *subset_models, chgtol=OLD_CHGTOL)
+    assert result.failures == [] and old_result.failures == []
+    change, index, kind = largest_change(old, now)
+    print(f"\n{flavour} {base} {label} chgtol {CHGTOL:g} against {OLD_CHGTOL:g}: largest move {change:.3%} "
+          f"({kind} at {point_text(points[index])})")
+    assert change <= CHGTOL_LIMIT, f"{kind} at {points[index]} moves by {change:.3%}"

@@ -15,7 +15,8 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 --playback --out build/lib
+        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 \
+        --playback --out build/lib
 
 and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
@@ -72,12 +73,12 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
 - Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one, each a coarse transient and then a fine one. The fine pass's largest step is 1/50 of that edge's output transition in the coarse pass, and its window follows the coarse delay and transition. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
 - Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
-- Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 (`timing_cost` in `report.json` records the largest and its run). The median transient took 353 points and the charge transient of pin capacitance 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
+- Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. The median transient took 353 points and the charge transient of pin capacitance 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 16 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14); the other cells' indices were chosen under 14 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
-- Solver settings. Timing decks set reltol 1e-4 and chgtol 1e-16, and the print step of `tran` is twice its largest step. With the default chgtol, some g5v0 transients at 5 V shrank their step without end just past an input corner. Others still do with 1e-16 (`signoff/pending`, `ill:char:g5v0-timing`), so g5v0 is not timed in CI.
+- Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. `doc/g5v0_timing.md` gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
 
 ## Playback
@@ -96,7 +97,7 @@ The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V, leakage only), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
+`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
 
 `hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
@@ -131,20 +132,20 @@ Kit median of the hvt flavour in the same run, the median over states of |ours -
 
 `doc/kit_leakage.md` gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
 
-Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions: every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
 | hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
 | hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
 | hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.53 | B to Y, rise_transition |
-| hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
+| hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.74 | TE_B to Z three_state_enable when A, cell_rise |
 | lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
-| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.63 | A to X, rise_transition |
+| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.62 | A to X, rise_transition |
 | lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
 | lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.86 | B to Y, rise_transition |
 | lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.68 | B1 to Y when !A1&!A2, rise_transition |
-| lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A0 to Y when A1&!S, cell_fall |
+| lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A1 to Y when A0&S, cell_fall |
 | lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
 | lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
@@ -154,26 +155,35 @@ Timing from the same kind of run (`make sample` on 2026-12-20, 8 workers): every
 | std_025C_1v80 | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
 | std_025C_1v80 | mux2i_1 | 6 | 6 | 0.52 | A1 to Y when A0&S, cell_fall |
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
-| std_025C_1v80 | ebufn_2 | 5 | 5 | 0.71 | TE_B to Z three_state_enable when A, cell_rise |
+| std_025C_1v80 | ebufn_2 | 5 | 5 | 0.72 | TE_B to Z three_state_enable when A, cell_rise |
+| g5v0_025C_5v00 | inv_1 | 1 | 1 | 0.71 | A to Y, cell_fall |
+| g5v0_025C_5v00 | buf_1 | 1 | 1 | 0.57 | A to X, cell_rise |
+| g5v0_025C_5v00 | nand3_1 | 3 | 3 | 0.59 | A to Y, cell_rise |
+| g5v0_025C_5v00 | nor2_4 | 2 | 2 | 0.73 | B to Y, cell_fall |
+| g5v0_025C_5v00 | ebufn_2 | 5 | 5 | 0.84 | TE_B to Z three_state_enable when A, cell_rise |
 
-ebufn_2's rows are from a later `make sample` of 2026-12-20 (6 workers), after its indices were refined with the three-state tables. The rows of hvt nor2_4 and lvt a21oi_1 are from the `make test` of 2026-12-20 (6 workers) that followed the refine run of hvt, lvt and std nor2_4 and lvt a21oi_1 (`signoff/pending` gives lvt a21oi_1's third-point misses); every other row of that run is the same as above. Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
+Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
 
 | Library | Group | Worst unseen point | Where | Pull |
 |---|---|---|---|---|
-| hvt_125C_1v95 | three_state_enable when A | 0.73 | cell_rise at 1252 ps, 1.647 fF: -22.93 ps in the table against -21.47 ps | |
-| hvt_125C_1v95 | three_state_enable when !A | 0.30 | cell_fall at 93.91 ps, 0.825 fF | |
-| hvt_125C_1v95 | three_state_disable when A | 0.51 | fall_transition at 41.57 ps | 6662 ohm to VGND |
+| hvt_125C_1v95 | three_state_enable when A | 0.74 | cell_rise at 1252 ps, 1.647 fF: -22.93 ps in the table against -21.45 ps |  |
+| hvt_125C_1v95 | three_state_enable when !A | 0.30 | cell_fall at 93.91 ps, 0.8245 fF |  |
+| hvt_125C_1v95 | three_state_disable when A | 0.51 | fall_transition at 41.56 ps | 6662 ohm to VGND |
 | hvt_125C_1v95 | three_state_disable when !A | 0.33 | cell_rise at 93.91 ps | 3055 ohm to VPWR |
-| lvt_n40C_1v62 | three_state_enable when A | 0.73 | cell_rise at 1376 ps, 3.101 fF: -28.06 ps against -26.60 ps | |
-| lvt_n40C_1v62 | three_state_enable when !A | 0.39 | cell_fall at 93.91 ps, 0.816 fF | |
+| lvt_n40C_1v62 | three_state_enable when A | 0.73 | cell_rise at 1376 ps, 3.101 fF: -28.05 ps in the table against -26.59 ps |  |
+| lvt_n40C_1v62 | three_state_enable when !A | 0.39 | cell_fall at 93.91 ps, 0.816 fF |  |
 | lvt_n40C_1v62 | three_state_disable when A | 0.25 | fall_transition at 36.22 ps | 7391 ohm to VGND |
 | lvt_n40C_1v62 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2328 ohm to VPWR |
-| std_025C_1v80 | three_state_enable when A | 0.71 | cell_rise at 1360 ps, 0.825 fF: 26.06 ps against 27.47 ps | |
-| std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.825 fF | |
-| std_025C_1v80 | three_state_disable when A | 0.51 | fall_transition at 18.40 ps | 6723 ohm to VGND |
+| std_025C_1v80 | three_state_enable when A | 0.72 | cell_rise at 1361 ps, 0.8245 fF: 26.08 ps in the table against 27.53 ps |  |
+| std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.8245 fF |  |
+| std_025C_1v80 | three_state_disable when A | 0.51 | fall_transition at 18.4 ps | 6723 ohm to VGND |
 | std_025C_1v80 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
+| g5v0_025C_5v00 | three_state_enable when A | 0.84 | cell_rise at 1361 ps, 13.85 fF: -16.57 ps in the table against -14.89 ps |  |
+| g5v0_025C_5v00 | three_state_enable when !A | 0.13 | cell_fall at 8.145 ps, 1.79 fF |  |
+| g5v0_025C_5v00 | three_state_disable when A | 0.17 | fall_transition at 36.22 ps | 8376 ohm to VGND |
+| g5v0_025C_5v00 | three_state_disable when !A | 0.18 | cell_rise at 239.4 ps | 4678 ohm to VPWR |
 
-ebufn_2's Z with the driver off, in each disabled state, from the `make test` run above (`capacitance` in its `report.json`, fF, mean of rise and fall):
+ebufn_2's Z with the driver off, in each disabled state, from the same `make sample` (`capacitance` in its `report.json`, fF, mean of rise and fall; the charge decks are unchanged but for their count of time points):
 
 | Library | !A&TE_B | A&TE_B (written) |
 |---|---|---|
@@ -181,7 +191,7 @@ ebufn_2's Z with the driver off, in each disabled state, from the `make test` ru
 | lvt_n40C_1v62 | 2.151 | 5.129 |
 | std_025C_1v80 | 2.505 | 3.238 |
 | lvt_125C_1v95 (leakage only) | 2.463 | 6.470 |
-| g5v0_025C_5v00 (leakage only) | 2.928 | 3.865 |
+| g5v0_025C_5v00 | 2.928 | 3.865 |
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.
 
