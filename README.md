@@ -22,7 +22,7 @@ and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 32 min 40 s pinned to 2 cores (2026-12-20, after every timing edge started from DC and every transient was counted).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 29 min 39 s pinned to 2 cores (2026-12-20, with g5v0 timed and chgtol at ngspice's default).
 
 ## Tools
 
@@ -73,7 +73,7 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
 - Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one, each a coarse transient and then a fine one. The fine pass's largest step is 1/50 of that edge's output transition in the coarse pass, and its window follows the coarse delay and transition. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
 - Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
-- Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. The median transient took 353 points and the charge transient of pin capacitance 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
+- Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
 - Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
@@ -195,9 +195,9 @@ ebufn_2's Z with the driver off, in each disabled state, from the same `make sam
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.
 
-The `.ci/run` of 2026-12-20 on a clean clone of the commit that started every timing edge from DC and counted every transient, pinned to 2 cores with an empty HOME, passed in 1960 s (32 min 40 s). Its `make sample` took 1498.1 s wall with 2 workers and 2867.5 s of ngspice CPU, of which timing took 2723.0 s over 14,281 points, 0.191 s a point, and the longest transient took 5,836 time points of the 12,000 allowed. The run before it, on the two-edge form, took 2014 s and 0.210 s a point. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+The `.ci/run` of 2026-12-20 on a clean clone of the commit that timed g5v0 (chgtol 1e-14, a stalled deck run again at a finer step), pinned to 2 cores with an empty HOME, passed in 1779 s (29 min 39 s). Its `make sample` took 1317.1 s wall with 2 workers and 2567.7 s of ngspice CPU, of which timing took 2433.9 s over 17,449 points, 0.139 s a point; no deck stalled, and the longest transient took 3,712 time points of the 12,000 allowed. The run before it, with every edge from DC but chgtol 1e-16 and g5v0 untimed, took 1960 s and 0.191 s a point over 14,281 points, and the one before that, on the two-edge form, 2014 s and 0.210 s a point. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
-`benchmarks/char_speed.py -j 2` on the report of a `make sample` of 2026-12-20 with every edge from DC (6 workers on 8 cores, no stored runs), pinned to 2 cores, on the same day. Each transient row is nine points (5 ps, 0.1 ns and 1.5 ns by 0.5, 5 and 50 fF), run three times each way:
+`benchmarks/char_speed.py -j 2` on the report of a `make sample` of 2026-12-20 with every edge from DC (6 workers on 8 cores, no stored runs), pinned to 2 cores, on the same day. This was before chgtol went from 1e-16 to 1e-14, which made a CI point about a quarter cheaper (0.139 against 0.191 s in the two 2-core CI runs above), and the benchmark was not run again after it. Each transient row is nine points (5 ps, 0.1 ns and 1.5 ns by 0.5, 5 and 50 fF), run three times each way:
 
 | Figure | CPU |
 |---|---|
@@ -214,8 +214,8 @@ The ratios are of CPU with each edge from DC over the other form. Over the whole
 
 | CI part | Count | CPU | On 2 cores |
 |---|---|---|---|
-| timing in `make sample` | 14,281 points, 63 arcs of 20 cells | 2592.6 s | 21.6 min |
-| leakage, pin capacitance, size checks and playback | 5 libraries | 57.5 s | 0.5 min |
+| timing in `make sample` (the 2-core CI run above) | 17,449 points, 75 arcs of 25 cells | 2433.9 s | 20.3 min |
+| leakage, pin capacitance, size checks and playback | 5 libraries | 133.8 s | 1.1 min |
 | set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 7.7 min (the 2-core `.ci/run` above less its `make sample`) |
 
-The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that started every edge from DC and counted every transient, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 259.4 s wall and 1084.6 s of ngspice CPU (302 s with the install). Its pin capacitance decks are the only transients it runs, each within the count. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that timed g5v0, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 170.2 s wall and 946.3 s of ngspice CPU (221 s with the install). Its pin capacitance decks are the only transients it runs, each within the count. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.

@@ -1,6 +1,6 @@
 # g5v0 timing: a deck form that ends every point
 
-g5v0 25 C 5.0 V was characterised for leakage only until 2026-12-20, because ngspice 45 did not end some of its transients. This note gives what stalls, the forms of the timing deck that were tried, and why char now uses ngspice's default charge tolerance with a finer retry of any deck that still stalls. Every figure below comes from `studies/g5v0_timing/forms.py`, run on 2026-12-20 with every edge started from DC and the count of 12,000 time points, as the command above each table gives it.
+g5v0 25 C 5.0 V was characterised for leakage only until 2026-12-20, because ngspice 45 did not end some of its transients. This note gives what stalls, the forms of the timing deck that were tried, and why char now uses ngspice's default charge tolerance with a finer retry of any deck that still stalls. Every table below comes from `studies/g5v0_timing/forms.py`, run on 2026-12-20 with every edge started from DC and the count of 12,000 time points, as the command above each table gives it; the refinement's stalls come from its own log, and the nand3_1 probe is named where it is used.
 
 ## What stalls
 
