@@ -326,6 +326,20 @@ def stalled(result):
     return [f for f in result.failures if "transient ended short" in f or "transient reached its limit" in f]
 
 
+def arc_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,
+             pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+    """The deck of one arc in the form of its timing type, its expected measures and the reader of its
+    figures."""
+    if arc.timing_type == "combinational":
+        return (*build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp, limit,
+                                   chgtol), read_points)
+    if arc.timing_type == "three_state_enable":
+        return (*build_enable_deck(cell, arc, corner, thresholds, points, models, fraction, limit, chgtol),
+                read_enable_points)
+    return (*build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale, limit, chgtol),
+            read_disable_points)
+
+
 def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, fraction=STEP_FRACTION,
             tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
     """Figures of every point of one arc from one ngspice process, and the run they came from. A deck
@@ -336,18 +350,8 @@ def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, 
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
     stalls = []
     for share in STEP_RETRIES:
-        step = fraction * share
-        if arc.timing_type == "combinational":
-            deck, expected = build_timing_deck(cell, arc, corner, thresholds, points, models, step, tie_to_ramp,
-                                               limit, chgtol)
-            read = read_points
-        elif arc.timing_type == "three_state_enable":
-            deck, expected = build_enable_deck(cell, arc, corner, thresholds, points, models, step, limit, chgtol)
-            read = read_enable_points
-        else:
-            deck, expected = build_disable_deck(cell, arc, corner, thresholds, points, models, step, pull_scale,
-                                                limit, chgtol)
-            read = read_disable_points
+        deck, expected, read = arc_deck(cell, arc, corner, thresholds, points, models, fraction * share,
+                                        tie_to_ramp, pull_scale, limit, chgtol)
         result = runner.run(name, deck, model_files, expected)
         lines = stalled(result)
         if not lines:

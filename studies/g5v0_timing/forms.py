@@ -34,8 +34,8 @@ from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import Corner, model_lines
 from idle_leakage_lib.spice import Runner, most_time_points
-from idle_leakage_lib.timing import (KINDS, Point, Thresholds, TimingError, all_arcs, arc_points, build_disable_deck,
-                                     build_enable_deck, build_timing_deck, point_text, read_points)
+from idle_leakage_lib.timing import (KINDS, Point, Thresholds, TimingError, all_arcs, arc_deck, arc_points,
+                                     point_text, read_points)
 
 WORKERS = 6
 G5V0_CORNER = Corner(25, 5.0)
@@ -122,10 +122,8 @@ class Setup:
         return retarget(self.kit, self.cdl[self.kit.cell_name(base)], self.flavours[flavour])
 
     def run(self, form, cell, arc, corner, points, fraction=None):
-        builder = {"combinational": build_timing_deck, "three_state_enable": build_enable_deck,
-                   "three_state_disable": build_disable_deck}[arc.timing_type]
         options = {} if fraction is None else {"fraction": fraction}
-        deck, expected = builder(cell, arc, corner, self.thresholds, points, self.models, **options)
+        deck, expected, _ = arc_deck(cell, arc, corner, self.thresholds, points, self.models, **options)
         step = [] if fraction is None else [f"step{round(1 / fraction)}"]
         return self.runner.run(run_name(form, cell.name, arc.label, corner.name, *step), formed(deck, form),
                                self.files, expected)
