@@ -5,8 +5,8 @@ JOBS ?= $(shell nproc)
 # the package is run from the project's folder, so that a copy of the project runs its own sources
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
-SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
-CONFIGS := hvt lvt std g5v0
+SAMPLE_TIMING := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
+CONFIGS := hvt hvt_hot lvt std g5v0
 
 .PHONY: sample map test signoff benchmark fault-library fault-playback fault-timing fault-three-state clean
 

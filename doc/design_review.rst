@@ -18,7 +18,7 @@ First reading
    * - R1
      - The state checks reject good states. In the first reading's probe, hvt nand3_1 with A high and B, C low at 25 C read 0.09306 and 0.09205 pW at gmin 1e-16 and 1e-18 S, which is 1.1% apart, and at -40 C 1.62 V most states differed by 1.4 to 2.5%. The current sum sits on rounding noise.
      - high
-     - The last two gmin stages must agree within 1% or 0.005 pW. The current sum must be within 1% or the current floor, and a pin current below the floor is reported as zero. The floor was 1e-16 A at first, which lay inside the solver's rounding noise and failed the default grid, and it is now 4e-15 A from the noise measured over the default grid of every flavour (``doc/current_noise.md``). The ladder goes down to 1e-20 S, and abstol follows it down to 1e-16 A.
+     - The last two gmin stages must agree within 1% or 0.005 pW. The current sum must be within 1% or the current floor, and a pin current below the floor is reported as zero. The floor was 1e-16 A at first, which lay inside the solver's rounding noise and failed the default grid, and it is now 4e-15 A from the noise measured over the default grid of every flavour (the note "Pin-current noise"). The ladder goes down to 1e-20 S, and abstol follows it down to 1e-16 A.
      - ``tests/test_leakage.py``: cases just inside and just past each limit, with the current sum off in both signs, the largest current on VPB, and outputs expected low and high. Both R1 corners run in ngspice, where every state passes. In the ``make sample`` run of 2026-12-19, deck ``leak_hvt_025C_1v80_sky130_fd_sc_hd__nand3_1@20f357e536`` reads that state at 0.09303, 0.09208 and 0.09207 pW at 1e-16, 1e-18 and 1e-20 S. In the default grid run of the same day, deck ``leak_hvt_n40C_1v62_sky130_fd_sc_hd__nand3_1@d48f1d8d08`` gives stage differences of 1.4 to 2.9% between 1e-16 and 1e-18 S and at most 0.83% between the last two.
    * - R2
      - Yosys' ABC crashes on a library without a buffer and refuses one with fewer than three combinational classes, so the first cell list could not be mapped.
@@ -28,8 +28,8 @@ First reading
    * - R3
      - Leaving out every hvt cell that misses the kit's figures empties the hvt libraries, which then cannot be mapped or signed off.
      - high
-     - The kit comparison acts inside ``char`` at the corners the kit ships, before writing, on the flavour whose cells keep the kit's names. A cell whose median misses 25% is left out and named, and an unmappable library is not written and its corner named. The studies of the kit's set-up are in ``doc/kit_leakage.md``. None reproduces the kit, so hvt at 25 C and 100 C, 1.80 V, is not written, and hvt keeps 125 C 1.95 V, where the planted faults now live.
-     - ``tests/test_compare.py`` (minterms paired by expression, 24.9% kept and 25.1% left out in both orders, a hand check of inv_1 with A high) and ``tests/test_char.py`` (a library that loses its only inverter is not written and is listed, other flavours are not judged). ``signoff/pending`` holds ``hvt:liberty:tt_025C_1v80/present`` and ``hvt:liberty:tt_100C_1v80/present`` with each cell's median.
+     - The kit comparison acts inside ``char`` at the corners the kit ships, before writing, on the flavour whose cells keep the kit's names. A cell whose median misses 25% is left out and named, and an unmappable library is not written and its corner named. The studies of the kit's set-up are in the note "Leakage against the kit's shipped Liberty". None reproduces the kit, so hvt at 25 C and 100 C, 1.80 V, is not written, and hvt keeps 125 C 1.95 V, where the planted faults now live. The timing of the two kit corners goes into timing-only reference libraries (R14).
+     - ``tests/test_compare.py`` (minterms paired by expression, 24.9% kept and 25.1% left out in both orders, a hand check of inv_1 with A high) and ``tests/test_char.py`` (a library that loses its only inverter is not written and is listed, other flavours are not judged). ``signoff/pending`` holds ``ill:kit-median:hvt/tt_025C_1v80`` and ``ill:kit-median:hvt/tt_100C_1v80`` with each cell's median (R13).
    * - R4
      - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
      - high
@@ -80,7 +80,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
    * - S3
      - signoff accepts a library without timing arcs and only notes them as left out, so leakage-only corners pass its configurations and std timing written later would never be judged.
      - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
-     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1, buf_1 and ebufn_2, lvt -40 C 1.62 V, std 25 C 1.80 V and g5v0 25 C 5.0 V, the libraries that signoff judges. g5v0 was leakage only until its transients ended with chgtol at ngspice's default (``doc/g5v0_timing.md``).
+     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1, buf_1 and ebufn_2, lvt -40 C 1.62 V, std 25 C 1.80 V and g5v0 25 C 5.0 V, the libraries that signoff judges. g5v0 was leakage only until its transients ended with chgtol at ngspice's default (the note "g5v0 timing: a deck form that ends every point").
    * - S4
      - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.59 CPU-s in all, of which 0.34 s was loading the models and the kit's cell netlists (``doc/probes/xor2_cost.sp`` and ``xor2_cost_models.sp``, medians of five runs).
      - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
@@ -93,7 +93,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
 Timing reading
 --------------
 
-The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, R15 for the budget of the deck form and R16 for g5v0's cell set. Each has its test here.
+The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, R13 and R14 for the kit corners' listing and timing, R15 for the budget of the deck form and R16 for g5v0's cell set. Each has its test here.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +117,18 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - ``tests/test_sta_timing.py``: a21oi_1 B1 with A1 and A2 tied low and with A1 tied high, and xor2_1 A with B tied each way. ``tests/test_timing.py`` checks the merging limit in both orders.
    * - R12
      - A toggled enable never starts Z at the opposite rail.
-     - Enable arcs get their own deck: a switch holds Z at the opposite rail and opens at 5 ps, before the TE_B edge, and each transient makes one output edge. Disable arcs are the time for Z to move 10% of the supply towards a resistive pull to the opposite rail, with the pull that holds Z at mid-supply against the driver and no load, in a table of input transition alone (``doc/three_state.md``).
+     - Enable arcs get their own deck: a switch holds Z at the opposite rail and opens at 5 ps, before the TE_B edge, and each transient makes one output edge. Disable arcs are the time for Z to move 10% of the supply towards a resistive pull to the opposite rail, with the pull that holds Z at mid-supply against the driver and no load, in a table of input transition alone (the note "Three-state arcs").
      - signoff's arcs check on the enable groups at every timed corner of ebufn_2. ``tests/test_three_state.py``: one point of each side state against a deck written in the test, an enable deck whose pull never opens fails, and the disable time at pulls a factor of 2 apart (one listed miss at 5 ps with A high).
+   * - R13
+     - A cell that the kit median leaves out was to be listed as ``hvt:liberty:CELL/CORNER/present`` while its library is written. signoff raises no failing item under such a row, since the cell is simply absent, so it fails the row itself ("nothing fails under the pending row"), and hvt would end in SIGNOFF FAIL on every landing.
+     - The kit median's outcome stands under the project's own key, one row a corner, ``ill:kit-median:FLAVOUR/CORNER``, whose reason begins "left out of the product library" and gives each cell's median and the median over every state. The pending check accepts a row naming a gate only in that form. signoff's corner rows went once both kit corners had a reference library.
+     - ``tests/test_char.py``: the row and its reason where the gate leaves a library mappable and where it does not, and at a corner where every cell misses. ``tests/test_pending.py``: that row passes, and rows that name the median in any other form fail. ``signoff run signoff/hvt.toml`` in CI.
+   * - R14
+     - A cell written without its leakage groups reads as 0 W in OpenSTA's report_power with no warning. At 100 C 1.80 V every hvt cell misses the kit, so a library holding them without leakage would report 0 W for any design, and the kit median there would be a median over no state.
+     - A cell whose leakage misses is left out of the product library whole. At a kit corner that is timed, ``char`` writes every timed cell into ``build/reference/``, a timing-only reference library with no leakage groups and a library-level ``comment`` that says so, listed under ``reference`` in ``report.json``. signoff's reference check reads it through ``signoff/hvt.toml``, and the Liberty reader of the other commands refuses it by that comment.
+     - ``tests/test_char.py``: hvt at 100 C 1.80 V, where every cell misses, writes its reference library with inv_1 timed, with no ``leakage_power`` or ``cell_leakage_power``; OpenSTA reads it with no warning; the reader refuses it; a cell just inside 25% is kept and one just past is left out, in both orders, and both are in the reference set; a missing or garbled kit Liberty fails ``char``. ``tests/test_liberty.py`` and ``tests/test_library.py``: the writer and the reader on their own. signoff's reference check at both kit corners in CI.
    * - R15
-     - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C is not timed yet, because its library is not written (``hvt:liberty:tt_100C_1v80/present`` on ``signoff/pending``), so its share of the budget is not measured here.
+     - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C was not timed until its reference library existed (R14); its share of the budget is in the README's budget table.
      - The step follows the coarse output transition alone. Every output edge is its own transient from the operating point of its initial vector, which costs about 0.8 times the two-edge form, and every transient is bounded by a count of time points (``stop after 12000``), not by seconds.
      - ``benchmarks/char_speed.py`` gives CPU a point of each edge from DC, of two edges a transient and of the step tied to the ramp, side by side in one run, and the README's budget table takes it. ``tests/test_timing.py``: one point each of std mux2i_1 A0 and xor2_1 A against a deck of one edge from DC at a 1 ps step, within 1%; a deck whose transient needs more time points than its count fails and names the point, and one just within passes; halving the step at nor2_4's hvt 125 C 1.95 V corners. ``tests/test_spice.py``: a transient that reaches its count exactly fails too.
    * - R16

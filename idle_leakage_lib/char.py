@@ -10,11 +10,11 @@ from pathlib import Path
 from .capacitance import (CapacitanceError, capacitance_comment, capacitance_report, pin_capacitances,
                           written_capacitances)
 from .cells import device_sizes, retarget
-from .compare import KIT_MEDIAN_BOUND, kit_gate, kit_leakage
+from .compare import KIT_MEDIAN_BOUND, CompareError, kit_gate, kit_leakage
 from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
 from .kit import Kit, pg_pins, read_kit_cells
 from .leakage import CURRENT_FLOOR, GMIN_LADDER, characterise, check_size, current_noise, model_lines, written_states
-from .liberty import CellView, LibertyError, check_mappable, write_library
+from .liberty import REFERENCE_MARK, CellView, LibertyError, check_mappable, write_library, write_reference_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import TIME_POINT_LIMIT, Runner, children_cpu_s
 from .timed import committed_indices, judge_cell, max_capacitance, pull_comment, run_job, timing_jobs, timing_view
@@ -70,6 +70,7 @@ class Plan:
     discovered: dict             # flavour -> its devices
     cells: dict                  # flavour -> [Cell]
     kit_devices: dict            # flavour -> True where every cell keeps the kit's name
+    kit_corners: list            # names of the corners the kit ships a tt Liberty for
     tasks: list                  # (flavour, Corner, Cell)
     timed: dict                  # (flavour, Corner) -> base cells timed there
 
@@ -111,6 +112,7 @@ def plan_run(args, config, kit, log):
                 kit_groups=read_kit_cells(kit.liberty_path(config["header"]), names), discovered=discovered,
                 cells=cells,
                 kit_devices={name: all(c.name == kit.cell_name(c.base) for c in group) for name, group in cells.items()},
+                kit_corners=list(config["kit_corners"]),
                 tasks=tasks,
                 timed=timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks}))
 
@@ -236,23 +238,26 @@ def mappable(views):
 
 # KIT MEDIAN
 
-def gate_against_kit(libraries, kit, kit_devices, log):
+def gate_against_kit(libraries, kit, kit_devices, kit_corners, log):
     """Leaves out each cell of the kit-device flavour whose median per-state error against the kit's shipped
-    Liberty of the same corner misses the bound; other flavours and corners pass untouched. Returns the gates
-    and the libraries that the gate itself leaves unmappable, which are listed and not written."""
-    gates, unwritten = {}, set()
+    Liberty of the same corner misses the bound; other flavours and corners pass untouched. Returns the gates,
+    the libraries that the gate itself leaves unmappable, which are listed and not written, and every cell of
+    each judged library before the gate, which goes into its timing-only reference library."""
+    gates, unwritten, references = {}, set(), {}
     for (flavour_name, corner), views in libraries.items():
-        path = kit.liberty_path(corner.kit_name)
-        if not (kit_devices[flavour_name] and path.is_file() and views):
+        if not (kit_devices[flavour_name] and corner.kit_name in kit_corners and views):
             continue
         name = library_name(flavour_name, corner)
+        path = kit.liberty_path(corner.kit_name)
+        if not path.is_file():
+            raise CompareError(f"the kit's Liberty of {corner.kit_name}, {path}, is missing, so the kit median "
+                               f"can't judge {name}")
         gate = kit_gate([(v.name, v.inputs, v.leakage) for v in views], kit_leakage(path, [v.name for v in views]))
         gates[(flavour_name, corner)] = gate
+        references[(flavour_name, corner)] = list(views)
         for cell in gate.left_out:
-            row = f"{flavour_name}:liberty:{cell}/{corner.kit_name}/present"
             log(f"KIT MEDIAN {name} {cell}: median per-state error {gate.medians[cell]:.1%} against {path.name}, "
-                f"over {KIT_MEDIAN_BOUND:.0%}; left out, listed as {row}")
-            log.listed.append((row, f"kit median {gate.medians[cell]:.1%} at {corner.kit_name}"))
+                f"over {KIT_MEDIAN_BOUND:.0%}; left out of the product library")
         kept = [v for v in views if v.name in gate.kept]
         libraries[(flavour_name, corner)] = kept
         # each kept cell's median is within the bound, so the median over their states is too
@@ -260,40 +265,58 @@ def gate_against_kit(libraries, kit, kit_devices, log):
         log(f"kit median {name}: {gate.median_before:.1%} over all {len(views)} cells, "
             + (f"{after:.1%} over the {len(gate.kept)} kept" if after is not None else "no cell kept"))
         reason = unmappable(kept)
-        if gate.left_out and mappable(views) and reason:
-            row = f"{flavour_name}:liberty:{corner.kit_name}/present"
+        refused = gate.left_out and mappable(views) and reason
+        if refused:
             log(f"not written: {name}: once the kit median left out {', '.join(gate.left_out)}, the library "
-                f"{reason}; listed as {row}")
-            log.listed.append((row, f"not written: the kit median left out {', '.join(gate.left_out)}"))
+                f"{reason}")
             unwritten.add((flavour_name, corner))
-    return gates, unwritten
+        if gate.left_out:
+            row, text = kit_median_row(flavour_name, corner, gate, views, bool(refused))
+            log(f"kit median {name}: listed as {row}")
+            log.listed.append((row, text))
+    return gates, unwritten, references
+
+
+def kit_median_row(flavour_name, corner, gate, views, unwritten):
+    """The project's own row of what the kit median left out of one library, with each cell's median."""
+    base = {v.name: v.base for v in views}
+    medians = ", ".join(f"{base[name]} {gate.medians[name]:.1%}" for name in gate.left_out)
+    kept = ", ".join(f"{base[name]} ({gate.medians[name]:.1%})" for name in gate.kept)
+    text = (f"left out of the product library by the kit median (bound {KIT_MEDIAN_BOUND:.0%}): "
+            + (f"every cell, {medians}" if not gate.kept else medians)
+            + f"; {gate.median_before:.1%} over every state of the {len(views)} cells")
+    if unwritten:
+        text += f"; not written, as {kept} alone can't be mapped" if gate.kept else "; not written"
+    return f"ill:kit-median:{flavour_name}/{corner.kit_name}", text
 
 
 # TIMING
 
-def time_libraries(sim, plan, libraries, unwritten, indices, log):
-    """NLDM tables of every arc of the timed cells, at the committed indices; a group that misses the
-    unseen-point gate is left out and named, and char fails. Returns the report and the cost: the point
-    count and the most time points that one transient took, with its run."""
+def time_libraries(sim, plan, libraries, references, unwritten, indices, log):
+    """NLDM tables of every arc of the timed cells, at the committed indices; at a corner the kit median
+    judged, of every cell before the gate. A group that misses the unseen-point gate is left out and named,
+    and char fails. Returns the report, the cells with a miss by library, and the cost: the point count and
+    the most time points that one transient took, with its run."""
     timed = {}
     for key, bases in plan.timed.items():
-        if key in unwritten or not mappable(libraries.get(key, [])):
+        if key not in references and (key in unwritten or not mappable(libraries.get(key, []))):
             log(f"timing skipped: {library_name(*key)} is not written")
             continue
         timed[key] = bases
-    jobs = timing_jobs(timed, libraries, plan.cells, indices)
+    jobs = timing_jobs(timed, {**libraries, **references}, plan.cells, indices)
     states = sim.map(lambda job: run_job(sim.runner, job, plan.thresholds, sim.models, sim.model_files), jobs,
                      lambda job, done, count: f"timing done {done} of {count}: {job.flavour} {job.corner.name} "
                                               f"{job.cell.name} {job.arc.label}")
     by_cell = {}
     for job, state in zip(jobs, states):
         by_cell.setdefault((job.flavour, job.corner, job.view.name), (job.view, job.cell, []))[2].append(state)
-    reports = []
+    reports, missed = [], {}
     for (flavour_name, corner, name), (view, cell, cell_states) in by_cell.items():
         timing = judge_cell(flavour_name, corner, cell, cell_states)
         for line in timing.misses:
             log(f"UNSEEN POINT MISSED {flavour_name} {corner.name} {name} {line}; left out")
             log.fail(flavour_name, corner, name, ["unseen-point gate: " + line])
+            missed.setdefault((flavour_name, corner), {}).setdefault(name, []).append(line)
         view.timing = [timing_view(g) for g in timing.kept]
         view.max_capacitance = max_capacitance(cell_states)
         reports.append(timing.report)
@@ -310,7 +333,19 @@ def time_libraries(sim, plan, libraries, unwritten, indices, log):
         cost.update(most_time_points=longest["most_time_points"], most_time_points_run=longest["most_time_points_run"])
         log(f"timing: the longest transient took {cost['most_time_points']} time points of "
             f"{TIME_POINT_LIMIT} ({cost['most_time_points_run']})")
-    return reports, cost
+    return reports, missed, cost
+
+
+def reference_comment(name, corner, gate, unwritten, header_file, kit_file):
+    kept = "every cell" if not gate.left_out else (
+        "no cell" if not gate.kept else f"{len(gate.kept)} of its {len(gate.medians)} cells")
+    return [f"{name}: {REFERENCE_MARK}: NLDM timing and pin capacitance from ngspice runs of idle-leakage-lib char,",
+            f"process tt, {corner.temp:g} C, {corner.vdd:g} V; header conventions read from {header_file}.",
+            f"It holds no leakage. The kit median against {kit_file} kept {kept} of this corner in the product "
+            f"library {name}.lib{' (not written)' if unwritten else ''},",
+            "and OpenSTA reads a cell without leakage groups as 0 W with no warning, so no cell here carries leakage.",
+            "It is the input of signoff's reference check against the kit's tables; the commands of idle-leakage-lib "
+            "refuse it."]
 
 
 # PLAYBACK
@@ -412,9 +447,10 @@ class Char:
         self.args = args
         self.config = read_config(args.cells)
         self.out = Path(args.out)
+        self.reference = Path(args.reference) if args.reference else self.out.parent / "reference"
         self.kit = Kit(args.kit or self.config["kit"], library=self.config["library"])
         self.log = Log()
-        self.written = []
+        self.written, self.references = [], []
 
     def write(self, plan, flavour_name, corner, views):
         """Writes one library; a refused one fails the run and leaves nothing at its path."""
@@ -432,6 +468,35 @@ class Char:
         self.written.append(name)
         self.log(f"wrote {path} with {len(views)} cells")
 
+    def write_reference(self, plan, flavour_name, corner, views, gate, unwritten, missed):
+        """Writes the timed cells of one corner that the kit median judged, with no leakage; a cell whose
+        timing missed the unseen-point gate is left out and named, and char has already failed."""
+        name = library_name(flavour_name, corner)
+        path = self.reference / f"{name}.lib"
+        cells = []
+        for view in views:
+            if view.name in missed:
+                self.log(f"left out of the reference library {name}: {view.name}: {'; '.join(missed[view.name])}")
+            elif view.timing:
+                cells.append(view)
+        entry = {"library": name, "path": str(path), "flavour": flavour_name, "corner": corner.name,
+                 "kit_liberty": self.kit.liberty_path(corner.kit_name).name, "cells": [v.name for v in cells],
+                 "left_out": {cell: lines for cell, lines in missed.items()}, "written": False}
+        self.references.append(entry)
+        if not cells:
+            self.log(f"reference library {name}: no timed cell, not written")
+            return
+        comment = reference_comment(name, corner, gate, unwritten, self.kit.liberty_path(self.config["header"]).name,
+                                    entry["kit_liberty"])
+        try:
+            write_reference_library(path, name, plan.header, corner, cells, comment + pull_comment(cells))
+        except LibertyError as error:
+            self.log(f"reference library not written: {name}: {error}")
+            self.log.fail(flavour_name, corner, "reference library", [str(error)])
+            return
+        entry["written"] = True
+        self.log(f"wrote the reference library {path} with {len(cells)} cells and no leakage")
+
     def indices(self, plan):
         cell_file = self.args.cells or default_cell_file()
         return lambda flavour_name, base: committed_indices(self.config["flavours"], flavour_name, base, plan.header,
@@ -444,6 +509,7 @@ class Char:
         plan = plan_run(args, self.config, self.kit, log)
         netlists = write_netlists(plan.cells, out, log)
         remove_libraries(out, plan.libraries)
+        remove_libraries(self.reference, plan.libraries)
         params, _ = self.kit.section("tt")
         model_files = self.kit.subset_includes()
         figures, libraries, gates, played, timing_report, timing_cost, capacitance = [], {}, {}, [], [], None, []
@@ -457,14 +523,19 @@ class Char:
             results = measure(sim, plan.tasks)
             figures = [f for state_figures, _, _ in results for f in state_figures]
             libraries, capacitance = assemble(plan, self.kit, results, log)
-            gates, unwritten = gate_against_kit(libraries, self.kit, plan.kit_devices, log)
+            gates, unwritten, references = gate_against_kit(libraries, self.kit, plan.kit_devices,
+                                                            plan.kit_corners, log)
             timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
-            timing_report, cost = time_libraries(sim, plan, libraries, unwritten, self.indices(plan), log)
+            timing_report, missed, cost = time_libraries(sim, plan, libraries, references, unwritten,
+                                                         self.indices(plan), log)
             timing_cost = {"wall_s": round(time.monotonic() - timing_started, 1),
                            "ngspice_cpu_s": round(children_cpu_s() - timing_cpu_before, 1), **cost}
             for (flavour_name, corner), views in libraries.items():
                 if (flavour_name, corner) not in unwritten:
                     self.write(plan, flavour_name, corner, views)
+            for key, views in references.items():
+                if key in plan.timed:
+                    self.write_reference(plan, *key, views, gates[key], key in unwritten, missed.get(key, {}))
             if args.playback:
                 paths = {(f, c): out / f"{library_name(f, c)}.lib" for f, c in libraries
                          if library_name(f, c) in self.written}
@@ -493,6 +564,7 @@ class Char:
             "flavours": flavours,
             "device_sizes": [{"model": m, "w_um": w, "l_um": l} for m, w, l in sizes],
             "written": self.written,
+            "reference": self.references,
             "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in log.failed],
             "current_floor_a": CURRENT_FLOOR,
             "capacitance": capacitance,

@@ -31,6 +31,8 @@ def main(argv=None):
     char.add_argument("--playback", action="store_true",
                       help="re-run every written leakage state alone and leave out cells that disagree")
     char.add_argument("--out", default="build/lib", help="output folder")
+    char.add_argument("--reference", help="folder of the timing-only reference libraries of the kit's corners, "
+                      "which hold no leakage (default: reference beside the output folder)")
     char.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     char.add_argument("--kit", help="kit name under $PDK_ROOT (default: the cell file's)")
     char.add_argument("--no-cache", action="store_true", help="run every deck again")

@@ -30,9 +30,11 @@ def read_config(path=None):
         raise ConfigError(f"cell file {path} is not YAML: {error}") from error
     if not isinstance(config, dict):
         raise ConfigError(f"cell file {path} is not a mapping")
-    for key in ("kit", "library", "header", "flavours"):
+    for key in ("kit", "library", "header", "kit_corners", "flavours"):
         if key not in config:
             raise ConfigError(f"cell file {path} has no '{key}'")
+    if not (isinstance(config["kit_corners"], list) and all(isinstance(c, str) for c in config["kit_corners"])):
+        raise ConfigError(f"'kit_corners' in {path} is not a list of corner names")
     if not isinstance(config["flavours"], dict):
         raise ConfigError(f"'flavours' in {path} is not a mapping")
     for name, flavour in config["flavours"].items():

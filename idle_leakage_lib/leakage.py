@@ -10,7 +10,7 @@ from .spice import ITERATION_LIMITS
 GMIN_LADDER = (1e-12, 1e-14, 1e-16, 1e-18, 1e-20)
 ABSTOL_PER_GMIN = 1e-2
 # A branch current that is all rounding noise (a few 1e-16 A) can move by more than a tighter abstol
-# between Newton iterations, and the state then never converges (doc/current_noise.md).
+# between Newton iterations, and the state then never converges (note: Pin-current noise).
 ABSTOL_FLOOR = 1e-16         # A
 # Pin currents below this are rounding noise of the models' body resistor network, reported as zero,
 # and the floor of the current-sum rule; over twice the largest noise measured on the default grid of every flavour.

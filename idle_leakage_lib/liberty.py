@@ -81,6 +81,10 @@ def check_mappable(cells):
                            ", so Yosys and ABC cannot map onto it")
 
 
+# the library-level comment attribute of a timing-only reference library, which the shared reader refuses
+REFERENCE_MARK = "timing-only reference library"
+
+
 def write_library(path, name, header, corner, cells, comment):
     """Writes one library, or raises and leaves no library at the path, not even an earlier one."""
     path = Path(path)
@@ -89,11 +93,35 @@ def write_library(path, name, header, corner, cells, comment):
         check_mappable(cells)
     except LibertyError as error:
         raise LibertyError(f"{error}; it is not written") from None
+    write_lines(path, library_lines(name, header, corner, cells, comment, leakage=True))
+
+
+def write_reference_library(path, name, header, corner, cells, comment):
+    """Writes the timing and pin data of cells, with no leakage, into a library that is marked as a
+    timing-only reference. It is never mapped onto, so it needs no inverter or buffer."""
+    path = Path(path)
+    path.unlink(missing_ok=True)
+    untimed = [cell.name for cell in cells if not cell.timing]
+    if untimed:
+        raise LibertyError(f"{', '.join(untimed)} has no timing, so it does not belong in a reference library")
+    write_lines(path, library_lines(name, header, corner, cells, comment, leakage=False))
+
+
+def write_lines(path, lines):
+    partial = path.with_name(path.name + ".partial")
+    partial.parent.mkdir(parents=True, exist_ok=True)
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+
+
+def library_lines(name, header, corner, cells, comment, leakage):
     scale_power = header["leakage_scale"]
     scale_cap = header["capacitance_scale"]
     lines = [f"/* {line} */" for line in comment]
     lines += [f'library ("{name}") {{',
               '  delay_model : "table_lookup";']
+    if not leakage:
+        lines.append(f'  comment : "{REFERENCE_MARK}: it holds no leakage";')
     for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         lines.append(f'  {key} : "{header[key]}";')
     cap_number, cap_unit = header["capacitive_load_unit"]
@@ -123,11 +151,9 @@ def write_library(path, name, header, corner, cells, comment):
                   for axis, count in enumerate(size)]
         lines.append("  }")
     for cell in cells:
-        lines += cell_lines(cell, scale_power, scale_cap, header["time_scale"])
+        lines += cell_lines(cell, scale_power if leakage else None, scale_cap, header["time_scale"])
     lines.append("}")
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    return lines
 
 
 def table_size(timing):
@@ -220,16 +246,30 @@ def capacitance_lines(cell, pin, role, scale_cap):
 
 
 def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
+    """One cell group; scale_power None writes no leakage, as in a timing-only reference library."""
+    lines = [f'  cell ("{cell.name}") {{', f"    area : {number(cell.area)};"]
+    if scale_power is not None:
+        lines += leakage_lines(cell, scale_power)
+    lines += pin_lines(cell, scale_cap, scale_time)
+    lines.append("  }")
+    return lines
+
+
+def leakage_lines(cell, scale_power):
     if not cell.leakage or any(not (math.isfinite(value) and value > 0) for value in cell.leakage.values()):
         raise LibertyError(f"{cell.name} has a missing or non-positive leakage state")
-    lines = [f'  cell ("{cell.name}") {{', f"    area : {number(cell.area)};"]
-    lines.append(f"    cell_leakage_power : {number(cell_leakage_power(cell.leakage.values()) / scale_power)};")
+    lines = [f"    cell_leakage_power : {number(cell_leakage_power(cell.leakage.values()) / scale_power)};"]
     for when, power in cell.leakage.items():
         lines += ["    leakage_power () {",
                   f'      when : "{when}";',
                   f"      value : {number(power / scale_power)};",
                   '      related_pg_pin : "VPWR";',
                   "    }"]
+    return lines
+
+
+def pin_lines(cell, scale_cap, scale_time):
+    lines = []
     for pin, attributes in cell.pg_pins.items():
         lines.append(f'    pg_pin ("{pin}") {{')
         for key, value in attributes.items():
@@ -261,5 +301,4 @@ def cell_lines(cell, scale_power, scale_cap, scale_time=1e-9):
             if timing.output == pin:
                 lines += timing_lines(cell, timing, scale_time, scale_cap)
         lines.append("    }")
-    lines.append("  }")
     return lines

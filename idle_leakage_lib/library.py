@@ -6,6 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .kit import KitError, unit_scale
+from .liberty import REFERENCE_MARK
 
 SEQUENTIAL_GROUPS = ("ff", "latch", "statetable")
 
@@ -154,6 +155,10 @@ def read_library(path, names=None):
     library, groups = parsed_groups(path, path.read_text(errors="replace"), names)
     if library.group_name != "library":
         raise LibraryError(f"{path} holds a {library.group_name} group, not a Liberty library")
+    comment = library.get("comment")
+    if comment is not None and REFERENCE_MARK in text_of(comment):
+        raise LibraryError(f"{path} is a {REFERENCE_MARK}: it holds no leakage, and OpenSTA would read each of "
+                           f"its cells as 0 W, so only signoff's reference check reads it")
 
     # a library without leakage figures may omit the unit
     unit, scale = library.get("leakage_power_unit"), None

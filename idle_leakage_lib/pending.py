@@ -2,8 +2,10 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy gates are never waived: a project row that names one fails CI
+# accuracy gates are never waived: a project row that names one fails CI, unless it lists what a gate left
+# out of a written library, with its measured error, which is how a miss stands until it passes
 GATE_WORDS = re.compile(r"median|unseen|timed path|off.grid|between points", re.I)
+LEFT_OUT = re.compile(r"^left out of the (product|reference) library\b")
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_.*-]+(?::[^\s]+)+)\s+(?P<reason>\S.*)$")
 
 
@@ -29,7 +31,8 @@ def read_pending(path):
 def gate_rows(rows):
     """The project's own rows that name an accuracy gate; signoff judges the rows of its configurations."""
     return [(key, reason) for key, reason in rows
-            if key.startswith("ill:") and (GATE_WORDS.search(key) or GATE_WORDS.search(reason))]
+            if key.startswith("ill:") and (GATE_WORDS.search(key) or GATE_WORDS.search(reason))
+            and not LEFT_OUT.match(reason)]
 
 
 def main(argv=None):

@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from idle_leakage_lib.kit import Kit
@@ -32,3 +35,18 @@ def subset_models(kit):
 def cdl(kit):
     bases = ["inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"]
     return kit.cdl_cells([kit.cell_name(b) for b in bases])
+
+
+@pytest.fixture(scope="session")
+def load_script():
+    """A script of the project outside the package, such as a benchmark or a study, loaded as a module."""
+    root = Path(__file__).resolve().parent.parent
+
+    def load(relative):
+        path = root / relative
+        spec = importlib.util.spec_from_file_location(path.stem, path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+
+    return load

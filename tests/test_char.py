@@ -1,6 +1,9 @@
 import csv
 import json
 import random
+import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -9,15 +12,29 @@ from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, kit_
 from idle_leakage_lib.config import ConfigError, corners_for, listed_corners
 from idle_leakage_lib.cli import main
 from idle_leakage_lib.leakage import Corner
+from idle_leakage_lib.kit import Kit
+from idle_leakage_lib.library import LibraryError, read_library
 from idle_leakage_lib.liberty import CellView
 
 CELLS = """kit: sky130A
 library: sky130_fd_sc_hd
 header: tt_025C_1v80
+kit_corners: [tt_025C_1v80, tt_100C_1v80]
 flavours:
   hvt:
     cells: [{cells}]
     supplies: [1.62, 1.80, 1.95]
+"""
+
+
+KIT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
+
+# inv_1 on a small grid, with indices in the header's ns and pF, so that a reference library is cheap to time
+INV_1_TIMING = """    timing:
+      inv_1:
+        index_1: [0.01, 0.02, 0.04]
+        index_2: [0.001, 0.002, 0.004]
+        run: "a test grid, not refined"
 """
 
 
@@ -138,14 +155,21 @@ def test_a_cell_that_misses_playback_is_left_out_and_named(tmp_path, monkeypatch
 def test_a_library_that_loses_its_only_inverter_to_the_kit_median_is_not_written_and_is_listed(tmp_path, capsys):
     assert char(tmp_path, cells="inv_1, buf_1, nor2_4, a21oi_1", vdd="1.8") == 0
     out = capsys.readouterr().out
-    assert "listed as hvt:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in out
-    assert "listed as hvt:liberty:tt_025C_1v80/present" in out
+    assert "sky130_fd_sc_hd__inv_1: median per-state error" in out
+    assert "listed as ill:kit-median:hvt/tt_025C_1v80" in out
     assert not (tmp_path / "lib" / "hvt_025C_1v80.lib").exists()
     report = json.loads((tmp_path / "lib" / "report.json").read_text())
     (gate,) = report["kit_median"]
     assert gate["cells"]["sky130_fd_sc_hd__a21oi_1"] < 0.25 < gate["cells"]["sky130_fd_sc_hd__inv_1"]
     assert gate["left_out"] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nor2_4"]
     assert not gate["written"]
+    ((row, reason),) = [(r["row"], r["reason"]) for r in report["listed"]]
+    assert row == "ill:kit-median:hvt/tt_025C_1v80"
+    assert reason.startswith("left out of the product library by the kit median (bound 25%): inv_1 ")
+    assert reason.endswith("not written, as a21oi_1 ({:.1%}) alone can't be mapped".format(
+        gate["cells"]["sky130_fd_sc_hd__a21oi_1"]))
+    # no corner was timed, so no reference library is written
+    assert report["reference"] == [] and not (tmp_path / "reference").exists()
     assert report["failed"] == []
 
 
@@ -182,11 +206,12 @@ def test_a_writer_refusal_at_a_kit_corner_fails_and_is_not_listed(tmp_path, monk
     monkeypatch.setattr(char_module, "written_states", negative_on_nor2_4)
     assert char(tmp_path, cells="inv_1, buf_1, nor2_4, xor2_1", vdd="1.8") == 1
     out = capsys.readouterr().out
-    assert "listed as hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present" in out
-    assert "hvt:liberty:tt_025C_1v80/present" not in out
+    assert "sky130_fd_sc_hd__xor2_1: median per-state error" in out
     assert "not written: hvt_025C_1v80: sky130_fd_sc_hd__nor2_4 has a missing or non-positive leakage state" in out
     report = json.loads((tmp_path / "lib" / "report.json").read_text())
-    assert [row["row"] for row in report["listed"]] == ["hvt:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present"]
+    ((row, reason),) = [(r["row"], r["reason"]) for r in report["listed"]]
+    assert row == "ill:kit-median:hvt/tt_025C_1v80"
+    assert "xor2_1" in reason and "not written" not in reason
     (failure,) = report["failed"]
     assert (failure["corner"], failure["cell"]) == ("025C_1v80", "library")
     assert not (tmp_path / "lib" / "hvt_025C_1v80.lib").exists()
@@ -233,12 +258,114 @@ def test_the_kit_gate_lists_a_corner_only_where_it_leaves_the_library_unmappable
     corner = Corner(25, 1.8)
     libraries = {("hvt", corner): kit_views(kit, ["inv_1", "buf_1", "nor2_4", "xor2_1"], {off: 10.0})}
     log = char_module.Log()
-    gates, left = char_module.gate_against_kit(libraries, kit, {"hvt": True}, log)
+    gates, left, references = char_module.gate_against_kit(libraries, kit, {"hvt": True}, KIT_CORNERS, log)
     assert gates[("hvt", corner)].left_out == [kit.cell_name(off)]
     assert [v.base for v in libraries[("hvt", corner)]] == [b for b in ["inv_1", "buf_1", "nor2_4", "xor2_1"]
                                                              if b != off]
-    rows = [row for row, _ in log.listed]
-    assert rows[0] == f"hvt:liberty:{kit.cell_name(off)}/tt_025C_1v80/present"
+    assert [v.base for v in references[("hvt", corner)]] == ["inv_1", "buf_1", "nor2_4", "xor2_1"]
+    ((row, reason),) = log.listed
+    assert row == "ill:kit-median:hvt/tt_025C_1v80"
+    assert reason.startswith(f"left out of the product library by the kit median (bound 25%): {off} ")
     assert (("hvt", corner) in left) is unwritten
-    assert ("hvt:liberty:tt_025C_1v80/present" in rows) is unwritten
+    assert ("not written" in reason) is unwritten
     assert log.failed == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_cell_just_inside_the_kit_median_is_kept_and_one_just_past_is_left_out(kit, order):
+    """Every state of nor2_4 and xor2_1 off the kit by 24.9% or 25.1%, the two swapped in the second order."""
+    corner = Corner(25, 1.8)
+    scale = dict(zip(["nor2_4", "xor2_1"], [1.249, 1.251][::order]))
+    libraries = {("hvt", corner): kit_views(kit, ["inv_1", "buf_1", "nor2_4", "xor2_1"], scale)}
+    log = char_module.Log()
+    gates, left, references = char_module.gate_against_kit(libraries, kit, {"hvt": True}, KIT_CORNERS, log)
+    inside, past = ("nor2_4", "xor2_1")[::order]
+    gate = gates[("hvt", corner)]
+    assert gate.medians[kit.cell_name(inside)] == pytest.approx(0.249, rel=1e-6)
+    assert gate.medians[kit.cell_name(past)] == pytest.approx(0.251, rel=1e-6)
+    assert [v.base for v in libraries[("hvt", corner)]] == [b for b in ["inv_1", "buf_1", "nor2_4", "xor2_1"]
+                                                             if b != past]
+    assert [v.base for v in references[("hvt", corner)]] == ["inv_1", "buf_1", "nor2_4", "xor2_1"]
+    ((row, reason),) = log.listed
+    assert reason.startswith(f"left out of the product library by the kit median (bound 25%): {past} 25.1%;")
+    # nor2_4 is the only two-input gate of the AND kind here
+    assert (("hvt", corner) in left) is (past == "nor2_4")
+
+
+def test_a_corner_the_kit_does_not_name_is_not_judged(kit):
+    corner = Corner(25, 1.8)
+    libraries = {("hvt", corner): kit_views(kit, ["inv_1", "buf_1", "nor2_4"], {"inv_1": 10.0})}
+    log = char_module.Log()
+    gates, left, references = char_module.gate_against_kit(libraries, kit, {"hvt": True}, ["tt_100C_1v80"], log)
+    assert gates == {} and references == {} and log.listed == []
+    assert len(libraries[("hvt", corner)]) == 3
+
+
+def sta_reads(folder, library):
+    """OpenSTA's output on reading one library."""
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta (OpenSTA) is not on PATH", pytrace=False)
+    (folder / "read.tcl").write_text(f"read_liberty {library}\nputs \"read done\"\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout
+    return result.stdout
+
+
+def test_a_kit_corner_where_every_cell_misses_still_writes_its_reference_library(tmp_path, capsys):
+    """hvt at 100 C 1.80 V, where the kit median leaves every cell out; inv_1 timed on a small grid."""
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1, buf_1, nor2_4") + INV_1_TIMING)
+    assert main(["char", "--cells", str(config), "--corners", "hvt:100:1.8", "--timing", "hvt:100:1.8:inv_1",
+                 "--out", str(tmp_path / "lib"), "-j", "2"]) == 0
+    out = capsys.readouterr().out
+    assert not (tmp_path / "lib" / "hvt_100C_1v80.lib").exists()
+    report = json.loads((tmp_path / "lib" / "report.json").read_text())
+    (gate,) = report["kit_median"]
+    ((row, reason),) = [(r["row"], r["reason"]) for r in report["listed"]]
+    assert row == "ill:kit-median:hvt/tt_100C_1v80"
+    assert reason.startswith("left out of the product library by the kit median (bound 25%): every cell, inv_1 ")
+    assert reason.endswith(f"; {gate['median_all_cells']:.1%} over every state of the 3 cells; not written")
+    assert report["written"] == [] and report["failed"] == []
+
+    path = tmp_path / "reference" / "hvt_100C_1v80.lib"
+    (entry,) = report["reference"]
+    assert (entry["path"], entry["cells"], entry["written"]) == (str(path), ["sky130_fd_sc_hd__inv_1"], True)
+    assert f"wrote the reference library {path} with 1 cells and no leakage" in out
+    text = path.read_text()
+    assert "cell_rise" in text and "capacitance" in text
+    assert "leakage_power" not in text.replace("leakage_power_unit", "")
+    assert "It holds no leakage. The kit median against sky130_fd_sc_hd__tt_100C_1v80.lib kept no cell" in text
+    with pytest.raises(LibraryError, match="hvt_100C_1v80.lib is a timing-only reference library: it holds no "
+                                           "leakage"):
+        read_library(path)
+    output = sta_reads(tmp_path, path)
+    assert "read done" in output and not re.search(r"warning|error", output, re.I), output
+
+
+@pytest.mark.parametrize("kit_file", ["missing", "garbled"])
+def test_a_missing_or_garbled_kit_liberty_fails_char(tmp_path, monkeypatch, capsys, kit_file):
+    original = Kit.liberty_path
+    broken = tmp_path / "sky130_fd_sc_hd__tt_100C_1v80.lib"
+    if kit_file == "garbled":
+        broken.write_text("library (tt_100C_1v80) {\n  cell (sky130_fd_sc_hd__inv_1) {\n    area : ;\n")
+
+    def liberty_path(self, corner):
+        return broken if corner == "tt_100C_1v80" else original(self, corner)
+
+    monkeypatch.setattr(Kit, "liberty_path", liberty_path)
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1, buf_1, nor2_4"))
+    assert main(["char", "--cells", str(config), "--corners", "hvt:100:1.8", "--out", str(tmp_path / "lib"),
+                 "-j", "2"]) == 1
+    error = capsys.readouterr().err
+    assert str(broken.name) in error
+    assert ("is missing, so the kit median can't judge hvt_100C_1v80" in error) is (kit_file == "missing")
+    assert not (tmp_path / "lib" / "hvt_100C_1v80.lib").exists()
+
+
+def test_a_cell_file_without_kit_corners_is_refused(tmp_path):
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1").replace("kit_corners: [tt_025C_1v80, tt_100C_1v80]\n", ""))
+    assert main(["char", "--cells", str(config), "--corners", "hvt:25:1.8", "--out", str(tmp_path / "lib")]) == 1

@@ -6,7 +6,8 @@ from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.config import default_cell_file
 
 from idle_leakage_lib.leakage import Corner
-from idle_leakage_lib.liberty import CellView, LibertyError, check_mappable, write_library
+from idle_leakage_lib.liberty import (CellView, LibertyError, TimingView, check_mappable, write_library,
+                                      write_reference_library)
 
 PG = {"VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
       "VNB": {"pg_type": "pwell", "voltage_name": "VNB"},
@@ -207,3 +208,34 @@ def test_g5v0_cell_set_without_its_two_input_gate_is_refused(kit, flavours, cdl,
         write_library(path, "g5v0_025C_5v00", kit.header("tt_025C_1v80"), Corner(25, 5.0),
                       g5v0_views(kit, flavours, cdl, [b for b in bases if b != "nor2_4"]), ["test library"])
     assert not path.exists()
+
+
+def timed(cell):
+    """cell with one made-up 2 by 2 table of each kind from A to its output."""
+    tables = {kind: [[10e-12, 12e-12], [14e-12, 17e-12]] for kind in ("cell_rise", "rise_transition", "cell_fall",
+                                                                     "fall_transition")}
+    cell.timing = [TimingView("A", cell.outputs[0], "negative_unate", None, [5e-12, 50e-12], [1e-15, 4e-15], tables)]
+    return cell
+
+
+def test_a_reference_library_holds_timing_and_no_leakage(kit, tmp_path):
+    """nand2 alone: a reference library is never mapped onto, so it needs no inverter or buffer."""
+    path = tmp_path / "reference.lib"
+    cell = timed(view("nand2", ["A", "B"], "!(A&B)", {"!A&!B": 1e-12, "!A&B": 1e-12, "A&!B": 1e-12, "A&B": 5e-12}))
+    write_reference_library(path, "reference", kit.header("tt_025C_1v80"), Corner(25, 1.8), [cell], ["test library"])
+    library = parse_liberty(path.read_text())
+    (group,) = library.get_groups("cell")
+    assert group.get_groups("leakage_power") == [] and group.get("cell_leakage_power") is None
+    assert str(library["comment"]).strip('"') == "timing-only reference library: it holds no leakage"
+    (pin,) = [p for p in group.get_groups("pin") if str(p.args[0]).strip('"') == "Y"]
+    (timing,) = pin.get_groups("timing")
+    assert timing.get_groups("cell_rise")
+
+
+def test_an_untimed_cell_is_refused_in_a_reference_library(kit, tmp_path):
+    cells = [timed(view("inv", ["A"], "!A", {"!A": 1e-12, "A": 3e-12})),
+             view("buf", ["A"], "A", {"!A": 2e-12, "A": 2e-12})]
+    with pytest.raises(LibertyError, match="buf has no timing"):
+        write_reference_library(tmp_path / "reference.lib", "reference", kit.header("tt_025C_1v80"), Corner(25, 1.8),
+                                cells, [])
+    assert not (tmp_path / "reference.lib").exists()

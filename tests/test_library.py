@@ -196,3 +196,16 @@ def test_a_kit_cell_that_is_absent_or_lacks_pg_pins_fails(kit, tmp_path):
         read_kit_cells(tmp_path / "absent.lib", ["inv"])
     with pytest.raises(KitError, match="cell ebufn has no pg_pin"):
         pg_pins(read_kit_cells(library_file(tmp_path), ["ebufn"])["ebufn"])
+
+
+@pytest.mark.parametrize("comment, refused", [('"timing-only reference library: it holds no leakage"', True),
+                                              ('"a library of made-up cells"', False)])
+def test_a_timing_only_reference_library_is_refused(tmp_path, comment, refused):
+    path = tmp_path / "probe.lib"
+    path.write_text(LIBRARY.replace('  leakage_power_unit : "1nW";\n',
+                                    f'  comment : {comment};\n  leakage_power_unit : "1nW";\n'))
+    if refused:
+        with pytest.raises(LibraryError, match="probe.lib is a timing-only reference library: it holds no leakage"):
+            read_library(path)
+    else:
+        assert sorted(read_library(path)) == ["dff", "ebufn", "inv"]

@@ -39,3 +39,14 @@ def test_rows_that_signoff_judges_are_left_to_it(tmp_path):
     path.write_text("hvt:liberty:sky130_fd_sc_hd__nor2_4/tt_025C_1v80/present  kit median 122% at 25 C\n")
     assert gate_rows(read_pending(path)) == []
     assert main([str(path)]) == 0
+
+
+@pytest.mark.parametrize("reason, waived", [
+    ("left out of the product library by the kit median (bound 25%): inv_1 43.6%", False),
+    ("the kit median is 43.6%, left out of the product library later", True),
+    ("kit median 43.6% at 25 C; left out", True)])
+def test_a_gate_row_stands_only_as_what_the_gate_left_out(tmp_path, reason, waived):
+    path = tmp_path / "pending"
+    path.write_text(f"ill:kit-median:hvt/tt_025C_1v80  {reason}\n")
+    assert bool(gate_rows(read_pending(path))) is waived
+    assert main([str(path)]) == int(waived)

@@ -15,10 +15,10 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 \
-        --playback --out build/lib
+        --timing hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 \
+        g5v0:25:5.0 --playback --out build/lib
 
-and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`. Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners under `build/reference/` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
@@ -57,28 +57,28 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 - Each deck sets its iteration counts (`itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10`), so a run that can't converge ends the same way on every machine. Every transient (timing and pin capacitance) is also bounded by a count of time points, below. A run still going after 3600 s is stopped by a guard against a hung process and fails, but no result depends on it: the counts end every run first.
 - A log that shows a stepping failure, a transient-op fallback, a measure line that does not read as a number, a missing measure or no final line fails the whole deck.
 - A state is used only if its outputs sit within 1% of the expected rail, its pin currents sum to zero within 1% of the largest or 4e-15 A, and the last two gmin stages agree within 1% or 0.005 pW.
-- A pin current below 4e-15 A is rounding noise and is reported as zero. `doc/current_noise.md` gives its cause and the run that measured it.
+- A pin current below 4e-15 A is rounding noise and is reported as zero. The note "Pin-current noise" (in `doc/`) gives its cause and the run that measured it.
 - A failing state is re-run alone. If it fails again, the cell is not written at that corner.
 - The written `leakage_power` value is the power drawn through VPWR and VPB together, with `related_pg_pin : "VPWR"`, because OpenSTA 3.1.0 counts only the groups of the primary power pin.
 - An output that a state leaves floating (ebufn_2's Z with TE_B high) is held at each rail by a source, and its V x I is added to the state's power, because the driver of the net supplies that current. The written value is the mean of the two levels, and `leakage.csv` keeps both.
 
 `leakage.csv` has a row for every state and held level, with the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
 
-Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.155 um (`doc/three_state.md`).
+Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.155 um (the note "Three-state arcs").
 
 ## Timing
 
-`--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written (hvt at 25 C 1.80 V, which the kit median empties) is not timed.
+`--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written is not timed, except at the kit's own corners, where every cell is timed into the reference library (Kit median, below).
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
 - Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one, each a coarse transient and then a fine one. The fine pass's largest step is 1/50 of that edge's output transition in the coarse pass, and its window follows the coarse delay and transition. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
 - Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
-- Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. `doc/three_state.md` gives the reasons and how much the figure moves with the pull.
+- Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
 - Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
-- Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. `doc/g5v0_timing.md` gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
+- Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
 
 ## Playback
@@ -89,7 +89,9 @@ A state passes when the written value is within 5% or 0.5 pW of the played-back 
 
 ## Kit median
 
-The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of that library and named with its median as `hvt:liberty:CELL/CORNER/present`. A library that the gate leaves unmappable is not written, and its corner is named as `hvt:liberty:CORNER/present`. These are listed outcomes, and `char` still exits 0. Any other refusal of the writer at such a corner fails `char`, as it does elsewhere. The median over every state of the kept cells is reported and needs no gate of its own, because it can't exceed 25% when each kept cell's median is within 25%. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
+The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V, named under `kit_corners` in the cell file) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of the product library whole, never written without its leakage, because OpenSTA reads a cell with no leakage groups as 0 W with no warning. A library that the gate leaves unmappable is not written. What the gate leaves out is listed as `ill:kit-median:FLAVOUR/CORNER`, with each cell's median and the median over every state, and `char` still exits 0. A kit Liberty that is missing or can't be read fails `char`, and so does any other refusal of the writer at such a corner. The median over every state of the kept cells is reported and needs no gate of its own, because it can't exceed 25% when each kept cell's median is within 25%. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
+
+The timing of these corners is judged against the kit's own tables. Where a kit corner is timed, `char` writes every timed cell, whatever the gate made of its leakage, into a timing-only reference library, `build/reference/hvt_025C_1v80.lib` and `hvt_100C_1v80.lib` (`--reference` moves the folder). It holds timing and pin data and no leakage, its comment says so and why, and `report.json` lists it under `reference`, apart from `written`. The Liberty reader of the other commands refuses it by its library-level `comment`. A cell whose timing misses the unseen-point gate is left out of it, named with its error, and `char` fails.
 
 ## Mapping
 
@@ -97,9 +99,9 @@ The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the four configurations, each of one flavour: `hvt.toml` (125 C 1.95 V on the kit's own SPICE netlists, with 25 C and 100 C at 1.80 V listed without a library and standing on `signoff/pending`), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V), the last three on the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. hvt.toml holds the 125 C corner itself rather than a separate hot configuration, because signoff refuses a configuration with no library and hvt's 25 C library is not written.
+`make signoff` checks `signoff/pending` and runs signoff on the five configurations, each of one flavour: `hvt.toml` (the two kit corners, 25 C and 100 C at 1.80 V, on their timing-only reference libraries), `hvt_hot.toml` (125 C 1.95 V), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the other three set it to the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the two kit corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
 
-`hvt.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
+`hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -130,12 +132,46 @@ Kit median of the hvt flavour in the same run, the median over states of |ours -
 | tt_025C_1v80 | 43.2% | a21oi_1 (20.5%) | 20.5% | not written |
 | tt_100C_1v80 | 95.9% | none | | not written |
 
-`doc/kit_leakage.md` gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
+Timing against the kit's tables, from `signoff run signoff/hvt.toml` on the reference libraries of that `make sample` (2026-12-20). signoff's reference check gives the median of |ours - kit| / |kit| over every table entry of a corner, against a 25% bound for plain netlists; `studies/kit_timing/reference_medians.py` splits its `models/reference.CORNER.csv` by cell, and its median over every entry equals signoff's at both corners. The bias is the median of the signed error: every cell's delays and slews are short of the kit's.
 
-Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions: every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+| | tt_025C_1v80 median | bias | tt_100C_1v80 median | bias |
+|---|---|---|---|---|
+| every entry (signoff) | 9.41% (11,148 entries) | -8.00% | 9.93% (11,436 entries) | -9.07% |
+| delays | 9.45% | -8.52% | 10.50% | -9.79% |
+| slews | 9.39% | -7.43% | 9.34% | -8.37% |
+| inv_1 | 11.24% | -2.47% | 11.15% | -3.56% |
+| buf_1 | 12.17% | -8.30% | 12.03% | -12.03% |
+| nand3_1 | 7.54% | -2.15% | 7.15% | -3.45% |
+| nor2_4 | 11.56% | -11.56% | 12.38% | -12.38% |
+| a21oi_1 | 8.63% | -8.52% | 10.07% | -10.07% |
+| mux2i_1 | 10.36% | -9.84% | 9.74% | -9.28% |
+| xor2_1 | 10.24% | -9.89% | 11.49% | -11.49% |
+| ebufn_2 | 5.82% | -2.93% | 6.75% | -4.06% |
+
+The same run's arcs check passed 418 of 418 items over the two corners.
+
+The note "Leakage against the kit's shipped Liberty" (in `doc/`) gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
+
+Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners: every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
+| hvt_025C_1v80 (reference) | inv_1 | 1 | 1 | 0.94 | A to Y, cell_fall |
+| hvt_025C_1v80 (reference) | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
+| hvt_025C_1v80 (reference) | nand3_1 | 3 | 3 | 0.54 | A to Y, cell_fall |
+| hvt_025C_1v80 (reference) | nor2_4 | 2 | 2 | 0.62 | B to Y, cell_fall |
+| hvt_025C_1v80 (reference) | a21oi_1 | 5 | 5 | 0.51 | B1 to Y when !A1&!A2, cell_fall |
+| hvt_025C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.69 | A1 to Y when A0&S, cell_fall |
+| hvt_025C_1v80 (reference) | xor2_1 | 4 | 4 | 0.55 | B to X when A, fall_transition |
+| hvt_025C_1v80 (reference) | ebufn_2 | 5 | 5 | 0.40 | TE_B to Z three_state_disable when !A, cell_rise |
+| hvt_100C_1v80 (reference) | inv_1 | 1 | 1 | 0.73 | A to Y, cell_fall |
+| hvt_100C_1v80 (reference) | buf_1 | 1 | 1 | 0.48 | A to X, cell_rise |
+| hvt_100C_1v80 (reference) | nand3_1 | 3 | 3 | 0.49 | A to Y, cell_fall |
+| hvt_100C_1v80 (reference) | nor2_4 | 2 | 2 | 0.52 | B to Y, cell_fall |
+| hvt_100C_1v80 (reference) | a21oi_1 | 5 | 5 | 0.51 | B1 to Y when !A1&A2, cell_fall |
+| hvt_100C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.47 | A0 to Y when A1&!S, cell_fall |
+| hvt_100C_1v80 (reference) | xor2_1 | 4 | 4 | 0.51 | B to X when A, cell_fall |
+| hvt_100C_1v80 (reference) | ebufn_2 | 5 | 5 | 0.43 | TE_B to Z three_state_disable when A, fall_transition |
 | hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
 | hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
 | hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.53 | B to Y, rise_transition |

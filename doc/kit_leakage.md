@@ -4,7 +4,7 @@ The hvt flavour uses exactly the kit's devices (nfet_01v8 and pfet_01v8_hvt at t
 
 ## The gate in char
 
-For a flavour whose cells all keep the kit's names (the devices equal the kit's, as `report.json` records under `kit_devices`), at a corner whose tt Liberty the kit ships, `char` pairs each of our states with the kit's state of the same minterm, both `when` strings parsed as boolean expressions. The error of a state is |ours - kit| / kit. A cell whose median over its own states exceeds 25% is left out of that library and named with its median. A library that then lacks an inverter, a buffer, a two-input AND-kind gate or a third combinational class is not written, and its corner is named. The median over every state of the kept cells is reported beside it. It needs no gate of its own, because at least half the states of each kept cell lie within 25%, and where exactly half do, the two middle states of that cell average within 25%, so the middle of their union does too (`tests/test_char.py` tries the closest case and 5,000 random draws).
+For a flavour whose cells all keep the kit's names (the devices equal the kit's, as `report.json` records under `kit_devices`), at a corner whose tt Liberty the kit ships, `char` pairs each of our states with the kit's state of the same minterm, both `when` strings parsed as boolean expressions. The error of a state is |ours - kit| / kit. A cell whose median over its own states exceeds 25% is left out of that library whole and named with its median. A library that then lacks an inverter, a buffer, a two-input AND-kind gate or a third combinational class is not written, and its corner is named. The median over every state of the kept cells is reported beside it. It needs no gate of its own, because at least half the states of each kept cell lie within 25%, and where exactly half do, the two middle states of that cell average within 25%, so the middle of their union does too (`tests/test_char.py` tries the closest case and 5,000 random draws).
 
 With the default models and netlists, the `make sample` run of 2026-12-19 gives:
 
@@ -13,7 +13,7 @@ With the default models and netlists, the `make sample` run of 2026-12-19 gives:
 | tt_025C_1v80 | 43.2% | a21oi_1 (20.5%) | not written, since a21oi_1 alone can't be mapped |
 | tt_100C_1v80 | 95.9% | none | not written |
 
-Every cell is kept at hvt 125 C 1.95 V, which the kit does not ship, and in the other flavours, whose devices differ from the kit's. The two corners stand on `signoff/pending` as `hvt:liberty:tt_025C_1v80/present` and `hvt:liberty:tt_100C_1v80/present` with each cell's median.
+Every cell is kept at hvt 125 C 1.95 V, which the kit does not ship, and in the other flavours, whose devices differ from the kit's. The two corners stand on `signoff/pending` as `ill:kit-median:hvt/tt_025C_1v80` and `ill:kit-median:hvt/tt_100C_1v80`, each with its cells' medians. Their timing is written into timing-only reference libraries with no leakage, which signoff compares with the kit's tables (README, Kit median).
 
 ## Studies
 
