@@ -5,10 +5,14 @@ JOBS ?= $(shell nproc)
 # the package is run from the project's folder, so that a copy of the project runs its own sources
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
-SAMPLE_TIMING := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
+SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
 CONFIGS := hvt hvt_hot lvt std g5v0
+# the release run: the default grid, every CI corner timed and hvt 100 C 1.80 V too, which CI leaves out to
+# keep within its budget (signoff/pending, ill:release:hvt-100C-timing)
+RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80
+RELEASE_CONFIGS := $(CONFIGS) hvt_release
 
-.PHONY: sample map test signoff benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +35,12 @@ test: sample
 signoff:
 	$(BIN)/python -m idle_leakage_lib.pending signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+# outside CI: the default grid with playback, timed at every corner that a signoff configuration lists
+release: $(BIN)/idle-leakage-lib
+	$(CHAR) --timing $(RELEASE_TIMING) --playback --out build/lib
+	$(MAKE) map
+	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 
 # figures of a sample run that char made without stored logs
 benchmark: $(BIN)/idle-leakage-lib

@@ -126,9 +126,9 @@ The design review of the architecture lists three faults of the timing plan, R9 
    * - R14
      - A cell written without its leakage groups reads as 0 W in OpenSTA's report_power with no warning. At 100 C 1.80 V every hvt cell misses the kit, so a library holding them without leakage would report 0 W for any design, and the kit median there would be a median over no state.
      - A cell whose leakage misses is left out of the product library whole. At a kit corner that is timed, ``char`` writes every timed cell into ``build/reference/``, a timing-only reference library with no leakage groups and a library-level ``comment`` that says so, listed under ``reference`` in ``report.json``. signoff's reference check reads it through ``signoff/hvt.toml``, and the Liberty reader of the other commands refuses it by that comment.
-     - ``tests/test_char.py``: hvt at 100 C 1.80 V, where every cell misses, writes its reference library with inv_1 timed, with no ``leakage_power`` or ``cell_leakage_power``; OpenSTA reads it with no warning; the reader refuses it; a cell just inside 25% is kept and one just past is left out, in both orders, and both are in the reference set; a missing or garbled kit Liberty fails ``char``. ``tests/test_liberty.py`` and ``tests/test_library.py``: the writer and the reader on their own. signoff's reference check at both kit corners in CI.
+     - ``tests/test_char.py``: hvt at 100 C 1.80 V, where every cell misses, writes its reference library with inv_1 timed, with no ``leakage_power`` or ``cell_leakage_power``; OpenSTA reads it with no warning; the reader refuses it; a cell just inside 25% is kept and one just past is left out, in both orders, and both are in the reference set; a missing or garbled kit Liberty fails ``char``. ``tests/test_liberty.py`` and ``tests/test_library.py``: the writer and the reader on their own. signoff's reference check at 25 C 1.80 V in CI (``signoff/hvt.toml``) and at 100 C 1.80 V in the release run (``signoff/hvt_release.toml``).
    * - R15
-     - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C was not timed until its reference library existed (R14); its share of the budget is in the README's budget table.
+     - The CI budget priced the step rule at the ramp term, which costs 1.7 times and moves no figure by more than 0.04%, and left hvt 100 C out of the count. hvt 100 C was not timed until its reference library existed (R14). With both kit corners timed, ``.ci/run`` pinned to 2 cores took 3051 s (50 min 51 s, 2026-12-21), so hvt 100 C's timing moved to the release run (``make release``), as the plan orders when CI passes 45 minutes.
      - The step follows the coarse output transition alone. Every output edge is its own transient from the operating point of its initial vector, which costs about 0.8 times the two-edge form, and every transient is bounded by a count of time points (``stop after 12000``), not by seconds.
      - ``benchmarks/char_speed.py`` gives CPU a point of each edge from DC, of two edges a transient and of the step tied to the ramp, side by side in one run, and the README's budget table takes it. ``tests/test_timing.py``: one point each of std mux2i_1 A0 and xor2_1 A against a deck of one edge from DC at a 1 ps step, within 1%; a deck whose transient needs more time points than its count fails and names the point, and one just within passes; halving the step at nor2_4's hvt 125 C 1.95 V corners. ``tests/test_spice.py``: a transient that reaches its count exactly fails too.
    * - R16

@@ -15,14 +15,16 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 \
-        g5v0:25:5.0 --playback --out build/lib
+        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 \
+        --playback --out build/lib
 
 and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners under `build/reference/` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME it passed in 29 min 39 s pinned to 2 cores (2026-12-20, with g5v0 timed and chgtol at ngspice's default).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 50 min 51 s on 2026-12-21 with hvt timed at both of the kit's corners, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (below).
+
+`make release` is the release run, outside CI: the default grid with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml`, which compares hvt's 100 C tables with the kit's. `signoff/pending` holds the move as `ill:release:hvt-100C-timing`.
 
 ## Tools
 
@@ -99,7 +101,7 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the five configurations, each of one flavour: `hvt.toml` (the two kit corners, 25 C and 100 C at 1.80 V, on their timing-only reference libraries), `hvt_hot.toml` (125 C 1.95 V), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the other three set it to the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the two kit corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
+`make signoff` checks `signoff/pending` and runs signoff on the five configurations, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the other three set it to the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
 
 `hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
@@ -231,7 +233,7 @@ ebufn_2's Z with the driver off, in each disabled state, from the same `make sam
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.
 
-The `.ci/run` of 2026-12-20 on a clean clone of the commit that timed g5v0 (chgtol 1e-14, a stalled deck run again at a finer step), pinned to 2 cores with an empty HOME, passed in 1779 s (29 min 39 s). Its `make sample` took 1317.1 s wall with 2 workers and 2567.7 s of ngspice CPU, of which timing took 2433.9 s over 17,449 points, 0.139 s a point; no deck stalled, and the longest transient took 3,712 time points of the 12,000 allowed. The run before it, with every edge from DC but chgtol 1e-16 and g5v0 untimed, took 1960 s and 0.191 s a point over 14,281 points, and the one before that, on the two-edge form, 2014 s and 0.210 s a point. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
+The `.ci/run` of 2026-12-21 on a clean clone of the commit that timed hvt at both of the kit's corners, pinned to 2 cores with an empty HOME, passed in 3051 s (50 min 51 s): `make sample` took 2504.6 s wall with 2 workers and 4888.0 s of ngspice CPU over 30,343 timing points, the unit tests 242 s and signoff's five configurations with the faults about 5 minutes. Timing the two kit corners cost about 1,190 s of wall time on 2 cores, so hvt 100 C's timing moved to the release run. The `.ci/run` of 2026-12-20 on a clean clone of the commit that timed g5v0 (chgtol 1e-14, a stalled deck run again at a finer step), pinned to 2 cores with an empty HOME, passed in 1779 s (29 min 39 s). Its `make sample` took 1317.1 s wall with 2 workers and 2567.7 s of ngspice CPU, of which timing took 2433.9 s over 17,449 points, 0.139 s a point; no deck stalled, and the longest transient took 3,712 time points of the 12,000 allowed. The run before it, with every edge from DC but chgtol 1e-16 and g5v0 untimed, took 1960 s and 0.191 s a point over 14,281 points, and the one before that, on the two-edge form, 2014 s and 0.210 s a point. Every state passed playback (180 states), and the worst state against its bound in each flavour was within 0.23% (g5v0 nor2_4 A&B at 25 C 5.0 V, 4.312 pW written and 4.322 pW played back).
 
 `benchmarks/char_speed.py -j 2` on the report of a `make sample` of 2026-12-20 with every edge from DC (6 workers on 8 cores, no stored runs), pinned to 2 cores, on the same day. This was before chgtol went from 1e-16 to 1e-14, which made a CI point about a quarter cheaper (0.139 against 0.191 s in the two 2-core CI runs above), and the benchmark was not run again after it. Each transient row is nine points (5 ps, 0.1 ns and 1.5 ns by 0.5, 5 and 50 fF), run three times each way:
 
