@@ -4,6 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 # the package is run from the project's folder, so that a copy of the project runs its own sources
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
+PREDICT := $(BIN)/python -m idle_leakage_lib.cli predict -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
 SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
 CONFIGS := hvt hvt_hot lvt std g5v0
@@ -12,7 +13,7 @@ CONFIGS := hvt hvt_hot lvt std g5v0
 RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80
 RELEASE_CONFIGS := $(CONFIGS) hvt_release
 
-.PHONY: sample map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample grid map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,11 +24,18 @@ $(BIN)/idle-leakage-lib: pyproject.toml
 sample: $(BIN)/idle-leakage-lib
 	$(CHAR) --corners $(SAMPLE_CORNERS) --timing $(SAMPLE_TIMING) --playback --out build/lib
 
+# the leakage grid of every flavour and cell, refined and judged at the fixed subset of CI: third points and
+# midpoints along temperature at the nominal supply and along supply at the coldest and hottest temperature
+grid: $(BIN)/idle-leakage-lib
+	$(CHAR) --refine nominal --no-libraries --out build/grid --reference build/grid/reference
+	$(PREDICT) build/grid --against-runs --midpoints nominal --listed signoff/pending
+
 map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
 	    --written build/lib/report.json
 
 test: sample
+	$(MAKE) grid
 	$(BIN)/python -m pytest -q
 	$(MAKE) map
 	$(MAKE) signoff
@@ -36,9 +44,11 @@ signoff:
 	$(BIN)/python -m idle_leakage_lib.pending signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
-# outside CI: the default grid with playback, timed at every corner that a signoff configuration lists
+# outside CI: the default grid, refined at every third point, with playback, timed at every corner that a
+# signoff configuration lists, and the whole midpoint gate
 release: $(BIN)/idle-leakage-lib
 	$(CHAR) --timing $(RELEASE_TIMING) --playback --out build/lib
+	$(PREDICT) build/lib --against-runs --listed signoff/pending
 	$(MAKE) map
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 

@@ -48,8 +48,8 @@ First reading
    * - R7
      - No interpolant of ln(P) meets 5% or 0.5 pW at the midpoints of the four named temperatures, because a flat junction floor meets an activated term between 25 and 100 C.
      - high
-     - ``char`` refines the temperature axis at one-third points in 1/T. Not built yet.
-     - Pending as ``ill:corners:temperature-grid`` and ``ill:predict``.
+     - ``char`` refines its grid: each interval's one-third and two-thirds points, in 1/T for temperature and in V for supply, and a grid line where the interpolant misses one by more than half the bound, up to 12 temperatures and 7 supplies a flavour. ``predict --against-runs`` holds the cubic in 1/T to 5% or 0.5 pW at the midpoints of the final grid, which neither refinement nor fitting uses. On the default grid of 2026-12-21 it missed none of 12,260 states at 380 midpoints, where linear ln(P) in 1/T missed 108 and linear in T 544 (the note "Leakage between grid corners"). CI runs the fixed subset (``make grid``).
+     - ``tests/test_interpolate.py``: the cubic written out from the method off the grid in both axes and in the last interval of a table whose corners all differ, the linear forms against a hand bilinear, two temperatures by hand. ``tests/test_grid.py``: a third point just past half the bound adds a line and one just inside does not, the worst point in either order, an axis at its limit. ``tests/test_predict.py``: the gate just inside and just past 5% and 0.5 pW, the worst midpoint in either order, a missing, garbled or incomplete ``leakage.csv``, and a refined grid end to end.
    * - R8
      - ``set_power_activity ... -activity`` stops OpenSTA with error 307 on a design without a clock.
      - high

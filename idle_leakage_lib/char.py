@@ -13,7 +13,9 @@ from .cells import device_sizes, retarget
 from .compare import KIT_MEDIAN_BOUND, CompareError, kit_gate, kit_leakage
 from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
 from .kit import Kit, pg_pins, read_kit_cells
-from .leakage import CURRENT_FLOOR, GMIN_LADDER, characterise, check_size, current_noise, model_lines, written_states
+from .grid import MOST_SUPPLIES, MOST_TEMPS, Probe, lines_to_add, predicted_along, probe_line, refinement_points
+from .leakage import (CURRENT_FLOOR, GMIN_LADDER, Corner, characterise, check_size, current_noise, model_lines,
+                      written_states)
 from .liberty import REFERENCE_MARK, CellView, LibertyError, check_mappable, write_library, write_reference_library
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import TIME_POINT_LIMIT, Runner, children_cpu_s
@@ -90,17 +92,9 @@ def plan_run(args, config, kit, log):
         raise ConfigError("give either --corners or --temps and --vdd, not both")
     listed = listed_corners(config["flavours"], args.corners) if args.corners else None
     flavours = {name: flavour for name, flavour in config["flavours"].items() if listed is None or name in listed}
-    discovered = kit.discover_flavours(report=log)
-    if "g5v0" in flavours:
-        discovered["g5v0"] = kit.thick_oxide()
+    discovered, cells = flavour_cells(kit, flavours, log)
     header = kit.header(config["header"])
     names = [kit.cell_name(b) for b in sorted({b for f in flavours.values() for b in f["cells"]})]
-    cdl = kit.cdl_cells(names)
-    cells = {}
-    for flavour_name, flavour in flavours.items():
-        if flavour_name not in discovered:
-            raise ConfigError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
-        cells[flavour_name] = [retarget(kit, cdl[kit.cell_name(b)], discovered[flavour_name]) for b in flavour["cells"]]
     temps = args.temps or DEFAULT_TEMPS
     tasks = [(flavour_name, corner, cell)
              for flavour_name, flavour in flavours.items()
@@ -115,6 +109,21 @@ def plan_run(args, config, kit, log):
                 kit_corners=list(config["kit_corners"]),
                 tasks=tasks,
                 timed=timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks}))
+
+
+def flavour_cells(kit, flavours, log):
+    """The devices of each flavour found in the kit's model library, and its cells retargeted onto them."""
+    discovered = kit.discover_flavours(report=log)
+    if "g5v0" in flavours:
+        discovered["g5v0"] = kit.thick_oxide()
+    names = [kit.cell_name(b) for b in sorted({b for f in flavours.values() for b in f["cells"]})]
+    cdl = kit.cdl_cells(names)
+    cells = {}
+    for flavour_name, flavour in flavours.items():
+        if flavour_name not in discovered:
+            raise ConfigError(f"flavour {flavour_name} is not offered by section tt of {kit.model_library}")
+        cells[flavour_name] = [retarget(kit, cdl[kit.cell_name(b)], discovered[flavour_name]) for b in flavour["cells"]]
+    return discovered, cells
 
 
 def write_netlists(cells, out, log):
@@ -165,6 +174,129 @@ def measure(sim, tasks):
 
     return sim.map(work, tasks, lambda task, done, count: f"decks done {done} of {count}: {task[0]} "
                                                           f"{task[1].name} {task[2].name}")
+
+
+def leakage_only(sim, tasks):
+    """(leakage figures, None, None) of every task, in the form of measure's results, with no pin capacitance."""
+    return [(figures, None, None) for figures in probe(sim, tasks, "leakage decks")]
+
+
+def probe(sim, tasks, what="third points"):
+    """Leakage figures alone, no pin capacitance, of every (flavour, Corner, Cell) task."""
+    return sim.map(lambda task: characterise(sim.runner, task[2], task[1], sim.models, sim.model_files), tasks,
+                   lambda task, done, count: f"{what} done {done} of {count}: {task[0]} {task[1].name} "
+                                             f"{task[2].name}")
+
+
+# GRID REFINEMENT
+
+def grid_values(flavour_name, tasks, results):
+    """{(temp, vdd, cell, when): W} of one flavour's grid corners, from states that passed."""
+    values = {}
+    for (name, corner, cell), (figures, _, _) in zip(tasks, results):
+        if name != flavour_name or any(f.failures for f in figures):
+            continue
+        for when, power in written_states(figures).items():
+            values[(corner.temp, corner.vdd, cell.name, when)] = power
+    return values
+
+
+def judge_points(points, cells, measured, grid, temps, vdds):
+    """Each state at each third point against the grid's interpolant; cells with a failed state are left
+    to the failure they raised."""
+    probes = []
+    for axis, interval, corner in points:
+        for cell in cells:
+            found = measured[(corner, cell.name)]
+            if any(f.failures for f in found):
+                continue
+            for when, power in written_states(found).items():
+                predicted = predicted_along(axis, grid, temps, vdds, corner.temp, corner.vdd, cell.name, when)
+                probes.append(Probe(axis, interval, corner.temp, corner.vdd, cell.name, when, power, predicted,
+                                    found[0].run_id))
+    return probes
+
+
+class FlavourGrid:
+    """One flavour's grid while refinement runs: its lines, its third points run so far and its report."""
+
+    def __init__(self, flavour_name, cells, corners, nominal=None):
+        self.flavour, self.cells, self.corners, self.nominal = flavour_name, cells, set(corners), nominal
+        self.temps = sorted({c.temp for c in corners})
+        self.vdds = sorted({c.vdd for c in corners})
+        self.measured, self.probes, self.done = {}, [], False
+        self.entry = {"named_temps": list(self.temps), "named_supplies": list(self.vdds), "added": [], "rounds": 0,
+                      "third_points_run": 0, "refused": [], "worst_third_point": None,
+                      "third_points": "every" if nominal is None else f"at {nominal:g} V and at the coldest and "
+                                                                          f"hottest temperature"}
+
+    def probe_tasks(self):
+        self.points = [(axis, interval, Corner(t, v))
+                       for axis, interval, t, v in refinement_points(self.temps, self.vdds, self.nominal)]
+        return [(self.flavour, corner, cell) for _, _, corner in self.points for cell in self.cells
+                if (corner, cell.name) not in self.measured]
+
+    def judge(self, plan, results, log):
+        """Judges every third point of the current grid; returns the grid corners to add."""
+        self.entry["rounds"] += 1
+        self.entry["third_points_run"] = len({corner for corner, _ in self.measured})
+        self.probes = judge_points(self.points, self.cells, self.measured,
+                                   grid_values(self.flavour, plan.tasks, results), self.temps, self.vdds)
+        new_temps, new_vdds, refused = lines_to_add(self.probes, self.temps, self.vdds)
+        self.entry["refused"] = [probe_line(found) for found in refused]
+        if not new_temps and not new_vdds:
+            self.done = True
+            return []
+        for axis, values in (("temperature", new_temps), ("supply", new_vdds)):
+            for value in values:
+                reason = max((p for p in self.probes if p.axis == axis
+                              and (p.temp if axis == "temperature" else p.vdd) == value), key=lambda p: p.share)
+                log(f"grid {self.flavour}: added {value:g} {'C' if axis == 'temperature' else 'V'}: "
+                    f"{probe_line(reason)}")
+                self.entry["added"].append({"axis": axis, "value": value, "round": self.entry["rounds"],
+                                            "reason": probe_line(reason)})
+        self.temps, self.vdds = sorted(self.temps + new_temps), sorted(self.vdds + new_vdds)
+        added = [Corner(t, v) for t in self.temps for v in self.vdds if Corner(t, v) not in self.corners]
+        self.corners.update(added)
+        return added
+
+    def close(self, log):
+        entry = self.entry
+        entry.update(temps=self.temps, supplies=self.vdds)
+        for line in entry["refused"]:
+            log(f"grid {self.flavour}: an axis at its limit of {MOST_TEMPS} temperatures or {MOST_SUPPLIES} "
+                f"supplies still misses: {line}")
+        if self.probes:
+            entry["worst_third_point"] = probe_line(max(self.probes, key=lambda p: p.share))
+        log(f"grid {self.flavour}: temperatures {', '.join(f'{t:g}' for t in self.temps)} C, supplies "
+            f"{', '.join(f'{v:g}' for v in self.vdds)} V after {entry['rounds']} rounds of third points"
+            + (f"; worst: {entry['worst_third_point']}" if self.probes else ""))
+        return entry
+
+
+def refine_grid(sim, plan, results, log, nominal=None, measure=measure):
+    """Adds temperatures and supplies to each flavour's grid where the interpolant misses a third point of
+    an interval by more than half the bound, round by round, up to MOST_TEMPS and MOST_SUPPLIES. Each round
+    judges every third point of the current grid, running those that no earlier round ran, and the
+    flavours share each round's workers. nominal, where given, maps each flavour to its nominal supply
+    and narrows the third points to CI's fixed subset. Extends plan.tasks and results with the added
+    corners, measured by measure, and returns the report and every probe figure."""
+    grids = [FlavourGrid(name, plan.cells[name], [c for f, c, _ in plan.tasks if f == name],
+                         None if nominal is None else nominal[name])
+             for name in sorted({f for f, _, _ in plan.tasks})]
+    probe_figures = []
+    while not all(grid.done for grid in grids):
+        active = [grid for grid in grids if not grid.done]
+        tasks = [task for grid in active for task in grid.probe_tasks()]
+        by_flavour = {grid.flavour: grid for grid in active}
+        for (flavour_name, corner, cell), found in zip(tasks, probe(sim, tasks)):
+            by_flavour[flavour_name].measured[(corner, cell.name)] = found
+            probe_figures += found
+        tasks = [(grid.flavour, corner, cell) for grid in active for corner in grid.judge(plan, results, log)
+                 for cell in grid.cells]
+        plan.tasks += tasks
+        results += measure(sim, tasks)
+    return {grid.flavour: grid.close(log) for grid in grids}, probe_figures
 
 
 # LIBRARIES
@@ -502,27 +634,60 @@ class Char:
         return lambda flavour_name, base: committed_indices(self.config["flavours"], flavour_name, base, plan.header,
                                                             cell_file)
 
+    def nominal(self, plan):
+        """Each flavour's nominal supply where --refine nominal narrows refinement to CI's subset."""
+        if self.args.refine != "nominal":
+            return None
+        flavours = self.config["flavours"]
+        lacking = [name for name in plan.cells if flavours[name].get("nominal") is None]
+        if lacking:
+            raise ConfigError(f"--refine nominal needs a nominal supply in the cell file for {', '.join(lacking)}")
+        return {name: float(flavours[name]["nominal"]) for name in plan.cells}
+
     def run(self):
         args, log, out = self.args, self.log, self.out
+        if args.no_libraries and (args.timing or args.playback):
+            raise ConfigError("--no-libraries measures leakage alone, so it takes neither --timing nor --playback")
+        if args.corners and args.refine != "all":
+            raise ConfigError("--refine narrows the refinement of a grid, and --corners names corners, not a grid")
         out.mkdir(parents=True, exist_ok=True)
         started, cpu_before = time.monotonic(), children_cpu_s()
         plan = plan_run(args, self.config, self.kit, log)
+        nominal = self.nominal(plan)
         netlists = write_netlists(plan.cells, out, log)
         remove_libraries(out, plan.libraries)
         remove_libraries(self.reference, plan.libraries)
         params, _ = self.kit.section("tt")
         model_files = self.kit.subset_includes()
         figures, libraries, gates, played, timing_report, timing_cost, capacitance = [], {}, {}, [], [], None, []
+        grid_report, probe_figures = None, []
         with Runner(out.parent, jobs=args.jobs, use_cache=not args.no_cache) as runner:
             sim = Simulator(runner, model_lines(params, model_files), model_files, args.jobs)
             sizes, sizes_pass = check_sizes(sim, plan.cells, log)
             if not sizes_pass:
                 self.write_report(plan, sizes, time.monotonic() - started, children_cpu_s() - cpu_before, [], gates,
-                                  played, timing_report, timing_cost, capacitance)
+                                  played, timing_report, timing_cost, capacitance, grid_report)
                 return 1
-            results = measure(sim, plan.tasks)
+            measured = leakage_only if args.no_libraries else measure
+            results = measured(sim, plan.tasks)
+            if not args.corners:
+                grid_report, probe_figures = refine_grid(sim, plan, results, log, nominal, measured)
+                remove_libraries(out, plan.libraries)
+                remove_libraries(self.reference, plan.libraries)
+                for figure in probe_figures:
+                    if figure.failures:
+                        log(f"FAILED third point {figure.flavour} {figure.corner.name} {figure.cell} "
+                            f"{figure.state.label}: {'; '.join(figure.failures)}")
+                        log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
             figures = [f for state_figures, _, _ in results for f in state_figures]
-            libraries, capacitance = assemble(plan, self.kit, results, log)
+            if args.no_libraries:
+                for figure in figures:
+                    if figure.failures:
+                        log(f"FAILED {figure.flavour} {figure.corner.name} {figure.cell} {figure.state.label}: "
+                            f"{'; '.join(figure.failures)}")
+                        log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
+                plan.timed = {}
+            libraries, capacitance = ({}, []) if args.no_libraries else assemble(plan, self.kit, results, log)
             gates, unwritten, references = gate_against_kit(libraries, self.kit, plan.kit_devices,
                                                             plan.kit_corners, log)
             timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
@@ -544,15 +709,17 @@ class Char:
                     libraries[(flavour_name, corner)] = [v for v in libraries[(flavour_name, corner)]
                                                          if v.name not in names]
                     self.write(plan, flavour_name, corner, libraries[(flavour_name, corner)])
-        write_csv(out / "leakage.csv", figures, written_values(libraries, self.written))
+        write_csv(out / "leakage.csv", figures, written_values(libraries, self.written), probe_figures)
         if args.playback:
             write_playback_csv(out / "playback.csv", played)
         wall, cpu = time.monotonic() - started, children_cpu_s() - cpu_before
         log(f"{len(plan.tasks)} cell-corners in {wall:.1f} s wall with {args.jobs} workers, {cpu:.1f} s ngspice CPU")
-        self.write_report(plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance)
+        self.write_report(plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance,
+                          grid_report)
         return 1 if log.failed else 0
 
-    def write_report(self, plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance):
+    def write_report(self, plan, sizes, wall, cpu, figures, gates, played, timing_report, timing_cost, capacitance,
+                     grid_report):
         log = self.log
         flavours = {name: {"nfet": plan.discovered[name].nfet, "pfet": plan.discovered[name].pfet,
                            "kit_devices": plan.kit_devices[name],
@@ -561,8 +728,12 @@ class Char:
         noise = noise_summary(figures, log)
         data = {
             "kit": self.kit.name,
+            "cell_file": str(Path(self.args.cells).resolve()) if self.args.cells else None,
             "flavours": flavours,
             "device_sizes": [{"model": m, "w_um": w, "l_um": l} for m, w, l in sizes],
+            "grid": grid_report,
+            "refine": self.args.refine,
+            "libraries": not self.args.no_libraries,
             "written": self.written,
             "reference": self.references,
             "failed": [{"flavour": f, "corner": c.name, "cell": n, "reasons": r} for f, c, n, r in log.failed],
@@ -582,19 +753,20 @@ class Char:
         (self.out / "report.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def write_csv(path, figures, written):
-    """Every measured state; written_w is the value its library holds, blank where the cell was not written."""
+def write_csv(path, figures, written, probes=()):
+    """Every measured state, grid corners and refinement's third points, each with its role; written_w is
+    the value its library holds, blank where the cell was not written and at every third point."""
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["flavour", "corner", "temp_c", "vdd_v", "cell", "state", "held"]
+        writer.writerow(["flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "held"]
                         + [f"i_{p}_a" for p in PINS] + ["i_other_a", "i_sum_a", "p_VPWR_w", "p_VPB_w", "p_held_w",
                                                         "power_w", "written_w", "gmin_s", "run", "alone",
                                                         "failures"])
-        for f in figures:
-            value = written.get((f.flavour, f.corner.name, f.cell, f.state.when))
+        for role, f in [("grid", f) for f in figures] + [("third point", f) for f in probes]:
+            value = None if role != "grid" else written.get((f.flavour, f.corner.name, f.cell, f.state.when))
             others = ";".join(f"{p}={f.reported_current(p):.6g}" for p in f.currents if p not in PINS)
             held = sum(f.pin_power(p) for p in f.state.held)
-            writer.writerow([f.flavour, f.corner.name, f"{f.corner.temp:g}", f"{f.corner.vdd:g}", f.cell,
+            writer.writerow([f.flavour, f.corner.name, role, f"{f.corner.temp:g}", f"{f.corner.vdd:g}", f.cell,
                              f.state.when, " ".join(f"{p}={v}" for p, v in f.state.held.items())]
                             + [f"{f.reported_current(p):.6g}" for p in PINS]
                             + [others, f"{f.current_sum:.6g}", f"{f.pin_power('VPWR'):.6g}",

@@ -5,10 +5,13 @@ import sys
 from .char import Char
 from .config import DEFAULT_TEMPS, ConfigError
 from .compare import CompareError
+from .grid import GridError
+from .interpolate import InterpolationError
 from .kit import KitError
 from .leakage import LeakageError
 from .liberty import LibertyError
 from .playback import PlaybackError
+from .predict import Predict, PredictError
 from .spice import RunError
 from .timing import TimingError
 
@@ -30,17 +33,40 @@ def main(argv=None):
                       help="corners of this run to time, each with all its cells or those listed by base name")
     char.add_argument("--playback", action="store_true",
                       help="re-run every written leakage state alone and leave out cells that disagree")
+    char.add_argument("--refine", choices=["all", "nominal"], default="all",
+                      help="a grid's third points: all, or the fixed subset of CI, along temperature at each flavour's "
+                           "nominal supply and along supply at the coldest and hottest temperature")
+    char.add_argument("--no-libraries", action="store_true",
+                      help="leakage alone, for predict: no pin capacitance and no library is written")
     char.add_argument("--out", default="build/lib", help="output folder")
     char.add_argument("--reference", help="folder of the timing-only reference libraries of the kit's corners, "
                       "which hold no leakage (default: reference beside the output folder)")
     char.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     char.add_argument("--kit", help="kit name under $PDK_ROOT (default: the cell file's)")
     char.add_argument("--no-cache", action="store_true", help="run every deck again")
+    predict = commands.add_parser("predict", help="interpolate a char grid's leakage, report its doubling "
+                                  "temperature, and hold the interpolant to direct runs at the grid's midpoints")
+    predict.add_argument("folder", help="a char output folder of a grid run (report.json and leakage.csv)")
+    predict.add_argument("--against-runs", action="store_true",
+                         help="run every state at the midpoints of the grid and judge the interpolant there")
+    predict.add_argument("--midpoints", choices=["all", "nominal"], default="all",
+                         help="all: every temperature midpoint at every supply, every supply midpoint at every "
+                              "temperature and every centre; nominal: the temperature midpoints at the nominal "
+                              "supply and the supply midpoints at the coldest and hottest temperature")
+    predict.add_argument("--flavour", help="one flavour of the folder")
+    predict.add_argument("--listed", metavar="PENDING",
+                         help="a cell that misses a midpoint is left out and must stand on this pending list as "
+                              "ill:predict:FLAVOUR/BASE; without it every miss fails")
+    predict.add_argument("--cells", help="cell file (default: the one char ran with)")
+    predict.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    predict.add_argument("--no-cache", action="store_true", help="run every deck again")
     args = parser.parse_args(argv)
     try:
+        if args.command == "predict":
+            return Predict(args).run()
         return Char(args).run()
-    except (CompareError, ConfigError, KitError, LeakageError, LibertyError, PlaybackError, RunError,
-            TimingError) as error:
+    except (CompareError, ConfigError, GridError, InterpolationError, KitError, LeakageError, LibertyError,
+            PlaybackError, PredictError, RunError, TimingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -40,6 +40,9 @@ def read_config(path=None):
     for name, flavour in config["flavours"].items():
         if not isinstance(flavour, dict) or not flavour.get("cells") or not flavour.get("supplies"):
             raise ConfigError(f"flavour {name} in {path} needs 'cells' and 'supplies'")
+        nominal = flavour.get("nominal")
+        if nominal is not None and nominal not in flavour["supplies"]:
+            raise ConfigError(f"flavour {name} in {path}: nominal supply {nominal} is not one of its supplies")
     return config
 
 

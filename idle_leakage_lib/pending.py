@@ -5,7 +5,7 @@ from pathlib import Path
 # accuracy gates are never waived: a project row that names one fails CI, unless it lists what a gate left
 # out of a written library, with its measured error, which is how a miss stands until it passes
 GATE_WORDS = re.compile(r"median|unseen|timed path|off.grid|between points", re.I)
-LEFT_OUT = re.compile(r"^left out of the (product|reference) library\b")
+LEFT_OUT = re.compile(r"^left out of the (product library|reference library|predicted libraries)\b")
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_.*-]+(?::[^\s]+)+)\s+(?P<reason>\S.*)$")
 
 

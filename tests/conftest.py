@@ -7,6 +7,18 @@ from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import model_lines
 from idle_leakage_lib.spice import Runner
 
+# a cell file of hvt alone, with the cells to fill in
+CELLS = """kit: sky130A
+library: sky130_fd_sc_hd
+header: tt_025C_1v80
+kit_corners: [tt_025C_1v80, tt_100C_1v80]
+flavours:
+  hvt:
+    cells: [{cells}]
+    supplies: [1.62, 1.80, 1.95]
+    nominal: 1.80
+"""
+
 
 @pytest.fixture(scope="session")
 def kit():

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 
 import pytest
+from conftest import CELLS
 
 from idle_leakage_lib import char as char_module
 from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, kit_leakage, median
@@ -15,17 +16,6 @@ from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.library import LibraryError, read_library
 from idle_leakage_lib.liberty import CellView
-
-CELLS = """kit: sky130A
-library: sky130_fd_sc_hd
-header: tt_025C_1v80
-kit_corners: [tt_025C_1v80, tt_100C_1v80]
-flavours:
-  hvt:
-    cells: [{cells}]
-    supplies: [1.62, 1.80, 1.95]
-"""
-
 
 KIT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
 
@@ -369,3 +359,22 @@ def test_a_cell_file_without_kit_corners_is_refused(tmp_path):
     config = tmp_path / "cells.yaml"
     config.write_text(CELLS.format(cells="inv_1").replace("kit_corners: [tt_025C_1v80, tt_100C_1v80]\n", ""))
     assert main(["char", "--cells", str(config), "--corners", "hvt:25:1.8", "--out", str(tmp_path / "lib")]) == 1
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--no-libraries", "--playback"], "--no-libraries measures leakage alone"),
+    (["--no-libraries", "--timing", "hvt:25:1.8"], "--no-libraries measures leakage alone"),
+    (["--corners", "hvt:25:1.8", "--refine", "nominal"], "--refine narrows the refinement of a grid")])
+def test_options_that_do_not_go_together_are_refused(tmp_path, capsys, extra, message):
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1"))
+    assert main(["char", "--cells", str(config), "--out", str(tmp_path / "lib"), *extra]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_refine_nominal_needs_a_nominal_supply(tmp_path, capsys):
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1").replace("    nominal: 1.80\n", ""))
+    assert main(["char", "--cells", str(config), "--temps", "25", "100", "--vdd", "1.62", "--refine", "nominal",
+                 "--no-libraries", "--out", str(tmp_path / "lib"), "-j", "2"]) == 1
+    assert "--refine nominal needs a nominal supply in the cell file for hvt" in capsys.readouterr().err

@@ -43,6 +43,7 @@ def test_rows_that_signoff_judges_are_left_to_it(tmp_path):
 
 @pytest.mark.parametrize("reason, waived", [
     ("left out of the product library by the kit median (bound 25%): inv_1 43.6%", False),
+    ("left out of the predicted libraries of lvt: worst midpoint xor2_1 A&B at 58 C 1.8 V, +6.1%", False),
     ("the kit median is 43.6%, left out of the product library later", True),
     ("kit median 43.6% at 25 C; left out", True)])
 def test_a_gate_row_stands_only_as_what_the_gate_left_out(tmp_path, reason, waived):

@@ -1,0 +1,366 @@
+"""predict: leakage between the corners of a characterised grid, and the midpoint gate that proves it.
+
+predict reads the grid rows of a char folder's leakage.csv and the grid that its report.json records,
+interpolates ln(P) along temperature and across supply (interpolate.py), reports each flavour's doubling
+temperature, and with --against-runs runs every state at the midpoints of the final grid, which
+neither refinement nor fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger.
+"""
+import csv
+import json
+import math
+import statistics
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .char import Log, Simulator, flavour_cells
+from .config import read_config
+from .grid import midpoints
+from .interpolate import CANDIDATES, CHOSEN, interpolate
+from .kit import Kit
+from .leakage import Corner, characterise, model_lines, written_states
+from .library import LibraryError, read_library
+from .pending import PendingError, read_pending
+from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound
+from .spice import Runner, children_cpu_s
+
+COLUMNS = ("flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "power_w", "run", "failures")
+DOUBLING_FROM, DOUBLING_TO = 25.0, 125.0     # C, the span of the doubling temperature
+
+
+class PredictError(Exception):
+    pass
+
+
+# THE GRID
+
+@dataclass
+class Grid:
+    """One flavour's characterised grid: its temperatures, supplies and every state's leakage."""
+    flavour: str
+    temps: list
+    vdds: list
+    nominal: float               # V, None where the cell file names none
+    states: dict                 # cell -> [when]
+    values: dict                 # (temp, vdd, cell, when) -> W
+
+    def table(self, cell, when):
+        return {(t, v): self.values[(t, v, cell, when)] for t in self.temps for v in self.vdds}
+
+
+def number(text, where, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise PredictError(f"{where}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PredictError(f"{where}: {what} is {value}")
+    return value
+
+
+def refuse_reference_libraries(folder):
+    """A folder of char holds product libraries; predict refuses a timing-only reference library in it."""
+    for path in sorted(Path(folder).glob("*.lib")):
+        try:
+            read_library(path, names=[])
+        except LibraryError as error:
+            if "reference library" in str(error):
+                raise PredictError(str(error)) from None
+
+
+def read_rows(path):
+    """The grid rows of leakage.csv, each held level of a state averaged as the library writes it."""
+    if not path.is_file():
+        raise PredictError(f"{path} is missing; run char first")
+    sums = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [c for c in COLUMNS if c not in (reader.fieldnames or [])]
+        if missing:
+            raise PredictError(f"{path} has no column {', '.join(missing)}, so it is not char's leakage.csv")
+        for number_, row in enumerate(reader, 2):
+            where = f"{path.name}:{number_}"
+            if None in row.values() or None in row:
+                raise PredictError(f"{where}: the row has {len(row)} fields, not {len(COLUMNS)} or more")
+            if row["role"] != "grid":
+                continue
+            if row["failures"]:
+                raise PredictError(f"{where}: {row['flavour']} {row['corner']} {row['cell']} {row['state']} "
+                                   f"failed in char ({row['failures']}), so the grid can't be fitted")
+            power = number(row["power_w"], where, "power_w")
+            if power <= 0:
+                raise PredictError(f"{where}: power_w {power} W is not positive")
+            key = (row["flavour"], number(row["temp_c"], where, "temp_c"), number(row["vdd_v"], where, "vdd_v"),
+                   row["cell"], row["state"])
+            total, count = sums.get(key, (0.0, 0))
+            sums[key] = (total + power, count + 1)
+    return {key: total / count for key, (total, count) in sums.items()}
+
+
+def read_grids(folder, config):
+    """{flavour: Grid} from a char folder; every state of every cell must be at every grid corner."""
+    folder = Path(folder)
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise PredictError(f"{report_path} is missing; run char first")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise PredictError(f"{report_path} is not JSON: {error}") from None
+    refuse_reference_libraries(folder)
+    recorded = report.get("grid")
+    if not recorded:
+        raise PredictError(f"{report_path} records no grid: char ran with --corners, and predict needs the grid "
+                           f"of --temps and --vdd or the default")
+    rows = read_rows(folder / "leakage.csv")
+    grids = {}
+    for flavour_name, entry in sorted(recorded.items()):
+        try:
+            temps, vdds = [float(t) for t in entry["temps"]], [float(v) for v in entry["supplies"]]
+        except (KeyError, TypeError, ValueError):
+            raise PredictError(f"{report_path}: the grid of {flavour_name} has no readable temps and supplies") from None
+        flavour = config["flavours"].get(flavour_name)
+        if flavour is None:
+            raise PredictError(f"the cell file has no flavour {flavour_name}, which {report_path} names")
+        states = {}
+        for (name, _, _, cell, when) in rows:
+            if name == flavour_name:
+                states.setdefault(cell, set()).add(when)
+        if not states:
+            raise PredictError(f"{folder / 'leakage.csv'} holds no grid row of {flavour_name}")
+        values = {}
+        for t in temps:
+            for v in vdds:
+                corner = Corner(t, v).name
+                for cell, whens in sorted(states.items()):
+                    for when in sorted(whens):
+                        key = (flavour_name, t, v, cell, when)
+                        if key not in rows:
+                            raise PredictError(f"{folder / 'leakage.csv'} lacks {flavour_name} {corner} {cell} "
+                                               f"{when}, a state of the grid")
+                        values[(t, v, cell, when)] = rows[key]
+        nominal = flavour.get("nominal")
+        grids[flavour_name] = Grid(flavour_name, temps, vdds, None if nominal is None else float(nominal),
+                                   {cell: sorted(whens) for cell, whens in sorted(states.items())}, values)
+    return report, grids
+
+
+# DOUBLING TEMPERATURE
+
+def doubling(grid):
+    """ln 2 over the slope of ln(P) against T from 25 to 125 C at the nominal supply, for every state:
+    (median, lower quartile, upper quartile, least, greatest, states), or None where the grid lacks the span."""
+    if grid.nominal is None or not {DOUBLING_FROM, DOUBLING_TO} <= set(grid.temps):
+        return None
+    values = []
+    for cell, whens in grid.states.items():
+        for when in whens:
+            low = grid.values[(DOUBLING_FROM, grid.nominal, cell, when)]
+            high = grid.values[(DOUBLING_TO, grid.nominal, cell, when)]
+            slope = (math.log(high) - math.log(low)) / (DOUBLING_TO - DOUBLING_FROM)
+            values.append(math.log(2) / slope if slope > 0 else math.inf)
+    quartiles = statistics.quantiles(values, n=4, method="inclusive")
+    return {"median_c": statistics.median(values), "quartiles_c": [quartiles[0], quartiles[2]],
+            "least_c": min(values), "greatest_c": max(values), "states": len(values),
+            "supply_v": grid.nominal}
+
+
+# THE MIDPOINT GATE
+
+@dataclass
+class Checked:
+    """One state at one midpoint: measured directly and predicted from the grid."""
+    flavour: str
+    temp: float
+    vdd: float
+    kind: str
+    cell: str
+    when: str
+    measured: float              # W
+    predicted: dict              # interpolant -> W
+    run: str
+
+    def error(self, form=CHOSEN):
+        return self.predicted[form] - self.measured
+
+    def over(self, form=CHOSEN):
+        """The miss as a share of the bound, 5% or 0.5 pW, whichever is larger."""
+        return abs(self.error(form)) / bound(self.measured)
+
+    def passes(self, form=CHOSEN):
+        return self.over(form) <= 1
+
+
+def worst(checked, form=CHOSEN):
+    """The state furthest over its bound; ties go to the first."""
+    found = None
+    for item in checked:
+        if found is None or item.over(form) > found.over(form):
+            found = item
+    return found
+
+
+def checked_line(item, form=CHOSEN):
+    return (f"{item.cell} {item.when} at {item.temp:g} C {item.vdd:g} V ({item.kind}): "
+            f"{item.measured * 1e12:.5g} pW run, {item.predicted[form] * 1e12:.5g} pW predicted, "
+            f"{item.error(form) / item.measured:+.2%}, {item.over(form):.2f} of the bound ({item.run})")
+
+
+def gate_points(grid, subset):
+    if subset:
+        if grid.nominal is None:
+            raise PredictError(f"the cell file names no nominal supply of {grid.flavour}")
+        return midpoints(grid.temps, grid.vdds, (grid.nominal,))
+    return midpoints(grid.temps, grid.vdds)
+
+
+def judge(grid, found, point, cell, when):
+    """One Checked from the figures of one cell at one midpoint."""
+    temp, vdd, kind = point
+    measured = written_states(found)[when]
+    predicted = {form: interpolate(grid.table(cell, when), temp, vdd, form) for form in CANDIDATES}
+    return Checked(grid.flavour, temp, vdd, kind, cell, when, measured, predicted, found[0].run_id)
+
+
+def listed_rows(path):
+    try:
+        return {key for key, _ in read_pending(path)}
+    except PendingError as error:
+        raise PredictError(str(error)) from None
+
+
+def pending_row(flavour_name, base):
+    return f"ill:predict:{flavour_name}/{base}"
+
+
+class Predict:
+    def __init__(self, args):
+        self.args = args
+        self.folder = Path(args.folder)
+        self.log = Log()
+
+    def run(self):
+        args, log = self.args, self.log
+        started, cpu_before = time.monotonic(), children_cpu_s()
+        report = self.read_report()
+        config = read_config(args.cells or report.get("cell_file"))
+        report, grids = read_grids(self.folder, config)
+        if args.flavour:
+            if args.flavour not in grids:
+                raise PredictError(f"{self.folder} holds no grid of flavour {args.flavour}")
+            grids = {args.flavour: grids[args.flavour]}
+        result = {"interpolant": CHOSEN, "flavours": {}}
+        for name, grid in grids.items():
+            entry = {"temps": grid.temps, "supplies": grid.vdds, "doubling": doubling(grid)}
+            result["flavours"][name] = entry
+            found = entry["doubling"]
+            if found is None:
+                log(f"doubling temperature {name}: not given, since the grid lacks {DOUBLING_FROM:g} or "
+                    f"{DOUBLING_TO:g} C at a nominal supply")
+            else:
+                log(f"doubling temperature {name} at {found['supply_v']:g} V, {DOUBLING_FROM:g} to {DOUBLING_TO:g} C: "
+                    f"median {found['median_c']:.1f} C over {found['states']} states, quartiles "
+                    f"{found['quartiles_c'][0]:.1f} to {found['quartiles_c'][1]:.1f} C, range {found['least_c']:.1f} "
+                    f"to {found['greatest_c']:.1f} C")
+        status = 0
+        if args.against_runs:
+            status = self.against_runs(config, report, grids, result)
+        result.update(wall_s=round(time.monotonic() - started, 1),
+                      ngspice_cpu_s=round(children_cpu_s() - cpu_before, 1), workers=args.jobs,
+                      listed=[{"row": row, "reason": reason} for row, reason in log.listed],
+                      messages=log.messages)
+        (self.folder / "predict.json").write_text(json.dumps(result, indent=1) + "\n")
+        return status
+
+    def read_report(self):
+        path = self.folder / "report.json"
+        if not path.is_file():
+            raise PredictError(f"{path} is missing; run char first")
+        try:
+            return json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PredictError(f"{path} is not JSON: {error}") from None
+
+    def against_runs(self, config, report, grids, result):
+        """Runs every state at each flavour's midpoints and judges the interpolant against them."""
+        args, log = self.args, self.log
+        kit = Kit(report.get("kit") or config["kit"], library=config["library"])
+        _, cells = flavour_cells(kit, {name: config["flavours"][name] for name in grids}, lambda line: None)
+        params, _ = kit.section("tt")
+        model_files = kit.subset_includes()
+        jobs = []
+        for name, grid in grids.items():
+            by_name = {c.name: c for c in cells[name]}
+            lacking = sorted(set(grid.states) - set(by_name))
+            if lacking:
+                raise PredictError(f"leakage.csv holds {name} cells that the cell file lacks: {', '.join(lacking)}")
+            for point in gate_points(grid, args.midpoints == "nominal"):
+                jobs += [(name, point, by_name[cell]) for cell in grid.states]
+        with Runner(self.folder.parent, jobs=args.jobs, use_cache=not args.no_cache) as runner:
+            sim = Simulator(runner, model_lines(params, model_files), model_files, args.jobs)
+            figures = sim.map(lambda job: characterise(runner, job[2], Corner(job[1][0], job[1][1]), sim.models,
+                                                       sim.model_files), jobs,
+                              lambda job, done, count: f"midpoints done {done} of {count}: {job[0]} "
+                                                       f"{job[1][0]:g} C {job[1][1]:g} V {job[2].name}")
+        checked, failed = [], []
+        for (name, point, cell), found in zip(jobs, figures):
+            bad = [f for f in found if f.failures]
+            if bad:
+                failed.append(f"{name} {cell.name} at {point[0]:g} C {point[1]:g} V {bad[0].state.label}: "
+                              f"{'; '.join(bad[0].failures)}")
+                continue
+            grid = grids[name]
+            checked += [judge(grid, found, point, cell.name, when) for when in grid.states[cell.name]]
+        write_checked(self.folder / "midpoints.csv", checked)
+        for line in failed:
+            log(f"FAILED midpoint run {line}")
+        listed = listed_rows(args.listed) if args.listed else None
+        status = 1 if failed else 0
+        for name, grid in grids.items():
+            mine = [c for c in checked if c.flavour == name]
+            entry = result["flavours"][name]
+            entry["midpoints"] = len({(c.temp, c.vdd) for c in mine})
+            entry["states_checked"] = len(mine)
+            entry["candidates"] = {form: {"misses": sum(not c.passes(form) for c in mine),
+                                          "worst": checked_line(worst(mine, form), form) if mine else None}
+                                   for form in CANDIDATES}
+            if not mine:
+                log(f"MIDPOINT GATE {name}: no state was checked")
+                status = 1
+                continue
+            found = worst(mine)
+            entry["worst"] = checked_line(found)
+            log(f"midpoint gate {name}: {entry['states_checked']} states at {entry['midpoints']} midpoints, "
+                f"{entry['candidates'][CHOSEN]['misses']} over the bound ({BOUND_RELATIVE:.0%} or "
+                f"{BOUND_FLOOR * 1e12:g} pW); worst {checked_line(found)}")
+            for form in CANDIDATES:
+                log(f"  {form}: {entry['candidates'][form]['misses']} misses, worst "
+                    f"{entry['candidates'][form]['worst']}")
+            left_out = {}
+            for item in mine:
+                if not item.passes() and (item.cell not in left_out or item.over() > left_out[item.cell].over()):
+                    left_out[item.cell] = item
+            entry["left_out"] = {cell: checked_line(item) for cell, item in left_out.items()}
+            for cell, item in sorted(left_out.items()):
+                base = cell.split("__")[-1]
+                row = pending_row(name, base)
+                reason = f"left out of the predicted libraries of {name}: worst midpoint {checked_line(item)}"
+                log(f"MIDPOINT MISSED {name} {cell}: {checked_line(item)}; listed as {row}")
+                log.listed.append((row, reason))
+                if listed is None or row not in listed:
+                    log(f"  the pending list {'is not given' if listed is None else 'has no row ' + row}")
+                    status = 1
+        return status
+
+
+def write_checked(path, checked):
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["flavour", "temp_c", "vdd_v", "kind", "cell", "state", "measured_w"]
+                        + [f"predicted_w {form}" for form in CANDIDATES] + ["error", "bound_w", "passes", "run"])
+        for item in checked:
+            writer.writerow([item.flavour, f"{item.temp:g}", f"{item.vdd:g}", item.kind, item.cell, item.when,
+                             f"{item.measured:.7g}"] + [f"{item.predicted[form]:.7g}" for form in CANDIDATES]
+                            + [f"{item.error() / item.measured:.4g}", f"{bound(item.measured):.4g}",
+                               int(item.passes()), item.run])
+

@@ -64,9 +64,19 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 - The written `leakage_power` value is the power drawn through VPWR and VPB together, with `related_pg_pin : "VPWR"`, because OpenSTA 3.1.0 counts only the groups of the primary power pin.
 - An output that a state leaves floating (ebufn_2's Z with TE_B high) is held at each rail by a source, and its V x I is added to the state's power, because the driver of the net supplies that current. The written value is the mean of the two levels, and `leakage.csv` keeps both.
 
-`leakage.csv` has a row for every state and held level, with the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
+`leakage.csv` has a row for every state and held level, with its role (a `grid` corner or a refinement `third point`), the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
 
 Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.155 um (the note "Three-state arcs").
+
+## Grid and predict
+
+Without `--corners`, `char` refines its grid before writing. Every interval of each flavour's temperatures is run at its one-third and two-thirds points in 1/T, and every interval of its supplies at its third points in V, at every grid line of the other axis; a point is rounded to a whole degree and to 10 mV. Where the interpolant of the grid misses a state there by more than half the gate's bound (2.5% or 0.25 pW, whichever is larger), the worst point of that interval becomes a grid line, measured and written like the named corners. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour, and an axis at its limit prints the misses it could not take. `report.json` records each flavour's final grid under `grid`, with every added line and the third point that added it.
+
+`idle-leakage-lib predict build/lib` reads that grid from `report.json` and the grid rows of `leakage.csv`, and refuses a folder whose grid is incomplete, garbled, from a `--corners` run, or that holds a timing-only reference library, naming what is wrong. It interpolates ln(P) of each state along temperature with a piecewise cubic Hermite in 1/T at each grid supply, then linearly in V. That form was chosen by measurement against linear ln(P) in 1/T and in T; the note "Leakage between grid corners" (in `doc/`) gives the table of misses of each. `predict` prints each flavour's doubling temperature, ln 2 over the slope of ln(P) in T from 25 to 125 C at the flavour's nominal supply (`nominal` in the cell file), as a median over states with its quartiles and range. It is a reported figure, never a pass mark.
+
+`predict --against-runs` is the midpoint gate. It runs every state of every cell at every temperature midpoint (in 1/T) at every grid supply, every supply midpoint at every grid temperature, and the centre of every grid cell, none of which refinement or fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger. `--midpoints nominal` runs the fixed subset of CI instead: the temperature midpoints at the nominal supply and the supply midpoints at the coldest and hottest grid temperature. A cell that misses anywhere is named with its worst midpoint and is to be left out of every library that `predict` writes for that flavour (predicted libraries are not built yet), and it must stand on the list given by `--listed` as `ill:predict:FLAVOUR/BASE`, or `predict` exits non-zero. A midpoint run that fails, or a flavour with nothing checked, fails `predict`. `midpoints.csv` holds every checked state with each form's prediction, and `predict.json` the summary.
+
+The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, the fixed subset on the default grid of every flavour and cell: `char --refine nominal --no-libraries` takes third points along temperature at each flavour's nominal supply and along supply at the coldest and hottest temperature, measures leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judges the same subset of midpoints. On 2026-12-21 with 6 workers that took 778.9 CPU-s for `char` and 138.2 CPU-s for the gate, about 7.6 minutes on 2 cores; its grids were hvt 9 temperatures by 3 supplies, lvt 6 by 3, std 12 by 3 and g5v0 12 by 4, and the cubic missed none of 1,780 states at 53 midpoints, the worst 0.52 of the bound (g5v0 nor2_4 !A&!B at -28 C 5.0 V, 5.287 pW run, 5.549 pW predicted). `make release` runs the whole refinement and gate.
 
 ## Timing
 
