@@ -6,14 +6,18 @@ JOBS ?= $(shell nproc)
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 PREDICT := $(BIN)/python -m idle_leakage_lib.cli predict -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
-SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0
-CONFIGS := hvt hvt_hot lvt std g5v0
-# the release run: the default grid, every CI corner timed and hvt 100 C 1.80 V too, which CI leaves out to
-# keep within its budget (signoff/pending, ill:release:hvt-100C-timing)
-RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80
-RELEASE_CONFIGS := $(CONFIGS) hvt_release
+SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0
+CONFIGS := hvt hvt_hot std g5v0 predicted
+# a library that predict writes at a point the grid lacks, timed at the point for the cells that keep it
+# mappable; in CI it is lvt's timed library
+PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing inv_1,buf_1,nand3_1,xor2_1,a21oi_1
+# the release run: the default grid, every CI corner timed, and hvt 100 C 1.80 V and lvt -40 C 1.62 V too,
+# which CI leaves out to keep within its budget (signoff/pending, ill:release:hvt-100C-timing and
+# ill:release:lvt-n40C-timing)
+RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80 lvt:-40:1.62
+RELEASE_CONFIGS := $(CONFIGS) hvt_release lvt
 
-.PHONY: sample grid map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample grid predicted map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,19 +27,25 @@ $(BIN)/idle-leakage-lib: pyproject.toml
 
 sample: $(BIN)/idle-leakage-lib
 	$(CHAR) --corners $(SAMPLE_CORNERS) --timing $(SAMPLE_TIMING) --playback --out build/lib
+	$(MAKE) grid
+	$(MAKE) predicted
 
-# the leakage grid of every flavour and cell, refined and judged at the fixed subset of CI: third points and
-# midpoints along temperature at the nominal supply and along supply at the coldest and hottest temperature
+# the leakage grid of every flavour and cell at its nominal and highest supply, refined and judged at the fixed
+# subset of CI: third points and midpoints along temperature at the nominal supply and along supply at the
+# coldest and hottest temperature
+GRID_VDD := 1.80 1.95 5.0 5.5
 grid: $(BIN)/idle-leakage-lib
-	$(CHAR) --refine nominal --no-libraries --out build/grid --reference build/grid/reference
+	$(CHAR) --vdd $(GRID_VDD) --refine nominal --no-libraries --out build/grid --reference build/grid/reference
 	$(PREDICT) build/grid --against-runs --midpoints nominal --listed signoff/pending
+
+predicted: $(BIN)/idle-leakage-lib
+	$(PREDICT) build/grid $(PREDICTED) --against-runs --playback --out build/predicted
 
 map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
-	    --written build/lib/report.json
+	    --written build/lib/report.json --written build/predicted/report.json
 
 test: sample
-	$(MAKE) grid
 	$(BIN)/python -m pytest -q
 	$(MAKE) map
 	$(MAKE) signoff
@@ -49,6 +59,7 @@ signoff:
 release: $(BIN)/idle-leakage-lib
 	$(CHAR) --timing $(RELEASE_TIMING) --playback --out build/lib
 	$(PREDICT) build/lib --against-runs --listed signoff/pending
+	$(PREDICT) build/lib $(PREDICTED) --against-runs --playback --out build/predicted
 	$(MAKE) map
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 

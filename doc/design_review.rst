@@ -93,7 +93,7 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
 Timing reading
 --------------
 
-The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, R13 and R14 for the kit corners' listing and timing, R15 for the budget of the deck form and R16 for g5v0's cell set. Each has its test here.
+The design review of the architecture lists three faults of the timing plan, R9 to R11, R12 for the three-state arcs, R13 and R14 for the kit corners' listing and timing, R15 for the budget of the deck form, R16 for g5v0's cell set and R17 for predict at a kit corner. Each has its test here.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,7 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - The plan's g5v0 set (inv_1, buf_1, nand3_1, ebufn_2) can't be mapped: ABC stops with "ABC failed with status 6" because no cell is a two-input gate of the AND kind.
      - g5v0 carries nor2_4, and the writer refuses a library without an inverter, a buffer, a two-input AND, NAND, OR or NOR gate and three combinational classes. g5v0 is timed in CI with all five cells, nor2_4 among them.
      - ``tests/test_liberty.py``: g5v0's cell set from the cell file and the kit's netlists maps, and without nor2_4 the writer refuses it and leaves no library at the path. ``make map`` maps alu4 onto g5v0 25 C 5.0 V in CI.
+   * - R17
+     - ``predict build/lib --temp 100 --vdd 1.8`` on a grid without 100 C would write hvt_100C_1v80.lib with every cell's leakage, though every cell misses the kit there by 53 to 98%, and nothing would be listed.
+     - ``predict`` writes a library at a point through ``char``'s own code with the leakage replaced by the interpolant before the kit gate, so the gate acts at a corner the kit ships exactly as in ``char``: a cell that misses is left out and listed, and a library it leaves unmappable is not written.
+     - ``tests/test_predict_point.py``: a made-up hvt grid of 25 and 125 C, flat at the kit's own 100 C figures for inv_1 and at three times them for buf_1, nor2_4 and nand3_1, predicted at 100 C 1.80 V, leaves those three out at 200.0%, lists ``ill:kit-median:hvt/tt_100C_1v80`` and writes no library.

@@ -590,7 +590,7 @@ class Char:
         if name in self.written:
             self.written.remove(name)
         path = self.out / f"{name}.lib"
-        comment = library_comment(name, corner, views, self.kit.liberty_path(self.config["header"]).name)
+        comment = self.comment(name, corner, views)
         try:
             write_library(path, name, plan.header, corner, views, comment)
         except LibertyError as error:
@@ -628,6 +628,15 @@ class Char:
             return
         entry["written"] = True
         self.log(f"wrote the reference library {path} with {len(cells)} cells and no leakage")
+
+    def extra_report(self):
+        return {}
+
+    def comment(self, name, corner, views):
+        return library_comment(name, corner, views, self.kit.liberty_path(self.config["header"]).name)
+
+    def adjust(self, plan, libraries, results):
+        """Where a command built on char changes the measured cells before the kit gate; char keeps them."""
 
     def indices(self, plan):
         cell_file = self.args.cells or default_cell_file()
@@ -688,6 +697,7 @@ class Char:
                         log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
                 plan.timed = {}
             libraries, capacitance = ({}, []) if args.no_libraries else assemble(plan, self.kit, results, log)
+            self.adjust(plan, libraries, results)
             gates, unwritten, references = gate_against_kit(libraries, self.kit, plan.kit_devices,
                                                             plan.kit_corners, log)
             timing_started, timing_cpu_before = time.monotonic(), children_cpu_s()
@@ -744,6 +754,7 @@ class Char:
             "timing": timing_report,
             "timing_cost": timing_cost,
             "listed": [{"row": row, "reason": reason} for row, reason in log.listed],
+            **self.extra_report(),
             "current_noise": noise,
             "workers": self.args.jobs,
             "wall_s": round(wall, 1),

@@ -11,7 +11,7 @@ from .kit import KitError
 from .leakage import LeakageError
 from .liberty import LibertyError
 from .playback import PlaybackError
-from .predict import Predict, PredictError
+from .predict import Predict, PredictError, PredictPoint
 from .spice import RunError
 from .timing import TimingError
 
@@ -48,7 +48,16 @@ def main(argv=None):
                                   "temperature, and hold the interpolant to direct runs at the grid's midpoints")
     predict.add_argument("folder", help="a char output folder of a grid run (report.json and leakage.csv)")
     predict.add_argument("--against-runs", action="store_true",
-                         help="run every state at the midpoints of the grid and judge the interpolant there")
+                         help="run every state at the midpoints of the grid, or with --temp and --vdd at that point, "
+                              "and judge the interpolant there")
+    predict.add_argument("--temp", type=float, help="write a library at this temperature, C, which the grid lacks")
+    predict.add_argument("--vdd", type=float, help="and this supply, V")
+    predict.add_argument("--timing", nargs="?", const="all", metavar="CELL,...",
+                         help="with --temp and --vdd: time the library at the point with the committed indices, "
+                              "every cell or those listed by base name")
+    predict.add_argument("--playback", action="store_true",
+                         help="with --temp and --vdd: play back every written state as char --playback does")
+    predict.add_argument("--out", default="build/predicted", help="with --temp and --vdd: output folder")
     predict.add_argument("--midpoints", choices=["all", "nominal"], default="all",
                          help="all: every temperature midpoint at every supply, every supply midpoint at every "
                               "temperature and every centre; nominal: the temperature midpoints at the nominal "
@@ -63,7 +72,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "predict":
-            return Predict(args).run()
+            if (args.temp is None) != (args.vdd is None):
+                raise PredictError("a predicted library needs both --temp and --vdd")
+            if args.temp is None:
+                if args.timing or args.playback:
+                    raise PredictError("--timing and --playback go with a library at --temp and --vdd")
+                return Predict(args).run()
+            if args.midpoints != "all" or args.listed:
+                raise PredictError("--midpoints and --listed belong to the midpoint gate, not to a library at a point")
+            return PredictPoint(args).run()
         return Char(args).run()
     except (CompareError, ConfigError, GridError, InterpolationError, KitError, LeakageError, LibertyError,
             PlaybackError, PredictError, RunError, TimingError) as error:

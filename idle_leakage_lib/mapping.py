@@ -165,15 +165,16 @@ def main(argv=None):
     parser.add_argument("--design", required=True, help="Verilog design")
     parser.add_argument("--top", required=True, help="top module")
     parser.add_argument("--out", required=True, help="folder that gets one folder per library")
-    parser.add_argument("--written", help="char's report.json; maps every library that the run wrote")
+    parser.add_argument("--written", action="append", default=[],
+                        help="a report.json of char or predict; maps every library that the run wrote (repeatable)")
     parser.add_argument("libraries", nargs="*", help="Liberty files")
     args = parser.parse_args(argv)
-    if args.written:
+    for written in args.written:
         try:
-            report = Path(args.written)
+            report = Path(written)
             args.libraries += [str(report.parent / f"{name}.lib") for name in json.loads(report.read_text())["written"]]
         except (OSError, ValueError, KeyError, TypeError) as error:
-            print(f"error: no list of written libraries in {args.written}: {error}", file=sys.stderr)
+            print(f"error: no list of written libraries in {written}: {error}", file=sys.stderr)
             return 1
     if not args.libraries:
         print("error: no library to map", file=sys.stderr)

@@ -5,6 +5,7 @@ interpolates ln(P) along temperature and across supply (interpolate.py), reports
 temperature, and with --against-runs runs every state at the midpoints of the final grid, which
 neither refinement nor fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger.
 """
+import argparse
 import csv
 import json
 import math
@@ -13,7 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .char import Log, Simulator, flavour_cells
+from .char import Char, Log, Simulator, flavour_cells, library_name
 from .config import read_config
 from .grid import midpoints
 from .interpolate import CANDIDATES, CHOSEN, interpolate
@@ -23,6 +24,7 @@ from .library import LibraryError, read_library
 from .pending import PendingError, read_pending
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound
 from .spice import Runner, children_cpu_s
+from .timed import pull_comment
 
 COLUMNS = ("flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "power_w", "run", "failures")
 DOUBLING_FROM, DOUBLING_TO = 25.0, 125.0     # C, the span of the doubling temperature
@@ -68,8 +70,10 @@ def refuse_reference_libraries(folder):
                 raise PredictError(str(error)) from None
 
 
-def read_rows(path):
-    """The grid rows of leakage.csv, each held level of a state averaged as the library writes it."""
+def read_rows(path, failed=None):
+    """The grid rows of leakage.csv, each held level of a state averaged as the library writes it. A row of a
+    run that failed in char fails the read, or, where failed is a dict, goes into it by (flavour, cell) with
+    its line, and its state stands as measured (the cell is left out by the caller)."""
     if not path.is_file():
         raise PredictError(f"{path} is missing; run char first")
     sums = {}
@@ -85,8 +89,12 @@ def read_rows(path):
             if row["role"] != "grid":
                 continue
             if row["failures"]:
-                raise PredictError(f"{where}: {row['flavour']} {row['corner']} {row['cell']} {row['state']} "
-                                   f"failed in char ({row['failures']}), so the grid can't be fitted")
+                line = (f"{where}: {row['flavour']} {row['corner']} {row['cell']} {row['state']} failed in char "
+                        f"({row['failures']})")
+                if failed is None:
+                    raise PredictError(f"{line}, so the grid can't be fitted")
+                failed.setdefault((row["flavour"], row["cell"]), line)
+                continue
             power = number(row["power_w"], where, "power_w")
             if power <= 0:
                 raise PredictError(f"{where}: power_w {power} W is not positive")
@@ -97,22 +105,31 @@ def read_rows(path):
     return {key: total / count for key, (total, count) in sums.items()}
 
 
-def read_grids(folder, config):
-    """{flavour: Grid} from a char folder; every state of every cell must be at every grid corner."""
+def read_report(folder):
+    """report.json of a char folder, which must hold no timing-only reference library."""
+    folder = Path(folder)
+    refuse_reference_libraries(folder)
+    path = folder / "report.json"
+    if not path.is_file():
+        raise PredictError(f"{path} is missing; run char first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise PredictError(f"{path} is not JSON: {error}") from None
+
+
+def read_grids(folder, config, failed=None):
+    """{flavour: Grid} from a char folder; every state of every cell must be at every grid corner. Where
+    failed is a dict, a cell with a run that failed in char at a grid corner is left out of its grid and
+    named there by (flavour, cell); otherwise such a run fails the read."""
     folder = Path(folder)
     report_path = folder / "report.json"
-    if not report_path.is_file():
-        raise PredictError(f"{report_path} is missing; run char first")
-    try:
-        report = json.loads(report_path.read_text())
-    except json.JSONDecodeError as error:
-        raise PredictError(f"{report_path} is not JSON: {error}") from None
-    refuse_reference_libraries(folder)
+    report = read_report(folder)
     recorded = report.get("grid")
     if not recorded:
         raise PredictError(f"{report_path} records no grid: char ran with --corners, and predict needs the grid "
                            f"of --temps and --vdd or the default")
-    rows = read_rows(folder / "leakage.csv")
+    rows = read_rows(folder / "leakage.csv", failed)
     grids = {}
     for flavour_name, entry in sorted(recorded.items()):
         try:
@@ -124,7 +141,7 @@ def read_grids(folder, config):
             raise PredictError(f"the cell file has no flavour {flavour_name}, which {report_path} names")
         states = {}
         for (name, _, _, cell, when) in rows:
-            if name == flavour_name:
+            if name == flavour_name and (failed is None or (name, cell) not in failed):
                 states.setdefault(cell, set()).add(when)
         if not states:
             raise PredictError(f"{folder / 'leakage.csv'} holds no grid row of {flavour_name}")
@@ -242,7 +259,7 @@ class Predict:
     def run(self):
         args, log = self.args, self.log
         started, cpu_before = time.monotonic(), children_cpu_s()
-        report = self.read_report()
+        report = read_report(self.folder)
         config = read_config(args.cells or report.get("cell_file"))
         report, grids = read_grids(self.folder, config)
         if args.flavour:
@@ -271,15 +288,6 @@ class Predict:
                       messages=log.messages)
         (self.folder / "predict.json").write_text(json.dumps(result, indent=1) + "\n")
         return status
-
-    def read_report(self):
-        path = self.folder / "report.json"
-        if not path.is_file():
-            raise PredictError(f"{path} is missing; run char first")
-        try:
-            return json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise PredictError(f"{path} is not JSON: {error}") from None
 
     def against_runs(self, config, report, grids, result):
         """Runs every state at each flavour's midpoints and judges the interpolant against them."""
@@ -364,3 +372,152 @@ def write_checked(path, checked):
                             + [f"{item.error() / item.measured:.4g}", f"{bound(item.measured):.4g}",
                                int(item.passes()), item.run])
 
+
+
+# A LIBRARY AT A POINT THE GRID LACKS
+
+def point_corner(temp, vdd):
+    corner = Corner(float(temp), float(vdd))
+    if not corner.named_exactly():
+        raise PredictError(f"{temp:g} C {vdd:g} V can't be named exactly ({corner.name}); give whole degrees and "
+                           f"supplies in steps of 10 mV")
+    return corner
+
+
+def read_gate(folder, flavour_name):
+    """The cells that the midpoint gate left out of a flavour, from the folder's predict.json."""
+    path = Path(folder) / "predict.json"
+    if not path.is_file():
+        raise PredictError(f"{path} is missing: run predict {folder} --against-runs first, so that the midpoint "
+                           f"gate has judged the grid")
+    try:
+        entry = json.loads(path.read_text())["flavours"][flavour_name]
+        return dict(entry["left_out"])
+    except json.JSONDecodeError as error:
+        raise PredictError(f"{path} is not JSON: {error}") from None
+    except (KeyError, TypeError):
+        raise PredictError(f"{path} holds no midpoint gate of {flavour_name}: run predict {folder} --against-runs "
+                           f"first") from None
+
+
+def state_line(cell, when, direct, interpolated, run):
+    return (f"{cell} {when}: {direct * 1e12:.5g} pW run, {interpolated * 1e12:.5g} pW interpolated, "
+            f"{(interpolated - direct) / direct:+.2%}, {abs(interpolated - direct) / bound(direct):.2f} of the "
+            f"bound ({run})")
+
+
+class PredictPoint(Char):
+    """A library of each flavour at a point the grid lacks: leakage interpolated as the midpoint gate proved
+    it, pin capacitance and, with --timing, timing run at the point by char's own code and gates."""
+
+    def __init__(self, args):
+        self.point_args = args
+        folder, out = Path(args.folder), Path(args.out)
+        corner = point_corner(args.temp, args.vdd)
+        if args.flavour:
+            (out / f"{library_name(args.flavour, corner)}.lib").unlink(missing_ok=True)
+        report = read_report(folder)
+        cell_file = args.cells or report.get("cell_file")
+        self.failed = {}
+        _, grids = read_grids(folder, read_config(cell_file), self.failed)
+        if args.flavour and args.flavour not in grids:
+            raise PredictError(f"{folder} holds no grid of flavour {args.flavour}")
+        chosen, skipped = {}, []
+        for name, grid in grids.items():
+            if args.flavour and name != args.flavour:
+                continue
+            inside = grid.temps[0] <= corner.temp <= grid.temps[-1] and grid.vdds[0] <= corner.vdd <= grid.vdds[-1]
+            if not inside:
+                line = (f"{corner.temp:g} C {corner.vdd:g} V lies outside the grid of {name}, {grid.temps[0]:g} to "
+                        f"{grid.temps[-1]:g} C and {grid.vdds[0]:g} to {grid.vdds[-1]:g} V")
+                if args.flavour:
+                    raise PredictError(line)
+                skipped.append(line)
+                continue
+            if corner.temp in grid.temps and corner.vdd in grid.vdds:
+                raise PredictError(f"{corner.temp:g} C {corner.vdd:g} V is a corner of the grid of {name}; char "
+                                   f"characterises it, so use char")
+            chosen[name] = grid
+        if not chosen:
+            raise PredictError(f"no flavour of {folder} has {corner.temp:g} C {corner.vdd:g} V inside its grid: "
+                               + "; ".join(skipped))
+        self.corner, self.grids, self.folder, self.skipped = corner, chosen, folder, skipped
+        self.gate_left_out = {name: read_gate(folder, name) for name in chosen}
+        self.point_report = {}
+        timing = None
+        if args.timing:
+            cells = "" if args.timing == "all" else f":{args.timing}"
+            timing = [f"{name}:{corner.temp:g}:{corner.vdd:g}{cells}" for name in chosen]
+        super().__init__(argparse.Namespace(
+            cells=cell_file, temps=None, vdd=None, corners=[f"{name}:{corner.temp:g}:{corner.vdd:g}" for name in chosen],
+            timing=timing, playback=args.playback, out=str(out), reference=str(out / "reference"), jobs=args.jobs,
+            kit=report.get("kit"), no_cache=args.no_cache, refine="all", no_libraries=False))
+
+    def run(self):
+        for line in self.skipped:
+            self.log(f"not predicted: {line}")
+        return super().run()
+
+    def adjust(self, plan, libraries, results):
+        """Each cell's leakage becomes the interpolant of the grid at the point; with --against-runs each
+        state is held to the direct run of that deck within 5% or 0.5 pW. Cells that the midpoint gate left
+        out, that the grid lacks or that miss stay out of the library."""
+        log, against = self.log, self.point_args.against_runs
+        runs = {(f, c.name, cell.name): figures[0].run_id for (f, c, cell), (figures, _, _) in zip(plan.tasks, results)}
+        for (flavour_name, corner), views in libraries.items():
+            grid, kept = self.grids[flavour_name], []
+            entry = self.point_report.setdefault(flavour_name, {"left_out": {}, "worst": None, "states": 0})
+            worst_state = None
+            for view in views:
+                if view.name in self.gate_left_out[flavour_name]:
+                    reason = f"the midpoint gate left it out: {self.gate_left_out[flavour_name][view.name]}"
+                elif (flavour_name, view.name) in self.failed:
+                    reason = f"a grid corner lacks it: {self.failed[(flavour_name, view.name)]}"
+                elif view.name not in grid.states:
+                    reason = f"the grid of {self.folder} lacks it"
+                elif sorted(grid.states[view.name]) != sorted(view.leakage):
+                    reason = "its states differ from the grid's"
+                else:
+                    reason = None
+                if reason:
+                    log(f"left out of {library_name(flavour_name, corner)}: {view.name}: {reason}")
+                    entry["left_out"][view.name] = reason
+                    continue
+                interpolated = {when: interpolate(grid.table(view.name, when), corner.temp, corner.vdd)
+                                for when in view.leakage}
+                run = runs[(flavour_name, corner.name, view.name)]
+                misses = []
+                for when, direct in view.leakage.items():
+                    share = abs(interpolated[when] - direct) / bound(direct)
+                    entry["states"] += 1
+                    if worst_state is None or share > worst_state[0]:
+                        worst_state = (share, state_line(view.name, when, direct, interpolated[when], run))
+                    if share > 1:
+                        misses.append(state_line(view.name, when, direct, interpolated[when], run))
+                if against and misses:
+                    log(f"AGAINST RUNS MISSED {flavour_name} {corner.name} {view.name}: {misses[0]}; left out")
+                    log.fail(flavour_name, corner, view.name, ["against runs: " + line for line in misses])
+                    entry["left_out"][view.name] = misses[0]
+                    continue
+                view.leakage = interpolated
+                kept.append(view)
+            if against and worst_state:
+                entry["worst"] = worst_state[1]
+                log(f"against runs {flavour_name} {corner.name}: {entry['states']} states, worst {worst_state[1]}")
+            libraries[(flavour_name, corner)] = kept
+
+    def comment(self, name, corner, views):
+        timed = [v.base for v in views if v.timing]
+        timing = ("" if not timed else " and NLDM timing" if len(timed) == len(views)
+                  else f" and NLDM timing of {', '.join(timed)} (the other cells are untimed)")
+        return ([f"{name}: leakage interpolated by idle-leakage-lib predict from the grid of {self.folder} "
+                 f"(ln(P) a piecewise cubic in 1/T, then linear in V),",
+                 f"pin capacitance{timing} from ngspice runs at this point, process tt, "
+                 f"{corner.temp:g} C, {corner.vdd:g} V; header conventions read from "
+                 f"{self.kit.liberty_path(self.config['header']).name}."]
+                + [note for view in views for note in view.notes] + pull_comment(views))
+
+    def extra_report(self):
+        return {"predicted": {"folder": str(self.folder), "temp_c": self.corner.temp, "vdd_v": self.corner.vdd,
+                              "interpolant": CHOSEN, "against_runs": self.point_args.against_runs,
+                              "flavours": self.point_report}}

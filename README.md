@@ -8,23 +8,23 @@ The command is `idle-leakage-lib` with the subcommand `char`. `predict`, `check`
 
 Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, the tools below on PATH):
 
-    make sample      # venv, install, and char on the embedded CI sample, with timing and playback
+    make sample      # venv, install, char on the embedded CI sample, the CI grid and the predicted library
     make test        # the above, then the unit tests, alu4 mapped onto every library written, and signoff
 
 `make sample` runs
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 lvt:-40:1.62 std:25:1.80 g5v0:25:5.0 \
+        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0 \
         --playback --out build/lib
 
-and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners under `build/reference/` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners under `build/reference/` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
 CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 50 min 51 s on 2026-12-21 with hvt timed at both of the kit's corners, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (below).
 
-`make release` is the release run, outside CI: the default grid with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml`, which compares hvt's 100 C tables with the kit's. `signoff/pending` holds the move as `ill:release:hvt-100C-timing`.
+`make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V and lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml` (hvt's 100 C tables against the kit's) and `signoff/lvt.toml`. `signoff/pending` holds the two moves as `ill:release:hvt-100C-timing` and `ill:release:lvt-n40C-timing`.
 
 ## Tools
 
@@ -76,7 +76,18 @@ Without `--corners`, `char` refines its grid before writing. Every interval of e
 
 `predict --against-runs` is the midpoint gate. It runs every state of every cell at every temperature midpoint (in 1/T) at every grid supply, every supply midpoint at every grid temperature, and the centre of every grid cell, none of which refinement or fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger. `--midpoints nominal` runs the fixed subset of CI instead: the temperature midpoints at the nominal supply and the supply midpoints at the coldest and hottest grid temperature. A cell that misses anywhere is named with its worst midpoint and is to be left out of every library that `predict` writes for that flavour (predicted libraries are not built yet), and it must stand on the list given by `--listed` as `ill:predict:FLAVOUR/BASE`, or `predict` exits non-zero. A midpoint run that fails, or a flavour with nothing checked, fails `predict`. `midpoints.csv` holds every checked state with each form's prediction, and `predict.json` the summary.
 
-The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, the fixed subset on the default grid of every flavour and cell: `char --refine nominal --no-libraries` takes third points along temperature at each flavour's nominal supply and along supply at the coldest and hottest temperature, measures leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judges the same subset of midpoints. On 2026-12-21 with 6 workers that took 778.9 CPU-s for `char` and 138.2 CPU-s for the gate, about 7.6 minutes on 2 cores; its grids were hvt 9 temperatures by 3 supplies, lvt 6 by 3, std 12 by 3 and g5v0 12 by 4, and the cubic missed none of 1,780 states at 53 midpoints, the worst 0.52 of the bound (g5v0 nor2_4 !A&!B at -28 C 5.0 V, 5.287 pW run, 5.549 pW predicted). `make release` runs the whole refinement and gate.
+The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, a fixed subset on every flavour and cell: the named temperatures at each flavour's nominal and highest supply (`--vdd 1.80 1.95 5.0 5.5`), `char --refine nominal --no-libraries` taking third points along temperature at the nominal supply and along supply at the coldest and hottest temperature and measuring leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judging the same subset of midpoints. In a run of 2026-12-21 with 4 workers (243.2 s wall for `char`), its grids were hvt 9 temperatures by 2 supplies, lvt 6 by 2, std 12 by 2 and g5v0 12 by 3 (g5v0 at its limit of 12 temperatures with one third point still 1.13 of half the bound, nor2_4 !A&!B at -24 C 5.0 V), and the cubic missed none of 1,500 states at 45 midpoints, the worst 0.52 of the bound (g5v0 nor2_4 !A&!B at -28 C 5.0 V, 5.287 pW run, 5.549 pW predicted). With the three supplies of the default grid, the same subset took 591 s of the pinned 2-core `.ci/run` of the refined grid's commit. `make release` runs the whole refinement and gate.
+
+### A library at a point the grid lacks
+
+`idle-leakage-lib predict build/lib --temp 85 --vdd 1.70` writes one library a flavour of the folder whose grid holds the point (`--flavour` narrows it; a flavour whose grid does not hold it is named and skipped), named as `char` names its own, for example `build/predicted/lvt_085C_1v70.lib` (`--out` moves the folder). It runs `char`'s own code at the point, corner by corner as `char --corners` would, and then replaces each cell's leakage by the interpolant of the grid, as the midpoint gate proved it:
+
+- Leakage is interpolated; pin capacitance is run at the point; with `--timing [CELL,...]` the timing is run at the point with the flavour's committed indices and the same unseen-point gate as `char --timing`. The library comment says which figures are interpolated and which simulated, and the header carries the point's temperature and supply.
+- A cell that the midpoint gate of the folder left out (`predict.json`, so the gate must have run), or that the grid lacks, stays out. Where the point is a corner the kit ships and the flavour has the kit's devices, the kit gate acts on the interpolated leakage as it does in `char` (design review R17), and a library it leaves unmappable is not written.
+- `--against-runs` holds every state's interpolant to the direct run of that state at the point, 5% or 0.5 pW, whichever is larger. A cell that misses is left out, named with its worst state, and `predict` exits non-zero. `--playback` plays back every written state as `char --playback` does.
+- A timing-only reference library in the folder, a point outside the grid in either axis, a point that is a grid corner (`char` characterises it), a folder without `leakage.csv` or `report.json`, a flavour the folder lacks, a garbled or incomplete `leakage.csv` and a folder whose midpoint gate has not run each fail with a message that names it, and no library is left at the path, not even an earlier one.
+
+`make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), timed for inv_1, buf_1, nand3_1, xor2_1 and a21oi_1, the cells that keep the library mappable, with `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
 
 ## Timing
 
@@ -88,7 +99,7 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 and a21oi_1 stand there, each with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), they chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stands there, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
