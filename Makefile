@@ -30,10 +30,10 @@ sample: $(BIN)/idle-leakage-lib
 	$(MAKE) grid
 	$(MAKE) predicted
 
-# the leakage grid of every flavour and cell at its nominal and highest supply, refined and judged at the fixed
-# subset of CI: third points and midpoints along temperature at the nominal supply and along supply at the
-# coldest and hottest temperature
-GRID_VDD := 1.80 1.95 5.0 5.5
+# the leakage grid of every flavour and cell at its lowest and nominal supply, which hold the predicted point,
+# refined and judged at the fixed subset of CI: third points and midpoints along temperature at the nominal
+# supply and along supply at the coldest and hottest temperature
+GRID_VDD := 1.62 1.80 4.5 5.0
 grid: $(BIN)/idle-leakage-lib
 	$(CHAR) --vdd $(GRID_VDD) --refine nominal --no-libraries --out build/grid --reference build/grid/reference
 	$(PREDICT) build/grid --against-runs --midpoints nominal --listed signoff/pending

@@ -76,7 +76,7 @@ Without `--corners`, `char` refines its grid before writing. Every interval of e
 
 `predict --against-runs` is the midpoint gate. It runs every state of every cell at every temperature midpoint (in 1/T) at every grid supply, every supply midpoint at every grid temperature, and the centre of every grid cell, none of which refinement or fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger. `--midpoints nominal` runs the fixed subset of CI instead: the temperature midpoints at the nominal supply and the supply midpoints at the coldest and hottest grid temperature. A cell that misses anywhere is named with its worst midpoint and is to be left out of every library that `predict` writes for that flavour (predicted libraries are not built yet), and it must stand on the list given by `--listed` as `ill:predict:FLAVOUR/BASE`, or `predict` exits non-zero. A midpoint run that fails, or a flavour with nothing checked, fails `predict`. `midpoints.csv` holds every checked state with each form's prediction, and `predict.json` the summary.
 
-The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, a fixed subset on every flavour and cell: the named temperatures at each flavour's nominal and highest supply (`--vdd 1.80 1.95 5.0 5.5`), `char --refine nominal --no-libraries` taking third points along temperature at the nominal supply and along supply at the coldest and hottest temperature and measuring leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judging the same subset of midpoints. In a run of 2026-12-21 with 4 workers (243.2 s wall for `char`), its grids were hvt 9 temperatures by 2 supplies, lvt 6 by 2, std 12 by 2 and g5v0 12 by 3 (g5v0 at its limit of 12 temperatures with one third point still 1.13 of half the bound, nor2_4 !A&!B at -24 C 5.0 V), and the cubic missed none of 1,500 states at 45 midpoints, the worst 0.52 of the bound (g5v0 nor2_4 !A&!B at -28 C 5.0 V, 5.287 pW run, 5.549 pW predicted). With the three supplies of the default grid, the same subset took 591 s of the pinned 2-core `.ci/run` of the refined grid's commit. `make release` runs the whole refinement and gate.
+The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, a fixed subset on every flavour and cell: the named temperatures at each flavour's lowest and nominal supply (`--vdd 1.62 1.80 4.5 5.0`, which hold the point that `make predicted` writes), `char --refine nominal --no-libraries` taking third points along temperature at the nominal supply and along supply at the coldest and hottest temperature and measuring leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judging the same subset of midpoints. With the three supplies of the default grid, the same subset took 591 s of `char` in the pinned 2-core `.ci/run` of the refined grid's commit; with the nominal and highest supply, 381.7 s. `make release` runs the whole refinement and gate.
 
 ### A library at a point the grid lacks
 
