@@ -22,7 +22,7 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 50 min 51 s on 2026-12-21 with hvt timed at both of the kit's corners, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (below).
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 42 min 47 s (2567 s) on 2026-12-21 at commit 08c5de3; the budget table below splits it. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V and lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml` (hvt's 100 C tables against the kit's) and `signoff/lvt.toml`. `signoff/pending` holds the two moves as `ill:release:hvt-100C-timing` and `ill:release:lvt-n40C-timing`.
 
@@ -122,7 +122,7 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the five configurations, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `lvt.toml` (-40 C 1.62 V), `std.toml` (25 C 1.80 V) and `g5v0.toml` (25 C 5.0 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the other three set it to the netlists that `char` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
+`make signoff` checks `signoff/pending` and runs signoff on the five configurations of CI, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V) and `hvt_release.toml`. The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
 
 `hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
@@ -175,7 +175,7 @@ The same run's arcs check passed 418 of 418 items over the two corners.
 
 The note "Leakage against the kit's shipped Liberty" (in `doc/`) gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
 
-Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners: every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners (lvt -40 C 1.62 V has been timed in the release run since 2026-12-21, and its a21oi_1 row predates the 20-transition indices): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
@@ -271,10 +271,13 @@ The `.ci/run` of 2026-12-21 on a clean clone of the commit that timed hvt at bot
 
 The ratios are of CPU with each edge from DC over the other form. Over the whole CI sample, timing took 2592.6 CPU-s for 14,281 points (0.182 s a point) with each edge from DC, against 3224.7 CPU-s (0.226 s a point) in the two-edge form's `make sample` of the same day, with the same 6 workers, about 0.8 times. A first run of the new form that day, with a count of 200,000, took 2848.9 CPU-s, so runs of the same decks differ by about 10%.
 
-| CI part | Count | CPU | On 2 cores |
+| CI part (pinned 2-core `.ci/run` of 2026-12-21, commit 08c5de3) | Count | CPU | Wall on 2 cores |
 |---|---|---|---|
-| timing in `make sample` (the 2-core CI run above) | 17,449 points, 75 arcs of 25 cells | 2433.9 s | 20.3 min |
-| leakage, pin capacitance, size checks and playback | 5 libraries | 133.8 s | 1.1 min |
-| set-up, unit tests (the plain install among them), mapping and signoff on four configurations (six planted faults) | | | about 7.7 min (the 2-core `.ci/run` above less its `make sample`) |
+| timing in `make sample` | 17,371 points of hvt 25 C, hvt 125 C (four cells), std 25 C and g5v0 25 C | 2455.2 s | 1253.1 s |
+| leakage, pin capacitance, size checks and playback in `make sample` | 7 libraries | 129.0 s | 71.8 s |
+| `make grid`: the refined leakage grid, lowest and nominal supply, leakage alone | 552 cell-corners and their third points | 698.9 s | 366.7 s |
+| `make grid`: the midpoint gate's fixed subset | 1,460 states at 43 midpoints | 120.3 s | 65.7 s |
+| `make predicted`: lvt 85 C 1.70 V, five cells timed, against runs and playback | 3,827 timing points | 457.1 s | 244.7 s |
+| set-up, unit tests (the plain install among them), mapping and signoff on five configurations (six planted faults) | | | 565 s, the rest of the 2567 s |
 
-The default grid, `idle-leakage-lib char -j 6 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that timed g5v0, on 2026-12-20 with no stored runs, pinned to 6 cores while a CI run held the other 2, exited 0 in 170.2 s wall and 946.3 s of ngspice CPU (221 s with the install). Its pin capacitance decks are the only transients it runs, each within the count. The default grid is leakage only, so it runs no timing deck. It wrote 46 of the 48 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 1,600 states of them, every one within its bound. The largest relative errors were 1.4 to 2.0% on states of 0.02 to 0.13 pW at -40 C (std nand3_1 !A&B&!C, !A&B&C and !A&!B&!C at 1.95 V, and g5v0 nand3_1 !A&!B&!C and !A&!B&C at 4.5 V), where the pin currents that the written figure zeroes below 4e-15 A are a visible share.
+The default grid, `idle-leakage-lib char -j 5 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that added predicted libraries, on 2026-12-21 with no stored runs, pinned to 5 cores while a CI run held 2 others, exited 0 in 1232 s with the install; `char` itself took 1170.1 s wall and 5531.0 s of ngspice CPU. It refined the grid to the temperatures and supplies in the note "Leakage between grid corners", exactly as the run that note names, wrote 160 of the 162 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 5,200 states of them, every one within its bound (worst g5v0 nand3_1 A&B&C at 0 C 5.0 V, 3.100 pW written and 3.119 pW played back, -0.61%). `idle-leakage-lib predict build/lib --against-runs -j 5` on it then exited 0 in 280.3 s (1155.6 CPU-s): 12,260 states at 380 midpoints, none over the bound, with the same worst states and doubling temperatures as that note.

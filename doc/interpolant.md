@@ -19,7 +19,7 @@ The worst misses of the linear forms are about twice the cubic's (hvt nand3_1 A&
 
 `char` on a grid (without `--corners`) runs every interval of both axes at its one-third and two-thirds points, temperatures in 1/T rounded to a whole degree and supplies in V rounded to 10 mV, and judges every state there against the interpolant of the current grid. In each interval where one misses by more than half the bound (2.5% or 0.25 pW, whichever is larger), the worst of its points becomes a grid line, at every supply or temperature, with pin capacitance and a written library like the named corners. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour; each round judges every third point of the current grid, running only those that no earlier round ran. `report.json` lists each added line under `grid` with the third point that added it, and `leakage.csv` keeps the third points as rows of role `third point`.
 
-The default grid run of 2026-12-21 (`idle-leakage-lib char -j 6 --playback`, then `idle-leakage-lib predict build/lib --against-runs -j 6`, both pinned to 6 cores) refined with the cubic in 1/T:
+The default grid run of 2026-12-21 (`idle-leakage-lib char -j 6 --playback`, then `idle-leakage-lib predict build/lib --against-runs -j 6`, both pinned to 6 cores) refined with the cubic in 1/T; a new user's run of the same commands with 5 workers in a fresh clone, later that day, gave the same grids and the same figures throughout:
 
 | Flavour | Temperatures, C | Supplies, V | Rounds | Third points run |
 |---|---|---|---|---|
