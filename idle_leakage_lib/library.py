@@ -15,6 +15,10 @@ class LibraryError(Exception):
     pass
 
 
+class ReferenceLibraryError(LibraryError):
+    """A timing-only reference library, which holds no leakage, where a product library was expected."""
+
+
 @dataclass
 class LeakageGroup:
     when: str                    # None where the group has no when
@@ -157,7 +161,7 @@ def read_library(path, names=None):
         raise LibraryError(f"{path} holds a {library.group_name} group, not a Liberty library")
     comment = library.get("comment")
     if comment is not None and REFERENCE_MARK in text_of(comment):
-        raise LibraryError(f"{path} is a {REFERENCE_MARK}: it holds no leakage, and OpenSTA would read each of "
+        raise ReferenceLibraryError(f"{path} is a {REFERENCE_MARK}: it holds no leakage, and OpenSTA would read each of "
                            f"its cells as 0 W, so only signoff's reference check reads it")
 
     # a library without leakage figures may omit the unit

@@ -20,7 +20,7 @@ from .grid import midpoints
 from .interpolate import CANDIDATES, CHOSEN, interpolate
 from .kit import Kit
 from .leakage import Corner, characterise, model_lines, written_states
-from .library import LibraryError, read_library
+from .library import LibraryError, ReferenceLibraryError, read_library
 from .pending import PendingError, read_pending
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound
 from .spice import Runner, children_cpu_s
@@ -65,9 +65,10 @@ def refuse_reference_libraries(folder):
     for path in sorted(Path(folder).glob("*.lib")):
         try:
             read_library(path, names=[])
-        except LibraryError as error:
-            if "reference library" in str(error):
-                raise PredictError(str(error)) from None
+        except ReferenceLibraryError as error:
+            raise PredictError(str(error)) from None
+        except LibraryError:
+            pass    # predict reads no library of the folder; only a reference library is refused here
 
 
 def read_rows(path, failed=None):
