@@ -96,10 +96,14 @@ def plan_run(args, config, kit, log):
     header = kit.header(config["header"])
     names = [kit.cell_name(b) for b in sorted({b for f in flavours.values() for b in f["cells"]})]
     temps = args.temps or DEFAULT_TEMPS
-    tasks = [(flavour_name, corner, cell)
-             for flavour_name, flavour in flavours.items()
-             for corner in corners_for(flavour, temps, args.vdd, listed and listed[flavour_name])
-             for cell in cells[flavour_name]]
+    tasks = []
+    for flavour_name, flavour in flavours.items():
+        corners = corners_for(flavour, temps, args.vdd, listed and listed[flavour_name])
+        if not corners:
+            supplies = [float(v) for v in flavour["supplies"]]
+            log(f"flavour {flavour_name} not characterised: no supply of --vdd lies inside its grid, "
+                f"{min(supplies):g} to {max(supplies):g} V")
+        tasks += [(flavour_name, corner, cell) for corner in corners for cell in cells[flavour_name]]
     if not tasks:
         raise ConfigError("no flavour has a supply inside the requested --vdd")
     return Plan(header=header, thresholds=Thresholds.from_header(header), areas=kit.areas(),

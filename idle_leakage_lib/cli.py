@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import re
 import sys
 
 from .char import Char
@@ -16,17 +18,51 @@ from .spice import RunError
 from .timing import TimingError
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="idle-leakage-lib",
-                                     description="State-dependent leakage of sky130 cells, as Liberty.")
+def numbers(text):
+    """A comma list of numbers, such as -40,25,100."""
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number or a comma list of numbers") from None
+    if not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a value that is not finite")
+    return values
+
+
+class NumberList(argparse.Action):
+    """Numbers given with spaces, commas or both between them, each once."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        flat = [value for group in values for value in group]
+        twice = sorted({f"{value:g}" for value in flat if flat.count(value) > 1})
+        if twice:
+            parser.error(f"{option_string} names {', '.join(twice)} twice")
+        setattr(namespace, self.dest, flat)
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse takes a token that begins with a minus sign for an option unless it is a single number. No
+    option here begins with a minus sign and a digit, so such a token (-40,25,100) is a value, and its type
+    names it where it is garbled."""
+
+    def _parse_optional(self, arg_string):
+        if re.match(r"-\.?\d", arg_string):
+            return None
+        return super()._parse_optional(arg_string)
+
+
+def build_parser():
+    parser = Parser(prog="idle-leakage-lib", description="State-dependent leakage of sky130 cells, as Liberty.")
     commands = parser.add_subparsers(dest="command", required=True)
     char = commands.add_parser("char", help="characterise the cells and write one Liberty per flavour and corner")
     char.add_argument("--cells", help="cell list, flavours, supply grids and timing indices (default: the one shipped "
-                      "with the package)")
-    char.add_argument("--temps", type=float, nargs="+",
-                      help=f"temperatures, C (default: {' '.join(f'{t:g}' for t in DEFAULT_TEMPS)})")
-    char.add_argument("--vdd", type=float, nargs="+",
-                      help="supplies, V; each flavour takes those inside its own grid (default: its grid)")
+                      "with the package, which is cells/flavours.yaml in the checkout)")
+    char.add_argument("--temps", type=numbers, nargs="+", action=NumberList,
+                      help=f"temperatures, C, with spaces or commas between them (default: "
+                           f"{','.join(f'{t:g}' for t in DEFAULT_TEMPS)})")
+    char.add_argument("--vdd", type=numbers, nargs="+", action=NumberList,
+                      help="supplies, V, with spaces or commas between them; each flavour takes those inside its "
+                           "own grid (default: its grid)")
     char.add_argument("--corners", nargs="+", metavar="FLAVOUR:TEMP:VDD",
                       help="only these corners, for example hvt:25:1.8 lvt:-40:1.62, in place of --temps and --vdd")
     char.add_argument("--timing", nargs="+", metavar="FLAVOUR:TEMP:VDD[:CELL,...]",
@@ -69,7 +105,11 @@ def main(argv=None):
     predict.add_argument("--cells", help="cell file (default: the one char ran with)")
     predict.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     predict.add_argument("--no-cache", action="store_true", help="run every deck again")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     try:
         if args.command == "predict":
             if (args.temp is None) != (args.vdd is None):

@@ -504,7 +504,8 @@ def with_timing(text, refined_entries):
 
 
 def write_timing(path, refined_entries):
-    path = Path(path)
+    # cells/flavours.yaml is a link to the package's file, and a rename onto the link would replace it
+    path = Path(path).resolve()
     text = with_timing(path.read_text(), refined_entries)
     temporary = path.with_name(path.name + ".new")
     temporary.write_text(text)

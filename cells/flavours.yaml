@@ -1,0 +1,1 @@
+../idle_leakage_lib/flavours.yaml
