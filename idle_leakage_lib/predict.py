@@ -1,12 +1,6 @@
-"""predict: leakage between the corners of a characterised grid, and the midpoint gate that proves it.
-
-predict reads the grid rows of a char folder's leakage.csv and the grid that its report.json records,
-interpolates ln(P) along temperature and across supply (interpolate.py), reports each flavour's doubling
-temperature, and with --against-runs runs every state at the midpoints of the final grid, which
-neither refinement nor fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger.
-"""
 import argparse
 import csv
+import hashlib
 import json
 import math
 import statistics
@@ -48,6 +42,11 @@ class Grid:
 
     def table(self, cell, when):
         return {(t, v): self.values[(t, v, cell, when)] for t in self.temps for v in self.vdds}
+
+    def digest(self):
+        """SHA-256 of the grid's lines and of every state's value, so that a gate can be matched to its grid."""
+        text = json.dumps([self.temps, self.vdds, sorted([*key, f"{value:.7g}"] for key, value in self.values.items())])
+        return hashlib.sha256(text.encode()).hexdigest()
 
 
 def number(text, where, what):
@@ -165,10 +164,24 @@ def read_grids(folder, config, failed=None):
 
 # DOUBLING TEMPERATURE
 
+def doubling_lacks(grid):
+    """Why the grid can't give the doubling temperature, or None where it can."""
+    if grid.nominal is None:
+        return f"the cell file names no nominal supply of {grid.flavour}"
+    if grid.nominal not in grid.vdds:
+        return (f"the nominal supply {grid.nominal:g} V is not a grid supply "
+                f"({', '.join(f'{v:g}' for v in grid.vdds)} V)")
+    missing = [t for t in (DOUBLING_FROM, DOUBLING_TO) if t not in grid.temps]
+    if missing:
+        return f"the grid lacks {' and '.join(f'{t:g}' for t in missing)} C"
+    return None
+
+
 def doubling(grid):
     """ln 2 over the slope of ln(P) against T from 25 to 125 C at the nominal supply, for every state:
-    (median, lower quartile, upper quartile, least, greatest, states), or None where the grid lacks the span."""
-    if grid.nominal is None or not {DOUBLING_FROM, DOUBLING_TO} <= set(grid.temps):
+    (median, lower quartile, upper quartile, least, greatest, states), or None where the grid lacks the span
+    (doubling_lacks says why)."""
+    if doubling_lacks(grid):
         return None
     values = []
     for cell, whens in grid.states.items():
@@ -269,12 +282,12 @@ class Predict:
             grids = {args.flavour: grids[args.flavour]}
         result = {"interpolant": CHOSEN, "flavours": {}}
         for name, grid in grids.items():
-            entry = {"temps": grid.temps, "supplies": grid.vdds, "doubling": doubling(grid)}
+            entry = {"temps": grid.temps, "supplies": grid.vdds, "digest": grid.digest(), "doubling": doubling(grid)}
             result["flavours"][name] = entry
             found = entry["doubling"]
             if found is None:
-                log(f"doubling temperature {name}: not given, since the grid lacks {DOUBLING_FROM:g} or "
-                    f"{DOUBLING_TO:g} C at a nominal supply")
+                entry["doubling_lacks"] = doubling_lacks(grid)
+                log(f"doubling temperature {name}: not formed, since {entry['doubling_lacks']}")
             else:
                 log(f"doubling temperature {name} at {found['supply_v']:g} V, {DOUBLING_FROM:g} to {DOUBLING_TO:g} C: "
                     f"median {found['median_c']:.1f} C over {found['states']} states, quartiles "
@@ -283,6 +296,7 @@ class Predict:
         status = 0
         if args.against_runs:
             status = self.against_runs(config, report, grids, result)
+            result["passed"] = status == 0
         result.update(wall_s=round(time.monotonic() - started, 1),
                       ngspice_cpu_s=round(children_cpu_s() - cpu_before, 1), workers=args.jobs,
                       listed=[{"row": row, "reason": reason} for row, reason in log.listed],
@@ -311,30 +325,37 @@ class Predict:
                                                        sim.model_files), jobs,
                               lambda job, done, count: f"midpoints done {done} of {count}: {job[0]} "
                                                        f"{job[1][0]:g} C {job[1][1]:g} V {job[2].name}")
-        checked, failed = [], []
+        checked, failed = [], {}
         for (name, point, cell), found in zip(jobs, figures):
             bad = [f for f in found if f.failures]
             if bad:
-                failed.append(f"{name} {cell.name} at {point[0]:g} C {point[1]:g} V {bad[0].state.label}: "
-                              f"{'; '.join(bad[0].failures)}")
+                line = (f"midpoint run {bad[0].run_id} at {point[0]:g} C {point[1]:g} V failed, "
+                        f"{bad[0].state.label}: {'; '.join(bad[0].failures)}")
+                log(f"FAILED {name} {cell.name}: {line}")
+                failed.setdefault((name, cell.name), line)
                 continue
             grid = grids[name]
             checked += [judge(grid, found, point, cell.name, when) for when in grid.states[cell.name]]
         write_checked(self.folder / "midpoints.csv", checked)
-        for line in failed:
-            log(f"FAILED midpoint run {line}")
         listed = listed_rows(args.listed) if args.listed else None
         status = 1 if failed else 0
+        result["midpoint_set"] = args.midpoints
+        result["whole"] = not failed
         for name, grid in grids.items():
-            mine = [c for c in checked if c.flavour == name]
+            # a cell with a failed run is left out whole, its other midpoints unjudged
+            mine = [c for c in checked if c.flavour == name and (name, c.cell) not in failed]
             entry = result["flavours"][name]
+            entry["failed"] = {cell: line for (flavour_name, cell), line in sorted(failed.items())
+                               if flavour_name == name}
             entry["midpoints"] = len({(c.temp, c.vdd) for c in mine})
             entry["states_checked"] = len(mine)
             entry["candidates"] = {form: {"misses": sum(not c.passes(form) for c in mine),
                                           "worst": checked_line(worst(mine, form), form) if mine else None}
                                    for form in CANDIDATES}
+            entry["left_out"] = dict(entry["failed"])
             if not mine:
                 log(f"MIDPOINT GATE {name}: no state was checked")
+                result["whole"] = False
                 status = 1
                 continue
             found = worst(mine)
@@ -349,7 +370,7 @@ class Predict:
             for item in mine:
                 if not item.passes() and (item.cell not in left_out or item.over() > left_out[item.cell].over()):
                     left_out[item.cell] = item
-            entry["left_out"] = {cell: checked_line(item) for cell, item in left_out.items()}
+            entry["left_out"].update({cell: checked_line(item) for cell, item in left_out.items()})
             for cell, item in sorted(left_out.items()):
                 base = cell.split("__")[-1]
                 row = pending_row(name, base)
@@ -385,20 +406,37 @@ def point_corner(temp, vdd):
     return corner
 
 
-def read_gate(folder, flavour_name):
-    """The cells that the midpoint gate left out of a flavour, from the folder's predict.json."""
+def read_gate(folder, grid):
+    """The cells that the midpoint gate left out of a flavour, from the folder's predict.json. The gate must
+    have run whole and passed, on the grid that the folder holds now."""
     path = Path(folder) / "predict.json"
+    again = f"run predict {folder} --against-runs"
     if not path.is_file():
-        raise PredictError(f"{path} is missing: run predict {folder} --against-runs first, so that the midpoint "
-                           f"gate has judged the grid")
+        raise PredictError(f"{path} is missing: {again} first, so that the midpoint gate has judged the grid")
     try:
-        entry = json.loads(path.read_text())["flavours"][flavour_name]
-        return dict(entry["left_out"])
+        gate = json.loads(path.read_text())
+        whole, passed = gate["whole"], gate["passed"]
+        entry = gate["flavours"][grid.flavour]
+        left_out, failed = dict(entry["left_out"]), dict(entry["failed"])
+        temps, vdds, digest = entry["temps"], entry["supplies"], entry["digest"]
     except json.JSONDecodeError as error:
         raise PredictError(f"{path} is not JSON: {error}") from None
-    except (KeyError, TypeError):
-        raise PredictError(f"{path} holds no midpoint gate of {flavour_name}: run predict {folder} --against-runs "
-                           f"first") from None
+    except (KeyError, TypeError, ValueError):
+        raise PredictError(f"{path} holds no midpoint gate of {grid.flavour}: {again} first") from None
+    if failed or whole is not True:
+        lines = "; ".join(f"{cell} {line}" for cell, line in failed.items()) or "a flavour had no state checked"
+        raise PredictError(f"{path}: the midpoint gate did not run whole ({lines}); {again} again")
+    if passed is not True:
+        raise PredictError(f"{path}: the midpoint gate failed; mend what it printed and {again} again")
+    if [float(t) for t in temps] != grid.temps or [float(v) for v in vdds] != grid.vdds:
+        raise PredictError(f"{path} judged another grid of {grid.flavour} ({', '.join(f'{t:g}' for t in temps)} C; "
+                           f"{', '.join(f'{v:g}' for v in vdds)} V) than the folder holds now "
+                           f"({', '.join(f'{t:g}' for t in grid.temps)} C; {', '.join(f'{v:g}' for v in grid.vdds)} "
+                           f"V); {again} again")
+    if digest != grid.digest():
+        raise PredictError(f"{path} judged other leakage values of {grid.flavour} than the folder's leakage.csv "
+                           f"holds now; {again} again")
+    return left_out
 
 
 def state_line(cell, when, direct, interpolated, run):
@@ -415,8 +453,12 @@ class PredictPoint(Char):
         self.point_args = args
         folder, out = Path(args.folder), Path(args.out)
         corner = point_corner(args.temp, args.vdd)
-        if args.flavour:
-            (out / f"{library_name(args.flavour, corner)}.lib").unlink(missing_ok=True)
+        if out.resolve() == folder.resolve():
+            raise PredictError(f"--out {out} is the char folder {folder}, whose libraries and tables predict would "
+                               f"overwrite; give a folder of its own")
+        # no library of an earlier run is left at the point, whatever this run refuses
+        for old in out.glob(f"*_{corner.name}.lib"):
+            old.unlink()
         report = read_report(folder)
         cell_file = args.cells or report.get("cell_file")
         self.failed = {}
@@ -443,7 +485,7 @@ class PredictPoint(Char):
             raise PredictError(f"no flavour of {folder} has {corner.temp:g} C {corner.vdd:g} V inside its grid: "
                                + "; ".join(skipped))
         self.corner, self.grids, self.folder, self.skipped = corner, chosen, folder, skipped
-        self.gate_left_out = {name: read_gate(folder, name) for name in chosen}
+        self.gate_left_out = {name: read_gate(folder, grid) for name, grid in chosen.items()}
         self.point_report = {}
         timing = None
         if args.timing:

@@ -9,7 +9,7 @@ from idle_leakage_lib.cli import main
 from idle_leakage_lib.config import read_config
 from idle_leakage_lib.interpolate import CANDIDATES
 from idle_leakage_lib.leakage import Corner
-from idle_leakage_lib.predict import Checked, PredictError, doubling, read_grids, worst
+from idle_leakage_lib.predict import Checked, PredictError, doubling, doubling_lacks, read_grids, worst
 
 COLUMNS = ["flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "held", "power_w", "written_w", "run",
            "failures"]
@@ -159,3 +159,32 @@ def test_char_refines_a_grid_and_predict_holds_its_midpoints(tmp_path):
     with (out / "midpoints.csv").open() as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == entry["states_checked"] and all(row["passes"] == "1" for row in rows)
+
+
+def test_a_grid_without_its_nominal_supply_names_why_it_has_no_doubling_temperature(tmp_path, capsys):
+    """char --temps -40,25,100,125 --vdd 1.62,1.95: the nominal supply, 1.80 V, is not a grid supply."""
+    temps, vdds = [-40.0, 25.0, 100.0, 125.0], [1.62, 1.95]
+    rows = [{"flavour": "hvt", "corner": Corner(t, v).name, "role": "grid", "temp_c": f"{t:g}", "vdd_v": f"{v:g}",
+             "cell": "inv", "state": w, "held": "", "power_w": f"{(1 + 0.2 * v) * math.exp(0.03 * t) * 1e-12:.7g}",
+             "written_w": "", "run": "r", "failures": ""} for t in temps for v in vdds for w in ("A", "!A")]
+    folder = folder_with(tmp_path, rows, grid={"hvt": {"temps": temps, "supplies": vdds}})
+    report = json.loads((folder / "report.json").read_text())
+    report["cell_file"] = str(tmp_path / "cells.yaml")
+    (folder / "report.json").write_text(json.dumps(report))
+    config(tmp_path)
+    assert main(["predict", str(folder)]) == 0
+    assert ("doubling temperature hvt: not formed, since the nominal supply 1.8 V is not a grid supply (1.62, 1.95 V)"
+            in capsys.readouterr().out)
+    entry = json.loads((folder / "predict.json").read_text())["flavours"]["hvt"]
+    assert entry["doubling"] is None and "not a grid supply" in entry["doubling_lacks"]
+
+
+@pytest.mark.parametrize("temps, reason", [([25.0, 100.0], "the grid lacks 125 C"),
+                                           ([100.0, 125.0], "the grid lacks 25 C")])
+def test_a_grid_without_an_end_of_the_span_names_it(tmp_path, temps, reason):
+    rows = [{"flavour": "hvt", "corner": Corner(t, v).name, "role": "grid", "temp_c": f"{t:g}", "vdd_v": f"{v:g}",
+             "cell": "inv", "state": "A", "held": "", "power_w": "1e-12", "written_w": "", "run": "r",
+             "failures": ""} for t in temps for v in VDDS]
+    _, grids = read_grids(folder_with(tmp_path, rows, grid={"hvt": {"temps": temps, "supplies": VDDS}}),
+                          config(tmp_path))
+    assert doubling(grids["hvt"]) is None and doubling_lacks(grids["hvt"]) == reason

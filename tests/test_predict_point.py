@@ -6,11 +6,14 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
+import idle_leakage_lib.predict as predict_module
 from idle_leakage_lib.cli import main
 from idle_leakage_lib.compare import kit_leakage, vector_key
+from idle_leakage_lib.config import read_config
 from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.playback import bound
+from idle_leakage_lib.predict import read_grids
 
 COLUMNS = ["flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "held", "power_w", "written_w", "run",
            "failures"]
@@ -46,8 +49,20 @@ def grid_folder(tmp_path, value=made_up, left_out=None, failed=()):
                                          "held": "", "power_w": f"{value(t, v, cell, when):.9g}", "written_w": "",
                                          "run": "made up",
                                          "failures": "no convergence" if (t, v, cell) in failed else ""})
-    (folder / "predict.json").write_text(json.dumps({"flavours": {"hvt": {"left_out": left_out or {}}}}))
+    (folder / "predict.json").write_text(json.dumps(gate_record(tmp_path, folder, left_out)))
     return folder
+
+
+def gate_record(tmp_path, folder, left_out=None, **changes):
+    """predict.json of a midpoint gate that ran whole and passed on the folder's grid as it stands."""
+    _, grids = read_grids(folder, read_config(tmp_path / "cells.yaml"), {})
+    grid = grids["hvt"]
+    entry = {"temps": grid.temps, "supplies": grid.vdds, "digest": grid.digest(), "left_out": left_out or {},
+             "failed": {}}
+    record = {"whole": True, "passed": True, "flavours": {"hvt": entry}}
+    for key, value in changes.items():
+        (entry if key in entry else record)[key] = value
+    return record
 
 
 CELL_FILE = """kit: sky130A
@@ -222,3 +237,115 @@ def test_timing_is_run_at_the_point_and_the_comment_says_which_figures_are_simul
     report = json.loads((out / "report.json").read_text())
     (timing,) = report["timing"]
     assert (timing["corner"], timing["cell"]) == ("075C_1v80", "sky130_fd_sc_hd__inv_1")
+
+
+def pending_of_every_cell(tmp_path):
+    """A pending list on which every cell of the made-up grid stands, so that the gate's misses of its
+    made-up values do not fail it."""
+    path = tmp_path / "pending"
+    path.write_text("".join(f"ill:predict:hvt/{cell.split('__')[-1]}  made-up grid values\n" for cell in STATES))
+    return path
+
+
+def test_a_failed_midpoint_run_leaves_its_cell_out_and_no_library_trusts_the_gate(tmp_path, monkeypatch, capsys):
+    """nor2_4's first midpoint run fails: the gate names it, leaves it out with its line and records that it
+    did not run whole, and a library at a point then refuses the gate."""
+    real, calls = predict_module.characterise, []
+
+    def failing(runner, cell, corner, models, model_files):
+        figures = real(runner, cell, corner, models, model_files)
+        if cell.name.endswith("nor2_4") and not calls:
+            calls.append(corner)
+            figures[0].failures.append("made-up failure")
+        return figures
+
+    monkeypatch.setattr(predict_module, "characterise", failing)
+    folder = grid_folder(tmp_path)
+    assert main(["predict", str(folder), "--against-runs", "--listed",
+                 str(pending_of_every_cell(tmp_path)), "-j", "2"]) == 1
+    printed = capsys.readouterr().out
+    assert "FAILED hvt sky130_fd_sc_hd__nor2_4: midpoint run" in printed and "made-up failure" in printed
+    gate = json.loads((folder / "predict.json").read_text())
+    assert gate["whole"] is False and gate["passed"] is False
+    line = gate["flavours"]["hvt"]["left_out"]["sky130_fd_sc_hd__nor2_4"]
+    assert line == gate["flavours"]["hvt"]["failed"]["sky130_fd_sc_hd__nor2_4"] and "made-up failure" in line
+
+    out = tmp_path / "predicted"
+    assert predict(folder, out, 75, 1.8) == 1
+    error = capsys.readouterr().err
+    assert "the midpoint gate did not run whole (sky130_fd_sc_hd__nor2_4 midpoint run" in error
+    assert not (out / "hvt_075C_1v80.lib").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({}, None),
+    ({"whole": False}, "did not run whole"),
+    ({"failed": {"sky130_fd_sc_hd__nor2_4": "midpoint run r failed"}}, "did not run whole"),
+    ({"passed": False}, "the midpoint gate failed"),
+    ({"temps": [25.0, 100.0, 125.0]}, "judged another grid of hvt \\(25, 100, 125 C; 1.62, 1.95 V\\)"),
+    ({"supplies": [1.62, 1.80, 1.95]}, "judged another grid"),
+    ({"digest": "0" * 64}, "judged other leakage values"),
+    ({"whole": None}, "did not run whole"),
+    ({"passed": "yes"}, "the midpoint gate failed")])
+def test_a_library_at_a_point_refuses_a_gate_that_failed_or_judged_another_grid(tmp_path, capsys, change, message):
+    folder = grid_folder(tmp_path)
+    (folder / "predict.json").write_text(json.dumps(gate_record(tmp_path, folder, **change)))
+    out = tmp_path / "predicted"
+    status = predict(folder, out, 75, 1.8)
+    if message is None:
+        assert status == 0 and (out / "hvt_075C_1v80.lib").is_file()
+        return
+    assert status == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not (out / "hvt_075C_1v80.lib").exists()
+
+
+def test_a_gate_of_an_earlier_char_run_is_refused(tmp_path, capsys):
+    """char run again on the same lines gives other values: the gate of the earlier run is refused."""
+    folder = grid_folder(tmp_path)
+    grid_folder(tmp_path, lambda t, v, cell, when: 1.01 * made_up(t, v, cell, when))
+    (folder / "predict.json").write_text(json.dumps(gate_record(tmp_path, folder)))
+    grid_folder(tmp_path)
+    assert predict(folder, tmp_path / "predicted", 75, 1.8) == 0
+    record = gate_record(tmp_path, folder)
+    grid_folder(tmp_path, lambda t, v, cell, when: 1.01 * made_up(t, v, cell, when))
+    (folder / "predict.json").write_text(json.dumps(record))
+    assert predict(folder, tmp_path / "predicted", 75, 1.8) == 1
+    assert "judged other leakage values of hvt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["no leakage.csv", "no report.json", "garbled leakage.csv", "on the grid",
+                                  "no midpoint gate"])
+def test_a_refusal_without_a_flavour_removes_every_earlier_library_of_the_point(tmp_path, capsys, case):
+    folder = grid_folder(tmp_path)
+    out = tmp_path / "predicted"
+    out.mkdir()
+    temp, vdd = (125, 1.95) if case == "on the grid" else (75, 1.8)
+    name = Corner(temp, vdd).name
+    earlier = [out / f"hvt_{name}.lib", out / f"lvt_{name}.lib"]
+    other_point = out / "hvt_080C_1v80.lib"
+    for path in earlier + [other_point]:
+        path.write_text("an earlier library\n")
+    if case == "no leakage.csv":
+        (folder / "leakage.csv").unlink()
+    elif case == "no report.json":
+        (folder / "report.json").unlink()
+    elif case == "garbled leakage.csv":
+        lines = (folder / "leakage.csv").read_text().splitlines()
+        lines[2] = lines[2].replace(lines[2].split(",")[8], "lots")
+        (folder / "leakage.csv").write_text("\n".join(lines) + "\n")
+    elif case == "no midpoint gate":
+        (folder / "predict.json").unlink()
+    assert main(["predict", str(folder), "--temp", str(temp), "--vdd", str(vdd), "--out", str(out), "-j", "2"]) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+    assert not any(path.exists() for path in earlier)
+    assert other_point.read_text() == "an earlier library\n"
+
+
+def test_predicted_libraries_do_not_go_into_the_char_folder(tmp_path, capsys):
+    folder = grid_folder(tmp_path)
+    char_library = folder / "hvt_075C_1v80.lib"
+    char_library.write_text("a library of the folder\n")
+    assert main(["predict", str(folder), "--temp", "75", "--vdd", "1.8", "--out", str(folder), "-j", "2"]) == 1
+    assert "is the char folder" in capsys.readouterr().err
+    assert char_library.read_text() == "a library of the folder\n"
