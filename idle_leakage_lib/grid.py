@@ -1,11 +1,3 @@
-"""The leakage grid of a flavour: where refinement probes it, where predict checks it, and how a probe is
-judged against the interpolant of the grid.
-
-Temperatures are split in 1/T, supplies in V. Refinement runs each interval at its one-third and
-two-thirds points and adds a grid line where the interpolant misses one by more than half the bound;
-predict's gate runs the midpoints of the final grid, which neither refinement nor fitting uses. Every
-point is rounded to a whole degree and to 10 mV, the steps in which a corner can be named.
-"""
 import math
 from dataclasses import dataclass
 
@@ -22,6 +14,9 @@ class GridError(Exception):
     pass
 
 
+# POINTS
+# a point is rounded to the steps in which a corner is named, a whole degree and 10 mV
+
 def whole_degree(temp):
     return float(math.floor(temp + 0.5))
 
@@ -30,6 +25,7 @@ def ten_millivolts(vdd):
     return math.floor(vdd * 100 + 0.5) / 100
 
 
+# temperatures are split in 1/T and supplies in V
 def inverse_share(a, b, share):
     """The temperature a share of the way from a to b in 1/T, rounded to a whole degree."""
     ua, ub = 1 / (a + KELVIN), 1 / (b + KELVIN)

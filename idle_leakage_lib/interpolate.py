@@ -1,10 +1,3 @@
-"""Leakage between the corners of a characterised grid: ln(P) across temperature, then across supply.
-
-Leakage is a near-flat junction floor plus a thermally activated term, so ln(P) is smoothest against 1/T.
-Three forms along temperature are offered, and the one that refinement and predict use was chosen by
-measurement on the refined default grid (note: Leakage between grid corners). Across supplies ln(P) is
-piecewise linear in V.
-"""
 import math
 
 import numpy as np
@@ -12,7 +5,9 @@ from scipy.interpolate import PchipInterpolator
 
 KELVIN = 273.15
 
-# along temperature: piecewise cubic Hermite of ln(P) in 1/T, piecewise linear ln(P) in 1/T, and in T
+# Along temperature: piecewise cubic Hermite of ln(P) in 1/T, piecewise linear ln(P) in 1/T, and in T.
+# Leakage is a near-flat junction floor plus a thermally activated term, and the form that refinement and
+# predict use was chosen by its misses on the refined default grid (note "Leakage between grid corners").
 PCHIP_INVERSE_T = "pchip-1/T"
 LINEAR_INVERSE_T = "linear-1/T"
 LINEAR_T = "linear-T"
