@@ -1,8 +1,12 @@
+from types import SimpleNamespace
+
 import pytest
 
+from idle_leakage_lib import char as char_module
 from idle_leakage_lib.grid import (HALF_FLOOR, MOST_SUPPLIES, MOST_TEMPS, GridError, Probe, lines_to_add,
-                                   midpoint_temperatures, midpoints, miss_share, refinement_points,
+                                   midpoint_temperatures, midpoints, miss_share, probe_line, refinement_points,
                                    third_supplies, third_temperatures, worst_by_interval)
+from idle_leakage_lib.leakage import Corner
 
 
 def test_third_points_in_inverse_temperature_by_hand():
@@ -70,6 +74,55 @@ def test_an_axis_at_its_limit_refuses_the_line_and_names_it():
     vdds = [1.0 + 0.1 * k for k in range(MOST_SUPPLIES)]
     supply = probe(2.0, axis="supply", interval=(vdds[0], vdds[1]), temp=25.0, vdd=1.03)
     assert lines_to_add([supply], [25.0, 100.0], vdds) == ([], [], [supply])
+
+
+# ONE LINE SHORT OF THE LIMIT
+
+# 11 of the 12 temperatures and 6 of the 7 supplies, written out so that a lower limit fails these cases
+SHORT_OF_THE_LIMIT = {
+    "temperature": ([10.0 * k for k in range(11)], [1.80], [((0.0, 10.0), 3.0), ((10.0, 20.0), 13.0)]),
+    "supply": ([25.0, 100.0], [1.50, 1.60, 1.70, 1.80, 1.90, 2.00], [((1.50, 1.60), 1.53), ((1.60, 1.70), 1.63)]),
+}
+
+
+def misses_short_of_the_limit(axis, shares):
+    """The grid of SHORT_OF_THE_LIMIT and a probe in each of its first intervals, missing by each share in turn."""
+    temps, vdds, points = SHORT_OF_THE_LIMIT[axis]
+    if axis == "temperature":
+        found = [probe(share, interval=interval, temp=point) for share, (interval, point) in zip(shares, points)]
+    else:
+        found = [probe(share, axis="supply", interval=interval, temp=25.0, vdd=point)
+                 for share, (interval, point) in zip(shares, points)]
+    return temps, vdds, found
+
+
+def one_line(axis, found):
+    return ([found.temp], []) if axis == "temperature" else ([], [found.vdd])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("axis", ["temperature", "supply"])
+def test_the_last_line_goes_to_the_worse_interval_and_the_other_is_refused_and_printed(axis, order, monkeypatch):
+    temps, vdds, (weaker, worse) = misses_short_of_the_limit(axis, (1.5, 3.0))
+    probes = [weaker, worse][::order]
+    assert lines_to_add(probes, temps, vdds) == (*one_line(axis, worse), [weaker])
+
+    # char's grid of one flavour, with the probes standing in for the third point runs
+    grid = char_module.FlavourGrid("g5v0", [], [Corner(t, v) for t in temps for v in vdds])
+    grid.probe_tasks()
+    monkeypatch.setattr(char_module, "judge_points", lambda *args: probes)
+    log = []
+    grid.judge(SimpleNamespace(tasks=[]), [], log.append)
+    entry = grid.close(log.append)
+    assert (len(entry["temps"]), len(entry["supplies"])) == ((12, 1) if axis == "temperature" else (2, 7))
+    assert [line for line in log if "still misses" in line] == [
+        f"grid g5v0: an axis at its limit of 12 temperatures or 7 supplies still misses: {probe_line(weaker)}"]
+
+
+@pytest.mark.parametrize("axis", ["temperature", "supply"])
+def test_a_single_miss_one_line_short_of_the_limit_is_added(axis):
+    temps, vdds, (found,) = misses_short_of_the_limit(axis, (2.0,))
+    assert lines_to_add([found], temps, vdds) == (*one_line(axis, found), [])
 
 
 def test_refinement_points_of_the_whole_grid_and_of_the_nominal_subset():
