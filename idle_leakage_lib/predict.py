@@ -293,11 +293,11 @@ class Predict:
                     f"median {found['median_c']:.1f} C over {found['states']} states, quartiles "
                     f"{found['quartiles_c'][0]:.1f} to {found['quartiles_c'][1]:.1f} C, range {found['least_c']:.1f} "
                     f"to {found['greatest_c']:.1f} C")
-        status = 0
-        if args.against_runs:
-            status = self.against_runs(config, report, grids, result)
-            result["passed"] = status == 0
-        result.update(wall_s=round(time.monotonic() - started, 1),
+        if not args.against_runs:
+            # predict.json is the gate's record, which a library at a point reads, so the study alone leaves it
+            return 0
+        status = self.against_runs(config, report, grids, result)
+        result.update(passed=status == 0, wall_s=round(time.monotonic() - started, 1),
                       ngspice_cpu_s=round(children_cpu_s() - cpu_before, 1), workers=args.jobs,
                       listed=[{"row": row, "reason": reason} for row, reason in log.listed],
                       messages=log.messages)

@@ -13,6 +13,7 @@ PROJECT = Path(__file__).resolve().parents[1]
 # the specification's command lines, exactly as written
 CHAR = "idle-leakage-lib char --cells cells/flavours.yaml --temps -40,25,100,125 --vdd 1.62,1.8,1.95 --out build/lib"
 PREDICT = "idle-leakage-lib predict build/lib --temp 85 --vdd 1.7"
+GATE = "idle-leakage-lib predict build/lib --against-runs"
 
 
 def parse(line):
@@ -32,6 +33,13 @@ def test_the_char_command_of_the_specification_parses_as_written():
 def test_the_predict_command_of_the_specification_parses_as_written():
     args = parse(PREDICT)
     assert (args.command, args.folder, args.temp, args.vdd) == ("predict", "build/lib", 85.0, 1.7)
+    args = parse(GATE)
+    assert (args.folder, args.against_runs, args.temp) == ("build/lib", True, None)
+
+
+def test_the_readme_shows_the_command_lines_as_written():
+    readme = (PROJECT / "README.md").read_text()
+    assert all(f"    {line}\n" in readme for line in (CHAR, PREDICT)) and f"`{GATE}`" in readme
 
 
 def test_the_cell_file_of_the_checkout_is_the_one_the_package_ships():
@@ -56,6 +64,8 @@ def test_a_negative_single_value_is_a_value():
     assert (args.temps, args.vdd) == ([-40.0], [1.62])
     args = build_parser().parse_args(["predict", "build/lib", "--temp", "-10", "--vdd", "1.7"])
     assert args.temp == -10.0
+    args = build_parser().parse_args(["char", "--temps", "-40,25", "-j", "2"])
+    assert (args.temps, args.jobs) == ([-40.0, 25.0], 2)
 
 
 @pytest.mark.parametrize("words, message", [

@@ -175,8 +175,7 @@ def test_a_grid_without_its_nominal_supply_names_why_it_has_no_doubling_temperat
     assert main(["predict", str(folder)]) == 0
     assert ("doubling temperature hvt: not formed, since the nominal supply 1.8 V is not a grid supply (1.62, 1.95 V)"
             in capsys.readouterr().out)
-    entry = json.loads((folder / "predict.json").read_text())["flavours"]["hvt"]
-    assert entry["doubling"] is None and "not a grid supply" in entry["doubling_lacks"]
+    assert not (folder / "predict.json").exists()
 
 
 @pytest.mark.parametrize("temps, reason", [([25.0, 100.0], "the grid lacks 125 C"),
@@ -188,3 +187,14 @@ def test_a_grid_without_an_end_of_the_span_names_it(tmp_path, temps, reason):
     _, grids = read_grids(folder_with(tmp_path, rows, grid={"hvt": {"temps": temps, "supplies": VDDS}}),
                           config(tmp_path))
     assert doubling(grids["hvt"]) is None and doubling_lacks(grids["hvt"]) == reason
+
+
+def test_the_doubling_study_alone_leaves_the_gate_record_as_it_is(tmp_path):
+    folder = folder_with(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["cell_file"] = str(tmp_path / "cells.yaml")
+    (folder / "report.json").write_text(json.dumps(report))
+    config(tmp_path)
+    (folder / "predict.json").write_text('{"whole": true, "passed": true}\n')
+    assert main(["predict", str(folder)]) == 0
+    assert (folder / "predict.json").read_text() == '{"whole": true, "passed": true}\n'

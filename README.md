@@ -1,15 +1,22 @@
 # idle-leakage-lib
 
-idle-leakage-lib characterises the state-dependent leakage of small sky130_fd_sc_hd cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each cell is read from the kit's CDL, retargeted onto one threshold flavour of the sky130_fd_pr models, and simulated at every input state. Every leakage and capacitance figure in a written library comes from the project's own ngspice runs. Cell area is read from the kit's LEF, and the units, thresholds and derate of the header from the kit's tt_025C_1v80 Liberty.
+idle-leakage-lib characterises the state-dependent leakage of small sky130_fd_sc_hd cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each cell is read from the kit's CDL, retargeted onto one threshold flavour of the sky130_fd_pr models, and simulated at every input state. Every leakage and capacitance figure in a written library comes from the project's own ngspice runs, either directly or, in a library that `predict` writes at a point the grid lacks, as leakage interpolated between them. Cell area is read from the kit's LEF, and the units, thresholds and derate of the header from the kit's tt_025C_1v80 Liberty.
 
-The command is `idle-leakage-lib` with the subcommand `char`. `predict`, `check` and `compare` are not built yet, and `signoff/pending` lists them with everything else of the specification that is still open.
+The command is `idle-leakage-lib` with the subcommands `char` and `predict`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` and `compare` are not built yet. `signoff/pending` lists them as `ill:check`, `ill:check:ebufn-bus`, `ill:check:paths` and `ill:compare`, with everything else of the specification that is still open.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, the tools below on PATH):
+Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, or under `/opt/pdk` where that is unset, the tools below on PATH):
 
     make sample      # venv, install, char on the embedded CI sample, the CI grid and the predicted library
     make test        # the above, then the unit tests, alu4 mapped onto every library written, and signoff
+
+The specification's command lines run as written from the checkout, once the package is installed (`make .venv/bin/idle-leakage-lib`, with `.venv/bin` on PATH):
+
+    idle-leakage-lib char --cells cells/flavours.yaml --temps -40,25,100,125 --vdd 1.62,1.8,1.95 --out build/lib
+    idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
+
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. `check` and `compare` are not built yet.
 
 `make sample` runs
 
@@ -18,9 +25,9 @@ Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the
         --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0 \
         --playback --out build/lib
 
-then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners under `build/reference/` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 libraries. The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder; `--cells` gives another. `--temps` and `--vdd` narrow that grid instead. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference library of the kit's corner that it times, `build/reference/hvt_025C_1v80.lib` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 corners before refinement adds its lines (Grid and predict, below). The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder, and `--cells` gives another. In the checkout `cells/flavours.yaml` is a link to that file, so `--cells cells/flavours.yaml` reads the same cell file. `--temps` and `--vdd` narrow that grid instead, and it is refined in the same way. Each takes a comma list, a space list or both (`--temps -40,25 100,125`), a value that begins with a minus sign is a value (`--temps -40,25,100,125`), and a value given twice is refused. Each flavour takes the values of `--vdd` that lie between its lowest and highest supply, and a flavour with none there is named and not characterised. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
-Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. One `char` at a time may use a build folder, and a second one refuses to start.
+Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
 CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 42 min 47 s (2567 s) on 2026-12-21 at commit 08c5de3; the budget table below splits it. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
@@ -35,8 +42,9 @@ CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean c
 | Yosys with ABC | maps `tests/cases/alu4.v` onto every library the sample writes |
 | Icarus Verilog | runs the kit's Verilog models in the function test, and the mapped alu4 against its RTL |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| git and `patch` | the fault test checks that each planted fault's patch applies at its own lines (`.ci/run` installs them where they are missing) |
 
-Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), PyYAML and pytest. numpy and scipy join when the fitting code that imports them is written.
+Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), numpy and scipy (the interpolant of refinement and `predict`, with scipy's piecewise cubic Hermite), PyYAML (the cell file) and, for the tests, pytest.
 
 ## Cells and flavours
 
@@ -70,22 +78,22 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 
 ## Grid and predict
 
-Without `--corners`, `char` refines its grid before writing. Every interval of each flavour's temperatures is run at its one-third and two-thirds points in 1/T, and every interval of its supplies at its third points in V, at every grid line of the other axis; a point is rounded to a whole degree and to 10 mV. Where the interpolant of the grid misses a state there by more than half the gate's bound (2.5% or 0.25 pW, whichever is larger), the worst point of that interval becomes a grid line, measured and written like the named corners. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour, and an axis at its limit prints the misses it could not take. `report.json` records each flavour's final grid under `grid`, with every added line and the third point that added it.
+Without `--corners`, `char` refines its grid before writing. Every interval of each flavour's temperatures is run at its one-third and two-thirds points in 1/T, and every interval of its supplies at its third points in V, at every grid line of the other axis; a point is rounded to a whole degree and to 10 mV. Where the interpolant of the grid misses a state there by more than half the gate's bound (2.5% or 0.25 pW, whichever is larger), the worst point of that interval becomes a grid line, measured and written like the named corners. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour (`MOST_TEMPS` and `MOST_SUPPLIES`). Where an axis has room for fewer lines than it has intervals that miss, the worst misses take the room, and an axis at its limit prints the misses it could not take. `report.json` records each flavour's final grid under `grid`, with every added line and the third point that added it.
 
-`idle-leakage-lib predict build/lib` reads that grid from `report.json` and the grid rows of `leakage.csv`, and refuses a folder whose grid is incomplete, garbled, from a `--corners` run, or that holds a timing-only reference library, naming what is wrong. It interpolates ln(P) of each state along temperature with a piecewise cubic Hermite in 1/T at each grid supply, then linearly in V. That form was chosen by measurement against linear ln(P) in 1/T and in T; the note "Leakage between grid corners" (in `doc/`) gives the table of misses of each. `predict` prints each flavour's doubling temperature, ln 2 over the slope of ln(P) in T from 25 to 125 C at the flavour's nominal supply (`nominal` in the cell file), as a median over states with its quartiles and range. It is a reported figure, never a pass mark.
+`idle-leakage-lib predict build/lib` reads that grid from `report.json` and the grid rows of `leakage.csv`, and refuses a folder whose grid is incomplete, garbled, from a `--corners` run, or that holds a timing-only reference library, naming what is wrong. It interpolates ln(P) of each state along temperature with a piecewise cubic Hermite in 1/T at each grid supply, then linearly in V. That form was chosen by measurement against linear ln(P) in 1/T and in T; the note "Leakage between grid corners" (in `doc/`) gives the table of misses of each. `predict` prints each flavour's doubling temperature, ln 2 over the slope of ln(P) in T from 25 to 125 C at the flavour's nominal supply (`nominal` in the cell file), as a median over states with its quartiles and range. It is a reported figure, never a pass mark. Where it can't be formed, `predict` prints why: the cell file names no nominal supply, the nominal supply is not a grid supply, or the grid lacks 25 or 125 C.
 
-`predict --against-runs` is the midpoint gate. It runs every state of every cell at every temperature midpoint (in 1/T) at every grid supply, every supply midpoint at every grid temperature, and the centre of every grid cell, none of which refinement or fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger. `--midpoints nominal` runs the fixed subset of CI instead: the temperature midpoints at the nominal supply and the supply midpoints at the coldest and hottest grid temperature. A cell that misses anywhere is named with its worst midpoint and is to be left out of every library that `predict` writes for that flavour (predicted libraries are not built yet), and it must stand on the list given by `--listed` as `ill:predict:FLAVOUR/BASE`, or `predict` exits non-zero. A midpoint run that fails, or a flavour with nothing checked, fails `predict`. `midpoints.csv` holds every checked state with each form's prediction, and `predict.json` the summary.
+`predict --against-runs` is the midpoint gate. It runs every state of every cell at every temperature midpoint (in 1/T) at every grid supply, every supply midpoint at every grid temperature, and the centre of every grid cell, none of which refinement or fitting used, and holds the interpolant to 5% or 0.5 pW, whichever is larger. `--midpoints nominal` runs the fixed subset of CI instead: the temperature midpoints at the nominal supply and the supply midpoints at the coldest and hottest grid temperature. A cell that misses anywhere is named with its worst midpoint and is left out of every library that `predict` writes at a point for that flavour (below), and it must stand on the list given by `--listed` as `ill:predict:FLAVOUR/BASE`, or `predict` exits non-zero. A midpoint run that fails leaves its cell out with its failure line and its other midpoints unjudged, and `predict` fails. A flavour with nothing checked fails it too. `midpoints.csv` holds every checked state with each form's prediction, and `predict.json` the summary. It records whether the gate ran whole (`whole`) and whether it passed (`passed`), and for each flavour its grid lines and a digest of its values, so that a library at a point can tell which grid the gate judged.
 
 The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (with playback) and 1184.7 CPU-s for the gate in the default grid run of 2026-12-21 (the note "Leakage between grid corners"), about 58 minutes on 2 cores, which CI can't hold. CI therefore runs `make grid`, a fixed subset on every flavour and cell: the named temperatures at each flavour's lowest and nominal supply (`--vdd 1.62 1.80 4.5 5.0`, which hold the point that `make predicted` writes), `char --refine nominal --no-libraries` taking third points along temperature at the nominal supply and along supply at the coldest and hottest temperature and measuring leakage alone (no pin capacitance, no library), and `predict --against-runs --midpoints nominal --listed signoff/pending` judging the same subset of midpoints. With the three supplies of the default grid, the same subset took 591 s of `char` in the pinned 2-core `.ci/run` of the refined grid's commit; with the nominal and highest supply, 381.7 s. `make release` runs the whole refinement and gate.
 
 ### A library at a point the grid lacks
 
-`idle-leakage-lib predict build/lib --temp 85 --vdd 1.70` writes one library a flavour of the folder whose grid holds the point (`--flavour` narrows it; a flavour whose grid does not hold it is named and skipped), named as `char` names its own, for example `build/predicted/lvt_085C_1v70.lib` (`--out` moves the folder). It runs `char`'s own code at the point, corner by corner as `char --corners` would, and then replaces each cell's leakage by the interpolant of the grid, as the midpoint gate proved it:
+`idle-leakage-lib predict build/lib --temp 85 --vdd 1.70` writes one library a flavour of the folder whose grid holds the point, named as `char` names its own, for example `build/predicted/lvt_085C_1v70.lib`. Without `--flavour`, a flavour whose grid does not hold the point is named and skipped, and with it only that flavour is written. `--out` moves the folder, and an `--out` that is the char folder itself is refused. It runs `char`'s own code at the point, corner by corner as `char --corners` would, and then replaces each cell's leakage by the interpolant of the grid, as the midpoint gate proved it:
 
-- Leakage is interpolated; pin capacitance is run at the point; with `--timing [CELL,...]` the timing is run at the point with the flavour's committed indices and the same unseen-point gate as `char --timing`. The library comment says which figures are interpolated and which simulated, and the header carries the point's temperature and supply.
-- A cell that the midpoint gate of the folder left out (`predict.json`, so the gate must have run), or that the grid lacks, stays out. Where the point is a corner the kit ships and the flavour has the kit's devices, the kit gate acts on the interpolated leakage as it does in `char` (design review R17), and a library it leaves unmappable is not written.
-- `--against-runs` holds every state's interpolant to the direct run of that state at the point, 5% or 0.5 pW, whichever is larger. A cell that misses is left out, named with its worst state, and `predict` exits non-zero. `--playback` plays back every written state as `char --playback` does.
-- A timing-only reference library in the folder, a point outside the grid in either axis, a point that is a grid corner (`char` characterises it), a folder without `leakage.csv` or `report.json`, a flavour the folder lacks, a garbled or incomplete `leakage.csv` and a folder whose midpoint gate has not run each fail with a message that names it, and no library is left at the path, not even an earlier one.
+- Leakage is interpolated and pin capacitance is run at the point. With `--timing [CELL,...]` the timing is run at the point with the flavour's committed indices and the same unseen-point gate as `char --timing`. The library comment says which figures are interpolated and which simulated, and the header carries the point's temperature and supply.
+- The midpoint gate of the same folder must run first (`predict build/lib --against-runs`). `predict.json` must show that it ran whole, that it passed, and that it judged the grid the folder holds now, with the same lines and the same values, or the library is refused with the reason. A `predict` without `--against-runs` prints the doubling temperature and leaves `predict.json` as it is. A cell that the gate left out, or that the grid lacks, stays out. Where the point is a corner the kit ships and the flavour has the kit's devices, the kit gate acts on the interpolated leakage as it does in `char` (design review R17), and a library it leaves unmappable is not written.
+- `--against-runs` holds every state's interpolant to the direct run of that state at the point, 5% or 0.5 pW, whichever is larger. A cell that misses is left out, named with the first of its states over the bound (`report.json` lists every one under `failed`), and `predict` exits non-zero. `--playback` plays back every written state as `char --playback` does.
+- Before it reads the folder, `predict` removes every earlier library of the point from its `--out` folder, of every flavour, with or without `--flavour`. A timing-only reference library in the folder, a point that no flavour's grid holds (or, with `--flavour`, outside that flavour's grid), a point that is a grid corner (`char` characterises it), a folder without `leakage.csv` or `report.json`, a flavour the folder lacks, a garbled or incomplete `leakage.csv` and a midpoint gate that is missing or refused each fail with a message that names it, so no library is left at the path, not even an earlier one.
 
 `make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), timed for inv_1, buf_1, nand3_1, xor2_1 and a21oi_1, the cells that keep the library mappable, with `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
 
@@ -99,7 +107,7 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stands there, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stands there, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
@@ -118,13 +126,13 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Mapping
 
-`make map` takes every library that `report.json` lists as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+`make map` takes every library that `build/lib/report.json` and `build/predicted/report.json` list as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` and runs signoff on the five configurations of CI, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V) and `hvt_release.toml`. The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` declares leakage as not compared (`[models] differs`), because its libraries hold none by design. The kit's corners and 125 C take two configurations because `[models] differs` holds for a whole configuration, and hvt's product library, whose leakage signoff does compare, exists only at 125 C.
+`make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the five configurations of CI, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V) and `hvt_release.toml`. The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_release.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
 
-`hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
+`hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. `tests/test_faults.py` checks that each patch applies to the tree at its own lines, with `git apply --check` and with `patch --dry-run --fuzz=0` and no offset, so a fault that has drifted from the code it breaks fails the unit tests. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
