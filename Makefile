@@ -8,9 +8,9 @@ PREDICT := $(BIN)/python -m idle_leakage_lib.cli predict -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
 SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0
 CONFIGS := hvt hvt_hot std g5v0 predicted
-# a library that predict writes at a point the grid lacks, timed at the point for the cells that keep it
-# mappable; in CI it is lvt's timed library
-PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing inv_1,buf_1,nand3_1,xor2_1,a21oi_1
+# a library that predict writes at a point the grid lacks, every cell timed at the point; in CI it is lvt's
+# timed library
+PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
 # the release run: the default grid, every CI corner timed, and hvt 100 C 1.80 V and lvt -40 C 1.62 V too,
 # which CI leaves out to keep within its budget (signoff/pending, ill:release:hvt-100C-timing and
 # ill:release:lvt-n40C-timing)
