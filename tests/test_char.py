@@ -1,3 +1,4 @@
+import argparse
 import csv
 import json
 import random
@@ -103,6 +104,21 @@ def test_a_corner_listed_twice_is_refused():
 def test_corners_and_a_grid_together_are_refused(tmp_path, capsys):
     assert char(tmp_path, extra=["--corners", "hvt:25:1.62"]) == 1
     assert "either --corners or --temps" in capsys.readouterr().err
+
+
+def test_a_flavour_whose_grid_holds_no_supply_of_vdd_is_named_and_left_out(tmp_path, kit):
+    """The specification's --vdd 1.62,1.8,1.95 lies outside g5v0's grid of 4.5 to 5.5 V."""
+    path = tmp_path / "cells.yaml"
+    path.write_text(CELLS.format(cells="inv_1, buf_1") + "  g5v0:\n    cells: [inv_1, buf_1]\n    supplies: [4.5, 5.0, 5.5]\n")
+    config = char_module.read_config(path)
+    log = []
+    args = argparse.Namespace(corners=None, temps=[-40.0, 25.0], vdd=[1.62, 1.8, 1.95], timing=None)
+    plan = char_module.plan_run(args, config, kit, log.append)
+    assert {flavour for flavour, _, _ in plan.tasks} == {"hvt"}
+    assert "flavour g5v0 not characterised: no supply of --vdd lies inside its grid, 4.5 to 5.5 V" in log
+    args.vdd = [3.3]
+    with pytest.raises(ConfigError, match="no flavour has a supply inside the requested --vdd"):
+        char_module.plan_run(args, config, kit, log.append)
 
 
 # PLAYBACK
