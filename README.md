@@ -16,7 +16,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib char --cells cells/flavours.yaml --temps -40,25,100,125 --vdd 1.62,1.8,1.95 --out build/lib
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. `check` and `compare` are not built yet.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. `check` and `compare` are not built yet. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
 
 `make sample` runs
 
@@ -29,9 +29,11 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 42 min 47 s (2567 s) on 2026-12-21 at commit 08c5de3; the budget table below splits it. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 39 min 45 s (2385 s) on 2026-12-21 at commit c5da171, with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits it. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V and lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml` (hvt's 100 C tables against the kit's) and `signoff/lvt.toml`. `signoff/pending` holds the two moves as `ill:release:hvt-100C-timing` and `ill:release:lvt-n40C-timing`.
+
+The release run of 2026-12-21, at commit c5da171, was `make release JOBS=6` in a fresh clone with an empty HOME, as a new user would run it, pinned to 6 cores while the pinned CI run held the other 2 (and the specification's `char` command ran beside it for its last minutes). It exited 0 in 40 min 41 s (2441 s), of which `char` took 1408.5 s wall and 7945.9 s of ngspice CPU over 1,116 cell-corners. Every configuration ended in SIGNOFF PASS: `hvt`, `hvt_hot` (6 of 6 planted faults caught), `std`, `g5v0`, `predicted`, `hvt_release` and `lvt`. signoff's reference check gave a median of 9.41% over 11,148 entries at tt_025C_1v80 (buf_1 furthest, at 12.2%) and 9.93% over 11,436 entries at tt_100C_1v80 (nor2_4 furthest, at 12.4%), against 25%. lvt's arcs at -40 C 1.62 V passed 236 of 236, with the indices of nor2_4 and ebufn_2 refined on that day (worst unseen point 0.57 and 0.66 of the bound). The whole midpoint gate judged 12,260 states at 380 midpoints, none over the bound.
 
 ## Tools
 
@@ -95,7 +97,7 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 - `--against-runs` holds every state's interpolant to the direct run of that state at the point, 5% or 0.5 pW, whichever is larger. A cell that misses is left out, named with the first of its states over the bound (`report.json` lists every one under `failed`), and `predict` exits non-zero. `--playback` plays back every written state as `char --playback` does.
 - Before it reads the folder, `predict` removes every earlier library of the point from its `--out` folder, of every flavour, with or without `--flavour`. A timing-only reference library in the folder, a point that no flavour's grid holds (or, with `--flavour`, outside that flavour's grid), a point that is a grid corner (`char` characterises it), a folder without `leakage.csv` or `report.json`, a flavour the folder lacks, a garbled or incomplete `leakage.csv` and a midpoint gate that is missing or refused each fail with a message that names it, so no library is left at the path, not even an earlier one.
 
-`make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), timed for inv_1, buf_1, nand3_1, xor2_1 and a21oi_1, the cells that keep the library mappable, with `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
+`make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), with every cell timed, `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
 
 ## Timing
 
@@ -107,7 +109,7 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stands there, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions do not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stood there from the start, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions did not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. lvt nor2_4 and ebufn_2 had been refined at -40 C 1.62 V only, and at 85 C 1.70 V they missed the unseen-point gate (nor2_4 B to Y rise_transition 1.10 of the bound, ebufn_2 three_state_enable when A cell_rise 1.64), so both were refined at the flavour's slowest corner, its fastest (125 C 1.95 V) and 85 C 1.70 V together (2026-12-21, `-j 4`, 1170.2 s wall, 1170 runs of 32,190 points, 4428.9 s of ngspice CPU). nor2_4 took 20 transitions by 15 loads and ebufn_2 19 by 20, and each still misses two third points at 85 C 1.70 V with an axis full: nor2_4 B to Y rise_transition with A low by 1.00 and 1.11 of half the bound near 0.12 and 0.16 ns, and ebufn_2's enable cell_rise with A high at 1.5 ns by 1.06 and 1.01, where that delay passes through zero and half the bound is its 1 ps floor. Both are committed with their misses beside their indices and stand on the list as `ill:refine:lvt/nor2_4` and `ill:refine:lvt/ebufn_2` (the second was listed for the purpose and the same command run again from its stored runs). With these indices both pass the unseen-point gate at 85 C 1.70 V, nor2_4 at 0.48 of the bound and ebufn_2 at 0.89 (the pinned CI run of c5da171), and at -40 C 1.62 V at 0.57 and 0.66 (the release run of the same commit), so the predicted lvt library times every cell. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
@@ -183,7 +185,7 @@ The same run's arcs check passed 418 of 418 items over the two corners.
 
 The note "Leakage against the kit's shipped Liberty" (in `doc/`) gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
 
-Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners (lvt -40 C 1.62 V has been timed in the release run since 2026-12-21, and its a21oi_1 row predates the 20-transition indices): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners (lvt -40 C 1.62 V has been timed in the release run since 2026-12-21: its nor2_4 and ebufn_2 rows are from the release run of c5da171, with the indices refined that day, and its a21oi_1 row predates the 20-transition indices; the rows of the predicted lvt library at 85 C 1.70 V are from the pinned CI run of c5da171): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
@@ -210,11 +212,11 @@ Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 time
 | lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
 | lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.62 | A to X, rise_transition |
 | lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
-| lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.86 | B to Y, rise_transition |
+| lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.57 | B to Y, rise_transition |
 | lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.68 | B1 to Y when !A1&!A2, rise_transition |
 | lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A1 to Y when A0&S, cell_fall |
 | lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
-| lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.73 | TE_B to Z three_state_enable when A, cell_rise |
+| lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.66 | TE_B to Z three_state_enable when A, cell_rise |
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
 | std_025C_1v80 | buf_1 | 1 | 1 | 0.54 | A to X, cell_rise |
 | std_025C_1v80 | nand3_1 | 3 | 3 | 0.70 | A to Y, cell_rise |
@@ -228,6 +230,14 @@ Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 time
 | g5v0_025C_5v00 | nand3_1 | 3 | 3 | 0.59 | A to Y, cell_rise |
 | g5v0_025C_5v00 | nor2_4 | 2 | 2 | 0.73 | B to Y, cell_fall |
 | g5v0_025C_5v00 | ebufn_2 | 5 | 5 | 0.84 | TE_B to Z three_state_enable when A, cell_rise |
+| lvt_085C_1v70 (predicted) | inv_1 | 1 | 1 | 0.84 | A to Y, cell_fall |
+| lvt_085C_1v70 (predicted) | buf_1 | 1 | 1 | 0.57 | A to X, rise_transition |
+| lvt_085C_1v70 (predicted) | nand3_1 | 3 | 3 | 0.82 | A to Y, cell_rise |
+| lvt_085C_1v70 (predicted) | nor2_4 | 2 | 2 | 0.48 | B to Y, cell_fall |
+| lvt_085C_1v70 (predicted) | a21oi_1 | 5 | 5 | 0.63 | B1 to Y when !A1&A2, cell_fall |
+| lvt_085C_1v70 (predicted) | mux2i_1 | 6 | 6 | 0.48 | A0 to Y when A1&!S, cell_fall |
+| lvt_085C_1v70 (predicted) | xor2_1 | 4 | 4 | 0.50 | B to X when A, fall_transition |
+| lvt_085C_1v70 (predicted) | ebufn_2 | 5 | 5 | 0.89 | TE_B to Z three_state_enable when A, cell_rise |
 
 Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
 
@@ -279,13 +289,15 @@ The `.ci/run` of 2026-12-21 on a clean clone of the commit that timed hvt at bot
 
 The ratios are of CPU with each edge from DC over the other form. Over the whole CI sample, timing took 2592.6 CPU-s for 14,281 points (0.182 s a point) with each edge from DC, against 3224.7 CPU-s (0.226 s a point) in the two-edge form's `make sample` of the same day, with the same 6 workers, about 0.8 times. A first run of the new form that day, with a count of 200,000, took 2848.9 CPU-s, so runs of the same decks differ by about 10%.
 
-| CI part (pinned 2-core `.ci/run` of 2026-12-21, commit 08c5de3) | Count | CPU | Wall on 2 cores |
+| CI part (pinned 2-core `.ci/run` of 2026-12-21, commit c5da171) | Count | CPU | Wall on 2 cores |
 |---|---|---|---|
-| timing in `make sample` | 17,371 points of hvt 25 C, hvt 125 C (four cells), std 25 C and g5v0 25 C | 2455.2 s | 1253.1 s |
-| leakage, pin capacitance, size checks and playback in `make sample` | 7 libraries | 129.0 s | 71.8 s |
-| `make grid`: the refined leakage grid, lowest and nominal supply, leakage alone | 552 cell-corners and their third points | 698.9 s | 366.7 s |
-| `make grid`: the midpoint gate's fixed subset | 1,460 states at 43 midpoints | 120.3 s | 65.7 s |
-| `make predicted`: lvt 85 C 1.70 V, five cells timed, against runs and playback | 3,827 timing points | 457.1 s | 244.7 s |
-| set-up, unit tests (the plain install among them), mapping and signoff on five configurations (six planted faults) | | | 565 s, the rest of the 2567 s |
+| timing in `make sample` | 17,371 points of hvt 25 C, hvt 125 C (four cells), std 25 C and g5v0 25 C | 1968.2 s | 1004.0 s |
+| leakage, pin capacitance, size checks and playback in `make sample` | 7 libraries | 103.9 s | 57.6 s |
+| `make grid`: the refined leakage grid, lowest and nominal supply, leakage alone | 552 cell-corners and their third points | 562.4 s | 294.8 s |
+| `make grid`: the midpoint gate's fixed subset | 1,460 states at 43 midpoints | 98.8 s | 52.7 s |
+| `make predicted`: lvt 85 C 1.70 V, every cell timed, against runs and playback | 8,417 timing points | 929.8 s | 482.5 s |
+| set-up, unit tests (811 passed and 3 listed misses; the plain install among them), mapping and signoff on five configurations (six planted faults) | | | 493 s, the rest of the 2385 s |
+
+The same parts at 08c5de3, with five cells of the predicted library timed, took 1253.1, 71.8, 366.7, 65.7, 244.7 (3,827 timing points) and 565 s.
 
 The default grid, `idle-leakage-lib char -j 5 --playback` run as a new user (`make .venv/bin/idle-leakage-lib` and then the command, with an empty HOME) in a fresh clone of the commit that added predicted libraries, on 2026-12-21 with no stored runs, pinned to 5 cores while a CI run held 2 others, exited 0 in 1232 s with the install; `char` itself took 1170.1 s wall and 5531.0 s of ngspice CPU. It refined the grid to the temperatures and supplies in the note "Leakage between grid corners", exactly as the run that note names, wrote 160 of the 162 libraries, all but hvt at 25 C and 100 C, 1.80 V, which the kit median leaves unwritten, and played back all 5,200 states of them, every one within its bound (worst g5v0 nand3_1 A&B&C at 0 C 5.0 V, 3.100 pW written and 3.119 pW played back, -0.61%). `idle-leakage-lib predict build/lib --against-runs -j 5` on it then exited 0 in 280.3 s (1155.6 CPU-s): 12,260 states at 380 midpoints, none over the bound, with the same worst states and doubling temperatures as that note.
