@@ -17,7 +17,7 @@ PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
 RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80 lvt:-40:1.62
 RELEASE_CONFIGS := $(CONFIGS) hvt_release lvt
 
-.PHONY: sample grid predicted map test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample grid predicted map check test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,9 +45,21 @@ map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
 	    --written build/lib/report.json --written build/predicted/report.json
 
+# report_power's leakage of alu4 against whole-netlist ngspice runs, on one library of the sample and on the
+# predicted one; the release run enumerates every vector
+CHECK_LIBRARIES := build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
+CHECK_VECTORS ?= 256
+check: $(BIN)/idle-leakage-lib
+	status=0; for library in $(CHECK_LIBRARIES); do \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/alu4.v \
+	        --duty tests/cases/alu4_duty.txt --vectors $(CHECK_VECTORS) -j $(JOBS) \
+	        --json build/check/alu4_$$(basename $$library .lib).json || status=1; \
+	done; exit $$status
+
 test: sample
 	$(BIN)/python -m pytest -q
 	$(MAKE) map
+	$(MAKE) check
 	$(MAKE) signoff
 
 signoff:
@@ -61,6 +73,7 @@ release: $(BIN)/idle-leakage-lib
 	$(PREDICT) build/lib --against-runs --listed signoff/pending
 	$(PREDICT) build/lib $(PREDICTED) --against-runs --playback --out build/predicted
 	$(MAKE) map
+	$(MAKE) check CHECK_VECTORS=2048
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 
 # figures of a sample run that char made without stored logs

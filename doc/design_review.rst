@@ -33,7 +33,7 @@ First reading
    * - R4
      - CI overruns 60 minutes on 2 cores: loading the whole model section in every deck, timing tables refined in CI, and whole-netlist decks that never finish.
      - high
-     - Leakage decks include only the FET parameter and model files. Timing decks load the same subset and build each table in one pass at committed indices. The ``check`` budget is not built yet, and ``signoff/pending`` holds it under ``ill:check``.
+     - Leakage decks include only the FET parameter and model files. Timing decks load the same subset and build each table in one pass at committed indices. The whole-netlist decks of ``check`` step a fixed draw of 256 vectors with ``alter`` inside one ngspice process a worker, at 0.63 CPU-s a vector of alu4 after about 3.8 s of set-up (the README's section Check).
      - ``tests/test_models_subset.py`` compares the subset with the whole section for every device of every flavour, on and off, at 25 and 125 C. One nfet_01v8 operating point took 0.13 CPU-s with the subset (``doc/probes/model_load.sp``), 7.65 CPU-s through ``.lib`` of the whole tt section (``model_load_whole.sp``) and 0.28 CPU-s with every file of that section included directly (``model_load_files.sp``), each the median of three runs on 2026-12-19 with the same drain current. ``benchmarks/char_speed.py`` (``make benchmark``) gives the timing budget from a sample run's report, and the README's table of CI parts names the run.
    * - R5
      - This ngspice runs two OpenMP threads a process and ignores ``OMP_NUM_THREADS``, so parallel workers slow each other down.
@@ -53,8 +53,8 @@ First reading
    * - R8
      - ``set_power_activity ... -activity`` stops OpenSTA with error 307 on a design without a clock.
      - high
-     - Duties are set with ``-duty D -density 0``.
-     - ``tests/test_opensta_probe.py`` uses that form. The single-cell hand check of ``check`` is pending as ``ill:check``.
+     - Duties are set with ``-duty D -density 0``, in ``idle_leakage_lib/tcl/report_power.tcl``, the one script through which ``check`` runs report_power.
+     - ``tests/test_check.py``: through that script, a lone inverter of a library written in the test, with 45.8 and 19.4 pW and a duty of 0.1 on A, reports 43.2 pW, the example of "Power Analysis in VLSI" (section Leakage power), and a lone kit-named nand3_1 with duties 0.9, 0.8 and 0.3 reports the hand-weighted sum over its eight states, which the library part of ``check`` also gives. ``tests/test_opensta_probe.py`` uses the same form.
 
 Second reading
 --------------
@@ -139,3 +139,22 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - ``predict build/lib --temp 100 --vdd 1.8`` on a grid without 100 C would write hvt_100C_1v80.lib with every cell's leakage, though every cell misses the kit there by 53 to 98%, and nothing would be listed.
      - ``predict`` writes a library at a point through ``char``'s own code with the leakage replaced by the interpolant before the kit gate, so the gate acts at a corner the kit ships exactly as in ``char``: a cell that misses is left out and listed, and a library it leaves unmappable is not written.
      - ``tests/test_predict_point.py``: a made-up hvt grid of 25 and 125 C, flat at the kit's own 100 C figures for inv_1 and at three times them for buf_1, nor2_4 and nand3_1, predicted at 100 C 1.80 V, leaves those three out at 200.0%, lists ``ill:kit-median:hvt/tt_100C_1v80`` and writes no library.
+
+Check reading
+-------------
+
+The design review of the architecture lists R24 for the reference of ``check``. R8, the duty form, is in the first reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - A control variate with its coefficient fixed at 1 turns a gross library error into an undecided check. With values three times high, the spread of netlist less library power over 256 vectors leaves an interval wider than 2% of the reference.
+     - The coefficient b is fitted by regression of netlist on library power over the draw and reported, so the interval is never wider than plain sampling's, and a library far off fails by the 10% gate.
+     - ``tests/test_check.py``: on a population with alu4's measured spread (library power 8.8 nW, standard deviation 1.23 nW, as in the std 25 C 1.80 V draw), the library as it is and scaled by 3 each give the netlist mean within 0.01%, b of 1 and 1/3, an interval within 2%, and a decided check that passes and fails by value. With b fixed at 1 the scaled library's interval is past 2%. The gate just inside and just past 10%, and the interval just inside and just past 2%.
+

@@ -5,6 +5,7 @@ import re
 import sys
 
 from .char import Char
+from .check import NETLIST_DRAW, Check, CheckError
 from .config import DEFAULT_TEMPS, ConfigError
 from .compare import CompareError
 from .grid import GridError
@@ -105,6 +106,19 @@ def build_parser():
     predict.add_argument("--cells", help="cell file (default: the one char ran with)")
     predict.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     predict.add_argument("--no-cache", action="store_true", help="run every deck again")
+    check = commands.add_parser("check", help="hold report_power's leakage of a mapped design against whole-netlist "
+                                "ngspice runs")
+    check.add_argument("library", help="a library that char or predict wrote")
+    check.add_argument("--design", required=True, help="Verilog design, or a structural netlist of library cells")
+    check.add_argument("--duty", required=True, help="one PIN DUTY line for each primary input, bus bits as a[3]")
+    check.add_argument("--top", help="top module (default: the design's one module)")
+    check.add_argument("--vectors", type=int, default=NETLIST_DRAW,
+                       help=f"vectors run in ngspice, a fixed-seed draw, or every vector where the design has no "
+                            f"more (default: {NETLIST_DRAW})")
+    check.add_argument("--json", help="write the report row here")
+    check.add_argument("--out", default="build/check", help="work folder")
+    check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    check.add_argument("--no-cache", action="store_true", help="run every deck again")
     return parser
 
 
@@ -121,8 +135,12 @@ def main(argv=None):
             if args.midpoints != "all" or args.listed:
                 raise PredictError("--midpoints and --listed belong to the midpoint gate, not to a library at a point")
             return PredictPoint(args).run()
+        if args.command == "check":
+            if args.vectors < 3:
+                raise CheckError(f"--vectors {args.vectors}: the reference needs three vectors or more")
+            return Check(args).run()
         return Char(args).run()
-    except (CompareError, ConfigError, GridError, InterpolationError, KitError, LeakageError, LibertyError,
+    except (CheckError, CompareError, ConfigError, GridError, InterpolationError, KitError, LeakageError, LibertyError,
             PlaybackError, PredictError, RunError, TimingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

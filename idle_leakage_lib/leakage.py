@@ -217,15 +217,21 @@ def validate(figure):
         if error > LEVEL_RELATIVE * vdd:
             failures.append(f"{output} is {figure.levels[output]:.4g} V, {error / vdd:.2%} of the supply "
                             f"from the rail at {vdd * level:g} V")
-    largest = max(abs(c) for c in figure.currents.values())
-    total = figure.current_sum
+    return failures + balance_failures(list(figure.currents.values()), figure.stage_powers, figure.power, "pin")
+
+
+def balance_failures(currents, stage_powers, power, kind):
+    """The current sum, the last two gmin stages and the sign of the power, as every operating point is judged."""
+    failures = []
+    largest = max(abs(c) for c in currents)
+    total = sum(currents)
     if abs(total) > max(SUM_RELATIVE * largest, CURRENT_FLOOR):
-        failures.append(f"pin currents sum to {total:.3e} A against a largest of {largest:.3e} A")
-    last, previous = figure.stage_powers[-1], figure.stage_powers[-2]
+        failures.append(f"{kind} currents sum to {total:.3e} A against a largest of {largest:.3e} A")
+    last, previous = stage_powers[-1], stage_powers[-2]
     if abs(last - previous) > max(STAGE_RELATIVE * abs(last), STAGE_FLOOR):
         failures.append(f"the last two gmin stages give {previous * 1e12:.5g} and {last * 1e12:.5g} pW")
-    if figure.power <= 0:
-        failures.append(f"the power is {figure.power * 1e12:.4g} pW, not positive")
+    if power <= 0:
+        failures.append(f"the power is {power * 1e12:.4g} pW, not positive")
     return failures
 
 

@@ -14,6 +14,7 @@ from .library import LibraryError, read_library
 STATEMENT_WORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "always", "initial",
                    "parameter", "localparam", "supply0", "supply1", "tri"}
 LOG_FAILURES = ("ERROR", "ABC failed", "Assertion")
+BEHAVIOURAL = re.compile(r"\b(assign|always|initial|reg)\b")
 
 # guards a hung yosys or OpenSTA only, and a run that reaches it fails the library
 HANG_GUARD_S = 600
@@ -99,10 +100,22 @@ def check_netlist(text, library_names):
     return counts
 
 
+def is_structural(text, library_names):
+    """True for a netlist of library cell instances alone, which is given unchanged (a three-state bus is
+    given so, because ABC skips three-state cells)."""
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    if BEHAVIOURAL.search(text):
+        return False
+    counts = netlist_cells(text)
+    return bool(counts) and all(name in library_names for name in counts)
+
+
 # MAPPING
 
 def map_design(design, top, library, folder):
-    """Maps the design onto the library in its own folder and returns the cell counts by library cell."""
+    """Maps the design onto the library in its own folder and returns the cell counts by library cell.
+    A structural netlist of library cells is copied as it is."""
     design, library, folder = Path(design).resolve(), Path(library).resolve(), Path(folder).resolve()
     cells = read_cells(library)
     try:
@@ -117,6 +130,10 @@ def map_design(design, top, library, folder):
     netlist, log, script = folder / f"{top}_mapped.v", folder / "yosys.log", folder / "map.ys"
     netlist.unlink(missing_ok=True)
     log.unlink(missing_ok=True)
+    design_text = design.read_text(errors="replace")
+    if is_structural(design_text, {cell.name for cell in cells}):
+        netlist.write_text(design_text)
+        return check_netlist(design_text, {cell.name for cell in cells})
     script.write_text(yosys_script(design, top, library, netlist))
 
     code, output = run_yosys(script, log, folder)
@@ -136,6 +153,27 @@ def map_design(design, top, library, folder):
         return check_netlist(netlist_text, {cell.name for cell in cells})
     except MappingError as error:
         raise MappingError(f"{top} onto {library.name}: {error}") from None
+
+
+def netlist_json(netlist, top, library, folder):
+    """The mapped netlist as Yosys's JSON, with the library's cells read as black boxes, so that every
+    alias of a net shares one bit number."""
+    netlist, library, folder = Path(netlist).resolve(), Path(library).resolve(), Path(folder).resolve()
+    target, log, script = folder / f"{top}_mapped.json", folder / "json.log", folder / "json.ys"
+    target.unlink(missing_ok=True)
+    script.write_text("\n".join([f'read_liberty -lib "{library}"', f'read_verilog "{netlist}"',
+                                 f"hierarchy -check -top {top}", f'write_json "{target}"']) + "\n")
+    code, output = run_yosys(script, log, folder)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    failures = list(dict.fromkeys(log_failures(output + "\n" + text)))
+    if code != 0 or failures or not target.is_file():
+        reasons = failures or output.strip().splitlines()[-1:] or ["no message"]
+        raise MappingError(f"yosys failed reading {netlist.name} with exit status {code} (log: {log}):\n  "
+                           + "\n  ".join(reasons))
+    try:
+        return json.loads(target.read_text())["modules"][top]
+    except (ValueError, KeyError) as error:
+        raise MappingError(f"{target} holds no module {top}: {error}") from None
 
 
 def read_with_opensta(library, folder):

@@ -62,6 +62,8 @@ def test_plain_install_runs_char_outside_the_checkout(tmp_path):
     assert sorted(p.name for p in (package / "decks").glob("*.sp")) == decks
     for name in decks:
         assert (package / "decks" / name).read_bytes() == (PROJECT / "idle_leakage_lib" / "decks" / name).read_bytes()
+    script = PROJECT / "idle_leakage_lib" / "tcl" / "report_power.tcl"
+    assert (package / "tcl" / "report_power.tcl").read_bytes() == script.read_bytes()
 
     # CHAR OUTSIDE THE CHECKOUT
     run = tmp_path / "run"

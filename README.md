@@ -2,21 +2,22 @@
 
 idle-leakage-lib characterises the state-dependent leakage of small sky130_fd_sc_hd cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each cell is read from the kit's CDL, retargeted onto one threshold flavour of the sky130_fd_pr models, and simulated at every input state. Every leakage and capacitance figure in a written library comes from the project's own ngspice runs, either directly or, in a library that `predict` writes at a point the grid lacks, as leakage interpolated between them. Cell area is read from the kit's LEF, and the units, thresholds and derate of the header from the kit's tt_025C_1v80 Liberty.
 
-The command is `idle-leakage-lib` with the subcommands `char` and `predict`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` and `compare` are not built yet. `signoff/pending` lists them as `ill:check`, `ill:check:ebufn-bus`, `ill:check:paths` and `ill:compare`, with everything else of the specification that is still open.
+The command is `idle-leakage-lib` with the subcommands `char`, `predict` and `check`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` maps a design onto one written library and holds OpenSTA's report_power leakage against ngspice runs of the whole mapped transistor netlist. `compare`, `check --paths` and the two-driver bus case are not built yet. `signoff/pending` lists them as `ill:compare`, `ill:check:paths` and `ill:check:ebufn-bus`, with everything else of the specification that is still open.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (Python 3.11, the sky130A kit under `$PDK_ROOT`, or under `/opt/pdk` where that is unset, the tools below on PATH):
 
     make sample      # venv, install, char on the embedded CI sample, the CI grid and the predicted library
-    make test        # the above, then the unit tests, alu4 mapped onto every library written, and signoff
+    make test        # the above, then the unit tests, alu4 mapped onto every library written, check, and signoff
 
 The specification's command lines run as written from the checkout, once the package is installed (`make .venv/bin/idle-leakage-lib`, with `.venv/bin` on PATH):
 
     idle-leakage-lib char --cells cells/flavours.yaml --temps -40,25,100,125 --vdd 1.62,1.8,1.95 --out build/lib
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
+    idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. `check` and `compare` are not built yet. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. `compare` is not built yet. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
 
 `make sample` runs
 
@@ -40,13 +41,13 @@ The release run of 2026-12-21, at commit c5da171, was `make release JOBS=6` in a
 | Tool | Use |
 |---|---|
 | ngspice 45 | every measurement; each run folder gets a `.spiceinit` with `set num_threads=1` |
-| OpenSTA (`sta`) | reads every written library; the report_power probes and the case-analysis timing tests |
-| Yosys with ABC | maps `tests/cases/alu4.v` onto every library the sample writes |
+| OpenSTA (`sta`) | reads every written library; report_power in `check` (`idle_leakage_lib/tcl/report_power.tcl`), the report_power probes and the case-analysis timing tests |
+| Yosys with ABC | maps `tests/cases/alu4.v` onto every library the sample writes, and writes the mapped netlist as JSON for `check` |
 | Icarus Verilog | runs the kit's Verilog models in the function test, and the mapped alu4 against its RTL |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | git and `patch` | the fault test checks that each planted fault's patch applies at its own lines (`.ci/run` installs them where they are missing) |
 
-Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), numpy and scipy (the interpolant of refinement and `predict`, with scipy's piecewise cubic Hermite), PyYAML (the cell file) and, for the tests, pytest.
+Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), numpy and scipy (the interpolant of refinement and `predict`, with scipy's piecewise cubic Hermite, and the logic simulation and interval of `check`), PyYAML (the cell file) and, for the tests, pytest.
 
 ## Cells and flavours
 
@@ -129,6 +130,37 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 ## Mapping
 
 `make map` takes every library that `build/lib/report.json` and `build/predicted/report.json` list as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+
+## Check
+
+`check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells. It refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
+
+OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a pin, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, or an instance list that differs from the netlist fails the check.
+
+The reference is formed in two parts.
+
+- The library part is exact. Logic simulation of the mapped netlist, from the written functions and three_state conditions, gives every instance's state for every input vector, and the written values are weighted by each vector's probability, the product of each input's duty or its complement. Above 20 inputs a fixed-seed draw of 2^20 vectors replaces the enumeration, and its 95% interval is added to the reference's.
+- The netlist part is run. ngspice solves the mapped netlist, built from the subcircuits that `char` wrote under `netlists/FLAVOUR/` in the library's folder, with VPWR, VPB, VGND and VNB on sources of their own, every primary input and constant on an ideal source, and the power taken through VPWR and VPB as in `char`. A fixed-seed draw of 256 vectors from the duty distribution (`--vectors`), or every vector at its probability where the design has no more, is split into one deck a worker, and each deck steps its vectors with `alter` on the input sources. The reference is the draw's mean netlist power less b times the draw's mean library power less the library part, with b the regression coefficient of netlist on library power over the draw, and its 95% interval comes from the regression residuals (Student's t). A library scaled by 3 gets b near 1/3 and the same interval, so it fails by value and not as undecided (design review R24).
+
+Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 1e-20 S, and must pass `char`'s state rules: every net that a cell drives within 1% of the supply from the level that the logic simulation gives, the source currents balanced within 1% or the current floor, the two stages within 1% or 0.005 pW, and a positive power. Each `op` starts afresh, so the ladder's earlier stages move no figure of its last two. On 6 vectors of alu4 on std 25 C 1.80 V the five-stage and the two-stage decks printed the same figures, and the five stages cost 1.23 CPU-s a vector against 0.63. ngspice has no control command that sets a node guess, so the logic simulation's levels are given as `.nodeset` for the first vector of each deck, and a vector that fails is run again alone with its own. A vector that fails alone fails the check, and no figure stands in for it. The decks use ngspice's default sparse solver, not KLU.
+
+The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA gives every internal net a duty of 0.5, whatever its driver's inputs do, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5 and not 0.7 (`tests/test_check.py`). The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
+
+`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on std 25 C 1.80 V and on the predicted lvt 85 C 1.70 V library, 256 vectors each. The release run enumerates all 2048. The figures below are from `make check JOBS=6` on 2026-12-21, on the libraries of the pinned CI run of 40b05aa.
+
+| | std 25 C 1.80 V | predicted lvt 85 C 1.70 V |
+|---|---|---|
+| report_power | 8902.967 pW | 4,157,904 pW |
+| reference, 256 vectors | 8901.156 pW, 95% interval 0.004 pW | 4,200,397 pW, 95% interval 14.5 pW |
+| library part, exact over 2048 vectors | 8901.085 pW | 4,171,061 pW |
+| b | 1.00000 | 1.00743 |
+| residual | +0.071 pW | +29,336 pW |
+| library part against the reference | -0.001% | -0.698% |
+| report_power against the library part | +0.021% | -0.315% |
+| report_power against the reference (bound 10%) | +0.02% | -1.01% |
+| ngspice CPU of the reference | 174.5 s | 135.9 s |
+
+The largest difference between one instance's report_power figure and its exact weighting is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs.
 
 ## Sign-off
 
