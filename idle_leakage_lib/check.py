@@ -58,8 +58,10 @@ class Target:
 def target_library(path):
     """A library that char or predict wrote, with the corner its name gives and its cells' netlists."""
     path = Path(path).resolve()
-    if not path.is_file():
-        raise CheckError(f"library {path} is missing")
+    try:
+        read_library(path, [])
+    except LibraryError as error:
+        raise CheckError(str(error)) from None
     match = LIBRARY_NAME.match(path.stem)
     if not match:
         raise CheckError(f"{path.name} is not named FLAVOUR_TTTC_VvVV.lib, so its corner is unknown")
@@ -137,9 +139,7 @@ class Design:
 
 def read_design(module, top, cells):
     """The instances and primary bits of a module of Yosys's JSON."""
-    names = {}
-    for name, net in module.get("netnames", {}).items():
-        names.setdefault(name, net)
+    names = module.get("netnames", {})
 
     def bit_names(name, port):
         bits, net = port["bits"], names.get(name, {})
@@ -167,8 +167,8 @@ def read_design(module, top, cells):
                 raise CheckError(f"{top} instance {name} pin {pin} is connected to {bits}")
             pins[pin] = bits[0]
         instances.append(Instance(name, cell["type"], pins))
-    if not instances:
-        raise CheckError(f"{top} holds no instance")
+    if not instances or not inputs:
+        raise CheckError(f"{top} holds no {'instance' if not instances else 'primary input'}")
     return Design(top, inputs, outputs, instances)
 
 

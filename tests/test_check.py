@@ -301,6 +301,7 @@ def test_a_timing_only_reference_library_is_refused(kit, tmp_path):
     text = library.read_text()
     library.write_text(text.replace('delay_model : "table_lookup";',
                                     'delay_model : "table_lookup";\n  comment : "timing-only reference library";', 1))
+    (tmp_path / "lib" / "report.json").unlink()
     design, duty = fold_design(tmp_path)
     with pytest.raises(CheckError, match="timing-only reference library"):
         Check(arguments(library, design, duty, tmp_path / "check")).run(log=lambda line: None)
@@ -486,3 +487,17 @@ def test_above_twenty_inputs_the_library_part_is_a_draw_within_its_interval(kit,
     assert (part.enumerated, part.vectors) == (False, 2 ** 20)
     assert 0 < part.interval < 1e-3 * exact
     assert abs(part.value - exact) < part.interval
+
+
+@pytest.mark.parametrize("module, message", [
+    ({"ports": {}, "cells": {"u0": {"type": "inv", "connections": {"A": ["0"], "Y": [3]}}}}, "holds no primary input"),
+    ({"ports": {"a": {"direction": "input", "bits": [2]}}, "cells": {}}, "holds no instance"),
+    ({"ports": {"a": {"direction": "inout", "bits": [2]}}, "cells": {}}, "port a is inout"),
+    ({"ports": {"a": {"direction": "input", "bits": [2]}},
+      "cells": {"u0": {"type": "inv", "connections": {"A": [2, 3], "Y": [4]}}}}, "pin A is connected to \\[2, 3\\]"),
+    ({"ports": {"a": {"direction": "input", "bits": [2]}},
+      "cells": {"u0": {"type": "nand9", "connections": {"A": [2], "Y": [4]}}}}, "which is not in the library"),
+])
+def test_a_netlist_that_check_cannot_take_fails(module, message):
+    with pytest.raises(CheckError, match=message):
+        read_design(module, "top", {"inv": None})
