@@ -705,6 +705,7 @@ class Row:
     netlist_cpu_s: float = 0.0
     runs: list = field(default_factory=list)
     largest_instance: dict = field(default_factory=dict)
+    untimed_cells: list = field(default_factory=list)
 
 
 def largest_difference(reported, exact):
@@ -748,6 +749,9 @@ def print_row(row, log=print):
         largest = row.largest_instance
         log(f"  largest instance difference {largest['instance']} ({largest['cell']}): report_power "
             f"{largest['report_power_w'] * pw:.3f} pW against {largest['library_w'] * pw:.3f} pW weighted exactly")
+    if row.untimed_cells:
+        log(f"  note: {', '.join(row.untimed_cells)} hold no timing arc, and OpenSTA propagates a duty only along "
+            f"timing arcs, so it gives the nets they drive a duty of 0.5")
     log(f"  ngspice                     {len(row.runs)} runs, {row.netlist_cpu_s:.1f} CPU-s")
     log(f"  {verdict(row)}")
 
@@ -815,7 +819,8 @@ class Check:
                   netlist_cpu_s=cpu, runs=sorted({f.run_id for f in figures}),
                   largest_instance={"instance": largest.name, "cell": largest.cell,
                                     "report_power_w": power.instances[largest.name],
-                                    "library_w": part.instances[largest.name]})
+                                    "library_w": part.instances[largest.name]},
+                  untimed_cells=[name for name in used if not cells[name].timed])
         print_row(row, log)
         (folder / "row.json").write_text(json.dumps(asdict(row), indent=1) + "\n")
         if args.json:

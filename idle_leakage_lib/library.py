@@ -36,6 +36,7 @@ class LibraryCell:
     cell_leakage: float          # W, None where the cell gives no cell_leakage_power
     pg_pins: dict                # pin -> attributes
     sequential: bool = False     # holds an ff, latch or statetable group
+    timed: bool = False          # a pin holds a timing group
 
     @property
     def inputs(self):
@@ -148,7 +149,8 @@ def read_cell(group, scale):
     pg_pins = {text_of(pin.args[0]): {a.name: text_of(a.value) for a in pin.attributes}
                for pin in group.get_groups("pg_pin")}
     sequential = any(group.get_groups(kind) for kind in SEQUENTIAL_GROUPS)
-    return LibraryCell(name, pins, functions, three_states, leakage, cell_leakage, pg_pins, sequential)
+    timed = any(pin.get_groups("timing") for pin in group.get_groups("pin"))
+    return LibraryCell(name, pins, functions, three_states, leakage, cell_leakage, pg_pins, sequential, timed)
 
 
 def read_library(path, names=None):

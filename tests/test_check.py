@@ -39,6 +39,19 @@ def minterms(inputs):
             for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def timed(path):
+    """The library with a scalar timing arc on inv, along which OpenSTA propagates a duty."""
+    text = path.read_text()
+    arc = ('      function : "!A";\n'
+           '      timing () {\n        related_pin : "A";\n        timing_sense : negative_unate;\n'
+           + "".join(f'        {table} (scalar) {{ values ("0.05"); }}\n'
+                     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+           + "      }\n")
+    assert text.count('      function : "!A";\n') == 1
+    path.write_text(text.replace('      function : "!A";\n', arc))
+    return path
+
+
 def small_library(kit, path, nand3="nand3", inv=(45.8, 19.4), nand3_values=None):
     """inv, buf, a two-input NAND, which a library must hold to be written, and a three-input NAND."""
     nand3_values = nand3_values or [3.0 + 1.7 * k for k in range(8)]
@@ -86,19 +99,17 @@ def test_a_kit_named_nand3_reports_the_hand_weighted_sum(kit, tmp_path):
 
 def test_reconvergence_moves_report_power_by_the_independence_assumption(kit, tmp_path):
     values = [2.0, 3.0, 5.0, 7.0, 11.0, 13.0, 17.0, 400.0]
-    library = small_library(kit, tmp_path / "small.lib", nand3_values=values)
+    library = timed(small_library(kit, tmp_path / "small.lib", nand3_values=values))
     netlist = tmp_path / "fold.v"
     netlist.write_text("module fold (a, b, y);\n  input a, b;\n  output y;\n  wire n;\n"
                        "  inv u0 (.A(a), .Y(n));\n  nand3 u1 (.A(a), .B(n), .C(b), .Y(y));\nendmodule\n")
-    # OpenSTA gives an internal net a duty of 0.5, its driver's duty aside, so a at 0.5 leaves the
-    # independence assumption alone in the difference
-    duties = {"a": 0.5, "b": 0.6}
+    duties = {"a": 0.3, "b": 0.6}
     report = report_power(library, netlist, "fold", duties, tmp_path / "sta")
     cells = read_library(library)
     design = read_design(netlist_json(netlist, "fold", library, tmp_path), "fold", cells)
     part = library_part(design, cells, leakage_tables(cells, ["inv", "nand3"]), duties)
 
-    # OpenSTA takes B = !A as independent of A
+    # OpenSTA propagates B's duty of 0.7 through inv's timing arc and takes B as independent of A
     a, b = duties["a"], duties["b"]
     independent = {"A": a, "B": 1 - a, "C": b}
     believed = sum(value * math.prod(independent[p] if bit else 1 - independent[p] for p, bit in zip("ABC", bits))
@@ -110,17 +121,21 @@ def test_reconvergence_moves_report_power_by_the_independence_assumption(kit, tm
     assert abs(shift) > 0.05 * part.value
 
 
-def test_opensta_gives_an_internal_net_a_duty_of_one_half(kit, tmp_path):
-    # the duty wiring part of the difference: u1's input is !a, high 0.7 of the time, but OpenSTA weights
-    # u1's states at 0.5 each
+@pytest.mark.parametrize("arcs", [False, True])
+def test_opensta_propagates_a_duty_only_along_timing_arcs(kit, tmp_path, arcs):
+    # u1's input is !a, high 0.7 of the time; without a timing arc on u0 OpenSTA weights u1's states at 0.5
     library = small_library(kit, tmp_path / "small.lib")
+    if arcs:
+        timed(library)
     netlist = tmp_path / "chain.v"
     netlist.write_text("module chain (a, y);\n  input a;\n  output y;\n  wire n;\n"
                        "  inv u0 (.A(a), .Y(n));\n  inv u1 (.A(n), .Y(y));\nendmodule\n")
     report = report_power(library, netlist, "chain", {"a": 0.3}, tmp_path / "sta")
+    duty = 0.7 if arcs else 0.5
     assert report.instances["u0"] == pytest.approx((0.7 * 45.8 + 0.3 * 19.4) * PW, rel=1e-6)
-    assert report.instances["u1"] == pytest.approx((0.5 * 45.8 + 0.5 * 19.4) * PW, rel=1e-6)
-    assert report.instances["u1"] != pytest.approx((0.3 * 45.8 + 0.7 * 19.4) * PW, rel=1e-2)
+    assert report.instances["u1"] == pytest.approx(((1 - duty) * 45.8 + duty * 19.4) * PW, rel=1e-6)
+    cells = read_library(library)
+    assert (cells["inv"].timed, cells["buf"].timed) == (arcs, False)
 
 
 # GATES

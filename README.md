@@ -144,7 +144,7 @@ The reference is formed in two parts.
 
 Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 1e-20 S, and must pass `char`'s state rules: every net that a cell drives within 1% of the supply from the level that the logic simulation gives, the source currents balanced within 1% or the current floor, the two stages within 1% or 0.005 pW, and a positive power. Each `op` starts afresh, so the ladder's earlier stages move no figure of its last two. On 6 vectors of alu4 on std 25 C 1.80 V the five-stage and the two-stage decks printed the same figures, and the five stages cost 1.23 CPU-s a vector against 0.63. ngspice has no control command that sets a node guess, so the logic simulation's levels are given as `.nodeset` for the first vector of each deck, and a vector that fails is run again alone with its own. A vector that fails alone fails the check, and no figure stands in for it. The decks use ngspice's default sparse solver, not KLU.
 
-The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA gives every internal net a duty of 0.5, whatever its driver's inputs do, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5 and not 0.7 (`tests/test_check.py`). The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
+The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA propagates a duty only along timing arcs. A net driven by a cell without timing arcs gets a duty of 0.5, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5, and at 0.7 once the first inverter has an arc (`tests/test_check.py`). `check` names the mapped cells that have no timing arc. The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
 
 `make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on std 25 C 1.80 V and on the predicted lvt 85 C 1.70 V library, 256 vectors each. The release run enumerates all 2048. The figures below are from `make check JOBS=6` on 2026-12-21, on the libraries of the pinned CI run of 40b05aa.
 
@@ -160,7 +160,7 @@ The report has one row a design and library: report_power's total, the reference
 | report_power against the reference (bound 10%) | +0.02% | -1.01% |
 | ngspice CPU of the reference | 174.5 s | 135.9 s |
 
-The largest difference between one instance's report_power figure and its exact weighting is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs.
+Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs.
 
 ## Sign-off
 
