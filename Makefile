@@ -17,7 +17,7 @@ PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
 RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80 lvt:-40:1.62
 RELEASE_CONFIGS := $(CONFIGS) hvt_release lvt
 
-.PHONY: sample grid predicted map check test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,20 +46,40 @@ map: $(BIN)/idle-leakage-lib
 	    --written build/lib/report.json --written build/predicted/report.json
 
 # report_power's leakage of alu4 against whole-netlist ngspice runs, on one library of the sample and on the
-# predicted one; the release run enumerates every vector
+# predicted one (the release run enumerates every vector), and of a two-driver ebufn_2 bus on every library
+# that holds ebufn_2, whose misses stand on the pending list
 CHECK_LIBRARIES := build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
 CHECK_VECTORS ?= 256
+BUS_LIBRARIES := build/lib/g5v0_025C_5v00.lib build/lib/hvt_125C_1v95.lib build/lib/lvt_n40C_1v62.lib \
+    build/lib/lvt_125C_1v95.lib build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
+BUS_DUTIES := tests/cases/ebufn_bus_050.txt tests/cases/ebufn_bus_090.txt
 check: $(BIN)/idle-leakage-lib
 	status=0; for library in $(CHECK_LIBRARIES); do \
 	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/alu4.v \
 	        --duty tests/cases/alu4_duty.txt --vectors $(CHECK_VECTORS) -j $(JOBS) \
 	        --json build/check/alu4_$$(basename $$library .lib).json || status=1; \
+	done; \
+	for library in $(BUS_LIBRARIES); do for duty in $(BUS_DUTIES); do \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/ebufn_bus.v --duty $$duty \
+	        --listed signoff/pending -j $(JOBS) || status=1; \
+	done; done; exit $$status
+
+# whole timed paths: on each timed library of the sample, a chain of the cells that it times, in OpenSTA against
+# an ngspice transient of the transistor chain, and again from the chain's SDF
+PATHS := build/reference/hvt_025C_1v80.lib:chain build/lib/hvt_125C_1v95.lib:chain_hot \
+    build/lib/std_025C_1v80.lib:chain build/lib/g5v0_025C_5v00.lib:chain_g5v0 build/predicted/lvt_085C_1v70.lib:chain
+paths: $(BIN)/idle-leakage-lib
+	status=0; for item in $(PATHS); do \
+	    library=$${item%%:*}; chain=$${item##*:}; \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --paths --chain tests/cases/$$chain.v -j $(JOBS) \
+	        --json build/check/paths_$$(basename $$library .lib).json || status=1; \
 	done; exit $$status
 
 test: sample
 	$(BIN)/python -m pytest -q
 	$(MAKE) map
 	$(MAKE) check
+	$(MAKE) paths
 	$(MAKE) signoff
 
 signoff:
@@ -74,6 +94,7 @@ release: $(BIN)/idle-leakage-lib
 	$(PREDICT) build/lib $(PREDICTED) --against-runs --playback --out build/predicted
 	$(MAKE) map
 	$(MAKE) check CHECK_VECTORS=2048
+	$(MAKE) paths
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 
 # figures of a sample run that char made without stored logs

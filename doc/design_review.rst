@@ -114,7 +114,7 @@ The design review of the architecture lists three faults of the timing plan, R9 
    * - R11
      - Merging side states into the slowest group over-states a21oi_1 B1 with A1 and A2 low.
      - One group per side state with its ``when``, merged only within 2.5% or 1 ps everywhere.
-     - ``tests/test_sta_timing.py``: a21oi_1 B1 with A1 and A2 tied low and with A1 tied high, and xor2_1 A with B tied each way. ``tests/test_timing.py`` checks the merging limit in both orders.
+     - ``tests/test_sta_timing.py``: a21oi_1 B1 with A1 and A2 tied low and with A1 tied high, and xor2_1 A with B tied each way. ``tests/test_timing.py`` checks the merging limit in both orders. ``make paths`` times ``tests/cases/chain.v``, which runs through a21oi_1 B1 with A1 and A2 tied low and through xor2_1 A with B tied each way, against the transistor chain on every timed library of CI (the README's section Whole timed paths). ``tests/test_paths.py``: a chain with xor2_1 B tied the other way moves the path in OpenSTA as in ngspice, and the stage that moved most is the xor2_1.
    * - R12
      - A toggled enable never starts Z at the opposite rail.
      - Enable arcs get their own deck: a switch holds Z at the opposite rail and opens at 5 ps, before the TE_B edge, and each transient makes one output edge. Disable arcs are the time for Z to move 10% of the supply towards a resistive pull to the opposite rail, with the pull that holds Z at mid-supply against the driver and no load, in a table of input transition alone (the note "Three-state arcs").
@@ -143,7 +143,7 @@ The design review of the architecture lists three faults of the timing plan, R9 
 Check reading
 -------------
 
-The design review of the architecture lists R24 for the reference of ``check``. R8, the duty form, is in the first reading.
+The design review of the architecture lists R19 and R21 for ``check --paths`` and the bus case, and R24 for the reference of ``check``. R8, the duty form, is in the first reading, and R11, the side states of a timed path, in the timing reading.
 
 .. list-table::
    :header-rows: 1
@@ -157,4 +157,12 @@ The design review of the architecture lists R24 for the reference of ``check``. 
      - A control variate with its coefficient fixed at 1 turns a gross library error into an undecided check. With values three times high, the spread of netlist less library power over 256 vectors leaves an interval wider than 2% of the reference.
      - The coefficient b is fitted by regression of netlist on library power over the draw and reported, so the interval is never wider than plain sampling's, and a library far off fails by the 10% gate.
      - ``tests/test_check.py``: on a population with alu4's measured spread (library power 8.8 nW, standard deviation 1.23 nW, as in the std 25 C 1.80 V draw), the library as it is and scaled by 3 each give the netlist mean within 0.01%, b of 1 and 1/3, an interval within 2%, and a decided check that passes and fails by value. With b fixed at 1 the scaled library's interval is past 2%. The gate just inside and just past 10%, and the interval just inside and just past 2%.
+   * - R19
+     - Timing groups split by ``when`` without ``sdf_cond``: OpenSTA's ``write_sdf`` writes one unconditioned IOPATH line a group, and ``read_sdf`` applies the last to every group of the arc with no warning, so a path timed from the SDF differs from the library's, and a read-back check of "no warning" alone passes it.
+     - Every timing group with a ``when`` carries ``sdf_cond``, the same condition in SDF's Verilog operators. ``check --paths`` writes the chain's SDF, reads it back, times the chain again and requires each path delay to equal the first within half a unit of the SDF's sixth digit a stage.
+     - ``tests/test_paths.py``: every split group of a written xor2_1 carries its condition; a chain through xor2_1 with B tied high gives the same paths from the SDF, and a copy of the library without ``sdf_cond`` moves them and the check names both edges. On std 25 C 1.80 V without ``sdf_cond``, the CI chain read 589.470 ps from the library and 598.199 ps from the SDF (rising input), and 630.076 against 667.793 ps (falling). ``make paths`` in CI on every timed library.
+   * - R21
+     - On a bus, the current that a disabled driver sinks through Z comes from the enabled driver's supply, which a figure of the pg pins alone would miss.
+     - A disabled state's figure includes the held source's V x I (``p_held_w`` in ``leakage.csv``). The bus case of ``check`` reports the part of its difference that the level the bus holds makes, from both levels in ``leakage.csv``.
+     - ``tests/test_check.py``: the held-level part of a two-driver bus against a hand-weighted sum, a bus with two drivers enabled or none fails, and bad held-level rows fail. ``make check`` runs ``tests/cases/ebufn_bus.v`` at data duties 0.5 and 0.9 on every CI library that holds ebufn_2. At 0.9 the held level makes the whole difference, and four libraries miss the 10% gate, listed by name with their errors (the README's section Three-state bus).
 

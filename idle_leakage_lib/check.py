@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import re
@@ -18,6 +19,7 @@ from .leakage import (ABSTOL_FLOOR, ABSTOL_PER_GMIN, GMIN_LADDER, LEVEL_RELATIVE
                       model_lines, zero_noise)
 from .library import LibraryError, read_library
 from .mapping import MappingError, map_design, netlist_json
+from .pending import PendingError, read_pending
 from .spice import ITERATION_LIMITS, NUMBER, Runner, children_cpu_s
 
 GATE_RELATIVE = 0.10         # report_power against the whole-netlist reference
@@ -55,11 +57,10 @@ class Target:
     netlists: Path
 
 
-def target_library(path):
-    """A library that char or predict wrote, with the corner its name gives and its cells' netlists."""
-    path = Path(path).resolve()
+def library_corner(path, timing_only=False):
+    """The flavour and corner that a library's name gives; a library the reader refuses fails."""
     try:
-        read_library(path, [])
+        read_library(path, [], timing_only)
     except LibraryError as error:
         raise CheckError(str(error)) from None
     match = LIBRARY_NAME.match(path.stem)
@@ -67,7 +68,13 @@ def target_library(path):
         raise CheckError(f"{path.name} is not named FLAVOUR_TTTC_VvVV.lib, so its corner is unknown")
     temp = match["temp"]
     temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
-    corner = Corner(temp, int(match["volts"]) + int(match["cents"]) / 100)
+    return match["flavour"], Corner(temp, int(match["volts"]) + int(match["cents"]) / 100)
+
+
+def target_library(path):
+    """A library that char or predict wrote, with the corner its name gives and its cells' netlists."""
+    path = Path(path).resolve()
+    flavour, corner = library_corner(path)
     report_path = path.parent / "report.json"
     try:
         report = json.loads(report_path.read_text())
@@ -76,10 +83,10 @@ def target_library(path):
         raise CheckError(f"no report.json of char or predict beside {path.name}: {error}") from None
     if path.stem not in written:
         raise CheckError(f"{report_path} does not list {path.stem} as written")
-    netlists = path.parent / "netlists" / match["flavour"]
+    netlists = path.parent / "netlists" / flavour
     if not netlists.is_dir():
         raise CheckError(f"netlist folder {netlists} is missing")
-    return Target(path, path.stem, match["flavour"], corner, kit, netlists)
+    return Target(path, path.stem, flavour, corner, kit, netlists)
 
 
 @dataclass
@@ -331,6 +338,68 @@ def library_part(design, cells, tables, duties, seed=SEED):
                        {name: float(share.mean()) for name, share in shares.items()})
 
 
+def held_levels(path, target, names):
+    """{cell: {(input vector, held level): W}} of the named three-state cells at the library's corner, from the
+    power_w column of leakage.csv, each disabled state at each level its output was held."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise CheckError(f"leakage.csv beside {target.name} can't be read: {error}") from None
+    found = {}
+    for row in rows:
+        try:
+            if (row["flavour"], row["corner"]) != (target.flavour, target.corner.name) or row["cell"] not in names:
+                continue
+            if not row["held"]:
+                continue
+            output, level = row["held"].split("=")
+            found.setdefault(row["cell"], {})[(row["state"], int(level))] = float(row["power_w"])
+        except (KeyError, ValueError) as error:
+            raise CheckError(f"{path}: a row of {row.get('cell')} not understood: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CheckError(f"{path} holds no held-level row of {', '.join(missing)} at {target.corner.name}")
+    return found
+
+
+def held_level_part(design, cells, duties, levels):
+    """The weighted share of the reference that the level a disabled three-state output is held at makes:
+    each disabled instance's figure at the level its net carries, less the mean of its two levels, which is
+    what the library writes. Enumerated as the library part is; None where no output is three-state."""
+    names = list(design.inputs)
+    if len(names) > ENUMERATED_INPUTS:
+        return None
+    bits = dict(zip(names, vector_bits(len(names))))
+    weight = probabilities(duties, bits)
+    simulation = simulate(design, cells, bits)
+    count, total, any_three_state = len(weight), np.zeros(len(weight)), False
+    for instance in design.instances:
+        cell = cells[instance.cell]
+        for pin in cell.outputs:
+            condition = cell.three_states.get(pin)
+            if not condition or pin not in instance.pins:
+                continue
+            any_three_state = True
+            values = {p: bits_of(simulation.states[instance.name], cell.inputs, p) for p in cell.inputs}
+            disabled = evaluate(Expression(condition).tree, values, count)
+            held = simulation.nets[instance.pins[pin]]
+            table = levels[instance.cell]
+            for k in np.flatnonzero(disabled):
+                when = "&".join(p if values[p][k] else f"!{p}" for p in cell.inputs)
+                try:
+                    low, high = table[(when, 0)], table[(when, 1)]
+                except KeyError:
+                    raise CheckError(f"leakage.csv holds no pair of held levels of {instance.cell} {when}") from None
+                total[k] += (high if held[k] else low) - (low + high) / 2
+    return float(weight @ total) if any_three_state else None
+
+
+def bits_of(index, inputs, pin):
+    """One input's bit of each state index, the first input as the most significant bit."""
+    return ((index >> (len(inputs) - 1 - inputs.index(pin))) & 1).astype(bool)
+
+
 def netlist_vectors(names, duties, count=NETLIST_DRAW, seed=SEED):
     """The vectors run in ngspice and their weights: every vector where there are at most count, each at
     its probability, and otherwise a fixed-seed draw of count from the duty distribution, each at 1/count."""
@@ -573,19 +642,18 @@ class PowerReport:
     instances: dict              # instance -> W
 
 
-def report_power(library, netlist, top, duties, folder):
-    """OpenSTA's leakage of the design with each input's duty, through the package's Tcl script."""
+def run_sta(script_name, settings, folder):
+    """Runs one of the package's Tcl scripts in OpenSTA after the given `set` lines; returns its output and log."""
     sta = shutil.which("sta")
     if sta is None:
         raise CheckError("sta (OpenSTA) is not on PATH")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    duty_file, script, log = folder / "duties.txt", folder / "report_power.tcl", folder / "report_power.log"
+    stem = Path(script_name).stem
+    script, log = folder / script_name, folder / f"{stem}.log"
     log.unlink(missing_ok=True)
-    duty_file.write_text("".join(f"{pin} {duty!r}\n" for pin, duty in duties.items()))
-    source = resources.files("idle_leakage_lib.tcl").joinpath("report_power.tcl")
-    script.write_text(f"set library {{{Path(library).resolve()}}}\nset netlist {{{Path(netlist).resolve()}}}\n"
-                      f"set top {{{top}}}\nset duty_file {{{duty_file}}}\nsource {{{source}}}\n")
+    source = resources.files("idle_leakage_lib.tcl").joinpath(script_name)
+    script.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {{{source}}}\n")
     try:
         completed = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=HANG_GUARD_S)
@@ -595,16 +663,13 @@ def report_power(library, netlist, top, duties, folder):
     if completed.returncode != 0:
         raise CheckError(f"OpenSTA exit status {completed.returncode} (log: {log}): "
                          + " ".join(completed.stdout.strip().splitlines()[-3:]))
-    return parse_power_report(completed.stdout, log)
+    return completed.stdout, log
 
 
-MARKS = ("check: library read", "check: design linked", "check: duties set", "check: instances", "check: done")
-
-
-def parse_power_report(text, where="the report"):
-    """The leakage column of the Total row and of each instance; any other line fails the report."""
+def marked_sections(text, marks, where):
+    """The text from each mark to the next; every mark must stand in order, and a warning or error fails."""
     positions = []
-    for mark in MARKS:
+    for mark in marks:
         position = text.find(mark + "\n")
         if position < 0 or (positions and position < positions[-1]):
             raise CheckError(f"OpenSTA's output lacks '{mark}' in its place ({where})")
@@ -612,8 +677,27 @@ def parse_power_report(text, where="the report"):
     messages = [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if messages:
         raise CheckError(f"OpenSTA: {'; '.join(messages)} ({where})")
-    total = leakage_total(text[positions[2]: positions[3]].splitlines()[1:], where)
-    instances = leakage_instances(text[positions[3]: positions[4]].splitlines()[1:], where)
+    return [text[start:end] for start, end in zip(positions, positions[1:])]
+
+
+def report_power(library, netlist, top, duties, folder):
+    """OpenSTA's leakage of the design with each input's duty, through the package's Tcl script."""
+    duty_file = Path(folder).resolve() / "duties.txt"
+    duty_file.parent.mkdir(parents=True, exist_ok=True)
+    duty_file.write_text("".join(f"{pin} {duty!r}\n" for pin, duty in duties.items()))
+    settings = {"library": Path(library).resolve(), "netlist": Path(netlist).resolve(), "top": top,
+                "duty_file": duty_file}
+    return parse_power_report(*run_sta("report_power.tcl", settings, folder))
+
+
+MARKS = ("check: library read", "check: design linked", "check: duties set", "check: instances", "check: done")
+
+
+def parse_power_report(text, where="the report"):
+    """The leakage column of the Total row and of each instance; any other line fails the report."""
+    sections = marked_sections(text, MARKS, where)
+    total = leakage_total(sections[2].splitlines()[1:], where)
+    instances = leakage_instances(sections[3].splitlines()[1:], where)
     return PowerReport(total, instances)
 
 
@@ -706,6 +790,8 @@ class Row:
     runs: list = field(default_factory=list)
     largest_instance: dict = field(default_factory=dict)
     untimed_cells: list = field(default_factory=list)
+    held_level_w: float = None   # the part of the difference that disabled outputs' held levels make
+    listed: str = None           # the pending row that lists this case's miss
 
 
 def largest_difference(reported, exact):
@@ -724,10 +810,9 @@ def judge(power, reference):
 
 def verdict(row):
     if not row.decided:
-        return (f"UNDECIDED: the reference's 95% interval is {row.interval_w / row.reference_w:.2%} of it, "
+        return (f"undecided, the reference's 95% interval is {row.interval_w / row.reference_w:.2%} of it, "
                 f"past {row.interval_bound:.0%}")
-    word = "PASS" if row.passed else "FAILED"
-    return f"{word}: report_power is {row.error:+.2%} from the reference, bound {row.bound:.0%}"
+    return f"report_power is {row.error:+.2%} from the reference, bound {row.bound:.0%}"
 
 
 def print_row(row, log=print):
@@ -749,11 +834,14 @@ def print_row(row, log=print):
         largest = row.largest_instance
         log(f"  largest instance difference {largest['instance']} ({largest['cell']}): report_power "
             f"{largest['report_power_w'] * pw:.3f} pW against {largest['library_w'] * pw:.3f} pW weighted exactly")
+    if row.held_level_w is not None:
+        log(f"  held level of disabled outputs {row.held_level_w * pw:+11.3f} pW ({row.held_level_w / row.reference_w:+.3%} "
+            f"of the reference), from both held levels in leakage.csv against their mean as written")
     if row.untimed_cells:
         log(f"  note: {', '.join(row.untimed_cells)} hold no timing arc, and OpenSTA propagates a duty only along "
             f"timing arcs, so it gives the nets they drive a duty of 0.5")
     log(f"  ngspice                     {len(row.runs)} runs, {row.netlist_cpu_s:.1f} CPU-s")
-    log(f"  {verdict(row)}")
+    log(f"  {'PASS' if row.passed else 'UNDECIDED' if not row.decided else 'FAILED'}: {verdict(row)}")
 
 
 # COMMAND
@@ -788,6 +876,10 @@ class Check:
             raise CheckError(f"report_power -instances and the netlist differ in {', '.join(extra[:5])}")
         part = library_part(design, cells, tables, duties)
 
+        three_state = sorted(name for name in used if any(cells[name].three_states.get(p) for p in cells[name].outputs))
+        held = (held_level_part(design, cells, duties, held_levels(target.path.parent / "leakage.csv", target,
+                                                                   three_state)) if three_state else None)
+
         bits, weight, enumerated = netlist_vectors(list(design.inputs), duties, args.vectors)
         simulation = simulate(design, cells, bits)
         library, _ = library_powers(design, tables, simulation)
@@ -820,16 +912,47 @@ class Check:
                   largest_instance={"instance": largest.name, "cell": largest.cell,
                                     "report_power_w": power.instances[largest.name],
                                     "library_w": part.instances[largest.name]},
-                  untimed_cells=[name for name in used if not cells[name].timed])
+                  untimed_cells=[name for name in used if not cells[name].timed], held_level_w=held,
+                  listed=listed_row(args, design.top, target.name))
         print_row(row, log)
         (folder / "row.json").write_text(json.dumps(asdict(row), indent=1) + "\n")
         if args.json:
             Path(args.json).parent.mkdir(parents=True, exist_ok=True)
             Path(args.json).write_text(json.dumps(asdict(row), indent=1) + "\n")
-        if not passed:
-            log(f"FAILED check {top} on {target.name}: {verdict(row)}")
+        return outcome(row, args, log)
+
+
+def case_key(top, library, duty):
+    """The pending row that lists a missed case: ill:check:TOP/LIBRARY/DUTY-FILE-STEM."""
+    return f"ill:check:{top}/{library}/{Path(duty).stem}"
+
+
+def listed_row(args, top, library):
+    """This case's row on the pending list given with --listed, or None."""
+    if not getattr(args, "listed", None):
+        return None
+    try:
+        rows = read_pending(args.listed)
+    except PendingError as error:
+        raise CheckError(str(error)) from None
+    key = case_key(top, library, args.duty)
+    return next((k for k, _ in rows if k == key), None)
+
+
+def outcome(row, args, log):
+    """Exit status of one case: a pass, a miss that its pending row lists, or a failure."""
+    if row.passed:
+        if row.listed:
+            log(f"FAILED check {row.top} on {row.library}: it passes, so its row {row.listed} must leave the list")
             return 1
         return 0
+    if row.listed and row.decided:
+        log(f"LISTED MISS check {row.top} on {row.library}: {verdict(row)}; listed as {row.listed}")
+        return 0
+    log(f"FAILED check {row.top} on {row.library}: {verdict(row)}")
+    if getattr(args, "listed", None) and row.decided:
+        log(f"  the pending list has no row {case_key(row.top, row.library, args.duty)}")
+    return 1
 
 
 def design_top(path):

@@ -6,6 +6,7 @@ import sys
 
 from .char import Char
 from .check import NETLIST_DRAW, Check, CheckError
+from .paths import CHAIN, check_paths
 from .config import DEFAULT_TEMPS, ConfigError
 from .compare import CompareError
 from .grid import GridError
@@ -109,12 +110,21 @@ def build_parser():
     check = commands.add_parser("check", help="hold report_power's leakage of a mapped design against whole-netlist "
                                 "ngspice runs")
     check.add_argument("library", help="a library that char or predict wrote")
-    check.add_argument("--design", required=True, help="Verilog design, or a structural netlist of library cells")
-    check.add_argument("--duty", required=True, help="one PIN DUTY line for each primary input, bus bits as a[3]")
+    check.add_argument("--design", help="Verilog design, or a structural netlist of library cells by full or base "
+                       "name")
+    check.add_argument("--duty", help="one PIN DUTY line for each primary input, bus bits as a[3]")
+    check.add_argument("--paths", action="store_true",
+                       help="time a fixed chain of the library's cells in OpenSTA against an ngspice transient of the "
+                            "transistor chain, and again from its SDF; takes a timing-only reference library too")
+    check.add_argument("--chain", default=str(CHAIN),
+                       help="with --paths: the chain, a structural netlist of cells by base name (default: %(default)s)")
     check.add_argument("--top", help="top module (default: the design's one module)")
     check.add_argument("--vectors", type=int, default=NETLIST_DRAW,
                        help=f"vectors run in ngspice, a fixed-seed draw, or every vector where the design has no "
                             f"more (default: {NETLIST_DRAW})")
+    check.add_argument("--listed", metavar="PENDING",
+                       help="a case that misses the gate passes where this pending list holds its row "
+                            "ill:check:TOP/LIBRARY/DUTY, which must go once the case passes")
     check.add_argument("--json", help="write the report row here")
     check.add_argument("--out", default="build/check", help="work folder")
     check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
@@ -136,6 +146,12 @@ def main(argv=None):
                 raise PredictError("--midpoints and --listed belong to the midpoint gate, not to a library at a point")
             return PredictPoint(args).run()
         if args.command == "check":
+            if args.paths:
+                if args.design or args.duty:
+                    raise CheckError("--paths times its chain, and takes neither --design nor --duty")
+                return check_paths(args)
+            if not (args.design and args.duty):
+                raise CheckError("check needs --design and --duty, or --paths")
             if args.vectors < 3:
                 raise CheckError(f"--vectors {args.vectors}: the reference needs three vectors or more")
             return Check(args).run()

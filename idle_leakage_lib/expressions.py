@@ -127,3 +127,26 @@ def vectors(inputs):
 def true_vectors(text, inputs):
     expression = Expression(text)
     return [v for v in vectors(inputs) if expression(v)]
+
+
+# SDF
+
+SDF_OPERATORS = {"and": "&&", "or": "||", "xor": "^"}
+SDF_PRECEDENCE = {"or": 1, "xor": 2, "and": 3}
+
+
+def sdf_condition(text):
+    """A Liberty when as an SDF condition (Verilog operators), as sdf_cond carries it."""
+    def written(tree, outer=0):
+        kind = tree[0]
+        if kind == "name":
+            return tree[1]
+        if kind == "constant":
+            return f"1'b{tree[1]}"
+        if kind == "not":
+            inner = written(tree[1], 4)
+            return f"!{inner}"
+        rank = SDF_PRECEDENCE[kind]
+        body = f"{written(tree[1], rank)} {SDF_OPERATORS[kind]} {written(tree[2], rank)}"
+        return f"({body})" if rank < outer else body
+    return written(Parser(text).parse())

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .expressions import Expression, ExpressionError, true_vectors, vectors
+from .expressions import Expression, ExpressionError, sdf_condition, true_vectors, vectors
 from .leakage import cell_leakage_power
 
 
@@ -205,7 +205,8 @@ def timing_lines(cell, timing, scale_time, scale_cap):
              f"        timing_sense : {timing.sense};",
              f"        timing_type : {timing.timing_type};"]
     if timing.when:
-        lines.append(f'        when : "{timing.when}";')
+        # without sdf_cond OpenSTA writes one unconditioned IOPATH line a group and applies the last to all
+        lines += [f'        when : "{timing.when}";', f'        sdf_cond : "{sdf_condition(timing.when)}";']
     width = size[1] if len(size) == 2 else 1
     for kind in kinds:
         values = timing.tables[kind]

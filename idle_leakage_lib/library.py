@@ -153,8 +153,9 @@ def read_cell(group, scale):
     return LibraryCell(name, pins, functions, three_states, leakage, cell_leakage, pg_pins, sequential, timed)
 
 
-def read_library(path, names=None):
-    """{name: LibraryCell} of a Liberty file, every cell or the named ones, with leakage in W."""
+def read_library(path, names=None, timing_only=False):
+    """{name: LibraryCell} of a Liberty file, every cell or the named ones, with leakage in W; a timing-only
+    reference library is refused unless timing_only, for a reader of its timing alone."""
     path = Path(path)
     if not path.is_file():
         raise LibraryError(f"library {path} is missing")
@@ -162,7 +163,7 @@ def read_library(path, names=None):
     if library.group_name != "library":
         raise LibraryError(f"{path} holds a {library.group_name} group, not a Liberty library")
     comment = library.get("comment")
-    if comment is not None and REFERENCE_MARK in text_of(comment):
+    if comment is not None and REFERENCE_MARK in text_of(comment) and not timing_only:
         raise ReferenceLibraryError(f"{path} is a {REFERENCE_MARK}: it holds no leakage, and OpenSTA would read each of "
                            f"its cells as 0 W, so only signoff's reference check reads it")
 

@@ -100,22 +100,45 @@ def check_netlist(text, library_names):
     return counts
 
 
-def is_structural(text, library_names):
-    """True for a netlist of library cell instances alone, which is given unchanged (a three-state bus is
-    given so, because ABC skips three-state cells)."""
+def strip_comments(text):
     text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    if BEHAVIOURAL.search(text):
-        return False
-    counts = netlist_cells(text)
-    return bool(counts) and all(name in library_names for name in counts)
+    return re.sub(r"//[^\n]*", " ", text)
+
+
+def is_structural(text):
+    """True for a netlist of cell instances alone, which is given as it is (a three-state bus is given so,
+    because ABC skips three-state cells)."""
+    text = strip_comments(text)
+    return not BEHAVIOURAL.search(text) and bool(netlist_cells(text))
+
+
+def resolve_cells(text, library_names):
+    """A structural netlist with each cell named by its base name (inv_1) renamed to the library's cell of that
+    base; a cell that the library lacks fails, named."""
+    bases = {}
+    for name in library_names:
+        bases.setdefault(name.rsplit("__", 1)[-1], []).append(name)
+    renames, missing = {}, []
+    for name in netlist_cells(strip_comments(text)):
+        if name in library_names:
+            continue
+        found = bases.get(name, [])
+        if len(found) == 1:
+            renames[name] = found[0]
+        else:
+            missing.append(name)
+    if missing:
+        raise MappingError(f"the netlist instantiates {', '.join(sorted(missing))}, which the library lacks")
+    for base, name in renames.items():
+        text = re.sub(rf"(^|;)(\s*){re.escape(base)}(\s)", rf"\g<1>\g<2>{name}\g<3>", text, flags=re.M)
+    return text
 
 
 # MAPPING
 
 def map_design(design, top, library, folder):
     """Maps the design onto the library in its own folder and returns the cell counts by library cell.
-    A structural netlist of library cells is copied as it is."""
+    A structural netlist of library cells is copied as it is, with cells named by base name renamed."""
     design, library, folder = Path(design).resolve(), Path(library).resolve(), Path(folder).resolve()
     cells = read_cells(library)
     try:
@@ -131,9 +154,13 @@ def map_design(design, top, library, folder):
     netlist.unlink(missing_ok=True)
     log.unlink(missing_ok=True)
     design_text = design.read_text(errors="replace")
-    if is_structural(design_text, {cell.name for cell in cells}):
-        netlist.write_text(design_text)
-        return check_netlist(design_text, {cell.name for cell in cells})
+    if is_structural(design_text):
+        try:
+            resolved = resolve_cells(design_text, {cell.name for cell in cells})
+        except MappingError as error:
+            raise MappingError(f"{design.name} on {library.name}: {error}") from None
+        netlist.write_text(resolved)
+        return check_netlist(resolved, {cell.name for cell in cells})
     script.write_text(yosys_script(design, top, library, netlist))
 
     code, output = run_yosys(script, log, folder)

@@ -62,3 +62,20 @@ def load_script():
         return module
 
     return load
+
+
+@pytest.fixture(scope="session")
+def time_cell(runner, subset_models):
+    """The timing groups of one cell at one corner on a grid, with its centres, as char writes them."""
+    from idle_leakage_lib.char import timing_view
+    from idle_leakage_lib.timing import centre_points, grid_points, group_states, run_arc, side_state, timing_arcs
+
+    def groups(cell, corner, thresholds, index_1, index_2):
+        states = []
+        for arc in timing_arcs(cell):
+            measured, result = run_arc(runner, cell, arc, corner, thresholds,
+                                       grid_points(index_1, index_2) + centre_points(index_1, index_2),
+                                       *subset_models)
+            states.append(side_state(arc, index_1, index_2, measured, result.run_id))
+        return [timing_view(group) for group in group_states(cell, states)]
+    return groups

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, CheckError, Design, Instance, LibraryPart, Reference, cell_netlists,
+from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, CheckError, Design, Instance, LibraryPart, Reference, Row,
+                                    held_level_part, held_levels, listed_row, outcome, cell_netlists,
                                     control_variate, judge, largest_difference, leakage_tables, library_part, library_powers,
                                     parse_power_report, read_design, read_duties, report_power, run_netlist,
                                     simulate, target_library)
@@ -516,3 +517,96 @@ def test_above_twenty_inputs_the_library_part_is_a_draw_within_its_interval(kit,
 def test_a_netlist_that_check_cannot_take_fails(module, message):
     with pytest.raises(CheckError, match=message):
         read_design(module, "top", {"inv": None})
+
+
+# HELD LEVEL OF A BUS
+
+def held_table(inputs=("A", "TE_B")):
+    """Made-up held-level figures of the disabled states of ebuf, W, all different."""
+    return {"ebuf": {("!A&TE_B", 0): 11 * PW, ("!A&TE_B", 1): 5 * PW, ("A&TE_B", 0): 40 * PW,
+                     ("A&TE_B", 1): 16 * PW}}
+
+
+def test_the_held_level_part_is_the_hand_weighted_difference(kit, tmp_path):
+    cells = bus_library(kit, tmp_path / "bus.lib")
+    duties = {"d0": 0.9, "d1": 0.8, "e": 0.3}
+    table = held_table()["ebuf"]
+
+    # a disabled driver sees the other's data on the bus; the library writes the mean of its two levels
+    def part(own, bus):
+        when = ("A" if own else "!A") + "&TE_B"
+        return table[(when, bus)] - (table[(when, 0)] + table[(when, 1)]) / 2
+
+    hand = 0.0
+    for d0, d1 in itertools.product((0, 1), repeat=2):
+        chance = (0.9 if d0 else 0.1) * (0.8 if d1 else 0.2)
+        hand += chance * (0.3 * part(d0, d1) + 0.7 * part(d1, d0))
+    found = held_level_part(bus(5), cells, duties, held_table())
+    assert found == pytest.approx(hand, rel=1e-12)
+    assert abs(found) > 1 * PW
+
+
+def test_a_design_without_three_state_outputs_has_no_held_level_part(kit, tmp_path):
+    cells = bus_library(kit, tmp_path / "bus.lib")
+    design = Design("plain", {"a": 2}, {"y": 3}, [Instance("u0", "inv", {"A": 2, "Y": 3})])
+    assert held_level_part(design, cells, {"a": 0.5}, {}) is None
+
+
+LEAKAGE_HEADER = "flavour,corner,role,temp_c,vdd_v,cell,state,held,power_w,written_w\n"
+
+
+@pytest.mark.parametrize("rows, message", [
+    (None, "can't be read"),
+    ("std,025C_1v80,grid,25,1.8,ebuf,A&TE_B,,1e-12,1e-12\n", "holds no held-level row of ebuf"),
+    ("std,025C_1v80,grid,25,1.8,ebuf,A&TE_B,Z=high,1e-12,1e-12\n", "not understood"),
+    ("std,025C_1v80,grid,25,1.8,ebuf,A&TE_B,Z=1,many,1e-12\n", "not understood"),
+])
+def test_bad_held_level_rows_fail(tmp_path, rows, message):
+    path = tmp_path / "leakage.csv"
+    if rows is not None:
+        path.write_text(LEAKAGE_HEADER + rows)
+    target = Namespace(name="std_025C_1v80", flavour="std", corner=CORNER)
+    with pytest.raises(CheckError, match=message):
+        held_levels(path, target, ["ebuf"])
+
+
+def test_held_level_rows_are_read_at_the_library_corner(tmp_path):
+    path = tmp_path / "leakage.csv"
+    path.write_text(LEAKAGE_HEADER + "std,025C_1v80,grid,25,1.8,ebuf,A&TE_B,Z=0,4e-11,2.8e-11\n"
+                    "std,025C_1v80,grid,25,1.8,ebuf,A&TE_B,Z=1,1.6e-11,2.8e-11\n"
+                    "std,125C_1v95,grid,125,1.95,ebuf,A&TE_B,Z=1,9e-10,9e-10\n")
+    target = Namespace(name="std_025C_1v80", flavour="std", corner=CORNER)
+    assert held_levels(path, target, ["ebuf"]) == {"ebuf": {("A&TE_B", 0): 4e-11, ("A&TE_B", 1): 1.6e-11}}
+
+
+# LISTED MISSES
+
+def case_row(decided, passed, listed):
+    return Row("bus.v", "ebufn_bus", "std_025C_1v80", 3, 3, 1.2e-10, 1e-10, 0.0, 1.2e-10, 0.0, 8, True, 1.0,
+               0.0, 8, True, 26, 0.2, 0.0, 0.2, decided=decided, passed=passed, listed=listed)
+
+
+@pytest.mark.parametrize("decided, passed, listed, status", [
+    (True, True, None, 0),
+    (True, True, "ill:check:ebufn_bus/std_025C_1v80/duty", 1),
+    (True, False, "ill:check:ebufn_bus/std_025C_1v80/duty", 0),
+    (True, False, None, 1),
+    (False, False, "ill:check:ebufn_bus/std_025C_1v80/duty", 1),
+])
+def test_a_miss_passes_only_where_its_row_lists_it(decided, passed, listed, status):
+    lines = []
+    args = Namespace(listed="signoff/pending", duty="tests/cases/duty.txt")
+    assert outcome(case_row(decided, passed, listed), args, lines.append) == status
+    assert bool(lines) is (status == 1 or listed is not None)
+
+
+def test_the_listed_row_is_found_by_design_library_and_duty_file(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090  a listed miss\n"
+                       "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_050x  another\n")
+    args = Namespace(listed=str(pending), duty="tests/cases/ebufn_bus_090.txt")
+    assert listed_row(args, "ebufn_bus", "std_025C_1v80") == "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090"
+    assert listed_row(Namespace(listed=str(pending), duty="ebufn_bus_050.txt"), "ebufn_bus", "std_025C_1v80") is None
+    assert listed_row(Namespace(listed=None, duty="ebufn_bus_090.txt"), "ebufn_bus", "std_025C_1v80") is None
+    with pytest.raises(CheckError, match="is missing"):
+        listed_row(Namespace(listed=str(tmp_path / "none"), duty="x.txt"), "ebufn_bus", "std_025C_1v80")

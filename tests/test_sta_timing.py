@@ -5,12 +5,10 @@ import subprocess
 import pytest
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.char import timing_view
 from idle_leakage_lib.kit import pg_pins, read_kit_cells
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, write_library
-from idle_leakage_lib.timing import (Point, Thresholds, centre_points, grid_points, group_states, run_arc,
-                                     side_state, timing_arcs)
+from idle_leakage_lib.timing import Point, Thresholds, run_arc, timing_arcs
 
 CORNER = Corner(25, 1.8)
 INDEX_1 = [0.01e-9, 0.1e-9, 0.5e-9]      # s
@@ -22,7 +20,7 @@ BOUND = 0.05
 
 
 @pytest.fixture(scope="module")
-def library(kit, flavours, runner, subset_models, tmp_path_factory):
+def library(kit, flavours, runner, subset_models, time_cell, tmp_path_factory):
     """std xor2_1 and a21oi_1 with every side state timed on a 3 by 3 grid; the other cells make it mappable."""
     header = kit.header("tt_025C_1v80")
     thresholds = Thresholds.from_header(header)
@@ -38,13 +36,7 @@ def library(kit, flavours, runner, subset_models, tmp_path_factory):
                         {o: None for o in cell.outputs}, 1.0, pg_pins(kit_cells[kit.cell_name(base)]), leakage,
                         {p: (2e-15, 2e-15) for p in cell.inputs})
         if base in TIMED:
-            states = []
-            for arc in timing_arcs(cell):
-                measured, result = run_arc(runner, cell, arc, CORNER, thresholds,
-                                           grid_points(INDEX_1, INDEX_2) + centre_points(INDEX_1, INDEX_2),
-                                           *subset_models)
-                states.append(side_state(arc, INDEX_1, INDEX_2, measured, result.run_id))
-            view.timing = [timing_view(group) for group in group_states(cell, states)]
+            view.timing = time_cell(cell, CORNER, thresholds, INDEX_1, INDEX_2)
             view.max_capacitance = {o: INDEX_2[-1] for o in cell.outputs}
         views.append(view)
     folder = tmp_path_factory.mktemp("sta_timing")

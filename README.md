@@ -2,7 +2,7 @@
 
 idle-leakage-lib characterises the state-dependent leakage of small sky130_fd_sc_hd cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each cell is read from the kit's CDL, retargeted onto one threshold flavour of the sky130_fd_pr models, and simulated at every input state. Every leakage and capacitance figure in a written library comes from the project's own ngspice runs, either directly or, in a library that `predict` writes at a point the grid lacks, as leakage interpolated between them. Cell area is read from the kit's LEF, and the units, thresholds and derate of the header from the kit's tt_025C_1v80 Liberty.
 
-The command is `idle-leakage-lib` with the subcommands `char`, `predict` and `check`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` maps a design onto one written library and holds OpenSTA's report_power leakage against ngspice runs of the whole mapped transistor netlist. `compare`, `check --paths` and the two-driver bus case are not built yet. `signoff/pending` lists them as `ill:compare`, `ill:check:paths` and `ill:check:ebufn-bus`, with everything else of the specification that is still open.
+The command is `idle-leakage-lib` with the subcommands `char`, `predict` and `check`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` maps a design onto one written library and holds OpenSTA's report_power leakage against ngspice runs of the whole mapped transistor netlist. `check --paths` times a fixed chain of a library's cells in OpenSTA against an ngspice transient of the transistor chain. `compare` is not built yet, and `signoff/pending` lists it as `ill:compare`, with everything else of the specification that is still open.
 
 ## Set-up and use
 
@@ -109,7 +109,7 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 - Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
-- Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`.
+- Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`. Every group with a `when` also carries `sdf_cond`, the same condition in SDF's Verilog operators (`!A1 && !A2`). Without it OpenSTA's `write_sdf` writes one unconditioned IOPATH line a group, and `read_sdf` applies the last of them to every group of the arc with no warning (design review R19).
 - Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stood there from the start, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions did not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. lvt nor2_4 and ebufn_2 had been refined at -40 C 1.62 V only, and at 85 C 1.70 V they missed the unseen-point gate (nor2_4 B to Y rise_transition 1.10 of the bound, ebufn_2 three_state_enable when A cell_rise 1.64), so both were refined at the flavour's slowest corner, its fastest (125 C 1.95 V) and 85 C 1.70 V together (2026-12-21, `-j 4`, 1170.2 s wall, 1170 runs of 32,190 points, 4428.9 s of ngspice CPU). nor2_4 took 20 transitions by 15 loads and ebufn_2 19 by 20, and each still misses two third points at 85 C 1.70 V with an axis full: nor2_4 B to Y rise_transition with A low by 1.00 and 1.11 of half the bound near 0.12 and 0.16 ns, and ebufn_2's enable cell_rise with A high at 1.5 ns by 1.06 and 1.01, where that delay passes through zero and half the bound is its 1 ps floor. Both are committed with their misses beside their indices and stand on the list as `ill:refine:lvt/nor2_4` and `ill:refine:lvt/ebufn_2` (the second was listed for the purpose and the same command run again from its stored runs). With these indices both pass the unseen-point gate at 85 C 1.70 V, nor2_4 at 0.48 of the bound and ebufn_2 at 0.89 (the pinned CI run of c5da171), and at -40 C 1.62 V at 0.57 and 0.66 (the release run of the same commit), so the predicted lvt library times every cell. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
@@ -133,7 +133,7 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Check
 
-`check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells. It refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
+`check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells, each named by its own name or its base name (`ebufn_2`), which is renamed to the library's. It refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
 
 OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a pin, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, or an instance list that differs from the netlist fails the check.
 
@@ -161,6 +161,41 @@ The report has one row a design and library: report_power's total, the reference
 | ngspice CPU of the reference | 174.5 s | 135.9 s |
 
 Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs.
+
+### Whole timed paths
+
+`check LIB --paths --chain FILE.v` times a fixed chain of the library's cells. A chain is a structural netlist of cells named by their base names (`inv_1`), which `check` renames to the library's own, with one input, one output, and every side input tied to a constant so that each stage passes the edge on. `tests/cases/chain.v` runs through inv_1, nand3_1, nor2_4, xor2_1 A with B tied low and then high, a21oi_1 B1 with A1 and A2 tied low, mux2i_1 A0 and buf_1. `chain_g5v0.v` and `chain_hot.v` hold the cells that g5v0 25 C 5.0 V and hvt 125 C 1.95 V time, so that no stage is ever skipped. `--paths` reads timing alone, so it takes the timing-only reference library, whose netlists are those of the run whose `report.json` lists it.
+
+OpenSTA runs `idle_leakage_lib/tcl/chain.tcl` with an input transition of 50 ps and a last-stage load of 5 fF, and reports the path from a rising and from a falling input with each stage's delay, slew and load. Wires are ideal, so each stage's load is the next stage's pin capacitance as written. It then writes the chain's SDF, reads it back with no warning and times the chain again, and each path delay must equal the first within half a unit of the SDF's sixth digit a stage. ngspice runs the transistor chain built from the netlists of `char`, with the same ramp (a 20 to 80% transition t is a full-swing ramp of t / 0.6) and load, one transient for each input edge from its operating point, with `char`'s tolerances and the largest step 1/50 of the smallest output slew that OpenSTA reports on the path. Delays run from the input threshold of a stage's input to the output threshold of its output. The gate is OpenSTA's path delay within 10% of ngspice's, for each input edge.
+
+`make paths` runs it on every timed library of the CI sample and on the predicted lvt library. The figures below are from `make paths JOBS=6` on 2026-12-21, on the libraries that `make sample` of this change wrote over the stored runs of the pinned CI run of 40b05aa. Every path read back from its SDF equal to the figure before it. On the libraries of 40b05aa itself, written without `sdf_cond`, the read-back moved std's paths, with a chain that still held ebufn_2, from 589.470 to 598.199 ps (rising input) and from 630.076 to 667.793 ps (falling).
+
+| Library | Chain | Rising input: OpenSTA, ngspice | Falling input: OpenSTA, ngspice |
+|---|---|---|---|
+| hvt_025C_1v80 (reference) | chain.v | 571.308, 554.617 ps (+3.01%) | 597.677, 574.921 ps (+3.96%) |
+| hvt_125C_1v95 | chain_hot.v | 173.801, 170.557 ps (+1.90%) | 176.625, 173.631 ps (+1.72%) |
+| std_025C_1v80 | chain.v | 489.560, 476.935 ps (+2.65%) | 534.809, 517.506 ps (+3.34%) |
+| g5v0_025C_5v00 | chain_g5v0.v | 312.934, 300.517 ps (+4.13%) | 428.457, 412.264 ps (+3.93%) |
+| lvt_085C_1v70 (predicted) | chain.v | 752.000, 752.081 ps (-0.01%) | 803.657, 784.052 ps (+2.50%) |
+
+OpenSTA reads slow on most stages, by a few percent, and every path stays within the bound. ebufn_2 is left out of the chains. Its data arc A to Z reads 16 to 36% slow in OpenSTA (`tests/cases/chain_ebufn.v`, std 25 C 1.80 V: +19.06% with a rising input and +33.86% with a falling one), because OpenSTA adds Z's written capacitance, 3.24 fF measured with the driver off for the bus that the cell may sit on, to the load of Z's own driver, whose tables already hold that capacitance. With Z's figure set to 0 in a copy of the library the stage reads +1.34% and -0.07%. `signoff/pending` holds it as `ill:liberty:ebufn_2-z-own-load`.
+
+### Three-state bus
+
+`tests/cases/ebufn_bus.v` puts two ebufn_2 on one net, enabled by one input and its inverse through inv_1, so that exactly one drives. The logic simulation takes a bus net's level from its one enabled driver and fails a vector in which two drive it or none does. A disabled ebufn_2 is written at the mean of its two Z levels, and the report adds the part of the difference that the level the bus really holds makes: each disabled instance's figure at that level less the mean of the two, both from `leakage.csv` (a disabled state's figure includes the held source's V x I, design review R21). `make check` runs the bus with the data inputs at a duty of 0.5 and of 0.9 (`ebufn_bus_050.txt`, `ebufn_bus_090.txt`, the enable at 0.3) on every library of the CI sample that holds ebufn_2. A miss stands on `signoff/pending` as `ill:check:TOP/LIBRARY/DUTY` with its measured error and cause, which `check --listed signoff/pending` accepts, and the cell is not changed to make it pass. A listed case that passes fails, so its row must go.
+
+The figures, from `make check JOBS=6` of the same build (6 workers split the 8 vectors into 6 decks, and with the 2 decks of CI the references differ in the sixth digit):
+
+| Library | Data duty 0.5: report_power against ngspice | Data duty 0.9 | Held-level part at 0.9 |
+|---|---|---|---|
+| g5v0_025C_5v00 | 118.401 against 118.395 pW, +0.00% | 109.907 against 113.316 pW, -3.01% | +3.014% |
+| hvt_125C_1v95 | 438.834 against 438.834 pW, -0.00% | 458.704 against 423.979 pW, +8.19% | -8.190% |
+| lvt_n40C_1v62 | 57.134 against 57.840 pW, -1.22% | 54.800 against 48.892 pW, +12.09%, listed | -21.422% |
+| lvt_125C_1v95 | 1,374,756 against 1,401,933 pW, -1.94% | 1,346,197 against 1,212,100 pW, +11.06%, listed | -20.396% |
+| std_025C_1v80 | 558.186 against 558.187 pW, -0.00% | 500.876 against 432.393 pW, +15.84%, listed | -15.838% |
+| lvt_085C_1v70 (predicted) | 291,347 against 293,421 pW, -0.71% | 302,318 against 252,934 pW, +19.52%, listed | -20.381% |
+
+At a data duty of 0.5 the held level's part is zero, as it must be. What remains there is the duty wiring on the two lvt libraries of the sample, which are not timed, so OpenSTA gives the inverter's output a duty of 0.5 rather than 0.7, and on the predicted library its interpolated values against direct runs. At 0.9 the held level makes the whole of each difference, and the four libraries whose disabled Z levels differ most miss the bound.
 
 ## Sign-off
 
