@@ -17,7 +17,7 @@ PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
 RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80 lvt:-40:1.62
 RELEASE_CONFIGS := $(CONFIGS) hvt_release lvt
 
-.PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state clean
+.PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state fault-compare clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -114,6 +114,9 @@ fault-timing: $(BIN)/idle-leakage-lib
 
 fault-three-state: $(BIN)/idle-leakage-lib
 	$(CHAR) --corners hvt:125:1.95 --timing hvt:125:1.95:ebufn_2 --out build/lib
+
+fault-compare: $(BIN)/idle-leakage-lib
+	$(BIN)/python -m pytest -q tests/test_compare.py -k leakiest_corner_of_the_ci_sample
 
 clean:
 	rm -rf build

@@ -140,10 +140,10 @@ The design review of the architecture lists three faults of the timing plan, R9 
      - ``predict`` writes a library at a point through ``char``'s own code with the leakage replaced by the interpolant before the kit gate, so the gate acts at a corner the kit ships exactly as in ``char``: a cell that misses is left out and listed, and a library it leaves unmappable is not written.
      - ``tests/test_predict_point.py``: a made-up hvt grid of 25 and 125 C, flat at the kit's own 100 C figures for inv_1 and at three times them for buf_1, nor2_4 and nand3_1, predicted at 100 C 1.80 V, leaves those three out at 200.0%, lists ``ill:kit-median:hvt/tt_100C_1v80`` and writes no library.
 
-Check reading
--------------
+Check and compare reading
+-------------------------
 
-The design review of the architecture lists R19 and R21 for ``check --paths`` and the bus case, and R24 for the reference of ``check``. R8, the duty form, is in the first reading, and R11, the side states of a timed path, in the timing reading.
+The design review of the architecture lists R19 and R21 for ``check --paths`` and the bus case, R22 for ``compare`` and R24 for the reference of ``check``. R8, the duty form, is in the first reading, and R11, the side states of a timed path, in the timing reading.
 
 .. list-table::
    :header-rows: 1
@@ -165,4 +165,8 @@ The design review of the architecture lists R19 and R21 for ``check --paths`` an
      - On a bus, the current that a disabled driver sinks through Z comes from the enabled driver's supply, which a figure of the pg pins alone would miss.
      - A disabled state's figure includes the held source's V x I (``p_held_w`` in ``leakage.csv``). The bus case of ``check`` reports the part of its difference that the level the bus holds makes, from both levels in ``leakage.csv``.
      - ``tests/test_check.py``: the held-level part of a two-driver bus against a hand-weighted sum, a bus with two drivers enabled or none fails, and bad held-level rows fail. ``make check`` runs ``tests/cases/ebufn_bus.v`` at data duties 0.5 and 0.9 on every CI library that holds ebufn_2. At 0.9 the held level makes the whole difference, and four libraries miss the 10% gate, listed by name with their errors (the README's section Three-state bus).
+   * - R22
+     - ``compare`` refused every corner the kit does not ship, so g5v0 and every lvt corner of the CI sample would get no extreme states or leakiest corner, and the hot and cold fault's own test could not run.
+     - Only the kit histogram and median need a kit corner. The extremes and the leakiest corner are given at every corner, written or not, with a plain line where no kit comparison was made.
+     - ``tests/test_compare.py``: the most and least leaky state and the highest and lowest corner, each with unequal values in both orders, on three written libraries whose corners all differ; the CI sample's lvt libraries at -40 C 1.62 V and 125 C 1.95 V, where ``compare`` must name for every cell the corner whose ``cell_leakage_power`` is larger, which is the ``hot_cold`` ``[[fault]]`` of ``signoff/hvt_hot.toml``; hvt at both kit corners, unwritten, against the medians that ``char`` listed.
 

@@ -16,7 +16,8 @@ from .kit import Kit, pg_pins, read_kit_cells
 from .grid import MOST_SUPPLIES, MOST_TEMPS, Probe, lines_to_add, predicted_along, probe_line, refinement_points
 from .leakage import (CURRENT_FLOOR, GMIN_LADDER, Corner, characterise, check_size, current_noise, model_lines,
                       written_states)
-from .liberty import REFERENCE_MARK, CellView, LibertyError, check_mappable, write_library, write_reference_library
+from .liberty import CellView, LibertyError, check_mappable, write_library, write_reference_library
+from .library import REFERENCE_MARK
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound, play_cell, read_written, worst
 from .spice import TIME_POINT_LIMIT, Runner, children_cpu_s
 from .timed import committed_indices, judge_cell, max_capacitance, pull_comment, run_job, timing_jobs, timing_view

@@ -16,7 +16,7 @@ from scipy import stats
 from .expressions import Expression, ExpressionError
 from .kit import Kit
 from .leakage import (ABSTOL_FLOOR, ABSTOL_PER_GMIN, GMIN_LADDER, LEVEL_RELATIVE, Corner, balance_failures,
-                      model_lines, zero_noise)
+                      library_name_corner, model_lines, zero_noise)
 from .library import LibraryError, read_library
 from .mapping import MappingError, map_design, netlist_json
 from .pending import PendingError, read_pending
@@ -35,7 +35,6 @@ NETLIST_LADDER = GMIN_LADDER[-2:]
 PRINT_DIGITS = 10
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 RAIL_SOURCES = ("vvpwr", "vvpb", "vvgnd", "vvnb", "vtie0", "vtie1")
-LIBRARY_NAME = re.compile(r"^(?P<flavour>[a-z0-9]+)_(?P<temp>n?\d+)C_(?P<volts>\d+)v(?P<cents>\d\d)$")
 
 # guards a hung OpenSTA only, and a run that reaches it fails the check
 HANG_GUARD_S = 600
@@ -63,12 +62,10 @@ def library_corner(path, timing_only=False):
         read_library(path, [], timing_only)
     except LibraryError as error:
         raise CheckError(str(error)) from None
-    match = LIBRARY_NAME.match(path.stem)
-    if not match:
+    found = library_name_corner(path.stem)
+    if found is None:
         raise CheckError(f"{path.name} is not named FLAVOUR_TTTC_VvVV.lib, so its corner is unknown")
-    temp = match["temp"]
-    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
-    return match["flavour"], Corner(temp, int(match["volts"]) + int(match["cents"]) / 100)
+    return found
 
 
 def target_library(path):

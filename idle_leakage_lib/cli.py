@@ -8,7 +8,7 @@ from .char import Char
 from .check import NETLIST_DRAW, Check, CheckError
 from .paths import CHAIN, check_paths
 from .config import DEFAULT_TEMPS, ConfigError
-from .compare import CompareError
+from .compare import Compare, CompareError
 from .grid import GridError
 from .interpolate import InterpolationError
 from .kit import KitError
@@ -129,6 +129,11 @@ def build_parser():
     check.add_argument("--out", default="build/check", help="work folder")
     check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     check.add_argument("--no-cache", action="store_true", help="run every deck again")
+    compare = commands.add_parser("compare", help="per-state leakage against the kit's tt Liberty, the extreme states, "
+                                  "and the corner of the folder that leaks most")
+    compare.add_argument("library", help="a library of a char folder, FLAVOUR_TTTC_VvVV.lib, written or not")
+    compare.add_argument("--kit", default="sky130_fd_sc_hd", help="the kit's cell library (default: %(default)s)")
+    compare.add_argument("--json", help="write the figures here")
     return parser
 
 
@@ -145,6 +150,8 @@ def main(argv=None):
             if args.midpoints != "all" or args.listed:
                 raise PredictError("--midpoints and --listed belong to the midpoint gate, not to a library at a point")
             return PredictPoint(args).run()
+        if args.command == "compare":
+            return Compare(args).run()
         if args.command == "check":
             if args.paths:
                 if args.design or args.duty:

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .library import LibraryError, UnitError, read_library, unit_scale
+
 
 class KitError(Exception):
     pass
@@ -355,36 +357,20 @@ def read_header(path):
                              for a in library.attributes if a.name == "voltage_map"]
     if not header["voltage_map"]:
         raise KitError(f"{path.name} has no voltage_map")
-    header["leakage_scale"] = unit_scale(header["leakage_power_unit"], "W")
-    header["capacitance_scale"] = header["capacitive_load_unit"][0] * unit_scale(header["capacitive_load_unit"][1], "F")
-    header["time_scale"] = unit_scale(header["time_unit"], "s")
+    try:
+        header["leakage_scale"] = unit_scale(header["leakage_power_unit"], "W")
+        header["capacitance_scale"] = (header["capacitive_load_unit"][0]
+                                       * unit_scale(header["capacitive_load_unit"][1], "F"))
+        header["time_scale"] = unit_scale(header["time_unit"], "s")
+    except UnitError as error:
+        raise KitError(f"{path.name}: {error}") from None
     return header
-
-
-def unit_scale(text, base):
-    """'1nW' with base 'W' gives 1e-9; 'pf' with base 'F' gives 1e-12."""
-    match = re.fullmatch(r"(\d*\.?\d*)\s*([a-zA-Z]*)", text.strip())
-    if not match:
-        raise KitError(f"unit not understood: {text!r}")
-    number = float(match.group(1) or 1)
-    unit = match.group(2)
-    if unit.lower().endswith(base.lower()):
-        prefix = unit[: -len(base)]
-    else:
-        raise KitError(f"unit {text!r} is not in {base}")
-    prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    if prefix.lower() not in prefixes:
-        raise KitError(f"unit prefix of {text!r} not understood")
-    return number * prefixes[prefix.lower()]
 
 
 # KIT LIBERTY CELLS
 
 def read_kit_cells(path, cells):
     """The named cells of a kit Liberty file, as library.LibraryCell."""
-    # imported here because library.py takes unit_scale and KitError from this module
-    from .library import LibraryError, read_library
-
     try:
         return read_library(path, cells)
     except LibraryError as error:

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
@@ -48,6 +49,19 @@ class Corner:
     @property
     def kit_name(self):
         return f"{self.process}_{self.name}"
+
+
+LIBRARY_NAME = re.compile(r"^(?P<flavour>[a-z0-9]+)_(?P<temp>n?\d+)C_(?P<volts>\d+)v(?P<cents>\d\d)$")
+
+
+def library_name_corner(stem):
+    """(flavour, Corner) of a library named FLAVOUR_TTTC_VvVV, as Corner.name writes it; None for another name."""
+    match = LIBRARY_NAME.match(stem)
+    if not match:
+        return None
+    temp = match["temp"]
+    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
+    return match["flavour"], Corner(temp, int(match["volts"]) + int(match["cents"]) / 100)
 
 
 @dataclass

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .expressions import Expression, ExpressionError, sdf_condition, true_vectors, vectors
 from .leakage import cell_leakage_power
+from .library import REFERENCE_MARK
 
 
 class LibertyError(Exception):
@@ -82,7 +83,6 @@ def check_mappable(cells):
 
 
 # the library-level comment attribute of a timing-only reference library, which the shared reader refuses
-REFERENCE_MARK = "timing-only reference library"
 
 
 def write_library(path, name, header, corner, cells, comment):

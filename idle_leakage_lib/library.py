@@ -5,14 +5,18 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .kit import KitError, unit_scale
-from .liberty import REFERENCE_MARK
-
 SEQUENTIAL_GROUPS = ("ff", "latch", "statetable")
+# the library-level comment of a timing-only reference library, which the other commands refuse
+REFERENCE_MARK = "timing-only reference library"
+UNIT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class LibraryError(Exception):
     pass
+
+
+class UnitError(LibraryError):
+    """A unit that is not understood or not of the quantity asked for."""
 
 
 class ReferenceLibraryError(LibraryError):
@@ -63,6 +67,23 @@ def number_of(group, key, where):
     if not math.isfinite(number):
         raise LibraryError(f"{where} gives {key} as {number}")
     return number
+
+
+# UNITS
+
+def unit_scale(text, base):
+    """'1nW' with base 'W' gives 1e-9; 'pf' with base 'F' gives 1e-12."""
+    match = re.fullmatch(r"(\d*\.?\d*)\s*([a-zA-Z]*)", text.strip())
+    if not match:
+        raise UnitError(f"unit not understood: {text!r}")
+    number = float(match.group(1) or 1)
+    unit = match.group(2)
+    if not unit.lower().endswith(base.lower()):
+        raise UnitError(f"unit {text!r} is not in {base}")
+    prefix = unit[: -len(base)]
+    if prefix.lower() not in UNIT_PREFIXES:
+        raise UnitError(f"unit prefix of {text!r} not understood")
+    return number * UNIT_PREFIXES[prefix.lower()]
 
 
 # TEXT
@@ -172,7 +193,7 @@ def read_library(path, names=None, timing_only=False):
     if unit is not None:
         try:
             scale = unit_scale(text_of(unit), "W")
-        except KitError as error:
+        except UnitError as error:
             raise LibraryError(f"{path.name}: leakage_power_unit: {error}") from None
 
     cells = {}

@@ -11,9 +11,9 @@ import numpy as np
 
 from .check import (SUPPLY_NODES, CheckError, Target, cell_netlists, library_corner, marked_sections, node,
                     read_design, run_sta, simulate)
-from .kit import Kit, KitError, unit_scale
+from .kit import Kit
 from .leakage import model_lines
-from .library import LibraryError, read_library
+from .library import LibraryError, read_library, unit_scale
 from .mapping import MappingError, netlist_json, resolve_cells
 from .spice import ITERATION_LIMITS, Runner, children_cpu_s, counted_transient, time_point_limit
 from .timing import CHGTOL, RELTOL, START, STEP_FRACTION, Thresholds
@@ -60,7 +60,7 @@ def library_units(path):
         raise CheckError(f"{Path(path).name} gives no time_unit or capacitive_load_unit")
     try:
         return unit_scale(time[1], "s"), float(capacitance[1]) * unit_scale(capacitance[2], "F")
-    except KitError as error:
+    except LibraryError as error:
         raise CheckError(f"{Path(path).name}: {error}") from None
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from idle_leakage_lib.cells import legal_size, snap_size
-from idle_leakage_lib.kit import Kit, KitError, read_header, unit_scale
+from idle_leakage_lib.kit import Kit, KitError, read_header
+from idle_leakage_lib.library import UnitError, unit_scale
 
 CASES = Path(__file__).parent / "cases"
 
@@ -71,7 +72,7 @@ def test_units(text, base, scale):
 
 @pytest.mark.parametrize("text", ["1nJ", "1xW", "W1"])
 def test_bad_units_fail(text):
-    with pytest.raises(KitError):
+    with pytest.raises(UnitError):
         unit_scale(text, "W")
 
 

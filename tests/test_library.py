@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from idle_leakage_lib.kit import KitError, pg_pins, read_kit_cells
@@ -209,3 +212,11 @@ def test_a_timing_only_reference_library_is_refused(tmp_path, comment, refused):
             read_library(path)
     else:
         assert sorted(read_library(path)) == ["dff", "ebufn", "inv"]
+
+
+def test_the_reader_stands_alone():
+    # the kit's files, the writer and every command read Liberty through it, so it takes nothing from them
+    program = ("import sys, idle_leakage_lib.library; "
+               "print(sorted(m for m in sys.modules if m.startswith('idle_leakage_lib')))")
+    loaded = subprocess.run([sys.executable, "-c", program], capture_output=True, text=True, check=True).stdout
+    assert loaded.strip() == "['idle_leakage_lib', 'idle_leakage_lib.library']"

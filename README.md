@@ -2,7 +2,7 @@
 
 idle-leakage-lib characterises the state-dependent leakage of small sky130_fd_sc_hd cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each cell is read from the kit's CDL, retargeted onto one threshold flavour of the sky130_fd_pr models, and simulated at every input state. Every leakage and capacitance figure in a written library comes from the project's own ngspice runs, either directly or, in a library that `predict` writes at a point the grid lacks, as leakage interpolated between them. Cell area is read from the kit's LEF, and the units, thresholds and derate of the header from the kit's tt_025C_1v80 Liberty.
 
-The command is `idle-leakage-lib` with the subcommands `char`, `predict` and `check`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` maps a design onto one written library and holds OpenSTA's report_power leakage against ngspice runs of the whole mapped transistor netlist. `check --paths` times a fixed chain of a library's cells in OpenSTA against an ngspice transient of the transistor chain. `compare` is not built yet, and `signoff/pending` lists it as `ill:compare`, with everything else of the specification that is still open.
+The command is `idle-leakage-lib` with the subcommands `char`, `predict`, `check` and `compare`. `predict` reports each flavour's doubling temperature, runs the midpoint gate (`--against-runs`) and writes a library at a point the grid lacks (`--temp` and `--vdd`). `check` maps a design onto one written library and holds OpenSTA's report_power leakage against ngspice runs of the whole mapped transistor netlist. `check --paths` times a fixed chain of a library's cells in OpenSTA against an ngspice transient of the transistor chain. `compare` holds one flavour and corner against the kit's shipped tt Liberty and names the extreme states and the corner that leaks most. `signoff/pending` lists everything of the specification that is still open.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
     idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. `compare` is not built yet. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
 
 `make sample` runs
 
@@ -30,7 +30,7 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 39 min 45 s (2385 s) on 2026-12-21 at commit c5da171, with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits it. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 40 min 27 s (2427 s) on 2026-12-21 at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V and lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml` (hvt's 100 C tables against the kit's) and `signoff/lvt.toml`. `signoff/pending` holds the two moves as `ill:release:hvt-100C-timing` and `ill:release:lvt-n40C-timing`.
 
@@ -197,6 +197,26 @@ The figures, from `make check JOBS=6` of the same build (6 workers split the 8 v
 
 At a data duty of 0.5 the held level's part is zero, as it must be. What remains there is the duty wiring on the two lvt libraries of the sample, which are not timed, so OpenSTA gives the inverter's output a duty of 0.5 rather than 0.7, and on the predicted library its interpolated values against direct runs. At 0.9 the held level makes the whole of each difference, and the four libraries whose disabled Z levels differ most miss the bound.
 
+## Compare
+
+`compare LIB --kit sky130_fd_sc_hd` reads one flavour and corner, named by the library's file name, from `leakage.csv` in its folder, so a cell that the kit median left out and a library that it left unwritten (hvt at 25 C and 100 C 1.80 V) are covered too, and the report says which. Where the library file exists, each of its values must equal the written column of `leakage.csv` within its seven digits, or `compare` fails naming the first that differs. A kit cell library that the machine lacks (the tests use `nokit`), a timing-only reference library, a name that gives no corner and a folder without `leakage.csv` or `report.json` fail with their messages.
+
+At a corner the kit ships (25 C and 100 C, 1.80 V) each cell is matched to the kit's cell of its base name and each state to the kit's state of the same minterm, both `when` strings parsed as boolean expressions. Each cell gets a text histogram of ours / kit in bins of a factor of 2 (bin k holds ratios from 2^k up to 2^(k+1)), the median of |ours - kit| / kit and the median of the signed error, and the flavour gets the same over every state. The median gate of 25% is stated only where `report.json` says that the flavour has the kit's devices (`kit_devices`), and its figures are those of `char`'s kit gate at that corner. Other flavours get the histograms and a line saying that their devices differ. At every corner, written or not and shipped by the kit or not, `compare` names the most and the least leaky state of each cell and of the flavour, and, over the written libraries of the same flavour in the folder, each cell's corners of highest and lowest `cell_leakage_power`. A corner the kit does not ship gets a plain line saying that no kit comparison was made there. `--json FILE` writes the same figures.
+
+From `compare` on the libraries that `make sample` of this change wrote over the stored runs of the pinned CI run of 40b05aa (2026-12-21):
+
+| Library | Against the kit | Most leaky state | Least leaky state |
+|---|---|---|---|
+| hvt 25 C 1.80 V (not written) | median 43.2% over every state, a21oi_1 alone within 25% | nor2_4 !A&B, 10.9 pW | nand3_1 !A&!B&!C, 0.05586 pW |
+| hvt 100 C 1.80 V (not written) | median 95.9%, no cell within 25% | nor2_4 !A&!B, 121.9 pW | nand3_1 !A&!B&!C, 0.9247 pW |
+| hvt 125 C 1.95 V | no kit corner | nor2_4 !A&!B, 430.9 pW | nand3_1 !A&!B&!C, 3.156 pW |
+| std 25 C 1.80 V | median 3910% over every state, devices differ, no gate | nor2_4 !A&B, 898 pW | nand3_1 !A&!B&!C, 0.05588 pW |
+| lvt -40 C 1.62 V | no kit corner | nor2_4 !A&B, 71.08 pW | nand3_1 !A&!B&!C, 0.02302 pW |
+| lvt 125 C 1.95 V | no kit corner | nor2_4 !A&B, 1.609 uW | nand3_1 !A&!B&!C, 29.75 pW |
+| g5v0 25 C 5.0 V | no kit corner | nor2_4 !A&!B, 221.7 pW | nor2_4 A&!B, 0.8508 pW |
+
+The hvt medians equal those that `char` listed for the same corners (`tests/test_compare.py`). In the CI sample every lvt cell leaks most at 125 C 1.95 V and least at -40 C 1.62 V, and the other flavours have one written library each.
+
 ## Sign-off
 
 `make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the five configurations of CI, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V) and `hvt_release.toml`. The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_release.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
@@ -209,6 +229,7 @@ At a data duty of 0.5 the held level's part is zero, as it must be. What remains
 | `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
 | the first PMOS of nor2_4 written with twice its length in the retargeted netlist | `nor2_4_length.patch` | signoff arcs on nor2_4's A to Y rise delay at hvt 125 C 1.95 V, where signoff plays back the kit's netlist (854 ps in the table against 556.8 ps) |
 | each `three_state_enable` table written under the other output edge | `enable_edge.patch` | the Liberty writer's edge check, through `make fault-three-state` (ebufn_2 timed at hvt 125 C 1.95 V): "three_state_enable when !A holds cell_rise, rise_transition, but its function gives the fall edge there". signoff's arcs check passes that library, noting only that no input sequence shows those arcs, and `signoff/pending` holds that as `ill:tools:three-state-edge` |
+| compare's worst-corner report names each cell's coolest corner as the one that leaks most, and its hottest as the least | `hot_cold.patch` | `tests/test_compare.py` through `make fault-compare`, on the CI sample's lvt libraries at -40 C 1.62 V and 125 C 1.95 V read through the Liberty reader: "compare names n40C_1v62 as the leakiest corner of ill_lvt__inv_1, where 125C_1v95 leaks more" |
 
 ## Results
 
