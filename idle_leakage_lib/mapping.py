@@ -77,11 +77,14 @@ def log_failures(text):
 
 # NETLIST
 
+def strip_comments(text):
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    return re.sub(r"//[^\n]*", " ", text)
+
+
 def netlist_cells(text):
     """Instance counts by cell type of a netlist that yosys wrote."""
-    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    text = re.sub(r"\bendmodule\b", " ", text)
+    text = re.sub(r"\bendmodule\b", " ", strip_comments(text))
     counts = Counter()
     for statement in text.split(";"):
         words = statement.split()
@@ -100,16 +103,10 @@ def check_netlist(text, library_names):
     return counts
 
 
-def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
-    return re.sub(r"//[^\n]*", " ", text)
-
-
 def is_structural(text):
     """True for a netlist of cell instances alone, which is given as it is (a three-state bus is given so,
     because ABC skips three-state cells)."""
-    text = strip_comments(text)
-    return not BEHAVIOURAL.search(text) and bool(netlist_cells(text))
+    return not BEHAVIOURAL.search(strip_comments(text)) and bool(netlist_cells(text))
 
 
 def resolve_cells(text, library_names):
@@ -119,7 +116,7 @@ def resolve_cells(text, library_names):
     for name in library_names:
         bases.setdefault(name.rsplit("__", 1)[-1], []).append(name)
     renames, missing = {}, []
-    for name in netlist_cells(strip_comments(text)):
+    for name in netlist_cells(text):
         if name in library_names:
             continue
         found = bases.get(name, [])
