@@ -6,16 +6,15 @@ JOBS ?= $(shell nproc)
 CHAR := $(BIN)/python -m idle_leakage_lib.cli char -j $(JOBS)
 PREDICT := $(BIN)/python -m idle_leakage_lib.cli predict -j $(JOBS)
 SAMPLE_CORNERS := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 std:25:1.80 g5v0:25:5.0
-SAMPLE_TIMING := hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0
-CONFIGS := hvt hvt_hot std g5v0 predicted
+SAMPLE_TIMING := hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0
+CONFIGS := hvt hvt_100C hvt_hot std g5v0 predicted
 # a library that predict writes at a point the grid lacks, every cell timed at the point; in CI it is lvt's
 # timed library
 PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
-# the release run: the default grid, every CI corner timed, and hvt 100 C 1.80 V and lvt -40 C 1.62 V too,
-# which CI leaves out to keep within its budget (signoff/pending, ill:release:hvt-100C-timing and
-# ill:release:lvt-n40C-timing)
-RELEASE_TIMING := $(SAMPLE_TIMING) hvt:100:1.80 lvt:-40:1.62
-RELEASE_CONFIGS := $(CONFIGS) hvt_release lvt
+# the release run: the default grid, every CI corner timed, and lvt -40 C 1.62 V too, which CI leaves out to
+# keep within its budget (signoff/pending, ill:release:lvt-n40C-timing)
+RELEASE_TIMING := $(SAMPLE_TIMING) lvt:-40:1.62
+RELEASE_CONFIGS := $(CONFIGS) lvt
 
 .PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state fault-compare clean
 

@@ -15,9 +15,12 @@ from idle_leakage_lib.kit import Kit, KitError
 from idle_leakage_lib.leakage import GMIN_LADDER, Corner, cell_states, characterise, model_lines
 from idle_leakage_lib.spice import ITERATION_LIMITS, Runner, RunError
 from idle_leakage_lib.spice import counted_transient, time_point_limit
+from idle_leakage_lib.config import ConfigError, read_config
+from idle_leakage_lib.timed import committed_indices
 from idle_leakage_lib.timing import (COARSE_SETTLE, COARSE_STEPS, KINDS, SETTLE_MARGIN, SETTLE_TRANSITIONS, START,
-                                     STEP_FRACTION, Thresholds, TimingError, delay_and_slew, grid_points,
-                                     read_points, run_arc, timing_arcs, timing_deck)
+                                     STEP_FRACTION, Point, Thresholds, TimingError, all_arcs, arc_points,
+                                     delay_and_slew, grid_points, read_points, run_arc, timing_arcs, timing_deck,
+                                     window_counts)
 from idle_leakage_lib.timing import number as deck_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,14 +160,16 @@ def agreement(difference):
 
 
 def transient_point(runner, jobs, cell, corner, thresholds, models, model_files):
-    """The same points of one arc: stepped in one process with each edge from DC (char's form), the same in
-    one process a point, the same with the step tied to the ramp as well, and stepped in one process with
-    two edges a transient (the form before)."""
+    """The same points of one arc: stepped in one process with each edge from DC and a coarse pass at every
+    point (char's form before windows came from neighbours), the same in one process a point, the same with
+    the step tied to the ramp as well, and stepped in one process with two edges a transient (the form
+    before that)."""
     arc = timing_arcs(cell)[0]
     points = grid_points(TRANSITIONS, LOADS)
-    forms = {"loop": partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files),
+    forms = {"loop": partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files,
+                             neighbours=False),
              "tied": partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files,
-                             tie_to_ramp=True, limit=TIED_LIMIT),
+                             tie_to_ramp=True, limit=TIED_LIMIT, neighbours=False),
              "two_edge": partial(run_two_edge, runner, cell, arc, corner, thresholds, points, models, model_files)}
     cpu = dict.fromkeys(["process", *forms], 0.0)
     wall = dict.fromkeys(cpu, 0.0)
@@ -176,7 +181,7 @@ def transient_point(runner, jobs, cell, corner, thresholds, models, model_files)
             cpu[form] += spent
             wall[form] += took
         alone, spent, took = measured(jobs, [partial(run_arc, runner, cell, arc, corner, thresholds, [point],
-                                                     models, model_files) for point in points])
+                                                     models, model_files, neighbours=False) for point in points])
         cpu["process"] += spent
         wall["process"] += took
         figures["process"] = [found[0] for found, _ in alone]
@@ -196,6 +201,104 @@ def transient_point(runner, jobs, cell, corner, thresholds, models, model_files)
             "two_edge_largest_relative_difference": difference["two_edge"]}
 
 
+# WINDOW FORMS
+# Every point of one arc at its committed indices (grid and centres, as char runs them), in the coarse-pass
+# form, where every point takes a coarse pass (char's form until 2026-12-21), and in char's form, where a point
+# takes its window from its neighbours; one case per timing type and per flavour of the CI sample.
+WINDOW_CASES = [("hvt", "inv_1", Corner(25, 1.80), "A_Y"), ("std", "xor2_1", Corner(25, 1.80), "A_X_B1"),
+                ("hvt", "nor2_4", Corner(125, 1.95), "A_Y_B0"), ("g5v0", "nand3_1", Corner(25, 5.0), "A_Y_B1C1"),
+                ("lvt", "ebufn_2", Corner(-40, 1.62), "en_TE_B_Z_A0"),
+                ("lvt", "ebufn_2", Corner(-40, 1.62), "dis_TE_B_Z_A0")]
+FORMS = {"coarse": False, "neighbours": True}
+# the move that a change of the deck other than its window may make (issue "Timing at lower cost a table
+# point", Other levers)
+MOVE_RELATIVE, MOVE_FLOOR = 0.001, 0.1e-12
+
+
+def largest_move(arc, points, first, second):
+    """The largest move of any figure between two runs of the same points, over the larger of 0.1% of itself
+    and 0.1 ps, with the figure, point and both values."""
+    worst = None
+    for point, a, b in zip(points, first, second):
+        for kind in arc.kinds:
+            over = abs(b.get(kind) - a.get(kind)) / max(MOVE_RELATIVE * abs(a.get(kind)), MOVE_FLOOR)
+            if worst is None or over > worst["over_limit"]:
+                worst = {"over_limit": over, "kind": kind, "transition_s": point.transition,
+                         "load_f": point.load, "coarse_s": a.get(kind), "neighbours_s": b.get(kind)}
+    return worst
+
+
+def quarter_rule(runner, cell, arc, corner, thresholds, move, models, model_files):
+    """The moved figure run alone with its largest step at a quarter of the step rule, set from that point's
+    own measured output transitions, as the figure that both forms come near."""
+    point = Point(move["transition_s"], move["load_f"])
+    _, alone = run_arc(runner, cell, arc, corner, thresholds, [point], models, model_files, neighbours=False)
+    spreads = [name[len("k0_c"):] for name in alone.measures if name.startswith("k0_c") and name[4] in "tm"]
+    share = min(alone.measures[f"k0_{name}"] / alone.measures[f"k0_c{name}"] for name in spreads)
+    (figures,), run = run_arc(runner, cell, arc, corner, thresholds, [point], models, model_files,
+                              fraction=STEP_FRACTION * share / 4, limit=TIED_LIMIT, neighbours=False)
+    if run.failures:
+        raise BenchmarkError(f"the quarter-rule run {run.run_id} failed: {'; '.join(run.failures)}")
+    return figures.get(move["kind"])
+
+
+def window_forms(runner, jobs, cases, thresholds, models, model_files, header):
+    """Both forms on the same arcs, each form's runs measured apart: CPU-s and time points a table point."""
+    config = read_config()
+    runs = []
+    for flavour, cell, corner, label in cases:
+        index_1, index_2 = committed_indices(config["flavours"], flavour, cell.base, header, "the cell file")
+        (arc,) = [a for a in all_arcs(cell) if a.label == label]
+        runs.append((flavour, cell, corner, arc, arc_points(arc, index_1, index_2)))
+    forms = {}
+    for form, neighbours in FORMS.items():
+        calls = [partial(run_arc, runner, cell, arc, corner, thresholds, points, models, model_files,
+                         neighbours=neighbours) for _, cell, corner, arc, points in runs]
+        results, cpu, wall = measured(jobs, calls)
+        points = sum(len(points) for *_, points in runs)
+        counts = [window_counts(result.measures) for _, result in results]
+        forms[form] = {"figures": [figures for figures, _ in results], "cpu_s": cpu, "wall_s": wall,
+                       "points": points, "time_points": sum(c["time_points"] for c in counts),
+                       "counts": counts, "stalls": [line for _, result in results for line in result.stalls]}
+    arcs = []
+    for index, (flavour, cell, corner, arc, points) in enumerate(runs):
+        old, new = forms["coarse"], forms["neighbours"]
+        move = largest_move(arc, points, old["figures"][index], new["figures"][index])
+        move["quarter_rule_s"] = quarter_rule(runner, cell, arc, corner, thresholds, move, models, model_files)
+        arcs.append({"flavour": flavour, "cell": cell.name, "corner": corner.name, "arc": arc.label,
+                     "points": len(points),
+                     "time_points": {form: forms[form]["counts"][index]["time_points"] for form in FORMS},
+                     "neighbours_edges": new["counts"][index]["neighbours"],
+                     "missed_edges": new["counts"][index]["missed"], "largest_move": move})
+    summary = {form: {"cpu_s": forms[form]["cpu_s"], "wall_s": forms[form]["wall_s"],
+                      "cpu_s_per_point": forms[form]["cpu_s"] / forms[form]["points"],
+                      "time_points_per_point": forms[form]["time_points"] / forms[form]["points"],
+                      "stalls": forms[form]["stalls"]} for form in FORMS}
+    return {"workers": jobs, "points": forms["coarse"]["points"], "forms": summary, "arcs": arcs}
+
+
+def window_lines(found):
+    old, new = found["forms"]["coarse"], found["forms"]["neighbours"]
+    lines = [f"window forms, {found['workers']} worker{'s' if found['workers'] > 1 else ''}, the same "
+             f"{found['points']} points of {len(found['arcs'])} arcs at their committed indices:",
+             f"  the coarse-pass form: {old['cpu_s_per_point']:.4f} CPU-s and "
+             f"{old['time_points_per_point']:.0f} time points a table point",
+             f"  windows from neighbours: {new['cpu_s_per_point']:.4f} CPU-s and {new['time_points_per_point']:.0f} "
+             f"time points a table point, {new['cpu_s'] / old['cpu_s']:.2f} times the CPU"]
+    for arc in found["arcs"]:
+        move = arc["largest_move"]
+        load = "no load" if move["load_f"] is None else f"{move['load_f'] * 1e15:.4g} fF"
+        lines.append(f"  {arc['flavour']} {arc['cell']} {arc['corner']} {arc['arc']}: {arc['points']} points, "
+                     f"time points {arc['time_points']['coarse']} and {arc['time_points']['neighbours']}, "
+                     f"{arc['neighbours_edges']} edges from neighbours, {arc['missed_edges']} missed; largest move "
+                     f"{move['kind']} at {move['transition_s'] * 1e12:.4g} ps and {load}, "
+                     f"{move['coarse_s'] * 1e12:.4f} to {move['neighbours_s'] * 1e12:.4f} ps, {move['over_limit']:.2f} "
+                     f"times 0.1% or 0.1 ps; {move['quarter_rule_s'] * 1e12:.4f} ps at a quarter of the step rule")
+    for form, figures in found["forms"].items():
+        lines += [f"  stalled in the {form} form: {line}" for line in figures["stalls"]]
+    return lines
+
+
 def measure_units(jobs):
     """Parts 1 to 3, printed as they finish."""
     try:
@@ -205,7 +308,9 @@ def measure_units(jobs):
         model_files = kit.subset_includes()
         models = model_lines(params, model_files)
         thresholds = Thresholds.from_header(kit.header(HEADER))
-        bases = sorted({base for _, base, _ in [LEAKAGE_CASE] + TIMING_CASES})
+        flavours["g5v0"] = kit.thick_oxide()
+        bases = sorted({base for _, base, _ in [LEAKAGE_CASE] + TIMING_CASES}
+                       | {base for _, base, _, _ in WINDOW_CASES})
         cdl = kit.cdl_cells([kit.cell_name(base) for base in bases])
 
         def cell(flavour, base):
@@ -243,7 +348,12 @@ def measure_units(jobs):
                       f"up to {cost['tied_largest_relative_difference']:.3%}); one process a point "
                       f"{cost['process_cpu_s_per_point']:.3f} CPU-s a point, ratio {cost['ratio']:.2f} "
                       f"({agreement(cost['largest_relative_difference'])})", flush=True)
-    except (KitError, RunError, TimingError) as error:
+            cases = [(flavour, cell(flavour, base), corner, label) for flavour, base, corner, label in WINDOW_CASES]
+            found = window_forms(runner, jobs, cases, thresholds, models, model_files, kit.header(HEADER))
+            results["window_forms"] = found
+            for line in window_lines(found):
+                print(line, flush=True)
+    except (KitError, RunError, TimingError, ConfigError) as error:
         raise BenchmarkError(str(error)) from error
     return results
 

@@ -465,6 +465,14 @@ def time_libraries(sim, plan, libraries, references, unwritten, indices, log):
         log(f"timing: a transient stalled in {line}; that deck was run again at a finer step")
     cost = {"points": sum(len(job.points) for job in jobs), "time_point_limit": TIME_POINT_LIMIT,
             "stalled_runs": len(stalls)}
+    for key in ("neighbours", "missed", "coarse", "time_points"):
+        cost[key if key == "time_points" else f"{key}_edges"] = sum(s.windows[key] for s in states)
+    if cost["points"]:
+        edges = cost["neighbours_edges"] + cost["missed_edges"] + cost["coarse_edges"]
+        log(f"timing: {cost['neighbours_edges']} of {edges} edges took their window from their neighbours, "
+            f"{cost['missed_edges']} missed it and ran the coarse pass again, {cost['coarse_edges']} had only the "
+            f"coarse pass; {cost['time_points']} time points, {cost['time_points'] / cost['points']:.0f} a table "
+            f"point")
     if reports:
         longest = max(reports, key=lambda report: report["most_time_points"])
         cost.update(most_time_points=longest["most_time_points"], most_time_points_run=longest["most_time_points_run"])

@@ -47,6 +47,8 @@ LOG_FAILURES = [
         r"^\s*error",
         r"could not find a valid modelname",
         r"measure .* failed",
+        # a control line that names a vector out of reach, which `if` takes as false
+        r"is not available or has zero length",
         r"fatal",
     )
 ]

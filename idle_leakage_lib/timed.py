@@ -4,7 +4,7 @@ from .config import ConfigError
 from .liberty import TimingView
 from .spice import most_time_points
 from .timing import (GATE_FLOOR, GATE_RELATIVE, MOVE_DELAY, MOVE_SLEW, all_arcs, arc_points, group_states,
-                     point_text, run_arc, side_state, unseen_point_gate)
+                     point_text, run_arc, side_state, unseen_point_gate, window_counts)
 
 
 @dataclass
@@ -70,7 +70,7 @@ def timing_jobs(timed, libraries, cells, indices):
 def run_job(runner, job, thresholds, models, model_files):
     measured, result = run_arc(runner, job.cell, job.arc, job.corner, thresholds, job.points, models, model_files)
     return side_state(job.arc, job.index_1, job.index_2, measured, result.run_id, result.measures.get("pull"),
-                      most_time_points(result.measures), result.stalls)
+                      most_time_points(result.measures), result.stalls, window_counts(result.measures))
 
 
 # GROUPS AND THE UNSEEN-POINT GATE

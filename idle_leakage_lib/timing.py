@@ -1,5 +1,6 @@
 import bisect
 import math
+import re
 from dataclasses import dataclass, field
 from functools import partial
 from importlib import resources
@@ -7,12 +8,12 @@ from string import Template
 
 from .cells import SUPPLY_PINS, minterm
 from .leakage import PG_VOLTAGE
-from .spice import ITERATION_LIMITS, TIME_POINT_LIMIT, counted_transient, time_point_limit
+from .spice import END_SHARE, ITERATION_LIMITS, TIME_POINT_LIMIT, TIME_POINTS, counted_transient, time_point_limit
 
-# The largest time step is this share of the output transition of the coarse pass of its edge, chosen
-# so that halving it moves no delay or slew by more than 0.5% at the corners of a table. Tying it to
-# the input ramp as well moved no figure by more than 0.04% with edges started from DC and cost 1.7
-# times the CPU (design review R15).
+# The largest time step is this share of its edge's output transition, as its neighbours or a coarse pass
+# estimate it (edge_transients), chosen so that halving it moves no delay or slew by more than 0.5% at the
+# corners of a table. Tying it to the input ramp as well moved no figure by more than 0.04% with edges
+# started from DC and cost 1.7 times the CPU (design review R15).
 STEP_FRACTION = 1 / 50
 RELTOL = 1e-4
 # A g5v0 transient at 5 V can still stall just past a corner of the input, where Newton fails on a
@@ -29,8 +30,19 @@ CHGTOL = 1e-14
 START = 20e-12               # s, from the operating point to the input edge
 COARSE_SETTLE = 8e-9         # s, the coarse pass's window after the input edge
 COARSE_STEPS = 400           # steps at least across that window
-SETTLE_TRANSITIONS = 4       # output transitions after the delay before the fine pass ends
+# Output transitions after the delay before the fine pass ends. At 4 until 2026-12-21; at 3 a table point of the
+# CI sample took 998 time points against 1089, and no table value of it moved by more than 0.72 of 0.1% or
+# 0.1 ps, whichever is larger (benchmarks/table_moves.py on two make sample runs). An exponential tail is
+# then within 0.8% of the supply from its rail, inside RAIL_SHARE.
+SETTLE_TRANSITIONS = 3
 SETTLE_MARGIN = 20e-12       # s
+# A point whose table already holds neighbours takes its fine pass's window and step from their figures
+# instead of a coarse pass (design review R25). The window held the edge where the output ended within
+# RAIL_SHARE of the supply from its final level and the estimated output transition is no more than
+# STEP_SLACK over the measured one, so that the largest step is at most 1.1/50 of the measured transition;
+# otherwise the coarse and the fine pass run again.
+RAIL_SHARE = 0.02
+STEP_SLACK = 0.1
 # A g5v0 nor2_4 deck at 5 V crawled for good with the print step of tran equal to its largest
 # step and ended with the two apart, so the print step is twice the largest step.
 
@@ -195,8 +207,131 @@ class Measured:
 
 # DECK
 
+# Each point's vectors go into a plot of its own, which `destroy all` ends with the point. A vector made
+# with no plot open goes into ngspice's const plot, which nothing empties, and each later `let` searched it:
+# 1,000 loops of two lets and a destroy took 0.59 CPU-s and 4,000 took 13.95 (2026-12-21).
+POINT_PLOT = "setplot new"
+
+
 def number(value):
     return f"{value:.6g}"
+
+
+# NEIGHBOURS
+
+def neighbour_guesses(points):
+    """For each point of a deck, the earlier points whose figures estimate its delay and output transition,
+    as (weight, index) pairs of a linear estimate, or None where no earlier point serves, as for the first
+    point of a table. In order of preference: the corners of the grid cell that holds the point (a centre),
+    bilinear, between the nearest smaller and greater transitions that hold such a cell; the two nearest
+    smaller loads at its transition, extrapolated linearly in load; the one nearest smaller load, plus the
+    step between the same two loads at the nearest smaller transition that has both; that load alone; the
+    two nearest smaller transitions at its load, extrapolated linearly in transition; the one."""
+    earlier = Earlier()
+    guesses = []
+    for index, point in enumerate(points):
+        guesses.append(earlier.guess(point))
+        earlier.add(index, point)
+    return guesses
+
+
+class Earlier:
+    """The points of a deck run so far, by transition and load."""
+
+    def __init__(self):
+        self.at = {}             # (transition, load) -> the first index run there
+        self.loads = {}          # transition -> its loads, sorted; none for a table without loads
+        self.transitions = []    # sorted
+
+    def add(self, index, point):
+        key = (point.transition, point.load)
+        if key in self.at:
+            return
+        self.at[key] = index
+        if point.transition not in self.loads:
+            bisect.insort(self.transitions, point.transition)
+            self.loads[point.transition] = []
+        if point.load is not None:
+            bisect.insort(self.loads[point.transition], point.load)
+
+    def guess(self, point):
+        t, c, at = point.transition, point.load, self.at
+        split = bisect.bisect_left(self.transitions, t)
+        below = self.transitions[:split]
+        above = [x for x in self.transitions[split:] if x > t]
+        corners = self.cell_corners(below, above, point)
+        if corners:
+            return corners
+        if c is not None and t in self.loads:
+            loads = self.loads[t][:bisect.bisect_left(self.loads[t], c)]
+            if len(loads) >= 2:
+                a, b = loads[-2], loads[-1]
+                r = (c - b) / (b - a)
+                return ((1 + r, at[(t, b)]), (-r, at[(t, a)]))
+            if loads:
+                b = loads[-1]
+                rows = [x for x in below if (x, b) in at and (x, c) in at]
+                if rows:
+                    return ((1.0, at[(t, b)]), (1.0, at[(rows[-1], c)]), (-1.0, at[(rows[-1], b)]))
+                return ((1.0, at[(t, b)]),)
+        rows = [x for x in below if (x, c) in at]
+        if len(rows) >= 2:
+            a, b = rows[-2], rows[-1]
+            r = (t - b) / (b - a)
+            return ((1 + r, at[(b, c)]), (-r, at[(a, c)]))
+        return ((1.0, at[(rows[-1], c)]),) if rows else None
+
+    def cell_corners(self, below, above, point):
+        """Bilinear weights of the corners of the grid cell that holds the point, between the nearest smaller
+        and greater transitions whose loads bracket it at the same two loads (or, where there is no load, of
+        the nearest two transitions), or None where no such cell was run."""
+        t, c, at = point.transition, point.load, self.at
+        if c is None:
+            lower = [x for x in below if (x, None) in at]
+            upper = [x for x in above if (x, None) in at]
+            if not lower or not upper:
+                return None
+            t0, t1 = lower[-1], upper[0]
+            u = (t - t0) / (t1 - t0)
+            return ((1 - u, at[(t0, None)]), (u, at[(t1, None)]))
+
+        def bracket(x):
+            loads = self.loads[x]
+            split = bisect.bisect_right(loads, c)
+            return (loads[split - 1], loads[split]) if 0 < split < len(loads) else None
+
+        lower = next(((x, bracket(x)) for x in reversed(below) if bracket(x)), None)
+        upper = next(((x, bracket(x)) for x in above if bracket(x)), None)
+        if lower is None or upper is None or lower[1] != upper[1]:
+            return None
+        (t0, (c0, c1)), t1 = lower, upper[0]
+        u, v = (t - t0) / (t1 - t0), (c - c0) / (c1 - c0)
+        weights = (((1 - u) * (1 - v), at[(t0, c0)]), ((1 - u) * v, at[(t0, c1)]),
+                   (u * (1 - v), at[(t1, c0)]), (u * v, at[(t1, c1)]))
+        return tuple((w, i) for w, i in weights if w != 0)
+
+
+@dataclass(frozen=True)
+class Settled:
+    """Where the output must be at the end of a window that held its edge: within `share` (V) of `level`,
+    or, where level is None, moved from its starting level by `distance` (V) or more, up where rising."""
+    node: str
+    level: float = None
+    share: float = None
+    rising: bool = None
+    distance: float = None
+
+    def condition(self, k, tag):
+        """The control expression that is true where the window missed."""
+        end, begin = f"{k}vend{tag}", f"{k}vbegin{tag}"
+        if self.level is not None:
+            return f"abs({end} - {number(self.level)}) > {number(self.share)}"
+        moved = f"{end} - {begin}" if self.rising else f"{begin} - {end}"
+        return f"{moved} < {number(self.distance)}"
+
+
+def at_rail(node, edge, vdd):
+    return Settled(node, level=vdd if edge == "rise" else 0.0, share=RAIL_SHARE * vdd)
 
 
 def fixed_sources(cell, arc, vdd):
@@ -212,18 +347,36 @@ def fixed_sources(cell, arc, vdd):
     return sources
 
 
-def edge_transients(k, tag, where, pin, rising, vdd, ramp, measures, spread, fraction, limit, tie_to_ramp=False):
-    """Control lines of one input edge, started from the operating point of its initial level: a coarse
-    transient, then a fine one whose largest step is `fraction` of the coarse figure named `spread` (and of
-    the ramp where tie_to_ramp) and whose window follows the coarse delay. measures(prefix) gives the meas
-    lines of the delay d{tag} and of `spread`; every name of this edge carries k and tag."""
+def edge_transients(k, tag, where, pin, rising, vdd, ramp, measures, spread, fraction, limit, tie_to_ramp=False,
+                    guess=None, missed=None):
+    """Control lines of one input edge, started from the operating point of its initial level.
+
+    With no guess, a coarse transient, then a fine one whose largest step is `fraction` of the coarse figure
+    named `spread` (and of the ramp where tie_to_ramp) and whose window follows the coarse delay. With a
+    guess (see neighbour_guesses), the fine pass takes its window and step from earlier points' figures and
+    is kept where its window held the edge (see neighbour_pass); the coarse and the fine pass run where it did
+    not, and where the same edge of the point before missed. measures(prefix) gives the meas lines of the
+    delay d{tag} and of `spread`; every name of this edge carries k and tag. The edge's two figures are kept in
+    the variables {k}vd{tag} and {k}v{spread}, from which later points take their estimates."""
     start, end = (0.0, vdd) if rising else (vdd, 0.0)
-    coarse_stop = START + ramp + COARSE_SETTLE
-    coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
     edge = "rising" if rising else "falling"
     lines = [f"alter @vin[pwl] = [ 0 {start:g} {number(START)} {start:g} {number(START + ramp)} {end:g} ]"]
-    lines += counted_transient(f"{k}coarse{tag}", number(2 * coarse_step), number(coarse_stop), number(coarse_step),
-                               f"{where}, {edge} input, coarse pass", limit)
+    coarse = coarse_and_fine(k, tag, where, edge, ramp, measures, spread, fraction, limit, tie_to_ramp)
+    if guess is None:
+        lines += [f"set ill_held{tag} = 1"] + coarse
+    else:
+        lines += neighbour_pass(k, tag, where, edge, ramp, measures, spread, fraction, limit, tie_to_ramp, guess,
+                                missed)
+        lines += ["else"] + [f"  {line}" for line in coarse] + ["end"]
+    return lines + [f'set {k}vd{tag} = "$&{k}d{tag}"', f'set {k}v{spread} = "$&{k}{spread}"']
+
+
+def coarse_and_fine(k, tag, where, edge, ramp, measures, spread, fraction, limit, tie_to_ramp):
+    """The coarse pass over a fixed window, then the fine pass whose step and window follow its figures."""
+    coarse_stop = START + ramp + COARSE_SETTLE
+    coarse_step = max(ramp / 4, COARSE_SETTLE / COARSE_STEPS)
+    lines = counted_transient(f"{k}coarse{tag}", number(2 * coarse_step), number(coarse_stop), number(coarse_step),
+                              f"{where}, {edge} input, coarse pass", limit)
     lines += measures(f"{k}c")
     lines += [f"let {k}step{tag} = {k}c{spread} * {number(fraction)}"]
     if tie_to_ramp:
@@ -234,7 +387,79 @@ def edge_transients(k, tag, where, pin, rising, vdd, ramp, measures, spread, fra
     lines += counted_transient(f"{k}fine{tag}", f"$&{k}print{tag}", f"{number(START + ramp + SETTLE_MARGIN)} + "
                                f"abs({k}cd{tag}) + {SETTLE_TRANSITIONS} * {k}c{spread}", f"$&{k}step{tag}",
                                f"{where}, {edge} input", limit)
-    lines += measures(k)
+    return lines + measures(k)
+
+
+def estimate(k, guess, name):
+    """The control expression of a linear estimate from the kept figures of earlier points."""
+    return " + ".join(f"{number(weight)} * (${k_of(index)}v{name})" for weight, index in guess)
+
+
+def k_of(index):
+    return f"k{index}_"
+
+
+def neighbour_pass(k, tag, where, edge, ramp, measures, spread, fraction, limit, tie_to_ramp, guess, missed):
+    """Control lines of the fine pass set by a guess, up to the `else` that leads to the coarse pass.
+
+    The pass is tried only where the same edge of the point before held, the estimated transition is
+    positive, and the window needs fewer time points than the count at the largest step. It is a counted
+    transient like any other: one that ends short or reaches the count fails the run. Its window held the
+    edge where the output is at its final level at the last time point (missed, a Settled) and the estimated
+    `spread` is no more than STEP_SLACK over the measured one, so that the largest step keeps to the step
+    rule. Its figures, measured under the prefix {k}n, then become the edge's own; otherwise the log says why
+    and the coarse pass follows."""
+    name = f"{k}near{tag}"
+    try_flag, held = f"{k}try{tag}", f"ill_held{tag}"
+    gone = [f"  set {try_flag} = 0", f"  set {held} = 0"]
+    lines = [f"set {try_flag} = ${held}",
+             f"set {held} = 1",
+             f"let {k}gd{tag} = abs({estimate(k, guess, 'd' + tag)})",
+             f"let {k}g{spread} = {estimate(k, guess, spread)}",
+             # a vector of this plot is out of reach once the transient makes its own
+             f'set {k}gv{spread} = "$&{k}g{spread}"',
+             f"let {k}nstep{tag} = {k}g{spread} * {number(fraction)}"]
+    if tie_to_ramp:
+        lines += [f"if {number(ramp * fraction)} < {k}nstep{tag}",
+                  f"  let {k}nstep{tag} = {number(ramp * fraction)}",
+                  "end"]
+    lines += [f"let {k}nwin{tag} = {number(START + ramp + SETTLE_MARGIN)} + {k}gd{tag} + "
+              f"{SETTLE_TRANSITIONS} * {k}g{spread}",
+              f"if {k}g{spread} <= 0",
+              f"  set {try_flag} = 0",
+              "else",
+              f"  if {k}nwin{tag} > {limit} * {k}nstep{tag}",
+              f"    set {try_flag} = 0",
+              "  end",
+              "end",
+              f"if ${try_flag} = 1",
+              f"  let {k}nprint{tag} = 2 * {k}nstep{tag}"]
+    lines += [f"  {line}" for line in counted_transient(
+        name, f"$&{k}nprint{tag}", f"{k}nwin{tag}", f"$&{k}nstep{tag}",
+        f"{where}, {edge} input, window from its neighbours", limit)]
+    lines += ["end",
+              f"if ${try_flag} = 1",
+              f"  let {k}vend{tag} = v({missed.node})[{name}{TIME_POINTS} - 1]",
+              f"  let {k}vbegin{tag} = v({missed.node})[0]",
+              f"  if {missed.condition(k, tag)}",
+              f"    echo window missed: {where}, {edge} input, the output ended at $&{k}vend{tag} V, short of its "
+              "final level; the coarse pass follows",
+              "  " + gone[0], "  " + gone[1],
+              "  end",
+              "end",
+              f"if ${try_flag} = 1"]
+    lines += [f"  {line}" for line in measures(f"{k}n")]
+    lines += [f"  if ${k}gv{spread} > {number(1 + STEP_SLACK)} * {k}n{spread}",
+              f"    echo window missed: {where}, {edge} input, the estimated transition ${k}gv{spread} s is over "
+              f"{number(1 + STEP_SLACK)} times the measured $&{k}n{spread} s; the coarse pass follows",
+              "  " + gone[0], "  " + gone[1],
+              "  end",
+              "end",
+              f"if ${try_flag} = 1",
+              f"  let {k}d{tag} = {k}nd{tag}",
+              f"  let {k}{spread} = {k}n{spread}",
+              f"  print {k}d{tag}",
+              f"  print {k}{spread}"]
     return lines
 
 
@@ -265,30 +490,34 @@ def input_slew(k, pin, rising, vdd, thresholds):
 
 
 def build_timing_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,
-                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL, neighbours=True):
     """One process for every point of one combinational arc. Each output edge is its own transient from the
     operating point of its initial input vector, as a table assumes: the rising input edge (1) and then the
-    falling one (2), each a coarse pass and a fine one. tie_to_ramp also bounds the step by the input ramp;
-    limit is the count of time points of each transient, chgtol the charge tolerance."""
-    vdd, pin = corner.vdd, arc.pin.lower()
+    falling one (2), each a fine pass set by its neighbours' figures or a coarse pass and a fine one (see
+    edge_transients). tie_to_ramp also bounds the step by the input ramp; limit is the count of time points of
+    each transient, chgtol the charge tolerance; neighbours False gives every point its coarse pass."""
+    vdd, pin, out = corner.vdd, arc.pin.lower(), arc.output.lower()
 
     # the output edge that follows the rising input for a positive arc
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
+    guesses = neighbour_guesses(points) if neighbours else [None] * len(points)
 
     lines, expected = [time_point_limit(limit)], []
     for index, point in enumerate(points):
         k = f"k{index}_"
         where = f"point {index} ({point_text(point)})"
         ramp = thresholds.ramp(point.transition)
-        lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F",
+        lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F", POINT_PLOT,
                   f"alter cload = {number(point.load)}"]
         lines += edge_transients(k, "1", where, pin, True, vdd, ramp,
                                  partial(delay_and_slew, tag="1", arc=arc, vdd=vdd, thresholds=thresholds,
-                                         rising=True, edge=first), "t1", fraction, limit, tie_to_ramp)
+                                         rising=True, edge=first), "t1", fraction, limit, tie_to_ramp,
+                                 guesses[index], at_rail(out, first, vdd))
         lines += [input_slew(k, pin, True, vdd, thresholds)]
         lines += edge_transients(k, "2", where, pin, False, vdd, ramp,
                                  partial(delay_and_slew, tag="2", arc=arc, vdd=vdd, thresholds=thresholds,
-                                         rising=False, edge=second), "t2", fraction, limit, tie_to_ramp)
+                                         rising=False, edge=second), "t2", fraction, limit, tie_to_ramp,
+                                 guesses[index], at_rail(out, second, vdd))
         lines += ["destroy all", ""]
         expected += [f"{k}d1", f"{k}t1", f"{k}d2", f"{k}t2", f"{k}tin"]
     return timing_deck(cell, arc, corner, len(points), models, lines, chgtol), expected
@@ -327,31 +556,32 @@ def stalled(result):
 
 
 def arc_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,
-             pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+             pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL, neighbours=True):
     """The deck of one arc in the form of its timing type, its expected measures and the reader of its
     figures."""
     if arc.timing_type == "combinational":
         return (*build_timing_deck(cell, arc, corner, thresholds, points, models, fraction, tie_to_ramp, limit,
-                                   chgtol), read_points)
+                                   chgtol, neighbours), read_points)
     if arc.timing_type == "three_state_enable":
-        return (*build_enable_deck(cell, arc, corner, thresholds, points, models, fraction, limit, chgtol),
-                read_enable_points)
-    return (*build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale, limit, chgtol),
-            read_disable_points)
+        return (*build_enable_deck(cell, arc, corner, thresholds, points, models, fraction, limit, chgtol,
+                                   neighbours), read_enable_points)
+    return (*build_disable_deck(cell, arc, corner, thresholds, points, models, fraction, pull_scale, limit, chgtol,
+                                neighbours), read_disable_points)
 
 
 def run_arc(runner, cell, arc, corner, thresholds, points, models, model_files, fraction=STEP_FRACTION,
-            tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+            tie_to_ramp=False, pull_scale=1.0, limit=TIME_POINT_LIMIT, chgtol=CHGTOL, neighbours=True):
     """Figures of every point of one arc from one ngspice process, and the run they came from. A deck
     in which a transient stalls is run again whole at each share of STEP_RETRIES of the largest step in
     turn, and the run's `stalls` names each deck that stalled. tie_to_ramp applies to combinational arcs,
-    pull_scale (the pull over the mid-supply pull) to disable arcs; both, and fraction, limit and chgtol
-    other than their defaults, are for tests and benchmarks."""
+    pull_scale (the pull over the mid-supply pull) to disable arcs; both, and fraction, limit, chgtol and
+    neighbours other than their defaults, are for tests and benchmarks (neighbours False is the form in
+    which every point takes a coarse pass)."""
     name = f"time_{cell.flavour}_{corner.name}_{cell.name}_{arc.label}"
     stalls = []
     for share in STEP_RETRIES:
         deck, expected, read = arc_deck(cell, arc, corner, thresholds, points, models, fraction * share,
-                                        tie_to_ramp, pull_scale, limit, chgtol)
+                                        tie_to_ramp, pull_scale, limit, chgtol, neighbours)
         result = runner.run(name, deck, model_files, expected)
         lines = stalled(result)
         if not lines:
@@ -397,31 +627,32 @@ def three_state_deck(cell, arc, corner, points, models, load, pull, lines, chgto
         pin_node=arc.pin.lower(), load=load, pull="\n".join(pull), points="\n".join(lines))
 
 
-def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction, limit):
+def one_edge_points(arc, thresholds, points, vdd, measures, spread, fraction, limit, settled, neighbours=True):
     """Control lines of every point with one input edge, the one that enables or disables: see
-    edge_transients. measures(prefix) gives the meas lines of the delay d and of `spread`."""
+    edge_transients. measures(prefix) gives the meas lines of the delay d and of `spread`; settled is
+    where the output must be at the end of a window that held its edge."""
     pin = arc.pin.lower()
-    in_edge, _, _, _ = input_edge(arc, thresholds)
+    guesses = neighbour_guesses(points) if neighbours else [None] * len(points)
     lines, expected = [time_point_limit(limit)], []
     for index, point in enumerate(points):
         k = f"k{index}_"
         ramp = thresholds.ramp(point.transition)
         if point.load is None:
-            lines.append(f"* point {index}: transition {point.transition:.6g} s, no load")
+            lines += [f"* point {index}: transition {point.transition:.6g} s, no load", POINT_PLOT]
         else:
-            lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F",
+            lines += [f"* point {index}: transition {point.transition:.6g} s, load {point.load:.6g} F", POINT_PLOT,
                       f"alter cload = {number(point.load)}"]
         lines += edge_transients(k, "", f"point {index} ({point_text(point)})", pin, arc.positive, vdd, ramp,
-                                 measures, spread, fraction, limit)
+                                 measures, spread, fraction, limit, guess=guesses[index], missed=settled)
         lines += [input_slew(k, pin, arc.positive, vdd, thresholds), "destroy all", ""]
         expected += [f"{k}d", f"{k}{spread}", f"{k}tin"]
     return lines, expected
 
 
 def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION,
-                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
-    """One process for every point of one enable arc: a coarse transient, then a fine one whose step
-    and window follow the coarse output transition and delay."""
+                      limit=TIME_POINT_LIMIT, chgtol=CHGTOL, neighbours=True):
+    """One process for every point of one enable arc: a fine transient whose step and window follow the
+    output transition and delay of its neighbours or of a coarse pass (see edge_transients)."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
     in_edge, in_level, _, _ = input_edge(arc, thresholds)
     if arc.edge == "rise":
@@ -440,15 +671,18 @@ def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=ST
                 f"meas tran {prefix}t trig v({out}) val={number(vdd * out_from)} {arc.edge}=1 "
                 f"targ v({out}) val={number(vdd * out_to)} {arc.edge}=1"]
 
-    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction, limit)
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction, limit,
+                                      at_rail(out, arc.edge, vdd), neighbours)
     deck = three_state_deck(cell, arc, corner, points, models, f"cload {out} 0 1f", pull, lines, chgtol)
     return deck, expected
 
 
 def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, pull_scale=1.0,
-                       limit=TIME_POINT_LIMIT, chgtol=CHGTOL):
+                       limit=TIME_POINT_LIMIT, chgtol=CHGTOL, neighbours=True):
     """One process for every point of one disable arc: the mid-supply pull at an operating point, then
-    for each point a coarse transient and a fine one whose step and window follow the coarse figures."""
+    for each point a fine transient whose step and window follow the figures of its neighbours or of a
+    coarse pass (see edge_transients). A window held the edge where the output moved past the last level
+    that it is measured at, by RAIL_SHARE of the supply."""
     vdd, out, pin = corner.vdd, arc.output.lower(), arc.pin.lower()
     start = 0.0 if arc.positive else vdd
     in_edge, in_level, _, _ = input_edge(arc, thresholds)
@@ -479,7 +713,9 @@ def build_disable_deck(cell, arc, corner, thresholds, points, models, fraction=S
                 f"meas tran {prefix}m trig v({out}) val=$&{prefix}l1 {arc.edge}=1 "
                 f"targ v({out}) val=$&{prefix}l3 {arc.edge}=1"]
 
-    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction, limit)
+    settled = Settled(out, rising=arc.edge == "rise", distance=(MOVE_SLEW + RAIL_SHARE) * vdd)
+    lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "m", fraction, limit, settled,
+                                      neighbours)
     deck = three_state_deck(cell, arc, corner, points, models, "* no load", pull, head + lines, chgtol)
     return deck, ["pull", "pull_used"] + expected
 
@@ -593,9 +829,10 @@ class SideState:
     pull: float = None           # ohm, a disable arc's pull
     time_points: int = None      # the most time points that one transient of its run took
     stalls: list = field(default_factory=list)   # runs of the same points that stalled before it
+    windows: dict = None         # its run's edges by pass and its time points (window_counts)
 
 
-def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=None, stalls=()):
+def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=None, stalls=(), windows=None):
     """Splits one run's figures, grid points first and then centres, into tables and unseen points."""
     points = arc_points(arc, index_1, index_2)
     loads = [None] if arc.one_dimensional else index_2
@@ -607,7 +844,32 @@ def side_state(arc, index_1, index_2, measured, run_id, pull=None, time_points=N
         values = [[measured[i * len(loads) + j].get(kind) for j in range(len(loads))]
                   for i in range(len(index_1))]
         tables[kind] = Table(list(index_1), None if arc.one_dimensional else list(index_2), values)
-    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull, time_points, list(stalls))
+    return SideState(arc, tables, list(zip(points[grid:], measured[grid:])), run_id, pull, time_points, list(stalls),
+                     windows)
+
+
+PASS_COUNT = re.compile(rf"^(k\d+_)(near|coarse|fine)(\d?){TIME_POINTS}$")
+
+
+def window_counts(measures):
+    """A run's edges by the pass that gave their figures, from the counts of time points that its log prints:
+    neighbours (a fine pass set by neighbours, kept), missed (one that missed, then the coarse and fine pass),
+    coarse (the coarse and fine pass alone); and the time points of all its transients."""
+    passes = {}
+    time_points = 0
+    for name, value in measures.items():
+        found = PASS_COUNT.match(name)
+        if found:
+            edge, kind, tag = found.groups()
+            passes.setdefault(edge + tag, set()).add(kind)
+            time_points += int(value)
+    counts = {"neighbours": 0, "missed": 0, "coarse": 0, "time_points": time_points}
+    for kinds in passes.values():
+        if "near" in kinds:
+            counts["missed" if "coarse" in kinds else "neighbours"] += 1
+        elif "coarse" in kinds:
+            counts["coarse"] += 1
+    return counts
 
 
 # GROUPS

@@ -113,3 +113,37 @@ def test_two_edge_form_has_both_edges_in_one_transient_and_reads_the_second_edge
     assert two_edge.rise_transition < 0.95 * from_dc.rise_transition
     # the first output edge of the two-edge form starts from DC as well, and agrees
     assert two_edge.fall_transition == pytest.approx(from_dc.fall_transition, rel=1e-3)
+
+
+# WINDOW FORMS
+
+def figures(**values):
+    from idle_leakage_lib.timing import Measured
+    base = {"cell_rise": 100e-12, "cell_fall": 100e-12, "rise_transition": 50e-12, "fall_transition": 50e-12,
+            "input_transition": 10e-12}
+    return Measured(**{**base, **values})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_move_picks_the_larger_of_two_moves_in_either_order(speed, reverse):
+    from idle_leakage_lib.timing import Arc, Point
+    arc = Arc("A", "Y", (), False)
+    points = [Point(10e-12, 1e-15), Point(20e-12, 2e-15)]
+    today = [figures(), figures()]
+    new = [figures(cell_rise=100.15e-12), figures(fall_transition=50.2e-12)]
+    if reverse:
+        points, today, new = points[::-1], today[::-1], new[::-1]
+    move = speed.largest_move(arc, points, today, new)
+    # 0.2 ps over the 0.1 ps floor is twice the limit; 0.15 ps over 0.1 ps, 1.5 times
+    assert (move["kind"], move["transition_s"], move["over_limit"]) == ("fall_transition", 20e-12,
+                                                                       pytest.approx(2.0))
+
+
+@pytest.mark.parametrize("value, over", [(1000.99e-12, False), (1001.01e-12, True), (100.099e-12, False),
+                                         (100.101e-12, True)])
+def test_largest_move_limit_is_a_tenth_of_a_percent_or_a_tenth_of_a_ps(speed, value, over):
+    from idle_leakage_lib.timing import Arc, Point
+    arc = Arc("A", "Y", (), False)
+    before = 1000e-12 if value > 500e-12 else 100e-12
+    move = speed.largest_move(arc, [Point(10e-12, 1e-15)], [figures(cell_rise=before)], [figures(cell_rise=value)])
+    assert (move["over_limit"] > 1) is over

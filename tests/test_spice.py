@@ -66,6 +66,8 @@ def test_a_measure_given_twice_with_two_values_fails():
     "Note: Transient op finished successfully\n" + GOOD_LOG,
     GOOD_LOG.replace("s0_level_y          =  1.000000e-03\n", ""),                   # a measure missing
     "Error: measure  s0_level_y  :  out of interval\n" + GOOD_LOG,
+    # a control line named a vector of an earlier plot, and `if` took it as false
+    "Warning from checkvalid: vector k5_gt1 is not available or has zero length.\n" + GOOD_LOG,
 ])
 def test_bad_logs_fail(log):
     _, failures = read_log(log, EXPECTED)

@@ -8,10 +8,12 @@ from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.expressions import true_vectors
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.spice import ITERATION_LIMITS, TIME_POINT_LIMIT, Runner, RunResult, most_time_points, read_log
-from idle_leakage_lib.timing import (CHGTOL, GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE,
-                                     STEP_FRACTION, STEP_RETRIES, Measured, Point, Table, Thresholds, TimingError, build_timing_deck,
-                                     grid_points, group_states, interval, point_text, read_enable_points, read_points,
-                                     run_arc, side_state, three_state_arcs, timing_arcs, unseen_point_gate)
+from idle_leakage_lib.timing import (CHGTOL, GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, POINT_PLOT,
+                                     RAIL_SHARE, STEP_FRACTION, STEP_RETRIES, STEP_SLACK, Arc, Measured, Point, Settled,
+                                     Table, Thresholds, TimingError, arc_points, at_rail, build_timing_deck,
+                                     centre_points, grid_points, group_states, interval, neighbour_guesses, point_text,
+                                     read_enable_points, read_points, run_arc, side_state, three_state_arcs,
+                                     timing_arcs, unseen_point_gate, window_counts)
 
 PS, FF = 1e-12, 1e-15
 
@@ -327,18 +329,20 @@ def test_a_timing_point_that_needs_more_time_points_than_its_count_fails_naming_
     cell = hvt["inv_1"]
     (arc,) = timing_arcs(cell)
     points = [Point(10 * PS, 1 * FF), Point(1.5e-9, 1 * FF)]
+    # every point takes the coarse and the fine pass, whose counts these are
     with Runner(tmp_path, jobs=1, use_cache=False) as runner:
-        _, whole = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models)
+        _, whole = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models, neighbours=False)
         assert whole.failures == []
         most = most_time_points(whole.measures)
         (longest,) = [name for name, value in whole.measures.items() if name.endswith("_points") and value == most]
         index = int(longest.split("_")[0][1:])
         figures, within_run = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models,
-                                      limit=most + 1)
+                                      limit=most + 1, neighbours=False)
         assert within_run.failures == [] and len(figures) == 2
         named = rf"point {index} \({point_text(points[index])}\)"
         with pytest.raises(TimingError, match=rf"transient ended short: {named}"):
-            run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models, limit=most - 1)
+            run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models, limit=most - 1,
+                    neighbours=False)
 
 
 # SLEW DERATE
@@ -815,3 +819,269 @@ def test_the_charge_tolerance_moves_no_corner_of_a_table_past_half_a_percent(kit
     print(f"\n{flavour} {base} {label} chgtol {CHGTOL:g} against {OLD_CHGTOL:g}: largest move {change:.3%} "
           f"({kind} at {point_text(points[index])})")
     assert change <= CHGTOL_LIMIT, f"{kind} at {points[index]} moves by {change:.3%}"
+
+
+# NEIGHBOUR WINDOWS
+# A point whose table already holds neighbours takes its fine pass's window and step from their figures
+# (neighbour_guesses), and runs the coarse and the fine pass again where that window missed the edge.
+
+def bilinear(point):
+    """A table function whose four corners all differ, in ps, linear in each axis."""
+    t, c = point.transition / PS, point.load / FF
+    return 3.0 + 2.0 * t + 5.0 * c + 0.7 * t * c
+
+
+GUESS_TRANSITIONS = [5 * PS, 20 * PS, 80 * PS]
+GUESS_LOADS = [1 * FF, 2 * FF, 4 * FF]
+
+
+def same_guess(found, expected):
+    return ([i for _, i in found] == [i for _, i in expected]
+            and [w for w, _ in found] == pytest.approx([w for w, _ in expected], rel=1e-12))
+
+
+def estimated(guess, points, figure):
+    return sum(weight * figure(points[index]) for weight, index in guess)
+
+
+def test_the_first_point_has_no_guess_and_the_second_takes_the_first():
+    points = grid_points(GUESS_TRANSITIONS, GUESS_LOADS)
+    guesses = neighbour_guesses(points)
+    assert guesses[0] is None
+    assert guesses[1] == ((1.0, 0),)
+
+
+def test_a_guess_along_the_load_axis_extrapolates_by_hand():
+    points = grid_points(GUESS_TRANSITIONS, GUESS_LOADS)
+    # 4 fF from 1 and 2 fF at 5 ps: 2 fF + (2 fF - 1 fF) x (4 - 2) / (2 - 1)
+    assert same_guess(neighbour_guesses(points)[2], ((3.0, 1), (-2.0, 0)))
+    # 2 fF at 20 ps from 1 fF there, plus the step from 1 to 2 fF at 5 ps
+    assert neighbour_guesses(points)[4] == ((1.0, 3), (1.0, 1), (-1.0, 0))
+
+
+def test_a_guess_along_the_transition_axis_extrapolates_by_hand():
+    points = grid_points(GUESS_TRANSITIONS, GUESS_LOADS)
+    # 80 ps at 1 fF from 5 and 20 ps: 20 + (20 - 5) x (80 - 20) / (20 - 5), weights 5 and -4
+    assert same_guess(neighbour_guesses(points)[6], ((5.0, 3), (-4.0, 0)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_guesses_of_a_linear_figure_are_exact_and_a_centre_is_bilinear(reverse):
+    """Extrapolation along either axis is exact for a figure linear in that axis, and a centre or any other
+    point inside a grid cell, here off the centre in the last interval of both axes, is bilinear from its
+    corners; the loads of a row in either order."""
+    loads = GUESS_LOADS[::-1] if reverse else GUESS_LOADS
+    points = [Point(t, c) for t in GUESS_TRANSITIONS for c in loads]
+    points += centre_points(GUESS_TRANSITIONS, GUESS_LOADS) + [Point(61 * PS, 3.1 * FF)]
+    guesses = neighbour_guesses(points)
+    inside = [i for i, p in enumerate(points) if GUESS_TRANSITIONS[0] < p.transition < GUESS_TRANSITIONS[-1]
+              and p.transition not in GUESS_TRANSITIONS]
+    assert len(inside) == 5
+    for index in inside:
+        assert sum(w for w, _ in guesses[index]) == pytest.approx(1.0)
+        assert estimated(guesses[index], points, bilinear) == pytest.approx(bilinear(points[index]), rel=1e-12)
+    # the last point lies 41/60 of the last transition interval and 0.55 of the last load interval along
+    (u, v) = (41 / 60, 0.55)
+    corners = {points[i]: w for w, i in guesses[-1]}
+    assert corners == {Point(20 * PS, 2 * FF): pytest.approx((1 - u) * (1 - v)),
+                       Point(20 * PS, 4 * FF): pytest.approx((1 - u) * v),
+                       Point(80 * PS, 2 * FF): pytest.approx(u * (1 - v)), Point(80 * PS, 4 * FF): pytest.approx(u * v)}
+    linear_in_load = lambda p: 3.0 + 5.0 * p.load / FF
+    linear_in_transition = lambda p: 3.0 + 2.0 * p.transition / PS
+    for index, guess in enumerate(guesses[:len(GUESS_TRANSITIONS) * len(loads)]):
+        # a guess of one point is that point's figures, exact for neither
+        if guess is None or len(guess) == 1 or index in inside:
+            continue
+        assert estimated(guess, points, linear_in_load) == pytest.approx(linear_in_load(points[index]), rel=1e-12)
+        if len(guess) == 2 and points[guess[0][1]].load == points[index].load:
+            assert estimated(guess, points, linear_in_transition) == pytest.approx(
+                linear_in_transition(points[index]), rel=1e-12)
+
+
+def test_a_one_dimensional_table_guesses_along_its_transitions():
+    points = arc_points(Arc("TE_B", "Z", (("A", 0),), True, "three_state_disable", "rise"), GUESS_TRANSITIONS,
+                        GUESS_LOADS)
+    guesses = neighbour_guesses(points)
+    assert guesses[:2] == [None, ((1.0, 0),)] and same_guess(guesses[2], ((5.0, 1), (-4.0, 0)))
+    # the centres at 12.5 and 50 ps
+    assert same_guess(guesses[3], ((0.5, 0), (0.5, 1))) and same_guess(guesses[4], ((0.5, 1), (0.5, 2)))
+
+
+@pytest.mark.parametrize("vdd", [1.8, 5.0])
+@pytest.mark.parametrize("edge, end, missed", [
+    ("rise", 1 - RAIL_SHARE + 1e-6, False), ("rise", 1 - RAIL_SHARE - 1e-6, True), ("rise", 1.0, False),
+    ("fall", RAIL_SHARE - 1e-6, False), ("fall", RAIL_SHARE + 1e-6, True), ("fall", -RAIL_SHARE + 1e-6, False),
+])
+def test_a_window_misses_where_the_output_ends_past_its_share_of_the_rail(edge, end, missed, vdd):
+    condition = at_rail("y", edge, vdd).condition("k1_", "2")
+    assert eval(condition, {"abs": abs, "k1_vend2": end * vdd}) is missed
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("moved, missed", [(0.4 + 1e-6, False), (0.4 - 1e-6, True), (0.0, True)])
+def test_a_disable_window_misses_where_the_output_moved_less_than_its_distance(rising, moved, missed):
+    settled = Settled("z", rising=rising, distance=0.4)
+    begin = 0.3 if rising else 1.5
+    end = begin + moved if rising else begin - moved
+    assert eval(settled.condition("k3_", ""), {"k3_vend": end, "k3_vbegin": begin}) is missed
+
+
+def slack_check(deck, name):
+    (line,) = [line.strip() for line in deck.splitlines() if line.strip().startswith(f"if {name} > ")]
+    return line[len("if "):]
+
+
+@pytest.mark.parametrize("ratio, missed", [(1 + STEP_SLACK - 1e-4, False), (1 + STEP_SLACK + 1e-4, True),
+                                           (0.5, False)])
+def test_a_window_misses_where_its_estimated_transition_is_past_the_slack(hvt, thresholds, ratio, missed):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    deck, _ = build_timing_deck(cell, arc, DECK_CORNER, thresholds, grid_points([10 * PS], [1 * FF, 2 * FF]),
+                                "* models")
+    condition = slack_check(deck, "$k1_gvt1")
+    assert eval(condition.replace("$k1_gvt1", repr(ratio * 20 * PS)), {"k1_nt1": 20 * PS}) is missed
+
+
+def test_each_point_with_neighbours_has_a_window_from_them_and_a_coarse_pass_to_fall_back_on(std, thresholds):
+    cell = std["mux2i_1"]
+    arc = arc_of(cell, "A0", {"A1": 0, "S": 0})
+    points = grid_points([10 * PS, 100 * PS], [1 * FF, 5 * FF])
+    deck, _ = build_timing_deck(cell, arc, FROM_DC_CORNER, thresholds, points, "* models")
+    control = [line.strip() for line in deck.splitlines()]
+    for index in range(len(points)):
+        for tag in ("1", "2"):
+            near = [line for line in control if line.startswith(f"tran ") and f"$k{index}_near{tag}_stop" in line]
+            coarse = [line for line in control if line.startswith(f"tran ") and f"$k{index}_coarse{tag}_stop" in line]
+            assert (len(near), len(coarse)) == ((0, 1) if index == 0 else (1, 1)), (index, tag)
+    assert control.count(POINT_PLOT) == len(points)
+
+
+def pass_kinds(result, index, tag):
+    return {kind for kind in ("near", "coarse", "fine") if f"k{index}_{kind}{tag}_points" in result.measures}
+
+
+def run_log(runner, result):
+    return (runner.folder(result.name, result.key) / f"{result.name}.log").read_text()
+
+
+# A load 200 times the first point's, whose guess is the first point's figures alone, so that its window ends
+# long before the output reaches its rail; then two points whose loads the first two extrapolate to.
+SHORT_WINDOW_POINTS = [Point(50 * PS, 0.5 * FF), Point(50 * PS, 100 * FF), Point(50 * PS, 100.5 * FF),
+                       Point(50 * PS, 101 * FF)]
+
+
+@pytest.fixture(scope="module")
+def short_window(hvt, thresholds, tmp_path_factory, subset_models):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    with Runner(tmp_path_factory.mktemp("short_window"), jobs=1, use_cache=False) as runner:
+        figures, result = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, SHORT_WINDOW_POINTS, *subset_models)
+        today, _ = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, SHORT_WINDOW_POINTS, *subset_models,
+                           neighbours=False)
+        log = run_log(runner, result)
+    return figures, result, today, log
+
+
+def test_a_window_too_short_for_its_point_runs_again_and_gives_the_coarse_pass_figures(short_window):
+    figures, result, today, log = short_window
+    assert result.failures == [] and result.stalls == []
+    for tag, edge in (("1", "rising"), ("2", "falling")):
+        assert pass_kinds(result, 1, tag) == {"near", "coarse", "fine"}
+        # ngspice's echo drops the commas of its line
+        assert f"window missed: point 1 (50 ps and 100 fF) {edge} input the output ended at" in log
+    for kind in KINDS:
+        assert figures[1].get(kind) == pytest.approx(today[1].get(kind), rel=1e-6), kind
+        assert figures[2].get(kind) == pytest.approx(today[2].get(kind), rel=1e-6), kind
+    print(f"\ninv_1 at 50 ps and 100 fF: cell_fall {figures[1].cell_fall / PS:.4f} ps after its window missed, "
+          f"{today[1].cell_fall / PS:.4f} ps in the coarse-pass form")
+
+
+def test_the_first_point_and_the_point_after_a_missed_window_take_the_coarse_pass(short_window):
+    _, result, _, _ = short_window
+    for tag in ("1", "2"):
+        assert pass_kinds(result, 0, tag) == {"coarse", "fine"}
+        assert pass_kinds(result, 2, tag) == {"coarse", "fine"}
+        assert pass_kinds(result, 3, tag) == {"near"}
+    assert {k: v for k, v in window_counts(result.measures).items() if k != "time_points"} == {
+        "neighbours": 2, "missed": 2, "coarse": 4}
+
+
+def test_window_counts_sum_every_pass_and_count_each_edge_once():
+    measures = {"k0_coarse1_points": 400.0, "k0_fine1_points": 600.0, "k1_near1_points": 800.0,
+                "k1_near2_points": 700.0, "k1_coarse2_points": 300.0, "k1_fine2_points": 500.0,
+                "k1_d1": 1e-11, "k0_coarse_points": 10.0, "k0_fine_points": 20.0}
+    assert window_counts(measures) == {"neighbours": 1, "missed": 1, "coarse": 2, "time_points": 3330}
+    assert window_counts({}) == {"neighbours": 0, "missed": 0, "coarse": 0, "time_points": 0}
+
+
+def test_a_neighbour_window_that_takes_its_count_stalls_naming_its_point(hvt, thresholds, tmp_path, subset_models):
+    """At 1.5 ns the falling input's window comes from the 10 ps point's far faster edge, so it takes more time
+    points than any other transient. With the count just under that, it stalls, and the deck runs again at
+    the next finer step, where that window would need more than the count and the point takes its coarse
+    pass."""
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    points = [Point(10 * PS, 1 * FF), Point(1.5e-9, 1 * FF)]
+    with Runner(tmp_path, jobs=1, use_cache=False) as runner:
+        _, whole = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models)
+        most = most_time_points(whole.measures)
+        assert whole.measures["k1_near2_points"] == most
+        figures, result = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, points, *subset_models,
+                                  limit=most - 1)
+    assert result.failures == [] and len(figures) == 2
+    assert len(result.stalls) == 1
+    assert "transient ended short: point 1 (1500 ps and 1 fF) falling input window from its neighbours" in \
+        result.stalls[0]
+    assert pass_kinds(result, 1, "2") == {"coarse", "fine"}
+
+
+# design review R9: at nor2_4 hvt 125 C 1.95 V, 1.5 ns and 0.5 fF, a step tied to the ramp moved cell_fall by 9%.
+# In a table the point's guess is the point at 1.221 ns and the same load (the committed index).
+R9_POINTS = [Point(1.221e-9, 0.5 * FF), Point(1.5e-9, 0.5 * FF)]
+R9_LIMIT = 0.001
+
+
+@pytest.fixture(scope="module", params=["A", "B"])
+def r9_forms(request, hvt, thresholds, runner, subset_models):
+    cell = hvt["nor2_4"]
+    other = "B" if request.param == "A" else "A"
+    arc = arc_of(cell, request.param, {other: 0})
+    figures, result = run_arc(runner, cell, arc, STEP_CORNER, thresholds, R9_POINTS, *subset_models)
+    today, old = run_arc(runner, cell, arc, STEP_CORNER, thresholds, R9_POINTS, *subset_models, neighbours=False)
+    assert result.failures == [] and old.failures == []
+    assert pass_kinds(result, 1, "1") == pass_kinds(result, 1, "2") == {"near"}
+    return arc, figures[1], today[1], result, old
+
+
+R9_MISS = pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending ill:tests:r9-both-forms): the "
+                            "coarse-pass form steps A to Y's rising-input edge at 1/26 of its transition, not 1/50")
+
+
+def r9_case(param):
+    return pytest.param(param, marks=R9_MISS) if param == "A" else param
+
+
+@pytest.mark.parametrize("r9_forms", [r9_case("A"), "B"], indirect=True)
+def test_the_r9_point_agrees_in_both_forms(r9_forms):
+    arc, now, today, _, _ = r9_forms
+    print(f"\nnor2_4 {arc.label} at 1.5 ns and 0.5 fF: "
+          + ", ".join(f"{kind} {now.get(kind) / PS:.4f} against {today.get(kind) / PS:.4f} ps" for kind in KINDS))
+    for kind in KINDS:
+        assert now.get(kind) == pytest.approx(today.get(kind), rel=R9_LIMIT, abs=0), kind
+
+
+def test_the_r9_point_in_the_new_form_agrees_with_a_quarter_of_the_step_rule(r9_forms, hvt, thresholds, runner,
+                                                                              subset_models):
+    """A run at a quarter of the step rule, set from this point's own measured transitions, as the figure
+    that both forms come near."""
+    arc, now, today, result, old = r9_forms
+    tags = {"1": "t1", "2": "t2"}
+    shares = [old.measures[f"k1_{t}"] / old.measures[f"k1_c{t}"] for t in tags.values()]
+    (fine,), run = run_arc(runner, hvt["nor2_4"], arc, STEP_CORNER, thresholds, R9_POINTS[1:], *subset_models,
+                           fraction=STEP_FRACTION * min(shares) / 4, limit=VARIANT_TIME_POINTS, neighbours=False)
+    assert run.failures == []
+    print(f"\nnor2_4 {arc.label} at 1.5 ns and 0.5 fF, the step rule over 4: "
+          + ", ".join(f"{kind} {fine.get(kind) / PS:.4f} ps (new form {now.get(kind) / PS:.4f}, coarse-pass form "
+                      f"{today.get(kind) / PS:.4f})" for kind in KINDS))
+    for kind in KINDS:
+        assert now.get(kind) == pytest.approx(fine.get(kind), rel=R9_LIMIT, abs=0), kind

@@ -32,7 +32,7 @@ Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the de
 
 CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 40 min 27 s (2427 s) on 2026-12-21 at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
-`make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at hvt 100 C 1.80 V and lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/hvt_release.toml` (hvt's 100 C tables against the kit's) and `signoff/lvt.toml`. `signoff/pending` holds the two moves as `ill:release:hvt-100C-timing` and `ill:release:lvt-n40C-timing`.
+`make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/lvt.toml`. `signoff/pending` holds that move as `ill:release:lvt-n40C-timing`. hvt 100 C 1.80 V, which had moved there too, is timed in CI again since the fine pass takes its window from its neighbours, and `signoff/hvt_100C.toml` (named `hvt_release.toml` before) compares its tables with the kit's on every landing.
 
 The release run of 2026-12-21, at commit c5da171, was `make release JOBS=6` in a fresh clone with an empty HOME, as a new user would run it, pinned to 6 cores while the pinned CI run held the other 2 (and the specification's `char` command ran beside it for its last minutes). It exited 0 in 40 min 41 s (2441 s), of which `char` took 1408.5 s wall and 7945.9 s of ngspice CPU over 1,116 cell-corners. Every configuration ended in SIGNOFF PASS: `hvt`, `hvt_hot` (6 of 6 planted faults caught), `std`, `g5v0`, `predicted`, `hvt_release` and `lvt`. signoff's reference check gave a median of 9.41% over 11,148 entries at tt_025C_1v80 (buf_1 furthest, at 12.2%) and 9.93% over 11,436 entries at tt_100C_1v80 (nor2_4 furthest, at 12.4%), against 25%. lvt's arcs at -40 C 1.62 V passed 236 of 236, with the indices of nor2_4 and ebufn_2 refined on that day (worst unseen point 0.57 and 0.66 of the bound). The whole midpoint gate judged 12,260 states at 380 midpoints, none over the bound.
 
@@ -105,7 +105,18 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 `--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written is not timed, except at the kit's own corners, where every cell is timed into the reference library (Kit median, below).
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
-- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one, each a coarse transient and then a fine one. The fine pass's largest step is 1/50 of that edge's output transition in the coarse pass, and its window follows the coarse delay and transition. The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
+- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one. The fine pass of an edge, whose figures the table takes, has a largest step of 1/50 of that edge's output transition and a window that follows its delay and transition; both are estimated from the point's neighbours in the table where it has them (below), and from a coarse transient of the edge over a fixed 8 ns where it does not. Each point's vectors live in a plot of their own (`setplot new`), which `destroy all` ends with the point: a vector made with no plot open goes into ngspice's const plot, which nothing empties, and each later `let` searched it (1,000 loops of two lets and a destroy took 0.59 CPU-s, 4,000 took 13.95, probe of 2026-12-21). The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
+- Windows from neighbours. A point whose table already holds neighbours takes its fine pass's window and step from their figures, kept in ngspice variables as the deck runs (`neighbour_guesses` in `idle_leakage_lib/timing.py`): a centre or any point inside a run grid cell is bilinear from the cell's corners; a grid point is extrapolated linearly in load from the two nearest smaller loads of its row, or, with one, takes that load plus the step between the same loads at the row before; the first point of a row is extrapolated linearly in transition from the two rows before. The first point of each table has no neighbour and takes the coarse pass. After the fine pass the deck checks that its window held the edge: the output ended within 2% of the supply from its final rail (for a disable edge, it moved past the last level measured by 2% of the supply), and the estimated output transition is no more than 10% over the measured one, so the largest step is at most 1.1/50 of the transition. Where either fails, the log says `window missed` with the point and edge, the coarse and the fine pass run again, and the same edge of the next point takes the coarse pass too. The fine pass from neighbours is a counted transient like any other. `report.json` gives, under `timing_cost`, the edges that took their window from neighbours, the windows missed, the edges with the coarse pass alone and the time points of every transient. In a `make sample` of 2026-12-21 with this change (6 workers, no stored timing runs), 31,182 of the 31,474 edges of `char` took their window from neighbours, 79 missed it and 213 had the coarse pass alone, and 15,174 of the 15,316 edges of the predicted library, with 46 missed and 96 alone. Over the CI sample's 25,788 table points a point took 964 time points, against 1,309 in the stored runs of `make sample` at d84b8ea, where every point had a coarse pass and the coarse passes took 28.6% of the time points.
+- What the window moved. The coarse pass's output transition is the figure that set the step before, and it is far from the edge's own where the coarse step (a quarter of the ramp, at least 20 ps) is coarse against the edge: at slow inputs and light loads it was up to 13 times the fine pass's transition, so those points were stepped at up to 13 times the step rule. There the new form moves table values by more than 0.1% or 0.1 ps, and towards a run of the same point at a quarter or an eighth of the step rule set from its own transition (`benchmarks/table_moves.py` on the libraries of `make sample` before and after, 2026-12-21):
+
+| Flavour (libraries) | Values | Moved past 0.1% or 0.1 ps | Largest move | At 1/8 of the step rule |
+|---|---|---|---|---|
+| g5v0 (g5v0_025C_5v00) | 5,740 | 0 | nand3_1 A to Y rise_transition, 243.1705 to 242.9572 ps (0.88 of the limit) | |
+| hvt (hvt_125C_1v95, reference hvt_025C_1v80) | 17,424 | 38 | mux2i_1 S to Y when A0&!A1 fall_transition at 1.5 ns and 1.012 fF, 37.0339 to 36.6548 ps (3.79) | 36.6488 ps |
+| std (std_025C_1v80) | 11,100 | 12 | buf_1 A to X fall_transition at 1.5 ns and 0.5 fF, 31.6952 to 31.2788 ps (4.16) | 31.2760 ps |
+| lvt (predicted lvt_085C_1v70) | 16,512 | 26 | ebufn_2 TE_B to Z three_state_enable when !A fall_transition at 1.314 ns and 0.5 fF, 26.5275 to 25.8674 ps (6.60) | 25.8630 ps |
+
+  In each case the new figure is within 0.02% of the eighth-rule run and the old one 1.0 to 2.6% from it. nor2_4 hvt 125 C 1.95 V at 1.5 ns and 0.5 fF (design review R9) reads cell_fall -27.2794 ps with its window from neighbours against -27.3373 ps with a coarse pass, 0.21% apart, and -27.2630 ps at a quarter of the step rule; `tests/test_timing.py` holds that point, whose 0.1% test stands as the listed miss `ill:tests:r9-both-forms`. Every unseen-point gate of the sample still passed. The fine pass ends 3 output transitions after the delay, not 4: on its own that moved no table value of the CI sample by more than 0.72 of 0.1% or 0.1 ps (predicted lvt xor2_1 B to X cell_rise, 297.1758 to 296.9628 ps).
 - Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.

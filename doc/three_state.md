@@ -15,7 +15,7 @@ The edges follow OpenSTA 3.1.0's reading of these timing types: Z to 1 and 0 to 
 
 ## Enable deck
 
-`idle_leakage_lib/decks/three_state.sp`, built by `build_enable_deck`. A switch of 1 ohm holds Z at the rail opposite its driven level while TE_B is high, and opens at 5 ps, before TE_B starts to fall at 20 ps. Each transient makes one output edge, from that rail, so the figure is the driver turning on into a load that starts at the other rail. Design review R12 records why: a rising and then falling TE_B in one transient never makes an enable edge, because Z keeps its level while floating. As in the combinational deck, each point gets a coarse transient and then a fine one. The fine one's largest step is 1/50 of the coarse output transition, and its window follows the coarse delay. Delays are taken from TE_B at 50% to Z at 50%, and transitions between the header's 20% and 80%.
+`idle_leakage_lib/decks/three_state.sp`, built by `build_enable_deck`. A switch of 1 ohm holds Z at the rail opposite its driven level while TE_B is high, and opens at 5 ps, before TE_B starts to fall at 20 ps. Each transient makes one output edge, from that rail, so the figure is the driver turning on into a load that starts at the other rail. Design review R12 records why: a rising and then falling TE_B in one transient never makes an enable edge, because Z keeps its level while floating. As in the combinational deck, each point gets a fine transient whose largest step is 1/50 of the output transition and whose window follows the delay, both estimated from the point's neighbours in its table, or from a coarse transient for the first point, after a window that missed its edge, and where the check of the window fails (README, Timing, Windows from neighbours). A disable window held its edge where Z moved past the last level measured, 30% of the supply, by 2% more. Delays are taken from TE_B at 50% to Z at 50%, and transitions between the header's 20% and 80%.
 
 ## Disable deck
 
