@@ -16,7 +16,7 @@ PREDICTED := --temp 85 --vdd 1.70 --flavour lvt --timing
 RELEASE_TIMING := $(SAMPLE_TIMING) lvt:-40:1.62
 RELEASE_CONFIGS := $(CONFIGS) lvt
 
-.PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state fault-compare clean
+.PHONY: sample grid predicted map check paths test signoff release benchmark fault-library fault-playback fault-timing fault-three-state fault-compare fault-window clean
 
 $(BIN)/idle-leakage-lib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -116,6 +116,9 @@ fault-three-state: $(BIN)/idle-leakage-lib
 
 fault-compare: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m pytest -q tests/test_compare.py -k leakiest_corner_of_the_ci_sample
+
+fault-window: $(BIN)/idle-leakage-lib
+	$(BIN)/python -m pytest -q tests/test_timing.py -k point_after_a_missed_window
 
 clean:
 	rm -rf build

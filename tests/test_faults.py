@@ -7,7 +7,8 @@ import pytest
 PROJECT = Path(__file__).resolve().parents[1]
 FAULTS = PROJECT / "tests" / "faults"
 PATCHES = sorted(FAULTS.glob("*.patch"))
-KNOWN = {"when_literal.patch", "nanowatt_values.patch", "nor2_4_length.patch", "enable_edge.patch", "hot_cold.patch"}
+KNOWN = {"when_literal.patch", "nanowatt_values.patch", "nor2_4_length.patch", "enable_edge.patch", "hot_cold.patch",
+         "window_after_miss.patch"}
 
 
 def apply_check(patch):

@@ -1000,7 +1000,9 @@ def test_the_first_point_and_the_point_after_a_missed_window_take_the_coarse_pas
     _, result, _, _ = short_window
     for tag in ("1", "2"):
         assert pass_kinds(result, 0, tag) == {"coarse", "fine"}
-        assert pass_kinds(result, 2, tag) == {"coarse", "fine"}
+        kinds = pass_kinds(result, 2, tag)
+        assert kinds == {"coarse", "fine"}, f"edge {tag} of point 2 took {sorted(kinds)}, not the coarse pass " \
+                                            f"after the missed window"
         assert pass_kinds(result, 3, tag) == {"near"}
     assert {k: v for k, v in window_counts(result.measures).items() if k != "time_points"} == {
         "neighbours": 2, "missed": 2, "coarse": 4}
@@ -1085,3 +1087,24 @@ def test_the_r9_point_in_the_new_form_agrees_with_a_quarter_of_the_step_rule(r9_
                       f"{today.get(kind) / PS:.4f})" for kind in KINDS))
     for kind in KINDS:
         assert now.get(kind) == pytest.approx(fine.get(kind), rel=R9_LIMIT, abs=0), kind
+
+
+def deck_condition(deck, start):
+    (line,) = [line.strip() for line in deck.splitlines() if line.strip().startswith(start)]
+    return line[len("if "):]
+
+
+@pytest.mark.parametrize("estimate, step, tried", [
+    (10 * PS, 0.2 * PS, True), (0.0, 0.0, False), (-1 * PS, -0.02 * PS, False),
+    # the window over the step just under and just past the count of time points
+    (None, 1e-9 / (TIME_POINT_LIMIT - 1), True), (None, 1e-9 / (TIME_POINT_LIMIT + 1), False)])
+def test_a_window_from_neighbours_is_tried_only_with_a_positive_transition_and_within_the_count(
+        hvt, thresholds, estimate, step, tried):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    deck, _ = build_timing_deck(cell, arc, DECK_CORNER, thresholds, grid_points([10 * PS], [1 * FF, 2 * FF]),
+                                "* models")
+    names = {"k1_gt1": 10 * PS if estimate is None else estimate, "k1_nwin1": 1e-9, "k1_nstep1": step}
+    positive = not eval(deck_condition(deck, "if k1_gt1 <= 0"), dict(names))
+    within = positive and not eval(deck_condition(deck, "if k1_nwin1 > "), dict(names))
+    assert within is tried

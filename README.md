@@ -241,6 +241,7 @@ The hvt medians equal those that `char` listed for the same corners (`tests/test
 | the first PMOS of nor2_4 written with twice its length in the retargeted netlist | `nor2_4_length.patch` | signoff arcs on nor2_4's A to Y rise delay at hvt 125 C 1.95 V, where signoff plays back the kit's netlist (854 ps in the table against 556.8 ps) |
 | each `three_state_enable` table written under the other output edge | `enable_edge.patch` | the Liberty writer's edge check, through `make fault-three-state` (ebufn_2 timed at hvt 125 C 1.95 V): "three_state_enable when !A holds cell_rise, rise_transition, but its function gives the fall edge there". signoff's arcs check passes that library, noting only that no input sequence shows those arcs, and `signoff/pending` holds that as `ill:tools:three-state-edge` |
 | compare's worst-corner report names each cell's coolest corner as the one that leaks most, and its hottest as the least | `hot_cold.patch` | `tests/test_compare.py` through `make fault-compare`, on the CI sample's lvt libraries at -40 C 1.62 V and 125 C 1.95 V read through the Liberty reader: "compare names n40C_1v62 as the leakiest corner of ill_lvt__inv_1, where 125C_1v95 leaks more" |
+| after a fine pass whose window from its neighbours missed the edge, the same edge of the next point takes its window from neighbours again instead of the coarse pass | `window_after_miss.patch` | `tests/test_timing.py` through `make fault-window`, on hvt inv_1 at 25 C 1.80 V with a planted too-short window at 50 ps and 100 fF: "edge 1 of point 2 took ['near'], not the coarse pass after the missed window" (run by hand on a patched copy, 2026-12-21) |
 
 ## Results
 
@@ -387,6 +388,24 @@ The `.ci/run` of 2026-12-21 on a clean clone of the commit that timed hvt at bot
 | hvt nor2_4 A to Y with B low, 125 C 1.95 V | 0.433 s | 0.432 s (1.00 times; 5.76%) | 0.594 s (1.37 times; 0.037%) | 0.703 s |
 
 The ratios are of CPU with each edge from DC over the other form. Over the whole CI sample, timing took 2592.6 CPU-s for 14,281 points (0.182 s a point) with each edge from DC, against 3224.7 CPU-s (0.226 s a point) in the two-edge form's `make sample` of the same day, with the same 6 workers, about 0.8 times. A first run of the new form that day, with a count of 200,000, took 2848.9 CPU-s, so runs of the same decks differ by about 10%.
+
+The window forms, side by side: `benchmarks/char_speed.py -j 2 --report REPORT` on 2026-12-21, on the code of this change, with REPORT the `report.json` of a `make sample` of it in a copy of the tree, pinned to 2 cores while a `pytest` run held 4 others. It runs every point of six arcs at their committed indices, grid and centres as `char` runs them, once with a coarse pass at every point and once with windows from neighbours (both with 3 output transitions of settling), each form's runs measured apart, and gives each arc's largest move between the forms and the same figure run alone at a quarter of the step rule set from that point's own transitions. Both forms used the same 1,751 points:
+
+| Form | CPU a table point | Time points a table point |
+|---|---|---|
+| a coarse pass at every point | 0.1322 s | 1210 |
+| windows from neighbours | 0.1005 s (0.76 times) | 1046 |
+
+| Arc | Time points, coarse pass / neighbours | Windows missed | Largest move, coarse pass to neighbours | At a quarter of the step rule |
+|---|---|---|---|---|
+| hvt inv_1 25 C 1.80 V A to Y | 350,111 / 261,340 | 2 of 568 edges | rise_transition at 942.7 ps and 0.5 fF, 99.3582 to 99.2483 ps | 99.2411 ps |
+| std xor2_1 25 C 1.80 V A to X with B high | 172,460 / 126,255 | 0 of 286 | fall_transition at 942.7 ps and 0.5 fF, 98.4419 to 98.3859 ps | 98.3757 ps |
+| hvt nor2_4 125 C 1.95 V A to Y with B low | 502,730 / 363,545 | 0 of 784 | rise_transition at 1221 ps and 0.5 fF, 136.0598 to 135.7025 ps | 135.6730 ps |
+| g5v0 nand3_1 25 C 5.0 V A to Y | 198,292 / 118,090 | 0 of 346 | rise_transition at 1500 ps and 0.5 fF, 243.1705 to 242.9572 ps | 242.8597 ps |
+| lvt ebufn_2 -40 C 1.62 V three_state_enable when !A | 855,626 / 897,248 | 0 of 722 | fall_transition at 1149 ps and 0.5 fF, 22.3305 to 21.6451 ps | 21.6437 ps |
+| lvt ebufn_2 -40 C 1.62 V three_state_disable when !A | 39,511 / 65,293 | 0 of 37 | rise_transition at 1004 ps, 128.2872 to 128.1452 ps | 128.1434 ps |
+
+The enable and disable arcs take more time points with windows from neighbours: their coarse pass overestimated the output transition most (up to 13 times at slow inputs), so the coarse-pass form stepped them far coarser than the step rule.
 
 | CI part (pinned 2-core `.ci/run` of 2026-12-21, commit c5da171) | Count | CPU | Wall on 2 cores |
 |---|---|---|---|
