@@ -23,7 +23,7 @@ The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
         std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0 \
+        --timing hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0 \
         --playback --out build/lib
 
 then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference library of the kit's corner that it times, `build/reference/hvt_025C_1v80.lib` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 corners before refinement adds its lines (Grid and predict, below). The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder, and `--cells` gives another. In the checkout `cells/flavours.yaml` is a link to that file, so `--cells cells/flavours.yaml` reads the same cell file. `--temps` and `--vdd` narrow that grid instead, and it is refined in the same way. Each takes a comma list, a space list or both (`--temps -40,25 100,125`), a value that begins with a minus sign is a value (`--temps -40,25,100,125`), and a value given twice is refused. Each flavour takes the values of `--vdd` that lie between its lowest and highest supply, and a flavour with none there is named and not characterised. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
@@ -230,7 +230,7 @@ The hvt medians equal those that `char` listed for the same corners (`tests/test
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the five configurations of CI, each of one flavour: `hvt.toml` (the kit's corner 25 C 1.80 V, on its timing-only reference library; `hvt_release.toml` holds the other, 100 C 1.80 V, in the release run), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V) and `hvt_release.toml`. The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_release.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
+`make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the six configurations of CI, each of one flavour: `hvt.toml` and `hvt_100C.toml` (the kit's corners, 25 C and 100 C 1.80 V, each on its timing-only reference library), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_release.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
 
 `hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. `tests/test_faults.py` checks that each patch applies to the tree at its own lines, with `git apply --check` and with `patch --dry-run --fuzz=0` and no offset, so a fault that has drifted from the code it breaks fails the unit tests. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
 
