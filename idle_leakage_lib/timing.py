@@ -378,16 +378,29 @@ def coarse_and_fine(k, tag, where, edge, ramp, measures, spread, fraction, limit
     lines = counted_transient(f"{k}coarse{tag}", number(2 * coarse_step), number(coarse_stop), number(coarse_step),
                               f"{where}, {edge} input, coarse pass", limit)
     lines += measures(f"{k}c")
-    lines += [f"let {k}step{tag} = {k}c{spread} * {number(fraction)}"]
-    if tie_to_ramp:
-        lines += [f"if {number(ramp * fraction)} < {k}step{tag}",
-                  f"  let {k}step{tag} = {number(ramp * fraction)}",
-                  "end"]
+    lines += largest_step(f"{k}step{tag}", f"{k}c{spread}", ramp, fraction, tie_to_ramp)
     lines += [f"let {k}print{tag} = 2 * {k}step{tag}"]
-    lines += counted_transient(f"{k}fine{tag}", f"$&{k}print{tag}", f"{number(START + ramp + SETTLE_MARGIN)} + "
-                               f"abs({k}cd{tag}) + {SETTLE_TRANSITIONS} * {k}c{spread}", f"$&{k}step{tag}",
+    lines += counted_transient(f"{k}fine{tag}", f"$&{k}print{tag}",
+                               fine_window(ramp, f"abs({k}cd{tag})", f"{k}c{spread}"), f"$&{k}step{tag}",
                                f"{where}, {edge} input", limit)
     return lines + measures(k)
+
+
+def largest_step(name, transition, ramp, fraction, tie_to_ramp):
+    """Control lines of the fine pass's largest step: `fraction` of the output transition, and of the ramp
+    where tie_to_ramp. Both forms of the fine pass set it here."""
+    lines = [f"let {name} = {transition} * {number(fraction)}"]
+    if tie_to_ramp:
+        lines += [f"if {number(ramp * fraction)} < {name}",
+                  f"  let {name} = {number(ramp * fraction)}",
+                  "end"]
+    return lines
+
+
+def fine_window(ramp, delay, transition):
+    """The control expression of the fine pass's stop time: the input ramp, the delay and SETTLE_TRANSITIONS
+    output transitions. Both forms of the fine pass set it here."""
+    return f"{number(START + ramp + SETTLE_MARGIN)} + {delay} + {SETTLE_TRANSITIONS} * {transition}"
 
 
 def estimate(k, guess, name):
@@ -417,14 +430,9 @@ def neighbour_pass(k, tag, where, edge, ramp, measures, spread, fraction, limit,
              f"let {k}gd{tag} = abs({estimate(k, guess, 'd' + tag)})",
              f"let {k}g{spread} = {estimate(k, guess, spread)}",
              # a vector of this plot is out of reach once the transient makes its own
-             f'set {k}gv{spread} = "$&{k}g{spread}"',
-             f"let {k}nstep{tag} = {k}g{spread} * {number(fraction)}"]
-    if tie_to_ramp:
-        lines += [f"if {number(ramp * fraction)} < {k}nstep{tag}",
-                  f"  let {k}nstep{tag} = {number(ramp * fraction)}",
-                  "end"]
-    lines += [f"let {k}nwin{tag} = {number(START + ramp + SETTLE_MARGIN)} + {k}gd{tag} + "
-              f"{SETTLE_TRANSITIONS} * {k}g{spread}",
+             f'set {k}gv{spread} = "$&{k}g{spread}"']
+    lines += largest_step(f"{k}nstep{tag}", f"{k}g{spread}", ramp, fraction, tie_to_ramp)
+    lines += [f"let {k}nwin{tag} = {fine_window(ramp, f'{k}gd{tag}', f'{k}g{spread}')}",
               f"if {k}g{spread} <= 0",
               f"  set {try_flag} = 0",
               "else",

@@ -926,8 +926,8 @@ def test_a_disable_window_misses_where_the_output_moved_less_than_its_distance(r
     assert eval(settled.condition("k3_", ""), {"k3_vend": end, "k3_vbegin": begin}) is missed
 
 
-def slack_check(deck, name):
-    (line,) = [line.strip() for line in deck.splitlines() if line.strip().startswith(f"if {name} > ")]
+def deck_condition(deck, start):
+    (line,) = [line.strip() for line in deck.splitlines() if line.strip().startswith(start)]
     return line[len("if "):]
 
 
@@ -938,7 +938,7 @@ def test_a_window_misses_where_its_estimated_transition_is_past_the_slack(hvt, t
     (arc,) = timing_arcs(cell)
     deck, _ = build_timing_deck(cell, arc, DECK_CORNER, thresholds, grid_points([10 * PS], [1 * FF, 2 * FF]),
                                 "* models")
-    condition = slack_check(deck, "$k1_gvt1")
+    condition = deck_condition(deck, "if $k1_gvt1 > ")
     assert eval(condition.replace("$k1_gvt1", repr(ratio * 20 * PS)), {"k1_nt1": 20 * PS}) is missed
 
 
@@ -1087,11 +1087,6 @@ def test_the_r9_point_in_the_new_form_agrees_with_a_quarter_of_the_step_rule(r9_
                       f"{today.get(kind) / PS:.4f})" for kind in KINDS))
     for kind in KINDS:
         assert now.get(kind) == pytest.approx(fine.get(kind), rel=R9_LIMIT, abs=0), kind
-
-
-def deck_condition(deck, start):
-    (line,) = [line.strip() for line in deck.splitlines() if line.strip().startswith(start)]
-    return line[len("if "):]
 
 
 @pytest.mark.parametrize("estimate, step, tried", [
