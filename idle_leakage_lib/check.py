@@ -2,8 +2,6 @@ import csv
 import json
 import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from importlib import resources
@@ -13,12 +11,14 @@ from string import Template
 import numpy as np
 from scipy import stats
 
+from .design import (CheckError, bits_of, cell_netlists, evaluate, instance_lines, node, read_netlist,
+                     simulate, target_library, vector_bits)
 from .expressions import Expression, ExpressionError
 from .kit import Kit
-from .leakage import (ABSTOL_FLOOR, ABSTOL_PER_GMIN, GMIN_LADDER, LEVEL_RELATIVE, Corner, balance_failures,
-                      library_name_corner, model_lines, zero_noise)
-from .library import LibraryError, read_library
-from .mapping import MappingError, map_design, netlist_json
+from .leakage import ABSTOL_FLOOR, ABSTOL_PER_GMIN, GMIN_LADDER, LEVEL_RELATIVE, balance_failures, model_lines, zero_noise
+from .library import LibraryError
+from .mapping import MappingError, map_design
+from .opensta import marked_sections, run_sta
 from .pending import PendingError, read_pending
 from .spice import ITERATION_LIMITS, NUMBER, Runner, children_cpu_s
 
@@ -33,58 +33,9 @@ SEED = 26
 # compares (6 alu4 vectors on std 25 C 1.80 V gave the same printed figures either way), and only those two run.
 NETLIST_LADDER = GMIN_LADDER[-2:]
 PRINT_DIGITS = 10
-SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 RAIL_SOURCES = ("vvpwr", "vvpb", "vvgnd", "vvnb", "vtie0", "vtie1")
 
-# guards a hung OpenSTA only, and a run that reaches it fails the check
-HANG_GUARD_S = 600
-
-
-class CheckError(Exception):
-    pass
-
-
-# LIBRARY
-
-@dataclass
-class Target:
-    path: Path
-    name: str
-    flavour: str
-    corner: Corner
-    kit: str
-    netlists: Path
-
-
-def library_corner(path, timing_only=False):
-    """The flavour and corner that a library's name gives; a library the reader refuses fails."""
-    try:
-        read_library(path, [], timing_only)
-    except LibraryError as error:
-        raise CheckError(str(error)) from None
-    found = library_name_corner(path.stem)
-    if found is None:
-        raise CheckError(f"{path.name} is not named FLAVOUR_TTTC_VvVV.lib, so its corner is unknown")
-    return found
-
-
-def target_library(path):
-    """A library that char or predict wrote, with the corner its name gives and its cells' netlists."""
-    path = Path(path).resolve()
-    flavour, corner = library_corner(path)
-    report_path = path.parent / "report.json"
-    try:
-        report = json.loads(report_path.read_text())
-        written, kit = report["written"], report["kit"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CheckError(f"no report.json of char or predict beside {path.name}: {error}") from None
-    if path.stem not in written:
-        raise CheckError(f"{report_path} does not list {path.stem} as written")
-    netlists = path.parent / "netlists" / flavour
-    if not netlists.is_dir():
-        raise CheckError(f"netlist folder {netlists} is missing")
-    return Target(path, path.stem, flavour, corner, kit, netlists)
-
+# LEAKAGE TABLES
 
 @dataclass
 class LeakageTable:
@@ -116,64 +67,6 @@ def leakage_tables(cells, names):
                              f"vector exactly once")
         tables[name] = LeakageTable(inputs, values)
     return tables
-
-
-def vector_bits(count):
-    """The bits of every vector of count inputs, the first input as the most significant bit."""
-    indices = np.arange(2 ** count)
-    return [((indices >> (count - 1 - k)) & 1).astype(bool) for k in range(count)]
-
-
-# DESIGN
-
-@dataclass
-class Instance:
-    name: str
-    cell: str
-    pins: dict                   # pin -> net, a bit number or "0" or "1"
-
-
-@dataclass
-class Design:
-    top: str
-    inputs: dict                 # bit name -> net
-    outputs: dict                # bit name -> net
-    instances: list
-
-
-def read_design(module, top, cells):
-    """The instances and primary bits of a module of Yosys's JSON."""
-    names = module.get("netnames", {})
-
-    def bit_names(name, port):
-        bits, net = port["bits"], names.get(name, {})
-        offset, upto = int(net.get("offset", 0)), bool(net.get("upto", 0))
-        if len(bits) == 1 and offset == 0:
-            return [(name, bits[0])]
-        indices = range(offset + len(bits) - 1, offset - 1, -1) if upto else range(offset, offset + len(bits))
-        return [(f"{name}[{index}]", bit) for index, bit in zip(indices, bits)]
-
-    inputs, outputs = {}, {}
-    for name, port in module.get("ports", {}).items():
-        if port.get("direction") not in ("input", "output"):
-            raise CheckError(f"{top} port {name} is {port.get('direction')}, not an input or an output")
-        for bit_name, bit in bit_names(name, port):
-            if not isinstance(bit, int):
-                raise CheckError(f"{top} port {bit_name} is tied to {bit}")
-            (inputs if port["direction"] == "input" else outputs)[bit_name] = bit
-    instances = []
-    for name, cell in module.get("cells", {}).items():
-        if cell["type"] not in cells:
-            raise CheckError(f"{top} instance {name} is a {cell['type']}, which is not in the library")
-        pins = {}
-        for pin, bits in cell["connections"].items():
-            if len(bits) != 1 or not (isinstance(bits[0], int) or bits[0] in ("0", "1")):
-                raise CheckError(f"{top} instance {name} pin {pin} is connected to {bits}")
-            pins[pin] = bits[0]
-        instances.append(Instance(name, cell["type"], pins))
-    if not instances or not inputs:
-        raise CheckError(f"{top} holds no {'instance' if not instances else 'primary input'}")
-    return Design(top, inputs, outputs, instances)
 
 
 # DUTY FILE
@@ -209,91 +102,7 @@ def read_duties(path, inputs):
     return duties
 
 
-# LOGIC SIMULATION
-
-def evaluate(tree, values, count):
-    """A parsed Liberty expression over arrays of vectors."""
-    kind = tree[0]
-    if kind == "name":
-        if tree[1] not in values:
-            raise ExpressionError(f"names {tree[1]}, which is no input here")
-        return values[tree[1]]
-    if kind == "constant":
-        return np.full(count, bool(tree[1]))
-    if kind == "not":
-        return ~evaluate(tree[1], values, count)
-    left, right = evaluate(tree[1], values, count), evaluate(tree[2], values, count)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
-
-
-@dataclass
-class Simulation:
-    nets: dict                   # net -> bool array over the vectors
-    states: dict                 # instance name -> input vector index array
-
-
-def simulate(design, cells, bits):
-    """Every net's value and every instance's state for each vector; bits maps each input bit to an array."""
-    count = len(next(iter(bits.values())))
-    nets = {"0": np.zeros(count, dtype=bool), "1": np.ones(count, dtype=bool)}
-    for name, net in design.inputs.items():
-        nets[net] = np.asarray(bits[name], dtype=bool)
-    drivers = {}
-    for instance in design.instances:
-        for pin in cells[instance.cell].outputs:
-            if pin in instance.pins:
-                drivers.setdefault(instance.pins[pin], []).append(instance)
-    for net in drivers:
-        if net in nets:
-            raise CheckError(f"net {net} is a primary input or a constant and is driven by "
-                             f"{drivers[net][0].name}")
-
-    driven, pending, states = {}, list(design.instances), {}
-    while pending:
-        ready = [i for i in pending if all(i.pins.get(p) in nets for p in cells[i.cell].inputs)]
-        if not ready:
-            stuck = pending[0]
-            missing = [p for p in cells[stuck.cell].inputs if stuck.pins.get(p) not in nets]
-            if any(p not in stuck.pins for p in missing):
-                raise CheckError(f"instance {stuck.name} leaves input {missing[0]} unconnected")
-            raise CheckError(f"instance {stuck.name} waits on a net that a loop or no cell drives "
-                             f"({', '.join(missing)})")
-        for instance in ready:
-            pending.remove(instance)
-            cell = cells[instance.cell]
-            values = {pin: nets[instance.pins[pin]] for pin in cell.inputs}
-            index = np.zeros(count, dtype=np.int64)
-            for pin in cell.inputs:
-                index = (index << 1) | values[pin]
-            states[instance.name] = index
-            for pin in cell.outputs:
-                if pin not in instance.pins:
-                    continue
-                try:
-                    value = evaluate(Expression(cell.functions[pin]).tree, values, count)
-                    condition = cell.three_states.get(pin)
-                    enabled = (~evaluate(Expression(condition).tree, values, count) if condition
-                               else np.ones(count, dtype=bool))
-                except (ExpressionError, TypeError) as error:
-                    raise CheckError(f"{instance.cell} pin {pin}: {error}") from None
-                driven.setdefault(instance.pins[pin], []).append((value, enabled, instance.name))
-        for net, outputs in list(driven.items()):
-            if len(outputs) < len(drivers[net]):
-                continue
-            enabled = np.sum([e for _, e, _ in outputs], axis=0)
-            if (enabled > 1).any():
-                raise CheckError(f"net {net} is driven by {len(outputs)} enabled outputs in "
-                                 f"{int((enabled > 1).sum())} vectors ({', '.join(n for _, _, n in outputs)})")
-            if (enabled == 0).any():
-                raise CheckError(f"net {net} floats in {int((enabled == 0).sum())} vectors "
-                                 f"({', '.join(n for _, _, n in outputs)})")
-            nets[net] = np.any([v & e for v, e, _ in outputs], axis=0)
-            del driven[net]
-    for name, net in design.outputs.items():
-        if net not in nets:
-            raise CheckError(f"output {name} is driven by no cell")
-    return Simulation(nets, states)
-
+# LIBRARY PART
 
 def library_powers(design, tables, simulation):
     """The written leakage of the whole design for each vector, W, and each instance's share."""
@@ -392,11 +201,6 @@ def held_level_part(design, cells, duties, levels):
     return float(weight @ total) if any_three_state else None
 
 
-def bits_of(index, inputs, pin):
-    """One input's bit of each state index, the first input as the most significant bit."""
-    return ((index >> (len(inputs) - 1 - inputs.index(pin))) & 1).astype(bool)
-
-
 def netlist_vectors(names, duties, count=NETLIST_DRAW, seed=SEED):
     """The vectors run in ngspice and their weights: every vector where there are at most count, each at
     its probability, and otherwise a fixed-seed draw of count from the duty distribution, each at 1/count."""
@@ -450,18 +254,6 @@ def control_variate(netlist, library, weight, part, enumerated):
                      value - part.value, count, False)
 
 
-def subckt_ports(path):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            return words[1], words[2:]
-    raise CheckError(f"{path} holds no .subckt line")
-
-
-def node(net):
-    return {"0": "tie0", "1": "tie1"}.get(net, f"n{net}")
-
-
 def netlist_deck(target, design, cells, vectors, levels, models, ladder=NETLIST_LADDER):
     """One ngspice process that steps the vectors with alter on the input sources, each through the gmin
     ladder. levels holds each instance-driven net's logic level for each vector. ngspice has no control
@@ -471,11 +263,6 @@ def netlist_deck(target, design, cells, vectors, levels, models, ladder=NETLIST_
     vdd = target.corner.vdd
     sources = [f"vin{k} {node(net)} 0 dc {vdd * vectors[0][name]:.6g}"
                for k, (name, net) in enumerate(design.inputs.items())]
-    instances = []
-    for k, instance in enumerate(design.instances):
-        nodes = [SUPPLY_NODES[p] if p in SUPPLY_NODES else node(instance.pins[p]) if p in instance.pins
-                 else f"open{k}_{p.lower()}" for p in cells[instance.cell].ports]
-        instances.append(f"xi{k} {' '.join(nodes)} {instance.cell}")
     steps = [f"set numdgt={PRINT_DIGITS}"]
     for index, vector in enumerate(vectors):
         steps += [f"alter vin{k} dc = {vdd * vector[name]:.6g}" for k, name in enumerate(design.inputs)]
@@ -490,7 +277,7 @@ def netlist_deck(target, design, cells, vectors, levels, models, ladder=NETLIST_
         top=design.top, library=target.name, corner=target.corner.name, count=len(vectors), limits=ITERATION_LIMITS,
         models=models, includes="\n".join(f'.include "{path}"' for path in includes),
         temp=f"{target.corner.temp:g}", vdd=f"{vdd:.6g}", sources="\n".join(sources),
-        instances="\n".join(instances), nodeset=f".nodeset {nodeset}" if nodeset else "", steps="\n".join(steps))
+        instances="\n".join(instance_lines(design, cells)), nodeset=f".nodeset {nodeset}" if nodeset else "", steps="\n".join(steps))
 
 
 def stage_prints(design, levels, last):
@@ -524,26 +311,6 @@ def printed_figures(log, design, levels, count, ladder=NETLIST_LADDER):
     if position != len(found):
         return figures, f"the log prints {len(found) - position} figures more than the deck asks for"
     return figures, None
-
-
-@dataclass
-class CellNetlist:
-    name: str
-    ports: list
-    netlist: Path
-
-
-def cell_netlists(target, names):
-    found = {}
-    for name in names:
-        path = target.netlists / f"{name}.sp"
-        if not path.is_file():
-            raise CheckError(f"netlist {path} of {name} is missing")
-        subckt, ports = subckt_ports(path)
-        if subckt != name:
-            raise CheckError(f"{path} defines {subckt}, not {name}")
-        found[name] = CellNetlist(name, ports, path)
-    return found
 
 
 @dataclass
@@ -637,44 +404,6 @@ def vector_text(vector):
 class PowerReport:
     total: float                 # W, leakage of the Total row
     instances: dict              # instance -> W
-
-
-def run_sta(script_name, settings, folder):
-    """Runs one of the package's Tcl scripts in OpenSTA after the given `set` lines; returns its output and log."""
-    sta = shutil.which("sta")
-    if sta is None:
-        raise CheckError("sta (OpenSTA) is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    stem = Path(script_name).stem
-    script, log = folder / script_name, folder / f"{stem}.log"
-    log.unlink(missing_ok=True)
-    source = resources.files("idle_leakage_lib.tcl").joinpath(script_name)
-    script.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {{{source}}}\n")
-    try:
-        completed = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=HANG_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"OpenSTA still ran after the {HANG_GUARD_S} s hang guard and was stopped") from None
-    log.write_text(completed.stdout)
-    if completed.returncode != 0:
-        raise CheckError(f"OpenSTA exit status {completed.returncode} (log: {log}): "
-                         + " ".join(completed.stdout.strip().splitlines()[-3:]))
-    return completed.stdout, log
-
-
-def marked_sections(text, marks, where):
-    """The text from each mark to the next; every mark must stand in order, and a warning or error fails."""
-    positions = []
-    for mark in marks:
-        position = text.find(mark + "\n")
-        if position < 0 or (positions and position < positions[-1]):
-            raise CheckError(f"OpenSTA's output lacks '{mark}' in its place ({where})")
-        positions.append(position)
-    messages = [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
-    if messages:
-        raise CheckError(f"OpenSTA: {'; '.join(messages)} ({where})")
-    return [text[start:end] for start, end in zip(positions, positions[1:])]
 
 
 def report_power(library, netlist, top, duties, folder):
@@ -855,8 +584,7 @@ class Check:
         folder = Path(args.out) / f"{top}_{target.name}"
         try:
             counts = map_design(design_path, top, target.path, folder)
-            cells = read_library(target.path, sorted(counts))
-            design = read_design(netlist_json(folder / f"{top}_mapped.v", top, target.path, folder), top, cells)
+            design, cells = read_netlist(folder / f"{top}_mapped.v", top, target.path, folder)
         except (MappingError, LibraryError) as error:
             raise CheckError(str(error)) from None
         duties = read_duties(args.duty, design.inputs)

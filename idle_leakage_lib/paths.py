@@ -9,12 +9,12 @@ from string import Template
 
 import numpy as np
 
-from .check import (SUPPLY_NODES, CheckError, Target, cell_netlists, library_corner, marked_sections, node,
-                    read_design, run_sta, simulate)
+from .design import CheckError, cell_netlists, chain_target, instance_lines, node, read_netlist, simulate
 from .kit import Kit
 from .leakage import model_lines
 from .library import LibraryError, read_library, unit_scale
-from .mapping import MappingError, netlist_json, resolve_cells
+from .mapping import MappingError, resolve_cells
+from .opensta import marked_sections, run_sta
 from .spice import ITERATION_LIMITS, Runner, children_cpu_s, counted_transient, time_point_limit
 from .timing import CHGTOL, RELTOL, START, STEP_FRACTION, Thresholds
 
@@ -29,27 +29,6 @@ CHAIN = Path("tests/cases/chain.v")
 
 
 # LIBRARY
-
-def chain_target(path):
-    """A written library, or a timing-only reference library, with its corner and its cells' netlists. A
-    reference library's netlists are those of the char run whose report.json lists it."""
-    path = Path(path).resolve()
-    flavour, corner = library_corner(path, timing_only=True)
-    for report_path in [path.parent / "report.json", *sorted(path.parent.parent.glob("*/report.json"))]:
-        try:
-            report = json.loads(report_path.read_text())
-            written = report_path.parent == path.parent and path.stem in report["written"]
-            referenced = any(Path(entry["path"]).name == path.name and entry["flavour"] == flavour
-                             for entry in report.get("reference", []))
-        except (OSError, ValueError, KeyError, TypeError):
-            continue
-        if written or referenced:
-            netlists = report_path.parent / "netlists" / flavour
-            if not netlists.is_dir():
-                raise CheckError(f"netlist folder {netlists} is missing")
-            return Target(path, path.stem, flavour, corner, report["kit"], netlists)
-    raise CheckError(f"no report.json of char or predict lists {path.name}, so its netlists are unknown")
-
 
 def library_units(path):
     """The time and capacitance units of a library, in s and F."""
@@ -204,11 +183,6 @@ def chain_deck(target, design, cells, stages, edges, rising, thresholds, load, w
     vdd = target.corner.vdd
     source = next(iter(design.inputs.values()))
     ramp = thresholds.ramp(TRANSITION)
-    instances = []
-    for k, instance in enumerate(design.instances):
-        nodes = [SUPPLY_NODES[p] if p in SUPPLY_NODES else node(instance.pins[p]) if p in instance.pins
-                 else f"open{k}_{p.lower()}" for p in cells[instance.cell].ports]
-        instances.append(f"xi{k} {' '.join(nodes)} {instance.cell}")
 
     def level(net, kind):
         edge = edges[net] if rising else flipped(edges[net])
@@ -230,7 +204,7 @@ def chain_deck(target, design, cells, stages, edges, rising, thresholds, load, w
         includes="\n".join(f'.include "{p}"' for p in sorted({str(cells[i.cell].netlist) for i in design.instances})),
         temp=f"{target.corner.temp:g}", reltol=f"{RELTOL:g}", chgtol=f"{CHGTOL:g}", vdd=f"{vdd:.6g}",
         input=node(source), start=f"{start:.6g}", begin=f"{START:.6g}", finish=f"{START + ramp:.6g}",
-        end=f"{end:.6g}", output=node(output), load=f"{load:.6g}", instances="\n".join(instances),
+        end=f"{end:.6g}", output=node(output), load=f"{load:.6g}", instances="\n".join(instance_lines(design, cells)),
         steps="\n".join(steps))
     return deck, ["path"] + [f"s{k}" for k in range(len(stages))]
 
@@ -363,12 +337,10 @@ def check_paths(args, log=print):
     netlist = folder / f"{top[0]}_chain.v"
     netlist.write_text(text)
     try:
-        module = netlist_json(netlist, top[0], target.path, folder)
-        used = sorted({cell["type"] for cell in module.get("cells", {}).values()})
-        cells = read_library(target.path, used, timing_only=True)
+        design, cells = read_netlist(netlist, top[0], target.path, folder, timing_only=True)
     except (MappingError, LibraryError) as error:
         raise CheckError(f"{chain.name} on {target.name}: {error}") from None
-    design = read_design(module, top[0], cells)
+    used = sorted({i.cell for i in design.instances})
     untimed = [name for name in used if not cells[name].timed]
     if untimed:
         raise CheckError(f"{target.name} holds no timing for {', '.join(untimed)}, which {chain.name} uses")

@@ -28,6 +28,15 @@ def read_pending(path):
     return rows
 
 
+def recorded_error(reason, label):
+    """The signed error that a listed miss's reason records after its label, as a fraction: 'report_power
+    +15.84%' with label 'report_power' gives 0.1584. A reason that gives it other than once fails."""
+    found = re.findall(rf"(?<![\w-]){re.escape(label)} ([+-]\d+(?:\.\d+)?)%", reason)
+    if len(found) != 1:
+        raise PendingError(f"the row's reason gives '{label} +N.NN%' {len(found)} times, not once: {reason}")
+    return float(found[0]) / 100
+
+
 def gate_rows(rows):
     """The project's own rows that name an accuracy gate; signoff judges the rows of its configurations."""
     return [(key, reason) for key, reason in rows

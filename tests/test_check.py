@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, CheckError, Design, Instance, LibraryPart, Reference, Row,
-                                    held_level_part, held_levels, listed_row, outcome, cell_netlists,
-                                    control_variate, judge, largest_difference, leakage_tables, library_part, library_powers,
-                                    parse_power_report, read_design, read_duties, report_power, run_netlist,
-                                    simulate, target_library)
+from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, LibraryPart, Reference, Row, control_variate,
+                                    held_level_part, held_levels, judge, largest_difference, leakage_tables,
+                                    library_part, library_powers, listed_row, outcome, parse_power_report,
+                                    read_duties, report_power, run_netlist)
+from idle_leakage_lib.design import (CheckError, Design, Instance, cell_netlists, read_design, simulate,
+                                     target_library)
 from idle_leakage_lib.leakage import Corner, characterise, written_states
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.library import read_library

@@ -8,14 +8,14 @@ from liberty.parser import parse_liberty
 
 from idle_leakage_lib.capacitance import pin_capacitances, written_capacitances
 from idle_leakage_lib.cells import retarget
-from idle_leakage_lib.check import CheckError, read_design
+from idle_leakage_lib.design import CheckError, chain_target, read_design
 from idle_leakage_lib.expressions import sdf_condition
 from idle_leakage_lib.kit import pg_pins, read_kit_cells
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.library import cell_group_text, read_library
 from idle_leakage_lib.mapping import MappingError, netlist_json, resolve_cells
-from idle_leakage_lib.paths import (LOAD, PATH_RELATIVE, TRANSITION, PathRow, chain_stages, chain_target,
+from idle_leakage_lib.paths import (LOAD, PATH_RELATIVE, TRANSITION, PathRow, chain_stages,
                                     check_paths, largest_stage_change, net_edges, parse_chain_report, time_chain,
                                     verdicts)
 from idle_leakage_lib.timing import Thresholds

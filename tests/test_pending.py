@@ -1,6 +1,6 @@
 import pytest
 
-from idle_leakage_lib.pending import PendingError, gate_rows, main, read_pending
+from idle_leakage_lib.pending import PendingError, gate_rows, main, read_pending, recorded_error
 
 
 def test_rows_are_read(tmp_path):
@@ -51,3 +51,20 @@ def test_a_gate_row_stands_only_as_what_the_gate_left_out(tmp_path, reason, waiv
     path.write_text(f"ill:kit-median:hvt/tt_025C_1v80  {reason}\n")
     assert bool(gate_rows(read_pending(path))) is waived
     assert main([str(path)]) == int(waived)
+
+
+@pytest.mark.parametrize("reason, label, error", [
+    ("report_power +15.84% from ngspice (500.876 against 432.393 pW)", "report_power", 0.1584),
+    ("tool: rising input +19.06% (OpenSTA 98.1 ps), falling input -3.5%", "falling input", -0.035),
+    ("tool: rising input +19.06% (OpenSTA 98.1 ps), falling input -3.5%", "rising input", 0.1906),
+])
+def test_a_listed_miss_records_its_error(reason, label, error):
+    assert recorded_error(reason, label) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("reason", ["report_power 15.84% from ngspice", "report_power +15.84 % from ngspice",
+                                    "report_power +15.84% and report_power -1.00%", "report_power_x +15.84%",
+                                    "the figure is lost"])
+def test_a_reason_without_its_error_once_fails(reason):
+    with pytest.raises(PendingError, match="not once"):
+        recorded_error(reason, "report_power")
