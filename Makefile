@@ -45,13 +45,16 @@ map: $(BIN)/idle-leakage-lib
 	    --written build/lib/report.json --written build/predicted/report.json
 
 # report_power's leakage of alu4 against whole-netlist ngspice runs, on one library of the sample and on the
-# predicted one (the release run enumerates every vector), and of a two-driver ebufn_2 bus on every library
-# that holds ebufn_2, whose misses stand on the pending list
+# predicted one (the release run enumerates every vector), of a two-driver ebufn_2 bus on every library that holds
+# ebufn_2, whose misses stand on the pending list, of an RTL priority encoder (a loop over an integer, a bus and a
+# parameter) on every written library, and of a netlist with pins tied to constants
 CHECK_LIBRARIES := build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
 CHECK_VECTORS ?= 256
-BUS_LIBRARIES := build/lib/g5v0_025C_5v00.lib build/lib/hvt_125C_1v95.lib build/lib/lvt_n40C_1v62.lib \
+WRITTEN_LIBRARIES := build/lib/g5v0_025C_5v00.lib build/lib/hvt_125C_1v95.lib build/lib/lvt_n40C_1v62.lib \
     build/lib/lvt_125C_1v95.lib build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
+BUS_LIBRARIES := $(WRITTEN_LIBRARIES)
 BUS_DUTIES := tests/cases/ebufn_bus_050.txt tests/cases/ebufn_bus_090.txt
+TIED_LIBRARIES := build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
 check: $(BIN)/idle-leakage-lib
 	status=0; for library in $(CHECK_LIBRARIES); do \
 	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/alu4.v \
@@ -61,17 +64,38 @@ check: $(BIN)/idle-leakage-lib
 	for library in $(BUS_LIBRARIES); do for duty in $(BUS_DUTIES); do \
 	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/ebufn_bus.v --duty $$duty \
 	        --listed signoff/pending -j $(JOBS) || status=1; \
-	done; done; exit $$status
+	done; done; \
+	for library in $(WRITTEN_LIBRARIES); do \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/prienc.v \
+	        --duty tests/cases/prienc_duty.txt --listed signoff/pending -j $(JOBS) \
+	        --json build/check/prienc_$$(basename $$library .lib).json || status=1; \
+	done; \
+	for library in $(TIED_LIBRARIES); do \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/tied.v \
+	        --duty tests/cases/tied_duty.txt -j $(JOBS) --json build/check/tied_$$(basename $$library .lib).json \
+	        || status=1; \
+	done; exit $$status
 
 # whole timed paths: on each timed library of the sample, a chain of the cells that it times, in OpenSTA against
-# an ngspice transient of the transistor chain, and again from the chain's SDF
+# an ngspice transient of the transistor chain, and again from the chain's SDF; and a chain through ebufn_2 on every
+# timed library that holds it, as written, where OpenSTA adds Z's own capacitance to its load (a listed miss), and
+# on a copy with every three-state output's capacitance at 0
 PATHS := build/reference/hvt_025C_1v80.lib:chain build/lib/hvt_125C_1v95.lib:chain_hot \
     build/lib/std_025C_1v80.lib:chain build/lib/g5v0_025C_5v00.lib:chain_g5v0 build/predicted/lvt_085C_1v70.lib:chain
+EBUFN_PATHS := build/reference/hvt_025C_1v80.lib build/reference/hvt_100C_1v80.lib build/lib/hvt_125C_1v95.lib \
+    build/lib/std_025C_1v80.lib build/lib/g5v0_025C_5v00.lib build/predicted/lvt_085C_1v70.lib
 paths: $(BIN)/idle-leakage-lib
 	status=0; for item in $(PATHS); do \
 	    library=$${item%%:*}; chain=$${item##*:}; \
 	    $(BIN)/python -m idle_leakage_lib.cli check $$library --paths --chain tests/cases/$$chain.v -j $(JOBS) \
 	        --json build/check/paths_$$(basename $$library .lib).json || status=1; \
+	done; \
+	for library in $(EBUFN_PATHS); do stem=$$(basename $$library .lib); \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --paths --chain tests/cases/chain_ebufn.v \
+	        --listed signoff/pending -j $(JOBS) --json build/check/paths_chain_ebufn_$$stem.json || status=1; \
+	    $(BIN)/python -m idle_leakage_lib.cli check $$library --paths --chain tests/cases/chain_ebufn.v \
+	        --three-state-capacitance-zero -j $(JOBS) \
+	        --json build/check/paths_chain_ebufn_$${stem}_three_state_capacitance_0.json || status=1; \
 	done; exit $$status
 
 test: sample

@@ -170,3 +170,25 @@ The design review of the architecture lists R19 and R21 for ``check --paths`` an
      - Only the kit histogram and median need a kit corner. The extremes and the leakiest corner are given at every corner, written or not, with a plain line where no kit comparison was made.
      - ``tests/test_compare.py``: the most and least leaky state and the highest and lowest corner, each with unequal values in both orders, on three written libraries whose corners all differ; the CI sample's lvt libraries at -40 C 1.62 V and 125 C 1.95 V, where ``compare`` must name for every cell the corner whose ``cell_leakage_power`` is larger, which is the ``hot_cold`` ``[[fault]]`` of ``signoff/hvt_hot.toml``; hvt at both kit corners, unwritten, against the medians that ``char`` listed.
 
+
+Repairs of check, paths and compare
+-----------------------------------
+
+The design review of the architecture lists R27 for a chain through ebufn_2 and R30 for pins tied to constants, from its fifth reading. The other findings of that reading belong to internal power and ``check --power``, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R27
+     - A chain through an enabled ebufn_2 reads 16 to 43% slow on that stage in OpenSTA, because OpenSTA adds the capacitance of every pin on a net to its driver's load, Z's own included, while the tables take the load index as the external load, as signoff's arcs check drives it and as the kit writes its own. A negative ``set_load`` is refused, so the script can't take it back.
+     - ``tests/cases/chain_ebufn.v`` runs on every timed library that holds ebufn_2 twice. As written it stands on ``signoff/pending`` as ``ill:paths:chain_ebufn/LIBRARY``, whose reason begins with ``tool:`` and records each input edge's error, and ``check --paths --listed`` fails where either edge moves more than one point from it, where the chain meets the gate, or where the SDF read-back moves. With ``--three-state-capacitance-zero`` the chain is timed on a copy of the library whose three-state outputs have capacitance 0, which must meet the 10% gate. The written library and its tables are not changed.
+     - ``make paths`` on the hvt 25 C and 100 C reference libraries, hvt 125 C 1.95 V, std 25 C 1.80 V, g5v0 25 C 5.0 V and the predicted lvt 85 C 1.70 V library, both ways. ``tests/test_paths.py``: the copy differs from the library in those attributes alone and leaves the library's bytes as they were, its ebufn_2 stage loses Z's capacitance and meets the gate, a library without a three-state output is refused, and a listed row just inside and just past one point on both sides of each edge's figure, a listed chain that meets the gate, a row without its figure or without ``tool:`` and an SDF that moves each fail.
+   * - R30
+     - A pin tied to a constant in Verilog gets OpenSTA's default activity, duty 0.5, and report_power weights that cell's leakage states as if the pin moved. On std 25 C 1.80 V ``tests/cases/tied.v`` (nand3_1 and a21oi_1, one input of each tied high) read 360.850 pW against a reference of 541.805 pW, 33.4% low.
+     - ``report_power.tcl`` gives every cell pin on a constant ``set_power_activity -pins`` with its level as the duty and density 0, and fails where the pin is not one pin of the design.
+     - ``tests/test_check.py``: ``tied.v`` on std cells characterised in the test passes ``check``, its pin list is ``u0/C 1`` and ``u1/A2 1``, and the same netlist without those lines reads more than 10% from the reference. ``make check`` runs ``tied.v`` on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. ``check --power`` will set the same pins when it is built.

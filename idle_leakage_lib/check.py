@@ -11,18 +11,19 @@ from string import Template
 import numpy as np
 from scipy import stats
 
-from .design import (CheckError, bits_of, cell_netlists, evaluate, instance_lines, node, read_netlist,
-                     simulate, target_library, vector_bits)
+from .design import (CheckError, bits_of, cell_netlists, evaluate, instance_lines, listed_reason, node,
+                     read_netlist, simulate, target_library, tied_pins, vector_bits)
 from .expressions import Expression, ExpressionError
 from .kit import Kit
 from .leakage import ABSTOL_FLOOR, ABSTOL_PER_GMIN, GMIN_LADDER, LEVEL_RELATIVE, balance_failures, model_lines, zero_noise
 from .library import LibraryError
 from .mapping import MappingError, map_design
 from .opensta import marked_sections, run_sta
-from .pending import PendingError, read_pending
+from .pending import PendingError, recorded_error
 from .spice import ITERATION_LIMITS, NUMBER, Runner, children_cpu_s
 
 GATE_RELATIVE = 0.10         # report_power against the whole-netlist reference
+LISTED_MOVE = GATE_RELATIVE / 10  # a listed miss's error against the figure its row records
 INTERVAL_RELATIVE = 0.02     # the reference's 95% interval, or the check is undecided
 CONFIDENCE = 0.95
 ENUMERATED_INPUTS = 20       # the library part is exact up to this many inputs
@@ -303,7 +304,7 @@ def printed_figures(log, design, levels, count, ladder=NETLIST_LADDER):
             names = stage_prints(design, levels, stage == len(ladder) - 1)
             got = found[position: position + len(names)]
             if [name.lower() for name, _ in got] != names:
-                return figures, f"vector {index} stage {stage}: the log does not print {names[0]} and the rest " \
+                return figures, f"the log's vector {index} stage {stage} does not print {names[0]} and the rest " \
                                 f"in order"
             stages.append({name: float(value) for name, value in got})
             position += len(names)
@@ -330,7 +331,9 @@ def read_vectors(result, log, design, count, levels, vdd, first=0, ladder=NETLIS
     printed, missing = printed_figures(log, design, levels, count, ladder)
     figures = []
     for index in range(count):
-        failures = list(result.failures) + ([missing] if missing and index >= len(printed) else [])
+        # Figures are matched to vectors by their place in the log, so a log that prints more or fewer than
+        # its deck asks for fails every vector of the run, and each is run again alone.
+        failures = list(result.failures) + ([missing] if missing else [])
         stages = printed[index] if index < len(printed) else [{} for _ in ladder]
         stage_powers = [-vdd * (s.get("i(vvpwr)", math.nan) + s.get("i(vvpb)", math.nan)) for s in stages]
         currents = {name[2:-1]: -value for name, value in stages[-1].items() if name.startswith("i(")}
@@ -406,13 +409,16 @@ class PowerReport:
     instances: dict              # instance -> W
 
 
-def report_power(library, netlist, top, duties, folder):
-    """OpenSTA's leakage of the design with each input's duty, through the package's Tcl script."""
-    duty_file = Path(folder).resolve() / "duties.txt"
-    duty_file.parent.mkdir(parents=True, exist_ok=True)
+def report_power(library, netlist, top, duties, folder, tied=()):
+    """OpenSTA's leakage of the design with each input's duty and each tied pin's level, through the package's
+    Tcl script; tied holds (instance, pin, level) for every cell pin on a constant."""
+    folder = Path(folder).resolve()
+    duty_file, tied_file = folder / "duties.txt", folder / "tied.txt"
+    folder.mkdir(parents=True, exist_ok=True)
     duty_file.write_text("".join(f"{pin} {duty!r}\n" for pin, duty in duties.items()))
+    tied_file.write_text("".join(f"{instance}/{pin} {level}\n" for instance, pin, level in tied))
     settings = {"library": Path(library).resolve(), "netlist": Path(netlist).resolve(), "top": top,
-                "duty_file": duty_file}
+                "duty_file": duty_file, "tied_file": tied_file}
     return parse_power_report(*run_sta("report_power.tcl", settings, folder))
 
 
@@ -518,6 +524,7 @@ class Row:
     untimed_cells: list = field(default_factory=list)
     held_level_w: float = None   # the part of the difference that disabled outputs' held levels make
     listed: str = None           # the pending row that lists this case's miss
+    listed_reason: str = None    # that row's reason, which records the miss's error
 
 
 def largest_difference(reported, exact):
@@ -594,7 +601,7 @@ class Check:
         log(f"mapped {top} onto {target.name}: {len(design.instances)} instances "
             f"({', '.join(f'{c} {n}' for c, n in sorted(counts.items()))}), {len(design.inputs)} inputs")
 
-        power = report_power(target.path, folder / f"{top}_mapped.v", top, duties, folder)
+        power = report_power(target.path, folder / f"{top}_mapped.v", top, duties, folder, tied_pins(design))
         names = {i.name for i in design.instances}
         if set(power.instances) != names:
             extra = sorted(set(power.instances) ^ names)
@@ -637,8 +644,8 @@ class Check:
                   largest_instance={"instance": largest.name, "cell": largest.cell,
                                     "report_power_w": power.instances[largest.name],
                                     "library_w": part.instances[largest.name]},
-                  untimed_cells=[name for name in used if not cells[name].timed], held_level_w=held,
-                  listed=listed_row(args, design.top, target.name))
+                  untimed_cells=[name for name in used if not cells[name].timed], held_level_w=held)
+        row.listed, row.listed_reason = listed_row(args, design.top, target.name) or (None, None)
         print_row(row, log)
         (folder / "row.json").write_text(json.dumps(asdict(row), indent=1) + "\n")
         if args.json:
@@ -653,26 +660,34 @@ def case_key(top, library, duty):
 
 
 def listed_row(args, top, library):
-    """This case's row on the pending list given with --listed, or None."""
-    if not getattr(args, "listed", None):
-        return None
-    try:
-        rows = read_pending(args.listed)
-    except PendingError as error:
-        raise CheckError(str(error)) from None
-    key = case_key(top, library, args.duty)
-    return next((k for k, _ in rows if k == key), None)
+    """This case's row on the pending list given with --listed, as (key, reason), or None."""
+    key = case_key(top, library, getattr(args, "duty", ""))
+    reason = listed_reason(args, key)
+    return None if reason is None else (key, reason)
 
 
 def outcome(row, args, log):
-    """Exit status of one case: a pass, a miss that its pending row lists, or a failure."""
+    """Exit status of one case: a pass, a miss that its pending row lists at its measured error, or a failure."""
     if row.passed:
         if row.listed:
             log(f"FAILED check {row.top} on {row.library}: it passes, so its row {row.listed} must leave the list")
             return 1
         return 0
     if row.listed and row.decided:
-        log(f"LISTED MISS check {row.top} on {row.library}: {verdict(row)}; listed as {row.listed}")
+        try:
+            recorded = recorded_error(row.listed_reason or "", "report_power")
+        except PendingError as error:
+            log(f"FAILED check {row.top} on {row.library}: {verdict(row)}; its row {row.listed} does not record "
+                f"the error once: {error}")
+            return 1
+        moved = row.error - recorded
+        if abs(moved) > LISTED_MOVE:
+            log(f"FAILED check {row.top} on {row.library}: {verdict(row)}; its row {row.listed} records "
+                f"{recorded:+.2%}, and the error has moved {moved * 100:+.2f} points from it, past the bound of "
+                f"{LISTED_MOVE * 100:g}")
+            return 1
+        log(f"LISTED MISS check {row.top} on {row.library}: {verdict(row)}; listed as {row.listed} at "
+            f"{recorded:+.2%}")
         return 0
     log(f"FAILED check {row.top} on {row.library}: {verdict(row)}")
     if getattr(args, "listed", None) and row.decided:

@@ -118,13 +118,20 @@ def build_parser():
                             "transistor chain, and again from its SDF; takes a timing-only reference library too")
     check.add_argument("--chain", default=str(CHAIN),
                        help="with --paths: the chain, a structural netlist of cells by base name (default: %(default)s)")
+    check.add_argument("--three-state-capacitance-zero", action="store_true",
+                       help="with --paths: time the chain on a copy of the library, written in the work folder, whose "
+                            "pins with a three_state attribute have capacitance, rise_capacitance and "
+                            "fall_capacitance 0, as OpenSTA otherwise adds a three-state output's own capacitance to "
+                            "its load; the copy must meet the gate, so it takes no --listed")
     check.add_argument("--top", help="top module (default: the design's one module)")
     check.add_argument("--vectors", type=int, default=NETLIST_DRAW,
                        help=f"vectors run in ngspice, a fixed-seed draw, or every vector where the design has no "
                             f"more (default: {NETLIST_DRAW})")
     check.add_argument("--listed", metavar="PENDING",
-                       help="a case that misses the gate passes where this pending list holds its row "
-                            "ill:check:TOP/LIBRARY/DUTY, which must go once the case passes")
+                       help="a case that misses the gate passes where this pending list holds its row, "
+                            "ill:check:TOP/LIBRARY/DUTY or with --paths ill:paths:CHAIN/LIBRARY (its reason beginning "
+                            "with tool:), and its error stays within a tenth of the bound of the row's figure; the row "
+                            "must go once the case passes")
     check.add_argument("--json", help="write the report row here")
     check.add_argument("--out", default="build/check", help="work folder")
     check.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
@@ -157,6 +164,8 @@ def main(argv=None):
                 if args.design or args.duty:
                     raise CheckError("--paths times its chain, and takes neither --design nor --duty")
                 return check_paths(args)
+            if args.three_state_capacitance_zero:
+                raise CheckError("--three-state-capacitance-zero goes with --paths")
             if not (args.design and args.duty):
                 raise CheckError("check needs --design and --duty, or --paths")
             if args.vectors < 3:

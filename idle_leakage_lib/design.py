@@ -1,4 +1,5 @@
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from .expressions import Expression, ExpressionError
 from .leakage import Corner, library_name_corner
 from .library import LibraryError, read_library
 from .mapping import netlist_json
+from .pending import PendingError, read_pending
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 
@@ -79,6 +81,17 @@ def chain_target(path):
     raise CheckError(f"no report.json of char or predict lists {path.name}, so its netlists are unknown")
 
 
+def listed_reason(args, key):
+    """The reason of the row with this key on the pending list given with --listed, or None."""
+    if not getattr(args, "listed", None):
+        return None
+    try:
+        rows = read_pending(args.listed)
+    except PendingError as error:
+        raise CheckError(str(error)) from None
+    return next((reason for found, reason in rows if found == key), None)
+
+
 # DESIGN
 
 @dataclass
@@ -129,6 +142,12 @@ def read_design(module, top, cells):
     if not instances or not inputs:
         raise CheckError(f"{top} holds no {'instance' if not instances else 'primary input'}")
     return Design(top, inputs, outputs, instances)
+
+
+def tied_pins(design):
+    """(instance, pin, level) of every cell pin tied to a constant, in netlist order."""
+    return [(instance.name, pin, int(net)) for instance in design.instances for pin, net in instance.pins.items()
+            if net in ("0", "1")]
 
 
 def read_netlist(netlist, top, library, folder, timing_only=False):
@@ -278,3 +297,94 @@ def instance_lines(design, cells):
                  else f"open{k}_{p.lower()}" for p in cells[instance.cell].ports]
         lines.append(f"xi{k} {' '.join(nodes)} {instance.cell}")
     return lines
+
+
+# THREE-STATE OUTPUT CAPACITANCE
+
+PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]', re.S)
+GROUP_OPENING = re.compile(r'^[ \t]*(cell|pin)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{', re.M)
+CAPACITANCE_LINE = re.compile(rf"^[ \t]*({'|'.join(PIN_CAPACITANCES)})\s*:\s*([^;\s]+)\s*;", re.M)
+THREE_STATE_LINE = re.compile(r"^[ \t]*three_state\s*:", re.M)
+
+
+@dataclass
+class ZeroedPin:
+    cell: str
+    pin: str
+    written: dict                # attribute -> value as written, in the library's capacitance unit
+
+
+def liberty_groups(text):
+    """(kind, name, start, end) of every cell and pin group, the body between its braces, with braces in
+    comments and strings passed over."""
+    openings = {m.end() - 1: m for m in GROUP_OPENING.finditer(text)}
+    stack, found = [], []
+    for token in LIBERTY_TOKEN.finditer(text):
+        if token[0] == "{":
+            stack.append(token.start())
+        elif token[0] == "}":
+            if not stack:
+                raise CheckError(f"a closing brace at character {token.start()} has no opening one")
+            opening = openings.get(stack.pop())
+            if opening is not None:
+                found.append((opening[1], opening[2], opening.end(), token.start()))
+    if stack:
+        raise CheckError(f"a brace opened at character {stack[-1]} is never closed")
+    return sorted(found, key=lambda group: group[2])
+
+
+def own_stretches(text, start, end):
+    """The stretches of a group's body outside its inner groups, where its own attributes stand."""
+    stretches, depth, position = [], 0, start
+    for token in LIBERTY_TOKEN.finditer(text, start, end):
+        if token[0] == "{":
+            if depth == 0:
+                stretches.append((position, token.start()))
+            depth += 1
+        elif token[0] == "}":
+            depth -= 1
+            if depth == 0:
+                position = token.end()
+    stretches.append((position, end))
+    return stretches
+
+
+def zero_three_state_capacitance(library, copy):
+    """Writes a copy of a library in which every pin with a three_state attribute has its capacitance,
+    rise_capacitance and fall_capacitance at 0, and returns those pins with their written figures. A library
+    without a three-state output is refused, since its copy would be the library itself."""
+    library, copy = Path(library), Path(copy)
+    if copy.resolve() == library.resolve():
+        raise CheckError(f"the copy of {library.name} with three-state outputs at capacitance 0 would overwrite it")
+    text = library.read_text(errors="replace")
+    try:
+        groups = liberty_groups(text)
+    except CheckError as error:
+        raise CheckError(f"{library.name}: {error}") from None
+    cells = [(name, start, end) for kind, name, start, end in groups if kind == "cell"]
+    zeroed, edits = [], []
+    for kind, pin, start, end in groups:
+        stretches = own_stretches(text, start, end) if kind == "pin" else []
+        if not any(THREE_STATE_LINE.search(text, a, b) for a, b in stretches):
+            continue
+        cell = next((name for name, a, b in cells if a <= start and end <= b), None)
+        written = {}
+        for a, b in stretches:
+            for line in CAPACITANCE_LINE.finditer(text, a, b):
+                try:
+                    written[line[1]] = float(line[2])
+                except ValueError:
+                    raise CheckError(f"{library.name} cell {cell} pin {pin} gives {line[1]} as {line[2]!r}, not a "
+                                     f"number") from None
+                edits.append((line.start(2), line.end(2)))
+        zeroed.append(ZeroedPin(cell, pin, written))
+    if not zeroed:
+        raise CheckError(f"{library.name} holds no pin with a three_state attribute, so a copy with its three-state "
+                         f"outputs at capacitance 0 would be the library itself")
+
+    for start, end in sorted(edits, reverse=True):
+        text = text[:start] + "0" + text[end:]
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return zeroed

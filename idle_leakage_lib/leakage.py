@@ -1,7 +1,9 @@
+import csv
 import math
 import re
 from dataclasses import dataclass, field
 from importlib import resources
+from pathlib import Path
 from string import Template
 
 from .cells import SUPPLY_PINS, minterm, size_text
@@ -307,6 +309,22 @@ def run_alone(runner, cell, corner, state, position, models, model_files, first_
         figure.failures = [f"in the whole deck: {'; '.join(first_failures)}",
                            f"alone: {'; '.join(figure.failures)}"]
     return figure
+
+
+# MEASUREMENT TABLE
+
+def table_rows(handle, path, columns, error):
+    """(where, row) for each row of char's leakage.csv, which must hold the given columns; a row whose fields don't
+    match the header raises error, as does a file without them."""
+    reader = csv.DictReader(handle)
+    missing = [column for column in columns if column not in (reader.fieldnames or [])]
+    if missing:
+        raise error(f"{path} has no column {', '.join(missing)}, so it is not char's leakage.csv")
+    for number, row in enumerate(reader, 2):
+        where = f"{Path(path).name}:{number}"
+        if None in row or None in row.values():
+            raise error(f"{where}: the row's fields don't match the {len(reader.fieldnames)} columns of the header")
+        yield where, row
 
 
 # DEVICE SIZES

@@ -44,7 +44,7 @@ def yosys_script(design, top, library, netlist):
     return "\n".join([f'read_verilog "{design}"',
                       f"synth -flatten -top {top}",
                       f'abc -liberty "{library}"',
-                      "opt_clean",
+                      "opt_clean -purge",
                       f'stat -liberty "{library}"',
                       # -noexpr writes leftover internal gates as instances, where the netlist check sees them
                       f'write_verilog -noattr -noexpr "{netlist}"']) + "\n"

@@ -9,22 +9,27 @@ from string import Template
 
 import numpy as np
 
-from .design import CheckError, cell_netlists, chain_target, instance_lines, node, read_netlist, simulate
+from .design import (CheckError, cell_netlists, chain_target, instance_lines, listed_reason, node, read_netlist,
+                     simulate, zero_three_state_capacitance)
 from .kit import Kit
 from .leakage import model_lines
 from .library import LibraryError, read_library, unit_scale
 from .mapping import MappingError, resolve_cells
 from .opensta import marked_sections, run_sta
+from .pending import PendingError, recorded_error
 from .spice import ITERATION_LIMITS, Runner, children_cpu_s, counted_transient, time_point_limit
 from .timing import CHGTOL, RELTOL, START, STEP_FRACTION, Thresholds
 
 PATH_RELATIVE = 0.10         # OpenSTA's path delay against the transistor chain
+LISTED_MOVE = 0.01           # a listed miss's error against the figure its pending row records
 TRANSITION = 50e-12          # s, the Liberty transition of the chain's input
 LOAD = 5e-15                 # F, the last stage's load
 SDF_DIGITS = 6               # of write_sdf, in the library's time unit
 WINDOW_DELAYS = 3            # the transient runs this many of OpenSTA's path delays past the input edge
 SETTLE = 200e-12             # s, and this long again
 EDGES = ("rise", "fall")     # of the chain's input
+EDGE_LABELS = {"rise": "rising input", "fall": "falling input"}
+ZERO_COPY = "three_state_capacitance_0"
 CHAIN = Path("tests/cases/chain.v")
 
 
@@ -251,6 +256,9 @@ class PathRow:
     sdf_tolerance_s: float
     stages: list = field(default_factory=list)
     run: str = ""
+    timed_library: str = ""
+    copy: str = ""               # how the timed library differs from the written one, or empty
+    listed: str = ""             # the pending row that lists this chain's miss
 
     @property
     def sdf_equal(self):
@@ -295,13 +303,19 @@ def print_rows(rows, log=print):
     ps = 1e12
     for row in rows:
         word = "PASS" if row.passes else "FAILED"
-        log(f"path {row.chain} on {row.library}, {row.edge} input: OpenSTA {row.opensta_s * ps:.3f} ps, ngspice "
+        where = f"{row.library}'s copy" if row.copy else row.library
+        log(f"path {row.chain} on {where}, {row.edge} input: OpenSTA {row.opensta_s * ps:.3f} ps, ngspice "
             f"{row.ngspice_s * ps:.3f} ps, {row.error:+.2%} (bound {PATH_RELATIVE:.0%}); from the SDF "
             f"{row.sdf_s * ps:.3f} ps: {word}")
         for stage in row.stages:
             log(f"  {stage['instance']:6s} {stage['cell']:24s} {stage['pin']:4s} OpenSTA "
                 f"{stage['opensta_s'] * ps:9.3f} ps  ngspice {stage['ngspice_s'] * ps:9.3f} ps  "
                 f"{stage['error']:+7.2%}")
+
+
+def sdf_failures(rows):
+    return [f"the SDF read back moves the {row.edge} path of {row.chain} on {row.library} from "
+            f"{row.opensta_s * 1e12:.4f} to {row.sdf_s * 1e12:.4f} ps" for row in rows if not row.sdf_equal]
 
 
 def verdicts(rows):
@@ -311,20 +325,59 @@ def verdicts(rows):
         if abs(row.error) > PATH_RELATIVE:
             failures.append(f"the {row.edge} path of {row.chain} on {row.library} is {row.error:+.2%} from ngspice, "
                             f"past {PATH_RELATIVE:.0%}")
-        if not row.sdf_equal:
-            failures.append(f"the SDF read back moves the {row.edge} path of {row.chain} on {row.library} from "
-                            f"{row.opensta_s * 1e12:.4f} to {row.sdf_s * 1e12:.4f} ps")
+        failures += sdf_failures([row])
     return failures
+
+
+def paths_key(chain, library):
+    """The pending row that lists a chain's miss on one library: ill:paths:CHAIN-FILE-STEM/LIBRARY."""
+    return f"ill:paths:{Path(chain).stem}/{library}"
+
+
+def listed_verdicts(rows, key, reason):
+    """The reasons a chain whose miss its pending row lists fails; an empty list passes as a listed miss. The
+    reason must begin with tool: and record each input edge's error, which the chain must hold within LISTED_MOVE."""
+    failures = sdf_failures(rows)
+    if all(abs(row.error) <= PATH_RELATIVE for row in rows):
+        failures.append(f"{rows[0].chain} on {rows[0].library} meets the {PATH_RELATIVE:.0%} gate on both input "
+                        f"edges, so its row {key} must leave the pending list")
+    if not reason.startswith("tool:"):
+        failures.append(f"the reason of {key} does not begin with 'tool:': {reason}")
+    for row in rows:
+        label = EDGE_LABELS[row.edge]
+        try:
+            recorded = recorded_error(reason, label)
+        except PendingError as error:
+            failures.append(f"{key}: {error}")
+            continue
+        if abs(row.error - recorded) > LISTED_MOVE:
+            failures.append(f"the {row.edge} path of {row.chain} on {row.library} is {row.error:+.2%} from ngspice, "
+                            f"{(row.error - recorded) * 100:+.2f} points from the {label} {recorded:+.2%} that {key} "
+                            f"records, past {LISTED_MOVE * 100:.0f} point")
+    return failures
+
+
+def copy_change(zeroed, cap_unit):
+    """How a copy with its three-state outputs at capacitance 0 differs from the written library."""
+    pins = []
+    for pin in zeroed:
+        figures = ", ".join(f"{name} {value * cap_unit * 1e15:.3f} fF" for name, value in pin.written.items())
+        pins.append(f"{pin.cell} {pin.pin} ({figures or 'none written'})")
+    return (f"capacitance, rise_capacitance and fall_capacitance at 0 on every pin with a three_state attribute, "
+            f"where the written library gives {'; '.join(pins)}")
 
 
 # COMMAND
 
 def check_paths(args, log=print):
+    zero = getattr(args, "three_state_capacitance_zero", False)
+    if zero and getattr(args, "listed", None):
+        raise CheckError("--three-state-capacitance-zero times a copy that must meet the gate, so it takes no --listed")
     target = chain_target(args.library)
     chain = Path(args.chain)
     if not chain.is_file():
         raise CheckError(f"chain {chain} is missing")
-    folder = Path(args.out) / f"paths_{chain.stem}_{target.name}"
+    folder = Path(args.out) / (f"paths_{chain.stem}_{target.name}" + (f"_{ZERO_COPY}" if zero else ""))
     folder.mkdir(parents=True, exist_ok=True)
     try:
         names = list(read_library(target.path, timing_only=True))
@@ -346,9 +399,19 @@ def check_paths(args, log=print):
         raise CheckError(f"{target.name} holds no timing for {', '.join(untimed)}, which {chain.name} uses")
     stages = chain_stages(design, cells)
     edges = net_edges(design, cells, stages)
-    time_unit, _ = library_units(target.path)
+    time_unit, cap_unit = library_units(target.path)
 
-    sta = time_chain(target.path, netlist, design, TRANSITION, LOAD, folder)
+    # copy with three-state outputs at 0
+    timed, copy = target.path, ""
+    if zero:
+        if not any(cells[name].three_states.get(pin) for name in used for pin in cells[name].outputs):
+            raise CheckError(f"{chain.name} uses no cell with a three-state output, so a copy of {target.name} with "
+                             f"those outputs at capacitance 0 would time it as written")
+        timed = folder / f"{target.name}_{ZERO_COPY}.lib"
+        copy = copy_change(zero_three_state_capacitance(target.path, timed), cap_unit)
+        log(f"timing {chain.name} on a copy of {target.name}, {timed}, with {copy}; {target.path} is unchanged")
+
+    sta = time_chain(timed, netlist, design, TRANSITION, LOAD, folder)
     kit = Kit(target.kit)
     params, _ = kit.section("tt")
     thresholds = Thresholds.from_header(kit.header())
@@ -359,6 +422,10 @@ def check_paths(args, log=print):
         spice = run_chain(runner, target, design, netlists, stages, edges, thresholds, sta,
                           model_lines(params, model_files), model_files, args.jobs)
     rows = path_rows(target, chain.name, stages, sta, spice, time_unit)
+    key = paths_key(chain, target.name)
+    reason = listed_reason(args, key)
+    for row in rows:
+        row.timed_library, row.copy, row.listed = str(timed), copy, key if reason is not None else ""
     print_rows(rows, log)
     log(f"  ngspice {len(rows)} transients, {children_cpu_s() - cpu_before:.1f} CPU-s")
     report = [dict(asdict(row), sdf_equal=row.sdf_equal, passes=row.passes) for row in rows]
@@ -366,7 +433,14 @@ def check_paths(args, log=print):
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
         Path(args.json).write_text(json.dumps(report, indent=1) + "\n")
-    failures = verdicts(rows)
+
+    failures = verdicts(rows) if reason is None else listed_verdicts(rows, key, reason)
     for failure in failures:
         log(f"FAILED {failure}")
+    if reason is not None and not failures:
+        log(f"LISTED MISS {chain.name} on {target.name}: "
+            f"{', '.join(f'{EDGE_LABELS[row.edge]} {row.error:+.2%}' for row in rows)}, each within "
+            f"{LISTED_MOVE * 100:.0f} point of the figure that {key} records")
+    if reason is None and getattr(args, "listed", None) and any(abs(row.error) > PATH_RELATIVE for row in rows):
+        log(f"  the pending list has no row {key}")
     return 1 if failures else 0

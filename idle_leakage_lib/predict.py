@@ -13,7 +13,7 @@ from .config import read_config
 from .grid import midpoints
 from .interpolate import CANDIDATES, CHOSEN, interpolate
 from .kit import Kit
-from .leakage import Corner, characterise, model_lines, written_states
+from .leakage import Corner, characterise, model_lines, table_rows, written_states
 from .library import LibraryError, ReferenceLibraryError, read_library
 from .pending import PendingError, read_pending
 from .playback import BOUND_FLOOR, BOUND_RELATIVE, bound
@@ -78,14 +78,7 @@ def read_rows(path, failed=None):
         raise PredictError(f"{path} is missing; run char first")
     sums = {}
     with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [c for c in COLUMNS if c not in (reader.fieldnames or [])]
-        if missing:
-            raise PredictError(f"{path} has no column {', '.join(missing)}, so it is not char's leakage.csv")
-        for number_, row in enumerate(reader, 2):
-            where = f"{path.name}:{number_}"
-            if None in row.values() or None in row:
-                raise PredictError(f"{where}: the row has {len(row)} fields, not {len(COLUMNS)} or more")
+        for where, row in table_rows(handle, path, COLUMNS, PredictError):
             if row["role"] != "grid":
                 continue
             if row["failures"]:

@@ -7,6 +7,18 @@ from idle_leakage_lib.kit import Kit
 from idle_leakage_lib.leakage import model_lines
 from idle_leakage_lib.spice import Runner
 
+# pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which in the SI units of these tests is a
+# whole pW or ps and more than any capacitance in fF, so it passes figures far outside their relative tolerance; a
+# test that needs an absolute tolerance names its own
+SI_APPROX = pytest.approx
+
+
+def approx(expected, rel=None, abs=None, nan_ok=False):
+    return SI_APPROX(expected, rel=1e-6 if rel is None else rel, abs=0.0 if abs is None else abs, nan_ok=nan_ok)
+
+
+pytest.approx = approx
+
 # a cell file of hvt alone, with the cells to fill in
 CELLS = """kit: sky130A
 library: sky130_fd_sc_hd

@@ -1,3 +1,4 @@
+import csv
 import itertools
 import json
 import math
@@ -11,14 +12,15 @@ import pytest
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, LibraryPart, Reference, Row, control_variate,
                                     held_level_part, held_levels, judge, largest_difference, leakage_tables,
-                                    library_part, library_powers, listed_row, outcome, parse_power_report,
-                                    read_duties, report_power, run_netlist)
+                                    library_part, library_powers, listed_row, netlist_vectors, outcome,
+                                    parse_power_report, read_duties, read_vectors, report_power, run_netlist)
 from idle_leakage_lib.design import (CheckError, Design, Instance, cell_netlists, read_design, simulate,
                                      target_library)
 from idle_leakage_lib.leakage import Corner, characterise, written_states
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.library import read_library
 from idle_leakage_lib.mapping import map_design, netlist_json
+from idle_leakage_lib.spice import RunResult
 
 CASES = Path(__file__).parent / "cases"
 PW = 1e-12
@@ -69,13 +71,16 @@ def small_library(kit, path, nand3="nand3", inv=(45.8, 19.4), nand3_values=None)
 # POWER ANALYSIS IN VLSI
 
 def test_a_lone_inverter_gives_the_textbook_weighting(kit, tmp_path):
-    # "Power Analysis in VLSI", section Leakage power: 0.9 x 45.8 + 0.1 x 19.4 = 43.2 pW
+    # "Power Analysis in VLSI", section Leakage power: 0.9 x 45.8 + 0.1 x 19.4 = 43.2 pW, which the text rounds
+    # from 43.16 pW
+    hand = 0.9 * 45.8 + 0.1 * 19.4
+    assert round(hand, 1) == 43.2
     library = small_library(kit, tmp_path / "small.lib")
     netlist = tmp_path / "lone.v"
     netlist.write_text("module lone (a, y);\n  input a;\n  output y;\n  inv u0 (.A(a), .Y(y));\nendmodule\n")
     report = report_power(library, netlist, "lone", {"a": 0.1}, tmp_path / "sta")
-    assert report.total == pytest.approx(43.2 * PW, rel=1e-6)
-    assert report.instances == {"u0": pytest.approx(43.2 * PW, rel=1e-6)}
+    assert report.total == pytest.approx(hand * PW, rel=1e-6)
+    assert report.instances == {"u0": pytest.approx(hand * PW, rel=1e-6)}
 
 
 def test_a_kit_named_nand3_reports_the_hand_weighted_sum(kit, tmp_path):
@@ -197,6 +202,59 @@ def test_every_vector_enumerated_gives_the_weighted_mean_exactly():
 def test_a_reference_of_too_few_vectors_fails():
     with pytest.raises(CheckError, match="three vectors"):
         control_variate([1.0, 2.0], [1.0, 2.0], [0.5, 0.5], LibraryPart(1.5, 0, 2, True, {}), True)
+
+
+def test_the_reference_interval_is_the_hand_regression_interval():
+    library = [10.0, 12.0, 15.0, 11.0, 18.0, 14.0]
+    netlist = [10.3, 12.1, 15.6, 11.0, 18.9, 14.2]
+    exact, exact_interval = 11.0, 0.05
+    part = LibraryPart(exact * PW, exact_interval * PW, 2 ** 20, False, {})
+    found = control_variate(np.array(netlist) * PW, np.array(library) * PW, np.full(6, 1 / 6), part, False)
+
+    # the regression of netlist on library power over the six vectors, in pW
+    n = len(library)
+    library_mean, netlist_mean = sum(library) / n, sum(netlist) / n
+    sxx = sum((x - library_mean) ** 2 for x in library)
+    sxy = sum((x - library_mean) * (y - netlist_mean) for x, y in zip(library, netlist))
+    b = sxy / sxx
+    residuals = [y - netlist_mean - b * (x - library_mean) for x, y in zip(library, netlist)]
+    variance = sum(r * r for r in residuals) / (n - 2)
+    t_975 = 2.776445                 # Student's t at 0.975 with 4 degrees of freedom, from the table
+    regression = t_975 * math.sqrt(variance / n * (1 + n * (library_mean - exact) ** 2 / sxx))
+    value = netlist_mean - b * (library_mean - exact)
+    interval = regression + abs(b) * exact_interval
+
+    # the draw's mean sits 2.3 pW above the exact part, which widens the regression's share by a third
+    assert 1.3 < regression / (t_975 * math.sqrt(variance / n)) < 1.4
+    assert 0.1 < abs(b) * exact_interval / interval < 0.5
+    assert found.coefficient == pytest.approx(b, rel=1e-9)
+    assert found.value / PW == pytest.approx(value, rel=1e-9)
+    assert found.residual / PW == pytest.approx(value - exact, rel=1e-9)
+    assert found.interval / PW == pytest.approx(interval, rel=1e-6)
+
+
+def test_every_vector_run_is_weighted_by_the_product_of_its_duties():
+    bits, weight, enumerated = netlist_vectors(["a", "b", "c"], {"a": 0.9, "b": 0.2, "c": 0.6}, count=8)
+    assert enumerated
+    assert [tuple(int(bits[name][k]) for name in "abc") for k in range(8)] == list(itertools.product((0, 1), repeat=3))
+
+    # 0.1 x 0.8 x 0.4 for a, b and c low, and so on up to 0.9 x 0.2 x 0.6
+    hand = [0.032, 0.048, 0.008, 0.012, 0.288, 0.432, 0.072, 0.108]
+    assert list(weight) == pytest.approx(hand, rel=1e-12)
+
+
+def test_a_draw_of_vectors_follows_each_input_duty():
+    names = [f"a[{k}]" for k in range(10)]
+    duties = dict(zip(names, [0.05, 0.1, 0.2, 0.25, 0.3, 0.7, 0.75, 0.8, 0.9, 0.95]))
+    bits, weight, enumerated = netlist_vectors(names, duties, count=1000)
+    assert not enumerated
+    assert list(weight) == [1 / 1000] * 1000
+
+    # each duty lies 0.4 or more from its complement
+    for name, duty in duties.items():
+        assert abs(bits[name].mean() - duty) < 0.05, name
+    again, _, _ = netlist_vectors(names, duties, count=1000)
+    assert all((again[name] == bits[name]).all() for name in names)
 
 
 # DUTY FILE
@@ -420,6 +478,82 @@ def test_one_alu4_vector_against_its_instances_single_cell_runs(std_folder, kit,
     assert 4000 * PW < figure.power < 20000 * PW
 
 
+def written_value(cell, pins):
+    """The written leakage of the one group whose minterm holds the pins' levels, pW."""
+    found = [group.value / PW for group in cell.leakage
+             if all(pins[literal.lstrip("!")] != literal.startswith("!") for literal in group.when.split("&"))]
+    assert len(found) == 1, (cell.name, pins)
+    return found[0]
+
+
+def test_a_drawn_check_row_is_the_hand_regression_of_its_vectors(std_folder, tmp_path):
+    folder, _ = std_folder
+    args = arguments(folder / "std_025C_1v80.lib", CASES / "reconverge.v", CASES / "reconverge_duty.txt",
+                     tmp_path / "check", listed=None)
+    args.vectors, args.jobs, args.json = 12, 2, str(tmp_path / "row.json")
+    status = Check(args).run(log=lambda line: None)
+    row = json.loads((tmp_path / "row.json").read_text())
+    assert (row["netlist_vectors"], row["netlist_enumerated"], row["library_vectors"], row["library_enumerated"]) \
+        == (12, False, 16, True)
+    cells = {name.split("__")[-1]: cell for name, cell in read_library(folder / "std_025C_1v80.lib").items()}
+    duties = {"a": 0.30, "b": 0.80, "c": 0.65, "d": 0.15}
+
+    def states(a, b, c, d):
+        n = 1 - a
+        y = 1 - (n & b & c)
+        return [("inv_1", {"A": a}), ("nand3_1", {"A": n, "B": b, "C": c}), ("a21oi_1", {"A1": y, "A2": d, "B1": a})]
+
+    def library_power(vector):
+        return sum(written_value(cells[base], pins) for base, pins in states(*vector))
+
+    # the library part, exact over all 16 vectors
+    exact = 0.0
+    for vector in itertools.product((0, 1), repeat=4):
+        chance = math.prod(duty if bit else 1 - duty for duty, bit in zip(duties.values(), vector))
+        exact += chance * library_power(vector)
+
+    # the regression of the drawn vectors' ngspice figures on their written ones
+    with open(tmp_path / "check" / "reconverge_std_025C_1v80" / "vectors.csv", newline="") as handle:
+        drawn = list(csv.DictReader(handle))
+    assert [float(v["weight"]) for v in drawn] == pytest.approx([1 / 12] * 12, rel=1e-8)
+    netlist = [float(v["netlist_w"]) / PW for v in drawn]
+    library = [library_power(tuple(int(v[name]) for name in "abcd")) for v in drawn]
+    n = len(drawn)
+    library_mean, netlist_mean = sum(library) / n, sum(netlist) / n
+    sxx = sum((x - library_mean) ** 2 for x in library)
+    b = sum((x - library_mean) * (y - netlist_mean) for x, y in zip(library, netlist)) / sxx
+    reference = netlist_mean - b * (library_mean - exact)
+    variance = sum((y - netlist_mean - b * (x - library_mean)) ** 2 for x, y in zip(library, netlist)) / (n - 2)
+    t_975 = 2.228139                 # Student's t at 0.975 with 10 degrees of freedom, from the table
+    interval = t_975 * math.sqrt(variance / n * (1 + n * (library_mean - exact) ** 2 / sxx))
+
+    # OpenSTA gives n and y, which cells without timing arcs drive, a duty of 0.5, which puts report_power
+    # 17% under the reference
+    believed = {"a": 0.30, "b": 0.80, "c": 0.65, "d": 0.15, "n": 0.5, "y": 0.5}
+    power = 0.0
+    for base, pins in [("inv_1", {"A": "a"}), ("nand3_1", {"A": "n", "B": "b", "C": "c"}),
+                       ("a21oi_1", {"A1": "y", "A2": "d", "B1": "a"})]:
+        for levels in itertools.product((0, 1), repeat=len(pins)):
+            chance = math.prod(believed[net] if bit else 1 - believed[net] for net, bit in zip(pins.values(), levels))
+            power += chance * written_value(cells[base], dict(zip(pins, levels)))
+
+    print(f"reconverge row: report_power {power:.4f} pW, reference {reference:.6f} pW +/- {interval:.3g} pW, "
+          f"library part {exact:.6f} pW, b {b:.7f}, residual {reference - exact:+.6f} pW, values and isolation "
+          f"{(exact - reference) / reference:+.3e}, independence and duty {(power - exact) / exact:+.4%}")
+    assert row["library_part_w"] / PW == pytest.approx(exact, rel=1e-12)
+    assert row["coefficient"] == pytest.approx(b, rel=1e-8)
+    assert row["reference_w"] / PW == pytest.approx(reference, rel=1e-8)
+    assert row["report_power_w"] / PW == pytest.approx(power, rel=1e-5)
+
+    # the residual is under 1e-6 of the reference, and netlist_w's nine digits hold it to 0.05%
+    assert row["residual_w"] / PW == pytest.approx(reference - exact, rel=5e-3)
+    assert row["interval_w"] / PW == pytest.approx(interval, rel=5e-3)
+    assert row["values_and_isolation"] == pytest.approx((exact - reference) / reference, rel=5e-3)
+    assert row["independence_and_duty"] == pytest.approx((power - exact) / exact, rel=1e-4)
+    assert row["error"] == pytest.approx((power - reference) / reference, rel=1e-4)
+    assert (row["decided"], row["passed"], status) == (True, False, 1)
+
+
 def test_the_ci_duty_file_gives_each_alu4_input_its_own_duty():
     inputs = [f"{bus}[{k}]" for bus in "ab" for k in range(4)] + ["op[0]", "op[1]", "cin"]
     duties = read_duties(CASES / "alu4_duty.txt", {name: k for k, name in enumerate(inputs)})
@@ -440,6 +574,43 @@ def test_a_missing_opensta_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match="sta \\(OpenSTA\\) is not on PATH"):
         report_power(library, netlist, "lone", {"a": 0.1}, tmp_path / "sta")
+
+
+# NETLIST LOG
+
+def netlist_log(levels, count, vdd=1.8):
+    """The prints of a sound deck of one inverter on input a, 10 pW a vector, at the two gmin stages."""
+    lines = []
+    for k in range(count):
+        lines += ["i(vvpwr) = -5.555556e-12", "i(vvpb) = 0.000000e+00"]
+        lines += ["i(vvpwr) = -5.555556e-12", "i(vvpb) = 0.000000e+00", "i(vvgnd) = 5.555556e-12",
+                  "i(vvnb) = 0.000000e+00", "i(vtie0) = 0.000000e+00", "i(vtie1) = 0.000000e+00",
+                  "i(vin0) = 0.000000e+00"]
+        lines += [f"v(n{net}) = {vdd * level[k]:.6e}" for net, level in levels.items()]
+    return lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    (None, None),
+    ("more", "the log prints 1 figures more than the deck asks for"),
+    ("fewer", "the log's vector 1 stage 1 does not print i(vvpwr) and the rest in order"),
+])
+def test_a_log_that_differs_from_its_deck_fails_every_vector(damage, message):
+    design = Design("lone", {"a": 2}, {"y": 3}, [Instance("u0", "inv", {"A": 2, "Y": 3})])
+    levels = {3: np.array([True, False])}
+    lines = netlist_log(levels, 2)
+    if damage == "more":
+        lines.append("i(vvpwr) = -5.555556e-12")
+    elif damage == "fewer":
+        lines.pop()
+    result = RunResult("net_lone", "0123456789abcdef", {}, [])
+    figures = read_vectors(result, "\n".join(lines + ["ngspice-done"]), design, 2, levels, 1.8)
+    assert [f.index for f in figures] == [0, 1]
+    for figure in figures:
+        found = f"vector {figure.index}: {figure.failures}"
+        assert (message in figure.failures) if message else not figure.failures, found
+    if not message:
+        assert [f.power / PW for f in figures] == pytest.approx([10, 10], rel=1e-6)
 
 
 # LOGIC SIMULATION
@@ -493,7 +664,7 @@ def test_a_loop_fails(kit, tmp_path):
         simulate(design, cells, every_vector(["a"]))
 
 
-def test_above_twenty_inputs_the_library_part_is_a_draw_within_its_interval(kit, tmp_path):
+def test_above_twenty_inputs_the_library_part_is_a_draw_within_its_hand_interval(kit, tmp_path):
     cells = bus_library(kit, tmp_path / "bus.lib")
     names = [f"a[{k}]" for k in range(21)]
     design = Design("wide", {name: 2 + k for k, name in enumerate(names)}, {},
@@ -502,8 +673,12 @@ def test_above_twenty_inputs_the_library_part_is_a_draw_within_its_interval(kit,
     part = library_part(design, cells, leakage_tables(cells, ["inv"]), duties)
     exact = sum(duty * 19.4 * PW + (1 - duty) * 45.8 * PW for duty in duties.values())
     assert (part.enumerated, part.vectors) == (False, 2 ** 20)
-    assert 0 < part.interval < 1e-3 * exact
     assert abs(part.value - exact) < part.interval
+
+    # independent inverters, each 45.8 - 19.4 pW apart between its two states
+    z_975 = 1.959964
+    spread = math.sqrt(sum((45.8 - 19.4) ** 2 * duty * (1 - duty) for duty in duties.values()))
+    assert part.interval / PW == pytest.approx(z_975 * spread / math.sqrt(2 ** 20), rel=0.01)
 
 
 @pytest.mark.parametrize("module, message", [
@@ -582,9 +757,13 @@ def test_held_level_rows_are_read_at_the_library_corner(tmp_path):
 
 # LISTED MISSES
 
-def case_row(decided, passed, listed):
+BUS_REASON = "report_power +15.84% from ngspice (500.876 against 432.393 pW): the bus mostly holds Z high"
+
+
+def case_row(decided, passed, listed, reason=BUS_REASON, error=0.1584):
     return Row("bus.v", "ebufn_bus", "std_025C_1v80", 3, 3, 1.2e-10, 1e-10, 0.0, 1.2e-10, 0.0, 8, True, 1.0,
-               0.0, 8, True, 26, 0.2, 0.0, 0.2, decided=decided, passed=passed, listed=listed)
+               0.0, 8, True, 26, -error, 0.0, error, decided=decided, passed=passed, listed=listed,
+               listed_reason=reason if listed else None)
 
 
 @pytest.mark.parametrize("decided, passed, listed, status", [
@@ -601,13 +780,57 @@ def test_a_miss_passes_only_where_its_row_lists_it(decided, passed, listed, stat
     assert bool(lines) is (status == 1 or listed is not None)
 
 
+@pytest.mark.parametrize("error, status", [(0.1683, 0), (0.1685, 1), (0.1485, 0), (0.1483, 1), (-0.1694, 1)])
+def test_a_listed_miss_fails_once_its_error_moves_a_point_from_its_row(error, status):
+    lines = []
+    args = Namespace(listed="signoff/pending", duty="tests/cases/ebufn_bus_090.txt")
+    row = case_row(True, False, "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090", error=error)
+    assert outcome(row, args, lines.append) == status
+    assert lines[-1].startswith("FAILED" if status else "LISTED MISS")
+    if status:
+        assert "records +15.84%, and the error has moved" in lines[-1]
+
+
+@pytest.mark.parametrize("reason", ["a disabled ebufn_2 is written at the mean of its two Z levels",
+                                    "report_power +15.84% from ngspice, report_power +15.90% at 0.9"])
+def test_a_listed_miss_whose_row_does_not_record_its_error_once_fails(reason):
+    lines = []
+    args = Namespace(listed="signoff/pending", duty="tests/cases/ebufn_bus_090.txt")
+    row = case_row(True, False, "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090", reason=reason)
+    assert outcome(row, args, lines.append) == 1
+    assert "does not record the error once" in lines[-1]
+
+
 def test_the_listed_row_is_found_by_design_library_and_duty_file(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090  a listed miss\n"
                        "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_050x  another\n")
     args = Namespace(listed=str(pending), duty="tests/cases/ebufn_bus_090.txt")
-    assert listed_row(args, "ebufn_bus", "std_025C_1v80") == "ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090"
+    assert listed_row(args, "ebufn_bus", "std_025C_1v80") == ("ill:check:ebufn_bus/std_025C_1v80/ebufn_bus_090",
+                                                              "a listed miss")
     assert listed_row(Namespace(listed=str(pending), duty="ebufn_bus_050.txt"), "ebufn_bus", "std_025C_1v80") is None
     assert listed_row(Namespace(listed=None, duty="ebufn_bus_090.txt"), "ebufn_bus", "std_025C_1v80") is None
     with pytest.raises(CheckError, match="is missing"):
         listed_row(Namespace(listed=str(tmp_path / "none"), duty="x.txt"), "ebufn_bus", "std_025C_1v80")
+
+
+# TIED PINS
+
+def test_a_pin_tied_to_a_constant_gets_its_level_and_no_activity(std_folder, tmp_path):
+    # OpenSTA gives a pin on a constant duty 0.5 unless told otherwise (design review R30), which reads this
+    # case's report_power about a third low on std 25 C 1.80 V
+    folder, _ = std_folder
+    library = folder / "std_025C_1v80.lib"
+    args = arguments(library, CASES / "tied.v", CASES / "tied_duty.txt", tmp_path / "check", listed=None)
+    args.json = str(tmp_path / "row.json")
+    assert Check(args).run(log=lambda line: None) == 0
+    row = json.loads((tmp_path / "row.json").read_text())
+    work = tmp_path / "check" / "tied_std_025C_1v80"
+    assert (work / "tied.txt").read_text() == "u0/C 1\nu1/A2 1\n"
+
+    # the same netlist without the tied pins' levels
+    bare = report_power(library, work / "tied_mapped.v", "tied", {"a": 0.9, "b": 0.8}, tmp_path / "bare")
+    print(f"tied: report_power {row['report_power_w'] / PW:.3f} pW with the tied levels, {bare.total / PW:.3f} pW "
+          f"without, reference {row['reference_w'] / PW:.3f} pW")
+    assert abs(row["error"]) < 0.01
+    assert abs(bare.total - row["reference_w"]) > 0.10 * row["reference_w"]

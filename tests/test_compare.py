@@ -1,3 +1,4 @@
+import csv
 import json
 import re
 import shutil
@@ -6,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from idle_leakage_lib.cells import retarget
+from idle_leakage_lib.cells import minterm, retarget
 from idle_leakage_lib.compare import (Compare, CompareError, extremes, histogram, kit_gate, kit_leakage, leakiest_corners,
                                       median, ratio_bin, sibling_leakage, state_errors, vector_key)
+from idle_leakage_lib.config import default_cell_file
 from idle_leakage_lib.leakage import Corner, characterise, written_states
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.library import read_library
@@ -169,7 +171,7 @@ def test_a_ratio_falls_in_its_bin_of_a_factor_of_two(ratio, bin_):
 def test_the_histogram_counts_each_state_once():
     lines = histogram([0.3, 0.6, 0.7, 1.5, 5.0])
     assert [line.split()[-1] for line in lines] == ["1", "2", "1", "0", "1"]
-    assert lines[0].split()[0] == "[0.25," and lines[-1].split()[0] == "[4,"
+    assert lines[0].split()[0] == "[2^-2," and lines[-1].split()[0] == "[2^2,"
 
 
 @pytest.mark.parametrize("states, most, least", [({"A": 3.0, "B": 1.0, "C": 2.0}, "A", "B"),
@@ -290,3 +292,274 @@ def test_a_bad_input_fails_with_its_message(tmp_path, setup, message):
         library = library.rename(folder / "std.lib")
     with pytest.raises(CompareError, match=message):
         Compare(compare_args(library, kit=kit)).run(log=lambda line: None)
+
+
+# HISTOGRAM LABELS
+
+@pytest.mark.parametrize("ratios", [[0.0009, 0.3, 0.3, 5.0], [5.0, 0.3, 0.0009, 0.3]])
+def test_histogram_bins_are_powers_of_two_and_every_bar_starts_in_one_column(ratios):
+    lines = histogram(ratios)
+    assert [line.split(")")[0].strip() + ")" for line in lines] == [f"[2^{k}, 2^{k + 1})" for k in range(-11, 3)]
+    bars = {line.index("#") for line in lines if "#" in line}
+    counts = {line.rindex(" ") for line in lines}
+    assert len(bars) == 1 and len(counts) == 1, "\n".join(lines)
+    assert [line.split()[-1] for line in lines] == ["1"] + ["0"] * 8 + ["2", "0", "0", "0", "1"]
+
+
+# STATE PAIRING
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_of_our_states_spelled_twice_fails_in_either_order(order):
+    twice = [("A&!B", 1e-12), ("!B&A", 3e-12)][::order]
+    ours = dict([("!A&!B", 1e-12), ("!A&B", 2e-12)] + twice)
+    kit = {"!A&!B": 1e-12, "!A&B": 2e-12, "A&!B": 3e-12, "A&B": 4e-12}
+    with pytest.raises(CompareError, match="one vector"):
+        state_errors("nor2", ["A", "B"], ours, ["A", "B"], kit)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_kit_state_that_none_of_ours_pairs_fails(order):
+    ours = dict([("!A&!B", 1e-12), ("!A&B", 2e-12), ("A&!B", 3e-12)][::order])
+    kit = {"!A&!B": 1e-12, "!A&B": 2e-12, "A&!B": 3e-12, "B&A": 4e-12}
+    with pytest.raises(CompareError, match="the kit's state B&A has no state of ours"):
+        state_errors("nor2", ["A", "B"], ours, ["A", "B"], kit)
+
+
+# KIT CORNERS
+
+def cell_file(tmp_path, old, new):
+    """The packaged cell file with one line changed."""
+    text = default_cell_file().read_text()
+    assert old in text
+    path = tmp_path / "cells.yaml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def name_cell_file(folder, cells):
+    report = json.loads((folder / "report.json").read_text())
+    report["cell_file"] = None if cells is None else str(cells)
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def kit_without(kit, tmp_path, corner):
+    """The kit under a root of its own, every file linked, less the cell library's Liberty of one corner."""
+    real = kit.root
+    root = tmp_path / "pdk" / real.name
+    cells = root / "libs.ref" / "sky130_fd_sc_hd"
+    (cells / "lib").mkdir(parents=True)
+    (root / "libs.tech").symlink_to(real / "libs.tech")
+    for entry in (real / "libs.ref" / "sky130_fd_sc_hd").iterdir():
+        if entry.name != "lib":
+            (cells / entry.name).symlink_to(entry)
+    for entry in (real / "libs.ref" / "sky130_fd_sc_hd" / "lib").iterdir():
+        if entry.name != f"sky130_fd_sc_hd__{corner}.lib":
+            (cells / "lib" / entry.name).symlink_to(entry)
+    return root.parent
+
+
+def test_a_kit_corner_whose_kit_liberty_is_missing_fails(kit, tmp_path, monkeypatch):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv"])
+    monkeypatch.setenv("PDK_ROOT", str(kit_without(kit, tmp_path, "tt_025C_1v80")))
+    with pytest.raises(CompareError, match="tt_025C_1v80.* is missing"):
+        Compare(compare_args(folder / "hvt_025C_1v80.lib")).run(log=lambda line: None)
+    lines = []
+    assert Compare(compare_args(folder / "hvt_100C_1v80.lib")).run(log=lines.append) == 0
+    assert "  hvt: median over every state 95.9%" in lines
+
+
+def test_a_corner_the_cell_file_does_not_list_makes_no_kit_comparison(tmp_path):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv"])
+    name_cell_file(folder, cell_file(tmp_path, "kit_corners: [tt_025C_1v80, tt_100C_1v80]",
+                                   "kit_corners: [tt_100C_1v80]"))
+    lines = []
+    assert Compare(compare_args(folder / "hvt_025C_1v80.lib", tmp_path / "hvt.json")).run(log=lines.append) == 0
+    assert any(line.startswith("  no kit comparison was made at 025C_1v80") for line in lines), "\n".join(lines)
+    assert not any("median" in line for line in lines)
+    assert "median_all_cells" not in json.loads((tmp_path / "hvt.json").read_text())
+
+
+@pytest.mark.parametrize("change, message", [
+    (("library: sky130_fd_sc_hd", "library: nokit"), "--kit sky130_fd_sc_hd .* nokit"),
+    (None, "cells.yaml not found"),
+])
+def test_a_cell_file_of_another_cell_library_or_none_fails(tmp_path, change, message):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv"])
+    name_cell_file(folder, cell_file(tmp_path, *change) if change else tmp_path / "cells.yaml")
+    with pytest.raises(CompareError, match=message):
+        Compare(compare_args(folder / "hvt_025C_1v80.lib")).run(log=lambda line: None)
+
+
+# KIT MEDIAN OF A WRITTEN LIBRARY
+
+OUTPUTS = {"inv_1": ("Y", "!A"), "buf_1": ("X", "A"), "nor2_4": ("Y", "!(A|B)"), "nand3_1": ("Y", "!(A&B&C)")}
+CSV_COLUMNS = ["flavour", "corner", "role", "temp_c", "vdd_v", "cell", "state", "power_w", "written_w", "run",
+               "failures"]
+
+
+def kit_corner_folder(folder, kit, factors, written=("inv_1", "buf_1", "nor2_4")):
+    """An hvt folder at 25 C 1.80 V whose states are the kit's times factors[base]; the written cells are
+    in the library and in leakage.csv's written column."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shipped = kit_leakage(kit.liberty_path("tt_025C_1v80"), [kit.cell_name(base) for base in factors])
+    rows, views = [], []
+    for base, factor in factors.items():
+        name = kit.cell_name(base)
+        inputs, states = shipped[name]
+        ours = {minterm(inputs, dict(vector_key(when, inputs))): value * factor for when, value in states.items()}
+        for when, value in sorted(ours.items()):
+            rows.append(["hvt", "025C_1v80", "grid", "25", "1.8", name, when, f"{value:.6g}",
+                         f"{value:.7g}" if base in written else "", "leak_test", ""])
+        if base in written:
+            output, function = OUTPUTS[base]
+            views.append(CellView(name, base, inputs, [output], {output: function}, {output: None}, 1.0, PG, ours,
+                                  {pin: (2e-15, 2e-15) for pin in inputs}))
+    with open(folder / "leakage.csv", "w", newline="") as handle:
+        csv.writer(handle).writerows([CSV_COLUMNS] + rows)
+    (folder / "report.json").write_text(json.dumps({"kit": kit.name, "cell_file": None,
+                                                    "flavours": {"hvt": {"kit_devices": True}}}))
+    if views:
+        write_library(folder / "hvt_025C_1v80.lib", "hvt_025C_1v80", kit.header("tt_025C_1v80"), Corner(25, 1.8),
+                      views, ["test library"])
+    return folder
+
+
+@pytest.mark.parametrize("error, status", [(0.249, 0), (0.251, 1)])
+def test_a_written_cell_past_the_kit_median_fails_and_a_cell_left_out_is_listed(kit, tmp_path, error, status):
+    folder = kit_corner_folder(tmp_path / "lib", kit, {"inv_1": 1.0, "buf_1": 1 + error, "nor2_4": 0.9,
+                                                       "nand3_1": 1.4})
+    lines = []
+    assert Compare(compare_args(folder / "hvt_025C_1v80.lib", tmp_path / "hvt.json")).run(log=lines.append) == status
+    found = json.loads((tmp_path / "hvt.json").read_text())
+    assert found["written"]
+    assert found["cells_written"] == [kit.cell_name(base) for base in ("buf_1", "inv_1", "nor2_4")]
+    assert found["left_out"] == {kit.cell_name("nand3_1"): pytest.approx(0.4)}
+    assert "  left out by the kit median: nand3_1 40.0%" in lines
+    failed = [line for line in lines if "FAILED" in line]
+    assert failed == ([] if status == 0 else
+                      ["  KIT MEDIAN FAILED sky130_fd_sc_hd__buf_1: hvt_025C_1v80.lib holds it with a median per-state "
+                       "error of 25.1% against sky130_fd_sc_hd__tt_025C_1v80.lib, over 25%"])
+
+
+def test_the_unwritten_hvt_library_holds_no_cell_and_lists_the_cells_left_out(tmp_path):
+    listed = {entry["corner"]: entry for entry in json.loads(sample("report.json").read_text())["kit_median"]}
+    lines = []
+    assert Compare(compare_args(sample("hvt_025C_1v80.lib"), tmp_path / "hvt.json")).run(log=lines.append) == 0
+    found = json.loads((tmp_path / "hvt.json").read_text())
+    assert not found["written"] and found["cells_written"] == []
+    assert found["left_out"] == {name: pytest.approx(listed["025C_1v80"]["cells"][name], rel=1e-5)
+                                 for name in listed["025C_1v80"]["left_out"]}
+    assert "  hvt_025C_1v80.lib is not written, so it holds no cell" in lines
+
+
+# LIBRARY AGAINST LEAKAGE.CSV
+
+def edit_rows(path, change):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(row for row in map(change, rows) if row is not None)
+
+
+def drop_group(path, when):
+    text = path.read_text()
+    group = re.search(r"\n *leakage_power \(\) \{\s*when : \"" + re.escape(when) + r"\";[^}]*\}", text)
+    path.write_text(text[:group.start()] + text[group.end():])
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("state group dropped", "leakage.csv gives sky130_fd_sc_hd__nor2_4 A&B as written and the library has no "
+                            "group of that state"),
+    ("cell dropped", "leakage.csv gives sky130_fd_sc_hd__nand3_1 as written and the library has no cell of it"),
+    ("written state dropped", "the library gives sky130_fd_sc_hd__nor2_4 A&B, and leakage.csv gives no written "
+                              "value of that state"),
+    ("cell not measured", "sky130_fd_sc_hd__nor2_4 is written but leakage.csv has no state of it"),
+    ("library missing", "hvt_025C_1v80.lib is missing, and leakage.csv gives 3 cells as written in it"),
+    ("written value blank", "leakage.csv gives sky130_fd_sc_hd__nor2_4 as written with no written_w for A&B"),
+    ("written values differ", "written_w 1e-11 differs from"),
+])
+def test_a_library_that_differs_from_leakage_csv_either_way_fails(kit, tmp_path, damage, message):
+    folder = kit_corner_folder(tmp_path / "lib", kit, {"inv_1": 1.0, "buf_1": 1.1, "nor2_4": 0.9, "nand3_1": 1.4})
+    library, table = folder / "hvt_025C_1v80.lib", folder / "leakage.csv"
+    if damage == "state group dropped":
+        drop_group(library, "A&B")
+    elif damage == "cell dropped":
+        edit_rows(table, lambda row: {**row, "written_w": row["power_w"]} if row["cell"].endswith("nand3_1") else row)
+    elif damage == "written state dropped":
+        edit_rows(table, lambda row: None if (row["cell"].endswith("nor2_4") and row["state"] == "A&B") else row)
+    elif damage == "cell not measured":
+        edit_rows(table, lambda row: None if row["cell"].endswith("nor2_4") else row)
+    elif damage == "library missing":
+        library.unlink()
+    elif damage == "written value blank":
+        edit_rows(table, lambda row: {**row, "written_w": ""} if (row["cell"].endswith("nor2_4")
+                                                                  and row["state"] == "A&B") else row)
+    elif damage == "written values differ":
+        with open(table, "a", newline="") as handle:
+            csv.writer(handle).writerow(["hvt", "025C_1v80", "grid", "25", "1.8", "sky130_fd_sc_hd__inv_1", "A",
+                                         "1e-11", "1e-11", "leak_test", ""])
+    with pytest.raises(CompareError, match=re.escape(message)):
+        Compare(compare_args(library)).run(log=lambda line: None)
+
+
+def test_written_states_are_matched_by_minterm_not_by_text(kit, tmp_path):
+    folder = kit_corner_folder(tmp_path / "lib", kit, {"inv_1": 1.0, "buf_1": 1.1, "nor2_4": 0.9, "nand3_1": 1.4})
+    edit_rows(folder / "leakage.csv", lambda row: {**row, "state": "&".join(reversed(row["state"].split("&")))})
+    assert Compare(compare_args(folder / "hvt_025C_1v80.lib")).run(log=lambda line: None) == 0
+
+
+# MEASURED STATES
+
+def edit_first_row(folder, column, value):
+    done = []
+
+    def change(row):
+        if not done and (row["flavour"], row["corner"], row["role"]) == ("lvt", "n40C_1v62", "grid"):
+            done.append(row)
+            return {**row, column: value}
+        return row
+
+    edit_rows(folder / "leakage.csv", change)
+    return done[0]
+
+
+@pytest.mark.parametrize("column, value, message", [
+    ("failures", "outputs off their rails",
+     r"leakage.csv:\d+: lvt n40C_1v62 .* failed in char \(outputs off their rails\)"),
+    ("power_w", "nan", r"leakage.csv:\d+: .* power_w is nan"),
+    ("power_w", "inf", r"leakage.csv:\d+: .* power_w is inf"),
+    ("power_w", "0", r"leakage.csv:\d+: .* power_w 0.0 W is not positive"),
+    ("power_w", "-1e-12", r"leakage.csv:\d+: .* power_w -1e-12 W is not positive"),
+    ("power_w", "high", r"leakage.csv:\d+: .* power_w 'high' is not a number"),
+])
+def test_a_failed_or_unmeasured_state_fails_with_its_line(tmp_path, column, value, message):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv", "lvt_n40C_1v62.lib"])
+    edit_first_row(folder, column, value)
+    with pytest.raises(CompareError, match=message):
+        Compare(compare_args(folder / "lvt_n40C_1v62.lib")).run(log=lambda line: None)
+
+
+def test_a_state_just_above_zero_is_measured_and_least_leaky(tmp_path):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv", "lvt_n40C_1v62.lib"])
+    row = edit_first_row(folder, "power_w", "1e-30")
+    assert Compare(compare_args(folder / "lvt_n40C_1v62.lib", tmp_path / "lvt.json")).run(log=lambda line: None) == 0
+    assert json.loads((tmp_path / "lvt.json").read_text())["least"] == [f"{row['cell']} {row['state']}", 1e-30]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no failures column", "has no column failures, so it is not char's leakage.csv"),
+    ("short row", r"leakage.csv:3: the row's fields don't match the 23 columns of the header"),
+])
+def test_a_leakage_csv_without_its_columns_fails(tmp_path, damage, message):
+    folder = copy_folder(tmp_path, ["report.json", "leakage.csv", "lvt_n40C_1v62.lib"])
+    path = folder / "leakage.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    if damage == "no failures column":
+        lines = [line.rsplit(",", 1)[0] + "\n" for line in lines]
+    else:
+        lines[2] = lines[2].rsplit(",", 1)[0] + "\n"
+    path.write_text("".join(lines))
+    with pytest.raises(CompareError, match=message):
+        Compare(compare_args(folder / "lvt_n40C_1v62.lib")).run(log=lambda line: None)

@@ -6,11 +6,13 @@ from pathlib import Path
 import pytest
 
 from idle_leakage_lib import mapping
+from idle_leakage_lib.check import report_power
 from idle_leakage_lib.leakage import Corner
 from idle_leakage_lib.liberty import CellView, write_library
 from idle_leakage_lib.mapping import MappingError, check_netlist, log_failures, map_design, read_cells
 
 ALU = Path(__file__).parent / "cases" / "alu4.v"
+ENCODER = Path(__file__).parent / "cases" / "prienc.v"
 PG = {"VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
       "VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"}}
 
@@ -129,6 +131,47 @@ def test_alu4_maps_and_matches_the_rtl_on_every_vector(library, tmp_path):
     (folder / "testbench.v").write_text(TESTBENCH)
     output = simulate(folder, ["testbench.v", ALU, "mapped.v", "cells.v"])
     assert "vectors 2048 mismatches 0" in output, output
+
+
+ENCODER_BENCH = """module testbench;
+  reg  [7:0] req;
+  wire [2:0] grant_reference, grant_mapped;
+  wire valid_reference, valid_mapped;
+  integer count, mismatches;
+
+  prienc reference (.req(req), .grant(grant_reference), .valid(valid_reference));
+  prienc_mapped mapped (.req(req), .grant(grant_mapped), .valid(valid_mapped));
+
+  initial begin
+    mismatches = 0;
+    for (count = 0; count < 256; count = count + 1) begin
+      req = count;
+      #1;
+      if (grant_reference !== grant_mapped || valid_reference !== valid_mapped)
+        mismatches = mismatches + 1;
+    end
+    $display("vectors %0d mismatches %0d", count, mismatches);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_a_loop_over_an_integer_maps_to_a_netlist_that_opensta_reads(library, tmp_path):
+    # Yosys keeps the loop's integer as a signed wire, which OpenSTA's Verilog reader stops on (error 171)
+    folder = tmp_path / "map"
+    counts = map_design(ENCODER, "prienc", library, folder)
+    duties = {f"req[{k}]": 0.1 * (k + 1) for k in range(8)}
+    report = report_power(library, folder / "prienc_mapped.v", "prienc", duties, tmp_path / "sta")
+    assert set(report.instances) and report.total > 0
+    netlist = (folder / "prienc_mapped.v").read_text()
+    assert "signed" not in netlist
+
+    (folder / "mapped.v").write_text(re.sub(r"^(\s*module\s+)prienc\b", r"\1prienc_mapped", netlist, flags=re.M))
+    (folder / "cells.v").write_text(cell_models(read_cells(library), counts))
+    (folder / "testbench.v").write_text(ENCODER_BENCH)
+    output = simulate(folder, ["testbench.v", ENCODER, "mapped.v", "cells.v"])
+    assert "vectors 256 mismatches 0" in output, output
 
 
 def test_nand3_and_ebufn_alone_are_refused_before_yosys(tmp_path, monkeypatch):

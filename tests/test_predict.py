@@ -64,7 +64,8 @@ def rows_without(drop):
     ("a corner gone", "lacks hvt 125C_1v62 inv !A, a state of the grid"),
     ("a power garbled", "power_w 'lots' is not a number"),
     ("a failed run", r"failed in char \(no convergence\)"),
-    ("a row cut short", "the row has"),
+    ("a row cut short", "the row's fields don't match the 12 columns of the header"),
+    ("a row too long", "the row's fields don't match the 12 columns of the header"),
     ("no leakage.csv", "leakage.csv is missing"),
     ("another file", "has no column"),
     ("no report.json", "report.json is missing"),
@@ -80,9 +81,10 @@ def test_a_missing_garbled_or_incomplete_grid_fails_and_names_it(tmp_path, case,
         rows[3]["power_w" if case == "a power garbled" else "failures"] = (
             "lots" if case == "a power garbled" else "no convergence")
     folder = folder_with(tmp_path, rows, grid={} if case == "a corners run" else None)
-    if case == "a row cut short":
+    if case in ("a row cut short", "a row too long"):
         text = (folder / "leakage.csv").read_text().splitlines()
-        (folder / "leakage.csv").write_text("\n".join(text[:3] + [text[3].rsplit(",", 3)[0]] + text[4:]) + "\n")
+        row = text[3].rsplit(",", 3)[0] if case == "a row cut short" else text[3] + ",extra"
+        (folder / "leakage.csv").write_text("\n".join(text[:3] + [row] + text[4:]) + "\n")
     elif case == "no leakage.csv":
         (folder / "leakage.csv").unlink()
     elif case == "another file":

@@ -1,4 +1,4 @@
-# The caller sets library, netlist, top and duty_file, then sources this script.
+# The caller sets library, netlist, top, duty_file and tied_file, then sources this script.
 
 read_liberty $library
 puts "check: library read"
@@ -17,6 +17,21 @@ while {[gets $duties line] >= 0} {
     set_power_activity -input_port $pin -duty $duty -density 0
 }
 close $duties
+
+# OpenSTA gives a pin on a constant its default activity, duty 0.5, unless told its level
+set tied [open $tied_file r]
+while {[gets $tied line] >= 0} {
+    if {[llength $line] != 2} {
+        error "tied pin line not understood: $line"
+    }
+    lassign $line path level
+    set pins [get_pins $path]
+    if {[llength $pins] != 1} {
+        error "tied pin $path is not one pin of the design"
+    }
+    set_power_activity -pins $pins -duty $level -density 0
+}
+close $tied
 puts "check: duties set"
 
 # REPORTS

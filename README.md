@@ -140,7 +140,7 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Mapping
 
-`make map` takes every library that `build/lib/report.json` and `build/predicted/report.json` list as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
+`make map` takes every library that `build/lib/report.json` and `build/predicted/report.json` list as written. OpenSTA must read it with no warning, and then it runs Yosys (`synth -flatten`, `abc -liberty`, `opt_clean -purge`, `write_verilog -noattr -noexpr`) on `tests/cases/alu4.v`, a 4-bit ALU of 11 inputs, for each library. `-purge` removes the wires that the mapping leaves unconnected, among them the `wire signed [31:0]` that Yosys keeps for a loop over an `integer`, which OpenSTA's Verilog reader stops on (error 171, a syntax error). `tests/cases/prienc.v`, a priority encoder written with such a loop over an 8-bit request bus and a width parameter, maps and is read by OpenSTA, and `tests/test_mapping.py` simulates it against its RTL over all 256 vectors. The mapping fails on a Yosys error, an ABC failure, a missing netlist or any cell left that is not in the library. Yosys runs with `TMPDIR=/tmp` and `TERM` set, because ABC hangs where TMPDIR is long and TERM is unset. `tests/test_mapping.py` also simulates a mapped alu4 against its RTL over all 2048 input vectors.
 
 ## Check
 
