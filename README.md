@@ -17,7 +17,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
     idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of cfffb53 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers, `char` exited 0 in 365 s after a 38 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the midpoint gate exited 0 in 106 s with none of 9,320 states at 233 midpoints over its bound, and the library at the point exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of d1d8c03 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers pinned to 6 cores, `char` exited 0 in 406 s after a 35 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the library at the point before the midpoint gate exited 1 naming it, the midpoint gate exited 0 in 131 s with none of 9,320 states at 233 midpoints over its bound, the library at the point then exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V, and the check exited 0 in 27 s (below). `idle-leakage-lib char` with no option at all, the default grid with g5v0, exited 0 in 563 s in another fresh clone, the same way, with 160 libraries written. The libraries of these command lines hold no timing, so OpenSTA gives every net that a cell drives a duty of 0.5 (Check, below): on them `tests/cases/prienc.v` reads +13.91% from its reference on std 25 C 1.80 V, past the bound, +7.59% on hvt -40 C 1.62 V and +9.06% on the predicted lvt 85 C 1.70 V library, against -0.00% and -0.70% on the timed libraries of `make sample`.
 
 `make sample` runs
 
@@ -30,7 +30,7 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/lvt.toml`. `signoff/pending` holds that move as `ill:release:lvt-n40C-timing`: with windows from neighbours lvt -40 C 1.62 V's timing alone took 399.5 s wall on 2 cores (785.2 s of ngspice CPU, 8,417 table points, 2026-12-21, every group within the unseen-point bound, worst 0.92 of it), which with `signoff/lvt.toml` would bring the CI run of 7144e37 to about 45 min 50 s. hvt 100 C 1.80 V, which had moved there too, is timed in CI again since the fine pass takes its window from its neighbours, and `signoff/hvt_100C.toml` (named `hvt_release.toml` before) compares its tables with the kit's on every landing.
 
@@ -47,7 +47,7 @@ The release run of 2026-12-21, at commit c5da171, was `make release JOBS=6` in a
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | git and `patch` | the fault test checks that each planted fault's patch applies at its own lines (`.ci/run` installs them where they are missing) |
 
-Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), numpy and scipy (the interpolant of refinement and `predict`, with scipy's piecewise cubic Hermite, and the logic simulation and interval of `check`), PyYAML (the cell file) and, for the tests, pytest.
+Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin groups and the written libraries), numpy and scipy (the interpolant of refinement and `predict`, with scipy's piecewise cubic Hermite, and the logic simulation and interval of `check`), PyYAML (the cell file) and, for the tests, pytest. In the tests `pytest.approx` carries no absolute tolerance unless a test names one (`tests/conftest.py`), because its default of 1e-12 is a whole pW or ps in the SI units that the tests use, and more than any capacitance. With that default, the textbook inverter of `tests/test_check.py` had passed against 43.2 pW where OpenSTA gives 43.16 pW, the unrounded figure of the text.
 
 ## Cells and flavours
 
@@ -144,16 +144,16 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 ## Check
 
-`check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells, each named by its own name or its base name (`ebufn_2`), which is renamed to the library's. It refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
+`check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells, each named by its own name or its base name (`ebufn_2`), which is renamed to the library's. The mapped design, its logic simulation and its transistor instances are in `idle_leakage_lib/design.py`, which `check` and `check --paths` share, and OpenSTA runs through `idle_leakage_lib/opensta.py`. `check` refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
 
-OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a pin, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, or an instance list that differs from the netlist fails the check.
+OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a primary input, one `set_power_activity -pins INSTANCE/PIN -duty 0|1 -density 0` for every cell pin tied to a constant, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, a tied pin that is not one pin of the design, or an instance list that differs from the netlist fails the check. A pin on a constant would otherwise get OpenSTA's default activity, a duty of 0.5, and its cell's states would be weighted as if the pin moved (design review R30): `tests/cases/tied.v`, a nand3_1 and an a21oi_1 with one input each tied high, reads 360.850 pW without those lines on std 25 C 1.80 V against a reference of 541.812 pW, and 541.812 pW with them.
 
 The reference is formed in two parts.
 
 - The library part is exact. Logic simulation of the mapped netlist, from the written functions and three_state conditions, gives every instance's state for every input vector, and the written values are weighted by each vector's probability, the product of each input's duty or its complement. Above 20 inputs a fixed-seed draw of 2^20 vectors replaces the enumeration, and its 95% interval is added to the reference's.
 - The netlist part is run. ngspice solves the mapped netlist, built from the subcircuits that `char` wrote under `netlists/FLAVOUR/` in the library's folder, with VPWR, VPB, VGND and VNB on sources of their own, every primary input and constant on an ideal source, and the power taken through VPWR and VPB as in `char`. A fixed-seed draw of 256 vectors from the duty distribution (`--vectors`), or every vector at its probability where the design has no more, is split into one deck a worker, and each deck steps its vectors with `alter` on the input sources. The reference is the draw's mean netlist power less b times the draw's mean library power less the library part, with b the regression coefficient of netlist on library power over the draw, and its 95% interval comes from the regression residuals (Student's t). A library scaled by 3 gets b near 1/3 and the same interval, so it fails by value and not as undecided (design review R24).
 
-Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 1e-20 S, and must pass `char`'s state rules: every net that a cell drives within 1% of the supply from the level that the logic simulation gives, the source currents balanced within 1% or the current floor, the two stages within 1% or 0.005 pW, and a positive power. Each `op` starts afresh, so the ladder's earlier stages move no figure of its last two. On 6 vectors of alu4 on std 25 C 1.80 V the five-stage and the two-stage decks printed the same figures, and the five stages cost 1.23 CPU-s a vector against 0.63. ngspice has no control command that sets a node guess, so the logic simulation's levels are given as `.nodeset` for the first vector of each deck, and a vector that fails is run again alone with its own. A vector that fails alone fails the check, and no figure stands in for it. The decks use ngspice's default sparse solver, not KLU.
+Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 1e-20 S, and must pass `char`'s state rules: every net that a cell drives within 1% of the supply from the level that the logic simulation gives, the source currents balanced within 1% or the current floor, the two stages within 1% or 0.005 pW, and a positive power. Each `op` starts afresh, so the ladder's earlier stages move no figure of its last two. On 6 vectors of alu4 on std 25 C 1.80 V the five-stage and the two-stage decks printed the same figures, and the five stages cost 1.23 CPU-s a vector against 0.63. ngspice has no control command that sets a node guess, so the logic simulation's levels are given as `.nodeset` for the first vector of each deck, and a vector that fails is run again alone with its own. A vector that fails alone fails the check, and no figure stands in for it. The figures of a deck's log are matched to its vectors by their place, so a log that prints more or fewer figures than the deck asks for fails every vector of that deck, and each is run again alone. The decks use ngspice's default sparse solver, not KLU.
 
 The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA propagates a duty only along timing arcs. A net driven by a cell without timing arcs gets a duty of 0.5, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5, and at 0.7 once the first inverter has an arc (`tests/test_check.py`). `check` names the mapped cells that have no timing arc. The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
 
@@ -171,7 +171,22 @@ The report has one row a design and library: report_power's total, the reference
 | report_power against the reference (bound 10%) | +0.02% | -1.01% |
 | ngspice CPU of the reference | 174.5 s | 135.9 s |
 
-Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs.
+Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs. It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
+
+`make check` also runs two designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty, on every written library of the sample. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 and 4 vectors are run. From `make check JOBS=6` on 2026-12-21, on the libraries of a `make sample` of this change:
+
+| Library | Design | report_power against ngspice | Library part against ngspice | report_power against the library part |
+|---|---|---|---|---|
+| std_025C_1v80 | prienc | 2708.908 against 2708.916 pW, -0.00% | -0.000% | -0.000% |
+| lvt_085C_1v70 (predicted) | prienc | 1,155,535 against 1,163,663 pW, -0.70% | -0.698% | -0.000% |
+| g5v0_025C_5v00 | prienc | 835.286 against 835.068 pW, +0.03% | +0.026% | -0.000% |
+| hvt_125C_1v95 (nand3_1 and a21oi_1 untimed) | prienc | 1904.286 against 1876.010 pW, +1.51% | +0.001% | +1.507% |
+| lvt_125C_1v95 (leakage only) | prienc | 6,075,607 against 5,542,136 pW, +9.63% | -0.001% | +9.627% |
+| lvt_n40C_1v62 (leakage only) | prienc | 262.480 against 237.848 pW, +10.36%, listed | +0.003% | +10.353% |
+| std_025C_1v80 | tied | 541.812 against 541.812 pW, +0.00% | +0.000% | -0.000% |
+| lvt_085C_1v70 (predicted) | tied | 232,184 against 233,796 pW, -0.69% | -0.689% | +0.000% |
+
+On the timed libraries OpenSTA's weighting of prienc equals the exact one. On the two lvt libraries of the sample, which are characterised for leakage alone, every net that a cell drives gets a duty of 0.5, and on lvt -40 C 1.62 V that puts report_power 10.36% over the reference, which `signoff/pending` lists as `ill:check:prienc/lvt_n40C_1v62/prienc_duty`. The release run times that corner, so there the case is expected to pass and `make check` to ask for the row to go.
 
 ### Whole timed paths
 
@@ -189,11 +204,24 @@ OpenSTA runs `idle_leakage_lib/tcl/chain.tcl` with an input transition of 50 ps 
 | g5v0_025C_5v00 | chain_g5v0.v | 312.934, 300.517 ps (+4.13%) | 428.457, 412.264 ps (+3.93%) |
 | lvt_085C_1v70 (predicted) | chain.v | 752.000, 752.081 ps (-0.01%) | 803.657, 784.052 ps (+2.50%) |
 
-OpenSTA reads slow on most stages, by a few percent, and every path stays within the bound. ebufn_2 is left out of the chains. Its data arc A to Z reads 16 to 36% slow in OpenSTA (`tests/cases/chain_ebufn.v`, std 25 C 1.80 V: +19.06% with a rising input and +33.86% with a falling one), because OpenSTA adds Z's written capacitance, 3.24 fF measured with the driver off for the bus that the cell may sit on, to the load of Z's own driver, whose tables already hold that capacitance. With Z's figure set to 0 in a copy of the library the stage reads +1.34% and -0.07%. `signoff/pending` holds it as `ill:liberty:ebufn_2-z-own-load`.
+OpenSTA reads slow on most stages, by a few percent, and every path stays within the bound. `tests/test_paths.py` holds the read-back through `sdf_tolerance` itself, half a unit of the sixth digit a stage, 1.5 fs for three stages of 1 ns units, just inside and just past it, and holds each edge of `tests/cases/chain_skewed.v` (xor2_1 with B tied high, whose output falls in about half the time it rises) to OpenSTA's own edge within the bound and to the other edge by more than three times it, so an exchanged edge shows by about 50%.
+
+A chain through an enabled ebufn_2, `tests/cases/chain_ebufn.v` (inv_1, ebufn_2 A to Z, buf_1), is timed twice on every timed library that holds ebufn_2. OpenSTA adds the capacitance of every pin on a net to the load of its driver, Z's own included, while the tables take their load index as the external load, as signoff's arcs check applies it and as the kit writes its own (design review R27). Z's written capacitance is that of the driver off, the larger of its disabled states, for the bus that the cell may sit on. As written the chain reads 10 to 19% slow, its ebufn_2 stage 16 to 43%, and stands on `signoff/pending` as `ill:paths:chain_ebufn/LIBRARY`, whose reason begins with `tool:` and records each input edge's error (`rising input +N.NN%`, `falling input +N.NN%`). `check --paths --listed signoff/pending` accepts it while each edge stays within one point of its figure and the SDF reads back equal, and fails where the chain meets the bound on both edges, so the row must go. With `--three-state-capacitance-zero` the chain is timed on a copy of the library in the run's work folder whose pins with a `three_state` attribute have `capacitance`, `rise_capacitance` and `fall_capacitance` at 0, and the copy must meet the 10% bound like any chain. The written library is never changed, and the tables are not shifted to fit OpenSTA, because signoff's arcs check would then fail at every load below Z's capacitance. From `make paths JOBS=6` on 2026-12-21, on the libraries of a `make sample` of this change (every SDF read back equal):
+
+| Library | Z written | As written: rising input, falling input | ebufn_2 stage | Z at 0: rising input, falling input | ebufn_2 stage |
+|---|---|---|---|---|---|
+| hvt_025C_1v80 (reference) | 3.085 fF | 206.185 against 187.725 ps, +9.83%; 241.328 against 206.603 ps, +16.81% | +16.47%, +38.31% | 187.955 ps, +0.12%; 204.144 ps, -1.19% | +1.26%, +0.13% |
+| hvt_100C_1v80 (reference) | 3.349 fF | 210.274 against 188.722 ps, +11.42%; 234.204 against 200.916 ps, +16.57% | +19.38%, +37.01% | 188.946 ps, +0.12%; 198.066 ps, -1.42% | +1.33%, -0.10% |
+| hvt_125C_1v95 | 3.472 fF | 191.142 against 170.163 ps, +12.33%; 208.949 against 180.079 ps, +16.03% | +20.78%, +35.92% | 170.916 ps, +0.44%; 177.813 ps, -1.26% | +1.43%, -0.24% |
+| std_025C_1v80 | 3.238 fF | 184.987 against 166.555 ps, +11.07%; 205.725 against 177.158 ps, +16.13% | +19.06%, +33.86% | 166.922 ps, +0.22%; 174.122 ps, -1.71% | +1.34%, -0.07% |
+| g5v0_025C_5v00 | 3.865 fF | 300.162 against 265.232 ps, +13.17%; 305.812 against 269.991 ps, +13.27% | +21.10%, +28.33% | 269.544 ps, +1.63%; 268.015 ps, -0.73% | +2.07%, -0.30% |
+| lvt_085C_1v70 (predicted) | 6.057 fF | 296.105 against 257.087 ps, +15.18%; 288.496 against 241.756 ps, +19.33% | +22.58%, +43.20% | 261.433 ps, +1.69%; 231.210 ps, -4.36% | +2.03%, -3.98% |
+
+The ngspice figures are the same both ways, because the transistor chain does not change. On hvt 25 C the rising input is 0.17 points inside the bound as written, and the row stands for the falling one.
 
 ### Three-state bus
 
-`tests/cases/ebufn_bus.v` puts two ebufn_2 on one net, enabled by one input and its inverse through inv_1, so that exactly one drives. The logic simulation takes a bus net's level from its one enabled driver and fails a vector in which two drive it or none does. A disabled ebufn_2 is written at the mean of its two Z levels, and the report adds the part of the difference that the level the bus really holds makes: each disabled instance's figure at that level less the mean of the two, both from `leakage.csv` (a disabled state's figure includes the held source's V x I, design review R21). `make check` runs the bus with the data inputs at a duty of 0.5 and of 0.9 (`ebufn_bus_050.txt`, `ebufn_bus_090.txt`, the enable at 0.3) on every library of the CI sample that holds ebufn_2. A miss stands on `signoff/pending` as `ill:check:TOP/LIBRARY/DUTY` with its measured error and cause, which `check --listed signoff/pending` accepts, and the cell is not changed to make it pass. A listed case that passes fails, so its row must go.
+`tests/cases/ebufn_bus.v` puts two ebufn_2 on one net, enabled by one input and its inverse through inv_1, so that exactly one drives. The logic simulation takes a bus net's level from its one enabled driver and fails a vector in which two drive it or none does. A disabled ebufn_2 is written at the mean of its two Z levels, and the report adds the part of the difference that the level the bus really holds makes: each disabled instance's figure at that level less the mean of the two, both from `leakage.csv` (a disabled state's figure includes the held source's V x I, design review R21). `make check` runs the bus with the data inputs at a duty of 0.5 and of 0.9 (`ebufn_bus_050.txt`, `ebufn_bus_090.txt`, the enable at 0.3) on every library of the CI sample that holds ebufn_2. A miss stands on `signoff/pending` as `ill:check:TOP/LIBRARY/DUTY` with its measured error (`report_power +N.NN% from ngspice`, given once) and cause, which `check --listed signoff/pending` accepts while the measured error stays within one point, a tenth of the 10% bound, of the row's figure. The cell is not changed to make it pass. A listed case that passes, a row that does not give its figure once, and an error that has moved more than one point each fail, so the row must go or be measured again.
 
 The figures, from `make check JOBS=6` of the same build (6 workers split the 8 vectors into 6 decks, and with the 2 decks of CI the references differ in the sixth digit):
 
@@ -210,9 +238,9 @@ At a data duty of 0.5 the held level's part is zero, as it must be. What remains
 
 ## Compare
 
-`compare LIB --kit sky130_fd_sc_hd` reads one flavour and corner, named by the library's file name, from `leakage.csv` in its folder, so a cell that the kit median left out and a library that it left unwritten (hvt at 25 C and 100 C 1.80 V) are covered too, and the report says which. Where the library file exists, each of its values must equal the written column of `leakage.csv` within its seven digits, or `compare` fails naming the first that differs. A kit cell library that the machine lacks (the tests use `nokit`), a timing-only reference library, a name that gives no corner and a folder without `leakage.csv` or `report.json` fail with their messages.
+`compare LIB --kit sky130_fd_sc_hd` reads one flavour and corner, named by the library's file name, from `leakage.csv` in its folder, so a cell that the kit median left out and a library that it left unwritten (hvt at 25 C and 100 C 1.80 V) are covered too. The report says which cells the library holds and which it does not. A state that failed in `char`, or whose power is not a positive number, fails `compare` with its line, as it fails `predict`, and so does a `leakage.csv` without the columns that `compare` reads or with a row that does not match its header. Where the library file exists, it must hold exactly what the written column of `leakage.csv` gives, both ways: every written cell and state must be a group of the library, every group of the library a written state, and each value must equal the written one within its seven digits, states matched by their minterm. A library file that is missing where `leakage.csv` gives written values fails too. A kit cell library that the machine lacks (the tests use `nokit`), a timing-only reference library, a name that gives no corner and a folder without `leakage.csv` or `report.json` fail with their messages.
 
-At a corner the kit ships (25 C and 100 C, 1.80 V) each cell is matched to the kit's cell of its base name and each state to the kit's state of the same minterm, both `when` strings parsed as boolean expressions. Each cell gets a text histogram of ours / kit in bins of a factor of 2 (bin k holds ratios from 2^k up to 2^(k+1)), the median of |ours - kit| / kit and the median of the signed error, and the flavour gets the same over every state. The median gate of 25% is stated only where `report.json` says that the flavour has the kit's devices (`kit_devices`), and its figures are those of `char`'s kit gate at that corner. Other flavours get the histograms and a line saying that their devices differ. At every corner, written or not and shipped by the kit or not, `compare` names the most and the least leaky state of each cell and of the flavour, and, over the written libraries of the same flavour in the folder, each cell's corners of highest and lowest `cell_leakage_power`. A corner the kit does not ship gets a plain line saying that no kit comparison was made there. `--json FILE` writes the same figures.
+The kit's corners are those that the cell file of the run lists under `kit_corners` (25 C and 100 C, 1.80 V), read from the cell file that `report.json` names, as `char` decides them, and `--kit` must name that cell file's cell library. At such a corner a kit Liberty that is missing fails, and each cell is matched to the kit's cell of its base name and each state to the kit's state of the same minterm, both `when` strings parsed as boolean expressions, every minterm paired exactly once on each side. Each cell gets a text histogram of ours / kit in bins of a factor of 2, labelled by their powers of 2 (`[2^-1, 2^0)` holds ratios from 0.5 up to 1) and aligned, the median of |ours - kit| / kit and the median of the signed error, and the flavour gets the same over every state. Where `report.json` says that the flavour has the kit's devices (`kit_devices`), the 25% median gate applies: a cell that the library holds must be within it on its written values, or `compare` exits non-zero and names it, and the cells that `char`'s kit median left out are listed with their medians. Other flavours get the histograms and a line saying that their devices differ. At every corner, written or not and a kit corner or not, `compare` names the most and the least leaky state of each cell and of the flavour, and, over the written libraries of the same flavour in the folder, each cell's corners of highest and lowest `cell_leakage_power`. At any other corner a plain line says that no kit comparison was made there. `--json FILE` writes the same figures, with the cells written and not written, the cells left out and any failure.
 
 From `compare` on the libraries that `make sample` of this change wrote over the stored runs of the pinned CI run of 40b05aa (2026-12-21):
 
