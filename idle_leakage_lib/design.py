@@ -7,7 +7,7 @@ import numpy as np
 
 from .expressions import Expression, ExpressionError
 from .leakage import Corner, library_name_corner
-from .library import LibraryError, read_library
+from .library import LibraryError, liberty_groups, own_stretches, read_library
 from .mapping import netlist_json
 from .pending import PendingError, read_pending
 
@@ -302,8 +302,6 @@ def instance_lines(design, cells):
 # THREE-STATE OUTPUT CAPACITANCE
 
 PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]', re.S)
-GROUP_OPENING = re.compile(r'^[ \t]*(cell|pin)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{', re.M)
 CAPACITANCE_LINE = re.compile(rf"^[ \t]*({'|'.join(PIN_CAPACITANCES)})\s*:\s*([^;\s]+)\s*;", re.M)
 THREE_STATE_LINE = re.compile(r"^[ \t]*three_state\s*:", re.M)
 
@@ -313,41 +311,6 @@ class ZeroedPin:
     cell: str
     pin: str
     written: dict                # attribute -> value as written, in the library's capacitance unit
-
-
-def liberty_groups(text):
-    """(kind, name, start, end) of every cell and pin group, the body between its braces, with braces in
-    comments and strings passed over."""
-    openings = {m.end() - 1: m for m in GROUP_OPENING.finditer(text)}
-    stack, found = [], []
-    for token in LIBERTY_TOKEN.finditer(text):
-        if token[0] == "{":
-            stack.append(token.start())
-        elif token[0] == "}":
-            if not stack:
-                raise CheckError(f"a closing brace at character {token.start()} has no opening one")
-            opening = openings.get(stack.pop())
-            if opening is not None:
-                found.append((opening[1], opening[2], opening.end(), token.start()))
-    if stack:
-        raise CheckError(f"a brace opened at character {stack[-1]} is never closed")
-    return sorted(found, key=lambda group: group[2])
-
-
-def own_stretches(text, start, end):
-    """The stretches of a group's body outside its inner groups, where its own attributes stand."""
-    stretches, depth, position = [], 0, start
-    for token in LIBERTY_TOKEN.finditer(text, start, end):
-        if token[0] == "{":
-            if depth == 0:
-                stretches.append((position, token.start()))
-            depth += 1
-        elif token[0] == "}":
-            depth -= 1
-            if depth == 0:
-                position = token.end()
-    stretches.append((position, end))
-    return stretches
 
 
 def zero_three_state_capacitance(library, copy):
@@ -360,7 +323,7 @@ def zero_three_state_capacitance(library, copy):
     text = library.read_text(errors="replace")
     try:
         groups = liberty_groups(text)
-    except CheckError as error:
+    except LibraryError as error:
         raise CheckError(f"{library.name}: {error}") from None
     cells = [(name, start, end) for kind, name, start, end in groups if kind == "cell"]
     zeroed, edits = [], []

@@ -88,6 +88,45 @@ def unit_scale(text, base):
 
 # TEXT
 
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]', re.S)
+GROUP_OPENING = re.compile(r'^[ \t]*(cell|pin)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{', re.M)
+
+
+def liberty_groups(text):
+    """(kind, name, start, end) of every cell and pin group, the body between its braces, with braces in
+    comments and strings passed over."""
+    openings = {m.end() - 1: m for m in GROUP_OPENING.finditer(text)}
+    stack, found = [], []
+    for token in LIBERTY_TOKEN.finditer(text):
+        if token[0] == "{":
+            stack.append(token.start())
+        elif token[0] == "}":
+            if not stack:
+                raise LibraryError(f"a closing brace at character {token.start()} has no opening one")
+            opening = openings.get(stack.pop())
+            if opening is not None:
+                found.append((opening[1], opening[2], opening.end(), token.start()))
+    if stack:
+        raise LibraryError(f"a brace opened at character {stack[-1]} is never closed")
+    return sorted(found, key=lambda group: group[2])
+
+
+def own_stretches(text, start, end):
+    """The stretches of a group's body outside its inner groups, where its own attributes stand."""
+    stretches, depth, position = [], 0, start
+    for token in LIBERTY_TOKEN.finditer(text, start, end):
+        if token[0] == "{":
+            if depth == 0:
+                stretches.append((position, token.start()))
+            depth += 1
+        elif token[0] == "}":
+            depth -= 1
+            if depth == 0:
+                position = token.end()
+    stretches.append((position, end))
+    return stretches
+
+
 def cell_group_text(text, cell):
     """The text of one cell group, found without parsing the whole file."""
     match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)

@@ -21,7 +21,7 @@ from .spice import ITERATION_LIMITS, Runner, children_cpu_s, counted_transient, 
 from .timing import CHGTOL, RELTOL, START, STEP_FRACTION, Thresholds
 
 PATH_RELATIVE = 0.10         # OpenSTA's path delay against the transistor chain
-LISTED_MOVE = 0.01           # a listed miss's error against the figure its pending row records
+LISTED_MOVE = PATH_RELATIVE / 10  # a listed miss's error against the figure its pending row records
 TRANSITION = 50e-12          # s, the Liberty transition of the chain's input
 LOAD = 5e-15                 # F, the last stage's load
 SDF_DIGITS = 6               # of write_sdf, in the library's time unit
