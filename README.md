@@ -58,7 +58,7 @@ Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin group
 | std | nfet_01v8 | pfet_01v8 | the same eight | 1.62, 1.80, 1.95 |
 | g5v0 | nfet_g5v0d10v5 | pfet_g5v0d10v5 | inv_1, buf_1, nand3_1, nor2_4, ebufn_2 | 4.5, 5.0, 5.5 |
 
-The hvt cells keep the kit's names, because their devices are the kit's own. The others are named `ill_FLAVOUR__BASE`. W and L snap up into the model bins where a flavour has none at the kit's size, and each snap is printed, written as a comment in the netlist and kept in `report.json`.
+The hvt cells keep the kit's names, because their devices are the kit's own. The netlists are the CDL's, with no drain or source areas and no wiring, so the figures leave out a laid-out cell's junction leakage, which grows with temperature, and its wiring capacitance. The others are named `ill_FLAVOUR__BASE`. W and L snap up into the model bins where a flavour has none at the kit's size, and each snap is printed, written as a comment in the netlist and kept in `report.json`.
 
 g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AND of a design onto a library cell, and it stops on an assertion in its mapper ("ABC failed with status 6") when no cell is a two-input gate of the AND kind, which is the case for inv_1, buf_1 and nand3_1 with ebufn_2. The writer therefore refuses a library that lacks an inverter, a buffer, a two-input AND, NAND, OR or NOR gate, or three combinational cell classes, and says which. ABC leaves ebufn_2 out of mapping, as it does every three-state cell.
 

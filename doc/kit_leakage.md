@@ -72,7 +72,7 @@ The kit's SPICE netlists, and ours, carry no diffusion areas. `junctions.py` run
 | ebufn_2 | 37.5% | 35.1% | 35.1% | 96.6% | 96.1% | 95.7% |
 | all states | 43.2% | 49.0% | 47.9% | 95.9% | 95.3% | 94.8% |
 
-Geometry moves the small NMOS-stack states and nothing else. A junction with zero area and perimeter gets a fixed saturation current of 1e-14 A in ngspice's BSIM4, which does not follow temperature. An off nfet_01v8 with its drain reverse-biased by 1.8 V draws 1.015e-14 A of bulk current with no geometry and 1.48e-16 A with a token 1e-6 geometry at 25 C. That lifts our smallest 25 C states (nand3_1 with all inputs low: 0.0559 pW without geometry, 0.0100 pW extracted, 0.0226 pW in the kit). The large misses are untouched. The VPB current of an off pfet_01v8_hvt is gate-induced drain leakage, 1.499 of its 1.509 pA, the same at 25 and 100 C, and geometry does not change it.
+Geometry moves the small NMOS-stack states most. A junction with zero area and perimeter gets a fixed saturation current of 1e-14 A in ngspice's BSIM4, which does not follow temperature. An off nfet_01v8 with its drain reverse-biased by 1.8 V draws 1.015e-14 A of bulk current with no geometry and 1.48e-16 A with a token 1e-6 geometry at 25 C. That lifts our smallest 25 C states (nand3_1 with all inputs low: 0.0559 pW without geometry, 0.0100 pW extracted, 0.0226 pW in the kit). The large misses are untouched. The VPB current of an off pfet_01v8_hvt is gate-induced drain leakage, 1.499 of its 1.509 pA, the same at 25 and 100 C, and geometry does not change it.
 
 ### Pins summed
 
