@@ -43,8 +43,8 @@ First reading
    * - R6
      - Discovery finds pfet_01v8_mvt, an RF device with two discrete bins, and the plan states that ngspice rejects W = 1.0 um snapped onto its bin edge at 1.675 um.
      - medium
-     - A flavour needs a continuous model, so mvt is excluded with a printed reason. A device that changes model is placed 5 nm or more inside a bin, and each distinct size gets a one-device operating point before any cell runs. The rejection itself did not reproduce: ``doc/probes/mvt_bin_edge.sp`` converges at W = 1.675 um with 455 uA in ngspice 45 (2026-12-19), while the same deck with W = 1.674 or 1.0 um stops with "could not find a valid modelname". The 5 nm rule stands on its own.
-     - ``tests/test_kit.py``: discovery gives std, lvt and hvt with the exclusions printed, and W = 1.675 um on pfet_01v8_mvt fails the size rule.
+     - A flavour needs a continuous model, so mvt is excluded with a printed reason. The rejection did not reproduce: ``doc/probes/mvt_bin_edge.sp`` converges at W = 1.675 um with 455 uA in ngspice 45 (2026-12-19), while the same deck with W = 1.674 or 1.0 um stops with "could not find a valid modelname". A device keeps the kit's W and L wherever a bin of its model holds them, edges included, and a size that no bin holds moves up to 5 nm or more inside one. Each distinct size gets a one-device operating point before any cell runs. A 5 nm margin on every changed model had moved std's PMOS and lvt's NMOS to L = 0.155 um and halved std's leakage.
+     - ``tests/test_kit.py``: discovery gives std, lvt and hvt with the exclusions printed; W = 1.675 um on pfet_01v8_mvt is kept and 1.674 um moves to 1.68 um; the kit's L = 0.15 um is kept on pfet_01v8 and nfet_01v8_lvt. ``tests/test_models_subset.py``: every device of every flavour that is moved off the kit's size has a model that refuses that size.
    * - R7
      - No interpolant of ln(P) meets 5% or 0.5 pW at the midpoints of the four named temperatures, because a flat junction floor meets an activated term between 25 and 100 C.
      - high

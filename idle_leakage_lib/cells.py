@@ -225,8 +225,9 @@ def legal_size(l, w, bins, margin=BIN_MARGIN_UM):
 
 
 def snap_size(l, w, bins, margin=BIN_MARGIN_UM):
-    """Keeps a size 5 nm or more inside a bin, or moves it up the least to such a size."""
-    if legal_size(l, w, bins, margin):
+    """Keeps a size that a bin holds, its edges included; moves any other up the least to a size 5 nm or more
+    inside a bin."""
+    if legal_size(l, w, bins, margin=0.0):
         return l, w
     tolerance = 1e-9
     best = None
@@ -246,8 +247,8 @@ def snap_size(l, w, bins, margin=BIN_MARGIN_UM):
 def retarget(kit, subckt, flavour):
     """Maps a kit cell onto one flavour's devices, keeping W, L and m and snapping into the bins.
 
-    A device that keeps the kit's own model keeps the kit's own size, which often sits on a
-    bin edge; any other device is placed 5 nm or more inside a bin.
+    A device keeps the kit's own size wherever a bin of its model holds it, which is often on a bin edge, as the
+    kit's own devices sit; a size that no bin holds moves up to 5 nm or more inside one.
     """
     base = subckt.name.removeprefix(kit.library + "__")
     devices, snaps = [], []

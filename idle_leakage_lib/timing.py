@@ -18,9 +18,11 @@ STEP_FRACTION = 1 / 50
 RELTOL = 1e-4
 # A g5v0 transient at 5 V can still stall just past a corner of the input, where Newton fails on a
 # branch current of an ideal source and the step swings below 1e-17 s; whether it does comes and goes
-# with small changes of the step and of the points run before it in the deck. A deck in which one
-# stalls is run again whole with the largest step at these shares of STEP_FRACTION in turn. Each is
-# finer, so a transient that needs more time points than the count fails at every share.
+# with small changes of the step and of the points run before it in the deck. The same failure can end
+# a transient with "Timestep too small" instead (lvt nor2_4 B to Y at -40 C 1.62 V, on VPWR's branch). A
+# deck in which one stalls either way is run again whole with the largest step at these shares of
+# STEP_FRACTION in turn. Each is finer, so a transient that needs more time points than the count fails
+# at every share.
 STEP_RETRIES = (1.0, 0.8, 0.9, 0.7)
 # The charge tolerance is ngspice's default. With 1e-16 C, once every edge started from DC, g5v0
 # transients at 5 V stalled just past the input's corner (30 of 218 nor2_4 points at 5 to 11 ps); with
@@ -558,9 +560,13 @@ def read_points(arc, points, result, thresholds):
     return found
 
 
+STALLS = ("transient ended short", "transient reached its limit", "timestep too small")
+
+
 def stalled(result):
-    """The failure lines of a run in which a transient ended short or reached its count, if any."""
-    return [f for f in result.failures if "transient ended short" in f or "transient reached its limit" in f]
+    """The failure lines of a run in which a transient ended short, reached its count or stopped on a time step too
+    small, if any."""
+    return [f for f in result.failures if any(stall in f.lower() for stall in STALLS)]
 
 
 def arc_deck(cell, arc, corner, thresholds, points, models, fraction=STEP_FRACTION, tie_to_ramp=False,

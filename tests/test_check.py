@@ -475,7 +475,7 @@ def test_one_alu4_vector_against_its_instances_single_cell_runs(std_folder, kit,
     print(f"alu4 vector: whole netlist {figure.power / PW:.3f} pW, single-cell runs {total / PW:.3f} pW")
     assert library[0] == pytest.approx(total, rel=1e-5)
     assert figure.power == pytest.approx(total, rel=0.01)
-    assert 4000 * PW < figure.power < 20000 * PW
+    assert 20000 * PW < figure.power < 40000 * PW
 
 
 def written_value(cell, pins):
@@ -545,10 +545,19 @@ def test_a_drawn_check_row_is_the_hand_regression_of_its_vectors(std_folder, tmp
     assert row["reference_w"] / PW == pytest.approx(reference, rel=1e-8)
     assert row["report_power_w"] / PW == pytest.approx(power, rel=1e-5)
 
-    # the residual is under 1e-6 of the reference, and netlist_w's nine digits hold it to 0.05%
-    assert row["residual_w"] / PW == pytest.approx(reference - exact, rel=5e-3)
+    # the residual is under 1e-6 of the reference, so the hand figure holds it only as far as netlist_w's nine
+    # digits do: each value may be off by half a unit of its last digit, carried through the regression
+    half_units = [0.5 * 10 ** (math.floor(math.log10(y)) - 8) for y in netlist]
+    slopes = [1 / n - (x - library_mean) * (library_mean - exact) / sxx for x in library]
+    digits = sum(abs(slope) * half for slope, half in zip(slopes, half_units))
+    print(f"residual {row['residual_w'] / PW:+.7f} pW against {reference - exact:+.7f} pW by hand, "
+          f"within {digits:.2e} pW from the digits")
+    assert digits < abs(reference - exact) / 20
+    assert abs(row["residual_w"] / PW - (reference - exact)) <= digits
     assert row["interval_w"] / PW == pytest.approx(interval, rel=5e-3)
-    assert row["values_and_isolation"] == pytest.approx((exact - reference) / reference, rel=5e-3)
+    # the same digits, over the reference
+    share = digits * exact / (reference - digits) ** 2
+    assert abs(row["values_and_isolation"] - (exact - reference) / reference) <= share
     assert row["independence_and_duty"] == pytest.approx((power - exact) / exact, rel=1e-4)
     assert row["error"] == pytest.approx((power - reference) / reference, rel=1e-4)
     assert (row["decided"], row["passed"], status) == (True, False, 1)

@@ -36,11 +36,20 @@ def test_bins_are_read_from_the_model_files(kit):
     assert min(b.lmin for b in kit.bins("sky130_fd_pr__pfet_g5v0d10v5")) == pytest.approx(0.5)
 
 
-def test_size_on_a_bin_edge_fails(kit):
+def test_a_size_on_a_bin_edge_is_kept_and_one_just_outside_moves_5_nm_inside(kit):
     bins = kit.bins("sky130_fd_pr__pfet_01v8_mvt")
-    assert not legal_size(0.15, 1.675, bins)
-    assert legal_size(0.15, 1.68, bins)
+    assert not legal_size(0.15, 1.675, bins) and legal_size(0.15, 1.675, bins, margin=0.0)
+    assert snap_size(0.15, 1.675, bins) == (0.15, 1.675)
+    assert snap_size(0.15, 1.674, bins) == (0.15, 1.68)
     assert snap_size(0.15, 1.0, bins) == (0.15, 1.68)
+
+
+@pytest.mark.parametrize("model, w", [("sky130_fd_pr__pfet_01v8", 1.0), ("sky130_fd_pr__pfet_01v8", 0.64),
+                                      ("sky130_fd_pr__nfet_01v8_lvt", 0.65), ("sky130_fd_pr__nfet_01v8_lvt", 0.42)])
+def test_the_kit_sizes_that_a_bin_holds_on_its_edge_are_kept(kit, model, w):
+    bins = kit.bins(model)
+    assert min(b.lmin for b in bins) == pytest.approx(0.15)
+    assert snap_size(0.15, w, bins) == (0.15, w)
 
 
 def test_snap_moves_up_to_the_nearest_bin(kit):

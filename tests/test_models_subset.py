@@ -1,7 +1,7 @@
 import pytest
 
 from idle_leakage_lib.cells import device_sizes, retarget
-from idle_leakage_lib.leakage import model_lines
+from idle_leakage_lib.leakage import check_size, model_lines
 
 TEMPS = (25, 125)
 
@@ -40,3 +40,23 @@ def test_subset_equals_the_whole_section(kit, flavours, runner, cdl):
     for index in range(len(sizes)):
         assert abs(subset.measures[f"t25on{index}"]) > 1e-6
         assert abs(subset.measures[f"t125off{index}"]) > 3 * abs(subset.measures[f"t25off{index}"])
+
+
+def test_every_device_moved_off_the_kit_size_has_a_model_that_refuses_that_size(kit, flavours, runner, cdl,
+                                                                                 subset_models):
+    """A retargeted device keeps the kit's W and L unless its model refuses them at a one-device operating point."""
+    moved = {}
+    for flavour in flavours.values():
+        for subckt in cdl.values():
+            cell = retarget(kit, subckt, flavour)
+            for device, original in zip(cell.devices, subckt.devices):
+                assert device.name == original.name
+                if (device.w, device.l) != (original.w, original.l):
+                    moved.setdefault((device.model, original.w, original.l), []).append(f"{cell.name} {device.name}")
+    assert {model for model, _, _ in moved} >= {flavours["lvt"].pfet, flavours["g5v0"].nfet, flavours["g5v0"].pfet}
+    taken = []
+    for (model, w, l), devices in sorted(moved.items()):
+        failures, _ = check_size(runner, model, w, l, *subset_models)
+        if not failures:
+            taken.append(f"{model} W = {w} um L = {l} um ({', '.join(devices)})")
+    assert taken == [], "sizes moved although their model takes them"

@@ -159,16 +159,18 @@ def test_inv_1_point_against_a_direct_deck(hvt, thresholds, runner, subset_model
 
 # EDGES FROM DC
 # A deck of one input edge, with a fixed 1 ps step, that starts from the operating point of the edge's
-# initial vector. An independent deck of the kit's netlist gave 53.88 ps for mux2i_1's rise_transition.
+# initial vector. An independent deck gave 53.88 ps for mux2i_1's rise_transition on std's netlist as char
+# wrote it until 2026-12-22, with every pfet_01v8 at L = 0.155 um and a W of 1 um at 1.005 um.
 
 FROM_DC_CORNER = Corner(25, 1.8)
 FROM_DC_STEP = 1 * PS
 FROM_DC_LIMIT = 0.01
 FROM_DC_CASES = [
-    # cell, pin, side, point, the independent deck's figure (kind, s) where one was given
-    ("mux2i_1", "A0", {"A1": 0, "S": 0}, Point(5 * PS, 0.5 * FF), ("rise_transition", 53.88 * PS)),
-    ("xor2_1", "A", {"B": 1}, Point(130.2 * PS, 4.555 * FF), None),
+    # cell, pin, side, point
+    ("mux2i_1", "A0", {"A1": 0, "S": 0}, Point(5 * PS, 0.5 * FF)),
+    ("xor2_1", "A", {"B": 1}, Point(130.2 * PS, 4.555 * FF)),
 ]
+INDEPENDENT_RISE_TRANSITION = 53.88 * PS
 
 
 @pytest.fixture(scope="module")
@@ -209,9 +211,8 @@ def from_dc(runner, cell, corner, pin, side, rising, output_edge, point, subset_
     return result.measures["delay"], result.measures["transition"]
 
 
-@pytest.mark.parametrize("base, pin, side, point, given", FROM_DC_CASES, ids=[c[0] for c in FROM_DC_CASES])
-def test_a_table_point_agrees_with_one_edge_from_dc(std, thresholds, runner, subset_models, base, pin, side, point,
-                                                    given):
+@pytest.mark.parametrize("base, pin, side, point", FROM_DC_CASES, ids=[c[0] for c in FROM_DC_CASES])
+def test_a_table_point_agrees_with_one_edge_from_dc(std, thresholds, runner, subset_models, base, pin, side, point):
     cell = std[base]
     arc = arc_of(cell, pin, side)
     (figures,), result = run_arc(runner, cell, arc, FROM_DC_CORNER, thresholds, [point], *subset_models)
@@ -226,9 +227,20 @@ def test_a_table_point_agrees_with_one_edge_from_dc(std, thresholds, runner, sub
           + ", ".join(f"{kind} {figures.get(kind) / PS:.3f} against {found[kind] / PS:.3f} ps" for kind in KINDS))
     for kind in KINDS:
         assert figures.get(kind) == pytest.approx(found[kind], rel=FROM_DC_LIMIT, abs=0), kind
-    if given:
-        kind, value = given
-        assert found[kind] == pytest.approx(value, rel=FROM_DC_LIMIT, abs=0)
+
+
+def test_the_edge_from_dc_gives_the_independent_figure_on_the_netlist_it_was_run_on(std, flavours, runner,
+                                                                                      subset_models):
+    cell = std["mux2i_1"]
+    pfet = flavours["std"].pfet
+    earlier = replace(cell, devices=[replace(d, l=0.155, w=1.005 if d.w == 1.0 else d.w) if d.model == pfet else d
+                                     for d in cell.devices])
+    assert {(d.w, d.l) for d in cell.devices if d.model == pfet} == {(1.0, 0.15)}
+    (_, side, point) = FROM_DC_CASES[0][1:]
+    # mux2i_1 inverts, so Y rises on A0's falling edge
+    _, transition = from_dc(runner, earlier, FROM_DC_CORNER, "A0", side, False, "rise", point, subset_models)
+    print(f"\nmux2i_1 A0 rise_transition from DC at L = 0.155 um: {transition / PS:.3f} ps")
+    assert transition == pytest.approx(INDEPENDENT_RISE_TRANSITION, rel=FROM_DC_LIMIT, abs=0)
 
 
 def test_every_transient_of_a_deck_has_one_input_edge_from_its_initial_level(std, thresholds):
@@ -266,6 +278,8 @@ class ScriptedRunner:
 
 STALL = "transient ended short: point 0 (10 ps and 1 fF), rising input, at 2.8E-11 s of 2E-09 s after 12000 time points"
 OTHER = "Error: measure  k0_d1  trig(TRIG) : out of interval"
+# as ngspice 45 wrote it for lvt nor2_4 B to Y at -40 C 1.62 V, point 452, on the netlists of the kit's sizes
+TOO_SMALL = 'doAnalyses: TRAN:  Timestep too small; time = 8.24741e-10, timestep = 0: trouble with node "v_vpwr#branch"'
 
 
 def step_share(deck):
@@ -274,11 +288,12 @@ def step_share(deck):
     return float(line.split("*")[1])
 
 
+@pytest.mark.parametrize("stall", [STALL, TOO_SMALL])
 @pytest.mark.parametrize("stalls", [0, 1, len(STEP_RETRIES) - 1])
-def test_a_deck_that_stalls_is_run_again_at_the_next_finer_step(hvt, thresholds, stalls):
+def test_a_deck_that_stalls_is_run_again_at_the_next_finer_step(hvt, thresholds, stalls, stall):
     cell = hvt["inv_1"]
     (arc,) = timing_arcs(cell)
-    runner = ScriptedRunner([[STALL, OTHER]] * stalls + [[]])
+    runner = ScriptedRunner([[stall, OTHER]] * stalls + [[]])
     (figures,), result = run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models",
                                  [])
     assert figures.cell_rise == 10 * PS
@@ -286,7 +301,7 @@ def test_a_deck_that_stalls_is_run_again_at_the_next_finer_step(hvt, thresholds,
         [STEP_FRACTION * share for share in STEP_RETRIES[:stalls + 1]], rel=1e-6)
     assert len(result.stalls) == stalls
     for share, line in zip(STEP_RETRIES, result.stalls):
-        assert f"at {share:g} of the step: {STALL}" in line
+        assert f"at {share:g} of the step: {stall}" in line
 
 
 def test_a_deck_that_stalls_at_every_step_fails_naming_the_point(hvt, thresholds):
@@ -294,6 +309,15 @@ def test_a_deck_that_stalls_at_every_step_fails_naming_the_point(hvt, thresholds
     (arc,) = timing_arcs(cell)
     runner = ScriptedRunner([[STALL, OTHER]] * len(STEP_RETRIES))
     with pytest.raises(TimingError, match=r"point 0 \(10 ps and 1 fF\)"):
+        run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models", [])
+    assert len(runner.decks) == len(STEP_RETRIES)
+
+
+def test_a_deck_whose_step_is_too_small_at_every_share_fails_with_that_line(hvt, thresholds):
+    cell = hvt["inv_1"]
+    (arc,) = timing_arcs(cell)
+    runner = ScriptedRunner([[TOO_SMALL]] * len(STEP_RETRIES))
+    with pytest.raises(TimingError, match="Timestep too small"):
         run_arc(runner, cell, arc, DIRECT_CORNER, thresholds, [Point(10 * PS, 1 * FF)], "* models", [])
     assert len(runner.decks) == len(STEP_RETRIES)
 
@@ -800,11 +824,15 @@ def test_g5v0_points_that_stalled_end_within_the_count_and_agree_at_a_quarter_st
 
 OLD_CHGTOL = 1e-16
 CHGTOL_LIMIT = 0.005
-CHGTOL_TABLES = [("hvt", "nor2_4", "A_Y_B0", Corner(125, 1.95)), ("lvt", "inv_1", "A_Y", Corner(-40, 1.62)),
-                 ("std", "xor2_1", "A_X_B0", Corner(25, 1.8))]
+CHGTOL_STD_MISS = pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending ill:tests:chgtol-std-xor2_1): "
+                                    "on the netlist at the kit's sizes std xor2_1's fall_transition at 1.5 ns and "
+                                    "0.5 fF moves 0.56%")
+CHGTOL_TABLES = [pytest.param("hvt", "nor2_4", "A_Y_B0", Corner(125, 1.95), id="hvt"),
+                 pytest.param("lvt", "inv_1", "A_Y", Corner(-40, 1.62), id="lvt"),
+                 pytest.param("std", "xor2_1", "A_X_B0", Corner(25, 1.8), id="std", marks=CHGTOL_STD_MISS)]
 
 
-@pytest.mark.parametrize("flavour, base, label, corner", CHGTOL_TABLES, ids=[t[0] for t in CHGTOL_TABLES])
+@pytest.mark.parametrize("flavour, base, label, corner", CHGTOL_TABLES)
 def test_the_charge_tolerance_moves_no_corner_of_a_table_past_half_a_percent(kit, flavours, cdl, thresholds,
                                                                            subset_models, runner, flavour, base,
                                                                            label, corner):

@@ -18,16 +18,16 @@
 * terminal of MMN0, MMP1 and MMP0. Each source's + node is the cell's net, so its current is the current
 * into that device terminal.
 .subckt lvt_sensed A TE_B VGND VNB VPB VPWR Z
-XMMN0_0 n0d n0g n0s n0b sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.155
-XMMN0_1 n0d n0g n0s n0b sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.155
+XMMN0_0 n0d n0g n0s n0b sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMMN0_1 n0d n0g n0s n0b sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 vn0d Z n0d 0
 vn0g net35 n0g 0
 vn0s sndA n0s 0
 vn0b VNB n0b 0
-XMMN1_0 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.155
-XMMN1_1 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.155
-XMMIN1 net39 TE_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.425 l=0.155
-XMI6 net35 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.425 l=0.155
+XMMN1_0 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMMN1_1 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMMIN1 net39 TE_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMI6 net35 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMMP0_0 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.355
 XMMP0_1 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.355
 vp0d VPWR p0d 0
@@ -55,20 +55,20 @@ XMMN1_0 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMMN1_1 sndA net39 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMMIN1 net39 TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMI6 net35 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMMP0_0 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8 w=0.94 l=0.155
-XMMP0_1 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8 w=0.94 l=0.155
+XMMP0_0 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8 w=0.94 l=0.15
+XMMP0_1 p0d p0g p0s p0b sky130_fd_pr__pfet_01v8 w=0.94 l=0.15
 vp0d VPWR p0d 0
 vp0g TE_B p0g 0
 vp0s sndTEB p0s 0
 vp0b VPB p0b 0
-XMMP1_0 p1d p1g p1s p1b sky130_fd_pr__pfet_01v8 w=1.005 l=0.155
-XMMP1_1 p1d p1g p1s p1b sky130_fd_pr__pfet_01v8 w=1.005 l=0.155
+XMMP1_0 p1d p1g p1s p1b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMMP1_1 p1d p1g p1s p1b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 vp1d sndTEB p1d 0
 vp1g net35 p1g 0
 vp1s Z p1s 0
 vp1b VPB p1b 0
-XMMIP1 net39 TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.155
-XMI5 net35 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.155
+XMMIP1 net39 TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMI5 net35 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 .ends std_sensed
 
 * INSTANCES

@@ -58,7 +58,7 @@ Python packages, from PyPI: liberty-parser (the kit Liberty header, pg_pin group
 | std | nfet_01v8 | pfet_01v8 | the same eight | 1.62, 1.80, 1.95 |
 | g5v0 | nfet_g5v0d10v5 | pfet_g5v0d10v5 | inv_1, buf_1, nand3_1, nor2_4, ebufn_2 | 4.5, 5.0, 5.5 |
 
-The hvt cells keep the kit's names, because their devices are the kit's own. The netlists are the CDL's, with no drain or source areas and no wiring, so the figures leave out a laid-out cell's junction leakage, which grows with temperature, and its wiring capacitance. The others are named `ill_FLAVOUR__BASE`. W and L snap up into the model bins where a flavour has none at the kit's size, and each snap is printed, written as a comment in the netlist and kept in `report.json`.
+The hvt cells keep the kit's names, because their devices are the kit's own. The netlists are the CDL's, with no drain or source areas and no wiring, so the figures leave out a laid-out cell's junction leakage, which grows with temperature, and its wiring capacitance. The others are named `ill_FLAVOUR__BASE`. Each device keeps the kit's W and L wherever a bin of its flavour's model holds them, a bin's edges included, as the kit's own devices sit on them. Where no bin holds them (pfet_01v8_lvt has none below L = 0.35 um, and the g5v0 devices none below 0.5 um), W and L snap up to 5 nm or more inside a bin, and each snap is printed, written as a comment in the netlist and kept in `report.json`.
 
 g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AND of a design onto a library cell, and it stops on an assertion in its mapper ("ABC failed with status 6") when no cell is a two-input gate of the AND kind, which is the case for inv_1, buf_1 and nand3_1 with ebufn_2. The writer therefore refuses a library that lacks an inverter, a buffer, a two-input AND, NAND, OR or NOR gate, or three combinational cell classes, and says which. ABC leaves ebufn_2 out of mapping, as it does every three-state cell.
 
@@ -77,7 +77,7 @@ g5v0 carries nor2_4 beside its four specified cells. ABC maps every two-input AN
 
 `leakage.csv` has a row for every state and held level, with its role (a `grid` corner or a refinement `third point`), the current into each pin, the power of each level, the value written into the library (`written_w`, blank where the cell was left out) and the run.
 
-Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.155 um (the note "Three-state arcs").
+Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on the pin, with the current integrated over 1.5 ns from each edge. ebufn_2's Z is measured the same way with the driver off (TE_B high), once for each level of A. The library holds the larger, because a bus driver sees the worst of them, and its comment names that state beside the other. `report.json` keeps every figure under `capacitance`. With A high, MMP1 turns on once Z rises past its threshold, and its channel then couples Z to its gate, which A holds at 0 V. That adds most in lvt, whose PMOS devices are snapped up to L = 0.355 um against std's 0.15 um, the kit's own (the note "Three-state arcs").
 
 ## Grid and predict
 
@@ -117,13 +117,13 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 | lvt (predicted lvt_085C_1v70) | 16,512 | 26 | ebufn_2 TE_B to Z three_state_enable when !A fall_transition at 1.314 ns and 0.5 fF, 26.5275 to 25.8674 ps (6.60) | 25.8630 ps |
 
   In each case the new figure is within 0.02% of the eighth-rule run and the old one 1.0 to 2.6% from it. nor2_4 hvt 125 C 1.95 V at 1.5 ns and 0.5 fF (design review R9) reads cell_fall -27.2794 ps with its window from neighbours against -27.3373 ps with a coarse pass, 0.21% apart, and -27.2630 ps at a quarter of the step rule; `tests/test_timing.py` holds that point, whose 0.1% test stands as the listed miss `ill:tests:r9-both-forms`. Every unseen-point gate of the sample still passed. The fine pass ends 3 output transitions after the delay, not 4: on its own that moved no table value of the CI sample by more than 0.72 of 0.1% or 0.1 ps (predicted lvt xor2_1 B to X cell_rise, 297.1758 to 296.9628 ps).
-- Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
+- Edges from DC. Until 2026-12-20 one transient carried a rising and then a falling input edge, and the second output edge saw internal nodes that the first had left unsettled. std mux2i_1 A0 to Y with A1 and S low read rise_transition 49.20 ps at 5 ps and 0.5 fF, against 53.88 ps from DC. `tests/test_timing.py` holds that point and one of xor2_1 A to X with B high against a deck written in the test, one edge from DC at a fixed 1 ps step, within 1%. On 2026-12-20 mux2i_1's four figures agreed within 0.09% (rise_transition 53.879 against 53.879 ps) and xor2_1's at 130.2 ps and 4.555 fF within 0.006%. With the netlists at the kit's sizes (2026-12-22) they agree within 0.09% and 0.007% (mux2i_1's rise_transition 51.980 against 51.981 ps), and the test holds the independent deck's 53.88 ps on a copy of mux2i_1 at the sizes it was run on, every pfet_01v8 at L = 0.155 um (53.879 ps). The two-edge form read mux2i_1's rise_transition 8.7% fast and xor2_1's cell_rise 1.4% fast (141.09 against 143.04 ps), and `tests/test_char_speed.py` keeps the first of these as a check that the benchmark's two-edge deck still shows it. Between the libraries of `make sample` in the two forms, the largest move of any table value was 6.1% in hvt 125 C 1.95 V (nor2_4 A to Y cell_rise at 5 ps and 0.5 fF), 3.0% in lvt -40 C 1.62 V (xor2_1 B to X when A, cell_rise) and 9.5% in std 25 C 1.80 V (mux2i_1 A0 rise_transition), from `studies/edge_from_dc/table_moves.py` on the two runs of 2026-12-20. Three-state decks already made one edge a transient and are unchanged.
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`. Every group with a `when` also carries `sdf_cond`, the same condition in SDF's Verilog operators (`!A1 && !A2`). Without it OpenSTA's `write_sdf` writes one unconditioned IOPATH line a group, and `read_sdf` applies the last of them to every group of the arc with no warning (design review R19).
 - Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stood there from the start, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions did not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. lvt nor2_4 and ebufn_2 had been refined at -40 C 1.62 V only, and at 85 C 1.70 V they missed the unseen-point gate (nor2_4 B to Y rise_transition 1.10 of the bound, ebufn_2 three_state_enable when A cell_rise 1.64), so both were refined at the flavour's slowest corner, its fastest (125 C 1.95 V) and 85 C 1.70 V together (2026-12-21, `-j 4`, 1170.2 s wall, 1170 runs of 32,190 points, 4428.9 s of ngspice CPU). nor2_4 took 20 transitions by 15 loads and ebufn_2 19 by 20, and each still misses two third points at 85 C 1.70 V with an axis full: nor2_4 B to Y rise_transition with A low by 1.00 and 1.11 of half the bound near 0.12 and 0.16 ns, and ebufn_2's enable cell_rise with A high at 1.5 ns by 1.06 and 1.01, where that delay passes through zero and half the bound is its 1 ps floor. Both are committed with their misses beside their indices and stand on the list as `ill:refine:lvt/nor2_4` and `ill:refine:lvt/ebufn_2` (the second was listed for the purpose and the same command run again from its stored runs). With these indices both pass the unseen-point gate at 85 C 1.70 V, nor2_4 at 0.48 of the bound and ebufn_2 at 0.89 (the pinned CI run of c5da171), and at -40 C 1.62 V at 0.57 and 0.66 (the release run of the same commit), so the predicted lvt library times every cell. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
-- Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
+- Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls, or stops with ngspice's "Timestep too small" on a branch current of a source (lvt nor2_4 B to Y at -40 C 1.62 V, on VPWR), is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
 
 ## Playback
@@ -146,7 +146,7 @@ The timing of these corners is judged against the kit's own tables. Where a kit 
 
 `check LIB --design FILE.v --duty FILE.txt` maps the design onto one written library with the mapping of `make map` (`map_design` in `idle_leakage_lib/mapping.py`, which both use), or takes it as it is where it is already a structural netlist of the library's cells, each named by its own name or its base name (`ebufn_2`), which is renamed to the library's. The mapped design, its logic simulation and its transistor instances are in `idle_leakage_lib/design.py`, which `check` and `check --paths` share, and OpenSTA runs through `idle_leakage_lib/opensta.py`. `check` refuses a timing-only reference library, a library in which a mapped cell has no leakage groups or whose `when` strings do not cover each input vector once, a design that Yosys can't read, and a library whose folder lacks `report.json` or `netlists/FLAVOUR/`. The duty file holds one `PIN DUTY` line for each primary input, bus bits written `a[3]`, and `#` starts a comment. An input named twice or not at all, an unknown pin, a duty outside [0, 1] and a garbled line fail with the line number.
 
-OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a primary input, one `set_power_activity -pins INSTANCE/PIN -duty 0|1 -density 0` for every cell pin tied to a constant, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, a tied pin that is not one pin of the design, or an instance list that differs from the netlist fails the check. A pin on a constant would otherwise get OpenSTA's default activity, a duty of 0.5, and its cell's states would be weighted as if the pin moved (design review R30): `tests/cases/tied.v`, a nand3_1 and an a21oi_1 with one input each tied high, reads 360.850 pW without those lines on std 25 C 1.80 V against a reference of 541.812 pW, and 541.812 pW with them.
+OpenSTA runs `idle_leakage_lib/tcl/report_power.tcl`: read_liberty, read_verilog, link_design, one `set_power_activity -input_port P -duty D -density 0` a primary input, one `set_power_activity -pins INSTANCE/PIN -duty 0|1 -density 0` for every cell pin tied to a constant, `report_power -digits 6` and `report_power -instances`. The leakage column of the Total row and of every instance is read. A line the reader does not know, a warning, a tied pin that is not one pin of the design, or an instance list that differs from the netlist fails the check. A pin on a constant would otherwise get OpenSTA's default activity, a duty of 0.5, and its cell's states would be weighted as if the pin moved (design review R30): `tests/cases/tied.v`, a nand3_1 and an a21oi_1 with one input each tied high, reads 806.726 pW without those lines on std 25 C 1.80 V against a reference of 1209.643 pW, and 1209.643 pW with them (2026-12-22, OpenSTA's script of `make check` run again with an empty pin list).
 
 The reference is formed in two parts.
 
@@ -157,36 +157,36 @@ Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 
 
 The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA propagates a duty only along timing arcs. A net driven by a cell without timing arcs gets a duty of 0.5, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5, and at 0.7 once the first inverter has an arc (`tests/test_check.py`). `check` names the mapped cells that have no timing arc. The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
 
-`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on std 25 C 1.80 V and on the predicted lvt 85 C 1.70 V library, 256 vectors each. The release run enumerates all 2048. The figures below are from `make check JOBS=6` on 2026-12-21, on the libraries of the pinned CI run of 40b05aa.
+`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on std 25 C 1.80 V and on the predicted lvt 85 C 1.70 V library, 256 vectors each. The release run enumerates all 2048. The figures below are from `make check JOBS=4` on 2026-12-22, on the libraries of `make sample JOBS=6` of the same day, with the netlists at the kit's sizes.
 
 | | std 25 C 1.80 V | predicted lvt 85 C 1.70 V |
 |---|---|---|
-| report_power | 8902.967 pW | 4,157,904 pW |
-| reference, 256 vectors | 8901.156 pW, 95% interval 0.004 pW | 4,200,397 pW, 95% interval 14.5 pW |
-| library part, exact over 2048 vectors | 8901.085 pW | 4,171,061 pW |
+| report_power | 19,749.330 pW | 4,158,239 pW |
+| reference, 256 vectors | 19,740.916 pW, 95% interval 0.007 pW | 4,200,737 pW, 95% interval 14.5 pW |
+| library part, exact over 2048 vectors | 19,740.796 pW | 4,171,396 pW |
 | b | 1.00000 | 1.00743 |
-| residual | +0.071 pW | +29,336 pW |
+| residual | +0.120 pW | +29,341 pW |
 | library part against the reference | -0.001% | -0.698% |
-| report_power against the library part | +0.021% | -0.315% |
-| report_power against the reference (bound 10%) | +0.02% | -1.01% |
-| ngspice CPU of the reference | 174.5 s | 135.9 s |
+| report_power against the library part | +0.043% | -0.315% |
+| report_power against the reference (bound 10%) | +0.04% | -1.01% |
+| ngspice CPU of the reference | 114.8 s | 78.6 s |
 
-Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (352.9 against 278.8 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 12,443.886 pW against 12,443.510 pW for the sum of the instances' single-cell runs. It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
+Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
 
-`make check` also runs two designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty, on every written library of the sample. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 and 4 vectors are run. From `make check JOBS=6` on 2026-12-21, on the libraries of a `make sample` of this change:
+`make check` also runs two designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty, on every written library of the sample. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 and 4 vectors are run. From the same `make check JOBS=4` of 2026-12-22:
 
 | Library | Design | report_power against ngspice | Library part against ngspice | report_power against the library part |
 |---|---|---|---|---|
-| std_025C_1v80 | prienc | 2708.908 against 2708.916 pW, -0.00% | -0.000% | -0.000% |
-| lvt_085C_1v70 (predicted) | prienc | 1,155,535 against 1,163,663 pW, -0.70% | -0.698% | -0.000% |
-| g5v0_025C_5v00 | prienc | 835.286 against 835.068 pW, +0.03% | +0.026% | -0.000% |
-| hvt_125C_1v95 (nand3_1 and a21oi_1 untimed) | prienc | 1904.286 against 1876.010 pW, +1.51% | +0.001% | +1.507% |
-| lvt_125C_1v95 (leakage only) | prienc | 6,075,607 against 5,542,136 pW, +9.63% | -0.001% | +9.627% |
-| lvt_n40C_1v62 (leakage only) | prienc | 262.480 against 237.848 pW, +10.36%, listed | +0.003% | +10.353% |
-| std_025C_1v80 | tied | 541.812 against 541.812 pW, +0.00% | +0.000% | -0.000% |
-| lvt_085C_1v70 (predicted) | tied | 232,184 against 233,796 pW, -0.69% | -0.689% | +0.000% |
+| std_025C_1v80 | prienc | 6043.032 against 6043.049 pW, -0.00% | -0.000% | -0.000% |
+| lvt_085C_1v70 (predicted) | prienc | 1,155,639 against 1,163,767 pW, -0.70% | -0.698% | -0.000% |
+| g5v0_025C_5v00 | prienc | 835.286 against 835.067 pW, +0.03% | +0.026% | -0.000% |
+| hvt_125C_1v95 (nand3_1 and a21oi_1 untimed) | prienc | 1904.286 against 1876.011 pW, +1.51% | +0.001% | +1.507% |
+| lvt_125C_1v95 (leakage only) | prienc | 6,076,306 against 5,542,850 pW, +9.62% | -0.001% | +9.625% |
+| lvt_n40C_1v62 (leakage only) | prienc | 262.505 against 237.873 pW, +10.35%, listed | +0.003% | +10.352% |
+| std_025C_1v80 | tied | 1209.643 against 1209.643 pW, -0.00% | -0.000% | -0.000% |
+| lvt_085C_1v70 (predicted) | tied | 232,188 against 233,800 pW, -0.69% | -0.689% | -0.000% |
 
-On the timed libraries OpenSTA's weighting of prienc equals the exact one. On the two lvt libraries of the sample, which are characterised for leakage alone, every net that a cell drives gets a duty of 0.5, and on lvt -40 C 1.62 V that puts report_power 10.36% over the reference, which `signoff/pending` lists as `ill:check:prienc/lvt_n40C_1v62/prienc_duty`. The release run times that corner, so there the case is expected to pass and `make check` to ask for the row to go.
+On the timed libraries OpenSTA's weighting of prienc equals the exact one. On the two lvt libraries of the sample, which are characterised for leakage alone, every net that a cell drives gets a duty of 0.5, and on lvt -40 C 1.62 V that puts report_power 10.35% over the reference, which `signoff/pending` lists as `ill:check:prienc/lvt_n40C_1v62/prienc_duty`. The release run times that corner, so there the case is expected to pass and `make check` to ask for the row to go.
 
 ### Whole timed paths
 
@@ -194,28 +194,28 @@ On the timed libraries OpenSTA's weighting of prienc equals the exact one. On th
 
 OpenSTA runs `idle_leakage_lib/tcl/chain.tcl` with an input transition of 50 ps and a last-stage load of 5 fF, and reports the path from a rising and from a falling input with each stage's delay, slew and load. Wires are ideal, so each stage's load is the next stage's pin capacitance as written. It then writes the chain's SDF, reads it back with no warning and times the chain again, and each path delay must equal the first within half a unit of the SDF's sixth digit a stage. ngspice runs the transistor chain built from the netlists of `char`, with the same ramp (a 20 to 80% transition t is a full-swing ramp of t / 0.6) and load, one transient for each input edge from its operating point, with `char`'s tolerances and the largest step 1/50 of the smallest output slew that OpenSTA reports on the path. Delays run from the input threshold of a stage's input to the output threshold of its output. The gate is OpenSTA's path delay within 10% of ngspice's, for each input edge.
 
-`make paths` runs it on every timed library of the CI sample and on the predicted lvt library. The figures below are from `make paths JOBS=6` on 2026-12-21, on the libraries that `make sample` of this change wrote over the stored runs of the pinned CI run of 40b05aa. Every path read back from its SDF equal to the figure before it. On the libraries of 40b05aa itself, written without `sdf_cond`, the read-back moved std's paths, with a chain that still held ebufn_2, from 589.470 to 598.199 ps (rising input) and from 630.076 to 667.793 ps (falling).
+`make paths` runs it on every timed library of the CI sample and on the predicted lvt library. The figures below are from `make paths JOBS=4` on 2026-12-22, on the libraries of `make sample JOBS=6` of the same day, with the netlists at the kit's sizes. Every path read back from its SDF equal to the figure before it. On the libraries of 40b05aa itself, written without `sdf_cond`, the read-back moved std's paths, with a chain that still held ebufn_2, from 589.470 to 598.199 ps (rising input) and from 630.076 to 667.793 ps (falling).
 
 | Library | Chain | Rising input: OpenSTA, ngspice | Falling input: OpenSTA, ngspice |
 |---|---|---|---|
-| hvt_025C_1v80 (reference) | chain.v | 571.308, 554.617 ps (+3.01%) | 597.677, 574.921 ps (+3.96%) |
-| hvt_125C_1v95 | chain_hot.v | 173.801, 170.557 ps (+1.90%) | 176.625, 173.631 ps (+1.72%) |
-| std_025C_1v80 | chain.v | 489.560, 476.935 ps (+2.65%) | 534.809, 517.506 ps (+3.34%) |
-| g5v0_025C_5v00 | chain_g5v0.v | 312.934, 300.517 ps (+4.13%) | 428.457, 412.264 ps (+3.93%) |
-| lvt_085C_1v70 (predicted) | chain.v | 752.000, 752.081 ps (-0.01%) | 803.657, 784.052 ps (+2.50%) |
+| hvt_025C_1v80 (reference) | chain.v | 571.309, 554.617 ps (+3.01%) | 597.676, 574.921 ps (+3.96%) |
+| hvt_125C_1v95 | chain_hot.v | 173.801, 170.557 ps (+1.90%) | 176.626, 173.631 ps (+1.73%) |
+| std_025C_1v80 | chain.v | 474.296, 462.022 ps (+2.66%) | 519.302, 502.498 ps (+3.34%) |
+| g5v0_025C_5v00 | chain_g5v0.v | 312.931, 300.517 ps (+4.13%) | 428.453, 412.264 ps (+3.93%) |
+| lvt_085C_1v70 (predicted) | chain.v | 743.010, 743.610 ps (-0.08%) | 790.400, 771.429 ps (+2.46%) |
 
 OpenSTA reads slow on most stages, by a few percent, and every path stays within the bound. `tests/test_paths.py` holds the read-back through `sdf_tolerance` itself, half a unit of the sixth digit a stage, 1.5 fs for three stages of 1 ns units, just inside and just past it, and holds each edge of `tests/cases/chain_skewed.v` (xor2_1 with B tied high, whose output falls in about half the time it rises) to OpenSTA's own edge within the bound and to the other edge by more than three times it, so an exchanged edge shows by about 50%.
 
-A chain through an enabled ebufn_2, `tests/cases/chain_ebufn.v` (inv_1, ebufn_2 A to Z, buf_1), is timed twice on every timed library that holds ebufn_2. OpenSTA adds the capacitance of every pin on a net to the load of its driver, Z's own included, while the tables take their load index as the external load, as signoff's arcs check applies it and as the kit writes its own (design review R27). Z's written capacitance is that of the driver off, the larger of its disabled states, for the bus that the cell may sit on. As written the chain reads 10 to 19% slow, its ebufn_2 stage 16 to 43%, and stands on `signoff/pending` as `ill:paths:chain_ebufn/LIBRARY`, whose reason begins with `tool:` and records each input edge's error (`rising input +N.NN%`, `falling input +N.NN%`). `check --paths --listed signoff/pending` accepts it while each edge stays within one point of its figure and the SDF reads back equal, and fails where the chain meets the bound on both edges, so the row must go. With `--three-state-capacitance-zero` the chain is timed on a copy of the library in the run's work folder whose pins with a `three_state` attribute have `capacitance`, `rise_capacitance` and `fall_capacitance` at 0, and the copy must meet the 10% bound like any chain. The written library is never changed, and the tables are not shifted to fit OpenSTA, because signoff's arcs check would then fail at every load below Z's capacitance. From `make paths JOBS=6` on 2026-12-21, on the libraries of a `make sample` of this change (every SDF read back equal):
+A chain through an enabled ebufn_2, `tests/cases/chain_ebufn.v` (inv_1, ebufn_2 A to Z, buf_1), is timed twice on every timed library that holds ebufn_2. OpenSTA adds the capacitance of every pin on a net to the load of its driver, Z's own included, while the tables take their load index as the external load, as signoff's arcs check applies it and as the kit writes its own (design review R27). Z's written capacitance is that of the driver off, the larger of its disabled states, for the bus that the cell may sit on. As written the chain reads 10 to 19% slow, its ebufn_2 stage 16 to 43%, and stands on `signoff/pending` as `ill:paths:chain_ebufn/LIBRARY`, whose reason begins with `tool:` and records each input edge's error (`rising input +N.NN%`, `falling input +N.NN%`). `check --paths --listed signoff/pending` accepts it while each edge stays within one point of its figure and the SDF reads back equal, and fails where the chain meets the bound on both edges, so the row must go. With `--three-state-capacitance-zero` the chain is timed on a copy of the library in the run's work folder whose pins with a `three_state` attribute have `capacitance`, `rise_capacitance` and `fall_capacitance` at 0, and the copy must meet the 10% bound like any chain. The written library is never changed, and the tables are not shifted to fit OpenSTA, because signoff's arcs check would then fail at every load below Z's capacitance. From the same `make paths JOBS=4` of 2026-12-22 (every SDF read back equal):
 
 | Library | Z written | As written: rising input, falling input | ebufn_2 stage | Z at 0: rising input, falling input | ebufn_2 stage |
 |---|---|---|---|---|---|
 | hvt_025C_1v80 (reference) | 3.085 fF | 206.185 against 187.725 ps, +9.83%; 241.328 against 206.603 ps, +16.81% | +16.47%, +38.31% | 187.955 ps, +0.12%; 204.144 ps, -1.19% | +1.26%, +0.13% |
 | hvt_100C_1v80 (reference) | 3.349 fF | 210.274 against 188.722 ps, +11.42%; 234.204 against 200.916 ps, +16.57% | +19.38%, +37.01% | 188.946 ps, +0.12%; 198.066 ps, -1.42% | +1.33%, -0.10% |
 | hvt_125C_1v95 | 3.472 fF | 191.142 against 170.163 ps, +12.33%; 208.949 against 180.079 ps, +16.03% | +20.78%, +35.92% | 170.916 ps, +0.44%; 177.813 ps, -1.26% | +1.43%, -0.24% |
-| std_025C_1v80 | 3.238 fF | 184.987 against 166.555 ps, +11.07%; 205.725 against 177.158 ps, +16.13% | +19.06%, +33.86% | 166.922 ps, +0.22%; 174.122 ps, -1.71% | +1.34%, -0.07% |
+| std_025C_1v80 | 3.194 fF | 179.148 against 161.199 ps, +11.13%; 199.085 against 171.645 ps, +15.99% | +19.44%, +33.06% | 161.552 ps, +0.22%; 168.782 ps, -1.67% | +1.33%, -0.03% |
 | g5v0_025C_5v00 | 3.865 fF | 300.162 against 265.232 ps, +13.17%; 305.812 against 269.991 ps, +13.27% | +21.10%, +28.33% | 269.544 ps, +1.63%; 268.015 ps, -0.73% | +2.07%, -0.30% |
-| lvt_085C_1v70 (predicted) | 6.057 fF | 296.105 against 257.087 ps, +15.18%; 288.496 against 241.756 ps, +19.33% | +22.58%, +43.20% | 261.433 ps, +1.69%; 231.210 ps, -4.36% | +2.03%, -3.98% |
+| lvt_085C_1v70 (predicted) | 6.056 fF | 292.140 against 253.775 ps, +15.12%; 286.295 against 239.743 ps, +19.42% | +22.40%, +43.46% | 258.126 ps, +1.71%; 229.336 ps, -4.34% | +2.02%, -4.03% |
 
 The ngspice figures are the same both ways, because the transistor chain does not change. On hvt 25 C the rising input is 0.17 points inside the bound as written, and the row stands for the falling one.
 
@@ -223,16 +223,16 @@ The ngspice figures are the same both ways, because the transistor chain does no
 
 `tests/cases/ebufn_bus.v` puts two ebufn_2 on one net, enabled by one input and its inverse through inv_1, so that exactly one drives. The logic simulation takes a bus net's level from its one enabled driver and fails a vector in which two drive it or none does. A disabled ebufn_2 is written at the mean of its two Z levels, and the report adds the part of the difference that the level the bus really holds makes: each disabled instance's figure at that level less the mean of the two, both from `leakage.csv` (a disabled state's figure includes the held source's V x I, design review R21). `make check` runs the bus with the data inputs at a duty of 0.5 and of 0.9 (`ebufn_bus_050.txt`, `ebufn_bus_090.txt`, the enable at 0.3) on every library of the CI sample that holds ebufn_2. A miss stands on `signoff/pending` as `ill:check:TOP/LIBRARY/DUTY` with its measured error (`report_power +N.NN% from ngspice`, given once) and cause, which `check --listed signoff/pending` accepts while the measured error stays within one point, a tenth of the 10% bound, of the row's figure. The cell is not changed to make it pass. A listed case that passes, a row that does not give its figure once, and an error that has moved more than one point each fail, so the row must go or be measured again.
 
-The figures, from `make check JOBS=6` of the same build (6 workers split the 8 vectors into 6 decks, and with the 2 decks of CI the references differ in the sixth digit):
+The figures, from the same `make check JOBS=4` of 2026-12-22 (4 workers split the 8 vectors into 4 decks, and with the 2 decks of CI the references differ in the sixth digit):
 
 | Library | Data duty 0.5: report_power against ngspice | Data duty 0.9 | Held-level part at 0.9 |
 |---|---|---|---|
-| g5v0_025C_5v00 | 118.401 against 118.395 pW, +0.00% | 109.907 against 113.316 pW, -3.01% | +3.014% |
-| hvt_125C_1v95 | 438.834 against 438.834 pW, -0.00% | 458.704 against 423.979 pW, +8.19% | -8.190% |
-| lvt_n40C_1v62 | 57.134 against 57.840 pW, -1.22% | 54.800 against 48.892 pW, +12.09%, listed | -21.422% |
-| lvt_125C_1v95 | 1,374,756 against 1,401,933 pW, -1.94% | 1,346,197 against 1,212,100 pW, +11.06%, listed | -20.396% |
-| std_025C_1v80 | 558.186 against 558.187 pW, -0.00% | 500.876 against 432.393 pW, +15.84%, listed | -15.838% |
-| lvt_085C_1v70 (predicted) | 291,347 against 293,421 pW, -0.71% | 302,318 against 252,934 pW, +19.52%, listed | -20.381% |
+| g5v0_025C_5v00 | 118.401 against 118.395 pW, +0.01% | 109.907 against 113.315 pW, -3.01% | +3.014% |
+| hvt_125C_1v95 | 438.834 against 438.834 pW, +0.00% | 458.704 against 423.979 pW, +8.19% | -8.190% |
+| lvt_n40C_1v62 | 57.138 against 57.844 pW, -1.22% | 54.805 against 48.898 pW, +12.08%, listed | -21.418% |
+| lvt_125C_1v95 | 1,374,868 against 1,402,029 pW, -1.94% | 1,346,338 against 1,212,233 pW, +11.06%, listed | -20.394% |
+| std_025C_1v80 | 1148.618 against 1148.613 pW, +0.00% | 977.408 against 833.708 pW, +17.24%, listed | -17.236% |
+| lvt_085C_1v70 (predicted) | 291,363 against 293,436 pW, -0.71% | 302,337 against 252,954 pW, +19.52%, listed | -20.379% |
 
 At a data duty of 0.5 the held level's part is zero, as it must be. What remains there is the duty wiring on the two lvt libraries of the sample, which are not timed, so OpenSTA gives the inverter's output a duty of 0.5 rather than 0.7, and on the predicted library its interpolated values against direct runs. At 0.9 the held level makes the whole of each difference, and the four libraries whose disabled Z levels differ most miss the bound.
 
@@ -242,16 +242,16 @@ At a data duty of 0.5 the held level's part is zero, as it must be. What remains
 
 The kit's corners are those that the cell file of the run lists under `kit_corners` (25 C and 100 C, 1.80 V), read from the cell file that `report.json` names, as `char` decides them, and `--kit` must name that cell file's cell library. At such a corner a kit Liberty that is missing fails, and each cell is matched to the kit's cell of its base name and each state to the kit's state of the same minterm, both `when` strings parsed as boolean expressions, every minterm paired exactly once on each side. Each cell gets a text histogram of ours / kit in bins of a factor of 2, labelled by their powers of 2 (`[2^-1, 2^0)` holds ratios from 0.5 up to 1) and aligned, the median of |ours - kit| / kit and the median of the signed error, and the flavour gets the same over every state. Where `report.json` says that the flavour has the kit's devices (`kit_devices`), the 25% median gate applies: a cell that the library holds must be within it on its written values, or `compare` exits non-zero and names it, and the cells that `char`'s kit median left out are listed with their medians. Other flavours get the histograms and a line saying that their devices differ. At every corner, written or not and a kit corner or not, `compare` names the most and the least leaky state of each cell and of the flavour, and, over the written libraries of the same flavour in the folder, each cell's corners of highest and lowest `cell_leakage_power`. At any other corner a plain line says that no kit comparison was made there. `--json FILE` writes the same figures, with the cells written and not written, the cells left out and any failure.
 
-From `compare` on the libraries that `make sample` of this change wrote over the stored runs of the pinned CI run of 40b05aa (2026-12-21):
+From `compare` on the libraries of `make sample JOBS=6` of 2026-12-22, with the netlists at the kit's sizes:
 
 | Library | Against the kit | Most leaky state | Least leaky state |
 |---|---|---|---|
 | hvt 25 C 1.80 V (not written) | median 43.2% over every state, a21oi_1 alone within 25% | nor2_4 !A&B, 10.9 pW | nand3_1 !A&!B&!C, 0.05586 pW |
 | hvt 100 C 1.80 V (not written) | median 95.9%, no cell within 25% | nor2_4 !A&!B, 121.9 pW | nand3_1 !A&!B&!C, 0.9247 pW |
 | hvt 125 C 1.95 V | no kit corner | nor2_4 !A&!B, 430.9 pW | nand3_1 !A&!B&!C, 3.156 pW |
-| std 25 C 1.80 V | median 3910% over every state, devices differ, no gate | nor2_4 !A&B, 898 pW | nand3_1 !A&!B&!C, 0.05588 pW |
-| lvt -40 C 1.62 V | no kit corner | nor2_4 !A&B, 71.08 pW | nand3_1 !A&!B&!C, 0.02302 pW |
-| lvt 125 C 1.95 V | no kit corner | nor2_4 !A&B, 1.609 uW | nand3_1 !A&!B&!C, 29.75 pW |
+| std 25 C 1.80 V | median 6435% over every state, devices differ, no gate | nor2_4 !A&B, 2018 pW | nand3_1 !A&!B&!C, 0.05586 pW |
+| lvt -40 C 1.62 V | no kit corner | nor2_4 !A&B, 71.08 pW | nand3_1 !A&!B&!C, 0.02397 pW |
+| lvt 125 C 1.95 V | no kit corner | nor2_4 !A&B, 1.609 uW | nand3_1 !A&!B&!C, 32.38 pW |
 | g5v0 25 C 5.0 V | no kit corner | nor2_4 !A&!B, 221.7 pW | nor2_4 A&!B, 0.8508 pW |
 
 The hvt medians equal those that `char` listed for the same corners (`tests/test_compare.py`). In the CI sample every lvt cell leaks most at 125 C 1.95 V and least at -40 C 1.62 V, and the other flavours have one written library each.
@@ -273,18 +273,18 @@ The hvt medians equal those that `char` listed for the same corners (`tests/test
 
 ## Results
 
-From `make sample`, run on 2026-12-19: `cell_leakage_power`, the mean over states, in pW. Each state's figure is the sum over VPWR and VPB at gmin 1e-20 S, from the deck that `leakage.csv` names. The hvt libraries at 25 C and 100 C, 1.80 V, are not written, because the kit median leaves out all but a21oi_1 at 25 C and every cell at 100 C (below).
+From `make sample JOBS=6`, run on 2026-12-22 with the netlists at the kit's sizes: `cell_leakage_power`, the mean over states, in pW. Each state's figure is the sum over VPWR and VPB at gmin 1e-20 S, from the deck that `leakage.csv` names. The hvt libraries at 25 C and 100 C, 1.80 V, are not written, because the kit median leaves out all but a21oi_1 at 25 C and every cell at 100 C (below).
 
 | Cell | hvt 125 C 1.95 V | lvt -40 C 1.62 V | lvt 125 C 1.95 V | std 25 C 1.80 V | g5v0 25 C 5.0 V |
 |---|---|---|---|---|---|
-| inv_1 | 66.53 | 8.897 | 204979 | 112.4 | 14.42 |
-| buf_1 | 113.6 | 15.27 | 368948 | 165.2 | 27.85 |
-| nand3_1 | 49.62 | 6.700 | 153570 | 84.31 | 10.26 |
-| nor2_4 | 261.5 | 34.65 | 818271 | 329.1 | 57.84 |
-| a21oi_1 | 79.88 | 10.78 | 250889 | 108.6 | |
-| mux2i_1 | 163.9 | 22.02 | 510151 | 250.8 | |
-| xor2_1 | 164.3 | 20.61 | 476768 | 185.3 | |
-| ebufn_2 | 188.7 | 26.25 | 639429 | 245.3 | 49.33 |
+| inv_1 | 66.53 | 8.898 | 205002 | 252.3 | 14.42 |
+| buf_1 | 113.6 | 15.27 | 368972 | 337.1 | 27.85 |
+| nand3_1 | 49.62 | 6.701 | 153592 | 189.3 | 10.26 |
+| nor2_4 | 261.5 | 34.65 | 818363 | 725.0 | 57.84 |
+| a21oi_1 | 79.88 | 10.78 | 250917 | 240.4 | |
+| mux2i_1 | 163.9 | 22.02 | 510210 | 559.7 | |
+| xor2_1 | 164.3 | 20.61 | 476833 | 406.8 | |
+| ebufn_2 | 188.7 | 26.25 | 639466 | 498.6 | 49.33 |
 
 Kit median of the hvt flavour in the same run, the median over states of |ours - kit| / kit against the kit's shipped tt Liberty:
 
@@ -313,7 +313,7 @@ The same run's arcs check passed 418 of 418 items over the two corners.
 
 The note "Leakage against the kit's shipped Liberty" (in `doc/`) gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
 
-Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 timed and g5v0 ebufn_2 refined with 17 transitions, and hvt at the kit's two corners from the `make sample` that first timed them into the reference libraries, on the same day with hvt nand3_1, a21oi_1, mux2i_1 and xor2_1 refined at those corners (lvt -40 C 1.62 V has been timed in the release run since 2026-12-21: its nor2_4 and ebufn_2 rows are from the release run of c5da171, with the indices refined that day, and its a21oi_1 row predates the 20-transition indices; the rows of the predicted lvt library at 85 C 1.70 V are from the pinned CI run of c5da171): every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+Timing from `make sample JOBS=6` of 2026-12-22, and of lvt -40 C 1.62 V from `char --corners lvt:-40:1.62 --timing lvt:-40:1.62 -j 2` of the same day (that corner is timed in the release run, not in CI), both with the netlists at the kit's sizes and the committed indices. Every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
@@ -322,7 +322,7 @@ Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 time
 | hvt_025C_1v80 (reference) | nand3_1 | 3 | 3 | 0.54 | A to Y, cell_fall |
 | hvt_025C_1v80 (reference) | nor2_4 | 2 | 2 | 0.62 | B to Y, cell_fall |
 | hvt_025C_1v80 (reference) | a21oi_1 | 5 | 5 | 0.51 | B1 to Y when !A1&!A2, cell_fall |
-| hvt_025C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.69 | A1 to Y when A0&S, cell_fall |
+| hvt_025C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.69 | A0 to Y when A1&!S, cell_fall |
 | hvt_025C_1v80 (reference) | xor2_1 | 4 | 4 | 0.55 | B to X when A, fall_transition |
 | hvt_025C_1v80 (reference) | ebufn_2 | 5 | 5 | 0.40 | TE_B to Z three_state_disable when !A, cell_rise |
 | hvt_100C_1v80 (reference) | inv_1 | 1 | 1 | 0.73 | A to Y, cell_fall |
@@ -338,19 +338,19 @@ Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 time
 | hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.53 | B to Y, rise_transition |
 | hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.74 | TE_B to Z three_state_enable when A, cell_rise |
 | lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
-| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.62 | A to X, rise_transition |
+| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.61 | A to X, rise_transition |
 | lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
-| lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.57 | B to Y, rise_transition |
-| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.68 | B1 to Y when !A1&!A2, rise_transition |
-| lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.46 | A1 to Y when A0&S, cell_fall |
-| lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.47 | B to X when !A, fall_transition |
+| lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.56 | B to Y, rise_transition |
+| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.54 | B1 to Y when !A1&A2, rise_transition |
+| lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.47 | A0 to Y when A1&!S, cell_fall |
+| lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.48 | B to X when !A, fall_transition |
 | lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.66 | TE_B to Z three_state_enable when A, cell_rise |
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
-| std_025C_1v80 | buf_1 | 1 | 1 | 0.54 | A to X, cell_rise |
-| std_025C_1v80 | nand3_1 | 3 | 3 | 0.70 | A to Y, cell_rise |
-| std_025C_1v80 | nor2_4 | 2 | 2 | 0.72 | B to Y, cell_fall |
-| std_025C_1v80 | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
-| std_025C_1v80 | mux2i_1 | 6 | 6 | 0.52 | A1 to Y when A0&S, cell_fall |
+| std_025C_1v80 | buf_1 | 1 | 1 | 0.53 | A to X, cell_rise |
+| std_025C_1v80 | nand3_1 | 3 | 3 | 0.72 | A to Y, cell_rise |
+| std_025C_1v80 | nor2_4 | 2 | 2 | 0.69 | B to Y, cell_fall |
+| std_025C_1v80 | a21oi_1 | 5 | 5 | 0.60 | B1 to Y when !A1&A2, cell_fall |
+| std_025C_1v80 | mux2i_1 | 6 | 6 | 0.51 | A0 to Y when A1&!S, cell_fall |
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
 | std_025C_1v80 | ebufn_2 | 5 | 5 | 0.72 | TE_B to Z three_state_enable when A, cell_rise |
 | g5v0_025C_5v00 | inv_1 | 1 | 1 | 0.71 | A to Y, cell_fall |
@@ -358,16 +358,16 @@ Timing from `make sample` of 2026-12-20 (8 workers) with chgtol 1e-14, g5v0 time
 | g5v0_025C_5v00 | nand3_1 | 3 | 3 | 0.59 | A to Y, cell_rise |
 | g5v0_025C_5v00 | nor2_4 | 2 | 2 | 0.73 | B to Y, cell_fall |
 | g5v0_025C_5v00 | ebufn_2 | 5 | 5 | 0.84 | TE_B to Z three_state_enable when A, cell_rise |
-| lvt_085C_1v70 (predicted) | inv_1 | 1 | 1 | 0.84 | A to Y, cell_fall |
+| lvt_085C_1v70 (predicted) | inv_1 | 1 | 1 | 0.85 | A to Y, cell_fall |
 | lvt_085C_1v70 (predicted) | buf_1 | 1 | 1 | 0.57 | A to X, rise_transition |
 | lvt_085C_1v70 (predicted) | nand3_1 | 3 | 3 | 0.82 | A to Y, cell_rise |
-| lvt_085C_1v70 (predicted) | nor2_4 | 2 | 2 | 0.48 | B to Y, cell_fall |
-| lvt_085C_1v70 (predicted) | a21oi_1 | 5 | 5 | 0.63 | B1 to Y when !A1&A2, cell_fall |
+| lvt_085C_1v70 (predicted) | nor2_4 | 2 | 2 | 0.53 | B to Y, cell_fall |
+| lvt_085C_1v70 (predicted) | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
 | lvt_085C_1v70 (predicted) | mux2i_1 | 6 | 6 | 0.48 | A0 to Y when A1&!S, cell_fall |
-| lvt_085C_1v70 (predicted) | xor2_1 | 4 | 4 | 0.50 | B to X when A, fall_transition |
-| lvt_085C_1v70 (predicted) | ebufn_2 | 5 | 5 | 0.89 | TE_B to Z three_state_enable when A, cell_rise |
+| lvt_085C_1v70 (predicted) | xor2_1 | 4 | 4 | 0.51 | B to X when !A, fall_transition |
+| lvt_085C_1v70 (predicted) | ebufn_2 | 5 | 5 | 0.88 | TE_B to Z three_state_enable when A, cell_rise |
 
-Each three-state group's worst unseen point, as a share of its bound, from that run's `report.json` (`group_gates` under `timing`):
+Each three-state group's worst unseen point, as a share of its bound, from the `report.json` of the run that gives its library's rows above (`group_gates` under `timing`):
 
 | Library | Group | Worst unseen point | Where | Pull |
 |---|---|---|---|---|
@@ -375,27 +375,27 @@ Each three-state group's worst unseen point, as a share of its bound, from that 
 | hvt_125C_1v95 | three_state_enable when !A | 0.30 | cell_fall at 93.91 ps, 0.8245 fF |  |
 | hvt_125C_1v95 | three_state_disable when A | 0.51 | fall_transition at 41.56 ps | 6662 ohm to VGND |
 | hvt_125C_1v95 | three_state_disable when !A | 0.33 | cell_rise at 93.91 ps | 3055 ohm to VPWR |
-| lvt_n40C_1v62 | three_state_enable when A | 0.73 | cell_rise at 1376 ps, 3.101 fF: -28.05 ps in the table against -26.59 ps |  |
-| lvt_n40C_1v62 | three_state_enable when !A | 0.39 | cell_fall at 93.91 ps, 0.816 fF |  |
-| lvt_n40C_1v62 | three_state_disable when A | 0.25 | fall_transition at 36.22 ps | 7391 ohm to VGND |
-| lvt_n40C_1v62 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2328 ohm to VPWR |
-| std_025C_1v80 | three_state_enable when A | 0.72 | cell_rise at 1361 ps, 0.8245 fF: 26.08 ps in the table against 27.53 ps |  |
+| lvt_n40C_1v62 | three_state_enable when A | 0.66 | cell_rise at 757 ps, 2.038 fF: 38.97 ps in the table against 40.29 ps |  |
+| lvt_n40C_1v62 | three_state_enable when !A | 0.14 | cell_fall at 239.4 ps, 0.809 fF |  |
+| lvt_n40C_1v62 | three_state_disable when A | 0.14 | cell_fall at 18.4 ps | 7391 ohm to VGND |
+| lvt_n40C_1v62 | three_state_disable when !A | 0.16 | cell_rise at 239.4 ps | 2284 ohm to VPWR |
+| std_025C_1v80 | three_state_enable when A | 0.72 | cell_rise at 1361 ps, 0.8245 fF: -8.20 ps in the table against -6.76 ps |  |
 | std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.8245 fF |  |
-| std_025C_1v80 | three_state_disable when A | 0.51 | fall_transition at 18.4 ps | 6723 ohm to VGND |
-| std_025C_1v80 | three_state_disable when !A | 0.37 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
+| std_025C_1v80 | three_state_disable when A | 0.55 | fall_transition at 18.4 ps | 6533 ohm to VGND |
+| std_025C_1v80 | three_state_disable when !A | 0.36 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
 | g5v0_025C_5v00 | three_state_enable when A | 0.84 | cell_rise at 1361 ps, 13.85 fF: -16.57 ps in the table against -14.89 ps |  |
 | g5v0_025C_5v00 | three_state_enable when !A | 0.13 | cell_fall at 8.145 ps, 1.79 fF |  |
 | g5v0_025C_5v00 | three_state_disable when A | 0.17 | fall_transition at 36.22 ps | 8376 ohm to VGND |
 | g5v0_025C_5v00 | three_state_disable when !A | 0.18 | cell_rise at 239.4 ps | 4678 ohm to VPWR |
 
-ebufn_2's Z with the driver off, in each disabled state, from the same `make sample` (`capacitance` in its `report.json`, fF, mean of rise and fall; the charge decks are unchanged but for their count of time points):
+ebufn_2's Z with the driver off, in each disabled state, from `make sample JOBS=6` of 2026-12-22 with the netlists at the kit's sizes (`capacitance` in its `report.json`, fF, mean of rise and fall):
 
 | Library | !A&TE_B | A&TE_B (written) |
 |---|---|---|
 | hvt_125C_1v95 | 2.672 | 3.472 |
-| lvt_n40C_1v62 | 2.151 | 5.129 |
-| std_025C_1v80 | 2.505 | 3.238 |
-| lvt_125C_1v95 (leakage only) | 2.463 | 6.470 |
+| lvt_n40C_1v62 | 2.122 | 5.129 |
+| std_025C_1v80 | 2.503 | 3.194 |
+| lvt_125C_1v95 (leakage only) | 2.431 | 6.470 |
 | g5v0_025C_5v00 | 2.928 | 3.865 |
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.

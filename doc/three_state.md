@@ -49,9 +49,9 @@ The test of the specification's bound, "at two pull resistances a factor of 2 ap
 
 ## Output capacitance with the driver off
 
-Z's capacitance is measured by charge over swing, as each input's is, in every input vector that floats it: TE_B high with A low and with A high (`measured_pins` in `idle_leakage_lib/capacitance.py`). The two states differ a great deal (2.151 fF with A low and 5.129 fF with A high for lvt at -40 C 1.62 V), and a bus driver sees the worst of them, so the library holds the state with the largest mean of rise and fall. `written_capacitances` makes that pick, and `capacitance_comment` gives the library comment line that names it, for example:
+Z's capacitance is measured by charge over swing, as each input's is, in every input vector that floats it: TE_B high with A low and with A high (`measured_pins` in `idle_leakage_lib/capacitance.py`). The two states differ a great deal (2.122 fF with A low and 5.129 fF with A high for lvt at -40 C 1.62 V), and a bus driver sees the worst of them, so the library holds the state with the largest mean of rise and fall. `written_capacitances` makes that pick, and `capacitance_comment` gives the library comment line that names it, for example:
 
-    ill_lvt__ebufn_2 Z capacitance, driver off: largest of its disabled states, 5.129 fF at A&TE_B (2.151 fF at !A&TE_B)
+    ill_lvt__ebufn_2 Z capacitance, driver off: largest of its disabled states, 5.129 fF at A&TE_B (2.122 fF at !A&TE_B)
 
 `capacitance_report` gives a row for every state, with the written one marked, for `report.json`. `pin_capacitances` fails the run on a figure that is missing, non-finite or not positive, and `written_capacitances` refuses figures where a state is missing or repeated.
 
@@ -59,8 +59,8 @@ Each state from the project's deck (`pin_capacitances`, run on 2026-12-20), in f
 
 | Corner | A low | A high, rise | A high, fall | A high, mean |
 |---|---|---|---|---|
-| lvt -40 C 1.62 V | 2.151 | 5.160 | 5.098 | 5.129 |
-| std 25 C 1.80 V | 2.505 | 3.320 | 3.155 | 3.238 |
+| lvt -40 C 1.62 V | 2.122 | 5.160 | 5.098 | 5.129 |
+| std 25 C 1.80 V | 2.503 | 3.269 | 3.120 | 3.194 |
 | hvt 25 C 1.80 V | 2.555 | 3.175 | 2.996 | 3.085 |
 | hvt 125 C 1.95 V | 2.672 | 3.545 | 3.400 | 3.472 |
 | g5v0 25 C 5.0 V | 2.928 | 3.899 | 3.830 | 3.865 |
@@ -96,18 +96,18 @@ With TE_B high both enable devices are off, and Z connects to two pairs of devic
 
 | Charge over the swing (fF) | lvt, A high | std, A high | lvt, A low |
 |---|---|---|---|
-| Z in all | 5.160 | 2.978 | 2.151 |
-| into MMN0 | 0.430 | 0.521 | 1.779 |
-| into MMP1 | 4.729 | 2.458 | 0.372 |
-| out of MMP1 through its gate (net35) | 3.077 | 1.070 | 0.040 |
+| Z in all | 5.160 | 2.948 | 2.122 |
+| into MMN0 | 0.430 | 0.521 | 1.750 |
+| into MMP1 | 4.729 | 2.428 | 0.372 |
+| out of MMP1 through its gate (net35) | 3.077 | 1.037 | 0.040 |
 | out of MMP1 through its body (VPB) | 1.351 | 1.042 | 0.332 |
-| on from MMP1 into sndTEB and MMP0 | 0.302 | 0.346 | 0.000 |
+| on from MMP1 into sndTEB and MMP0 | 0.302 | 0.349 | 0.000 |
 
-The node that makes the figure large is MMP1's channel. Once MMP1 turns on, its inversion layer joins Z to sndTEB and images on net35, which MI6 holds at 0 V. 3.08 fF of the 5.16 fF leaves through MMP1's gate, against 1.07 fF for std at the same corner. sndTEB itself follows Z through MMP1 but adds only 0.30 fF, the junction and overlap of MMP0. In the same deck, lvt's sndTEB stays near its DC level of 0.28 V (dipping to 0.17 V) until Z reaches about 1.0 V, and then follows it: 0.43 V at Z = 1.13 V, 0.92 V at 1.30 V and 1.40 V at the ramp's end, and 1.62 V by 1.55 ns. std's sndTEB starts to follow only near Z = 1.2 V (0.53 V at Z = 1.30 V). So the channel is present over about the top 40% of lvt's swing and less of std's.
+The node that makes the figure large is MMP1's channel. Once MMP1 turns on, its inversion layer joins Z to sndTEB and images on net35, which MI6 holds at 0 V. 3.08 fF of the 5.16 fF leaves through MMP1's gate, against 1.04 fF for std at the same corner. sndTEB itself follows Z through MMP1 but adds only 0.30 fF, the junction and overlap of MMP0. In the same deck, lvt's sndTEB stays near its DC level of 0.28 V (dipping to 0.17 V) until Z reaches about 1.0 V, and then follows it: 0.43 V at Z = 1.13 V, 0.92 V at 1.30 V and 1.40 V at the ramp's end, and 1.62 V by 1.55 ns. std's sndTEB starts to follow only near Z = 1.2 V (0.58 V at Z = 1.30 V). So the channel is present over about the top 40% of lvt's swing and less of std's.
 
-Two things make lvt's channel charge large. Every lvt PMOS is snapped from L = 0.15 to 0.355 um to reach a model bin, which gives MMP1 2.3 times std's gate area (2 x 1.005 x 0.355 um2 against 2 x 1.005 x 0.155 um2), and its lower threshold turns it on earlier in the swing. Temperature is not the cause: by the same command, lvt's A high state is 5.723 fF at 25 C 1.80 V and 6.470 fF at 125 C 1.95 V, while std's is 2.862 fF and hvt's 2.697 fF at -40 C 1.62 V.
+Two things make lvt's channel charge large. Every lvt PMOS is snapped from L = 0.15 to 0.355 um to reach a model bin, which gives MMP1 2.4 times std's gate area (2 x 1.005 x 0.355 um2 against 2 x 1 x 0.15 um2), and its lower threshold turns it on earlier in the swing. Temperature is not the cause: by the same command, lvt's A high state is 5.723 fF at 25 C 1.80 V and 6.470 fF at 125 C 1.95 V, while std's is 2.834 fF and hvt's 2.697 fF at -40 C 1.62 V.
 
-With A low the roles swap. sndA follows Z through MMN0 from 0 V until MMN0 turns off near vdd - Vt (0.97 V at the ramp's end for lvt, 1.02 V by 1.55 ns), and MMN0's gate takes 1.10 fF. The same turn-off gives the knee of hvt's A-low small-signal curve at 25 C in `tests/test_capacitance.py`, from 3.8 fF at 0 V to 1.0 fF above 1.3 V.
+With A low the roles swap. sndA follows Z through MMN0 from 0 V until MMN0 turns off near vdd - Vt (0.97 V at the ramp's end for lvt, 1.03 V by 1.55 ns), and MMN0's gate takes 1.07 fF. The same turn-off gives the knee of hvt's A-low small-signal curve at 25 C in `tests/test_capacitance.py`, from 3.8 fF at 0 V to 1.0 fF above 1.3 V.
 
 ## What checks what
 
