@@ -17,7 +17,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
     idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of d1d8c03 on 2026-12-21, with an empty HOME, no stored runs and the default 8 workers pinned to 6 cores, `char` exited 0 in 406 s after a 35 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the library at the point before the midpoint gate exited 1 naming it, the midpoint gate exited 0 in 131 s with none of 9,320 states at 233 midpoints over its bound, the library at the point then exited 0 in 8 s with hvt, lvt and std at 85 C 1.70 V, and the check exited 0 in 27 s (below). `idle-leakage-lib char` with no option at all, the default grid with g5v0, exited 0 in 563 s in another fresh clone, the same way, with 160 libraries written. The libraries of these command lines hold no timing, so OpenSTA gives every net that a cell drives a duty of 0.5 (Check, below): on them `tests/cases/prienc.v` reads +13.91% from its reference on std 25 C 1.80 V, past the bound, +7.59% on hvt -40 C 1.62 V and +9.06% on the predicted lvt 85 C 1.70 V library, against -0.00% and -0.70% on the timed libraries of `make sample`.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of c5b7d52 on 2026-12-22, with an empty HOME, no stored runs and the default 8 workers pinned to 6 cores, `char` exited 0 in 311 s after a 27 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the library at the point before the midpoint gate exited 1 naming it, the midpoint gate exited 0 in 95 s with none of 9,320 states at 233 midpoints over its bound, the library at the point then exited 0 in 6 s with hvt, lvt and std at 85 C 1.70 V, and the check exited 0 in 22 s (below). `idle-leakage-lib char` with no option at all, the default grid with g5v0, exited 0 in 386 s in another fresh clone of the same commit, the same way, with 160 libraries written over 1,116 cell-corners, and `idle-leakage-lib predict build/lib --against-runs` on it exited 0 with none of 12,260 states at 380 midpoints over the bound. The libraries of these command lines hold no timing, so OpenSTA gives every net that a cell drives a duty of 0.5 (Check, below): on them `tests/cases/prienc.v` reads +14.15% from its reference on std 25 C 1.80 V, past the bound, +7.59% on hvt -40 C 1.62 V and +9.06% on the predicted lvt 85 C 1.70 V library, against -0.00% and -0.70% on the timed libraries of `make sample`.
 
 `make sample` runs
 
@@ -171,7 +171,7 @@ The report has one row a design and library: report_power's total, the reference
 | report_power against the reference (bound 10%) | +0.04% | -1.01% |
 | ngspice CPU of the reference | 114.8 s | 78.6 s |
 
-Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 8020.896 pW against the same reference, -9.89% and only just inside the bound, with mux2i_1 `_099_` at 210.7 pW against 508.2 pW weighted exactly (the run of the specification's command lines below). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
+Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 17,794.410 pW against the same reference, -9.86% and only just inside the bound, with mux2i_1 `_099_` at 470.3 pW against 1133.0 pW weighted exactly (the run of the specification's command lines above). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
 
 `make check` also runs two designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty, on every written library of the sample. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 and 4 vectors are run. From the same `make check JOBS=4` of 2026-12-22:
 
