@@ -408,7 +408,7 @@ def read_report(path):
         raise BenchmarkError(f"{path} holds no report, only {type(data).__name__}")
     cost = data.get("timing_cost")
     if cost is None:
-        raise BenchmarkError(f"{path} has no timing_cost; it comes from a char run without --timing "
+        raise BenchmarkError(f"{path} has no timing_cost; it comes from a char run that stopped before timing "
                              f"or from before timing costs were recorded")
     if not isinstance(cost, dict):
         raise BenchmarkError(f"{path} timing_cost is {cost!r}, not a table")

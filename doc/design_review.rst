@@ -79,8 +79,8 @@ Each case is a deck in ``doc/probes/``, run in ngspice 45 on 2026-12-19 at 25 C 
      - ``tests/test_sta_timing.py``: OpenSTA with B tied low and high reports the group of that state, within 5% of a direct run, and the other group's delay lies outside 5%. ``tests/test_timing.py`` checks that xor2_1 A has two side states of opposite sense.
    * - S3
      - signoff accepts a library without timing arcs and only notes them as left out, so leakage-only corners pass its configurations and std timing written later would never be judged.
-     - CI builds timing at every corner that a signoff configuration lists and at one std corner. Leakage-only corners stay as measurements for ``predict``.
-     - ``make sample`` times hvt 125 C 1.95 V for nor2_4, inv_1, buf_1 and ebufn_2, lvt -40 C 1.62 V, std 25 C 1.80 V and g5v0 25 C 5.0 V, the libraries that signoff judges. g5v0 was leakage only until its transients ended with chgtol at ngspice's default (the note "g5v0 timing: a deck form that ends every point").
+     - Every library that ``char`` and ``predict`` write is timed (row Arcs). Only refinement's added grid lines stay leakage measurements for ``predict``, and they write no library.
+     - ``make sample`` times every cell at all seven of its corners, and signoff judges every library it writes. g5v0 was leakage only until its transients ended with chgtol at ngspice's default (the note "g5v0 timing: a deck form that ends every point").
    * - S4
      - The CI timing sample is sized from a guessed cost. One xor2_1 transient of 3 ns took 0.59 CPU-s in all, of which 0.34 s was loading the models and the kit's cell netlists (``doc/probes/xor2_cost.sp`` and ``xor2_cost_models.sp``, medians of five runs).
      - The CI sample is sized from the arc count and this measured cost, with each arc timed at least once.
@@ -192,3 +192,7 @@ The design review of the architecture lists R27 for a chain through ebufn_2 and 
      - A pin tied to a constant in Verilog gets OpenSTA's default activity, duty 0.5, and report_power weights that cell's leakage states as if the pin moved. On std 25 C 1.80 V ``tests/cases/tied.v`` (nand3_1 and a21oi_1, one input of each tied high) read 360.850 pW against a reference of 541.805 pW, 33.4% low.
      - ``report_power.tcl`` gives every cell pin on a constant ``set_power_activity -pins`` with its level as the duty and density 0, and fails where the pin is not one pin of the design.
      - ``tests/test_check.py``: ``tied.v`` on std cells characterised in the test passes ``check``, its pin list is ``u0/C 1`` and ``u1/A2 1``, and the same netlist without those lines reads more than 10% from the reference. ``make check`` runs ``tied.v`` on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. ``check --power`` will set the same pins when it is built.
+   * - Arcs
+     - On untimed libraries OpenSTA gives every cell-driven net a duty of 0.5: a comparator with fixed inputs read +124.7%.
+     - Every library is timed; refinement's added lines write none.
+     - ``make check``: ``cmp4.v`` on every written library.

@@ -11,7 +11,7 @@ from .capacitance import (CapacitanceError, capacitance_comment, capacitance_rep
                           written_capacitances)
 from .cells import device_sizes, retarget
 from .compare import KIT_MEDIAN_BOUND, CompareError, kit_gate, kit_leakage
-from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config, timed_corners
+from .config import DEFAULT_TEMPS, ConfigError, corners_for, default_cell_file, listed_corners, read_config
 from .kit import Kit, pg_pins, read_kit_cells
 from .grid import MOST_SUPPLIES, MOST_TEMPS, Probe, lines_to_add, predicted_along, probe_line, refinement_points
 from .leakage import (CURRENT_FLOOR, GMIN_LADDER, Corner, characterise, check_size, current_noise, model_lines,
@@ -75,7 +75,7 @@ class Plan:
     kit_devices: dict            # flavour -> True where every cell keeps the kit's name
     kit_corners: list            # names of the corners the kit ships a tt Liberty for
     tasks: list                  # (flavour, Corner, Cell)
-    timed: dict                  # (flavour, Corner) -> base cells timed there
+    timed: dict                  # (flavour, Corner) -> base cells timed there: every cell of every library
 
     @property
     def libraries(self):
@@ -113,7 +113,7 @@ def plan_run(args, config, kit, log):
                 kit_devices={name: all(c.name == kit.cell_name(c.base) for c in group) for name, group in cells.items()},
                 kit_corners=list(config["kit_corners"]),
                 tasks=tasks,
-                timed=timed_corners(config["flavours"], args.timing or [], {(f, c) for f, c, _ in tasks}))
+                timed={} if args.no_libraries else {(f, c): {cell.base for cell in cells[f]} for f, c, _ in tasks})
 
 
 def flavour_cells(kit, flavours, log):
@@ -241,12 +241,13 @@ class FlavourGrid:
         return [(self.flavour, corner, cell) for _, _, corner in self.points for cell in self.cells
                 if (corner, cell.name) not in self.measured]
 
-    def judge(self, plan, results, log):
-        """Judges every third point of the current grid; returns the grid corners to add."""
+    def judge(self, tasks, results, log):
+        """Judges every third point of the current grid, whose corners are tasks with their results; returns the
+        grid corners to add."""
         self.entry["rounds"] += 1
         self.entry["third_points_run"] = len({corner for corner, _ in self.measured})
         self.probes = judge_points(self.points, self.cells, self.measured,
-                                   grid_values(self.flavour, plan.tasks, results), self.temps, self.vdds)
+                                   grid_values(self.flavour, tasks, results), self.temps, self.vdds)
         new_temps, new_vdds, refused = lines_to_add(self.probes, self.temps, self.vdds)
         self.entry["refused"] = [probe_line(found) for found in refused]
         if not new_temps and not new_vdds:
@@ -279,17 +280,19 @@ class FlavourGrid:
         return entry
 
 
-def refine_grid(sim, plan, results, log, nominal=None, measure=measure):
+def refine_grid(sim, plan, results, log, nominal=None):
     """Adds temperatures and supplies to each flavour's grid where the interpolant misses a third point of
     an interval by more than half the bound, round by round, up to MOST_TEMPS and MOST_SUPPLIES. Each round
     judges every third point of the current grid, running those that no earlier round ran, and the
     flavours share each round's workers. nominal, where given, maps each flavour to its nominal supply
-    and narrows the third points to CI's fixed subset. Extends plan.tasks and results with the added
-    corners, measured by measure, and returns the report and every probe figure."""
+    and narrows the third points to CI's fixed subset. An added line is grid data for predict: its corners
+    are measured for leakage alone and written into no library, so plan.tasks keeps the named corners.
+    Returns the report, every probe figure and the leakage figures of the added corners."""
     grids = [FlavourGrid(name, plan.cells[name], [c for f, c, _ in plan.tasks if f == name],
                          None if nominal is None else nominal[name])
              for name in sorted({f for f, _, _ in plan.tasks})]
-    probe_figures = []
+    grid_tasks, grid_results = list(plan.tasks), list(results)
+    probe_figures, added_figures = [], []
     while not all(grid.done for grid in grids):
         active = [grid for grid in grids if not grid.done]
         tasks = [task for grid in active for task in grid.probe_tasks()]
@@ -297,11 +300,13 @@ def refine_grid(sim, plan, results, log, nominal=None, measure=measure):
         for (flavour_name, corner, cell), found in zip(tasks, probe(sim, tasks)):
             by_flavour[flavour_name].measured[(corner, cell.name)] = found
             probe_figures += found
-        tasks = [(grid.flavour, corner, cell) for grid in active for corner in grid.judge(plan, results, log)
-                 for cell in grid.cells]
-        plan.tasks += tasks
-        results += measure(sim, tasks)
-    return {grid.flavour: grid.close(log) for grid in grids}, probe_figures
+        added = [(grid.flavour, corner, cell) for grid in active
+                 for corner in grid.judge(grid_tasks, grid_results, log) for cell in grid.cells]
+        found = leakage_only(sim, added)
+        grid_tasks += added
+        grid_results += found
+        added_figures += [f for figures, _, _ in found for f in figures]
+    return {grid.flavour: grid.close(log) for grid in grids}, probe_figures, added_figures
 
 
 # LIBRARIES
@@ -668,8 +673,8 @@ class Char:
 
     def run(self):
         args, log, out = self.args, self.log, self.out
-        if args.no_libraries and (args.timing or args.playback):
-            raise ConfigError("--no-libraries measures leakage alone, so it takes neither --timing nor --playback")
+        if args.no_libraries and args.playback:
+            raise ConfigError("--no-libraries measures leakage alone, so it takes no --playback")
         if args.corners and args.refine != "all":
             raise ConfigError("--refine narrows the refinement of a grid, and --corners names corners, not a grid")
         out.mkdir(parents=True, exist_ok=True)
@@ -682,7 +687,7 @@ class Char:
         params, _ = self.kit.section("tt")
         model_files = self.kit.subset_includes()
         figures, libraries, gates, played, timing_report, timing_cost, capacitance = [], {}, {}, [], [], None, []
-        grid_report, probe_figures = None, []
+        grid_report, probe_figures, added_figures = None, [], []
         with Runner(out.parent, jobs=args.jobs, use_cache=not args.no_cache) as runner:
             sim = Simulator(runner, model_lines(params, model_files), model_files, args.jobs)
             sizes, sizes_pass = check_sizes(sim, plan.cells, log)
@@ -693,22 +698,24 @@ class Char:
             measured = leakage_only if args.no_libraries else measure
             results = measured(sim, plan.tasks)
             if not args.corners:
-                grid_report, probe_figures = refine_grid(sim, plan, results, log, nominal, measured)
-                remove_libraries(out, plan.libraries)
-                remove_libraries(self.reference, plan.libraries)
+                grid_report, probe_figures, added_figures = refine_grid(sim, plan, results, log, nominal)
+                # an added line holds no library, so none that an earlier run wrote there is left
+                added_lines = sorted({(f.flavour, f.corner) for f in added_figures}, key=lambda fc: (fc[0], fc[1].name))
+                remove_libraries(out, added_lines)
+                remove_libraries(self.reference, added_lines)
                 for figure in probe_figures:
                     if figure.failures:
                         log(f"FAILED third point {figure.flavour} {figure.corner.name} {figure.cell} "
                             f"{figure.state.label}: {'; '.join(figure.failures)}")
                         log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
             figures = [f for state_figures, _, _ in results for f in state_figures]
-            if args.no_libraries:
-                for figure in figures:
-                    if figure.failures:
-                        log(f"FAILED {figure.flavour} {figure.corner.name} {figure.cell} {figure.state.label}: "
-                            f"{'; '.join(figure.failures)}")
-                        log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
-                plan.timed = {}
+            # the states of the grid that no library holds fail here; a library's own cells fail in assemble
+            for figure in (figures if args.no_libraries else []) + added_figures:
+                if figure.failures:
+                    log(f"FAILED {figure.flavour} {figure.corner.name} {figure.cell} {figure.state.label}: "
+                        f"{'; '.join(figure.failures)}")
+                    log.fail(figure.flavour, figure.corner, figure.cell, figure.failures)
+            figures += added_figures
             libraries, capacitance = ({}, []) if args.no_libraries else assemble(plan, self.kit, results, log)
             self.adjust(plan, libraries, results)
             gates, unwritten, references = gate_against_kit(libraries, self.kit, plan.kit_devices,

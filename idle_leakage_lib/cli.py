@@ -67,15 +67,13 @@ def build_parser():
                            "own grid (default: its grid)")
     char.add_argument("--corners", nargs="+", metavar="FLAVOUR:TEMP:VDD",
                       help="only these corners, for example hvt:25:1.8 lvt:-40:1.62, in place of --temps and --vdd")
-    char.add_argument("--timing", nargs="+", metavar="FLAVOUR:TEMP:VDD[:CELL,...]",
-                      help="corners of this run to time, each with all its cells or those listed by base name")
     char.add_argument("--playback", action="store_true",
                       help="re-run every written leakage state alone and leave out cells that disagree")
     char.add_argument("--refine", choices=["all", "nominal"], default="all",
                       help="a grid's third points: all, or the fixed subset of CI, along temperature at each flavour's "
                            "nominal supply and along supply at the coldest and hottest temperature")
     char.add_argument("--no-libraries", action="store_true",
-                      help="leakage alone, for predict: no pin capacitance and no library is written")
+                      help="leakage alone, for predict: no pin capacitance, no timing and no library is written")
     char.add_argument("--out", default="build/lib", help="output folder")
     char.add_argument("--reference", help="folder of the timing-only reference libraries of the kit's corners, "
                       "which hold no leakage (default: reference beside the output folder)")
@@ -90,9 +88,6 @@ def build_parser():
                               "and judge the interpolant there")
     predict.add_argument("--temp", type=float, help="write a library at this temperature, C, which the grid lacks")
     predict.add_argument("--vdd", type=float, help="and this supply, V")
-    predict.add_argument("--timing", nargs="?", const="all", metavar="CELL,...",
-                         help="with --temp and --vdd: time the library at the point with the committed indices, "
-                              "every cell or those listed by base name")
     predict.add_argument("--playback", action="store_true",
                          help="with --temp and --vdd: play back every written state as char --playback does")
     predict.add_argument("--out", default="build/predicted", help="with --temp and --vdd: output folder")
@@ -151,8 +146,8 @@ def main(argv=None):
             if (args.temp is None) != (args.vdd is None):
                 raise PredictError("a predicted library needs both --temp and --vdd")
             if args.temp is None:
-                if args.timing or args.playback:
-                    raise PredictError("--timing and --playback go with a library at --temp and --vdd")
+                if args.playback:
+                    raise PredictError("--playback goes with a library at --temp and --vdd")
                 return Predict(args).run()
             if args.midpoints != "all" or args.listed:
                 raise PredictError("--midpoints and --listed belong to the midpoint gate, not to a library at a point")

@@ -128,13 +128,3 @@ def timing_items(flavours, items):
         chosen.append((flavour_name, corner, [b for b in cells if b in named]))
     return chosen
 
-
-def timed_corners(flavours, items, planned):
-    """{(flavour, Corner): set of base cells} of the timed corners, each a corner of this run."""
-    timed = {}
-    for flavour_name, corner, bases in timing_items(flavours, items):
-        if (flavour_name, corner) not in planned:
-            raise ConfigError(f"timed corner {flavour_name}:{corner.temp:g}:{corner.vdd:g} is not a corner "
-                              f"of this run")
-        timed[(flavour_name, corner)] = set(bases)
-    return timed

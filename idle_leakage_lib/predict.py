@@ -440,7 +440,7 @@ def state_line(cell, when, direct, interpolated, run):
 
 class PredictPoint(Char):
     """A library of each flavour at a point the grid lacks: leakage interpolated as the midpoint gate proved
-    it, pin capacitance and, with --timing, timing run at the point by char's own code and gates."""
+    it, pin capacitance and the timing of every cell run at the point by char's own code and gates."""
 
     def __init__(self, args):
         self.point_args = args
@@ -480,13 +480,9 @@ class PredictPoint(Char):
         self.corner, self.grids, self.folder, self.skipped = corner, chosen, folder, skipped
         self.gate_left_out = {name: read_gate(folder, grid) for name, grid in chosen.items()}
         self.point_report = {}
-        timing = None
-        if args.timing:
-            cells = "" if args.timing == "all" else f":{args.timing}"
-            timing = [f"{name}:{corner.temp:g}:{corner.vdd:g}{cells}" for name in chosen]
         super().__init__(argparse.Namespace(
             cells=cell_file, temps=None, vdd=None, corners=[f"{name}:{corner.temp:g}:{corner.vdd:g}" for name in chosen],
-            timing=timing, playback=args.playback, out=str(out), reference=str(out / "reference"), jobs=args.jobs,
+            playback=args.playback, out=str(out), reference=str(out / "reference"), jobs=args.jobs,
             kit=report.get("kit"), no_cache=args.no_cache, refine="all", no_libraries=False))
 
     def run(self):

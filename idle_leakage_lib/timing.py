@@ -45,6 +45,10 @@ SETTLE_MARGIN = 20e-12       # s
 # otherwise the coarse and the fine pass run again.
 RAIL_SHARE = 0.02
 STEP_SLACK = 0.1
+# An output's delay and transition are measured at its last crossing of each level. At the input edge the
+# output can dip past a slew threshold and come back before its own edge (lvt xor2_1 B to X with A low at
+# 125 C 1.62 V dips under 80% of the supply), and its first crossing would measure the dip.
+OUTPUT_CROSSING = "last"
 # A g5v0 nor2_4 deck at 5 V crawled for good with the print step of tran equal to its largest
 # step and ended with the two apart, so the print step is twice the largest step.
 
@@ -484,10 +488,11 @@ def delay_and_slew(prefix, tag, arc, vdd, thresholds, rising, edge):
     else:
         delay_level, from_level, to_level = (thresholds.output_fall, thresholds.slew_upper_fall,
                                              thresholds.slew_lower_fall)
+    last = OUTPUT_CROSSING
     return [f"meas tran {prefix}d{tag} trig v({pin}) val={number(vdd * input_level)} {input_edge}=1 "
-            f"targ v({out}) val={number(vdd * delay_level)} {edge}=1",
-            f"meas tran {prefix}t{tag} trig v({out}) val={number(vdd * from_level)} {edge}=1 "
-            f"targ v({out}) val={number(vdd * to_level)} {edge}=1"]
+            f"targ v({out}) val={number(vdd * delay_level)} {edge}={last}",
+            f"meas tran {prefix}t{tag} trig v({out}) val={number(vdd * from_level)} {edge}={last} "
+            f"targ v({out}) val={number(vdd * to_level)} {edge}={last}"]
 
 
 def input_slew(k, pin, rising, vdd, thresholds):
@@ -680,10 +685,11 @@ def build_enable_deck(cell, arc, corner, thresholds, points, models, fraction=ST
             f"v_pull_on pull_on 0 pwl(0 1 {number(RELEASE)} 1 {number(RELEASE + 1e-12)} 0)"]
 
     def measures(prefix):
+        last = OUTPUT_CROSSING
         return [f"meas tran {prefix}d trig v({pin}) val={number(vdd * in_level)} {in_edge}=1 "
-                f"targ v({out}) val={number(vdd * out_level)} {arc.edge}=1",
-                f"meas tran {prefix}t trig v({out}) val={number(vdd * out_from)} {arc.edge}=1 "
-                f"targ v({out}) val={number(vdd * out_to)} {arc.edge}=1"]
+                f"targ v({out}) val={number(vdd * out_level)} {arc.edge}={last}",
+                f"meas tran {prefix}t trig v({out}) val={number(vdd * out_from)} {arc.edge}={last} "
+                f"targ v({out}) val={number(vdd * out_to)} {arc.edge}={last}"]
 
     lines, expected = one_edge_points(arc, thresholds, points, vdd, measures, "t", fraction, limit,
                                       at_rail(out, arc.edge, vdd), neighbours)

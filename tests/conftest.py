@@ -19,6 +19,14 @@ def approx(expected, rel=None, abs=None, nan_ok=False):
 
 pytest.approx = approx
 
+# every library that char writes is timed; a test's cell file gives each cell a small grid of its own, in the
+# header's ns and pF, so that its libraries are cheap to time
+TEST_GRID = "".join(f"""      {base}:
+        index_1: [0.01, 0.02, 0.04]
+        index_2: [0.001, 0.002, 0.004]
+        run: "a test grid, not refined"
+""" for base in ("inv_1", "buf_1", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "xor2_1", "ebufn_2"))
+
 # a cell file of hvt alone, with the cells to fill in
 CELLS = """kit: sky130A
 library: sky130_fd_sc_hd
@@ -29,7 +37,8 @@ flavours:
     cells: [{cells}]
     supplies: [1.62, 1.80, 1.95]
     nominal: 1.80
-"""
+    timing:
+""" + TEST_GRID.replace("{", "{{").replace("}", "}}")
 
 
 @pytest.fixture(scope="session")

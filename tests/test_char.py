@@ -8,6 +8,7 @@ import subprocess
 
 import pytest
 from conftest import CELLS
+from liberty.parser import parse_liberty
 
 from idle_leakage_lib import char as char_module
 from idle_leakage_lib.compare import KIT_MEDIAN_BOUND, KitGate, StateError, kit_leakage, median
@@ -19,14 +20,6 @@ from idle_leakage_lib.library import LibraryError, read_library
 from idle_leakage_lib.liberty import CellView
 
 KIT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
-
-# inv_1 on a small grid, with indices in the header's ns and pF, so that a reference library is cheap to time
-INV_1_TIMING = """    timing:
-      inv_1:
-        index_1: [0.01, 0.02, 0.04]
-        index_2: [0.001, 0.002, 0.004]
-        run: "a test grid, not refined"
-"""
 
 
 def char(tmp_path, cells="inv_1, buf_1, nand3_1, nor2_4", extra=(), vdd="1.62"):
@@ -51,6 +44,23 @@ def test_every_run_in_the_table_keeps_its_deck_and_log_after_a_cached_rerun(tmp_
         name = run.split("@")[0]
         folder = tmp_path / "runs" / run
         assert (folder / f"{name}.sp").is_file() and "ngspice-done" in (folder / f"{name}.log").read_text(), run
+
+
+def test_every_cell_of_a_written_library_has_a_timing_group_from_each_input_to_its_output(tmp_path):
+    """OpenSTA propagates a duty only along timing arcs, so a cell without them gives its output a duty of 0.5."""
+    assert char(tmp_path) == 0
+    text = (tmp_path / "lib" / "hvt_025C_1v62.lib").read_text()
+    assert "leakage, pin capacitance and NLDM timing from ngspice runs" in text
+    arcs = {}
+    for cell in parse_liberty(text).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                assert group.get_groups("cell_rise") and group.get_groups("rise_transition")
+                arcs.setdefault(str(cell.args[0]).strip('"'), set()).add(
+                    (str(group["related_pin"]).strip('"'), str(pin.args[0]).strip('"')))
+    assert arcs == {"sky130_fd_sc_hd__inv_1": {("A", "Y")}, "sky130_fd_sc_hd__buf_1": {("A", "X")},
+                    "sky130_fd_sc_hd__nand3_1": {("A", "Y"), ("B", "Y"), ("C", "Y")},
+                    "sky130_fd_sc_hd__nor2_4": {("A", "Y"), ("B", "Y")}}
 
 
 def test_a_refused_library_removes_the_one_an_earlier_run_wrote(tmp_path):
@@ -112,7 +122,7 @@ def test_a_flavour_whose_grid_holds_no_supply_of_vdd_is_named_and_left_out(tmp_p
     path.write_text(CELLS.format(cells="inv_1, buf_1") + "  g5v0:\n    cells: [inv_1, buf_1]\n    supplies: [4.5, 5.0, 5.5]\n")
     config = char_module.read_config(path)
     log = []
-    args = argparse.Namespace(corners=None, temps=[-40.0, 25.0], vdd=[1.62, 1.8, 1.95], timing=None)
+    args = argparse.Namespace(corners=None, temps=[-40.0, 25.0], vdd=[1.62, 1.8, 1.95], no_libraries=False)
     plan = char_module.plan_run(args, config, kit, log.append)
     assert {flavour for flavour, _, _ in plan.tasks} == {"hvt"}
     assert "flavour g5v0 not characterised: no supply of --vdd lies inside its grid, 4.5 to 5.5 V" in log
@@ -174,8 +184,11 @@ def test_a_library_that_loses_its_only_inverter_to_the_kit_median_is_not_written
     assert reason.startswith("left out of the product library by the kit median (bound 25%): inv_1 ")
     assert reason.endswith("not written, as a21oi_1 ({:.1%}) alone can't be mapped".format(
         gate["cells"]["sky130_fd_sc_hd__a21oi_1"]))
-    # no corner was timed, so no reference library is written
-    assert report["reference"] == [] and not (tmp_path / "reference").exists()
+    # every cell is timed at the kit's corner, into its timing-only reference library
+    (entry,) = report["reference"]
+    assert entry["written"] and entry["cells"] == [f"sky130_fd_sc_hd__{base}"
+                                                   for base in ("inv_1", "buf_1", "nor2_4", "a21oi_1")]
+    assert (tmp_path / "reference" / "hvt_025C_1v80.lib").is_file()
     assert report["failed"] == []
 
 
@@ -320,11 +333,11 @@ def sta_reads(folder, library):
 
 
 def test_a_kit_corner_where_every_cell_misses_still_writes_its_reference_library(tmp_path, capsys):
-    """hvt at 100 C 1.80 V, where the kit median leaves every cell out; inv_1 timed on a small grid."""
+    """hvt at 100 C 1.80 V, where the kit median leaves every cell out; every cell timed on the test grid."""
     config = tmp_path / "cells.yaml"
-    config.write_text(CELLS.format(cells="inv_1, buf_1, nor2_4") + INV_1_TIMING)
-    assert main(["char", "--cells", str(config), "--corners", "hvt:100:1.8", "--timing", "hvt:100:1.8:inv_1",
-                 "--out", str(tmp_path / "lib"), "-j", "2"]) == 0
+    config.write_text(CELLS.format(cells="inv_1, buf_1, nor2_4"))
+    assert main(["char", "--cells", str(config), "--corners", "hvt:100:1.8", "--out", str(tmp_path / "lib"),
+                 "-j", "2"]) == 0
     out = capsys.readouterr().out
     assert not (tmp_path / "lib" / "hvt_100C_1v80.lib").exists()
     report = json.loads((tmp_path / "lib" / "report.json").read_text())
@@ -337,8 +350,9 @@ def test_a_kit_corner_where_every_cell_misses_still_writes_its_reference_library
 
     path = tmp_path / "reference" / "hvt_100C_1v80.lib"
     (entry,) = report["reference"]
-    assert (entry["path"], entry["cells"], entry["written"]) == (str(path), ["sky130_fd_sc_hd__inv_1"], True)
-    assert f"wrote the reference library {path} with 1 cells and no leakage" in out
+    assert (entry["path"], entry["written"]) == (str(path), True)
+    assert entry["cells"] == [f"sky130_fd_sc_hd__{base}" for base in ("inv_1", "buf_1", "nor2_4")]
+    assert f"wrote the reference library {path} with 3 cells and no leakage" in out
     text = path.read_text()
     assert "cell_rise" in text and "capacitance" in text
     assert "leakage_power" not in text.replace("leakage_power_unit", "")
@@ -379,13 +393,21 @@ def test_a_cell_file_without_kit_corners_is_refused(tmp_path):
 
 @pytest.mark.parametrize("extra, message", [
     (["--no-libraries", "--playback"], "--no-libraries measures leakage alone"),
-    (["--no-libraries", "--timing", "hvt:25:1.8"], "--no-libraries measures leakage alone"),
     (["--corners", "hvt:25:1.8", "--refine", "nominal"], "--refine narrows the refinement of a grid")])
 def test_options_that_do_not_go_together_are_refused(tmp_path, capsys, extra, message):
     config = tmp_path / "cells.yaml"
     config.write_text(CELLS.format(cells="inv_1"))
     assert main(["char", "--cells", str(config), "--out", str(tmp_path / "lib"), *extra]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_every_library_is_timed_so_char_takes_no_timing_option(tmp_path, capsys):
+    config = tmp_path / "cells.yaml"
+    config.write_text(CELLS.format(cells="inv_1"))
+    with pytest.raises(SystemExit) as stop:
+        main(["char", "--cells", str(config), "--corners", "hvt:25:1.8", "--timing", "hvt:25:1.8"])
+    assert stop.value.code == 2
+    assert "unrecognized arguments: --timing hvt:25:1.8" in capsys.readouterr().err
 
 
 def test_refine_nominal_needs_a_nominal_supply(tmp_path, capsys):

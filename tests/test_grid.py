@@ -1,5 +1,3 @@
-from types import SimpleNamespace
-
 import pytest
 
 from idle_leakage_lib import char as char_module
@@ -112,7 +110,7 @@ def test_the_last_line_goes_to_the_worse_interval_and_the_other_is_refused_and_p
     grid.probe_tasks()
     monkeypatch.setattr(char_module, "judge_points", lambda *args: probes)
     log = []
-    grid.judge(SimpleNamespace(tasks=[]), [], log.append)
+    grid.judge([], [], log.append)
     entry = grid.close(log.append)
     assert (len(entry["temps"]), len(entry["supplies"])) == ((12, 1) if axis == "temperature" else (2, 7))
     assert [line for line in log if "still misses" in line] == [

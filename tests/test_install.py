@@ -1,3 +1,4 @@
+import csv
 import os
 import shutil
 import subprocess
@@ -65,10 +66,14 @@ def test_plain_install_runs_char_outside_the_checkout(tmp_path):
     script = PROJECT / "idle_leakage_lib" / "tcl" / "report_power.tcl"
     assert (package / "tcl" / "report_power.tcl").read_bytes() == script.read_bytes()
 
-    # CHAR OUTSIDE THE CHECKOUT
+    # CHAR OUTSIDE THE CHECKOUT, with the packaged cell file; leakage alone, as a library would time all eight
+    # cells at the committed indices, which the sample's libraries do
     run = tmp_path / "run"
     run.mkdir()
     char = subprocess.run([str(venv / "bin" / "idle-leakage-lib"), "char", "--corners", "hvt:25:1.62", "-j", "2",
-                           "--out", "OUT"], cwd=run, env=env, capture_output=True, text=True, timeout=HUNG_S)
+                           "--no-libraries", "--out", "OUT"], cwd=run, env=env, capture_output=True, text=True,
+                          timeout=HUNG_S)
     assert char.returncode == 0, (char.stdout + char.stderr)[-4000:]
-    assert (run / "OUT" / "hvt_025C_1v62.lib").is_file()
+    with (run / "OUT" / "leakage.csv").open() as handle:
+        cells = {row["cell"] for row in csv.DictReader(handle)}
+    assert len(cells) == 8

@@ -147,8 +147,19 @@ def test_char_refines_a_grid_and_predict_holds_its_midpoints(tmp_path):
     grid = report["grid"]["hvt"]
     assert grid["named_temps"] == [25.0, 100.0] and len(grid["temps"]) > 2
     assert all(a["axis"] == "temperature" for a in grid["added"])
+    # the named corners are written and timed; an added line is grid data for predict and holds no library
+    for temp in (25.0, 100.0):
+        text = (out / f"hvt_{Corner(temp, 1.62).name}.lib").read_text()
+        assert "leakage, pin capacitance and NLDM timing from ngspice runs" in text and "cell_rise" in text
     for added in grid["temps"][1:-1]:
-        assert (out / f"hvt_{Corner(added, 1.62).name}.lib").is_file()
+        assert not (out / f"hvt_{Corner(added, 1.62).name}.lib").exists()
+    # a library that an earlier run wrote at an added line does not outlive the next run
+    earlier = [out / f"hvt_{Corner(added, 1.62).name}.lib" for added in grid["temps"][1:-1]]
+    for old in earlier:
+        old.write_text("library (earlier) {\n}\n")
+    assert main(["char", "--cells", str(path), "--temps", "25", "100", "--vdd", "1.62", "--out", str(out),
+                 "-j", "2"]) == 0
+    assert not any(old.exists() for old in earlier)
     with (out / "leakage.csv").open() as handle:
         roles = {row["role"] for row in csv.DictReader(handle)}
     assert roles == {"grid", "third point"}

@@ -4,6 +4,7 @@ import math
 import re
 
 import pytest
+from conftest import TEST_GRID
 from liberty.parser import parse_liberty
 
 import idle_leakage_lib.predict as predict_module
@@ -75,11 +76,7 @@ flavours:
     supplies: [1.62, 1.80, 1.95]
     nominal: 1.80
     timing:
-      inv_1:
-        index_1: [0.01, 0.02, 0.04]
-        index_2: [0.001, 0.002, 0.004]
-        run: "a test grid, not refined"
-"""
+""" + TEST_GRID
 
 
 def predict(folder, out, temp, vdd, *extra):
@@ -217,7 +214,7 @@ def test_a_bad_input_fails_and_leaves_no_library(tmp_path, capsys, case, temp, v
 
 
 @pytest.mark.parametrize("extra, message", [(["--temp", "75"], "needs both --temp and --vdd"),
-                                            (["--timing"], "--timing and --playback go with a library"),
+                                            (["--playback"], "--playback goes with a library"),
                                             (["--temp", "75", "--vdd", "1.8", "--midpoints", "nominal"],
                                              "belong to the midpoint gate")])
 def test_options_of_the_two_modes_do_not_mix(tmp_path, capsys, extra, message):
@@ -225,18 +222,19 @@ def test_options_of_the_two_modes_do_not_mix(tmp_path, capsys, extra, message):
     assert message in capsys.readouterr().err
 
 
-def test_timing_is_run_at_the_point_and_the_comment_says_which_figures_are_simulated(tmp_path):
+def test_every_cell_is_timed_at_the_point_and_the_comment_says_which_figures_are_simulated(tmp_path):
     out = tmp_path / "predicted"
-    assert predict(grid_folder(tmp_path), out, 75, 1.8, "--timing", "inv_1") == 0
+    assert predict(grid_folder(tmp_path), out, 75, 1.8) == 0
     text = (out / "hvt_075C_1v80.lib").read_text()
-    assert "pin capacitance and NLDM timing of inv_1 (the other cells are untimed) from ngspice runs at this point" in text
+    assert "pin capacitance and NLDM timing from ngspice runs at this point" in text
     library = parse_liberty(text)
+    cells = [str(c.args[0]).strip('"') for c in library.get_groups("cell")]
     timed = [str(c.args[0]).strip('"') for c in library.get_groups("cell")
              if any(pin.get_groups("timing") for pin in c.get_groups("pin"))]
-    assert timed == ["sky130_fd_sc_hd__inv_1"]
+    assert len(cells) == 4 and timed == cells
     report = json.loads((out / "report.json").read_text())
-    (timing,) = report["timing"]
-    assert (timing["corner"], timing["cell"]) == ("075C_1v80", "sky130_fd_sc_hd__inv_1")
+    assert sorted((timing["corner"], timing["cell"]) for timing in report["timing"]) == [
+        ("075C_1v80", cell) for cell in sorted(cells)]
 
 
 def pending_of_every_cell(tmp_path):

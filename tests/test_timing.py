@@ -11,6 +11,7 @@ from idle_leakage_lib.spice import ITERATION_LIMITS, TIME_POINT_LIMIT, Runner, R
 from idle_leakage_lib.timing import (CHGTOL, GATE_FLOOR, GATE_RELATIVE, KINDS, MERGE_FLOOR, MERGE_RELATIVE, POINT_PLOT,
                                      RAIL_SHARE, STEP_FRACTION, STEP_RETRIES, STEP_SLACK, Arc, Measured, Point, Settled,
                                      Table, Thresholds, TimingError, arc_points, at_rail, build_timing_deck,
+                                     delay_and_slew,
                                      centre_points, grid_points, group_states, interval, neighbour_guesses, point_text,
                                      read_enable_points, read_points, run_arc, side_state, three_state_arcs,
                                      timing_arcs, unseen_point_gate, window_counts)
@@ -178,9 +179,9 @@ def std(kit, flavours, cdl):
     return {base: retarget(kit, cdl[kit.cell_name(base)], flavours["std"]) for base in ("mux2i_1", "xor2_1")}
 
 
-def from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models):
+def from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models, crossing="last"):
     """One straight input edge from the operating point of its initial vector, at a fixed 1 ps step; the
-    output's delay and transition are measured at its first crossing of each level."""
+    output's delay and transition are measured at its `crossing` (ngspice's count, or last) of each level."""
     vdd = corner.vdd
     ramp = point.transition / (UPPER - LOWER)
     start, end = (0, vdd) if rising else (vdd, 0)
@@ -193,20 +194,20 @@ def from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models):
               ".control",
               f"tran {FROM_DC_STEP:g} {stop:g} 0 {FROM_DC_STEP:g}",
               f"meas tran delay trig v({pin.lower()}) val={MIDDLE * vdd:g} {edge}=1 targ v({output}) "
-              f"val={MIDDLE * vdd:g} {output_edge}=1",
+              f"val={MIDDLE * vdd:g} {output_edge}={crossing}",
               f"meas tran transition trig v({output}) val={(LOWER if output_edge == 'rise' else UPPER) * vdd:g} "
-              f"{output_edge}=1 targ v({output}) val={(UPPER if output_edge == 'rise' else LOWER) * vdd:g} "
-              f"{output_edge}=1",
+              f"{output_edge}={crossing} targ v({output}) val={(UPPER if output_edge == 'rise' else LOWER) * vdd:g} "
+              f"{output_edge}={crossing}",
               "echo ngspice-done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def from_dc(runner, cell, corner, pin, side, rising, output_edge, point, subset_models):
+def from_dc(runner, cell, corner, pin, side, rising, output_edge, point, subset_models, crossing="last"):
     """(delay, transition) of one edge from DC."""
     models, model_files = subset_models
-    result = runner.run(f"from_dc_{cell.name}_{pin}_{'rise' if rising else 'fall'}",
-                        from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models), model_files,
-                        ["delay", "transition"])
+    result = runner.run(f"from_dc_{cell.name}_{pin}_{'rise' if rising else 'fall'}_{crossing}",
+                        from_dc_deck(cell, corner, pin, side, rising, output_edge, point, models, crossing),
+                        model_files, ["delay", "transition"])
     assert result.failures == []
     return result.measures["delay"], result.measures["transition"]
 
@@ -241,6 +242,67 @@ def test_the_edge_from_dc_gives_the_independent_figure_on_the_netlist_it_was_run
     _, transition = from_dc(runner, earlier, FROM_DC_CORNER, "A0", side, False, "rise", point, subset_models)
     print(f"\nmux2i_1 A0 rise_transition from DC at L = 0.155 um: {transition / PS:.3f} ps")
     assert transition == pytest.approx(INDEPENDENT_RISE_TRANSITION, rel=FROM_DC_LIMIT, abs=0)
+
+
+# An output that dips past a slew threshold at the input edge and comes back before its own edge. By hand,
+# at 1.62 V: the input's edge is centred at 25 ps; the output dips to a quarter of the supply's way at 27 ps,
+# is back by 30 ps and makes its own edge as a straight ramp from 100 to 200 ps, so it crosses 80% of its
+# swing at 120 ps, 50% at 150 ps and 20% at 180 ps: a delay of 125 ps and a transition of 60 ps. Its first
+# crossing of the dip's threshold, near 26.9 ps, would give a transition of about 153 ps.
+HAND_VDD = 1.62
+HAND_DELAY, HAND_TRANSITION = 125 * PS, 60 * PS
+
+
+def dip_deck(output_edge):
+    vdd, rising_output = HAND_VDD, output_edge == "rise"
+    start, end = (0.0, vdd) if rising_output else (vdd, 0.0)
+    dip = start + (end - start) / 4
+    lines = ["* idle-leakage-lib test, an output that dips at the input edge",
+             # the input edge that leads to the output's edge: falling for a rising output of a negative arc
+             f"v_a a 0 pwl(0 {end:g} 20p {end:g} 30p {start:g})",
+             f"v_y y 0 pwl(0 {start:g} 25p {start:g} 27p {dip:g} 30p {start:g} 100p {start:g} 200p {end:g} 1n {end:g})",
+             ".control", "tran 0.1p 1n 0 0.1p"]
+    arc = Arc("A", "Y", (), False)
+    lines += delay_and_slew("k0_", "1", arc, vdd, THRESHOLDS, not rising_output, output_edge)
+    return "\n".join(lines + ["echo ngspice-done", ".endc", ".end"]) + "\n"
+
+
+THRESHOLDS = Thresholds(input_rise=MIDDLE, input_fall=MIDDLE, output_rise=MIDDLE, output_fall=MIDDLE,
+                        slew_lower_rise=LOWER, slew_upper_rise=UPPER, slew_lower_fall=LOWER, slew_upper_fall=UPPER,
+                        derate=1.0)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_an_output_that_dips_at_the_input_edge_is_measured_at_its_own_edge_by_hand(runner, output_edge):
+    result = runner.run(f"dip_{output_edge}", dip_deck(output_edge), [], ["k0_d1", "k0_t1"])
+    assert result.failures == []
+    print(f"\n{output_edge}: delay {result.measures['k0_d1'] / PS:.3f} ps, transition "
+          f"{result.measures['k0_t1'] / PS:.3f} ps")
+    assert result.measures["k0_d1"] == pytest.approx(HAND_DELAY, rel=1e-3, abs=0)
+    assert result.measures["k0_t1"] == pytest.approx(HAND_TRANSITION, rel=1e-3, abs=0)
+
+
+# lvt xor2_1 B to X with A low at 125 C 1.62 V, B falling in 5 ps into 0.5 fF, as the first point of its
+# deck: at the fine pass's step X dipped to 1.2958 V at B's edge, under 80% of the supply (1.296 V), and
+# came back before its fall, and its first crossing read a fall_transition of 121.66 ps (2026-12-22). An
+# edge from DC at a 1 ps step stays above 1.296 V there.
+DIP_CORNER = Corner(125, 1.62)
+DIP_POINT = Point(5 * PS, 0.5 * FF)
+
+
+def test_a_cell_output_that_dips_at_the_input_edge_is_measured_at_its_own_edge(kit, flavours, cdl, thresholds,
+                                                                              runner, subset_models):
+    cell = retarget(kit, cdl[kit.cell_name("xor2_1")], flavours["lvt"])
+    arc = arc_of(cell, "B", {"A": 0})
+    assert arc.positive
+    (figures,), result = run_arc(runner, cell, arc, DIP_CORNER, thresholds, [DIP_POINT], *subset_models)
+    assert result.failures == []
+    delay, transition = from_dc(runner, cell, DIP_CORNER, "B", {"A": 0}, False, "fall", DIP_POINT, subset_models)
+    print(f"\nlvt xor2_1 B->X when !A at {DIP_CORNER.name}, {point_text(DIP_POINT)}: fall_transition "
+          f"{figures.fall_transition / PS:.3f} against {transition / PS:.3f} ps from DC, cell_fall "
+          f"{figures.cell_fall / PS:.3f} against {delay / PS:.3f} ps")
+    assert figures.fall_transition == pytest.approx(transition, rel=FROM_DC_LIMIT, abs=0)
+    assert figures.cell_fall == pytest.approx(delay, rel=FROM_DC_LIMIT, abs=0)
 
 
 def test_every_transient_of_a_deck_has_one_input_edge_from_its_initial_level(std, thresholds):

@@ -22,17 +22,15 @@ The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V
 `make sample` runs
 
     idle-leakage-lib char --corners hvt:25:1.80 hvt:100:1.80 hvt:125:1.95 lvt:-40:1.62 lvt:125:1.95 \
-        std:25:1.80 g5v0:25:5.0 \
-        --timing hvt:25:1.80 hvt:100:1.80 hvt:125:1.95:nor2_4,inv_1,buf_1,ebufn_2 std:25:1.80 g5v0:25:5.0 \
-        --playback --out build/lib
+        std:25:1.80 g5v0:25:5.0 --playback --out build/lib
 
-then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference library of the kit's corner that it times, `build/reference/hvt_025C_1v80.lib` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 corners before refinement adds its lines (Grid and predict, below). The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder, and `--cells` gives another. In the checkout `cells/flavours.yaml` is a link to that file, so `--cells cells/flavours.yaml` reads the same cell file. `--temps` and `--vdd` narrow that grid instead, and it is refined in the same way. Each takes a comma list, a space list or both (`--temps -40,25 100,125`), a value that begins with a minus sign is a value (`--temps -40,25,100,125`), and a value given twice is refused. Each flavour takes the values of `--vdd` that lie between its lowest and highest supply, and a flavour with none there is named and not characterised. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
+then `make grid` and `make predicted` (Grid and predict, below), and writes one library a corner (for example `build/lib/lvt_n40C_1v62.lib`), each with leakage, pin capacitance and NLDM timing of every cell (Timing, below), the measurement table `leakage.csv`, the playback table `playback.csv`, the retargeted netlists under `netlists/` and `report.json`, and the timing-only reference libraries of the kit's corners, `build/reference/hvt_025C_1v80.lib` and `hvt_100C_1v80.lib` (Kit median, below). Without `--corners` it runs the default grid: -40, 25, 100 and 125 C on each flavour's own supplies from the cell file, which is 48 corners, one library each; refinement adds grid lines for `predict`, which are measured for leakage and written into no library (Grid and predict, below). The cell file, with the committed timing indices, ships inside the package (`idle_leakage_lib/flavours.yaml`), so a plain `pip install .` runs `char` from any folder, and `--cells` gives another. In the checkout `cells/flavours.yaml` is a link to that file, so `--cells cells/flavours.yaml` reads the same cell file. `--temps` and `--vdd` narrow that grid instead, and it is refined in the same way. Each takes a comma list, a space list or both (`--temps -40,25 100,125`), a value that begins with a minus sign is a value (`--temps -40,25,100,125`), and a value given twice is refused. Each flavour takes the values of `--vdd` that lie between its lowest and highest supply, and a flavour with none there is named and not characterised. `-j` sets the number of ngspice workers (default: the number of cores). The command exits non-zero when any run, state, playback or library fails, and a library of the run's grid that fails is removed, so no library of an earlier run is left at its path.
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
 CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 30 min 56 s (1856 s) on 2026-12-22 at commit cea6a25, with the netlists at the kit's sizes, while other runs held the machine's other 6 cores: `make sample` 809.4 s wall (1589.6 s of ngspice CPU), the grid 194.7 s, the predicted library 256.8 s (502.8 s), `pytest` 180.9 s (1095 passed, 5 listed misses), and signoff on six configurations the rest (the planted faults 106 s); at c5b7d52, the same code, it took 32 min 35 s (1955 s). It passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
-`make release` is the release run, outside CI: the default grid refined at every third point, with playback, timed at every corner of the CI sample and at lvt -40 C 1.62 V, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration and on `signoff/lvt.toml`. `signoff/pending` holds that move as `ill:release:lvt-n40C-timing`: with windows from neighbours lvt -40 C 1.62 V's timing alone took 399.5 s wall on 2 cores (785.2 s of ngspice CPU, 8,417 table points, 2026-12-21, every group within the unseen-point bound, worst 0.92 of it), which with `signoff/lvt.toml` would bring the CI run of 7144e37 to about 45 min 50 s. hvt 100 C 1.80 V, which had moved there too, is timed in CI again since the fine pass takes its window from its neighbours, and `signoff/hvt_100C.toml` (named `hvt_release.toml` before) compares its tables with the kit's on every landing.
+`make release` is the release run, outside CI: the default grid refined at every third point, with playback and every named corner timed, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration. lvt -40 C 1.62 V, timed in the release run alone from 2026-12-21, is timed in CI again since every written library carries timing, and `signoff/lvt.toml` judges it on every landing, as `signoff/hvt_100C.toml` does the kit's 100 C tables.
 
 The release run of 2026-12-21, at commit c5da171, was `make release JOBS=6` in a fresh clone with an empty HOME, as a new user would run it, pinned to 6 cores while the pinned CI run held the other 2 (and the specification's `char` command ran beside it for its last minutes). It exited 0 in 40 min 41 s (2441 s), of which `char` took 1408.5 s wall and 7945.9 s of ngspice CPU over 1,116 cell-corners. Every configuration ended in SIGNOFF PASS: `hvt`, `hvt_hot` (6 of 6 planted faults caught), `std`, `g5v0`, `predicted`, `hvt_release` and `lvt`. signoff's reference check gave a median of 9.41% over 11,148 entries at tt_025C_1v80 (buf_1 furthest, at 12.2%) and 9.93% over 11,436 entries at tt_100C_1v80 (nor2_4 furthest, at 12.4%), against 25%. lvt's arcs at -40 C 1.62 V passed 236 of 236, with the indices of nor2_4 and ebufn_2 refined on that day (worst unseen point 0.57 and 0.66 of the bound). The whole midpoint gate judged 12,260 states at 380 midpoints, none over the bound.
 
@@ -81,7 +79,7 @@ Pin capacitance is charge over swing: a 100 ps full-swing ramp up and down on th
 
 ## Grid and predict
 
-Without `--corners`, `char` refines its grid before writing. Every interval of each flavour's temperatures is run at its one-third and two-thirds points in 1/T, and every interval of its supplies at its third points in V, at every grid line of the other axis; a point is rounded to a whole degree and to 10 mV. Where the interpolant of the grid misses a state there by more than half the gate's bound (2.5% or 0.25 pW, whichever is larger), the worst point of that interval becomes a grid line, measured and written like the named corners. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour (`MOST_TEMPS` and `MOST_SUPPLIES`). Where an axis has room for fewer lines than it has intervals that miss, the worst misses take the room, and an axis at its limit prints the misses it could not take. `report.json` records each flavour's final grid under `grid`, with every added line and the third point that added it.
+Without `--corners`, `char` refines its grid before writing. Every interval of each flavour's temperatures is run at its one-third and two-thirds points in 1/T, and every interval of its supplies at its third points in V, at every grid line of the other axis; a point is rounded to a whole degree and to 10 mV. Where the interpolant of the grid misses a state there by more than half the gate's bound (2.5% or 0.25 pW, whichever is larger), the worst point of that interval becomes a grid line. An added line is grid data for `predict`: its corners are measured for leakage alone, kept in `leakage.csv` as grid rows and written into no library, and a library that an earlier run wrote there is removed. `predict --temp --vdd` writes a timed library at any point of the grid. Rounds repeat until no third point misses, up to 12 temperatures and 7 supplies a flavour (`MOST_TEMPS` and `MOST_SUPPLIES`). Where an axis has room for fewer lines than it has intervals that miss, the worst misses take the room, and an axis at its limit prints the misses it could not take. `report.json` records each flavour's final grid under `grid`, with every added line and the third point that added it.
 
 `idle-leakage-lib predict build/lib` reads that grid from `report.json` and the grid rows of `leakage.csv`, and refuses a folder whose grid is incomplete, garbled, from a `--corners` run, or that holds a timing-only reference library, naming what is wrong. It interpolates ln(P) of each state along temperature with a piecewise cubic Hermite in 1/T at each grid supply, then linearly in V. That form was chosen by measurement against linear ln(P) in 1/T and in T; the note "Leakage between grid corners" (in `doc/`) gives the table of misses of each. `predict` prints each flavour's doubling temperature, ln 2 over the slope of ln(P) in T from 25 to 125 C at the flavour's nominal supply (`nominal` in the cell file), as a median over states with its quartiles and range. It is a reported figure, never a pass mark. Where it can't be formed, `predict` prints why: the cell file names no nominal supply, the nominal supply is not a grid supply, or the grid lacks 25 or 125 C.
 
@@ -93,19 +91,19 @@ The whole refinement and gate on the default grid cost 5749.4 CPU-s for `char` (
 
 `idle-leakage-lib predict build/lib --temp 85 --vdd 1.70` writes one library a flavour of the folder whose grid holds the point, named as `char` names its own, for example `build/predicted/lvt_085C_1v70.lib`. Without `--flavour`, a flavour whose grid does not hold the point is named and skipped, and with it only that flavour is written. `--out` moves the folder, and an `--out` that is the char folder itself is refused. It runs `char`'s own code at the point, corner by corner as `char --corners` would, and then replaces each cell's leakage by the interpolant of the grid, as the midpoint gate proved it:
 
-- Leakage is interpolated and pin capacitance is run at the point. With `--timing [CELL,...]` the timing is run at the point with the flavour's committed indices and the same unseen-point gate as `char --timing`. The library comment says which figures are interpolated and which simulated, and the header carries the point's temperature and supply.
+- Leakage is interpolated and pin capacitance is run at the point. Every cell is timed at the point with the flavour's committed indices and the same unseen-point gate as `char`. The library comment says which figures are interpolated and which simulated, and the header carries the point's temperature and supply.
 - The midpoint gate of the same folder must run first (`predict build/lib --against-runs`). `predict.json` must show that it ran whole, that it passed, and that it judged the grid the folder holds now, with the same lines and the same values, or the library is refused with the reason. A `predict` without `--against-runs` prints the doubling temperature and leaves `predict.json` as it is. A cell that the gate left out, or that the grid lacks, stays out. Where the point is a corner the kit ships and the flavour has the kit's devices, the kit gate acts on the interpolated leakage as it does in `char` (design review R17), and a library it leaves unmappable is not written.
 - `--against-runs` holds every state's interpolant to the direct run of that state at the point, 5% or 0.5 pW, whichever is larger. A cell that misses is left out, named with the first of its states over the bound (`report.json` lists every one under `failed`), and `predict` exits non-zero. `--playback` plays back every written state as `char --playback` does.
 - Before it reads the folder, `predict` removes every earlier library of the point from its `--out` folder, of every flavour, with or without `--flavour`. A timing-only reference library in the folder, a point that no flavour's grid holds (or, with `--flavour`, outside that flavour's grid), a point that is a grid corner (`char` characterises it), a folder without `leakage.csv` or `report.json`, a flavour the folder lacks, a garbled or incomplete `leakage.csv` and a midpoint gate that is missing or refused each fail with a message that names it, so no library is left at the path, not even an earlier one.
 
-`make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), with every cell timed, `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
+`make sample` predicts lvt at 85 C 1.70 V from the CI grid (`make grid`), with `--against-runs` and `--playback`; `signoff/predicted.toml` judges it at corner tt_085C_1v70, and `make map` maps alu4 onto it.
 
 ## Timing
 
-`--timing FLAVOUR:TEMP:VDD[:CELL,...]` names the corners of the run whose libraries get NLDM timing, each with all its cells or those listed. Other corners are characterised for leakage only, and their library comment says so. A corner whose library is not written is not timed, except at the kit's own corners, where every cell is timed into the reference library (Kit median, below).
+Every library that `char` or `predict` writes holds NLDM timing of every cell, at its flavour's committed indices. OpenSTA propagates a duty only along timing arcs, so on a library without them every net that a cell drives gets a duty of 0.5, and report_power's leakage of a design with skewed or fixed inputs misses the whole netlist by far more than 10% (Check, below). A corner whose library is not written is not timed, except at the kit's own corners, where every cell is timed into the reference library (Kit median, below). `--no-libraries` measures leakage alone and times nothing.
 
 - Arcs. The switch-level evaluation gives every input, output and side vector under which the output follows or inverts the input. Each such side state is run on its own.
-- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one. The fine pass of an edge, whose figures the table takes, has a largest step of 1/50 of that edge's output transition and a window that follows its delay and transition; both are estimated from the point's neighbours in the table where it has them (below), and from a coarse transient of the edge over a fixed 8 ns where it does not. Each point's vectors live in a plot of their own (`setplot new`), which `destroy all` ends with the point: a vector made with no plot open goes into ngspice's const plot, which nothing empties, and each later `let` searched it (1,000 loops of two lets and a destroy took 0.59 CPU-s, 4,000 took 13.95, probe of 2026-12-21). The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
+- Deck. One ngspice process runs every point of one arc, side state and corner (`idle_leakage_lib/decks/timing.sp`), with `alter` on the input source's PWL and on the load. Every output edge is its own transient and starts from the operating point of its initial input vector, as a table assumes: at each point the rising input edge and then the falling one. The fine pass of an edge, whose figures the table takes, has a largest step of 1/50 of that edge's output transition and a window that follows its delay and transition; both are estimated from the point's neighbours in the table where it has them (below), and from a coarse transient of the edge over a fixed 8 ns where it does not. Each point's vectors live in a plot of their own (`setplot new`), which `destroy all` ends with the point: a vector made with no plot open goes into ngspice's const plot, which nothing empties, and each later `let` searched it (1,000 loops of two lets and a destroy took 0.59 CPU-s, 4,000 took 13.95, probe of 2026-12-21). The input is a straight full-swing ramp of t x derate / (80% - 20%), from the kit header's slew thresholds and derate, and delays are taken at its 50% points. The output's delay and transition are taken at its last crossing of each level: at the input edge an output can dip past a slew threshold and come back before its own edge, and lvt xor2_1 B to X with A low at 125 C 1.62 V, B falling in 5 ps into 0.5 fF, dipped to 1.2958 V, under 80% of 1.62 V, so that its first crossing read a fall_transition of 121.66 ps against 22.87 ps at the last (2026-12-22). `tests/test_timing.py` holds that point against an edge from DC, and a hand-made output of each edge with such a dip against its hand figures. Every measured transition, the disable tables' included, becomes a table value in one place (`Thresholds.table_transition`), as the time between the slew thresholds divided by the derate.
 - Windows from neighbours. A point whose table already holds neighbours takes its fine pass's window and step from their figures, kept in ngspice variables as the deck runs (`neighbour_guesses` in `idle_leakage_lib/timing.py`): a centre or any point inside a run grid cell is bilinear from the cell's corners; a grid point is extrapolated linearly in load from the two nearest smaller loads of its row, or, with one, takes that load plus the step between the same loads at the row before; the first point of a row is extrapolated linearly in transition from the two rows before. The first point of each table has no neighbour and takes the coarse pass. After the fine pass the deck checks that its window held the edge: the output ended within 2% of the supply from its final rail (for a disable edge, it moved past the last level measured by 2% of the supply), and the estimated output transition is no more than 10% over the measured one, so the largest step is at most 1.1/50 of the transition. Where either fails, the log says `window missed` with the point and edge, the coarse and the fine pass run again, and the same edge of the next point takes the coarse pass too. The fine pass from neighbours is a counted transient like any other. `report.json` gives, under `timing_cost`, the edges that took their window from neighbours, the windows missed, the edges with the coarse pass alone and the time points of every transient. In a `make sample` of 2026-12-21 with this change (6 workers, no stored timing runs), 31,182 of the 31,474 edges of `char` took their window from neighbours, 79 missed it and 213 had the coarse pass alone, and 15,174 of the 15,316 edges of the predicted library, with 46 missed and 96 alone. Over the CI sample's 25,788 table points a point took 964 time points, against 1,309 in the stored runs of `make sample` at d84b8ea, where every point had a coarse pass and the coarse passes took 28.6% of the time points.
 - What the window moved. The coarse pass's output transition is the figure that set the step before, and it is far from the edge's own where the coarse step (a quarter of the ramp, at least 20 ps) is coarse against the edge: at slow inputs and light loads it was up to 13 times the fine pass's transition, so those points were stepped at up to 13 times the step rule. There the new form moves table values by more than 0.1% or 0.1 ps, and towards a run of the same point at a quarter or an eighth of the step rule set from its own transition (`benchmarks/table_moves.py` on the libraries of `make sample` before and after, 2026-12-21):
 
@@ -136,7 +134,7 @@ A state passes when the written value is within 5% or 0.5 pW of the played-back 
 
 The hvt flavour uses the kit's own devices, so at the corners the kit ships a tt Liberty for (25 C and 100 C, 1.80 V, named under `kit_corners` in the cell file) `char` holds each hvt cell against it before writing. Each of our states is paired with the kit's state of the same minterm, both `when` strings parsed as boolean expressions, and its error is |ours - kit| / kit. A cell whose median error exceeds 25% is left out of the product library whole, never written without its leakage, because OpenSTA reads a cell with no leakage groups as 0 W with no warning. A library that the gate leaves unmappable is not written. What the gate leaves out is listed as `ill:kit-median:FLAVOUR/CORNER`, with each cell's median and the median over every state, and `char` still exits 0. A kit Liberty that is missing or can't be read fails `char`, and so does any other refusal of the writer at such a corner. The median over every state of the kept cells is reported and needs no gate of its own, because it can't exceed 25% when each kept cell's median is within 25%. A flavour takes part only where every cell keeps the kit's name, which `report.json` records as `kit_devices`.
 
-The timing of these corners is judged against the kit's own tables. Where a kit corner is timed, `char` writes every timed cell, whatever the gate made of its leakage, into a timing-only reference library, `build/reference/hvt_025C_1v80.lib` and `hvt_100C_1v80.lib` (`--reference` moves the folder). It holds timing and pin data and no leakage, its comment says so and why, and `report.json` lists it under `reference`, apart from `written`. The Liberty reader of the other commands refuses it by its library-level `comment`. A cell whose timing misses the unseen-point gate is left out of it, named with its error, and `char` fails.
+The timing of these corners is judged against the kit's own tables. At a kit corner `char` writes every cell, timed whatever the gate made of its leakage, into a timing-only reference library, `build/reference/hvt_025C_1v80.lib` and `hvt_100C_1v80.lib` (`--reference` moves the folder). It holds timing and pin data and no leakage, its comment says so and why, and `report.json` lists it under `reference`, apart from `written`. The Liberty reader of the other commands refuses it by its library-level `comment`. A cell whose timing misses the unseen-point gate is left out of it, named with its error, and `char` fails.
 
 ## Mapping
 
@@ -157,36 +155,54 @@ Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 
 
 The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA propagates a duty only along timing arcs. A net driven by a cell without timing arcs gets a duty of 0.5, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5, and at 0.7 once the first inverter has an arc (`tests/test_check.py`). `check` names the mapped cells that have no timing arc. The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
 
-`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on std 25 C 1.80 V and on the predicted lvt 85 C 1.70 V library, 256 vectors each. The release run enumerates all 2048. The figures below are from `make check JOBS=4` on 2026-12-22, on the libraries of `make sample JOBS=6` of the same day, with the netlists at the kit's sizes.
+`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on every library that the sample writes, 256 vectors each (the release run enumerates all 2048). The rows below give std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library in full, from `make check JOBS=3` on 2026-12-22 on the libraries of `make sample JOBS=3` of the same day, with the netlists at the kit's sizes; the table after them gives every library.
 
 | | std 25 C 1.80 V | predicted lvt 85 C 1.70 V |
 |---|---|---|
 | report_power | 19,749.330 pW | 4,158,239 pW |
-| reference, 256 vectors | 19,740.916 pW, 95% interval 0.007 pW | 4,200,737 pW, 95% interval 14.5 pW |
+| reference, 256 vectors | 19,740.915 pW, 95% interval 0.007 pW | 4,200,737 pW, 95% interval 14.5 pW |
 | library part, exact over 2048 vectors | 19,740.796 pW | 4,171,396 pW |
 | b | 1.00000 | 1.00743 |
-| residual | +0.120 pW | +29,341 pW |
+| residual | +0.119 pW | +29,341 pW |
 | library part against the reference | -0.001% | -0.698% |
 | report_power against the library part | +0.043% | -0.315% |
 | report_power against the reference (bound 10%) | +0.04% | -1.01% |
-| ngspice CPU of the reference | 114.8 s | 78.6 s |
+| ngspice CPU of the reference | 114.4 s | 90.1 s |
 
-Both libraries are timed. On the std 25 C 1.80 V library of the specification's `char` command line, which is not timed, the same check gave report_power 17,794.410 pW against the same reference, -9.86% and only just inside the bound, with mux2i_1 `_099_` at 470.3 pW against 1133.0 pW weighted exactly (the run of the specification's command lines above). The mapped netlists were the same. The largest difference between one instance's report_power figure and its exact weighting on the timed libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
+The largest difference between one instance's report_power figure and its exact weighting on these two libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
 
-`make check` also runs two designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty, on every written library of the sample. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 and 4 vectors are run. From the same `make check JOBS=4` of 2026-12-22:
+`make check` also runs three designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty. `tests/cases/cmp4.v` is a 4-bit comparator (`gt = a > b`, `eq = a == b`, `par = ^{a, b}`, width parameter `N`), run with skewed duties (`cmp4_skewed.txt`: a[0] 0.10, a[1] 0.30, a[2] 0.70, a[3] 0.90, b[0] 0.85, b[1] 0.60, b[2] 0.40, b[3] 0.15) and with every input fixed at its likelier level (`cmp4_fixed.txt`). Both run on every written library, as alu4 does. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 (alu4 a draw of 256) and 4 vectors are run. From the same `make check JOBS=3` of 2026-12-22:
 
 | Library | Design | report_power against ngspice | Library part against ngspice | report_power against the library part |
 |---|---|---|---|---|
+| std_025C_1v80 | alu4 | 19,749.330 against 19,740.915 pW, +0.04% | -0.001% | +0.043% |
 | std_025C_1v80 | prienc | 6043.032 against 6043.049 pW, -0.00% | -0.000% | -0.000% |
+| std_025C_1v80 | cmp4, skewed | 9657.034 against 9543.193 pW, +1.19% | +0.002% | +1.191% |
+| std_025C_1v80 | cmp4, fixed | 5524.618 against 5524.398 pW, +0.00% | +0.004% | -0.000% |
+| g5v0_025C_5v00 | alu4 | 2489.540 against 2453.853 pW, +1.45% | -0.323% | +1.783% |
+| g5v0_025C_5v00 | prienc | 835.286 against 835.068 pW, +0.03% | +0.026% | -0.000% |
+| g5v0_025C_5v00 | cmp4, skewed | 4581.077 against 4508.943 pW, +1.60% | -0.297% | +1.902% |
+| g5v0_025C_5v00 | cmp4, fixed | 4837.708 against 4851.993 pW, -0.29% | -0.294% | -0.000% |
+| hvt_125C_1v95 | alu4 | 6338.431 against 6340.312 pW, -0.03% | -0.006% | -0.023% |
+| hvt_125C_1v95 | prienc | 1876.022 against 1876.010 pW, +0.00% | +0.001% | -0.000% |
+| hvt_125C_1v95 | cmp4, skewed | 4025.879 against 4005.634 pW, +0.51% | +0.001% | +0.504% |
+| hvt_125C_1v95 | cmp4, fixed | 3593.248 against 3593.186 pW, +0.00% | +0.002% | +0.000% |
+| lvt_n40C_1v62 | alu4 | 856.675 against 860.297 pW, -0.42% | -0.039% | -0.382% |
+| lvt_n40C_1v62 | prienc | 237.880 against 237.873 pW, +0.00% | +0.003% | -0.000% |
+| lvt_n40C_1v62 | cmp4, skewed | 450.265 against 445.493 pW, +1.07% | -0.019% | +1.090% |
+| lvt_n40C_1v62 | cmp4, fixed | 264.549 against 264.619 pW, -0.03% | -0.027% | +0.000% |
+| lvt_125C_1v95 | alu4 | 19,993,210 against 20,052,963 pW, -0.30% | +0.002% | -0.300% |
+| lvt_125C_1v95 | prienc | 5,542,802 against 5,542,849 pW, -0.00% | -0.001% | -0.000% |
+| lvt_125C_1v95 | cmp4, skewed | 10,735,920 against 10,628,398 pW, +1.01% | +0.001% | +1.011% |
+| lvt_125C_1v95 | cmp4, fixed | 6,768,610 against 6,768,708 pW, -0.00% | -0.001% | -0.000% |
+| lvt_085C_1v70 (predicted) | alu4 | 4,158,239 against 4,200,737 pW, -1.01% | -0.698% | -0.315% |
 | lvt_085C_1v70 (predicted) | prienc | 1,155,639 against 1,163,767 pW, -0.70% | -0.698% | -0.000% |
-| g5v0_025C_5v00 | prienc | 835.286 against 835.067 pW, +0.03% | +0.026% | -0.000% |
-| hvt_125C_1v95 (nand3_1 and a21oi_1 untimed) | prienc | 1904.286 against 1876.011 pW, +1.51% | +0.001% | +1.507% |
-| lvt_125C_1v95 (leakage only) | prienc | 6,076,306 against 5,542,850 pW, +9.62% | -0.001% | +9.625% |
-| lvt_n40C_1v62 (leakage only) | prienc | 262.505 against 237.873 pW, +10.35%, listed | +0.003% | +10.352% |
+| lvt_085C_1v70 (predicted) | cmp4, skewed | 2,221,264 against 2,213,937 pW, +0.33% | -0.689% | +1.027% |
+| lvt_085C_1v70 (predicted) | cmp4, fixed | 1,377,134 against 1,386,213 pW, -0.65% | -0.655% | -0.000% |
 | std_025C_1v80 | tied | 1209.643 against 1209.643 pW, -0.00% | -0.000% | -0.000% |
 | lvt_085C_1v70 (predicted) | tied | 232,188 against 233,800 pW, -0.69% | -0.689% | -0.000% |
 
-On the timed libraries OpenSTA's weighting of prienc equals the exact one. On the two lvt libraries of the sample, which are characterised for leakage alone, every net that a cell drives gets a duty of 0.5, and on lvt -40 C 1.62 V that puts report_power 10.35% over the reference, which `signoff/pending` lists as `ill:check:prienc/lvt_n40C_1v62/prienc_duty`. The release run times that corner, so there the case is expected to pass and `make check` to ask for the row to go.
+Every library is timed, so OpenSTA carries each input's duty through the cells, and every row is within 1.6% of its reference. The largest second part, report_power against the library part, is g5v0 cmp4 with skewed inputs, +1.90%, which holds OpenSTA's independence assumption and its duty wiring (above).
 
 ### Whole timed paths
 
@@ -258,16 +274,16 @@ The hvt medians equal those that `char` listed for the same corners (`tests/test
 
 ## Sign-off
 
-`make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the six configurations of CI, each of one flavour: `hvt.toml` and `hvt_100C.toml` (the kit's corners, 25 C and 100 C 1.80 V, each on its timing-only reference library), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). `make release` adds `lvt.toml` (-40 C 1.62 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_release.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
+`make signoff` checks `signoff/pending` (`python -m idle_leakage_lib.pending`, which fails on a project row that names an accuracy gate unless the row lists what a gate left out of a written library) and runs signoff on the eight configurations of CI, each of one flavour and corner, so that every library the sample writes is judged: `hvt.toml` and `hvt_100C.toml` (the kit's corners, 25 C and 100 C 1.80 V, each on its timing-only reference library), `hvt_hot.toml` (125 C 1.95 V), `std.toml` (25 C 1.80 V), `g5v0.toml` (25 C 5.0 V), `lvt.toml` (-40 C 1.62 V), `lvt_hot.toml` (125 C 1.95 V) and `predicted.toml` (the predicted lvt library at 85 C 1.70 V). The hvt configurations leave `netlist` unset, so signoff plays back the kit's own SPICE netlists; the others set it to the netlists that `char` or `predict` wrote. signoff judges each timing table at a grid point and between points within 5% or 2 ps, and leakage and capacitance within a factor of 1.35 only. Its reference check compares the hvt tables at the kit's corners with the kit's shipped tables, a median error of at most 25% for plain netlists. `hvt.toml` and `hvt_100C.toml` have no `[models]` section. Their reference libraries hold no leakage groups, so signoff's arcs check has no leakage state to compare there, and declaring leakage under `[models] differs` fails, since signoff then meets no such entry. hvt's leakage is compared in `hvt_hot.toml`, on the product library at 125 C 1.95 V. The kit ships no Liberty for that corner, so the kit median does not judge it.
 
-`hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. `tests/test_faults.py` checks that each patch applies to the tree at its own lines, with `git apply --check` and with `patch --dry-run --fuzz=0` and no offset, so a fault that has drifted from the code it breaks fails the unit tests. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault is built by `make fault-timing`, which times nor2_4 at that corner again. The enable-edge fault runs `make fault-three-state`, which times ebufn_2 at that corner and must write its library on a clean copy.
+`hvt_hot.toml` holds the planted faults. Each is a patch in `tests/faults/` that signoff applies to a copy of the project. `tests/test_faults.py` checks that each patch applies to the tree at its own lines, with `git apply --check` and with `patch --dry-run --fuzz=0` and no offset, so a fault that has drifted from the code it breaks fails the unit tests. The two Liberty-writer faults are listed twice: once for signoff's own leakage comparison, after `make fault-library` rewrites the hvt 125 C 1.95 V library without playback, and once for playback, through `make fault-playback`. The nor2_4 length fault and the enable-edge fault are built by `make fault-library` too, which times every cell of that corner: the copy of the build that signoff makes holds the sample's stored runs, so only the decks that a patch changes run again (nor2_4's, for the length fault). The enable-edge fault must be caught by the writer, which writes the library on a clean copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the `when` of hvt nand3_1's all-high state names A&B&!C | `when_literal.patch` | signoff arcs on nand3_1's A&B&!C leakage, and playback (237.6 pW written, 41.5 pW played back at 125 C 1.95 V) |
 | `leakage_power_unit` written as 1pW while the values stay in nW | `nanowatt_values.patch` | signoff arcs on the first leakage state it compares, and playback of every cell |
 | the first PMOS of nor2_4 written with twice its length in the retargeted netlist | `nor2_4_length.patch` | signoff arcs on nor2_4's A to Y rise delay at hvt 125 C 1.95 V, where signoff plays back the kit's netlist (854 ps in the table against 556.8 ps) |
-| each `three_state_enable` table written under the other output edge | `enable_edge.patch` | the Liberty writer's edge check, through `make fault-three-state` (ebufn_2 timed at hvt 125 C 1.95 V): "three_state_enable when !A holds cell_rise, rise_transition, but its function gives the fall edge there". signoff's arcs check passes that library, noting only that no input sequence shows those arcs, and `signoff/pending` holds that as `ill:tools:three-state-edge` |
+| each `three_state_enable` table written under the other output edge | `enable_edge.patch` | the Liberty writer's edge check, through `make fault-library` (ebufn_2 timed at hvt 125 C 1.95 V): "three_state_enable when !A holds cell_rise, rise_transition, but its function gives the fall edge there". signoff's arcs check passes that library, noting only that no input sequence shows those arcs, and `signoff/pending` holds that as `ill:tools:three-state-edge` |
 | compare's worst-corner report names each cell's coolest corner as the one that leaks most, and its hottest as the least | `hot_cold.patch` | `tests/test_compare.py` through `make fault-compare`, on the CI sample's lvt libraries at -40 C 1.62 V and 125 C 1.95 V read through the Liberty reader: "compare names n40C_1v62 as the leakiest corner of ill_lvt__inv_1, where 125C_1v95 leaks more" |
 | after a fine pass whose window from its neighbours missed the edge, the same edge of the next point takes its window from neighbours again instead of the coarse pass | `window_after_miss.patch` | `tests/test_timing.py` through `make fault-window`, on hvt inv_1 at 25 C 1.80 V with a planted too-short window at 50 ps and 100 fF: "edge 1 of point 2 took ['near'], not the coarse pass after the missed window" (run by hand on a patched copy, 2026-12-21) |
 
@@ -313,11 +329,11 @@ The same run's arcs check passed 418 of 418 items over the two corners.
 
 The note "Leakage against the kit's shipped Liberty" (in `doc/`) gives each cell's median and the studies of the kit's set-up: its leakage model variants, junction geometry, the pins summed, temperature, state labels and the kit's own consistency. None reproduces the kit within 25%, so no other set-up is offered.
 
-Timing from `make sample JOBS=6` of 2026-12-22, and of lvt -40 C 1.62 V from `char --corners lvt:-40:1.62 --timing lvt:-40:1.62 -j 2` of the same day (that corner is timed in the release run, not in CI), both with the netlists at the kit's sizes and the committed indices. Every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
+Timing from `make sample JOBS=3` of 2026-12-22, which times every cell at all seven corners of the sample and the predicted library, with the netlists at the kit's sizes and the committed indices. Every side state is its own group, since no two agreed within 2.5% or 1 ps everywhere. The worst unseen point of each cell is given as a share of its bound (5% or 2 ps), from the runs that `report.json` names under `timing`.
 
 | Library | Cell | Arcs | Groups | Worst unseen point | Where |
 |---|---|---|---|---|---|
-| hvt_025C_1v80 (reference) | inv_1 | 1 | 1 | 0.94 | A to Y, cell_fall |
+| hvt_025C_1v80 (reference) | inv_1 | 1 | 1 | 0.58 | A to Y, cell_fall |
 | hvt_025C_1v80 (reference) | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
 | hvt_025C_1v80 (reference) | nand3_1 | 3 | 3 | 0.54 | A to Y, cell_fall |
 | hvt_025C_1v80 (reference) | nor2_4 | 2 | 2 | 0.62 | B to Y, cell_fall |
@@ -325,7 +341,7 @@ Timing from `make sample JOBS=6` of 2026-12-22, and of lvt -40 C 1.62 V from `ch
 | hvt_025C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.69 | A0 to Y when A1&!S, cell_fall |
 | hvt_025C_1v80 (reference) | xor2_1 | 4 | 4 | 0.55 | B to X when A, fall_transition |
 | hvt_025C_1v80 (reference) | ebufn_2 | 5 | 5 | 0.40 | TE_B to Z three_state_disable when !A, cell_rise |
-| hvt_100C_1v80 (reference) | inv_1 | 1 | 1 | 0.73 | A to Y, cell_fall |
+| hvt_100C_1v80 (reference) | inv_1 | 1 | 1 | 0.50 | A to Y, cell_fall |
 | hvt_100C_1v80 (reference) | buf_1 | 1 | 1 | 0.48 | A to X, cell_rise |
 | hvt_100C_1v80 (reference) | nand3_1 | 3 | 3 | 0.49 | A to Y, cell_fall |
 | hvt_100C_1v80 (reference) | nor2_4 | 2 | 2 | 0.52 | B to Y, cell_fall |
@@ -333,36 +349,48 @@ Timing from `make sample JOBS=6` of 2026-12-22, and of lvt -40 C 1.62 V from `ch
 | hvt_100C_1v80 (reference) | mux2i_1 | 6 | 6 | 0.47 | A0 to Y when A1&!S, cell_fall |
 | hvt_100C_1v80 (reference) | xor2_1 | 4 | 4 | 0.51 | B to X when A, cell_fall |
 | hvt_100C_1v80 (reference) | ebufn_2 | 5 | 5 | 0.43 | TE_B to Z three_state_disable when A, fall_transition |
-| hvt_125C_1v95 | inv_1 | 1 | 1 | 0.66 | A to Y, cell_fall |
+| hvt_125C_1v95 | inv_1 | 1 | 1 | 0.51 | A to Y, cell_fall |
 | hvt_125C_1v95 | buf_1 | 1 | 1 | 0.56 | A to X, cell_rise |
+| hvt_125C_1v95 | nand3_1 | 3 | 3 | 0.47 | A to Y, cell_fall |
 | hvt_125C_1v95 | nor2_4 | 2 | 2 | 0.53 | B to Y, rise_transition |
+| hvt_125C_1v95 | a21oi_1 | 5 | 5 | 0.54 | B1 to Y when !A1&A2, cell_fall |
+| hvt_125C_1v95 | mux2i_1 | 6 | 6 | 0.47 | A0 to Y when A1&!S, cell_fall |
+| hvt_125C_1v95 | xor2_1 | 4 | 4 | 0.51 | B to X when A, cell_fall |
 | hvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.74 | TE_B to Z three_state_enable when A, cell_rise |
-| lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.81 | A to Y, cell_fall |
-| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.61 | A to X, rise_transition |
-| lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.92 | A to Y, cell_rise |
+| lvt_n40C_1v62 | inv_1 | 1 | 1 | 0.35 | A to Y, cell_fall |
+| lvt_n40C_1v62 | buf_1 | 1 | 1 | 0.43 | A to X, rise_transition |
+| lvt_n40C_1v62 | nand3_1 | 3 | 3 | 0.58 | A to Y, cell_rise |
 | lvt_n40C_1v62 | nor2_4 | 2 | 2 | 0.56 | B to Y, rise_transition |
-| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.54 | B1 to Y when !A1&A2, rise_transition |
+| lvt_n40C_1v62 | a21oi_1 | 5 | 5 | 0.53 | B1 to Y when A1&!A2, rise_transition |
 | lvt_n40C_1v62 | mux2i_1 | 6 | 6 | 0.47 | A0 to Y when A1&!S, cell_fall |
 | lvt_n40C_1v62 | xor2_1 | 4 | 4 | 0.48 | B to X when !A, fall_transition |
 | lvt_n40C_1v62 | ebufn_2 | 5 | 5 | 0.66 | TE_B to Z three_state_enable when A, cell_rise |
+| lvt_125C_1v95 | inv_1 | 1 | 1 | 0.59 | A to Y, cell_fall |
+| lvt_125C_1v95 | buf_1 | 1 | 1 | 0.46 | A to X, cell_rise |
+| lvt_125C_1v95 | nand3_1 | 3 | 3 | 0.45 | A to Y, cell_fall |
+| lvt_125C_1v95 | nor2_4 | 2 | 2 | 0.58 | B to Y, cell_fall |
+| lvt_125C_1v95 | a21oi_1 | 5 | 5 | 0.65 | B1 to Y when !A1&A2, cell_fall |
+| lvt_125C_1v95 | mux2i_1 | 6 | 6 | 0.74 | A1 to Y when A0&S, cell_fall |
+| lvt_125C_1v95 | xor2_1 | 4 | 4 | 0.64 | B to X when !A, cell_rise |
+| lvt_125C_1v95 | ebufn_2 | 5 | 5 | 0.85 | TE_B to Z three_state_enable when A, cell_rise |
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
 | std_025C_1v80 | buf_1 | 1 | 1 | 0.53 | A to X, cell_rise |
 | std_025C_1v80 | nand3_1 | 3 | 3 | 0.72 | A to Y, cell_rise |
-| std_025C_1v80 | nor2_4 | 2 | 2 | 0.69 | B to Y, cell_fall |
+| std_025C_1v80 | nor2_4 | 2 | 2 | 0.62 | B to Y, cell_fall |
 | std_025C_1v80 | a21oi_1 | 5 | 5 | 0.60 | B1 to Y when !A1&A2, cell_fall |
 | std_025C_1v80 | mux2i_1 | 6 | 6 | 0.51 | A0 to Y when A1&!S, cell_fall |
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
-| std_025C_1v80 | ebufn_2 | 5 | 5 | 0.72 | TE_B to Z three_state_enable when A, cell_rise |
+| std_025C_1v80 | ebufn_2 | 5 | 5 | 0.61 | TE_B to Z three_state_enable when A, cell_rise |
 | g5v0_025C_5v00 | inv_1 | 1 | 1 | 0.71 | A to Y, cell_fall |
 | g5v0_025C_5v00 | buf_1 | 1 | 1 | 0.57 | A to X, cell_rise |
 | g5v0_025C_5v00 | nand3_1 | 3 | 3 | 0.59 | A to Y, cell_rise |
 | g5v0_025C_5v00 | nor2_4 | 2 | 2 | 0.73 | B to Y, cell_fall |
-| g5v0_025C_5v00 | ebufn_2 | 5 | 5 | 0.84 | TE_B to Z three_state_enable when A, cell_rise |
-| lvt_085C_1v70 (predicted) | inv_1 | 1 | 1 | 0.85 | A to Y, cell_fall |
-| lvt_085C_1v70 (predicted) | buf_1 | 1 | 1 | 0.57 | A to X, rise_transition |
-| lvt_085C_1v70 (predicted) | nand3_1 | 3 | 3 | 0.82 | A to Y, cell_rise |
+| g5v0_025C_5v00 | ebufn_2 | 5 | 5 | 0.67 | TE_B to Z three_state_enable when A, cell_rise |
+| lvt_085C_1v70 (predicted) | inv_1 | 1 | 1 | 0.48 | A to Y, rise_transition |
+| lvt_085C_1v70 (predicted) | buf_1 | 1 | 1 | 0.42 | A to X, rise_transition |
+| lvt_085C_1v70 (predicted) | nand3_1 | 3 | 3 | 0.54 | A to Y, cell_rise |
 | lvt_085C_1v70 (predicted) | nor2_4 | 2 | 2 | 0.53 | B to Y, cell_fall |
-| lvt_085C_1v70 (predicted) | a21oi_1 | 5 | 5 | 0.66 | B1 to Y when !A1&A2, cell_fall |
+| lvt_085C_1v70 (predicted) | a21oi_1 | 5 | 5 | 0.53 | B1 to Y when A1&!A2, rise_transition |
 | lvt_085C_1v70 (predicted) | mux2i_1 | 6 | 6 | 0.48 | A0 to Y when A1&!S, cell_fall |
 | lvt_085C_1v70 (predicted) | xor2_1 | 4 | 4 | 0.51 | B to X when !A, fall_transition |
 | lvt_085C_1v70 (predicted) | ebufn_2 | 5 | 5 | 0.88 | TE_B to Z three_state_enable when A, cell_rise |
@@ -379,14 +407,18 @@ Each three-state group's worst unseen point, as a share of its bound, from the `
 | lvt_n40C_1v62 | three_state_enable when !A | 0.14 | cell_fall at 239.4 ps, 0.809 fF |  |
 | lvt_n40C_1v62 | three_state_disable when A | 0.14 | cell_fall at 18.4 ps | 7391 ohm to VGND |
 | lvt_n40C_1v62 | three_state_disable when !A | 0.16 | cell_rise at 239.4 ps | 2284 ohm to VPWR |
-| std_025C_1v80 | three_state_enable when A | 0.72 | cell_rise at 1361 ps, 0.8245 fF: -8.20 ps in the table against -6.76 ps |  |
-| std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.8245 fF |  |
-| std_025C_1v80 | three_state_disable when A | 0.55 | fall_transition at 18.4 ps | 6533 ohm to VGND |
+| lvt_125C_1v95 | three_state_enable when A | 0.85 | cell_rise at 757 ps, 6.739 fF: -41.89 ps in the table against -40.19 ps |  |
+| lvt_125C_1v95 | three_state_enable when !A | 0.09 | fall_transition at 106 ps, 6.739 fF |  |
+| lvt_125C_1v95 | three_state_disable when A | 0.25 | fall_transition at 39.79 ps | 6938 ohm to VGND |
+| lvt_125C_1v95 | three_state_disable when !A | 0.19 | rise_transition at 39.79 ps | 2538 ohm to VPWR |
+| std_025C_1v80 | three_state_enable when A | 0.61 | cell_rise at 1376 ps, 0.802 fF: -11.09 ps in the table against -9.86 ps |  |
+| std_025C_1v80 | three_state_enable when !A | 0.34 | cell_fall at 93.91 ps, 0.802 fF |  |
+| std_025C_1v80 | three_state_disable when A | 0.29 | fall_transition at 8.145 ps | 6533 ohm to VGND |
 | std_025C_1v80 | three_state_disable when !A | 0.36 | cell_rise at 93.91 ps | 2826 ohm to VPWR |
-| g5v0_025C_5v00 | three_state_enable when A | 0.84 | cell_rise at 1361 ps, 13.85 fF: -16.57 ps in the table against -14.89 ps |  |
-| g5v0_025C_5v00 | three_state_enable when !A | 0.13 | cell_fall at 8.145 ps, 1.79 fF |  |
-| g5v0_025C_5v00 | three_state_disable when A | 0.17 | fall_transition at 36.22 ps | 8376 ohm to VGND |
-| g5v0_025C_5v00 | three_state_disable when !A | 0.18 | cell_rise at 239.4 ps | 4678 ohm to VPWR |
+| g5v0_025C_5v00 | three_state_enable when A | 0.67 | cell_rise at 581.9 ps, 4.034 fF: -5.00 ps in the table against -3.66 ps |  |
+| g5v0_025C_5v00 | three_state_enable when !A | 0.13 | cell_fall at 8.145 ps, 1.68 fF |  |
+| g5v0_025C_5v00 | three_state_disable when A | 0.17 | fall_transition at 18.4 ps | 8376 ohm to VGND |
+| g5v0_025C_5v00 | three_state_disable when !A | 0.34 | rise_transition at 46.91 ps | 4678 ohm to VPWR |
 
 ebufn_2's Z with the driver off, in each disabled state, from `make sample JOBS=6` of 2026-12-22 with the netlists at the kit's sizes (`capacitance` in its `report.json`, fF, mean of rise and fall):
 
@@ -395,7 +427,7 @@ ebufn_2's Z with the driver off, in each disabled state, from `make sample JOBS=
 | hvt_125C_1v95 | 2.672 | 3.472 |
 | lvt_n40C_1v62 | 2.122 | 5.129 |
 | std_025C_1v80 | 2.503 | 3.194 |
-| lvt_125C_1v95 (leakage only) | 2.431 | 6.470 |
+| lvt_125C_1v95 | 2.431 | 6.470 |
 | g5v0_025C_5v00 | 2.928 | 3.865 |
 
 A&TE_B is the larger at every corner of the default grid too, from 2.697 fF (hvt -40 C 1.62 V) to 6.470 fF (lvt 125 C 1.95 V). `tests/test_capacitance.py` checks the written state against a second simulation, a small-signal capacitance of Z at 1 MHz over the swing for hvt at 25 C 1.80 V. With A high the written 3.086 fF (3.175 rising, 2.996 falling) is within 2.5% and 3.3% of the small-signal mean of 3.099 fF, and at mid-rail the small-signal figure, 3.375 fF, is within 5.9% and 11.2% against a 15% bound. With A low, Z's small-signal figure falls from 3.84 fF at 0 V to 1.0 fF above 1.3 V with its knee near 0.9 V. Its mean over the swing, 2.618 fF, is within 2.4% of the charge-over-swing figure of 2.555 fF, but at mid-rail it reads 3.114 fF, 17.9% away against the 15% bound. That case is kept as a listed miss on `signoff/pending`.

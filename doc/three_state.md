@@ -112,7 +112,7 @@ With A low the roles swap. sndA follows Z through MMN0 from 0 V until MMN0 turns
 ## What checks what
 
 - signoff's arcs check simulates the enable groups at a grid point and between points, with Z starting at the other rail. It does not simulate `three_state_disable`, and its report says so in a note. It also passes an enable group written under the wrong edge, noting only that no input sequence shows it (`ill:tools:three-state-edge` on `signoff/pending`).
-- The Liberty writer refuses a three-state group whose edges are not those that the output's function gives where its `when` holds. The planted fault `tests/faults/enable_edge.patch`, which writes each enable table under the other edge, is caught there through `make fault-three-state`.
+- The Liberty writer refuses a three-state group whose edges are not those that the output's function gives where its `when` holds. The planted fault `tests/faults/enable_edge.patch`, which writes each enable table under the other edge, is caught there through `make fault-library`.
 - `tests/test_three_state.py` compares one point of each enable side state (100 ps, 30 fF, hvt 125 C 1.95 V) with a deck written in the test, which has a switch of its own and a fixed 1 ps step. It compares one point of each disable side state (300 ps) with a deck that has a plain resistor of the stated pull and a fixed 0.2 ps step, and there it checks that Z sits at mid-supply. The two levels of A are more than 10% apart in each, so an exchanged edge fails. An enable deck whose pull never opens fails, since Z never crosses.
 - The unseen-point gate of `char` judges every three-state table at the centres of its grid cells, and along the transition axis for the disable tables, as it does every combinational table. Index refinement includes the three-state tables (`python -m idle_leakage_lib.refine`, run on 2026-12-20 for ebufn_2 at the three timed corners of the CI sample). It runs a disable arc once at each transition.
 - `tests/test_capacitance.py` checks the written Z figure of hvt at 25 C 1.80 V against a small-signal capacitance at 1 MHz over the swing, in the state that is written (A high), and the A-low figure the same way. With A high the curve is 1.0 fF up to 0.5 V and climbs to 5.1 fF at 1.7 V. Its mean, 3.099 fF, is within 2.5% of the rise figure and 3.3% of the fall figure, and at mid-rail it reads 3.375 fF, 5.9% and 11.2% from them, within the 15% bound. With A low the mid-rail case misses (3.114 fF against 2.555 fF, 17.9%) and is a listed miss on `signoff/pending`.
