@@ -17,7 +17,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
     idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Run so in a fresh clone of c5b7d52 on 2026-12-22, with an empty HOME, no stored runs and the default 8 workers pinned to 6 cores, `char` exited 0 in 311 s after a 27 s install and wrote 100 libraries over 816 cell-corners (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), the library at the point before the midpoint gate exited 1 naming it, the midpoint gate exited 0 in 95 s with none of 9,320 states at 233 midpoints over its bound, the library at the point then exited 0 in 6 s with hvt, lvt and std at 85 C 1.70 V, and the check exited 0 in 22 s (below). `idle-leakage-lib char` with no option at all, the default grid with g5v0, exited 0 in 386 s in another fresh clone of the same commit, the same way, with 160 libraries written over 1,116 cell-corners, and `idle-leakage-lib predict build/lib --against-runs` on it exited 0 with none of 12,260 states at 380 midpoints over the bound. The libraries of these command lines hold no timing, so OpenSTA gives every net that a cell drives a duty of 0.5 (Check, below): on them `tests/cases/prienc.v` reads +14.15% from its reference on std 25 C 1.80 V, past the bound, +7.59% on hvt -40 C 1.62 V and +9.06% on the predicted lvt 85 C 1.70 V library, against -0.00% and -0.70% on the timed libraries of `make sample`.
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Every library that these command lines write is timed (Timing, below).
 
 `make sample` runs
 
@@ -119,7 +119,7 @@ Every library that `char` or `predict` writes holds NLDM timing of every cell, a
 - Counted transients. Each transient is bounded by a count of time points, `stop after 12000` at the head of the deck's `.control` section, which ngspice applies to each transient afresh. After every transient the deck checks that its last time point reached the stop time, and a transient that ends short fails the run with a line naming its point and edge. ngspice stops a transient at the 12,000th point. One that ends exactly there still leaves a pause that stops the next transient at its first point, so a transient must also take fewer than 12,000 points, or it fails with a line of its own. The count is about twice the largest that the CI sample needed: 5,836 time points, in lvt -40 C 1.62 V ebufn_2 TE_B to Z enable with A low, in `make sample` of 2026-12-20 with chgtol 1e-16 (`timing_cost` in `report.json` records the largest and its run). With chgtol 1e-14 and g5v0 timed the largest is 3,712 (std ebufn_2 enable with A low), so a retry at 0.7 of the step, about 1.4 times the points, stays well within the count. With chgtol 1e-16 the median transient took 353 points, and the charge transient of pin capacitance takes 3,070. `itl5` is ignored by ngspice 45, and `itl4` bounds the iterations at one time point only. The count also bounds the CPU that a stuck point burns.
 - Three-state arcs. ebufn_2 gets `three_state_enable` and `three_state_disable` groups from TE_B to Z, one for each level of A with its `when`, in their own deck form (`idle_leakage_lib/decks/three_state.sp`). An enable deck holds Z at the opposite rail with a switch that opens before the TE_B edge. The disable figure is the time for Z to move 10% of the supply towards a resistive pull to the opposite rail. That pull holds Z at mid-supply against the enabled driver, and each library's comment states it. The disable deck has no load, so its tables are indexed by input transition alone. The note "Three-state arcs" (in `doc/`) gives the reasons and how much the figure moves with the pull.
 - Groups. Side states of one pin, output and sense share a `timing` group where all their tables agree within 2.5% or 1 ps at every point. A group's table is the slowest of its states at each point, and its `when` is the union of their side minterms. A group that holds every side state of its pin has no `when`. Every group with a `when` also carries `sdf_cond`, the same condition in SDF's Verilog operators (`!A1 && !A2`). Without it OpenSTA's `write_sdf` writes one unconditioned IOPATH line a group, and `read_sdf` applies the last of them to every group of the arc with no warning (design review R19).
-- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest timed corner. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis. The limit was 14 until ebufn_2's enable tables needed more transitions (hvt 125 C 1.95 V and lvt -40 C 1.62 V missed their unseen points with 14), and 16 until g5v0 ebufn_2's enable table with A high needed 17 (with 16 it missed two third points by 1.09 and 1.04 of half the bound near 0.75 ns and 7.7 fF, and its unseen-point gate at 787.8 ps and 9.21 fF by 1.04 of the bound); the other cells' indices were chosen under 14 or 16 and are kept. The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`. lvt nor2_4 stood there from the start, with a rise_transition kink near 0.1 ns at the lightest loads that 16 transitions did not follow within half the bound. Refined again with every edge from DC (2026-12-20, `-j 4`), lvt nor2_4 and a21oi_1 chose the same indices and missed the same third points by the same shares (1.74 and 1.27 of half the bound at worst), so the kink is the cells' own and not the two-edge deck's. lvt a21oi_1 missed the unseen-point gate at 85 C 1.70 V, the point that `make sample` predicts (B1 to Y with A1 and A2 low, rise_transition at 97.95 ps and 0.673 fF: 53.82 ps in the table against 57 ps run directly, 1.11 of the bound), so it was refined at lvt -40 C 1.62 V and 85 C 1.70 V with 20 transitions allowed (2026-12-21, `-j 4`, 505.4 s wall, 1649.9 CPU-s): 20 transitions by 12 loads, every third point within half the bound at both corners (worst 0.98 of it), and its row left the list. No cell's unseen-point gate missed in the new form, so no other cell was refined again. lvt nor2_4 and ebufn_2 had been refined at -40 C 1.62 V only, and at 85 C 1.70 V they missed the unseen-point gate (nor2_4 B to Y rise_transition 1.10 of the bound, ebufn_2 three_state_enable when A cell_rise 1.64), so both were refined at the flavour's slowest corner, its fastest (125 C 1.95 V) and 85 C 1.70 V together (2026-12-21, `-j 4`, 1170.2 s wall, 1170 runs of 32,190 points, 4428.9 s of ngspice CPU). nor2_4 took 20 transitions by 15 loads and ebufn_2 19 by 20, and each still misses two third points at 85 C 1.70 V with an axis full: nor2_4 B to Y rise_transition with A low by 1.00 and 1.11 of half the bound near 0.12 and 0.16 ns, and ebufn_2's enable cell_rise with A high at 1.5 ns by 1.06 and 1.01, where that delay passes through zero and half the bound is its 1 ps floor. Both are committed with their misses beside their indices and stand on the list as `ill:refine:lvt/nor2_4` and `ill:refine:lvt/ebufn_2` (the second was listed for the purpose and the same command run again from its stored runs). With these indices both pass the unseen-point gate at 85 C 1.70 V, nor2_4 at 0.48 of the bound and ebufn_2 at 0.89 (the pinned CI run of c5da171), and at -40 C 1.62 V at 0.57 and 0.66 (the release run of the same commit), so the predicted lvt library times every cell. The refine run of 2026-12-20 also found that hvt nor2_4's indices, chosen under the old limit of 14, had been committed with two third points over half the bound (1.14 and 1.03 of it), and it chose them again with 15 transitions. `max_capacitance` is the last load.
+- Indices. Each cell's index vectors are committed under its flavour's `timing:` in the cell file, with the command that chose them. `python -m idle_leakage_lib.refine` chooses them: 8 geometric input transitions from 5 ps to `default_max_transition` and 8 geometric loads from 0.5 fF to the load at which the output transition reaches `default_max_transition` at the slowest corner it is given. By default it writes them into the package's cell file, and through the link where `--cells cells/flavours.yaml` names it, so the checkout keeps one cell file. Each grid cell's one-third points are run directly, and where the table misses one by more than 2.5% or 1 ps a point is added on that axis at the worst third point, up to 20 an axis (`MOST_POINTS`). The largest load follows the combinational arcs. A disable table, which has no load axis, is judged at the third points of the transition axis alone. A cell whose third points still miss once its axes are full, or where an interval is too narrow to split, is not committed, and refine names each miss and exits non-zero. With `--listed signoff/pending` such a cell is committed with its misses written beside its indices, but only where the list holds its row `ill:refine:FLAVOUR/BASE`; lvt nor2_4, a21oi_1 and ebufn_2 stand there, each with the kink or zero crossing that its full axis does not follow within half the bound. Refinement judges third points along the grid lines and the unseen-point gate judges the centres of the grid cells, at every corner a library is written at, so indices refined at a few corners can still miss the gate at another. Every library is timed, so each cell's indices were refined at the named corners of the default grid where its earlier indices missed the gate, or at all twelve of its flavour (2026-12-22): hvt inv_1 (all twelve, 13 transitions by 14 loads), lvt inv_1 (17 by 15), buf_1 (10 by 8), nand3_1 (16 by 12) and a21oi_1 (all twelve, 20 by 14), std nor2_4 (all twelve, 16 by 13) and ebufn_2 (17 by 20), and g5v0 ebufn_2 (17 by 18). `max_capacitance` is the last load.
 - Unseen-point gate. Before writing, every table is compared at the arithmetic centre of every grid cell with a direct run, interpolated bilinearly as OpenSTA does. The worst error must be within 5% or 2 ps, whichever is larger. A group that misses is left out and named with its error, and `char` fails. Refinement never uses these centres.
 - Solver settings. Timing decks set reltol 1e-4 and ngspice's default chgtol of 1e-14, and the print step of `tran` is twice its largest step. With chgtol 1e-16, which char used before g5v0 was timed, the g5v0 devices (charge model capMod 2) stalled at 5 V just past the input's corner: Newton failed on a branch current of an ideal source (a supply or a held input) and the step swung between 1e-24 and 1e-17 s until the count ended the transient. The note "g5v0 timing: a deck form that ends every point" (in `doc/`) gives the forms tried, the points each left stalled on a dense g5v0 grid, and what each moved in the other flavours' tables. A stall can still come, rarely, and whether it does changes with small changes of the step and of the points run before it in the same deck. So a deck in which a transient stalls, or stops with ngspice's "Timestep too small" on a branch current of a source (lvt nor2_4 B to Y at -40 C 1.62 V, on VPWR), is run again whole with the largest step at 0.8, then 0.9, then 0.7 of its share (`STEP_RETRIES`), and fails only when every share stalls. Each retry is finer, so a transient that simply needs more time points than the count still fails, and halving the step moves no figure by more than 0.07%. `report.json` names each deck that stalled under `stalled_runs`, and the char log prints it. The input stays a straight ramp, so signoff needs no `[models] waveform`.
 - Step rule. The plan bounds the step by the input ramp as well. With edges from DC, tying the step to the ramp moved no figure by more than 0.009% at the four corners of nor2_4's hvt 125 C 1.95 V table, and halving the step moved none by more than 0.066% (`tests/test_timing.py`, 2026-12-20), so the step follows the output transition alone. `make benchmark` prices the tied step (table below), and design review R15 gives 1.7 times on xor2_1 std 25 C and nor2_4 hvt 125 C.
@@ -206,51 +206,55 @@ Every library is timed, so OpenSTA carries each input's duty through the cells, 
 
 ### Whole timed paths
 
-`check LIB --paths --chain FILE.v` times a fixed chain of the library's cells. A chain is a structural netlist of cells named by their base names (`inv_1`), which `check` renames to the library's own, with one input, one output, and every side input tied to a constant so that each stage passes the edge on. `tests/cases/chain.v` runs through inv_1, nand3_1, nor2_4, xor2_1 A with B tied low and then high, a21oi_1 B1 with A1 and A2 tied low, mux2i_1 A0 and buf_1. `chain_g5v0.v` and `chain_hot.v` hold the cells that g5v0 25 C 5.0 V and hvt 125 C 1.95 V time, so that no stage is ever skipped. `--paths` reads timing alone, so it takes the timing-only reference library, whose netlists are those of the run whose `report.json` lists it.
+`check LIB --paths --chain FILE.v` times a fixed chain of the library's cells. A chain is a structural netlist of cells named by their base names (`inv_1`), which `check` renames to the library's own, with one input, one output, and every side input tied to a constant so that each stage passes the edge on. `tests/cases/chain.v` runs through inv_1, nand3_1, nor2_4, xor2_1 A with B tied low and then high, a21oi_1 B1 with A1 and A2 tied low, mux2i_1 A0 and buf_1. `chain_g5v0.v` runs through the combinational cells that g5v0 carries, which has no a21oi_1, mux2i_1 or xor2_1, so that no stage is ever skipped. `--paths` reads timing alone, so it takes the timing-only reference library, whose netlists are those of the run whose `report.json` lists it.
 
 OpenSTA runs `idle_leakage_lib/tcl/chain.tcl` with an input transition of 50 ps and a last-stage load of 5 fF, and reports the path from a rising and from a falling input with each stage's delay, slew and load. Wires are ideal, so each stage's load is the next stage's pin capacitance as written. It then writes the chain's SDF, reads it back with no warning and times the chain again, and each path delay must equal the first within half a unit of the SDF's sixth digit a stage. ngspice runs the transistor chain built from the netlists of `char`, with the same ramp (a 20 to 80% transition t is a full-swing ramp of t / 0.6) and load, one transient for each input edge from its operating point, with `char`'s tolerances and the largest step 1/50 of the smallest output slew that OpenSTA reports on the path. Delays run from the input threshold of a stage's input to the output threshold of its output. The gate is OpenSTA's path delay within 10% of ngspice's, for each input edge.
 
-`make paths` runs it on every timed library of the CI sample and on the predicted lvt library. The figures below are from `make paths JOBS=4` on 2026-12-22, on the libraries of `make sample JOBS=6` of the same day, with the netlists at the kit's sizes. Every path read back from its SDF equal to the figure before it. On the libraries of 40b05aa itself, written without `sdf_cond`, the read-back moved std's paths, with a chain that still held ebufn_2, from 589.470 to 598.199 ps (rising input) and from 630.076 to 667.793 ps (falling).
+`make paths` runs it on every library of the CI sample, the reference library at 25 C 1.80 V and the predicted lvt library. The figures below are from `make paths JOBS=3` on 2026-12-22, on the libraries of `make sample JOBS=3` of the same day, with the netlists at the kit's sizes. Every path read back from its SDF equal to the figure before it. On the libraries of 40b05aa itself, written without `sdf_cond`, the read-back moved std's paths, with a chain that still held ebufn_2, from 589.470 to 598.199 ps (rising input) and from 630.076 to 667.793 ps (falling).
 
 | Library | Chain | Rising input: OpenSTA, ngspice | Falling input: OpenSTA, ngspice |
 |---|---|---|---|
-| hvt_025C_1v80 (reference) | chain.v | 571.309, 554.617 ps (+3.01%) | 597.676, 574.921 ps (+3.96%) |
-| hvt_125C_1v95 | chain_hot.v | 173.801, 170.557 ps (+1.90%) | 176.626, 173.631 ps (+1.73%) |
-| std_025C_1v80 | chain.v | 474.296, 462.022 ps (+2.66%) | 519.302, 502.498 ps (+3.34%) |
+| hvt_025C_1v80 (reference) | chain.v | 571.359, 554.617 ps (+3.02%) | 597.635, 574.921 ps (+3.95%) |
+| hvt_125C_1v95 | chain.v | 493.608, 478.510 ps (+3.16%) | 543.460, 521.631 ps (+4.18%) |
+| lvt_n40C_1v62 | chain.v | 667.560, 672.993 ps (-0.81%) | 691.519, 681.461 ps (+1.48%) |
+| lvt_125C_1v95 | chain.v | 663.092, 657.902 ps (+0.79%) | 714.173, 690.497 ps (+3.43%) |
+| std_025C_1v80 | chain.v | 474.310, 462.022 ps (+2.66%) | 519.319, 502.498 ps (+3.35%) |
 | g5v0_025C_5v00 | chain_g5v0.v | 312.931, 300.517 ps (+4.13%) | 428.453, 412.264 ps (+3.93%) |
-| lvt_085C_1v70 (predicted) | chain.v | 743.010, 743.610 ps (-0.08%) | 790.400, 771.429 ps (+2.46%) |
+| lvt_085C_1v70 (predicted) | chain.v | 743.373, 743.610 ps (-0.03%) | 790.139, 771.429 ps (+2.43%) |
 
 OpenSTA reads slow on most stages, by a few percent, and every path stays within the bound. `tests/test_paths.py` holds the read-back through `sdf_tolerance` itself, half a unit of the sixth digit a stage, 1.5 fs for three stages of 1 ns units, just inside and just past it, and holds each edge of `tests/cases/chain_skewed.v` (xor2_1 with B tied high, whose output falls in about half the time it rises) to OpenSTA's own edge within the bound and to the other edge by more than three times it, so an exchanged edge shows by about 50%.
 
-A chain through an enabled ebufn_2, `tests/cases/chain_ebufn.v` (inv_1, ebufn_2 A to Z, buf_1), is timed twice on every timed library that holds ebufn_2. OpenSTA adds the capacitance of every pin on a net to the load of its driver, Z's own included, while the tables take their load index as the external load, as signoff's arcs check applies it and as the kit writes its own (design review R27). Z's written capacitance is that of the driver off, the larger of its disabled states, for the bus that the cell may sit on. As written the chain reads 10 to 19% slow, its ebufn_2 stage 16 to 43%, and stands on `signoff/pending` as `ill:paths:chain_ebufn/LIBRARY`, whose reason begins with `tool:` and records each input edge's error (`rising input +N.NN%`, `falling input +N.NN%`). `check --paths --listed signoff/pending` accepts it while each edge stays within one point of its figure and the SDF reads back equal, and fails where the chain meets the bound on both edges, so the row must go. With `--three-state-capacitance-zero` the chain is timed on a copy of the library in the run's work folder whose pins with a `three_state` attribute have `capacitance`, `rise_capacitance` and `fall_capacitance` at 0, and the copy must meet the 10% bound like any chain. The written library is never changed, and the tables are not shifted to fit OpenSTA, because signoff's arcs check would then fail at every load below Z's capacitance. From the same `make paths JOBS=4` of 2026-12-22 (every SDF read back equal):
+A chain through an enabled ebufn_2, `tests/cases/chain_ebufn.v` (inv_1, ebufn_2 A to Z, buf_1), is timed twice on every timed library that holds ebufn_2. OpenSTA adds the capacitance of every pin on a net to the load of its driver, Z's own included, while the tables take their load index as the external load, as signoff's arcs check applies it and as the kit writes its own (design review R27). Z's written capacitance is that of the driver off, the larger of its disabled states, for the bus that the cell may sit on. As written the chain reads 10 to 19% slow, its ebufn_2 stage 16 to 43%, and stands on `signoff/pending` as `ill:paths:chain_ebufn/LIBRARY`, whose reason begins with `tool:` and records each input edge's error (`rising input +N.NN%`, `falling input +N.NN%`). `check --paths --listed signoff/pending` accepts it while each edge stays within one point of its figure and the SDF reads back equal, and fails where the chain meets the bound on both edges, so the row must go. With `--three-state-capacitance-zero` the chain is timed on a copy of the library in the run's work folder whose pins with a `three_state` attribute have `capacitance`, `rise_capacitance` and `fall_capacitance` at 0, and the copy must meet the 10% bound like any chain. The written library is never changed, and the tables are not shifted to fit OpenSTA, because signoff's arcs check would then fail at every load below Z's capacitance. From the same `make paths JOBS=3` of 2026-12-22 (every SDF read back equal):
 
 | Library | Z written | As written: rising input, falling input | ebufn_2 stage | Z at 0: rising input, falling input | ebufn_2 stage |
 |---|---|---|---|---|---|
-| hvt_025C_1v80 (reference) | 3.085 fF | 206.185 against 187.725 ps, +9.83%; 241.328 against 206.603 ps, +16.81% | +16.47%, +38.31% | 187.955 ps, +0.12%; 204.144 ps, -1.19% | +1.26%, +0.13% |
-| hvt_100C_1v80 (reference) | 3.349 fF | 210.274 against 188.722 ps, +11.42%; 234.204 against 200.916 ps, +16.57% | +19.38%, +37.01% | 188.946 ps, +0.12%; 198.066 ps, -1.42% | +1.33%, -0.10% |
-| hvt_125C_1v95 | 3.472 fF | 191.142 against 170.163 ps, +12.33%; 208.949 against 180.079 ps, +16.03% | +20.78%, +35.92% | 170.916 ps, +0.44%; 177.813 ps, -1.26% | +1.43%, -0.24% |
-| std_025C_1v80 | 3.194 fF | 179.148 against 161.199 ps, +11.13%; 199.085 against 171.645 ps, +15.99% | +19.44%, +33.06% | 161.552 ps, +0.22%; 168.782 ps, -1.67% | +1.33%, -0.03% |
-| g5v0_025C_5v00 | 3.865 fF | 300.162 against 265.232 ps, +13.17%; 305.812 against 269.991 ps, +13.27% | +21.10%, +28.33% | 269.544 ps, +1.63%; 268.015 ps, -0.73% | +2.07%, -0.30% |
-| lvt_085C_1v70 (predicted) | 6.056 fF | 292.140 against 253.775 ps, +15.12%; 286.295 against 239.743 ps, +19.42% | +22.40%, +43.46% | 258.126 ps, +1.71%; 229.336 ps, -4.34% | +2.02%, -4.03% |
+| hvt_025C_1v80 (reference) | 3.085 fF | 206.202 against 187.725 ps, +9.84%; 241.340 against 206.604 ps, +16.81% | +16.48%, +38.30% | 187.972 ps, +0.13%; 204.156 ps, -1.18% | +1.27%, +0.12% |
+| hvt_100C_1v80 (reference) | 3.349 fF | 210.301 against 188.722 ps, +11.43%; 234.221 against 200.916 ps, +16.58% | +19.38%, +37.00% | 188.973 ps, +0.13%; 198.082 ps, -1.41% | +1.33%, -0.11% |
+| hvt_125C_1v95 | 3.472 fF | 191.174 against 170.163 ps, +12.35%; 208.992 against 180.079 ps, +16.06% | +20.78%, +35.94% | 170.948 ps, +0.46%; 177.856 ps, -1.23% | +1.43%, -0.22% |
+| lvt_n40C_1v62 | 5.129 fF | 258.852 against 229.855 ps, +12.62%; 259.580 against 219.611 ps, +18.20% | +18.17%, +42.59% | 234.545 ps, +2.04%; 210.596 ps, -4.10% | +2.30%, -3.51% |
+| lvt_125C_1v95 | 6.470 fF | 266.948 against 229.021 ps, +16.56%; 258.365 against 217.459 ps, +18.81% | +24.15%, +42.45% | 233.815 ps, +2.09%; 209.111 ps, -3.84% | +2.03%, -4.68% |
+| std_025C_1v80 | 3.194 fF | 179.244 against 161.199 ps, +11.19%; 199.123 against 171.645 ps, +16.01% | +19.56%, +33.12% | 161.508 ps, +0.19%; 168.765 ps, -1.68% | +1.28%, -0.06% |
+| g5v0_025C_5v00 | 3.865 fF | 300.165 against 265.232 ps, +13.17%; 305.757 against 269.991 ps, +13.25% | +21.11%, +28.28% | 269.610 ps, +1.65%; 267.978 ps, -0.75% | +2.11%, -0.33% |
+| lvt_085C_1v70 (predicted) | 6.056 fF | 292.168 against 253.775 ps, +15.13%; 286.281 against 239.743 ps, +19.41% | +22.40%, +43.46% | 258.155 ps, +1.73%; 229.322 ps, -4.35% | +2.02%, -4.03% |
 
-The ngspice figures are the same both ways, because the transistor chain does not change. On hvt 25 C the rising input is 0.17 points inside the bound as written, and the row stands for the falling one.
+The ngspice figures are the same both ways, because the transistor chain does not change. On hvt 25 C the rising input is 0.16 points inside the bound as written, and the row stands for the falling one.
 
 ### Three-state bus
 
 `tests/cases/ebufn_bus.v` puts two ebufn_2 on one net, enabled by one input and its inverse through inv_1, so that exactly one drives. The logic simulation takes a bus net's level from its one enabled driver and fails a vector in which two drive it or none does. A disabled ebufn_2 is written at the mean of its two Z levels, and the report adds the part of the difference that the level the bus really holds makes: each disabled instance's figure at that level less the mean of the two, both from `leakage.csv` (a disabled state's figure includes the held source's V x I, design review R21). `make check` runs the bus with the data inputs at a duty of 0.5 and of 0.9 (`ebufn_bus_050.txt`, `ebufn_bus_090.txt`, the enable at 0.3) on every library of the CI sample that holds ebufn_2. A miss stands on `signoff/pending` as `ill:check:TOP/LIBRARY/DUTY` with its measured error (`report_power +N.NN% from ngspice`, given once) and cause, which `check --listed signoff/pending` accepts while the measured error stays within one point, a tenth of the 10% bound, of the row's figure. The cell is not changed to make it pass. A listed case that passes, a row that does not give its figure once, and an error that has moved more than one point each fail, so the row must go or be measured again.
 
-The figures, from the same `make check JOBS=4` of 2026-12-22 (4 workers split the 8 vectors into 4 decks, and with the 2 decks of CI the references differ in the sixth digit):
+The figures, from the same `make check JOBS=3` of 2026-12-22 (3 workers split the 8 vectors into 3 decks, and with the 2 decks of CI the references can differ in the sixth digit):
 
 | Library | Data duty 0.5: report_power against ngspice | Data duty 0.9 | Held-level part at 0.9 |
 |---|---|---|---|
-| g5v0_025C_5v00 | 118.401 against 118.395 pW, +0.01% | 109.907 against 113.315 pW, -3.01% | +3.014% |
+| g5v0_025C_5v00 | 118.401 against 118.387 pW, +0.01% | 109.907 against 113.313 pW, -3.01% | +3.014% |
 | hvt_125C_1v95 | 438.834 against 438.834 pW, +0.00% | 458.704 against 423.979 pW, +8.19% | -8.190% |
-| lvt_n40C_1v62 | 57.138 against 57.844 pW, -1.22% | 54.805 against 48.898 pW, +12.08%, listed | -21.418% |
-| lvt_125C_1v95 | 1,374,868 against 1,402,029 pW, -1.94% | 1,346,338 against 1,212,233 pW, +11.06%, listed | -20.394% |
-| std_025C_1v80 | 1148.618 against 1148.613 pW, +0.00% | 977.408 against 833.708 pW, +17.24%, listed | -17.236% |
+| lvt_n40C_1v62 | 57.845 against 57.844 pW, +0.00% | 59.371 against 48.898 pW, +21.42%, listed | -21.418% |
+| lvt_125C_1v95 | 1,402,097 against 1,402,028 pW, +0.00% | 1,459,466 against 1,212,233 pW, +20.39%, listed | -20.394% |
+| std_025C_1v80 | 1148.618 against 1148.614 pW, +0.00% | 977.408 against 833.709 pW, +17.24%, listed | -17.236% |
 | lvt_085C_1v70 (predicted) | 291,363 against 293,436 pW, -0.71% | 302,337 against 252,954 pW, +19.52%, listed | -20.379% |
 
-At a data duty of 0.5 the held level's part is zero, as it must be. What remains there is the duty wiring on the two lvt libraries of the sample, which are not timed, so OpenSTA gives the inverter's output a duty of 0.5 rather than 0.7, and on the predicted library its interpolated values against direct runs. At 0.9 the held level makes the whole of each difference, and the four libraries whose disabled Z levels differ most miss the bound.
+At a data duty of 0.5 the held level's part is zero, as it must be. What remains there is, on the predicted library, its interpolated values against direct runs. At 0.9 the held level makes the whole of each difference, and the four libraries whose disabled Z levels differ most miss the bound.
 
 ## Compare
 
@@ -376,7 +380,7 @@ Timing from `make sample JOBS=3` of 2026-12-22, which times every cell at all se
 | std_025C_1v80 | inv_1 | 1 | 1 | 0.57 | A to Y, cell_fall |
 | std_025C_1v80 | buf_1 | 1 | 1 | 0.53 | A to X, cell_rise |
 | std_025C_1v80 | nand3_1 | 3 | 3 | 0.72 | A to Y, cell_rise |
-| std_025C_1v80 | nor2_4 | 2 | 2 | 0.62 | B to Y, cell_fall |
+| std_025C_1v80 | nor2_4 | 2 | 2 | 0.38 | B to Y, cell_fall |
 | std_025C_1v80 | a21oi_1 | 5 | 5 | 0.60 | B1 to Y when !A1&A2, cell_fall |
 | std_025C_1v80 | mux2i_1 | 6 | 6 | 0.51 | A0 to Y when A1&!S, cell_fall |
 | std_025C_1v80 | xor2_1 | 4 | 4 | 0.63 | B to X when A, cell_fall |
