@@ -17,7 +17,7 @@ The specification's command lines run as written from the checkout, once the pac
     idle-leakage-lib predict build/lib --temp 85 --vdd 1.7
     idle-leakage-lib check build/lib/std_025C_1v80.lib --design tests/cases/alu4.v --duty tests/cases/alu4_duty.txt
 
-The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Every library that these command lines write is timed (Timing, below).
+The first runs hvt, lvt and std on the 1.8 V supplies (g5v0's grid, 4.5 to 5.5 V, holds none of them, so it is named and left out), refined as the default grid is and without playback. The second, a library at a point, needs the midpoint gate of the same folder first, `idle-leakage-lib predict build/lib --against-runs`. The third checks alu4 on a library that the first writes. Every library that these command lines write is timed (Timing, below). Run so in a fresh clone of dae722f on 2026-12-22, with an empty HOME, no stored runs and the default 8 workers pinned to 5 cores while CI held 2 others, `char` exited 0 in 3891 s after a 20 s install and wrote 34 libraries over 288 cell-corners with 18,877.6 s of ngspice CPU (hvt at 25 C and 100 C 1.80 V left unwritten by the kit median, below), every timing group within the unseen-point bound (worst 0.95 of it, lvt ebufn_2's enable with A high at 25 C 1.62 V); the library at the point before the midpoint gate exited 1 naming it; the midpoint gate exited 0 in 108 s with none of 9,320 states at 233 midpoints over its bound; the library at the point then exited 0 in 335 s with hvt, lvt and std at 85 C 1.70 V, every cell timed (worst 0.88, the same lvt group); and the check exited 0 in 30 s at +0.04% (below). `idle-leakage-lib char` with no option at all, the default grid with g5v0, then ran in the same clone, with the stored runs of the first and the default 8 workers pinned to 6 cores: exit 0 in 805 s, 348 cell-corners, 3376.1 s of ngspice CPU for the g5v0 runs it added, 46 libraries written, every timing group within the bound (worst 0.95 as above; g5v0 0.84, nor2_4 at -40 C 5.5 V). `idle-leakage-lib predict build/lib --against-runs` on it exited 0 in 60 s with none of 12,260 states at 380 midpoints over its bound.
 
 `make sample` runs
 
@@ -28,7 +28,7 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone with an empty HOME, pinned to 2 cores, it passed in 30 min 56 s (1856 s) on 2026-12-22 at commit cea6a25, with the netlists at the kit's sizes, while other runs held the machine's other 6 cores: `make sample` 809.4 s wall (1589.6 s of ngspice CPU), the grid 194.7 s, the predicted library 256.8 s (502.8 s), `pytest` 180.9 s (1095 passed, 5 listed misses), and signoff on six configurations the rest (the planted faults 106 s); at c5b7d52, the same code, it took 32 min 35 s (1955 s). It passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone of dae722f, whose product is that of 7a91d0e (every library of the sample timed), with an empty HOME, pinned to 2 cores while `char` held 5 of the machine's other cores, it passed in 57 min 39 s (3459 s) on 2026-12-22: `make sample` 1599.4 s wall (3142.6 s of ngspice CPU), the grid 198.5 s, the predicted library 283.6 s (555.2 s), `pytest` 236.4 s (1099 passed, 5 listed misses), `check` and `check --paths` about 15 minutes, and signoff on eight configurations 161 s (the planted faults 121 s). Before every library was timed, it passed in 30 min 56 s (1856 s) on 2026-12-22 at commit cea6a25, pinned the same way, with the netlists at the kit's sizes, while other runs held the machine's other 6 cores: `make sample` 809.4 s wall (1589.6 s of ngspice CPU), the grid 194.7 s, the predicted library 256.8 s (502.8 s), `pytest` 180.9 s (1095 passed, 5 listed misses), and signoff on six configurations the rest (the planted faults 106 s); at c5b7d52, the same code, it took 32 min 35 s (1955 s). It passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback and every named corner timed, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration. lvt -40 C 1.62 V, timed in the release run alone from 2026-12-21, is timed in CI again since every written library carries timing, and `signoff/lvt.toml` judges it on every landing, as `signoff/hvt_100C.toml` does the kit's 100 C tables.
 

@@ -70,4 +70,4 @@ The input stays a straight ramp, so signoff's arcs check needs no `[models] wave
 
 ## Not done
 
-The retry was not run over the dense grid at the other g5v0 conditions. The default grid times g5v0 at all twelve of its named corners: in the default grid run of 2026-12-22 (`idle-leakage-lib char` in a fresh clone of 25d5fb6, 8 workers on 5 cores) six g5v0 decks stalled, at 100 C 5.0 V (ebufn_2's disable with A low), 100 C 5.5 V (ebufn_2 A to Z with TE_B low, at the full step and again at 0.8 of it, and ebufn_2's enable with A high) and 125 C 4.5 V (buf_1 A to X; ebufn_2 A to Z with TE_B low, at the full step and at 0.8; ebufn_2's enable with A low). Each ended at a finer share, and every g5v0 group passed its unseen-point gate (worst 0.84 of the bound, nor2_4 at -40 C 5.5 V). capMod 0 or 1, which the reviewer's probe found to end every case while moving delays 1 to 5%, was not tried here.
+The retry was not run over the dense grid at the other g5v0 conditions. The default grid times g5v0 at all twelve of its named corners: in the default grid run of 2026-12-22 (`idle-leakage-lib char` in a fresh clone of dae722f, after the specification's command lines in the same clone, 8 workers on 6 cores) six g5v0 decks stalled, at 100 C 5.0 V (ebufn_2's disable with A low), 100 C 5.5 V (ebufn_2 A to Z with TE_B low, at the full step and again at 0.8 of it, and ebufn_2's enable with A high) and 125 C 4.5 V (buf_1 A to X; ebufn_2 A to Z with TE_B low, at the full step and at 0.8; ebufn_2's enable with A low). Each ended at a finer share, and every g5v0 group passed its unseen-point gate (worst 0.84 of the bound, nor2_4 at -40 C 5.5 V). capMod 0 or 1, which the reviewer's probe found to end every case while moving delays 1 to 5%, was not tried here.
