@@ -39,11 +39,12 @@ map: $(BIN)/idle-leakage-lib
 	$(BIN)/python -m idle_leakage_lib.mapping --design tests/cases/alu4.v --top alu4 --out build/map \
 	    --written build/lib/report.json --written build/predicted/report.json
 
-# report_power's leakage against whole-netlist ngspice runs: of alu4 (the release run enumerates every vector), an
-# RTL priority encoder (a loop over an integer, a bus and a parameter) and a 4-bit comparator with skewed and with
-# fixed inputs on every written library; of a two-driver ebufn_2 bus on every library that holds ebufn_2, whose
-# misses stand on the pending list; and of a netlist with pins tied to constants
-CHECK_VECTORS ?= 256
+# report_power's leakage against whole-netlist ngspice runs: of alu4, an RTL priority encoder (a loop over an integer,
+# a bus and a parameter) and a 4-bit comparator with skewed and with fixed inputs on every written library; of a
+# two-driver ebufn_2 bus on every library that holds ebufn_2, whose misses stand on the pending list; and of a netlist
+# with pins tied to constants. CI draws 64 vectors of alu4 and of the comparator to keep within its time, the g5v0
+# netlists costing most, and the release run enumerates every vector
+CHECK_VECTORS ?= 64
 WRITTEN_LIBRARIES := build/lib/g5v0_025C_5v00.lib build/lib/hvt_125C_1v95.lib build/lib/lvt_n40C_1v62.lib \
     build/lib/lvt_125C_1v95.lib build/lib/std_025C_1v80.lib build/predicted/lvt_085C_1v70.lib
 BUS_LIBRARIES := $(WRITTEN_LIBRARIES)
@@ -64,8 +65,8 @@ check: $(BIN)/idle-leakage-lib
 	        --json build/check/prienc_$$(basename $$library .lib).json || status=1; \
 	    for duty in $(CMP4_DUTIES); do \
 	        $(BIN)/python -m idle_leakage_lib.cli check $$library --design tests/cases/cmp4.v --duty $$duty \
-	            -j $(JOBS) --json build/check/$$(basename $$duty .txt)_$$(basename $$library .lib).json \
-	            || status=1; \
+	            --vectors $(CHECK_VECTORS) -j $(JOBS) \
+	            --json build/check/$$(basename $$duty .txt)_$$(basename $$library .lib).json || status=1; \
 	    done; \
 	done; \
 	for library in $(TIED_LIBRARIES); do \

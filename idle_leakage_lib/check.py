@@ -397,6 +397,18 @@ def run_netlist(runner, target, design, cells, vectors, levels, models, model_fi
     return figures
 
 
+def distinct_vectors(vectors):
+    """The place of each vector's first draw, in the order of the draw, and for every drawn vector the position
+    of its vector among them, so that a vector drawn more than once is run once."""
+    first, position = {}, []
+    for k, vector in enumerate(vectors):
+        key = tuple(sorted(vector.items()))
+        if key not in first:
+            first[key] = len(first), k
+        position.append(first[key][0])
+    return [k for _, k in first.values()], position
+
+
 def vector_text(vector):
     return " ".join(f"{name}={bit}" for name, bit in vector.items())
 
@@ -624,9 +636,12 @@ class Check:
         params, _ = kit.section("tt")
         model_files = kit.subset_includes()
         cpu_before = children_cpu_s()
+        runs, position = distinct_vectors(vectors)
         with Runner(args.out, jobs=args.jobs, use_cache=not args.no_cache) as runner:
-            figures = run_netlist(runner, target, design, netlists, vectors, levels,
-                                  model_lines(params, model_files), model_files, args.jobs, log)
+            run = run_netlist(runner, target, design, netlists, [vectors[k] for k in runs],
+                              {net: np.asarray(level)[runs] for net, level in levels.items()},
+                              model_lines(params, model_files), model_files, args.jobs, log)
+        figures = [run[place] for place in position]
         cpu = children_cpu_s() - cpu_before
         netlist = np.array([f.power for f in figures])
         reference = control_variate(netlist, library, weight, part, enumerated)
@@ -708,6 +723,6 @@ def write_vectors(path, design, vectors, weight, netlist, library, figures):
     names = list(design.inputs)
     lines = [",".join(["vector", *names, "weight", "netlist_w", "library_w", "run"])]
     for k, vector in enumerate(vectors):
-        lines.append(",".join([str(k), *(str(vector[n]) for n in names), f"{weight[k]:.9g}", f"{netlist[k]:.9g}",
-                               f"{library[k]:.9g}", figures[k].run_id]))
+        lines.append(",".join([str(k), *(str(vector[n]) for n in names), f"{weight[k]:.9g}", f"{netlist[k]:.12g}",
+                               f"{library[k]:.12g}", figures[k].run_id]))
     path.write_text("\n".join(lines) + "\n")

@@ -11,7 +11,7 @@ import pytest
 
 from idle_leakage_lib.cells import retarget
 from idle_leakage_lib.check import (INTERVAL_RELATIVE, Check, LibraryPart, Reference, Row, control_variate,
-                                    held_level_part, held_levels, judge, largest_difference, leakage_tables,
+                                    distinct_vectors, held_level_part, held_levels, judge, largest_difference, leakage_tables,
                                     library_part, library_powers, listed_row, netlist_vectors, outcome,
                                     parse_power_report, read_duties, read_vectors, report_power, run_netlist)
 from idle_leakage_lib.design import (CheckError, Design, Instance, cell_netlists, read_design, simulate,
@@ -486,6 +486,14 @@ def written_value(cell, pins):
     return found[0]
 
 
+def test_a_vector_drawn_more_than_once_is_run_once_at_its_first_draw():
+    vectors = [{"a": 1, "b": 0}, {"a": 0, "b": 1}, {"b": 0, "a": 1}, {"b": 1, "a": 0}, {"a": 1, "b": 1},
+               {"a": 0, "b": 1}]
+    assert distinct_vectors(vectors) == ([0, 1, 4], [0, 1, 0, 1, 2, 1])
+    assert distinct_vectors(vectors[::-1]) == ([0, 1, 3], [0, 1, 0, 2, 0, 2])
+    assert distinct_vectors([]) == ([], [])
+
+
 def test_a_drawn_check_row_is_the_hand_regression_of_its_vectors(std_folder, tmp_path):
     folder, _ = std_folder
     args = arguments(folder / "std_025C_1v80.lib", CASES / "reconverge.v", CASES / "reconverge_duty.txt",
@@ -516,6 +524,11 @@ def test_a_drawn_check_row_is_the_hand_regression_of_its_vectors(std_folder, tmp
     with open(tmp_path / "check" / "reconverge_std_025C_1v80" / "vectors.csv", newline="") as handle:
         drawn = list(csv.DictReader(handle))
     assert [float(v["weight"]) for v in drawn] == pytest.approx([1 / 12] * 12, rel=1e-8)
+    # a vector drawn more than once is run once, and each of its rows holds that run's figure
+    runs = {}
+    for v in drawn:
+        runs.setdefault(tuple(v[name] for name in "abcd"), set()).add((v["run"], v["netlist_w"]))
+    assert len(runs) < len(drawn) and all(len(found) == 1 for found in runs.values())
     netlist = [float(v["netlist_w"]) / PW for v in drawn]
     library = [library_power(tuple(int(v[name]) for name in "abcd")) for v in drawn]
     n = len(drawn)
@@ -545,9 +558,9 @@ def test_a_drawn_check_row_is_the_hand_regression_of_its_vectors(std_folder, tmp
     assert row["reference_w"] / PW == pytest.approx(reference, rel=1e-8)
     assert row["report_power_w"] / PW == pytest.approx(power, rel=1e-5)
 
-    # the residual is under 1e-6 of the reference, so the hand figure holds it only as far as netlist_w's nine
+    # the residual is under 1e-6 of the reference, so the hand figure holds it only as far as netlist_w's twelve
     # digits do: each value may be off by half a unit of its last digit, carried through the regression
-    half_units = [0.5 * 10 ** (math.floor(math.log10(y)) - 8) for y in netlist]
+    half_units = [0.5 * 10 ** (math.floor(math.log10(y)) - 11) for y in netlist]
     slopes = [1 / n - (x - library_mean) * (library_mean - exact) / sxx for x in library]
     digits = sum(abs(slope) * half for slope, half in zip(slopes, half_units))
     print(f"residual {row['residual_w'] / PW:+.7f} pW against {reference - exact:+.7f} pW by hand, "

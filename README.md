@@ -155,7 +155,7 @@ Each vector is solved at the last two stages of `char`'s gmin ladder, 1e-18 and 
 
 The report has one row a design and library: report_power's total, the reference with its interval, the library part, b, the residual (the reference less the library part), and the two parts of the difference. The first part is the library part against the reference. It holds the written values and cell isolation, because in the netlist an internal net's gate leakage is drawn from its driver's VPWR, while in `char` the input sources supply it. The second is report_power against the library part, which holds OpenSTA's independence assumption and its duty wiring. OpenSTA propagates a duty only along timing arcs. A net driven by a cell without timing arcs gets a duty of 0.5, so an inverter after an inverter with a duty of 0.3 on its input is weighted at 0.5, and at 0.7 once the first inverter has an arc (`tests/test_check.py`). `check` names the mapped cells that have no timing arc. The gate is report_power within 10% of the reference, and a 95% interval wider than 2% of the reference fails as undecided. `check` exits non-zero on either and names it. `--json FILE` writes the row, and the work folder `build/check/TOP_LIBRARY/` keeps the mapped netlist, OpenSTA's script and log, `vectors.csv` and `row.json`.
 
-`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on every library that the sample writes, 256 vectors each (the release run enumerates all 2048). The rows below give std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library in full, from `make check JOBS=3` on 2026-12-22 on the libraries of `make sample JOBS=3` of the same day, with the netlists at the kit's sizes; the table after them gives every library.
+`make check` runs alu4 with `tests/cases/alu4_duty.txt`, which gives each of its 11 inputs a different duty, on every library that the sample writes, a draw of 64 vectors in CI (`CHECK_VECTORS`), and the release run enumerates all 2048. A vector that a draw holds more than once is run once. The rows below give std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library in full, from a `make check JOBS=3` of 2026-12-22 that drew 256 vectors on the libraries of `make sample JOBS=3` of the same day, with the netlists at the kit's sizes; the table after them gives every library.
 
 | | std 25 C 1.80 V | predicted lvt 85 C 1.70 V |
 |---|---|---|
@@ -171,7 +171,7 @@ The report has one row a design and library: report_power's total, the reference
 
 The largest difference between one instance's report_power figure and its exact weighting on these two libraries is nand3_1 `_080_` in both (792.8 against 626.3 pW on std), where an input's true duty is far from OpenSTA's 0.5. As a second simulation, `tests/test_check.py` runs one alu4 vector on std 25 C 1.80 V, characterised afresh, as a whole netlist and cell by cell: 27,644.011 pW against 27,643.568 pW for the sum of the instances' single-cell runs (2026-12-22). It also works one whole row by hand, `tests/cases/reconverge.v` (inv_1, nand3_1 and a21oi_1 on four inputs, one of them reconverging) with 12 of its 16 vectors drawn so that the regression runs: from the written values, the duties and the netlist figures of `vectors.csv`, the test forms the library part, b, the reference, its interval, the residual and both parts of the difference, and holds check's row to them. The weights of every vector where all are run, a draw that follows each input's duty rather than its complement, the reference's interval on a population of six vectors (Student's t at 4 degrees of freedom, the term of the draw's mean against the library part, and the library part's own interval), and the 2^20 draw's interval above 20 inputs are each held to a hand figure.
 
-`make check` also runs three designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty. `tests/cases/cmp4.v` is a 4-bit comparator (`gt = a > b`, `eq = a == b`, `par = ^{a, b}`, width parameter `N`), run with skewed duties (`cmp4_skewed.txt`: a[0] 0.10, a[1] 0.30, a[2] 0.70, a[3] 0.90, b[0] 0.85, b[1] 0.60, b[2] 0.40, b[3] 0.15) and with every input fixed at its likelier level (`cmp4_fixed.txt`). Both run on every written library, as alu4 does. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. All 256 (alu4 a draw of 256) and 4 vectors are run. From the same `make check JOBS=3` of 2026-12-22:
+`make check` also runs three designs of the project's own. `tests/cases/prienc.v` is an RTL priority encoder written with a loop over an `integer`, an 8-bit request bus and a width parameter, with `prienc_duty.txt` giving each bit its own duty. `tests/cases/cmp4.v` is a 4-bit comparator (`gt = a > b`, `eq = a == b`, `par = ^{a, b}`, width parameter `N`), run with skewed duties (`cmp4_skewed.txt`: a[0] 0.10, a[1] 0.30, a[2] 0.70, a[3] 0.90, b[0] 0.85, b[1] 0.60, b[2] 0.40, b[3] 0.15) and with every input fixed at its likelier level (`cmp4_fixed.txt`). Both run on every written library, as alu4 does. `tests/cases/tied.v` ties a pin of each of its two cells, on std 25 C 1.80 V and the predicted lvt 85 C 1.70 V library. The comparator is drawn as alu4 is (64 vectors in CI, all 256 in the release run), and prienc and tied run every vector. From the same run of 256 vectors (alu4 a draw of 256, the comparator and prienc all 256):
 
 | Library | Design | report_power against ngspice | Library part against ngspice | report_power against the library part |
 |---|---|---|---|---|
@@ -202,7 +202,7 @@ The largest difference between one instance's report_power figure and its exact 
 | std_025C_1v80 | tied | 1209.643 against 1209.643 pW, -0.00% | -0.000% | -0.000% |
 | lvt_085C_1v70 (predicted) | tied | 232,188 against 233,800 pW, -0.69% | -0.689% | -0.000% |
 
-Every library is timed, so OpenSTA carries each input's duty through the cells, and every row is within 1.6% of its reference. The largest second part, report_power against the library part, is g5v0 cmp4 with skewed inputs, +1.90%, which holds OpenSTA's independence assumption and its duty wiring (above).
+Every library is timed, so OpenSTA carries each input's duty through the cells, and every row is within 1.6% of its reference. With CI's draw of 64 vectors (`make check JOBS=3` on the same libraries, 2026-12-22) no error of alu4 or the comparator moved by more than 0.002 points (g5v0 alu4, +1.456% against +1.454%), and each 95% interval was within 0.004% of its reference. The largest second part, report_power against the library part, is g5v0 cmp4 with skewed inputs, +1.90%, which holds OpenSTA's independence assumption and its duty wiring (above).
 
 ### Whole timed paths
 
