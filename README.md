@@ -28,7 +28,7 @@ then `make grid` and `make predicted` (Grid and predict, below), and writes one 
 
 Every ngspice run gets its own folder, `build/runs/NAME@KEY`, which keeps the deck and its log. `leakage.csv` and `playback.csv` name each state's run that way. A stored log is reused when the deck, the ngspice version and every file it loads are unchanged, and it is judged again by the current log and state rules each time. `--no-cache` runs every deck again. One run of `char` or `predict` at a time may use a build folder for its runs, and a second one refuses to start.
 
-CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone of dae722f, whose product is that of 7a91d0e (every library of the sample timed), with an empty HOME, pinned to 2 cores while `char` held 5 of the machine's other cores, it passed in 57 min 39 s (3459 s) on 2026-12-22: `make sample` 1599.4 s wall (3142.6 s of ngspice CPU), the grid 198.5 s, the predicted library 283.6 s (555.2 s), `pytest` 236.4 s (1099 passed, 5 listed misses), `check` and `check --paths` about 15 minutes, and signoff on eight configurations 161 s (the planted faults 121 s). Before every library was timed, it passed in 30 min 56 s (1856 s) on 2026-12-22 at commit cea6a25, pinned the same way, with the netlists at the kit's sizes, while other runs held the machine's other 6 cores: `make sample` 809.4 s wall (1589.6 s of ngspice CPU), the grid 194.7 s, the predicted library 256.8 s (502.8 s), `pytest` 180.9 s (1095 passed, 5 listed misses), and signoff on six configurations the rest (the planted faults 106 s); at c5b7d52, the same code, it took 32 min 35 s (1955 s). It passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
+CI runs `.ci/run`, which checks for the tools and runs `make test`. On a clean clone of bc3833a (every library of the sample timed, 256 vectors of alu4 and the comparator in `make check`), with an empty HOME, pinned to 2 cores with the machine otherwise idle, it passed in 63 min 4 s (3784 s) on 2026-12-22: `make sample` 1722.7 s wall (3387.2 s of ngspice CPU), the grid 218.2 s, the predicted library 337.5 s (659.6 s), `pytest` 263.6 s (1099 passed, 5 listed misses), `check` and `check --paths` about 16 minutes, and signoff on eight configurations about 3 minutes (the planted faults 142 s). That is past the hour that CI may take, so `make check` now draws 64 vectors of alu4 and of the comparator instead of 256 (`CHECK_VECTORS`) and runs a vector that a draw holds more than once only once. On dae722f, the same product, pinned the same way while `char` held 5 of the other cores, it had passed in 57 min 39 s (3459 s), `make sample` taking 1599.4 s. On the libraries of `make sample JOBS=3` of 2026-12-22, `make check JOBS=3` took 408.4 s of ngspice CPU for alu4, prienc and the comparator that way, against 1758.0 s with 256 vectors, about 11 minutes less on 2 cores (an estimate from those two runs, not a CI run). Before every library was timed, it passed in 30 min 56 s (1856 s) on 2026-12-22 at commit cea6a25, pinned the same way, with the netlists at the kit's sizes, while other runs held the machine's other 6 cores: `make sample` 809.4 s wall (1589.6 s of ngspice CPU), the grid 194.7 s, the predicted library 256.8 s (502.8 s), `pytest` 180.9 s (1095 passed, 5 listed misses), and signoff on six configurations the rest (the planted faults 106 s); at c5b7d52, the same code, it took 32 min 35 s (1955 s). It passed in 41 min 57 s (2517 s) on 2026-12-21 at commit d1d8c03, with `check` on the priority encoder and the tied pins and the chain through ebufn_2 both ways, while other runs held the machine's other 6 cores: `make sample` 1077.8 s wall (2118.9 s of ngspice CPU), the grid 299.6 s, the predicted library 346.4 s (677.7 s), `pytest` 217.8 s (1086 passed, 4 listed misses), and mapping, `check`, `check --paths` and signoff on six configurations the rest. Before that, it passed in 38 min 42 s (2322 s) on 2026-12-21 at commit 7144e37, the first with windows from neighbours and with hvt 100 C 1.80 V timed again: `make sample` 1022.0 s wall (2007.0 s of ngspice CPU, 23,818 timing points), the grid 253.8 s, the predicted library 336.0 s (656.8 s, 8,417 timing points), `pytest` 251.3 s, and signoff on six configurations. At d84b8ea, with a coarse pass at every point and hvt 100 C untimed, it had taken 43 min 55 s (2635 s): `make sample` 1090.3 s (2130.7 s, 17,371 points) and the predicted library 510.8 s. Before that, it passed in 40 min 27 s (2427 s) at commit cec0307, with `check` on alu4 and the bus, and `check --paths`; at c5da171, before them, it had taken 39 min 45 s (2385 s) with every cell of the predicted lvt library timed, while the release run held the other 6 cores; the budget table below splits that run. At 08c5de3, with five of the predicted library's cells timed, it had taken 42 min 47 s (2567 s). Its timing cost 0.141 s of CPU a table point, against 0.113 s in the run of c5da171, and at that rate the run of c5da171 would have taken about 46 minutes, so the margin under the plan's 45 minutes rests on a cost a point that varies from run to run. With hvt timed at both of the kit's corners it had taken 50 min 51 s, past the plan's 45 minutes, so hvt 100 C 1.80 V's timing moved to the release run (41 min 23 s after the move); with the refined grid added it took 56 min 18 s, so lvt -40 C 1.62 V's timing moved there too, and lvt's arcs are judged in CI on the predicted lvt library at 85 C 1.70 V.
 
 `make release` is the release run, outside CI: the default grid refined at every third point, with playback and every named corner timed, the whole midpoint gate, the predicted library from that grid, then the mapping and signoff on every configuration. lvt -40 C 1.62 V, timed in the release run alone from 2026-12-21, is timed in CI again since every written library carries timing, and `signoff/lvt.toml` judges it on every landing, as `signoff/hvt_100C.toml` does the kit's 100 C tables.
 
